@@ -1,0 +1,28 @@
+# pickmixbias: the README's two commands are `make design` and `make test`.
+PYTHON ?= python3
+DESIGN ?= designs/mixer.toml
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: install design emit views test pytest signoff mc400
+
+install:
+	$(PYTHON) -m pip install -q -e ".[test]"
+
+# Write the views of the design into build/ and print the cell's figures.
+emit:
+	$(PYTHON) -m pickmixbias.cli emit $(DESIGN) --out build
+
+# Refresh the committed small views (cells/, lef/) from build/; signoff's [[rebuilt]] holds them equal.
+views: emit
+	cp build/cells/mixer.spice build/cells/mixer.bias.spice cells/
+	cp build/lef/mixer.lef lef/
+
+design: install emit
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: emit
+	signoff run signoff/mixer.toml

@@ -1,0 +1,208 @@
+"""Post scripts of the benches: read what a deck wrote, print figures as `name = number`.
+
+Run by signoff after each run of a deck, from the project's root, with SIGNOFF_DIR set:
+
+    python3 -m pickmixbias.benchpost conv
+
+A missing or garbled waveform file, a window that is not whole, a drifting run or an
+LO amplitude off its target is an error: the script prints why and exits non-zero,
+which voids the run.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import tones
+
+LIMITS_FILE = Path("signoff/mixer.limits.toml")
+DESIGN_FILE = Path("designs/mixer.toml")
+
+# conv: columns that benches/conv.sp writes with wrdata, in order.
+CONV_COLUMNS = ("v_rfin", "v_ifout", "v_vbias", "i_vdd", "ic_q0", "ic_q1", "ib_q0", "ib_q1")
+CONV_OP_COLUMNS = ("v_rfin", "v_vbias")
+
+# Architecture, section 6 and design review R7: a run whose DC current or V_b moves more
+# than 0.5 % between the last two 1 ns windows has not settled.
+DRIFT_LIMIT = 0.005
+# Issue 6, case 1: the V_b error left at the window, drift per ns times the bias time
+# constant, stays under 0.5 mV.
+RESIDUAL_LIMIT_V = 0.5e-3
+# The slowest bias time constant of the block, an upper bound: 80 ns schematic runs at typ
+# and wcs settled with 6 to 8 ns (docs/review.md, issue 6 case 1).
+TAU_BIAS_S = 10e-9
+# The LO amplitude at the base must be the specification's 0.3 V within 1 %.
+A_L_TARGET_V = 0.3
+A_L_TOLERANCE = 0.01
+# Rounding of a figure computed in floating point, not a margin.
+FLOAT_TOLERANCE = 1e-9
+
+
+class BenchError(RuntimeError):
+    """A run that can't give a figure."""
+
+
+def read_wrdata(path: Path, names: tuple[str, ...], min_rows: int = 1) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Read an ngspice wrdata file: a (scale, value) pair of columns for each vector."""
+    if not path.is_file():
+        raise BenchError(f"{path}: waveform file missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise BenchError(f"{path}: garbled waveform file: {exc}") from exc
+    if data.shape[1] != 2 * len(names):
+        raise BenchError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)} for {list(names)}")
+    if data.shape[0] < min_rows:
+        raise BenchError(f"{path}: {data.shape[0]} rows, expected at least {min_rows}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value is not finite")
+    return data[:, 0], {n: data[:, 2 * i + 1] for i, n in enumerate(names)}
+
+
+@dataclass(frozen=True)
+class Window:
+    """One window of whole cycles: its samples and its sample count."""
+
+    index: slice
+    samples: int
+
+
+def last_windows(t_s: np.ndarray, count: int) -> list[Window]:
+    """The last `count` windows of tones.WINDOW_S at tones.STEP_S, newest first."""
+    n = tones.samples_per_window()
+    if t_s.size < count * n + 1:
+        raise BenchError(f"{t_s.size} samples, need {count * n + 1} for {count} windows")
+    steps = np.diff(t_s[-(count * n + 1):])
+    if not np.allclose(steps, tones.STEP_S, rtol=1e-3, atol=0):
+        raise BenchError(f"samples are not uniform at {tones.STEP_S} s; linearize the run")
+    end = t_s.size - 1  # the last sample closes the newest window
+    return [Window(slice(end - (k + 1) * n, end - k * n), n) for k in range(count)]
+
+
+def tone_phasor(x: np.ndarray, f_hz: float) -> complex:
+    """Complex amplitude (peak) of a tone in one window of whole cycles."""
+    n = x.size
+    k = tones.bin_of(f_hz)
+    return complex(2.0 * np.fft.rfft(x)[k] / n)
+
+
+def spec_min(name: str, path: Path = LIMITS_FILE) -> float:
+    """The min of a row of the specification."""
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise BenchError(f"{path}: can't read the specification: {exc}") from exc
+    for row in data.get("spec", []):
+        if row.get("name") == name and "min" in row:
+            return float(row["min"])
+    raise BenchError(f"{path}: no row {name!r} with a min")
+
+
+def relative_move(new: float, old: float) -> float:
+    if old == 0:
+        return math.inf if new != 0 else 0.0
+    return abs(new - old) / abs(old)
+
+
+def conv_figures(
+    t_s: np.ndarray,
+    w: dict[str, np.ndarray],
+    op: dict[str, np.ndarray],
+    gmc_min_ms: float,
+    c_if_node_f: float,
+) -> dict[str, float]:
+    """Figures of the conv bench; raises BenchError on a run that is not settled or not at A_L."""
+    wins = last_windows(t_s, 3)
+    ic = w["ic_q0"] + w["ic_q1"]
+    ib = w["ib_q0"] + w["ib_q1"]
+    newest, prior, oldest = wins
+    sl = newest.index
+
+    vb = [float(np.mean(w["v_rfin"][x.index])) for x in wins]
+    idc = [float(np.mean(ic[x.index])) for x in wins]
+    for label, values in (("collector DC current", idc), ("V_b", vb)):
+        move = relative_move(values[0], values[1])
+        if move > DRIFT_LIMIT:
+            raise BenchError(f"not settled: {label} moved {move * 100:.3f} % between the last two windows (limit 0.5 %)")
+    residual_v = abs(vb[0] - vb[1]) * (TAU_BIAS_S / tones.WINDOW_S)
+    if residual_v > RESIDUAL_LIMIT_V:
+        raise BenchError(f"not settled: V_b drifts {abs(vb[0] - vb[1]) * 1e3:.4f} mV/ns; x tau {TAU_BIAS_S * 1e9:.0f} ns = "
+                         f"{residual_v * 1e3:.3f} mV left (limit 0.5 mV)")
+
+    a_l = abs(tone_phasor(w["v_rfin"][sl], tones.F_LO_HZ))
+    a_r = abs(tone_phasor(w["v_rfin"][sl], tones.F_RF_HZ))
+    if abs(a_l / A_L_TARGET_V - 1) > A_L_TOLERANCE:
+        raise BenchError(f"A_L at rfin is {a_l * 1e3:.2f} mV, not 300 mV within 1 %")
+    if a_r <= 0:
+        raise BenchError("no RF tone at rfin")
+    ic_if = tone_phasor(ic[sl], tones.F_IF_HZ)
+    v_if = tone_phasor(w["v_ifout"][sl], tones.F_IF_HZ)
+    # Second measurement: the IF current out of vdd flows through R_IF into ifout;
+    # the collector takes it less what the known node capacitance takes.
+    i_rif = -tone_phasor(w["i_vdd"][sl], tones.F_IF_HZ)
+    ic_if_supply = i_rif - 1j * 2 * math.pi * tones.F_IF_HZ * c_if_node_f * v_if
+    gmc_ms = abs(ic_if) / a_r * 1e3
+    vb_off = float(op["v_rfin"][0])
+    return {
+        "gmc_ms": gmc_ms,
+        "gmc_supply_ms": abs(ic_if_supply) / a_r * 1e3,
+        "icc_ma": idc[0] * 1e3,
+        "gc_db": 20 * math.log10(abs(v_if) / a_r),
+        "gmc_pass": 1.0 if gmc_ms >= gmc_min_ms * (1 - FLOAT_TOLERANCE) else 0.0,
+        "al_mv": a_l * 1e3,
+        "ar_mv": a_r * 1e3,
+        "ipk_ma": float(np.max(ic[sl])) * 1e3,
+        "vb_mv": vb[0] * 1e3,
+        "ib_ua": float(np.mean(ib[sl])) * 1e6,
+        "vb_shift_mv": (vb_off - vb[0]) * 1e3,
+        "vb_residual_mv": residual_v * 1e3,
+        "drift_pct": relative_move(idc[0], idc[1]) * 100,
+    }
+
+
+def _ifout_capacitance_f(corner: str) -> float:
+    """C_LO of the design at the CAP corner plus the bench's 20 fF."""
+    from .design import load
+
+    cell = load(DESIGN_FILE)
+    return cell.c_lo.c_farad(corner) + 20e-15
+
+
+def run_conv(run_dir: Path) -> dict[str, float]:
+    t_s, w = read_wrdata(run_dir / "conv.txt", CONV_COLUMNS, min_rows=3 * tones.samples_per_window() + 1)
+    _, op = read_wrdata(run_dir / "conv_op.txt", CONV_OP_COLUMNS)
+    corner = os.environ.get("SIGNOFF_CAP", "typ")
+    return conv_figures(t_s, w, op, spec_min("gmc"), _ifout_capacitance_f(corner))
+
+
+BENCHES = {"conv": run_conv}
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m pickmixbias.benchpost {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](Path(run_dir))
+    except BenchError as exc:
+        print(f"error: {argv[0]}: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

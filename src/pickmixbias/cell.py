@@ -1,0 +1,232 @@
+"""Typed description of the mixer block: devices with SI units in field names.
+
+Each dataclass is frozen and checks its ranges on creation; a value past a
+limit raises CellError with the limit and its source. Values at a RES or CAP
+corner come from the kit's model files through pickmixbias.kit.
+
+Block (the buffered replica of docs/sizing.md, section "Bias"):
+
+    vdd ──┬──────────────┬──────────────┐
+          │ drain        │            R_IF (rppd)
+    iref ─┼─ gate  M_F   │              ├──── ifout
+          │ (nmos)       │            C_LO (cmim) to vss
+          │  source ── vbias ── R_B (rppd) ── rfin = base of Q_mix (units x npn13G2)
+          │              │  C_DEC, R_BL to vss            emitters to vss
+          Q_rep (units x npn13G2): collector iref, base vbias, emitter vss
+    vss ── ptap substrate ties
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from . import kit
+
+
+class CellError(ValueError):
+    """A cell description outside its valid range."""
+
+
+def _positive(name: str, value: float) -> None:
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+        raise CellError(f"{name} must be a positive number, got {value!r}")
+
+
+@dataclass(frozen=True)
+class Hbt:
+    """A group of unit npn13G2 devices in parallel."""
+
+    nx: int  # emitter multiplier of one unit device (the card's Nx)
+    units: int  # unit devices in parallel
+
+    def __post_init__(self) -> None:
+        rng = kit.hbt_range()
+        if not isinstance(self.nx, int) or isinstance(self.nx, bool):
+            raise CellError(f"npn13G2 nx must be a whole number, got {self.nx!r}")
+        if not rng.nx_min <= self.nx <= rng.nx_max:
+            raise CellError(f"npn13G2 nx = {self.nx} is outside the card's valid range {rng.nx_min} to {rng.nx_max}")
+        if not isinstance(self.units, int) or isinstance(self.units, bool) or self.units < 1:
+            raise CellError(f"unit count must be a whole number >= 1, got {self.units!r}")
+
+    @property
+    def nx_total(self) -> int:
+        return self.nx * self.units
+
+    @property
+    def ic_rated_a(self) -> float:
+        """The card's valid-range collector current, 0.003 A x Nx, summed over the units."""
+        return kit.hbt_range().ic_max_a_per_nx * self.nx_total
+
+
+@dataclass(frozen=True)
+class Nmos:
+    """sg13_lv_nmos: the replica's follower."""
+
+    w_m: float  # total width
+    l_m: float
+    fingers: int
+
+    L_MIN_M = 0.13e-6  # SG13G2 Layout Rules, Gat.a: min. GatPoly width (the lv gate length)
+    W_FINGER_MIN_M = 0.15e-6  # sg13_lv_nmos subcircuit: wmin
+
+    def __post_init__(self) -> None:
+        _positive("nmos w_m", self.w_m)
+        _positive("nmos l_m", self.l_m)
+        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
+            raise CellError(f"nmos fingers must be a whole number >= 1, got {self.fingers!r}")
+        if self.l_m < self.L_MIN_M * (1 - 1e-9):
+            raise CellError(f"nmos l = {self.l_m * 1e6:.3f} um is under the kit minimum 0.13 um")
+        if self.w_m / self.fingers < self.W_FINGER_MIN_M * (1 - 1e-9):
+            raise CellError(f"nmos finger width {self.w_m / self.fingers * 1e6:.3f} um is under the kit minimum 0.15 um")
+
+
+@dataclass(frozen=True)
+class Rppd:
+    """An rppd resistor (b = 0, one straight body) and the DC current it must carry."""
+
+    w_m: float
+    l_m: float
+    i_design_a: float = 0.0  # largest DC current the design puts through it
+
+    def __post_init__(self) -> None:
+        _positive("rppd w_m", self.w_m)
+        _positive("rppd l_m", self.l_m)
+        if self.w_m < kit.RPPD_MIN_W_M * (1 - 1e-9):
+            raise CellError(f"rppd w = {self.w_m * 1e6:.3f} um is under the kit minimum 0.5 um (Rppd.a)")
+        if self.l_m < kit.RPPD_MIN_L_M * (1 - 1e-9):
+            raise CellError(f"rppd l = {self.l_m * 1e6:.3f} um is under the kit minimum 0.5 um (Rppd.e)")
+        if not isinstance(self.i_design_a, (int, float)) or self.i_design_a < 0 or not math.isfinite(self.i_design_a):
+            raise CellError(f"rppd i_design_a must be >= 0, got {self.i_design_a!r}")
+        if self.i_design_a > self.i_rated_a:
+            raise CellError(
+                f"rppd w = {self.w_m * 1e6:.3f} um carries {self.i_design_a * 1e3:.3f} mA, over its rating "
+                f"{self.i_rated_a * 1e3:.3f} mA (1.2 mA/um, SG13G2 Process Specification, section 2.8)"
+            )
+
+    @property
+    def i_rated_a(self) -> float:
+        return kit.RPPD_CURRENT_A_PER_M * self.w_m
+
+    def r_ohm(self, corner: str = "typ") -> float:
+        """Resistance at a RES corner, by the rppd subcircuit's own formula (b = 0)."""
+        t = kit.rppd_terms(corner)
+        weff = self.w_m + t.xw_m
+        return t.rsh_ohm_sq * self.l_m / weff + 2.0 * t.rzspec_ohm_m / self.w_m
+
+
+@dataclass(frozen=True)
+class CapCmim:
+    """A cap_cmim MIM capacitor."""
+
+    w_m: float
+    l_m: float
+
+    def __post_init__(self) -> None:
+        _positive("cmim w_m", self.w_m)
+        _positive("cmim l_m", self.l_m)
+        if min(self.w_m, self.l_m) < kit.CMIM_MIN_W_M * (1 - 1e-9):
+            raise CellError(f"cmim side {min(self.w_m, self.l_m) * 1e6:.3f} um is under the kit minimum 1.14 um (MIM.a)")
+        if self.w_m * self.l_m > kit.CMIM_MAX_AREA_M2 * (1 + 1e-9):
+            raise CellError(f"cmim area {self.w_m * self.l_m * 1e12:.1f} um^2 is over the kit maximum 5625 um^2 (MIM.g)")
+
+    def c_farad(self, corner: str = "typ") -> float:
+        """Capacitance at a CAP corner: area and perimeter terms of cmim_core."""
+        t = kit.cmim_terms(corner)
+        w_um, l_um = self.w_m * 1e6, self.l_m * 1e6
+        return t.carea_f_per_um2 * w_um * l_um + t.cjsw_f_per_um * 2.0 * (w_um + l_um)
+
+
+@dataclass(frozen=True)
+class BiasMirror:
+    """The buffered replica: Q_rep sets vbias at iref; M_F supplies the base currents; R_B feeds rfin."""
+
+    replica: Hbt
+    follower: Nmos
+    r_b: Rppd
+    r_bleed: Rppd
+    c_dec: CapCmim
+    iref_a: float  # the one bias current fed into iref, at every corner and sample
+
+    IREF_MAX_A = 1e-3  # a bias reference above 1 mA is a wiring mistake, not a design
+
+    def __post_init__(self) -> None:
+        if not isinstance(self.iref_a, (int, float)) or isinstance(self.iref_a, bool) or not math.isfinite(self.iref_a):
+            raise CellError(f"iref must be a number, got {self.iref_a!r}")
+        if self.iref_a <= 0:
+            raise CellError(f"iref must be positive, got {self.iref_a!r} A")
+        if self.iref_a > self.IREF_MAX_A:
+            raise CellError(f"iref = {self.iref_a} A is over {self.IREF_MAX_A} A")
+
+
+@dataclass(frozen=True)
+class Operating:
+    """The sizing's operating point at its worst corners (checked against the card's range, R5)."""
+
+    a_l_v: float  # LO amplitude at the base, V peak
+    v_b_v: float  # DC base voltage, the highest over the corners
+    i_pk_a: float  # peak collector current over the LO cycle, the highest over the corners
+    i_dc_a: float  # collector DC current with the LO on, the highest over the corners
+
+    def __post_init__(self) -> None:
+        for name in ("a_l_v", "v_b_v", "i_pk_a", "i_dc_a"):
+            _positive(name, getattr(self, name))
+
+
+@dataclass(frozen=True)
+class MixerCell:
+    """The whole block: mixer core, buffered replica bias, IF load, LO bypass."""
+
+    core: Hbt
+    mirror: BiasMirror
+    r_if: Rppd
+    c_lo: CapCmim
+    operating: Operating
+    name: str = "mixer"
+    notes: dict[str, str] = field(default_factory=dict, compare=False)
+
+    def __post_init__(self) -> None:
+        rng = kit.hbt_range()
+        if self.mirror.replica.nx != self.core.nx:
+            raise CellError(
+                f"core and replica must share one unit device: core nx = {self.core.nx}, replica nx = {self.mirror.replica.nx}"
+            )
+        op = self.operating
+        if op.i_pk_a > self.core.ic_rated_a:
+            raise CellError(
+                f"peak collector current {op.i_pk_a * 1e3:.2f} mA is over the card's 3 mA x Nx = "
+                f"{self.core.ic_rated_a * 1e3:.2f} mA (Nx = {self.core.nx_total})"
+            )
+        vbe_peak = op.v_b_v + op.a_l_v
+        if not rng.vbe_min_v - 1e-9 <= vbe_peak <= rng.vbe_max_v + 1e-9:
+            raise CellError(
+                f"peak V_be' = V_b + A_L = {vbe_peak:.3f} V is outside the card's {rng.vbe_min_v} to {rng.vbe_max_v} V"
+            )
+        if op.i_dc_a > self.r_if.i_rated_a:
+            raise CellError(f"R_IF carries {op.i_dc_a * 1e3:.3f} mA, over its rating {self.r_if.i_rated_a * 1e3:.3f} mA")
+
+    @property
+    def mirror_ratio(self) -> float:
+        """Nx of the core over Nx of the replica."""
+        return self.core.nx_total / self.mirror.replica.nx_total
+
+    @property
+    def vbe_peak_v(self) -> float:
+        return self.operating.v_b_v + self.operating.a_l_v
+
+    def figures(self, corner: str = "typ") -> dict[str, float]:
+        """Derived figures that travel with the cell, in SI units."""
+        return {
+            "core_nx": float(self.core.nx_total),
+            "replica_nx": float(self.mirror.replica.nx_total),
+            "mirror_ratio": self.mirror_ratio,
+            "iref_a": self.mirror.iref_a,
+            "core_ic_rated_a": self.core.ic_rated_a,
+            "vbe_peak_v": self.vbe_peak_v,
+            "r_b_ohm": self.mirror.r_b.r_ohm(corner),
+            "r_bleed_ohm": self.mirror.r_bleed.r_ohm(corner),
+            "r_if_ohm": self.r_if.r_ohm(corner),
+            "r_if_rated_a": self.r_if.i_rated_a,
+            "c_lo_farad": self.c_lo.c_farad(corner),
+            "c_dec_farad": self.mirror.c_dec.c_farad(corner),
+        }

@@ -1,0 +1,1 @@
+"""Writers of the cell's views: SPICE netlist, GDS layout, LEF abstract."""

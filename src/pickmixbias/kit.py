@@ -1,0 +1,203 @@
+"""Values read from the IHP SG13G2 kit under $PDK_ROOT, never retyped.
+
+Sources (all under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models):
+- sg13g2_hbt_mod.lib: the npn13G2 card's valid range (comment block) and Is, NF.
+- cornerRES.lib: rsh_rppd at each RES corner; resistors_mod.lib: the rppd subcircuit's geometry terms.
+- cornerCAP.lib: cap_carea at each CAP corner; capacitors_mod.lib: the cmim_core perimeter term.
+
+One figure is not in the model files: the rppd current rating, from the
+SG13G2 Process Specification, section 2.8 Rppd (IMRPPD, 1.2 mA/um, 11 years at 105 C).
+"""
+
+from __future__ import annotations
+
+import ast
+import operator
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+CORNERS = ("typ", "bcs", "wcs")
+
+# SG13G2 Process Specification, section 2.8 Rppd: max. current density IMRPPD.
+RPPD_CURRENT_A_PER_M = 1.2e-3 / 1e-6
+# SG13G2 Layout Rules, Rppd.a: min. GatPoly width.
+RPPD_MIN_W_M = 0.50e-6
+# SG13G2 Layout Rules, Rppd.e: min. SalBlock length (the body's length).
+RPPD_MIN_L_M = 0.50e-6
+# SG13G2 Layout Rules, MIM.a: min. MIM width; MIM.g: max. MIM area per device.
+CMIM_MIN_W_M = 1.14e-6
+CMIM_MAX_AREA_M2 = 5625.0e-12
+
+
+class KitError(RuntimeError):
+    """The kit is missing, or a file of it does not say what is expected."""
+
+
+def kit_root(kit: str = KIT_NAME) -> Path:
+    """The kit's folder under $PDK_ROOT; raises KitError when absent."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(pdk_root) / kit
+    if not root.is_dir():
+        raise KitError(f"kit {kit!r} not found under PDK_ROOT={pdk_root}")
+    return root
+
+
+def models_dir(kit: str = KIT_NAME) -> Path:
+    return kit_root(kit) / "libs.tech" / "ngspice" / "models"
+
+
+def _read(path: Path) -> str:
+    if not path.is_file():
+        raise KitError(f"kit file missing: {path}")
+    return path.read_text(errors="replace")
+
+
+_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def _arith(expr: str) -> float:
+    """Evaluate a plain SPICE arithmetic constant such as '0.9*1.5E-15'."""
+    try:
+        node = ast.parse(expr.strip(), mode="eval").body
+    except SyntaxError as exc:
+        raise KitError(f"not a constant expression: {expr!r}") from exc
+
+    def ev(n: ast.AST) -> float:
+        if isinstance(n, ast.Constant) and isinstance(n.value, (int, float)):
+            return float(n.value)
+        if isinstance(n, ast.BinOp) and type(n.op) in _OPS:
+            return _OPS[type(n.op)](ev(n.left), ev(n.right))
+        if isinstance(n, ast.UnaryOp) and isinstance(n.op, ast.USub):
+            return -ev(n.operand)
+        raise KitError(f"not a constant expression: {expr!r}")
+
+    return ev(node)
+
+
+def _lib_section(text: str, name: str) -> str:
+    m = re.search(rf"^\.LIB\s+{re.escape(name)}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    if not m:
+        raise KitError(f"section .LIB {name} not found")
+    return m.group(1)
+
+
+def _param(section: str, name: str) -> float:
+    m = re.search(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*(\S+)", section, re.M | re.I)
+    if not m:
+        raise KitError(f"parameter {name} not found")
+    return _arith(m.group(1))
+
+
+def _check_corner(corner: str) -> None:
+    if corner not in CORNERS:
+        raise KitError(f"corner {corner!r} is not one of the kit's {CORNERS}")
+
+
+@dataclass(frozen=True)
+class HbtRange:
+    """The npn13G2 card's stated valid range."""
+
+    nx_min: int
+    nx_max: int
+    ic_max_a_per_nx: float
+    vbe_min_v: float
+    vbe_max_v: float
+    vce_min_v: float
+    vce_max_v: float
+
+
+@lru_cache(maxsize=None)
+def hbt_range(kit: str = KIT_NAME) -> HbtRange:
+    """Parse the valid-range comment of the npn13G2 card."""
+    text = _read(models_dir(kit) / "sg13g2_hbt_mod.lib")
+    m_rng = re.search(
+        r"ic:\s*<\(\s*([\d.eE+-]+)\s*\*\s*Nx\)\s*A\s+vbe\s*:\s*\(([\d.]+)\s*-\s*([\d.]+)\)\s*V\s+"
+        r"vce\s*:\s*\(([\d.]+)\s*-\s*([\d.]+)\)\s*V",
+        text,
+    )
+    m_nx = re.search(r"Valid numbers:\s*NX\s*=\s*(\d+)\s*-\s*(\d+)", text, re.I)
+    if not m_rng or not m_nx:
+        raise KitError("npn13G2 valid-range comment not found in sg13g2_hbt_mod.lib")
+    return HbtRange(
+        nx_min=int(m_nx.group(1)),
+        nx_max=int(m_nx.group(2)),
+        ic_max_a_per_nx=float(m_rng.group(1)),
+        vbe_min_v=float(m_rng.group(2)),
+        vbe_max_v=float(m_rng.group(3)),
+        vce_min_v=float(m_rng.group(4)),
+        vce_max_v=float(m_rng.group(5)),
+    )
+
+
+@dataclass(frozen=True)
+class HbtDc:
+    """The npn13G2 card's ideal forward DC terms for one device of emitter multiplier nx."""
+
+    is_a: float
+    nf: float
+
+
+@lru_cache(maxsize=None)
+def hbt_dc(nx: int, corner: str = "typ", kit: str = KIT_NAME) -> HbtDc:
+    """Is and NF of npn13G2 at a HBT corner: is = A * (Nx*0.25) * vbic_is, as the card writes it."""
+    _check_corner(corner)
+    card = _read(models_dir(kit) / "sg13g2_hbt_mod.lib")
+    m_is = re.search(r"^\+\s*is\s*=\s*'([\d.eE+-]+)\*\(Nx\*0\.25\)\*vbic_is'", card, re.M)
+    m_nf = re.search(r"^\+\s*nf\s*=\s*([\d.eE+-]+)", card, re.M)
+    if not m_is or not m_nf:
+        raise KitError("npn13G2 is or nf not found in sg13g2_hbt_mod.lib")
+    vbic_is = _param(_lib_section(_read(models_dir(kit) / "cornerHBT.lib"), f"hbt_{corner}"), "vbic_is")
+    return HbtDc(is_a=float(m_is.group(1)) * nx * 0.25 * vbic_is, nf=float(m_nf.group(1)))
+
+
+@dataclass(frozen=True)
+class RppdTerms:
+    """Terms of the kit's rppd subcircuit: R = rsh * leff / weff + 2 * rzspec / w (b = 0)."""
+
+    rsh_ohm_sq: float
+    xw_m: float
+    rzspec_ohm_m: float
+
+
+@lru_cache(maxsize=None)
+def rppd_terms(corner: str = "typ", kit: str = KIT_NAME) -> RppdTerms:
+    _check_corner(corner)
+    rsh = _param(_lib_section(_read(models_dir(kit) / "cornerRES.lib"), f"res_{corner}"), "rsh_rppd")
+    sub = _read(models_dir(kit) / "resistors_mod.lib")
+    m_sub = re.search(r"^\.subckt rppd\b(.*?)^\.ends", sub, re.M | re.S)
+    if not m_sub:
+        raise KitError("subcircuit rppd not found in resistors_mod.lib")
+    body = m_sub.group(1)
+    m_w = re.search(r"weff\s*=\s*w\s*\+\s*([\d.eE+-]+)", body)
+    m_rz = re.search(r"rzspec\s*=\s*([\d.eE+-]+)", body)
+    if not m_w or not m_rz:
+        raise KitError("rppd weff or rzspec not found in resistors_mod.lib")
+    return RppdTerms(rsh_ohm_sq=rsh, xw_m=float(m_w.group(1)), rzspec_ohm_m=float(m_rz.group(1)))
+
+
+@dataclass(frozen=True)
+class CmimTerms:
+    """cmim_core: C = carea * A/um^2 + cjsw * P/um (the model's units)."""
+
+    carea_f_per_um2: float
+    cjsw_f_per_um: float
+
+
+@lru_cache(maxsize=None)
+def cmim_terms(corner: str = "typ", kit: str = KIT_NAME) -> CmimTerms:
+    _check_corner(corner)
+    carea = _param(_lib_section(_read(models_dir(kit) / "cornerCAP.lib"), f"cap_{corner}"), "cap_carea")
+    mod = _read(models_dir(kit) / "capacitors_mod.lib")
+    m = re.search(r"\.model\s+cmim_core\s+C\s*\(([^)]*)\)", mod, re.I)
+    if not m:
+        raise KitError("model cmim_core not found in capacitors_mod.lib")
+    m_sw = re.search(r"CJSW\s*=\s*([\d.eE+-]+)", m.group(1), re.I)
+    if not m_sw:
+        raise KitError("cmim_core CJSW not found")
+    return CmimTerms(carea_f_per_um2=carea, cjsw_f_per_um=float(m_sw.group(1)))

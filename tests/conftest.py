@@ -1,0 +1,51 @@
+"""Shared fixtures: the kit must be present (PDK_ROOT); ngspice runs go to a tmp folder each."""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+
+
+def kit_models() -> Path:
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def ngspice_header(corner: str = "typ") -> str:
+    """The kit's corner libraries, as a deck of this project loads them."""
+    m = kit_models()
+    return "\n".join(
+        [
+            f".lib {m}/cornerMOSlv.lib mos_tt",
+            f".lib {m}/cornerRES.lib res_{corner}",
+            f".lib {m}/cornerCAP.lib cap_{corner}",
+            f".lib {m}/cornerHBT.lib hbt_{corner}",
+            ".temp 27",
+        ]
+    )
+
+
+def run_ngspice(deck: str, folder: Path, timeout_s: float = 300) -> str:
+    """Run one deck in its own folder with one thread; fail on a non-zero exit or an error line."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    (folder / ".spiceinit").write_text(
+        "".join(f"osdi '{osdi / n}'\n" for n in ("psp103.osdi", "r3_cmc.osdi"))
+    )
+    proc = subprocess.run(
+        ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout_s,
+        env={**os.environ, "OMP_NUM_THREADS": "1"},
+    )
+    out = proc.stdout + proc.stderr
+    if proc.returncode != 0 or "\nError" in out or "error:" in out.lower():
+        pytest.fail(f"ngspice failed in {folder}:\n{out[-3000:]}")
+    return out

@@ -1,0 +1,103 @@
+"""The conv bench on the schematic netlist in ngspice (typ): second measurement and settling.
+
+- gm_c from the collector-current probes against gm_c from the supply's IF current with the
+  load known (architecture, section 6): within 15 %, tight enough to catch a factor of 2.
+- Issue 6, case 1: the bench starts from the LO-off operating point (no precharge). A run
+  precharged 20 mV above it is still moving at the bench's window and the post script refuses
+  it; with the settling stretched to 60 ns, the two starts give the same V_b within 0.5 mV and
+  the same gm_c within 1 %.
+"""
+
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from pickmixbias import benchpost, tones
+from pickmixbias.design import load
+from pickmixbias.emit import netlist, views
+
+from conftest import ROOT, ngspice_header, run_ngspice
+
+pytestmark = pytest.mark.ngspice
+
+# The follower's gate (port iref) at the LO-off operating point, typ: 0.954 V (signoff sim conv --schematic, typ).
+FOLLOWER_GATE_V = 0.954
+
+
+BENCH_TRAN = "tran 0.5p 33n 29.9n"
+LONG_TRAN = "tran 0.5p 63n 59.9n"
+
+
+def conv_deck(extra: str = "", tran: str = BENCH_TRAN) -> str:
+    cell = load(ROOT / "designs" / "mixer.toml")
+    body = (ROOT / "benches" / "conv.sp").read_text().split("\n", 1)[1]
+    if BENCH_TRAN not in body:
+        pytest.fail(f"benches/conv.sp no longer has {BENCH_TRAN!r}")
+    body = body.replace(BENCH_TRAN, tran)
+    return "\n".join(
+        [
+            "conv on the schematic, typ",
+            ngspice_header("typ"),
+            ".param vdd=1.08",
+            views.bias_params(cell, "designs/mixer.toml"),
+            netlist.subckt(cell),
+            extra,
+            body,
+        ]
+    )
+
+
+def figures(folder: Path) -> dict[str, float]:
+    t, w = benchpost.read_wrdata(folder / "conv.txt", benchpost.CONV_COLUMNS)
+    _, op = benchpost.read_wrdata(folder / "conv_op.txt", benchpost.CONV_OP_COLUMNS)
+    cell = load(ROOT / "designs" / "mixer.toml")
+    return benchpost.conv_figures(t, w, op, 10.0, cell.c_lo.c_farad("typ") + 20e-15)
+
+
+def precharge() -> str:
+    """The bias network 20 mV above its LO-off operating point: vbias, rfin and the follower's gate."""
+    v_b = load(ROOT / "designs" / "mixer.toml").operating.v_b_v + 0.02
+    return f".ic v(xdut.vbias)={v_b} v(rfin)={v_b} v(iref)={FOLLOWER_GATE_V + 0.02}"
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory: pytest.TempPathFactory) -> Path:
+    base = tmp_path_factory.mktemp("conv")
+    decks = {
+        "plain": conv_deck(),
+        "precharged": conv_deck(precharge()),
+        "plain_long": conv_deck(tran=LONG_TRAN),
+        "precharged_long": conv_deck(precharge(), tran=LONG_TRAN),
+    }
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda kv: run_ngspice(kv[1], base / kv[0], timeout_s=900), decks.items()))
+    return base
+
+
+def test_gmc_probe_against_the_supply_side_measurement(runs: Path) -> None:
+    plain = figures(runs / "plain")
+    assert plain["gmc_supply_ms"] == pytest.approx(plain["gmc_ms"], rel=0.15)
+
+
+def test_a_precharged_run_is_refused_at_the_bench_window(runs: Path) -> None:
+    with pytest.raises(benchpost.BenchError, match="not settled"):
+        figures(runs / "precharged")
+
+
+def test_two_starts_agree_once_settled(runs: Path) -> None:
+    plain, pre = figures(runs / "plain_long"), figures(runs / "precharged_long")
+    assert abs(plain["vb_mv"] - pre["vb_mv"]) <= 0.5
+    assert pre["gmc_ms"] == pytest.approx(plain["gmc_ms"], rel=0.01)
+
+
+def test_the_bench_window_agrees_with_the_settled_run(runs: Path) -> None:
+    short, long_ = figures(runs / "plain"), figures(runs / "plain_long")
+    assert abs(short["vb_mv"] - long_["vb_mv"]) <= 0.5
+    assert short["gmc_ms"] == pytest.approx(long_["gmc_ms"], rel=0.01)
+
+
+def test_window_holds_whole_cycles() -> None:
+    assert tones.samples_per_window() == 2000
