@@ -14,7 +14,7 @@ emit:
 
 # Refresh the committed small views (cells/, lef/) from build/; signoff's [[rebuilt]] holds them equal.
 views: emit
-	cp build/cells/mixer.spice build/cells/mixer.bias.spice cells/
+	cp build/cells/mixer.spice build/cells/mixer.bench.spice cells/
 	cp build/lef/mixer.lef lef/
 
 design: install emit

@@ -1,9 +1,10 @@
 conv: conversion transconductance of the mixer block at A_L = 0.3 V, A_R = 2 mV
 * rfin is driven from ideal sources through an ideal DC block; iref from an ideal source
-* (the design's one value, mixer_iref_a, from cells/mixer.bias.spice); 20 fF on ifout.
+* (the design's one value, mixer_iref_a, from cells/mixer.bench.spice); 20 fF on ifout.
 * LO 21 GHz, RF 26 GHz, IF 5 GHz; the window is 1 ns, a whole number of cycles of each tone.
 * Settle 30 ns from the LO-off operating point (no precharge, no uic), then save 3 windows
-* of 1 ns at 0.5 ps; benches/post reads conv.txt and prints the figures.
+* of 1 ns at 0.5 ps to conv.raw; pickmixbias.benchpost reads it and prints the figures.
+* The core's device probes are saved by cells/mixer.bench.spice, one a unit device.
 .param al_src_v = 0.303   ; source amplitude; the post script fails unless A_L at rfin is 0.3 V within 1 %
 .param ar_src_v = 0.00202 ; RF source amplitude, A_R about 2 mV at rfin
 .param c_block_f = 4p     ; ideal DC block
@@ -15,13 +16,14 @@ cblock src rfin {c_block_f}
 vlo lo 0 sin(0 {al_src_v} 21e9)
 vrf src lo sin(0 {ar_src_v} 26e9)
 cif ifout 0 {c_if_f}
+.save v(rfin) v(ifout) v(xdut.vbias) i(vdd)
 .control
 set num_threads=1
 op
 wrdata conv_op.txt v(rfin) v(xdut.vbias)
-save v(rfin) v(ifout) v(xdut.vbias) i(vdd) @q.xdut.xqm0.qnpn13g2[ic] @q.xdut.xqm1.qnpn13g2[ic] @q.xdut.xqm0.qnpn13g2[ib] @q.xdut.xqm1.qnpn13g2[ib]
 tran 0.5p 33n 29.9n
-linearize v(rfin) v(ifout) v(xdut.vbias) i(vdd) @q.xdut.xqm0.qnpn13g2[ic] @q.xdut.xqm1.qnpn13g2[ic] @q.xdut.xqm0.qnpn13g2[ib] @q.xdut.xqm1.qnpn13g2[ib]
-wrdata conv.txt v(rfin) v(ifout) v(xdut.vbias) i(vdd) @q.xdut.xqm0.qnpn13g2[ic] @q.xdut.xqm1.qnpn13g2[ic] @q.xdut.xqm0.qnpn13g2[ib] @q.xdut.xqm1.qnpn13g2[ib]
+linearize
+set filetype=ascii
+write conv.raw
 .endc
 .end

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from pickmixbias import benchpost, tones
-from pickmixbias.benchpost import BenchError, conv_figures, read_wrdata
+from pickmixbias.benchpost import BenchError, conv_figures, read_raw, read_wrdata
 
 N = tones.samples_per_window()
 C_NODE_F = 316e-15
@@ -40,8 +40,9 @@ def synth(
     i_vdd = -(idc_a + abs(i_rif_ph) * np.cos(w * tones.F_IF_HZ + np.angle(i_rif_ph)))
     ib = np.full(t.size, idc_a / 800)
     cols = {
-        "v_rfin": v_rfin, "v_ifout": v_ifout, "v_vbias": np.full(t.size, vb_v + 1e-3), "i_vdd": i_vdd,
-        "ic_q0": ic / 2, "ic_q1": ic / 2, "ib_q0": ib / 2, "ib_q1": ib / 2,
+        "v(rfin)": v_rfin, "v(ifout)": v_ifout, "v(xdut.vbias)": np.full(t.size, vb_v + 1e-3), "i(vdd)": i_vdd,
+        "i(@q.xdut.xqm0.qnpn13g2[ic])": ic / 2, "i(@q.xdut.xqm1.qnpn13g2[ic])": ic / 2,
+        "i(@q.xdut.xqm0.qnpn13g2[ib])": ib / 2, "i(@q.xdut.xqm1.qnpn13g2[ib])": ib / 2,
     }
     return t, cols
 
@@ -126,29 +127,90 @@ def test_non_uniform_samples_fail() -> None:
         conv_figures(t, cols, OP, 10.0, C_NODE_F)
 
 
-def _write(path: Path, t: np.ndarray, cols: dict[str, np.ndarray]) -> None:
-    data = np.column_stack([x for n in benchpost.CONV_COLUMNS for x in (t, cols[n])])
-    np.savetxt(path, data)
+def write_raw(path: Path, t: np.ndarray, cols: dict[str, np.ndarray]) -> None:
+    """An ngspice ASCII rawfile of one real plot, as `write` makes it."""
+    names = list(cols)
+    head = ["Title: synthetic", "Plotname: Transient Analysis (linearized)", "Flags: real",
+            f"No. Variables: {len(names) + 1}", f"No. Points: {t.size}", "Variables:", "\t0\ttime\ttime"]
+    head += [f"\t{i + 1}\t{n}\t{'voltage' if n.startswith('v(') else 'current'}" for i, n in enumerate(names)]
+    body = ["Values:"]
+    for k in range(t.size):
+        body.append(f" {k}\t{t[k]:.15e}")
+        body += [f"\t{cols[n][k]:.15e}" for n in names]
+    path.write_text("\n".join(head + body) + "\n")
 
 
-def test_wrdata_round_trip(tmp_path: Path) -> None:
+def test_rawfile_round_trip(tmp_path: Path) -> None:
     t, cols = synth()
-    _write(tmp_path / "conv.txt", t, cols)
-    t2, cols2 = read_wrdata(tmp_path / "conv.txt", benchpost.CONV_COLUMNS)
-    assert np.allclose(t2, t) and np.allclose(cols2["ic_q0"], cols["ic_q0"])
+    write_raw(tmp_path / "conv.raw", t, cols)
+    t2, cols2 = read_raw(tmp_path / "conv.raw")
+    assert np.allclose(t2, t) and np.allclose(cols2["i(@q.xdut.xqm0.qnpn13g2[ic])"], cols["i(@q.xdut.xqm0.qnpn13g2[ic])"])
+
+
+def test_one_core_unit_or_three_are_summed_alike() -> None:
+    t, cols = synth()
+    ic_total = cols["i(@q.xdut.xqm0.qnpn13g2[ic])"] * 2
+    one = {k: v for k, v in cols.items() if "xqm1" not in k}
+    one["i(@q.xdut.xqm0.qnpn13g2[ic])"] = ic_total
+    three = dict(one)
+    three["i(@q.xdut.xqm0.qnpn13g2[ic])"] = ic_total / 3
+    three["i(@q.xdut.xqm1.qnpn13g2[ic])"] = ic_total / 3
+    three["i(@q.xdut.xqm2.qnpn13g2[ic])"] = ic_total / 3
+    a = conv_figures(t, one, OP, 10.0, C_NODE_F)["gmc_ms"]
+    b = conv_figures(t, three, OP, 10.0, C_NODE_F)["gmc_ms"]
+    assert a == pytest.approx(14.0, rel=1e-9) and b == pytest.approx(14.0, rel=1e-9)
+
+
+def test_a_run_without_core_probes_fails() -> None:
+    t, cols = synth()
+    cols = {k: v for k, v in cols.items() if "@q" not in k}
+    with pytest.raises(BenchError, match="collector-current probe"):
+        conv_figures(t, cols, OP, 10.0, C_NODE_F)
+
+
+def test_a_run_without_a_net_fails() -> None:
+    t, cols = synth()
+    del cols["i(vdd)"]
+    with pytest.raises(BenchError, match=r"i\(vdd\) missing"):
+        conv_figures(t, cols, OP, 10.0, C_NODE_F)
 
 
 def test_missing_waveform_file_fails(tmp_path: Path) -> None:
     with pytest.raises(BenchError, match="missing"):
-        read_wrdata(tmp_path / "conv.txt", benchpost.CONV_COLUMNS)
+        read_raw(tmp_path / "conv.raw")
 
 
-@pytest.mark.parametrize("text", ["1.0 2.0 abc\n", "1 2 3\n4 5 6\n", "1 nan\n"])
-def test_garbled_waveform_file_fails(tmp_path: Path, text: str) -> None:
-    path = tmp_path / "conv.txt"
+@pytest.mark.parametrize(
+    "mangle",
+    [
+        lambda s: s.replace("No. Points:", "No. Pts:"),
+        lambda s: s[: len(s) // 2],
+        lambda s: s.replace("e-", "x-", 5),
+        lambda s: s.replace("Flags: real", "Flags: complex"),
+        lambda s: s.replace(" 1\t", " 7\t", 1),
+        lambda s: "",
+    ],
+)
+def test_garbled_rawfile_fails(tmp_path: Path, mangle) -> None:  # type: ignore[no-untyped-def]
+    t, cols = synth()
+    path = tmp_path / "conv.raw"
+    write_raw(path, t, cols)
+    path.write_text(mangle(path.read_text()))
+    with pytest.raises(BenchError):
+        read_raw(path)
+
+
+def test_missing_op_file_fails(tmp_path: Path) -> None:
+    with pytest.raises(BenchError, match="missing"):
+        read_wrdata(tmp_path / "conv_op.txt", benchpost.CONV_OP_COLUMNS)
+
+
+@pytest.mark.parametrize("text", ["1.0 2.0 abc\n", "1 2 3\n4 5 6\n", "1 nan 1 0.5\n"])
+def test_garbled_op_file_fails(tmp_path: Path, text: str) -> None:
+    path = tmp_path / "conv_op.txt"
     path.write_text(text)
     with pytest.raises(BenchError):
-        read_wrdata(path, benchpost.CONV_COLUMNS)
+        read_wrdata(path, benchpost.CONV_OP_COLUMNS)
 
 
 def test_main_fails_without_signoff_dir(monkeypatch: pytest.MonkeyPatch) -> None:
@@ -166,7 +228,7 @@ def test_main_fails_on_a_run_folder_without_waveforms(tmp_path: Path, monkeypatc
 def test_main_prints_name_equals_number(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
                                         capsys: pytest.CaptureFixture[str]) -> None:
     t, cols = synth()
-    _write(tmp_path / "conv.txt", t, cols)
+    write_raw(tmp_path / "conv.raw", t, cols)
     np.savetxt(tmp_path / "conv_op.txt", np.array([[1.0, 0.561, 1.0, 0.562]]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CAP", "typ")

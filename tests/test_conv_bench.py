@@ -42,7 +42,7 @@ def conv_deck(extra: str = "", tran: str = BENCH_TRAN) -> str:
             "conv on the schematic, typ",
             ngspice_header("typ"),
             ".param vdd=1.08",
-            views.bias_params(cell, "designs/mixer.toml"),
+            views.bench_include(cell, "designs/mixer.toml"),
             netlist.subckt(cell),
             extra,
             body,
@@ -51,7 +51,7 @@ def conv_deck(extra: str = "", tran: str = BENCH_TRAN) -> str:
 
 
 def figures(folder: Path) -> dict[str, float]:
-    t, w = benchpost.read_wrdata(folder / "conv.txt", benchpost.CONV_COLUMNS)
+    t, w = benchpost.read_raw(folder / "conv.raw")
     _, op = benchpost.read_wrdata(folder / "conv_op.txt", benchpost.CONV_OP_COLUMNS)
     cell = load(ROOT / "designs" / "mixer.toml")
     return benchpost.conv_figures(t, w, op, 10.0, cell.c_lo.c_farad("typ") + 20e-15)

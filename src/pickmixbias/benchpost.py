@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -25,8 +26,11 @@ from . import tones
 LIMITS_FILE = Path("signoff/mixer.limits.toml")
 DESIGN_FILE = Path("designs/mixer.toml")
 
-# conv: columns that benches/conv.sp writes with wrdata, in order.
-CONV_COLUMNS = ("v_rfin", "v_ifout", "v_vbias", "i_vdd", "ic_q0", "ic_q1", "ib_q0", "ib_q1")
+# conv: the vectors that benches/conv.sp writes (ASCII rawfile), and the core's device probes
+# that `pickmixbias emit` saves (cells/mixer.bench.spice), one a unit device.
+CONV_NETS = ("v(rfin)", "v(ifout)", "v(xdut.vbias)", "i(vdd)")
+CORE_IC = re.compile(r"^i\(@q\.xdut\.xqm\d+\.qnpn13g2\[ic\]\)$")
+CORE_IB = re.compile(r"^i\(@q\.xdut\.xqm\d+\.qnpn13g2\[ib\]\)$")
 CONV_OP_COLUMNS = ("v_rfin", "v_vbias")
 
 # Architecture, section 6 and design review R7: a run whose DC current or V_b moves more
@@ -64,6 +68,48 @@ def read_wrdata(path: Path, names: tuple[str, ...], min_rows: int = 1) -> tuple[
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: a value is not finite")
     return data[:, 0], {n: data[:, 2 * i + 1] for i, n in enumerate(names)}
+
+
+def read_raw(path: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Read an ngspice ASCII rawfile of one real plot: the scale and every vector by name."""
+    if not path.is_file():
+        raise BenchError(f"{path}: waveform file missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        n_vars = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        n_points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        i_vars = lines.index("Variables:")
+        i_vals = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise BenchError(f"{path}: garbled rawfile header") from exc
+    if any(l.startswith("Flags:") and "complex" in l for l in lines[:i_vars]):
+        raise BenchError(f"{path}: a complex plot, expected a real one")
+    names = []
+    for line in lines[i_vars + 1 : i_vars + 1 + n_vars]:
+        parts = line.split()
+        if len(parts) < 3:
+            raise BenchError(f"{path}: garbled variable line {line!r}")
+        names.append(parts[1])
+    tokens = " ".join(lines[i_vals + 1 :]).split()
+    if len(tokens) != n_points * (n_vars + 1):
+        raise BenchError(f"{path}: {len(tokens)} values, expected {n_points * (n_vars + 1)} for {n_points} points")
+    try:
+        table = np.array(tokens, dtype=float).reshape(n_points, n_vars + 1)
+    except ValueError as exc:
+        raise BenchError(f"{path}: a value is not a number") from exc
+    if not np.all(np.isfinite(table[:, 1:])):
+        raise BenchError(f"{path}: a value is not finite")
+    if not np.array_equal(table[:, 0], np.arange(n_points)):
+        raise BenchError(f"{path}: point indices out of order")
+    return table[:, 1], {n: table[:, 2 + i] for i, n in enumerate(names[1:])}
+
+
+def summed(vectors: dict[str, np.ndarray], pattern: re.Pattern[str], what: str) -> np.ndarray:
+    """The sum of every vector whose name matches; fails when none does."""
+    hits = [v for n, v in vectors.items() if pattern.match(n)]
+    if not hits:
+        raise BenchError(f"no {what} probe in the run (names: {sorted(vectors)[:8]} ...)")
+    return np.sum(hits, axis=0)
 
 
 @dataclass(frozen=True)
@@ -120,12 +166,15 @@ def conv_figures(
 ) -> dict[str, float]:
     """Figures of the conv bench; raises BenchError on a run that is not settled or not at A_L."""
     wins = last_windows(t_s, 3)
-    ic = w["ic_q0"] + w["ic_q1"]
-    ib = w["ib_q0"] + w["ib_q1"]
+    for name in CONV_NETS:
+        if name not in w:
+            raise BenchError(f"vector {name} missing from the run")
+    ic = summed(w, CORE_IC, "core collector-current")
+    ib = summed(w, CORE_IB, "core base-current")
     newest, prior, oldest = wins
     sl = newest.index
 
-    vb = [float(np.mean(w["v_rfin"][x.index])) for x in wins]
+    vb = [float(np.mean(w["v(rfin)"][x.index])) for x in wins]
     idc = [float(np.mean(ic[x.index])) for x in wins]
     for label, values in (("collector DC current", idc), ("V_b", vb)):
         move = relative_move(values[0], values[1])
@@ -136,17 +185,17 @@ def conv_figures(
         raise BenchError(f"not settled: V_b drifts {abs(vb[0] - vb[1]) * 1e3:.4f} mV/ns; x tau {TAU_BIAS_S * 1e9:.0f} ns = "
                          f"{residual_v * 1e3:.3f} mV left (limit 0.5 mV)")
 
-    a_l = abs(tone_phasor(w["v_rfin"][sl], tones.F_LO_HZ))
-    a_r = abs(tone_phasor(w["v_rfin"][sl], tones.F_RF_HZ))
+    a_l = abs(tone_phasor(w["v(rfin)"][sl], tones.F_LO_HZ))
+    a_r = abs(tone_phasor(w["v(rfin)"][sl], tones.F_RF_HZ))
     if abs(a_l / A_L_TARGET_V - 1) > A_L_TOLERANCE:
         raise BenchError(f"A_L at rfin is {a_l * 1e3:.2f} mV, not 300 mV within 1 %")
     if a_r <= 0:
         raise BenchError("no RF tone at rfin")
     ic_if = tone_phasor(ic[sl], tones.F_IF_HZ)
-    v_if = tone_phasor(w["v_ifout"][sl], tones.F_IF_HZ)
+    v_if = tone_phasor(w["v(ifout)"][sl], tones.F_IF_HZ)
     # Second measurement: the IF current out of vdd flows through R_IF into ifout;
     # the collector takes it less what the known node capacitance takes.
-    i_rif = -tone_phasor(w["i_vdd"][sl], tones.F_IF_HZ)
+    i_rif = -tone_phasor(w["i(vdd)"][sl], tones.F_IF_HZ)
     ic_if_supply = i_rif - 1j * 2 * math.pi * tones.F_IF_HZ * c_if_node_f * v_if
     gmc_ms = abs(ic_if) / a_r * 1e3
     vb_off = float(op["v_rfin"][0])
@@ -176,7 +225,7 @@ def _ifout_capacitance_f(corner: str) -> float:
 
 
 def run_conv(run_dir: Path) -> dict[str, float]:
-    t_s, w = read_wrdata(run_dir / "conv.txt", CONV_COLUMNS, min_rows=3 * tones.samples_per_window() + 1)
+    t_s, w = read_raw(run_dir / "conv.raw")
     _, op = read_wrdata(run_dir / "conv_op.txt", CONV_OP_COLUMNS)
     corner = os.environ.get("SIGNOFF_CAP", "typ")
     return conv_figures(t_s, w, op, spec_min("gmc"), _ifout_capacitance_f(corner))
