@@ -27,10 +27,10 @@ LIMITS_FILE = Path("signoff/mixer.limits.toml")
 DESIGN_FILE = Path("designs/mixer.toml")
 
 # conv: the vectors that benches/conv.sp writes (ASCII rawfile), and the core's device probes
-# that `pickmixbias emit` saves (cells/mixer.bench.spice), one a unit device.
+# that pickmixbias.benchrun saves (conv_probes.spice), one a unit device, named as the netlist names it.
 CONV_NETS = ("v(rfin)", "v(ifout)", "v(xdut.vbias)", "i(vdd)")
-CORE_IC = re.compile(r"^i\(@q\.xdut\.xqm\d+\.qnpn13g2\[ic\]\)$")
-CORE_IB = re.compile(r"^i\(@q\.xdut\.xqm\d+\.qnpn13g2\[ib\]\)$")
+CORE_IC = re.compile(r"^i\(@q\.xdut\.[^.]+\.qnpn13g2\[ic\]\)$")
+CORE_IB = re.compile(r"^i\(@q\.xdut\.[^.]+\.qnpn13g2\[ib\]\)$")
 CONV_OP_COLUMNS = ("v_rfin", "v_vbias")
 
 # Architecture, section 6 and design review R7: a run whose DC current or V_b moves more
