@@ -15,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from pickmixbias import benchpost, tones
+from pickmixbias import benchpost, benchrun, tones
 from pickmixbias.design import load
 from pickmixbias.emit import netlist, views
 
@@ -31,23 +31,18 @@ BENCH_TRAN = "tran 0.5p 33n 29.9n"
 LONG_TRAN = "tran 0.5p 63n 59.9n"
 
 
-def conv_deck(extra: str = "", tran: str = BENCH_TRAN) -> str:
+def conv_deck(folder: Path, extra: str = "", tran: str = BENCH_TRAN) -> str:
+    """benches/conv.sp as benchrun composes it, on the schematic netlist at typ, in its own folder."""
     cell = load(ROOT / "designs" / "mixer.toml")
-    body = (ROOT / "benches" / "conv.sp").read_text().split("\n", 1)[1]
-    if BENCH_TRAN not in body:
+    deck = (ROOT / "benches" / "conv.sp").read_text()
+    if BENCH_TRAN not in deck:
         pytest.fail(f"benches/conv.sp no longer has {BENCH_TRAN!r}")
-    body = body.replace(BENCH_TRAN, tran)
-    return "\n".join(
-        [
-            "conv on the schematic, typ",
-            ngspice_header("typ"),
-            ".param vdd=1.08",
-            views.bench_include(cell, "designs/mixer.toml"),
-            netlist.subckt(cell),
-            extra,
-            body,
-        ]
-    )
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / "cells.spice"
+    schematic.write_text(netlist.subckt(cell))
+    (folder / "conv_probes.spice").write_text(benchrun.probes_include(benchrun.core_devices(schematic.read_text())))
+    header = "\n".join([ngspice_header("typ"), ".param vdd=1.08", views.bench_include(cell, "designs/mixer.toml"), extra])
+    return benchrun.compose(deck.replace(BENCH_TRAN, tran), header, schematic)
 
 
 def figures(folder: Path) -> dict[str, float]:
@@ -67,10 +62,10 @@ def precharge() -> str:
 def runs(tmp_path_factory: pytest.TempPathFactory) -> Path:
     base = tmp_path_factory.mktemp("conv")
     decks = {
-        "plain": conv_deck(),
-        "precharged": conv_deck(precharge()),
-        "plain_long": conv_deck(tran=LONG_TRAN),
-        "precharged_long": conv_deck(precharge(), tran=LONG_TRAN),
+        "plain": conv_deck(base / "plain"),
+        "precharged": conv_deck(base / "precharged", precharge()),
+        "plain_long": conv_deck(base / "plain_long", tran=LONG_TRAN),
+        "precharged_long": conv_deck(base / "precharged_long", precharge(), tran=LONG_TRAN),
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda kv: run_ngspice(kv[1], base / kv[0], timeout_s=900), decks.items()))
