@@ -2,6 +2,8 @@
 PYTHON ?= python3
 DESIGN ?= designs/mixer.toml
 export PDK_ROOT ?= /opt/pdk
+# The package is run from this tree's src/, so that a copy of the project (signoff's faults) runs its own code.
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 .PHONY: install design emit views test pytest signoff mc400
 
@@ -10,6 +12,7 @@ install:
 
 # Write the views of the design into build/ and print the cell's figures.
 emit:
+	rm -rf build/cells build/gds build/lef
 	$(PYTHON) -m pickmixbias.cli emit $(DESIGN) --out build
 
 # Refresh the committed small views (cells/, lef/) from build/; signoff's [[rebuilt]] holds them equal.

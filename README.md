@@ -22,13 +22,22 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 Bias: feed iref = 0.30 uA (designs/mixer.toml, `[bias] iref_a`), the same at every corner.
 
 ## Figures
-Schematic netlist, conv bench, A_L = 0.3 V (run: `signoff sim signoff/mixer.toml conv --schematic`, 2026-12-22):
+Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 0.30 uA at every corner (run: `signoff run signoff/mixer.toml`, 2026-12-22 22:25, verdict SIGNOFF OPEN):
 
-| Corner | gm_c (mS) | DC current, LO on (mA) | G_c (dB) | V_b (mV) |
-|---|---|---|---|---|
-| typ | 15.65 | 0.740 | 3.05 | 559.3 |
-| bcs | 18.27 | 0.826 | 5.08 | 553.5 |
-| wcs | 13.63 | 0.666 | 1.18 | 566.6 |
+| Corner | gm_c (mS) | DC current, LO on (mA) | G_c (dB) | V_b (mV) | LO-on base current (uA) | V_b shift (mV) |
+|---|---|---|---|---|---|---|
+| typ | 15.45 | 0.724 | 2.46 | 559.3 | 0.96 | 0.80 |
+| bcs | 18.05 | 0.810 | 4.47 | 553.6 | 0.59 | 0.32 |
+| wcs | 13.44 | 0.651 | 0.60 | 566.5 | 1.51 | 1.51 |
 
-Mismatch, 40 fixed-seed samples at typ (same run): gm_c 13.15 to 17.48 mS, sigma 1.13 mS; yield 1.0.
-The signed-off figures are those of the extracted netlist in the last `make test`; see signoff/pending for what is not met or not built.
+| Row | Limit | Worst (corner) | State |
+|---|---|---|---|
+| gmc | >= 10 mS | 13.44 mS (wcs) | met |
+| idc | <= 3 mA | 0.810 mA (bcs) | met |
+| yield, 40 samples at typ | >= 0.9 | 1.0 (gm_c 13.82 to 17.93 mS, mean 15.41, sigma 1.03) | met |
+| ip1db | >= 20 mV | not measured: the p1db bench is not built | open |
+| peak_error | <= 2 dB | not measured: the model and the peak bench are not built | open |
+
+Block area 2417 um^2 (44.76 um x 54.01 um). DRC, LVS, extraction, LEF, rebuilt views and the four planted faults pass in that run.
+The extraction has no resistance in the npn13G2 wiring (a 'tool:' row in signoff/pending; the own estimate, 4 % of gm_c at wcs, stands in).
+Only a last line SIGNOFF PASS is signed off; signoff/pending lists what is not met or not built.

@@ -1,28 +1,44 @@
 # Review table
 
 Each finding of the design review of the architecture (R1 to R8, one round, 2026-12-22) and of the second review of the plan (issue 6), with the test or run that covers it in the project, or the part that will.
+"Extracted run" below is `signoff run signoff/mixer.toml` of 2026-12-22 22:25 (verdict SIGNOFF OPEN); "schematic run" is `signoff sim signoff/mixer.toml conv --schematic` of the same day.
 
 ## Design review R1 to R8
 | # | Finding | Covered by | State |
 |---|---|---|---|
-| R1 | The paper's gm_c can't meet gmc and idc together; the default prediction is the refined g1/2 | not built yet: the model (issue 3) and the lone-device comparison (issue 4) | open: part:model, part:fitter |
-| R2 | The V_b inverse on a peaking gm_c(V_b) | not built yet: bias.py (issue 3) | open: part:model |
-| R3 | "Mirror ratio doubled" must fail lvs; "emitter multiplier halved" must fail spec:gmc | not built yet: the planted patches (tests/faults/) | open: fault:mirror_ratio_doubled, fault:emitter_multiplier_halved |
-| R4 | "C0k for C1k" needs a mixer.py test | not built yet (issue 3) | open: fault:c0k_for_c1k |
-| R5 | Devices leave their valid range at the LO peak | cell.py refuses a cell past 3 mA x Nx peak current, a peak V_be' outside 0.65 to 0.96 V, an rppd over 1.2 mA/um, Nx outside 1 to 10, and kit minimum sizes; tests/test_cell.py has a case on each side of each limit. Values at the corners in docs/sizing.md, "Valid range". The model's I_pk against an ngspice peak comes with issue 4. | built for the cell; the model part open |
-| R6 | The LO-on base current starves the replica | The replica is buffered (docs/sizing.md, "Bias"): the follower supplies every base current, so the shift is I_B R_B alone. conv prints ib_ua (LO-on base DC current) and vb_shift_mv (LO-off minus LO-on V_b at rfin). Schematic run: 0.44 to 1.42 mV over the corners, 0.69 to 0.92 mV over 40 samples (limit 5 mV). | built; the model's replica-node solution comes with issue 3 |
-| R7 | Transients read mid-settling | conv settles 30 ns from the LO-off operating point, then reads 1 ns windows at 0.5 ps. The post script voids a run whose DC current or V_b moves > 0.5 % between the last two windows (tests/test_benchpost.py: 0.49 % passes, 0.51 % fails, both signs). The fitter's self-heating rule comes with issue 4. | built for conv |
+| R1 | The paper's gm_c can't meet gmc and idc together; the default prediction is the refined g1/2 | Not built yet: the model (issue 3) and the lone-device comparison (issue 4). The block itself meets gmc and idc on the extracted netlist (13.44 mS at wcs, 0.810 mA at bcs). | open: part:model, part:fitter |
+| R2 | The V_b inverse on a peaking gm_c(V_b) | Not built yet: bias.py (issue 3). | open: part:model |
+| R3 | "Mirror ratio doubled" must fail lvs; "emitter multiplier halved" must fail spec:gmc | [[fault]] mirror_ratio_doubled (tests/faults/mirror_ratio_doubled.patch: the replica drawn with half its units): caught by lvs, "xqr0 is npn13g2 emitters=16 in the schematic and emitters=8 in the layout". [[fault]] emitter_multiplier_halved (the core one unit of two, in designs/mixer.toml): caught by spec:gmc, 7.10 mS at wcs against 13.44 mS clean. Extracted run. | built |
+| R4 | "C0k for C1k" needs a mixer.py test | Not built yet (issue 3). | open: fault:c0k_for_c1k |
+| R5 | Devices leave their valid range at the LO peak | cell.py refuses a cell past 3 mA x Nx peak current, a peak V_be' outside 0.65 to 0.96 V, an rppd over 1.2 mA/um, Nx outside 1 to 10, and the kit's minimum sizes; tests/test_cell.py has a case on each side of each limit. Extracted run: I_pk 5.68 mA at bcs against 24 mA; V_b + A_L = 0.867 V at wcs. The model's I_pk against an ngspice peak comes with issue 4. | built for the cell; the model part open |
+| R6 | The LO-on base current starves the replica | The replica is buffered (docs/sizing.md, "Bias"): the follower supplies every base current, so the shift is I_B R_B alone. conv prints ib_ua and vb_shift_mv (LO-off minus LO-on V_b at rfin). Extracted run: I_B 0.59 / 0.96 / 1.51 uA and shift 0.32 / 0.80 / 1.51 mV at bcs / typ / wcs (limit 5 mV). | built; the model's replica-node solution comes with issue 3 |
+| R7 | Transients read mid-settling | conv settles 30 ns from the LO-off operating point, then reads 1 ns windows at 0.5 ps. The post script voids a run whose DC current or V_b moves > 0.5 % between the last two windows (tests/test_benchpost.py: 0.49 % passes, 0.51 % fails, both signs). Extracted run: the largest move 0.041 % (wcs). The fitter's self-heating rule comes with issue 4. | built for conv |
 | R8 | The simulation budget was never counted | See "Budget" below. | measured for conv |
 
 ## Second review of the plan (issue 6)
+The cases that held are also written up in doc/design_review.rst.
+
 | Case | What was run | Result | State |
 |---|---|---|---|
-| 1. The settling check passes runs whose V_b the mirror has not set | The bench uses no precharge: it starts from the LO-off operating point of the netlist under test, so the mirror sets V_b. The post script also voids a run whose V_b drift per ns x 10 ns (the bias time constant bound) exceeds 0.5 mV. tests/test_conv_bench.py (schematic, typ): a run precharged 20 mV above the operating point is refused at the bench's window; with 60 ns of settling the two starts agree in V_b within 0.5 mV and in gm_c within 1 %; the bench's 30 ns window agrees with the 60 ns run. | The 10 ns bound: the plain run's V_b decays by a factor of about 0.36 each 5 ns after 25 ns (a 5 ns time constant), at typ; a 20 mV precharge rings for about 50 ns. | fixed |
-| 2. iref is neither an output nor fixed across corners | iref is an output of the sizing (designs/mixer.toml, [bias] iref_a = 0.30 uA), written to cells/mixer.bench.spice as mixer_iref_a; conv reads that one value at every corner and sample. | Schematic run: V_b 553.5 / 559.3 / 566.6 mV at bcs / typ / wcs with the one iref. | fixed |
+| 1. The settling check passes runs whose V_b the mirror has not set | conv uses no precharge: it starts from the LO-off operating point of the netlist under test, so the mirror sets V_b. The project's own row bias_settled in signoff/mixer.toml bounds the V_b left to settle, drift per ns x 10 ns, to 0.5 mV, and the post script voids a run past it. tests/test_conv_bench.py (schematic, typ): a run precharged 20 mV above the operating point is refused at the bench's window; with 60 ns of settling the two starts agree in V_b within 0.5 mV and in gm_c within 1 %; the bench's 30 ns window agrees with the 60 ns run. | The 10 ns bound: after 25 ns the plain run's V_b decays by about 0.36 each 5 ns (a 5 ns time constant), schematic at typ. A 20 mV precharge rings for about 50 ns. Extracted run: bias_settled 0.041 to 0.174 mV (wcs worst). | fixed |
+| 2. iref is neither an output nor fixed across corners | iref is an output of the sizing (designs/mixer.toml, [bias] iref_a = 0.30 uA), written to cells/mixer.bench.spice as mixer_iref_a; signoff/mixer.toml includes that file in every simulation, so conv feeds the one value at every corner and sample. | Extracted run: V_b 553.6 / 559.3 / 566.5 mV at bcs / typ / wcs with the one iref; gmc and idc met at all three. | fixed |
+
+## Other findings of this issue
+| Finding | Evidence | State |
+|---|---|---|
+| signoff keeps a schematic name only for an npn13G2 alone on its nets, so the parallel core units are renamed in the extracted netlist (X17, X18) | signoff's extraction of the block | conv is a command bench: pickmixbias.benchrun finds the core devices by their nets (collector ifout, base rfin) in whatever netlist it is given; tests/test_benchrun.py |
+| The extraction has no R in the npn13G2 wiring | signoff's pex note | signoff/pending pex:npn_wires (tool:); tests/test_npn_wiring.py estimates the emitter wiring's cost at 3.95 % of gm_c at wcs |
+| The rppd model (r3_cmc) warns "V(i1,c) voltage is greater than specified by vmax" for R_IF, R_B and R_BL | ngspice output of the extracted runs | warnings only; the kit's rppd subcircuit sets no vmax. Not investigated further |
+| The follower's gate (iref port) sits at 0.95 V: 0.13 V under vdd = 1.08 V for the circuit that feeds iref | schematic operating point, typ | a limit on the iref source, stated in docs/sizing.md |
 
 ## Budget (R8)
 | Run | Transients | CPU time | Wall time |
 |---|---|---|---|
-| conv on the schematic, 3 corners + 40 samples (`signoff sim signoff/mixer.toml conv --schematic`, 8 cores) | 43 | 7 min 55 s | 1 min 9 s |
-| one conv transient on the schematic, typ (tests/test_conv_bench.py) | 1 | about 10 s | |
-| one conv transient on the extracted netlist | 1 | not measured yet | |
+| one conv transient, extracted netlist, typ (33 ns at 0.5 ps), measured alone | 1 | 20.2 s | 20.4 s |
+| one conv transient, schematic, typ, measured alone | 1 | 8.1 s | 8.3 s |
+| conv on the schematic, 3 corners + 40 samples (schematic run, 8 cores) | 43 | 7 min 55 s | 1 min 9 s |
+| `signoff run signoff/mixer.toml` (extracted run, 8 cores): DRC, LVS, extraction, conv at 3 corners + 40 samples, 4 faults | 46 | 19 min 47 s | 3 min 14 s |
+| pytest: tests/test_conv_bench.py and tests/test_npn_wiring.py run the schematic conv deck 6 times | 6 | about 1 min 10 s | about 35 s |
+
+On 2 cores the signoff run takes about 10 min (19.8 CPU-min / 2); with pytest, CI stays well under 45 minutes.
+The p1db, peak, trade and iip3 benches are not built; their counts (about 130 transients, architecture, section 6) are not measured yet.

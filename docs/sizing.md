@@ -62,6 +62,15 @@ iref is an output of the sizing: the replica's collector current at the chosen V
 - Headroom: the collector stays above V_b + A_L - 0.4 V = 0.47 V with 0.3 V to spare.
 
 ## Check by simulation
-Run: `signoff sim signoff/mixer.toml conv --schematic` (schematic netlist, conv bench, 2026-12-22). Results are in the table of docs/review.md, R8, and in the conv row of the datasheet once the extracted runs exist.
+| Corner | gm_c schematic (mS) | gm_c extracted (mS) | DC current schematic / extracted (mA) | V_b extracted (mV) |
+|---|---|---|---|---|
+| typ | 15.65 | 15.45 | 0.740 / 0.724 | 559.3 |
+| bcs | 18.27 | 18.05 | 0.826 / 0.810 | 553.6 |
+| wcs | 13.63 | 13.44 | 0.666 / 0.651 | 566.5 |
+
+Runs: `signoff sim signoff/mixer.toml conv --schematic` and `signoff run signoff/mixer.toml` (extracted), 2026-12-22.
+The hand calculation put V_b at 0.522 V (ideal device) and 0.533 V (with RE at the peak); the runs settle at 0.559 V at typ: the estimate is 26 mV low, the part of the drive that high injection and the base resistance take.
+Margins against the targets of the architecture, section 7: gm_c 13.44 mS at wcs against 10.5 mS (+28 %); DC current 0.810 mA at bcs against 2.5 mA.
+The gm_c margin is larger than the targets ask; the DC current is far below them. The p1db bench (a later issue) decides whether the bias is lowered or kept for IP1dB.
 
 Not run for this sizing: p1db, peak, trade and iip3 benches (later issues); the model of the paper (issue 3).
