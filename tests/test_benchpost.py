@@ -14,6 +14,7 @@ from pickmixbias.benchpost import BenchError, conv_figures, read_raw, read_wrdat
 N = tones.samples_per_window()
 C_NODE_F = 316e-15
 R_IF_OHM = 317.0
+R_B_OHM = 1065.0
 
 
 def synth(
@@ -52,7 +53,7 @@ OP = {"v_rfin": np.array([0.561]), "v_vbias": np.array([0.561])}
 
 def figures(**kw: float) -> dict[str, float]:
     t, cols = synth(**kw)
-    return conv_figures(t, cols, OP, 10.0, C_NODE_F)
+    return conv_figures(t, cols, OP, 10.0, C_NODE_F, R_B_OHM)
 
 
 def test_known_figures_come_back() -> None:
@@ -62,6 +63,8 @@ def test_known_figures_come_back() -> None:
     assert f["al_mv"] == pytest.approx(300.0, rel=1e-6)
     assert f["ar_mv"] == pytest.approx(2.0, rel=1e-6)
     assert f["vb_shift_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert f["ib_ua"] == pytest.approx(1e-3 / R_B_OHM * 1e6, rel=1e-6)  # the R_B drop is 1 mV
+    assert f["ib_probe_ua"] == pytest.approx(0.7e-3 / 800 * 1e6, rel=1e-6)
 
 
 def test_the_supply_side_second_measurement_agrees() -> None:
@@ -71,7 +74,7 @@ def test_the_supply_side_second_measurement_agrees() -> None:
 
 def test_the_supply_side_measurement_catches_a_wrong_load() -> None:
     t, cols = synth()
-    f = conv_figures(t, cols, OP, 10.0, C_NODE_F * 2)
+    f = conv_figures(t, cols, OP, 10.0, C_NODE_F * 2, R_B_OHM)
     assert abs(f["gmc_supply_ms"] / f["gmc_ms"] - 1) > 0.3
 
 
@@ -116,7 +119,7 @@ def test_lo_amplitude_must_be_0p3_v_within_1_pct(a_l: float, fails: bool) -> Non
 def test_too_short_a_run_fails() -> None:
     t, cols = synth()
     with pytest.raises(BenchError, match="samples"):
-        conv_figures(t[N:], {k: v[N:] for k, v in cols.items()}, OP, 10.0, C_NODE_F)
+        conv_figures(t[N:], {k: v[N:] for k, v in cols.items()}, OP, 10.0, C_NODE_F, R_B_OHM)
 
 
 def test_non_uniform_samples_fail() -> None:
@@ -124,7 +127,7 @@ def test_non_uniform_samples_fail() -> None:
     t = t.copy()
     t[-5] += 0.2e-12
     with pytest.raises(BenchError, match="uniform"):
-        conv_figures(t, cols, OP, 10.0, C_NODE_F)
+        conv_figures(t, cols, OP, 10.0, C_NODE_F, R_B_OHM)
 
 
 def write_raw(path: Path, t: np.ndarray, cols: dict[str, np.ndarray]) -> None:
@@ -156,8 +159,8 @@ def test_one_core_unit_or_three_are_summed_alike() -> None:
     three["i(@q.xdut.xqm0.qnpn13g2[ic])"] = ic_total / 3
     three["i(@q.xdut.xqm1.qnpn13g2[ic])"] = ic_total / 3
     three["i(@q.xdut.xqm2.qnpn13g2[ic])"] = ic_total / 3
-    a = conv_figures(t, one, OP, 10.0, C_NODE_F)["gmc_ms"]
-    b = conv_figures(t, three, OP, 10.0, C_NODE_F)["gmc_ms"]
+    a = conv_figures(t, one, OP, 10.0, C_NODE_F, R_B_OHM)["gmc_ms"]
+    b = conv_figures(t, three, OP, 10.0, C_NODE_F, R_B_OHM)["gmc_ms"]
     assert a == pytest.approx(14.0, rel=1e-9) and b == pytest.approx(14.0, rel=1e-9)
 
 
@@ -165,14 +168,14 @@ def test_a_run_without_core_probes_fails() -> None:
     t, cols = synth()
     cols = {k: v for k, v in cols.items() if "@q" not in k}
     with pytest.raises(BenchError, match="collector-current probe"):
-        conv_figures(t, cols, OP, 10.0, C_NODE_F)
+        conv_figures(t, cols, OP, 10.0, C_NODE_F, R_B_OHM)
 
 
 def test_a_run_without_a_net_fails() -> None:
     t, cols = synth()
     del cols["i(vdd)"]
     with pytest.raises(BenchError, match=r"i\(vdd\) missing"):
-        conv_figures(t, cols, OP, 10.0, C_NODE_F)
+        conv_figures(t, cols, OP, 10.0, C_NODE_F, R_B_OHM)
 
 
 def test_missing_waveform_file_fails(tmp_path: Path) -> None:
@@ -213,29 +216,30 @@ def test_garbled_op_file_fails(tmp_path: Path, text: str) -> None:
         read_wrdata(path, benchpost.CONV_OP_COLUMNS)
 
 
-def test_main_fails_without_signoff_dir(monkeypatch: pytest.MonkeyPatch) -> None:
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert benchpost.main(["conv"]) == 2
+def test_a_run_folder_without_waveforms_fails(tmp_path: Path) -> None:
+    with pytest.raises(BenchError, match="missing"):
+        benchpost.run_conv(tmp_path)
 
 
-def test_main_fails_on_a_run_folder_without_waveforms(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
-                                                       capsys: pytest.CaptureFixture[str]) -> None:
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert benchpost.main(["conv"]) == 1
-    assert "missing" in capsys.readouterr().err
-
-
-def test_main_prints_name_equals_number(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
-                                        capsys: pytest.CaptureFixture[str]) -> None:
+def test_a_run_folder_needs_its_corners(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     t, cols = synth()
     write_raw(tmp_path / "conv.raw", t, cols)
     np.savetxt(tmp_path / "conv_op.txt", np.array([[1.0, 0.561, 1.0, 0.562]]))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_RES", raising=False)
     monkeypatch.setenv("SIGNOFF_CAP", "typ")
-    assert benchpost.main(["conv"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert "gmc_pass = 1" in lines
-    assert all(" = " in line for line in lines)
+    with pytest.raises(BenchError, match="SIGNOFF_RES"):
+        benchpost.run_conv(tmp_path)
+
+
+def test_a_run_folder_gives_the_figures(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    t, cols = synth()
+    write_raw(tmp_path / "conv.raw", t, cols)
+    np.savetxt(tmp_path / "conv_op.txt", np.array([[1.0, 0.561, 1.0, 0.562]]))
+    monkeypatch.setenv("SIGNOFF_CAP", "typ")
+    monkeypatch.setenv("SIGNOFF_RES", "typ")
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    f = benchpost.run_conv(tmp_path)
+    assert f["gmc_pass"] == 1.0 and f["gmc_ms"] == pytest.approx(14.0, rel=1e-6)
 
 
 def test_spec_threshold_is_read_from_the_specification(tmp_path: Path) -> None:

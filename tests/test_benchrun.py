@@ -78,3 +78,23 @@ def test_error_lines_are_caught(text: str) -> None:
 
 def test_ordinary_lines_are_not_errors() -> None:
     assert not benchrun.ERROR_LINE.search("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 6201\n")
+
+
+def test_main_prints_name_equals_number(monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture[str],
+                                        tmp_path: Path) -> None:
+    monkeypatch.setattr(benchrun, "run_bench", lambda *a: {"gmc_ms": 13.4405, "gmc_pass": 1.0})
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(k, str(tmp_path))
+    assert benchrun.main(["conv"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["gmc_ms = 13.4405", "gmc_pass = 1"]
+
+
+def test_main_fails_on_a_failed_run(monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture[str],
+                                    tmp_path: Path) -> None:
+    def boom(*a: object) -> dict[str, float]:
+        raise RunError("ngspice failed")
+    monkeypatch.setattr(benchrun, "run_bench", boom)
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(k, str(tmp_path))
+    assert benchrun.main(["conv"]) == 1
+    assert "ngspice failed" in capsys.readouterr().err

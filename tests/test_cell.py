@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from pickmixbias import kit
-from pickmixbias.cell import BiasMirror, CapCmim, CellError, Hbt, MixerCell, Nmos, Operating, Rppd
+from pickmixbias.cell import CapCmim, CellError, Hbt, MixerCell, Nmos, Rppd
 from pickmixbias.design import DesignError, load
 
 from conftest import ROOT, ngspice_header, run_ngspice

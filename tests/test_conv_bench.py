@@ -10,6 +10,7 @@
 
 from __future__ import annotations
 
+import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -49,7 +50,7 @@ def figures(folder: Path) -> dict[str, float]:
     t, w = benchpost.read_raw(folder / "conv.raw")
     _, op = benchpost.read_wrdata(folder / "conv_op.txt", benchpost.CONV_OP_COLUMNS)
     cell = load(ROOT / "designs" / "mixer.toml")
-    return benchpost.conv_figures(t, w, op, 10.0, cell.c_lo.c_farad("typ") + 20e-15)
+    return benchpost.conv_figures(t, w, op, 10.0, cell.c_lo.c_farad("typ") + 20e-15, cell.mirror.r_b.r_ohm("typ"))
 
 
 def precharge() -> str:
@@ -96,3 +97,28 @@ def test_the_bench_window_agrees_with_the_settled_run(runs: Path) -> None:
 
 def test_window_holds_whole_cycles() -> None:
     assert tones.samples_per_window() == 2000
+
+
+def test_each_conv_figure_against_a_hand_calculation(runs: Path) -> None:
+    """One point (schematic, typ) for each kind of figure conv prints, against Ohm's law on the same run."""
+    cell = load(ROOT / "designs" / "mixer.toml")
+    f = figures(runs / "plain")
+    t, w = benchpost.read_raw(runs / "plain" / "conv.raw")
+    last = slice(-tones.samples_per_window() - 1, -1)
+    v_if = w["v(ifout)"][last].mean()
+    v_bias, v_rfin = w["v(xdut.vbias)"][last].mean(), w["v(rfin)"][last].mean()
+    r_if, r_b = cell.r_if.r_ohm("typ"), cell.mirror.r_b.r_ohm("typ")
+    # DC current: all the DC into ifout comes through R_IF.
+    assert f["icc_ma"] == pytest.approx((1.08 - v_if) / r_if * 1e3, rel=0.02)
+    # LO-on base current, the R_B drop over R_B, against VBIC's own base-current probes of the core:
+    # the probes read 26 % higher on this run (2026-12-22); within 35 %, which a factor of 2 is not.
+    assert f["ib_ua"] == pytest.approx((v_bias - v_rfin) / r_b * 1e6, rel=1e-9)
+    assert f["ib_probe_ua"] == pytest.approx(f["ib_ua"], rel=0.35)
+    # V_b shift: the follower holds vbias, so the shift is about I_B R_B.
+    assert f["vb_shift_mv"] == pytest.approx(f["ib_ua"] * 1e-6 * r_b * 1e3, rel=0.35)
+    # Gain: gm_c times the IF port's impedance, R_IF against C_LO and the 20 fF load.
+    c_f = cell.c_lo.c_farad("typ") + 20e-15
+    z_ohm = abs(1 / (1 / r_if + 2j * 3.141592653589793 * tones.F_IF_HZ * c_f))
+    assert f["gc_db"] == pytest.approx(20 * math.log10(f["gmc_ms"] * 1e-3 * z_ohm), abs=1.5)
+    # Peak collector current: above the DC current, under the card's 3 mA x Nx.
+    assert f["icc_ma"] < f["ipk_ma"] < cell.core.ic_rated_a * 1e3

@@ -66,8 +66,9 @@ def deck(folder: Path, r_each_ohm: float, r_shared_ohm: float) -> str:
 def gmc_ms(folder: Path) -> float:
     t, w = benchpost.read_raw(folder / "conv.raw")
     _, op = benchpost.read_wrdata(folder / "conv_op.txt", benchpost.CONV_OP_COLUMNS)
-    c = load(ROOT / "designs" / "mixer.toml").c_lo.c_farad("wcs") + 20e-15
-    return benchpost.conv_figures(t, w, op, 10.0, c)["gmc_ms"]
+    cell = load(ROOT / "designs" / "mixer.toml")
+    c_f, r_b = cell.c_lo.c_farad("wcs") + 20e-15, cell.mirror.r_b.r_ohm("wcs")
+    return benchpost.conv_figures(t, w, op, 10.0, c_f, r_b)["gmc_ms"]
 
 
 def test_each_core_emitter_has_its_via_array() -> None:

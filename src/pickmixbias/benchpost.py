@@ -1,12 +1,8 @@
-"""Post scripts of the benches: read what a deck wrote, print figures as `name = number`.
+"""Measurements of the benches: read what a deck wrote in its run folder and give the figures.
 
-Run by signoff after each run of a deck, from the project's root, with SIGNOFF_DIR set:
-
-    python3 -m pickmixbias.benchpost conv
-
-A missing or garbled waveform file, a window that is not whole, a drifting run or an
-LO amplitude off its target is an error: the script prints why and exits non-zero,
-which voids the run.
+pickmixbias.benchrun calls these after each ngspice run and prints the figures as `name = number`.
+A missing or garbled waveform file, a window that is not whole, a drifting run or an LO
+amplitude off its target raises BenchError, which voids the run.
 """
 
 from __future__ import annotations
@@ -14,7 +10,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -163,6 +158,7 @@ def conv_figures(
     op: dict[str, np.ndarray],
     gmc_min_ms: float,
     c_if_node_f: float,
+    r_b_ohm: float,
 ) -> dict[str, float]:
     """Figures of the conv bench; raises BenchError on a run that is not settled or not at A_L."""
     wins = last_windows(t_s, 3)
@@ -199,6 +195,8 @@ def conv_figures(
     ic_if_supply = i_rif - 1j * 2 * math.pi * tones.F_IF_HZ * c_if_node_f * v_if
     gmc_ms = abs(ic_if) / a_r * 1e3
     vb_off = float(op["v_rfin"][0])
+    # The LO-on base DC current is what flows from the replica through R_B (design review R6).
+    i_b = float(np.mean(w["v(xdut.vbias)"][sl] - w["v(rfin)"][sl])) / r_b_ohm
     return {
         "gmc_ms": gmc_ms,
         "gmc_supply_ms": abs(ic_if_supply) / a_r * 1e3,
@@ -209,49 +207,30 @@ def conv_figures(
         "ar_mv": a_r * 1e3,
         "ipk_ma": float(np.max(ic[sl])) * 1e3,
         "vb_mv": vb[0] * 1e3,
-        "ib_ua": float(np.mean(ib[sl])) * 1e6,
+        "ib_ua": i_b * 1e6,
+        "ib_probe_ua": float(np.mean(ib[sl])) * 1e6,
         "vb_shift_mv": (vb_off - vb[0]) * 1e3,
         "vb_residual_mv": residual_v * 1e3,
         "drift_pct": relative_move(idc[0], idc[1]) * 100,
     }
 
 
-def _ifout_capacitance_f(corner: str) -> float:
-    """C_LO of the design at the CAP corner plus the bench's 20 fF."""
+def _design_values(cap_corner: str, res_corner: str) -> tuple[float, float]:
+    """C_LO of the design at the CAP corner plus the bench's 20 fF, and R_B at the RES corner."""
     from .design import load
 
     cell = load(DESIGN_FILE)
-    return cell.c_lo.c_farad(corner) + 20e-15
+    return cell.c_lo.c_farad(cap_corner) + 20e-15, cell.mirror.r_b.r_ohm(res_corner)
 
 
 def run_conv(run_dir: Path) -> dict[str, float]:
     t_s, w = read_raw(run_dir / "conv.raw")
     _, op = read_wrdata(run_dir / "conv_op.txt", CONV_OP_COLUMNS)
-    corner = os.environ.get("SIGNOFF_CAP", "typ")
-    return conv_figures(t_s, w, op, spec_min("gmc"), _ifout_capacitance_f(corner))
+    cap, res = os.environ.get("SIGNOFF_CAP"), os.environ.get("SIGNOFF_RES")
+    if not cap or not res:
+        raise BenchError("SIGNOFF_CAP and SIGNOFF_RES (the corners of the run) must be set")
+    c_node_f, r_b_ohm = _design_values(cap, res)
+    return conv_figures(t_s, w, op, spec_min("gmc"), c_node_f, r_b_ohm)
 
 
 BENCHES = {"conv": run_conv}
-
-
-def main(argv: list[str] | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m pickmixbias.benchpost {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[0]](Path(run_dir))
-    except BenchError as exc:
-        print(f"error: {argv[0]}: {exc}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -2,7 +2,7 @@
 
 Every device is a kit PCell instance (npn13G2, nmos, rppd with b = 0, cmim, ptap1); the routing,
 the gate strap of the nmos and the pins are drawn here. One npn13G2 instance is one unit device,
-so each keeps its own name for probes. All npn13G2 instances stay unrotated (R0).
+as in the schematic. All npn13G2 instances stay unrotated (R0).
 
 Block (the lead's sketch in pickmixbias.cell):
 
@@ -480,7 +480,7 @@ def draw(cell: MixerCell) -> db.Layout:
     x_i1 = x_i0 + VERTICAL_NM
 
     vbias_v = _bias_column(c, p, cols, band, rows, core, dec_island)
-    iref_v = _iref(c, band, rows, x_i0, x_i1)
+    _iref(c, band, rows, x_i0, x_i1)
     plane = _vss(c, band, rows, core, plane_right, dec_plate.right, bb)
     lo = _c_lo(c, p, core, plane, bb)
     rif_plus, rif_minus, ifs = _if_load(c, p, core, lo, plane)

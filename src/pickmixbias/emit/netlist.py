@@ -14,7 +14,7 @@ def _um(value_m: float) -> str:
 
 
 def instances(cell: MixerCell) -> list[str]:
-    """One line a device; unit npn13G2 devices one a line, so that each keeps its name for probes."""
+    """One line a device; unit npn13G2 devices one a line, as the layout draws them."""
     m = cell.mirror
     lines: list[str] = []
     for i in range(cell.core.units):

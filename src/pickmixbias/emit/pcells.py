@@ -5,7 +5,6 @@ which does the same two sys.path appends and imports inside KLayout.
 """
 from __future__ import annotations
 
-import os
 import sys
 import tempfile
 from pathlib import Path
