@@ -22,13 +22,13 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 Bias: feed iref = 0.30 uA (designs/mixer.toml, `[bias] iref_a`), the same at every corner.
 
 ## Figures
-Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 0.30 uA at every corner (run: `signoff run signoff/mixer.toml`, 2026-12-22 22:25, verdict SIGNOFF OPEN):
+Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 0.30 uA at every corner (run: `signoff run signoff/mixer.toml`, 2026-12-22 22:52, verdict SIGNOFF OPEN):
 
 | Corner | gm_c (mS) | DC current, LO on (mA) | G_c (dB) | V_b (mV) | LO-on base current (uA) | V_b shift (mV) |
 |---|---|---|---|---|---|---|
-| typ | 15.45 | 0.724 | 2.46 | 559.3 | 0.96 | 0.80 |
-| bcs | 18.05 | 0.810 | 4.47 | 553.6 | 0.59 | 0.32 |
-| wcs | 13.44 | 0.651 | 0.60 | 566.5 | 1.51 | 1.51 |
+| typ | 15.45 | 0.724 | 2.46 | 559.3 | 0.73 | 0.80 |
+| bcs | 18.05 | 0.810 | 4.47 | 553.6 | 0.35 | 0.32 |
+| wcs | 13.44 | 0.651 | 0.60 | 566.5 | 1.23 | 1.51 |
 
 | Row | Limit | Worst (corner) | State |
 |---|---|---|---|

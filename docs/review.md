@@ -1,7 +1,7 @@
 # Review table
 
 Each finding of the design review of the architecture (R1 to R8, one round, 2026-12-22) and of the second review of the plan (issue 6), with the test or run that covers it in the project, or the part that will.
-"Extracted run" below is `signoff run signoff/mixer.toml` of 2026-12-22 22:25 (verdict SIGNOFF OPEN); "schematic run" is `signoff sim signoff/mixer.toml conv --schematic` of the same day.
+"Extracted run" below is `signoff run signoff/mixer.toml` of 2026-12-22 22:52 (verdict SIGNOFF OPEN); "schematic run" is `signoff sim signoff/mixer.toml conv --schematic` of the same day.
 
 ## Design review R1 to R8
 | # | Finding | Covered by | State |
@@ -11,7 +11,7 @@ Each finding of the design review of the architecture (R1 to R8, one round, 2026
 | R3 | "Mirror ratio doubled" must fail lvs; "emitter multiplier halved" must fail spec:gmc | [[fault]] mirror_ratio_doubled (tests/faults/mirror_ratio_doubled.patch: the replica drawn with half its units): caught by lvs, "xqr0 is npn13g2 emitters=16 in the schematic and emitters=8 in the layout". [[fault]] emitter_multiplier_halved (the core one unit of two, in designs/mixer.toml): caught by spec:gmc, 7.10 mS at wcs against 13.44 mS clean. Extracted run. | built |
 | R4 | "C0k for C1k" needs a mixer.py test | Not built yet (issue 3). | open: fault:c0k_for_c1k |
 | R5 | Devices leave their valid range at the LO peak | cell.py refuses a cell past 3 mA x Nx peak current, a peak V_be' outside 0.65 to 0.96 V, an rppd over 1.2 mA/um, Nx outside 1 to 10, and the kit's minimum sizes; tests/test_cell.py has a case on each side of each limit. Extracted run: I_pk 5.68 mA at bcs against 24 mA; V_b + A_L = 0.867 V at wcs. The model's I_pk against an ngspice peak comes with issue 4. | built for the cell; the model part open |
-| R6 | The LO-on base current starves the replica | The replica is buffered (docs/sizing.md, "Bias"): the follower supplies every base current, so the shift is I_B R_B alone. conv prints ib_ua and vb_shift_mv (LO-off minus LO-on V_b at rfin). Extracted run: I_B 0.59 / 0.96 / 1.51 uA and shift 0.32 / 0.80 / 1.51 mV at bcs / typ / wcs (limit 5 mV). | built; the model's replica-node solution comes with issue 3 |
+| R6 | The LO-on base current starves the replica | The replica is buffered (docs/sizing.md, "Bias"): the follower supplies every base current, so the shift is I_B R_B alone. conv prints ib_ua (the LO-on base DC current, the R_B drop over R_B at the RES corner) and vb_shift_mv (LO-off minus LO-on V_b at rfin). Extracted run: I_B 0.35 / 0.73 / 1.23 uA and shift 0.32 / 0.80 / 1.51 mV at bcs / typ / wcs (limit 5 mV). | built; the model's replica-node solution comes with issue 3 |
 | R7 | Transients read mid-settling | conv settles 30 ns from the LO-off operating point, then reads 1 ns windows at 0.5 ps. The post script voids a run whose DC current or V_b moves > 0.5 % between the last two windows (tests/test_benchpost.py: 0.49 % passes, 0.51 % fails, both signs). Extracted run: the largest move 0.041 % (wcs). The fitter's self-heating rule comes with issue 4. | built for conv |
 | R8 | The simulation budget was never counted | See "Budget" below. | measured for conv |
 
@@ -28,6 +28,7 @@ The cases that held are also written up in doc/design_review.rst.
 |---|---|---|
 | signoff keeps a schematic name only for an npn13G2 alone on its nets, so the parallel core units are renamed in the extracted netlist (X17, X18) | signoff's extraction of the block | conv is a command bench: pickmixbias.benchrun finds the core devices by their nets (collector ifout, base rfin) in whatever netlist it is given; tests/test_benchrun.py |
 | The extraction has no R in the npn13G2 wiring | signoff's pex note | signoff/pending pex:npn_wires (tool:); tests/test_npn_wiring.py estimates the emitter wiring's cost at 3.95 % of gm_c at wcs |
+| VBIC's own base-current probe of the core (@q[ib], printed as ib_probe_ua) reads 0.23 to 0.29 uA above the current through R_B | extracted run: 0.59 / 0.96 / 1.51 uA against 0.35 / 0.73 / 1.23 uA at bcs / typ / wcs | ib_ua is the R_B current, which is what R6 bounds; the offset is not explained (perhaps currents VBIC leaves out of its reported base current, such as avalanche or the parasitic transistor's); tests/test_conv_bench.py holds the two within 35 % at typ on the schematic |
 | The rppd model (r3_cmc) warns "V(i1,c) voltage is greater than specified by vmax" for R_IF, R_B and R_BL | ngspice output of the extracted runs | warnings only; the kit's rppd subcircuit sets no vmax. Not investigated further |
 | The follower's gate (iref port) sits at 0.95 V: 0.13 V under vdd = 1.08 V for the circuit that feeds iref | schematic operating point, typ | a limit on the iref source, stated in docs/sizing.md |
 

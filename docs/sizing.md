@@ -41,13 +41,13 @@ cell.py refuses a cell past any of these; tests/test_cell.py holds a case on eac
 ## Bias: why the replica is buffered (design review R6)
 The plan's replica is a diode-connected npn13G2 whose V_BE at iref sets V_b through R_B, with iref about 20 x the mixer's LO-on base current I_B so that the V_b shift stays <= 5 mV.
 - At V_b = 0.56 V a unit npn13G2 of Nx = 4 carries Is e^(V_b/NF V_T) = 4.81e-17 x e^(0.56/0.02633) = 82 nA.
-- The mixer's LO-on base current is I_B = 0.5 to 1.5 uA (schematic run below), so iref >= 20 I_B = 10 to 30 uA needs a replica of 120 to 370 such units. Not a design.
+- The mixer's LO-on base current is I_B = 0.35 to 1.23 uA (extracted run below), so iref >= 20 I_B = 7 to 25 uA needs a replica of 85 to 300 such units. Not a design.
 - With iref of a few hundred nA through a plain diode replica, I_B takes most of it: the shift NF V_T ln(iref / (iref - I_B)) has no solution once I_B > iref.
 
 So the replica is buffered: an sg13_lv_nmos source follower M_F (drain vdd, gate = Q_rep's collector = iref, source = vbias) supplies every base current from vdd. The loop holds Q_rep's collector current at iref exactly, so V_b = NF V_T ln(iref / Is_rep) whatever I_B is; the LO-on shift is I_B R_B alone.
 - R_BL (5.3 kOhm) draws about 0.1 mA through M_F, so that I_B moves the follower's V_GS by NF V_T x I_B / 0.1 mA, under 0.5 mV, which the loop then removes.
 - The follower's gate sits at V_b + V_GS = 0.95 V: 0.13 V of headroom under vdd = 1.08 V for the source that feeds iref.
-- R_B = 1.07 kOhm: I_B R_B = 0.5 to 1.6 mV, inside the 5 mV of R6; high against the base's impedance at 21 GHz (about 100 Ohm).
+- R_B = 1.07 kOhm: I_B R_B = 0.4 to 1.3 mV, inside the 5 mV of R6; high against the base's impedance at 21 GHz (about 100 Ohm).
 - C_DEC = 0.6 pF: 12.6 Ohm at 21 GHz, so the LO at vbias is 0.3 V x 12.6 / 1070 = 3.5 mV and the replica's rectification moves V_b by under 0.2 mV.
 
 ## iref: one value for every corner and sample (issue 6, case 2)
