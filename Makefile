@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 # The package is run from this tree's src/, so that a copy of the project (signoff's faults) runs its own code.
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: install design emit views test pytest signoff mc400
+.PHONY: install design emit views test pytest signoff
 
 install:
 	$(PYTHON) -m pip install -q -e ".[test]"

@@ -26,7 +26,7 @@ At the LO peak the emitter resistance takes part of the drive. RE = 7.13 Ohm x 4
 - Expect about 1.5 x the ideal current for the same gm_c: I_dc about 0.62 mA, V_b about 0.522 + 0.02633 ln 1.5 = 0.533 V.
 - High injection (IKF = 9 mA x Nx/4 = 18 mA) and the base resistance (RBX + RBI = 14.5 Ohm for the pair) lower it further; the schematic run below settles 26 mV higher, at V_b = 0.559 V and 0.69 to 0.74 mA.
 
-Nx = 8 as two unit devices of Nx = 4. A larger Nx at the same gm_c needs less current (lower current density, less RE drop); Nx = 4 in one device needed about 1.4 x the current of Nx = 8 in lone-device transients at A_L = 0.3 V (exploratory runs, not kept).
+Nx = 8 as two unit devices of Nx = 4. A larger Nx at the same gm_c needs less current (lower current density, less RE drop); Nx = 4 in one device needed 1.4 to 1.6 x the current of Nx = 8 for 10.8 to 13.5 mS in lone-device transients at A_L = 0.3 V, typ (exploratory runs with the collector held at 0.9 V; not kept in the project).
 
 ## Valid range (design review R5)
 | Check | Value | Limit (source) |
