@@ -49,3 +49,20 @@ def run_ngspice(deck: str, folder: Path, timeout_s: float = 300) -> str:
     if proc.returncode != 0 or "\nError" in out or "error:" in out.lower():
         pytest.fail(f"ngspice failed in {folder}:\n{out[-3000:]}")
     return out
+
+
+def schematic_conv_deck(folder: Path, corner: str, cells: str, extra: str = "", deck: str | None = None) -> str:
+    """benches/conv.sp (or the given deck text) as pickmixbias.benchrun composes it, on the netlist
+    text `cells`, at a corner, in its own folder; `extra` goes into the header (e.g. an .ic)."""
+    from pickmixbias import benchrun
+    from pickmixbias.design import load
+    from pickmixbias.emit import views
+
+    cell = load(ROOT / "designs" / "mixer.toml")
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / "cells.spice"
+    schematic.write_text(cells)
+    (folder / "conv_probes.spice").write_text(benchrun.probes_include(benchrun.core_devices(cells)))
+    header = "\n".join([ngspice_header(corner), ".param vdd=1.08", views.bench_include(cell, "designs/mixer.toml"), extra])
+    text = (ROOT / "benches" / "conv.sp").read_text() if deck is None else deck
+    return benchrun.compose(text, header, schematic)

@@ -216,15 +216,22 @@ def test_garbled_op_file_fails(tmp_path: Path, text: str) -> None:
         read_wrdata(path, benchpost.CONV_OP_COLUMNS)
 
 
-def test_a_run_folder_without_waveforms_fails(tmp_path: Path) -> None:
+def test_a_run_folder_without_waveforms_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    monkeypatch.setenv("SIGNOFF_CAP", "typ")
+    monkeypatch.setenv("SIGNOFF_RES", "typ")
     with pytest.raises(BenchError, match="missing"):
         benchpost.run_conv(tmp_path)
 
 
-def test_a_run_folder_needs_its_corners(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+def run_folder(folder: Path) -> None:
+    """A run folder as conv leaves it: the rawfile and the operating point."""
     t, cols = synth()
-    write_raw(tmp_path / "conv.raw", t, cols)
-    np.savetxt(tmp_path / "conv_op.txt", np.array([[1.0, 0.561, 1.0, 0.562]]))
+    write_raw(folder / "conv.raw", t, cols)
+    np.savetxt(folder / "conv_op.txt", np.array([[1.0, 0.561, 1.0, 0.562]]))
+
+
+def test_a_run_folder_needs_its_corners(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    run_folder(tmp_path)
     monkeypatch.delenv("SIGNOFF_RES", raising=False)
     monkeypatch.setenv("SIGNOFF_CAP", "typ")
     with pytest.raises(BenchError, match="SIGNOFF_RES"):
@@ -232,9 +239,7 @@ def test_a_run_folder_needs_its_corners(tmp_path: Path, monkeypatch: pytest.Monk
 
 
 def test_a_run_folder_gives_the_figures(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
-    t, cols = synth()
-    write_raw(tmp_path / "conv.raw", t, cols)
-    np.savetxt(tmp_path / "conv_op.txt", np.array([[1.0, 0.561, 1.0, 0.562]]))
+    run_folder(tmp_path)
     monkeypatch.setenv("SIGNOFF_CAP", "typ")
     monkeypatch.setenv("SIGNOFF_RES", "typ")
     monkeypatch.chdir(Path(__file__).resolve().parents[1])

@@ -16,11 +16,11 @@ from pathlib import Path
 
 import pytest
 
-from pickmixbias import benchpost, benchrun, tones
+from pickmixbias import benchpost, tones
 from pickmixbias.design import load
-from pickmixbias.emit import netlist, views
+from pickmixbias.emit import netlist
 
-from conftest import ROOT, ngspice_header, run_ngspice
+from conftest import ROOT, run_ngspice, schematic_conv_deck
 
 pytestmark = pytest.mark.ngspice
 
@@ -33,24 +33,16 @@ LONG_TRAN = "tran 0.5p 63n 59.9n"
 
 
 def conv_deck(folder: Path, extra: str = "", tran: str = BENCH_TRAN) -> str:
-    """benches/conv.sp as benchrun composes it, on the schematic netlist at typ, in its own folder."""
-    cell = load(ROOT / "designs" / "mixer.toml")
+    """The conv deck on the schematic netlist at typ, its transient set to `tran`."""
     deck = (ROOT / "benches" / "conv.sp").read_text()
     if BENCH_TRAN not in deck:
         pytest.fail(f"benches/conv.sp no longer has {BENCH_TRAN!r}")
-    folder.mkdir(parents=True, exist_ok=True)
-    schematic = folder / "cells.spice"
-    schematic.write_text(netlist.subckt(cell))
-    (folder / "conv_probes.spice").write_text(benchrun.probes_include(benchrun.core_devices(schematic.read_text())))
-    header = "\n".join([ngspice_header("typ"), ".param vdd=1.08", views.bench_include(cell, "designs/mixer.toml"), extra])
-    return benchrun.compose(deck.replace(BENCH_TRAN, tran), header, schematic)
+    cells = netlist.subckt(load(ROOT / "designs" / "mixer.toml"))
+    return schematic_conv_deck(folder, "typ", cells, extra, deck.replace(BENCH_TRAN, tran))
 
 
 def figures(folder: Path) -> dict[str, float]:
-    t, w = benchpost.read_raw(folder / "conv.raw")
-    _, op = benchpost.read_wrdata(folder / "conv_op.txt", benchpost.CONV_OP_COLUMNS)
-    cell = load(ROOT / "designs" / "mixer.toml")
-    return benchpost.conv_figures(t, w, op, 10.0, cell.c_lo.c_farad("typ") + 20e-15, cell.mirror.r_b.r_ohm("typ"))
+    return benchpost.measure_conv(folder, "typ", "typ")
 
 
 def precharge() -> str:

@@ -19,11 +19,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pickmixbias import benchpost, benchrun
+from pickmixbias import benchpost
 from pickmixbias.design import load
-from pickmixbias.emit import layout, netlist, views
+from pickmixbias.emit import layout, netlist
 
-from conftest import ROOT, ngspice_header, run_ngspice
+from conftest import ROOT, run_ngspice, schematic_conv_deck
 
 pytestmark = pytest.mark.ngspice
 
@@ -49,26 +49,18 @@ def emitter_via_counts() -> list[int]:
 
 
 def deck(folder: Path, r_each_ohm: float, r_shared_ohm: float) -> str:
+    """The conv deck at wcs on the schematic, with the emitter wiring resistors when r_each_ohm > 0."""
     cell = load(ROOT / "designs" / "mixer.toml")
-    folder.mkdir(parents=True, exist_ok=True)
     text = netlist.subckt(cell)
     if r_each_ohm > 0:
         text = re.sub(r"^(xqm(\d+)) ifout rfin vss vss", r"\1 ifout rfin ve\2 vss", text, flags=re.M)
         wires = "".join(f"rwe{i} ve{i} vsh {r_each_ohm:.6g}\n" for i in range(cell.core.units))
         text = text.replace(f".ends {cell.name}", wires + f"rwsh vsh vss {r_shared_ohm:.6g}\n.ends {cell.name}")
-    schematic = folder / "cells.spice"
-    schematic.write_text(text)
-    (folder / "conv_probes.spice").write_text(benchrun.probes_include(benchrun.core_devices(text)))
-    header = "\n".join([ngspice_header("wcs"), ".param vdd=1.08", views.bench_include(cell, "designs/mixer.toml")])
-    return benchrun.compose((ROOT / "benches" / "conv.sp").read_text(), header, schematic)
+    return schematic_conv_deck(folder, "wcs", text)
 
 
 def gmc_ms(folder: Path) -> float:
-    t, w = benchpost.read_raw(folder / "conv.raw")
-    _, op = benchpost.read_wrdata(folder / "conv_op.txt", benchpost.CONV_OP_COLUMNS)
-    cell = load(ROOT / "designs" / "mixer.toml")
-    c_f, r_b = cell.c_lo.c_farad("wcs") + 20e-15, cell.mirror.r_b.r_ohm("wcs")
-    return benchpost.conv_figures(t, w, op, 10.0, c_f, r_b)["gmc_ms"]
+    return benchpost.measure_conv(folder, "wcs", "wcs")["gmc_ms"]
 
 
 def test_each_core_emitter_has_its_via_array() -> None:

@@ -215,22 +215,24 @@ def conv_figures(
     }
 
 
-def _design_values(cap_corner: str, res_corner: str) -> tuple[float, float]:
-    """C_LO of the design at the CAP corner plus the bench's 20 fF, and R_B at the RES corner."""
+def measure_conv(run_dir: Path, cap_corner: str, res_corner: str) -> dict[str, float]:
+    """The conv figures of one run folder, with the design's C_LO (plus the bench's 20 fF) at the
+    CAP corner and its R_B at the RES corner."""
     from .design import load
 
+    t_s, w = read_raw(run_dir / "conv.raw")
+    _, op = read_wrdata(run_dir / "conv_op.txt", CONV_OP_COLUMNS)
     cell = load(DESIGN_FILE)
-    return cell.c_lo.c_farad(cap_corner) + 20e-15, cell.mirror.r_b.r_ohm(res_corner)
+    c_node_f = cell.c_lo.c_farad(cap_corner) + 20e-15
+    return conv_figures(t_s, w, op, spec_min("gmc"), c_node_f, cell.mirror.r_b.r_ohm(res_corner))
 
 
 def run_conv(run_dir: Path) -> dict[str, float]:
-    t_s, w = read_raw(run_dir / "conv.raw")
-    _, op = read_wrdata(run_dir / "conv_op.txt", CONV_OP_COLUMNS)
+    """measure_conv at the corners signoff gives the run (SIGNOFF_CAP, SIGNOFF_RES)."""
     cap, res = os.environ.get("SIGNOFF_CAP"), os.environ.get("SIGNOFF_RES")
     if not cap or not res:
         raise BenchError("SIGNOFF_CAP and SIGNOFF_RES (the corners of the run) must be set")
-    c_node_f, r_b_ohm = _design_values(cap, res)
-    return conv_figures(t_s, w, op, spec_min("gmc"), c_node_f, r_b_ohm)
+    return measure_conv(run_dir, cap, res)
 
 
 BENCHES = {"conv": run_conv}
