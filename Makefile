@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 # The package is run from this tree's src/, so that a copy of the project (signoff's faults) runs its own code.
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: install design emit views test pytest signoff bench-model
+.PHONY: install design emit views test pytest signoff bench-model fits lone
 
 install:
 	$(PYTHON) -m pip install -q -e ".[test]"
@@ -33,3 +33,17 @@ signoff: emit
 # Time a 100 x 100 (A_L, V_b) map of both models on the test fixture; a benchmark, not a test.
 bench-model:
 	$(PYTHON) -m pickmixbias.cli map tests/cases/model_fixture.toml --points 100
+
+# Fit the model to ngspice runs of the design's core (two units of Nx = 4) at each HBT corner; writes data/fits/.
+FIT_NX ?= 4
+FIT_UNITS ?= 2
+fits:
+	for corner in typ bcs wcs; do \
+	  $(PYTHON) -m pickmixbias.cli fit --corner $$corner --nx $(FIT_NX) --units $(FIT_UNITS) || exit 1; \
+	done
+
+# The model against ngspice transients of the lone device of each fit (docs/study.md, section 1).
+lone:
+	for corner in typ bcs wcs; do \
+	  $(PYTHON) -m pickmixbias.cli lone data/fits/npn13g2_nx$(FIT_NX)x$(FIT_UNITS)_$$corner.toml || exit 1; \
+	done

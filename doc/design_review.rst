@@ -23,11 +23,11 @@ cells/mixer.bench.spice, and the conv bench feeds that one value at every corner
 The naive choice, the mixer's LO-on current over the mirror ratio, is about a thousand times
 too large: the replica sees no LO, and at V_b = 0.56 V a unit of Nx = 4 carries 82 nA.
 
-Design review: the model's findings R1, R2 and R4
-=================================================
+Design review: the model's and the fitter's findings R1, R2, R4, R5 and R7
+==========================================================================
 
-The first design review found three faults in the model's plan. Each is fixed in the model
-and held by a test; the table gives the failing case, its severity, the fix and the test.
+The first design review found these faults in the plan of the model and the fitter. Each is
+fixed and held by a test; the table gives the failing case, its severity, the fix and the test.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +48,9 @@ and held by a test; the table gives the failing case, its severity, the fix and 
        printed beside it and labelled "paper".
      - tests/test_mixer.py: test_r1_refined_gmc_vanishes_with_the_lo,
        test_r1_paper_bound_gmc_under_c0k_over_a_l, test_r1_paper_gmc_keeps_converting_without_lo;
-       tests/test_device.py: test_exponential_device_closed_form. The lone-device ngspice
-       comparison belongs to the fitter and is open (part:fitter).
+       tests/test_device.py: test_exponential_device_closed_form; tests/test_fit_ngspice.py:
+       test_refined_gmc_within_2_db_of_the_lone_device (typ, V_b = 0.67, 0.70, 0.75 V,
+       A_L = 0.3 V, fit from data/fits/), and docs/study.md, section 1.2, at every corner.
    * - R2
      - gm_c(V_b) peaks, so a target has two roots or none; brentq over a wide bracket fails
        or returns the high root.
@@ -67,3 +68,23 @@ and held by a test; the table gives the failing case, its severity, the fix and 
        I_bm = 0, where C1 = I_pk/2 and C0 = I_pk/pi differ by 36 %.
      - tests/test_mixer.py: test_r4_gm_lo_matches_fft_fundamental, run on the patched copy
        by the [[fault]] c0k_for_c1k of signoff/mixer.toml.
+   * - R5
+     - At Nx = 2, V_b = 0.70 V and A_L = 0.3 V the LO peak takes the device to 6.5 to 9 mA,
+       past the card's 3 mA x Nx, and V_b + A_L past its 0.96 V; a model never held to an
+       ngspice peak can be wrong there unseen.
+     - medium
+     - The cell refuses a design past the card's range; the model's I_pk is compared once
+       with the peak of an ngspice transient of the lone device; the k fit leaves out every
+       waveform whose peak passes 3 mA x Nx.
+     - tests/test_cell.py (a case on each side of each limit); tests/test_fit_ngspice.py:
+       test_model_current_within_2_db_of_the_lone_device; tests/test_fit.py:
+       test_tran_points_outside_the_current_range_are_left_out. The sizing's Nx rule waits
+       for pickmixbias size (part:size).
+   * - R7
+     - The card's self-heating (rth x cth about 5 ns) makes a DC sweep run at a temperature
+       that follows each point's power, which the mixer, driven at 21 GHz, never sees.
+     - medium
+     - The fitter runs every sweep with selft = 0 at dtemp = rth x V_CE x I_C of a unit at
+       the design's LO-on DC current, and the fit file states it.
+     - tests/test_fit.py: test_operating_temperature_rise_closed_form,
+       test_fit_file_reads_back_as_written; the self_heating line of each file in data/fits/.

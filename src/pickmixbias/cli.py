@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # cli.py
-# Command line: emit, model, vb, map
+# Command line: emit, fit, lone, model, vb, map
 # ------------------------------------------------------------------------------
 
 """pickmixbias: sizing of an npn13G2 transconductance mixer from the model of Ball (2022)."""
@@ -15,7 +15,10 @@ from .bias import IDC_CAP_A
 from .design import DesignError, load
 from .device import ModelError
 from .fitfile import FitFileError
+from .fit import FitError
 from .kit import KitError
+from .lone import V_B_V, LoneError
+from .spice import SpiceError
 
 
 def _emit(args: argparse.Namespace) -> int:
@@ -84,6 +87,33 @@ def _map(args: argparse.Namespace) -> int:
     return 0
 
 
+def _fit(args: argparse.Namespace) -> int:
+    from . import fit
+
+    idc = args.idc if args.idc is not None else load(args.design).operating.i_dc_a
+    dtemp = fit.operating_dtemp_k(args.nx, args.units, idc, corner=args.corner)
+    setup = fit.Setup(args.corner, args.nx, args.units, dtemp)
+    result = fit.run_fit(setup, Path(args.runs) / setup.name, args.workers)
+    command = f"pickmixbias fit --corner {args.corner} --nx {args.nx} --units {args.units} --idc {idc:g}"
+    path = fit.write_fit_file(result, Path(args.out), command)
+    print(f"wrote {path}")
+    print(f"dtemp_k = {dtemp:.4g}")
+    for name, value in result.residuals.items():
+        print(f"{name} = {value:.4g}")
+    for v_b, a_l, k in result.k_points:
+        print(f"k_vb{round(v_b * 1e3)}_al{round(a_l * 1e3)} = {k:.4g}")
+    return 0
+
+
+def _lone(args: argparse.Namespace) -> int:
+    from . import fitfile, lone
+
+    params = fitfile.load(args.fit)
+    rows = lone.compare(params, Path(args.runs) / f"lone_{Path(args.fit).stem}", args.workers, tuple(args.vb))
+    print("\n".join(lone.report(rows)))
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="pickmixbias", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
@@ -91,6 +121,25 @@ def main(argv: list[str] | None = None) -> int:
     p_emit.add_argument("design", type=Path)
     p_emit.add_argument("--out", default="build", help="folder for cells/, gds/ and lef/ (default: build)")
     p_emit.set_defaults(func=_emit)
+
+    p_fit = sub.add_parser("fit", help="fit the model's parameters to ngspice runs of the kit's npn13G2 and write data/fits/")
+    p_fit.add_argument("--corner", required=True, help="HBT corner of the kit (typ, bcs or wcs)")
+    p_fit.add_argument("--nx", type=int, required=True, help="emitter multiplier of one unit (the card's Nx)")
+    p_fit.add_argument("--units", type=int, default=1, help="units in parallel (default 1)")
+    p_fit.add_argument("--idc", type=float, help="LO-on DC current of all units, A, that sets the temperature rise "
+                       "(default: the design's operating i_dc_a)")
+    p_fit.add_argument("--design", type=Path, default=Path("designs/mixer.toml"))
+    p_fit.add_argument("--out", default="data/fits", help="folder of the fit file (default data/fits)")
+    p_fit.add_argument("--runs", default="build/fit", help="folder of the ngspice runs (default build/fit)")
+    p_fit.add_argument("--workers", type=int, help="ngspice runs at once (default: the cores)")
+    p_fit.set_defaults(func=_fit)
+
+    p_lone = sub.add_parser("lone", help="compare the model with ngspice transients of the lone device a fit was made on")
+    p_lone.add_argument("fit", type=Path, help="fit file written by pickmixbias fit")
+    p_lone.add_argument("--runs", default="build/fit", help="folder of the ngspice runs (default build/fit)")
+    p_lone.add_argument("--workers", type=int, help="ngspice runs at once (default: the cores)")
+    p_lone.add_argument("--vb", type=float, nargs="+", default=list(V_B_V), help=f"DC base voltages, V (default {V_B_V})")
+    p_lone.set_defaults(func=_lone)
 
     def model_arguments(command: argparse.ArgumentParser) -> None:
         command.add_argument("fit", type=Path, help="fit file of the device (data/fits/ or tests/cases/)")
@@ -122,7 +171,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         return int(args.func(args))
-    except (DesignError, KitError, FitFileError, ModelError) as exc:
+    except (DesignError, KitError, FitFileError, ModelError, FitError, LoneError, SpiceError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
 

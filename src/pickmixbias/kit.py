@@ -1,7 +1,8 @@
 """Values read from the IHP SG13G2 kit under $PDK_ROOT, never retyped.
 
 Sources (all under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models):
-- sg13g2_hbt_mod.lib: the npn13G2 card's valid range (comment block) and Is, NF.
+- sg13g2_hbt_mod.lib: the npn13G2 card's valid range (comment block) and every term of its VBIC model;
+  cornerHBT.lib: the vbic_* factors of each HBT corner.
 - cornerRES.lib: rsh_rppd at each RES corner; resistors_mod.lib: the rppd subcircuit's geometry terms.
 - cornerCAP.lib: cap_carea at each CAP corner; capacitors_mod.lib: the cmim_core perimeter term.
 
@@ -58,24 +59,29 @@ def _read(path: Path) -> str:
     return path.read_text(errors="replace")
 
 
-_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+        ast.Pow: operator.pow}
 
 
-def _arith(expr: str) -> float:
-    """Evaluate a plain SPICE arithmetic constant such as '0.9*1.5E-15'."""
+def _arith(expr: str, names: dict[str, float] | None = None) -> float:
+    """Evaluate a SPICE arithmetic expression such as '0.9*1.5E-15' or '7.13E+00*(4/Nx)**1*vbic_re'."""
+    names = {k.lower(): v for k, v in (names or {}).items()}
     try:
         node = ast.parse(expr.strip(), mode="eval").body
     except SyntaxError as exc:
-        raise KitError(f"not a constant expression: {expr!r}") from exc
+        raise KitError(f"not an arithmetic expression: {expr!r}") from exc
 
     def ev(n: ast.AST) -> float:
         if isinstance(n, ast.Constant) and isinstance(n.value, (int, float)):
             return float(n.value)
+        if isinstance(n, ast.Name) and n.id.lower() in names:
+            return float(names[n.id.lower()])
         if isinstance(n, ast.BinOp) and type(n.op) in _OPS:
             return _OPS[type(n.op)](ev(n.left), ev(n.right))
-        if isinstance(n, ast.UnaryOp) and isinstance(n.op, ast.USub):
-            return -ev(n.operand)
-        raise KitError(f"not a constant expression: {expr!r}")
+        if isinstance(n, ast.UnaryOp) and isinstance(n.op, (ast.USub, ast.UAdd)):
+            value = ev(n.operand)
+            return -value if isinstance(n.op, ast.USub) else value
+        raise KitError(f"not an arithmetic expression of known names: {expr!r}")
 
     return ev(node)
 
@@ -135,25 +141,31 @@ def hbt_range(kit: str = KIT_NAME) -> HbtRange:
     )
 
 
-@dataclass(frozen=True)
-class HbtDc:
-    """The npn13G2 card's ideal forward DC terms for one device of emitter multiplier nx."""
-
-    is_a: float
-    nf: float
+CARD_NAMES_FIXED = {"sw_nqs": 0.0}
 
 
 @lru_cache(maxsize=None)
-def hbt_dc(nx: int, corner: str = "typ", kit: str = KIT_NAME) -> HbtDc:
-    """Is and NF of npn13G2 at a HBT corner: is = A * (Nx*0.25) * vbic_is, as the card writes it."""
+def hbt_card(nx: int, corner: str = "typ", temp_c: float = 27.0, selft: int = 1, kit: str = KIT_NAME) -> dict[str, float]:
+    """Every parameter of the npn13G2 card's VBIC model for one device of emitter multiplier nx,
+    evaluated with the corner's vbic_* factors, as the card writes them (e.g. is = 4.81E-17*(Nx*0.25)*vbic_is)."""
     _check_corner(corner)
+    section = _lib_section(_read(models_dir(kit) / "cornerHBT.lib"), f"hbt_{corner}")
+    names = {m.group(1): _arith(m.group(2)) for m in re.finditer(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", section, re.M | re.I)}
+    names.update(CARD_NAMES_FIXED, nx=float(nx), temper=float(temp_c), selft=float(selft))
     card = _read(models_dir(kit) / "sg13g2_hbt_mod.lib")
-    m_is = re.search(r"^\+\s*is\s*=\s*'([\d.eE+-]+)\*\(Nx\*0\.25\)\*vbic_is'", card, re.M)
-    m_nf = re.search(r"^\+\s*nf\s*=\s*([\d.eE+-]+)", card, re.M)
-    if not m_is or not m_nf:
-        raise KitError("npn13G2 is or nf not found in sg13g2_hbt_mod.lib")
-    vbic_is = _param(_lib_section(_read(models_dir(kit) / "cornerHBT.lib"), f"hbt_{corner}"), "vbic_is")
-    return HbtDc(is_a=float(m_is.group(1)) * nx * 0.25 * vbic_is, nf=float(m_nf.group(1)))
+    m = re.search(r"^\.model\s+npn13G2_NX_vbic\s+npn\s*$(.*?)^\s*$", card, re.M | re.S | re.I)
+    if not m:
+        raise KitError("model npn13G2_NX_vbic not found in sg13g2_hbt_mod.lib")
+    values: dict[str, float] = {}
+    for line in filter(str.strip, m.group(1).splitlines()):
+        item = re.fullmatch(r"\+\s*(\w+)\s*=\s*'?([^']+?)'?\s*", line.strip())
+        if not item:
+            raise KitError(f"npn13G2 card line not understood: {line.strip()!r}")
+        values[item.group(1).lower()] = _arith(item.group(2), names)
+    for needed in ("is", "nf", "ikf", "re", "rbx", "rbi", "cje", "cjc", "tf", "rth"):
+        if needed not in values:
+            raise KitError(f"npn13G2 card has no {needed}")
+    return values
 
 
 @dataclass(frozen=True)

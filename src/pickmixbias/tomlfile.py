@@ -11,18 +11,24 @@ from typing import Any
 
 
 def read(path: Path, what: str, sections: dict[str, tuple[str, ...]], top_keys: tuple[str, ...],
-         error: type[Exception]) -> tuple[dict[str, Any], dict[str, dict[str, Any]]]:
-    """The whole file and each named section, every key present, known and a number; else `error`."""
+         error: type[Exception], optional: dict[str, tuple[str, ...]] | None = None,
+         ) -> tuple[dict[str, Any], dict[str, dict[str, Any]]]:
+    """The whole file and each named section, every key present, known and a number; else `error`.
+
+    A section of `optional` may be left out; where it is there, it is held to the same rules.
+    """
+    optional = optional or {}
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError as exc:
         raise error(f"{path}: no such {what}") from exc
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
         raise error(f"{path}: not valid TOML: {exc}") from exc
-    unknown = sorted(set(data) - set(sections) - set(top_keys))
+    unknown = sorted(set(data) - set(sections) - set(optional) - set(top_keys))
     if unknown:
         raise error(f"{path}: unknown sections or keys {unknown}")
-    return data, {name: _section(data, name, keys, path, error) for name, keys in sections.items()}
+    present = {**sections, **{name: keys for name, keys in optional.items() if name in data}}
+    return data, {name: _section(data, name, keys, path, error) for name, keys in present.items()}
 
 
 def _section(data: dict[str, Any], name: str, keys: tuple[str, ...], path: Path,

@@ -1,0 +1,148 @@
+# ------------------------------------------------------------------------------
+# lone.py
+# The model against a lone npn13G2 transient in ngspice
+# ------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import device, fit, mixer, spice, tones
+from .fitfile import ModelParams
+
+V_B_V = (0.67, 0.70, 0.75)
+A_L_V = 0.3
+A_R_V = 1e-3
+SETTLE_S = 0.5e-9          # the base is voltage-driven and self-heating is off: a few LO periods settle it
+# Design review R1: the refined gm_c within 2 dB of the lone device.
+GMC_LIMIT_DB = 2.0
+
+
+class LoneError(RuntimeError):
+    """A comparison that can't be made."""
+
+
+def setup_of(params: ModelParams) -> fit.Setup:
+    """The device a fit file was fitted on."""
+    if params.corner is None or params.device is None:
+        raise LoneError(f"{params.source}: not a fit of pickmixbias fit (no corner or [device])")
+    d = params.device
+    return fit.Setup(params.corner, int(d["nx"]), int(d["units"]), d["dtemp_k"], params.gp.vce_v)
+
+
+def run(setup: fit.Setup, index: int, v_b_v: float) -> spice.Run:
+    """LO and RF as cosines on the base, collector at V_CE; one 1 ns window after the settling."""
+    step = tones.STEP_S
+    stop = SETTLE_S + tones.WINDOW_S
+    return spice.Run(f"lone{index}", (
+        f"lone: npn13G2 at V_b = {v_b_v:.6g} V, A_L = {A_L_V} V, A_R = {A_R_V} V\n"
+        f"{setup.device_lines()}\n"
+        f"vlo b rf dc {v_b_v:.6g} sin({v_b_v:.6g} {A_L_V} {tones.F_LO_HZ:.6g} 0 0 90)\n"
+        f"vrf rf 0 dc 0 sin(0 {A_R_V} {tones.F_RF_HZ:.6g} 0 0 90)\n"
+        f"vc c 0 dc {setup.vce_v}\n"
+        ".control\n"
+        f"tran {step:.6g} {stop + step:.9g} {SETTLE_S - step:.9g} {step:.6g}\n"
+        "linearize v(b) i(vc)\n"
+        "wrdata lone.txt v(b) i(vc)\n"
+        ".endc\n.end\n"
+    ), ("lone.txt",))
+
+
+@dataclass(frozen=True)
+class Figures:
+    """One bias point: DC, peak and LO fundamental of the collector terminal current, and gm_c."""
+
+    idc_a: float
+    ipk_a: float
+    c1_a: float
+    gmc_s: float
+
+
+def measure(folder: Path) -> Figures:
+    """The figures of one ngspice run: the 1 ns window that ends the run."""
+    data = fit.read_table(Path(folder) / "lone.txt", 4)
+    n = tones.samples_per_window()
+    if data.shape[0] < n + 1:
+        raise LoneError(f"{folder}: {data.shape[0]} samples, need {n + 1}")
+    window = data[-n - 1 : -1]
+    if not np.allclose(np.diff(window[:, 0]), tones.STEP_S, rtol=1e-3, atol=0):
+        raise LoneError(f"{folder}: samples are not uniform at {tones.STEP_S} s")
+    v_b, i_c = window[:, 1], -window[:, 3]
+    phasor = lambda x, f: complex(2.0 * np.fft.rfft(x)[tones.bin_of(f)] / x.size)
+    a_r = abs(phasor(v_b, tones.F_RF_HZ))
+    a_l = abs(phasor(v_b, tones.F_LO_HZ))
+    if abs(a_l / A_L_V - 1) > 1e-3 or abs(a_r / A_R_V - 1) > 1e-3:
+        raise LoneError(f"{folder}: the base carries A_L = {a_l:.4g} V and A_R = {a_r:.4g} V, not the deck's")
+    return Figures(
+        idc_a=float(np.mean(i_c)),
+        ipk_a=float(np.max(i_c)),
+        c1_a=abs(phasor(i_c, tones.F_LO_HZ)),
+        gmc_s=abs(phasor(i_c, tones.F_IF_HZ)) / a_r,
+    )
+
+
+def model(params: ModelParams, v_b_v) -> tuple[list[Figures], list[Figures]]:
+    """The refined and the paper's figures at each V_b, A_L = A_L_V.
+
+    The refined model's terminal current is its transport current less the B-C charge current
+    along its own periodic solution, as ngspice's collector current is.
+    """
+    v_b = np.asarray(v_b_v, dtype=float)
+    a_l = np.full_like(v_b, A_L_V)
+    solution = device.lo_periodic(params.gp, v_b, a_l, tones.F_LO_HZ)
+    j = device.junction(params.gp, solution.v_be_v)
+    terminal = solution.ic_a - fit.periodic_derivative(j.q_bc_c, tones.F_LO_HZ)
+    steps = terminal.shape[-1]
+    c1 = 2.0 * np.abs(np.mean(terminal * np.exp(-2j * math.pi * np.arange(steps) / steps), axis=-1))
+    gmc = mixer.gmc_refined(solution)
+    wave = mixer.paper_wave(params, a_l, v_b, solution)
+    gmc_paper = mixer.gmc_paper(wave, a_l)
+    refined = [Figures(float(solution.i_dc_a[i]), float(device.periodic_peak(terminal[i])), float(c1[i]), float(gmc[i]))
+               for i in range(v_b.size)]
+    paper = [Figures(float(wave.c0k()[i]), float(wave.i_pk_a[i]), float(wave.c1k()[i]), float(gmc_paper[i]))
+             for i in range(v_b.size)]
+    return refined, paper
+
+
+@dataclass(frozen=True)
+class Row:
+    v_b_v: float
+    ngspice: Figures
+    refined: Figures
+    paper: Figures
+
+    def error_db(self, name: str, which: str = "refined") -> float:
+        ours = getattr(getattr(self, which), name)
+        theirs = getattr(self.ngspice, name)
+        if ours <= 0 or theirs <= 0:
+            return math.inf
+        return 20.0 * math.log10(ours / theirs)
+
+
+def compare(params: ModelParams, workdir: Path, workers: int | None = None,
+            v_b_v: tuple[float, ...] = V_B_V) -> list[Row]:
+    setup = setup_of(params)
+    results = spice.run_batch([run(setup, i, v) for i, v in enumerate(v_b_v)], workdir, workers)
+    measured = [measure(results[f"lone{i}"].folder) for i in range(len(v_b_v))]
+    refined, paper = model(params, v_b_v)
+    return [Row(v, m, r, p) for v, m, r, p in zip(v_b_v, measured, refined, paper)]
+
+
+def report(rows: list[Row]) -> list[str]:
+    """`name = number` lines, one group a bias point."""
+    lines = []
+    for row in rows:
+        tag = f"vb{round(row.v_b_v * 1e3)}"
+        for source in ("ngspice", "refined", "paper"):
+            figures = getattr(row, source)
+            lines += [f"{tag}_{source}_idc_ma = {figures.idc_a * 1e3:.4g}",
+                      f"{tag}_{source}_ipk_ma = {figures.ipk_a * 1e3:.4g}",
+                      f"{tag}_{source}_c1_ma = {figures.c1_a * 1e3:.4g}",
+                      f"{tag}_{source}_gmc_ms = {figures.gmc_s * 1e3:.4g}"]
+        lines += [f"{tag}_refined_gmc_error_db = {row.error_db('gmc_s'):.3f}",
+                  f"{tag}_paper_gmc_error_db = {row.error_db('gmc_s', 'paper'):.3f}"]
+    return lines

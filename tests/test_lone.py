@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------
+# test_lone.py
+# Measurement of the lone-device runs on closed-form waveforms
+# ------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pickmixbias import fit, lone, tones
+
+
+def write_run(folder: Path, a_l_v: float = lone.A_L_V, ic_if_a: float = 20e-6) -> Path:
+    n = tones.samples_per_window()
+    t = lone.SETTLE_S - tones.STEP_S + np.arange(n + 3) * tones.STEP_S
+    w = lambda f: 2 * math.pi * f * t
+    v_b = 0.7 + a_l_v * np.cos(w(tones.F_LO_HZ)) + lone.A_R_V * np.cos(w(tones.F_RF_HZ))
+    i_c = 1e-3 + 2e-3 * np.cos(w(tones.F_LO_HZ)) + ic_if_a * np.cos(w(tones.F_IF_HZ) + 0.4)
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "lone.txt", np.column_stack([t, v_b, t, -i_c]))
+    return folder
+
+
+def test_figures_of_known_tones(tmp_path: Path) -> None:
+    got = lone.measure(write_run(tmp_path / "run"))
+    assert got.idc_a == pytest.approx(1e-3, rel=1e-6)
+    assert got.c1_a == pytest.approx(2e-3, rel=1e-6)
+    assert got.gmc_s == pytest.approx(20e-6 / lone.A_R_V, rel=1e-6)
+    assert got.ipk_a == pytest.approx(3e-3 + 20e-6, rel=1e-3)
+
+
+def test_a_base_off_the_deck_amplitude_fails(tmp_path: Path) -> None:
+    with pytest.raises(lone.LoneError, match="A_L"):
+        lone.measure(write_run(tmp_path / "run", a_l_v=1.01 * lone.A_L_V))
+
+
+def test_a_missing_run_fails(tmp_path: Path) -> None:
+    with pytest.raises(fit.FitError, match="missing"):
+        lone.measure(tmp_path / "none")
+
+
+def test_error_db_sense_and_a_zero() -> None:
+    figures = lambda g: lone.Figures(1e-3, 2e-3, 1e-3, g)
+    row = lone.Row(0.7, figures(10e-3), figures(20e-3), figures(0.0))
+    assert row.error_db("gmc_s") == pytest.approx(20 * math.log10(2))
+    assert row.error_db("gmc_s", "paper") == math.inf
+
+
+def test_a_fit_file_without_its_device_is_refused() -> None:
+    from conftest import ROOT
+    from pickmixbias import fitfile
+
+    with pytest.raises(lone.LoneError, match="not a fit"):
+        lone.setup_of(fitfile.load(ROOT / "tests" / "cases" / "model_fixture.toml"))
