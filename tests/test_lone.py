@@ -56,3 +56,11 @@ def test_a_fit_file_without_its_device_is_refused() -> None:
 
     with pytest.raises(lone.LoneError, match="not a fit"):
         lone.setup_of(fitfile.load(ROOT / "tests" / "cases" / "model_fixture.toml"))
+
+
+def test_the_self_heating_run_keeps_the_card_thermal_network_and_settles_longer() -> None:
+    setup = lone.fit.Setup("typ", 4, 2, dtemp_k=1.0)
+    plain, heated = lone.run(setup, 0, 0.57), lone.run(setup, 0, 0.57, self_heating=True)
+    assert "selft=0 dtemp=1" in plain.deck and "selft=1 dtemp=0" in heated.deck
+    assert f"{lone.SETTLE_S - tones.STEP_S:.9g}" in plain.deck
+    assert f"{lone.SETTLE_SELF_HEATING_S - tones.STEP_S:.9g}" in heated.deck

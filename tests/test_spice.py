@@ -25,7 +25,8 @@ print v(a)
 
 
 def test_chatter_and_figures_are_read() -> None:
-    log = "\nNote: No compatibility mode selected!\nCircuit: x\nNo. of Data Rows : 1\nv(a) = 1.500000e+00\n"
+    log = ("\nNote: No compatibility mode selected!\nCircuit: x\n Reference value :  3.99996e-08\n"
+           "No. of Data Rows : 1\nv(a) = 1.500000e+00\n")
     assert spice.read_log(log, "r") == {"v(a)": 1.5}
 
 

@@ -109,7 +109,8 @@ def _lone(args: argparse.Namespace) -> int:
     from . import fitfile, lone
 
     params = fitfile.load(args.fit)
-    rows = lone.compare(params, Path(args.runs) / f"lone_{Path(args.fit).stem}", args.workers, tuple(args.vb))
+    rows = lone.compare(params, Path(args.runs) / f"lone_{Path(args.fit).stem}", args.workers, tuple(args.vb),
+                        args.self_heating)
     print("\n".join(lone.report(rows)))
     return 0
 
@@ -139,6 +140,8 @@ def main(argv: list[str] | None = None) -> int:
     p_lone.add_argument("--runs", default="build/fit", help="folder of the ngspice runs (default build/fit)")
     p_lone.add_argument("--workers", type=int, help="ngspice runs at once (default: the cores)")
     p_lone.add_argument("--vb", type=float, nargs="+", default=list(V_B_V), help=f"DC base voltages, V (default {V_B_V})")
+    p_lone.add_argument("--self-heating", action="store_true",
+                        help="run ngspice with the card's self-heating, as in the block, instead of at the fit's temperature")
     p_lone.set_defaults(func=_lone)
 
     def model_arguments(command: argparse.ArgumentParser) -> None:

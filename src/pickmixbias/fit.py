@@ -100,14 +100,16 @@ class Setup:
         return f"npn13g2_nx{self.nx}x{self.units}_{self.corner}"
 
     def card(self) -> dict[str, float]:
-        return kit.hbt_card(self.nx, self.corner, self.temp_c + self.dtemp_k)
+        # the card's temper is the circuit's temperature; dtemp acts inside the device
+        return kit.hbt_card(self.nx, self.corner, self.temp_c)
 
-    def device_lines(self) -> str:
-        """The kit's corner library and the units, each with its self-heating off at the fit's temperature."""
+    def device_lines(self, self_heating: bool = False) -> str:
+        """The kit's corner library and the units, each with its self-heating off at the fit's
+        temperature, or, for a comparison, with the card's own self-heating as in the block."""
         kit.hbt_card(self.nx, self.corner)  # fails on a corner the kit does not have
+        thermal = "selft=1 dtemp=0" if self_heating else f"selft=0 dtemp={self.dtemp_k:.6g}"
         lines = [f".lib {kit.models_dir() / 'cornerHBT.lib'} hbt_{self.corner}", f".temp {self.temp_c:g}"]
-        lines += [f"xq{i} c b 0 0 npn13G2 Nx={self.nx} selft=0 dtemp={self.dtemp_k:.6g}"
-                  for i in range(1, self.units + 1)]
+        lines += [f"xq{i} c b 0 0 npn13G2 Nx={self.nx} {thermal}" for i in range(1, self.units + 1)]
         return "\n".join(lines)
 
 
@@ -376,18 +378,21 @@ def _saturated(p: GpParams, vbe_v: float, vbc_v: float) -> tuple[float, float]:
     return float(j.ic_a[0] - i_r / j.nqb[0]), float(j.ib_a[0])
 
 
-def fit_rc(saturation: Sweep, p: GpParams, scale: float) -> tuple[float, float]:
-    """RC by least squares on I_C over the knee of the output sweep."""
+def saturation_errors(saturation: Sweep, p: GpParams) -> np.ndarray:
+    """Model less ngspice I_C over the knee of the output sweep, relative to the sweep's largest I_C."""
     keep = _enough(_select(saturation.v, *SATURATION_FIT_VCE_V), "saturation sweep")
-    vce, ic = saturation.v[keep], saturation.ic[keep]
+    ic = saturation.ic[keep]
+    return (saturation_current(p, saturation.fixed_v, saturation.v[keep], p.rc_ohm) - ic) / np.max(ic)
 
-    def residual(x: np.ndarray) -> np.ndarray:
-        return (saturation_current(p, saturation.fixed_v, vce, x[0]) - ic) / np.max(ic)
 
-    result = optimize.least_squares(residual, [10.0 / scale], bounds=([0.0], [500.0 / scale]), max_nfev=DC_EVALUATIONS)
+def fit_rc(saturation: Sweep, p: GpParams, scale: float) -> float:
+    """RC by least squares on I_C over the knee of the output sweep."""
+    result = optimize.least_squares(
+        lambda x: saturation_errors(saturation, dataclasses.replace(p, rc_ohm=x[0])),
+        [10.0 / scale], bounds=([0.0], [500.0 / scale]), max_nfev=DC_EVALUATIONS)
     if result.status <= 0:
         raise FitError(f"RC fit did not converge: {result.message}")
-    return float(result.x[0]), float(np.sqrt(np.mean(result.fun ** 2)))
+    return float(result.x[0])
 
 
 # ==============================================================================
@@ -696,12 +701,11 @@ def fit_runs(runs: Runs, setup: Setup, card: dict[str, float]) -> Fit:
     # RC enters the AC network and RE, RB the saturation sweep: alternate, a fixed number of passes
     for _ in range(RC_PASSES):
         p, residuals = fit_joint(runs, p, ic_max, scale)
-        rc, saturation_rms = fit_rc(runs.saturation, p, scale)
-        p = dataclasses.replace(p, rc_ohm=rc)
+        p = dataclasses.replace(p, rc_ohm=fit_rc(runs.saturation, p, scale))
     p, residuals = fit_joint(runs, p, ic_max, scale)
-    residuals["saturation_rms"] = saturation_rms
+    residuals["saturation_rms"] = float(np.sqrt(np.mean(saturation_errors(runs.saturation, p) ** 2)))
 
-    # the card is valid up to its stated current; points whose peak passes it are left out
+    # the card is valid up to its stated current, and under the mixer's peaks the k fit is not needed
     inside = tuple(pt for pt in runs.tran if TRAN_MIN_PEAK_PER_NX_A * scale <= np.max(pt.ic_a) <= ic_max)
     shape, wave, best = fit_shape(inside, p)
     residuals.update(wave)
@@ -743,7 +747,8 @@ def fit_file_text(result: Fit, command: str) -> str:
         f"# V_CE = {s.vce_v:g} V, {s.temp_c:g} C plus the operating temperature rise.",
         "# Fitted: Is, NF (ideal region), VAF (output sweep), IKF, RE, BF, CJE, CJC, TF, XTF, ITF, RB (one",
         "# least-squares fit of the Gummel sweep and of Y11, Y12, Y21 from 1 to 40 GHz), RC (saturation",
-        "# sweep; the model lumps RC into vce_v), m and f (collector waveforms at 21 GHz).",
+        "# sweep, alternated with that fit; the model lumps RC into vce_v), m and f (collector waveforms",
+        "# at 21 GHz).",
         f"# Taken from the card, which the runs do not determine: {card_taken}; NR is set to NF.",
         f'about = "npn13G2, {s.units} x Nx = {s.nx}, hbt_{s.corner}, fitted to ngspice"',
         f'source = "{result.params.source}"',

@@ -18,6 +18,7 @@ V_B_V = (0.67, 0.70, 0.75)
 A_L_V = 0.3
 A_R_V = 1e-3
 SETTLE_S = 0.5e-9          # the base is voltage-driven and self-heating is off: a few LO periods settle it
+SETTLE_SELF_HEATING_S = 40e-9   # about eight times the card's rth x cth (5.2 ns at Nx = 4)
 # Design review R1: the refined gm_c within 2 dB of the lone device.
 GMC_LIMIT_DB = 2.0
 
@@ -34,18 +35,19 @@ def setup_of(params: ModelParams) -> fit.Setup:
     return fit.Setup(params.corner, int(d["nx"]), int(d["units"]), d["dtemp_k"], params.gp.vce_v)
 
 
-def run(setup: fit.Setup, index: int, v_b_v: float) -> spice.Run:
+def run(setup: fit.Setup, index: int, v_b_v: float, self_heating: bool = False) -> spice.Run:
     """LO and RF as cosines on the base, collector at V_CE; one 1 ns window after the settling."""
     step = tones.STEP_S
-    stop = SETTLE_S + tones.WINDOW_S
+    settle = SETTLE_SELF_HEATING_S if self_heating else SETTLE_S
+    stop = settle + tones.WINDOW_S
     return spice.Run(f"lone{index}", (
         f"lone: npn13G2 at V_b = {v_b_v:.6g} V, A_L = {A_L_V} V, A_R = {A_R_V} V\n"
-        f"{setup.device_lines()}\n"
+        f"{setup.device_lines(self_heating)}\n"
         f"vlo b rf dc {v_b_v:.6g} sin({v_b_v:.6g} {A_L_V} {tones.F_LO_HZ:.6g} 0 0 90)\n"
         f"vrf rf 0 dc 0 sin(0 {A_R_V} {tones.F_RF_HZ:.6g} 0 0 90)\n"
         f"vc c 0 dc {setup.vce_v}\n"
         ".control\n"
-        f"tran {step:.6g} {stop + step:.9g} {SETTLE_S - step:.9g} {step:.6g}\n"
+        f"tran {step:.6g} {stop + step:.9g} {settle - step:.9g} {step:.6g}\n"
         "linearize v(b) i(vc)\n"
         "wrdata lone.txt v(b) i(vc)\n"
         ".endc\n.end\n"
@@ -124,9 +126,10 @@ class Row:
 
 
 def compare(params: ModelParams, workdir: Path, workers: int | None = None,
-            v_b_v: tuple[float, ...] = V_B_V) -> list[Row]:
+            v_b_v: tuple[float, ...] = V_B_V, self_heating: bool = False) -> list[Row]:
+    """ngspice at the fit's temperature (or with the card's self-heating) against the model at each V_b."""
     setup = setup_of(params)
-    results = spice.run_batch([run(setup, i, v) for i, v in enumerate(v_b_v)], workdir, workers)
+    results = spice.run_batch([run(setup, i, v, self_heating) for i, v in enumerate(v_b_v)], workdir, workers)
     measured = [measure(results[f"lone{i}"].folder) for i in range(len(v_b_v))]
     refined, paper = model(params, v_b_v)
     return [Row(v, m, r, p) for v, m, r, p in zip(v_b_v, measured, refined, paper)]

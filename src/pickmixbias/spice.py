@@ -29,6 +29,7 @@ CHATTER = [re.compile(p) for p in (
     r"Doing analysis at TEMP = [-+\d.]+ and TNOM = [-+\d.]+",
     r"Using SPARSE 1\.3 as Direct Linear Solver",
     r"No\. of Data Rows : \d+",
+    r"Reference value : +[-+\d.eE]+",    # progress of a long transient
 )]
 FIGURE = re.compile(r"([A-Za-z_][\w.()\[\]]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 

@@ -31,7 +31,7 @@ tests/cases/model_fixture.toml is an own test fixture of the model's tests, not 
 | `pickmixbias vb FIT --al 0.3 --gmc 10e-3` | the V_b of the refined model for a target gm_c, under the 3 mA DC cap, with Eq. 34 as printed and as derived beside it; exit 2 when the target is out of reach |
 | `pickmixbias map FIT` | the time of an (A_L, V_b) map of both models |
 | `pickmixbias fit --corner typ --nx 4 --units 2` | runs ngspice on the kit's npn13G2 (build/fit/) and writes data/fits/npn13g2_nx4x2_typ.toml; `make fits` does the three corners |
-| `pickmixbias lone FIT` | DC, I_pk, C1 and gm_c of the model against an ngspice transient of the lone device of a fit, at V_b = 0.67, 0.70 and 0.75 V, A_L = 0.3 V; `make lone` does the three corners |
+| `pickmixbias lone FIT` | DC, I_pk, C1 and gm_c of the model against an ngspice transient of the lone device of a fit, at V_b = 0.67, 0.70 and 0.75 V (or `--vb`), A_L = 0.3 V, at the fit's temperature (or `--self-heating`); `make lone` does the three corners |
 
 Every figure names the model that made it: "refined" (gm_c = g1/2 along the periodic solution, the default) or "paper" (Eqs. 18 to 33).
 `make bench-model` (A_L from 0.05 to 0.5 V, V_b from 0.35 to 0.75 V, the test fixture; run 2026-12-23 00:32 on one core of this machine, otherwise idle) gives both models' 10,000 points in 1.17 s, of which the periodic solution that both share takes 1.15 s. The aim of well under a second for such a map is not met. One point takes about 0.1 s, and `pickmixbias vb` about 2 s.
