@@ -28,7 +28,7 @@ def test_y_parameters_match_ngspice_on_the_same_gummel_poon_device(tmp_path: Pat
     points = tuple(fit.read_ac(tmp_path / f"ac{i}", v) for i, v in enumerate(biases))
     truth = fit.GpParams(**generate.TRUTH, temp_c=27.0, vce_v=0.8)
     u, vbc = fit.operating_points(truth, points)
-    y = fit.y_parameters(truth, truth.rc_ohm, fit.small_signal(truth, u, vbc), points[0].f_hz)
+    y = fit.y_parameters(truth, fit.small_signal(truth, u, vbc), points[0].f_hz)
     for i, point in enumerate(points):
         error = np.max(np.abs(y[:, i] - point.y) / np.abs(point.y))
         assert error < 2e-3, f"bias {point.vbe_v} V ({point.ic_a * 1e3:.2f} mA): {error:.2%}"

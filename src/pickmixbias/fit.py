@@ -348,7 +348,7 @@ def dc_ranges(gummel: Sweep, ic_max_a: float, scale: float) -> tuple[np.ndarray,
     return keep_c, keep_b
 
 
-def saturation_current(p: GpParams, vbe_v: float, vce_v: np.ndarray, rc_ohm: float) -> np.ndarray:
+def saturation_current(p: GpParams, vbe_v: float, vce_v: np.ndarray) -> np.ndarray:
     """Collector current at an external (V_BE, V_CE) with RB, RE and RC, both junctions free."""
     out = np.empty_like(vce_v)
     u, w = vbe_v - 0.05, vbe_v - 0.05 - float(vce_v[0])
@@ -359,7 +359,7 @@ def saturation_current(p: GpParams, vbe_v: float, vce_v: np.ndarray, rc_ohm: flo
             ic, ib = _saturated(p, vbe_i, vbc_i)
             return np.array([
                 vbe_v - vbe_i - p.rb_ohm * ib - p.re_ohm * (ic + ib),
-                vce - (vbe_i - vbc_i) - rc_ohm * ic - p.re_ohm * (ic + ib),
+                vce - (vbe_i - vbc_i) - p.rc_ohm * ic - p.re_ohm * (ic + ib),
             ])
 
         solution, info, ok, message = optimize.fsolve(equations, [u, w], full_output=True, xtol=1e-12, maxfev=400)
@@ -382,7 +382,7 @@ def saturation_errors(saturation: Sweep, p: GpParams) -> np.ndarray:
     """Model less ngspice I_C over the knee of the output sweep, relative to the sweep's largest I_C."""
     keep = _enough(_select(saturation.v, *SATURATION_FIT_VCE_V), "saturation sweep")
     ic = saturation.ic[keep]
-    return (saturation_current(p, saturation.fixed_v, saturation.v[keep], p.rc_ohm) - ic) / np.max(ic)
+    return (saturation_current(p, saturation.fixed_v, saturation.v[keep]) - ic) / np.max(ic)
 
 
 def fit_rc(saturation: Sweep, p: GpParams, scale: float) -> float:
@@ -441,7 +441,7 @@ def _junction_at(p: GpParams, vbe_v: np.ndarray, vbc_v: np.ndarray) -> device.Ju
 B, C, BI, CI, EI = range(5)
 
 
-def y_parameters(p: GpParams, rc_ohm: float, ss: SmallSignal, f_hz: np.ndarray) -> np.ndarray:
+def y_parameters(p: GpParams, ss: SmallSignal, f_hz: np.ndarray) -> np.ndarray:
     """Y11, Y12, Y21, Y22 of the Gummel-Poon device with RB, RC and RE, emitter grounded.
 
     Shapes: ss terms (biases,), f (frequencies,); result (4, biases, frequencies).
@@ -468,7 +468,7 @@ def y_parameters(p: GpParams, rc_ohm: float, ss: SmallSignal, f_hz: np.ndarray) 
 
     col = lambda x: np.asarray(x)[:, None]
     conductance(B, BI, 1.0 / max(p.rb_ohm, MIN_RESISTANCE_OHM))
-    conductance(C, CI, 1.0 / max(rc_ohm, MIN_RESISTANCE_OHM))
+    conductance(C, CI, 1.0 / max(p.rc_ohm, MIN_RESISTANCE_OHM))
     conductance(EI, None, 1.0 / max(p.re_ohm, MIN_RESISTANCE_OHM))
     branch(BI, EI, BI, EI, col(ss.gbe) + w * col(ss.cbe_be))
     branch(BI, EI, BI, CI, w * col(ss.cbe_bc))
@@ -506,7 +506,7 @@ def measured_y(points: tuple[AcPoint, ...]) -> np.ndarray:
 
 def model_y(p: GpParams, points: tuple[AcPoint, ...]) -> np.ndarray:
     u, vbc = operating_points(p, points)
-    return y_parameters(p, p.rc_ohm, small_signal(p, u, vbc), points[0].f_hz)[list(FITTED_Y)]
+    return y_parameters(p, small_signal(p, u, vbc), points[0].f_hz)[list(FITTED_Y)]
 
 
 # The joint fit: GpParams field -> fitted on a log scale; bounds per unit of total Nx (currents,
