@@ -34,9 +34,9 @@ signoff: emit
 bench-model:
 	$(PYTHON) -m pickmixbias.cli map tests/cases/model_fixture.toml --points 100
 
-# Fit the model to ngspice runs of the design's core (two units of Nx = 4) at each HBT corner; writes data/fits/.
-FIT_NX ?= 4
-FIT_UNITS ?= 2
+# Fit the model to ngspice runs of the design's core (eight units of Nx = 1) at each HBT corner; writes data/fits/
+FIT_NX ?= 1
+FIT_UNITS ?= 8
 fits:
 	for corner in typ bcs wcs; do \
 	  $(PYTHON) -m pickmixbias.cli fit --corner $$corner --nx $(FIT_NX) --units $(FIT_UNITS) || exit 1; \

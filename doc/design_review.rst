@@ -88,3 +88,68 @@ fixed and held by a test; the table gives the failing case, its severity, the fi
        the design's LO-on DC current, and the fit file states it.
      - tests/test_fit.py: test_operating_temperature_rise_closed_form,
        test_fit_file_reads_back_as_written; the self_heating line of each file in data/fits/.
+
+Design review: the bias loop's findings R8 to R11
+=================================================
+
+The second round of the design review found these faults in the changed plan of the bias. R8 is
+the first round's budget finding, counted again for the loop. "Extracted run" below is
+`signoff run signoff/mixer.toml` of 2026-12-23 04:33; "schematic run" is
+`signoff sim signoff/mixer.toml conv --schematic` and `... loop --schematic` of 2026-12-23
+03:44 to 03:57.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - The simulation budget was never counted; the loop makes every conv run longer.
+     - medium
+     - Budget counted in simulated ns of extracted netlist, with one extracted conv run timed
+       before the counts were fixed: 100 ns, 126 s of CPU time, alone on one thread
+       (2026-12-23 03:58). CI runs conv at 3 corners, at 2 temperatures of each corner and
+       on 40 samples, the loop bench at 3 corners and 2 source capacitances, and the gmc fault
+       at 3 corners.
+     - docs/sizing.md, section 7: 49 conv runs of 100 ns at 81 s each, 3 more in the fault,
+       6 loop runs of 230 ns at 100 s each, 9 schematic runs in pytest; about 87 CPU-minutes,
+       about 44 min on 2 cores. The extracted run took 18 min on 8 cores.
+   * - R9
+     - The loop's stability depends on capacitance outside the block: a second pole at R_B
+       times the capacitance at rfin, which is the DC block or the LO driver.
+     - high
+     - The loop's output is a current (M3 up, M4 down) into the rfin node, so that node
+       integrates; a zero (R_Z, 2.2 kOhm, in series with C_INT, 8.4 pF) gives the phase
+       back. The datasheet states 1 pF to 10 pF at rfin. bias_settled takes its time constant
+       from the loop_tau row, which the loop bench holds with the measured envelope of V_b.
+     - Rows loop_overshoot (<= 25 %) and loop_tau (<= 20 ns) at 1 pF and 10 pF, 3 corners.
+       Schematic run: overshoot 10.7 to 19.9 %, envelope 1.4 to 12.6 ns. Extracted run:
+       overshoot 9.4 to 21.8 %, envelope 1.5 to 12.3 ns (docs/sizing.md, section 6.2).
+       tests/test_benchpost.py holds the figures to first- and second-order responses of
+       known overshoot and time constant; tests/test_loop_bench.py holds the V_b step to two
+       conv runs at iref and 1.05 iref.
+   * - R10
+     - The CI budget was counted before the loop existed; an LO switched on at once empties
+       C_INT, which then refills at iref / C_INT for about 100 ns.
+     - medium
+     - Benches ramp the LO from 0 over 20 ns (conv) or 40 ns (loop). M4 pulls vbias down
+       while the LO turns on, so the loop tracks it and nint stays near 0.55 V. conv reads
+       its windows from 96.9 ns.
+     - The timed extracted conv run (R8). tests/test_conv_bench.py: a run cut at 35 ns is
+       refused as unsettled; the 100 ns run agrees with a 140 ns run within 0.5 mV of V_b
+       and 1 % of gm_c.
+   * - R11
+     - The LO-on mirror magnifies unmatched emitter resistance: 1 Ohm at wcs and 85 C takes
+       10.5 mS under 10 mS.
+     - medium
+     - The same emitter strap on every unit, replica included (33 Via2 each, 0.30 Ohm), into
+       a Metal3 vss plane of about 5 mOhm shared return; conv prints the DC current over iref
+       against the drawn ratio, with the rows mirror_ratio and mirror_ratio_temp (<= 10 %).
+     - tests/test_layout.py: every unit's strap is identical. tests/test_npn_wiring.py,
+       schematic at wcs and 85 C: gm_c 13.18 mS bare, 13.11 mS with the straps, 11.99 mS
+       with 1 Ohm of core-only return (DC over iref 7.57 against 8.04). Extracted run: DC over
+       iref 8.00 to 8.08 against the drawn 8, rows mirror_ratio and mirror_ratio_temp met.

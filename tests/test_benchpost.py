@@ -1,7 +1,11 @@
-"""The conv post script on synthetic waveforms of known figures: limits on both sides, bad input."""
+# ------------------------------------------------------------------------------
+# test_benchpost.py
+# Post scripts on synthetic waveforms of known figures
+# ------------------------------------------------------------------------------
 
 from __future__ import annotations
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -9,12 +13,16 @@ import numpy as np
 import pytest
 
 from pickmixbias import benchpost, tones
-from pickmixbias.benchpost import BenchError, conv_figures, read_raw, read_wrdata
+from pickmixbias.benchpost import BenchError, ConvSetup, conv_figures, loop_figures, read_raw, read_wrdata
 
 N = tones.samples_per_window()
 C_NODE_F = 316e-15
 R_IF_OHM = 317.0
 R_B_OHM = 1065.0
+IREF_A = 92e-6
+RATIO = 8.0
+TAU_S = 20e-9
+SETUP = ConvSetup(gmc_min_ms=10.0, c_if_node_f=C_NODE_F, r_b_ohm=R_B_OHM, iref_a=IREF_A, mirror_ratio=RATIO, tau_s=TAU_S)
 
 
 def synth(
@@ -25,6 +33,7 @@ def synth(
     idc_step: float = 0.0,
     vb_v: float = 0.56,
     vb_step_v: float = 0.0,
+    v_iref_v: float = 0.55,
 ) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Three windows plus one sample; each window steps the DC current and V_b by the given amounts."""
     t = np.arange(3 * N + 1) * tones.STEP_S + 30e-9
@@ -42,6 +51,7 @@ def synth(
     ib = np.full(t.size, idc_a / 800)
     cols = {
         "v(rfin)": v_rfin, "v(ifout)": v_ifout, "v(xdut.vbias)": np.full(t.size, vb_v + 1e-3), "i(vdd)": i_vdd,
+        "v(iref)": np.full(t.size, v_iref_v), "v(vdd)": np.full(t.size, 1.08),
         "i(@q.xdut.xqm0.qnpn13g2[ic])": ic / 2, "i(@q.xdut.xqm1.qnpn13g2[ic])": ic / 2,
         "i(@q.xdut.xqm0.qnpn13g2[ib])": ib / 2, "i(@q.xdut.xqm1.qnpn13g2[ib])": ib / 2,
     }
@@ -53,7 +63,7 @@ OP = {"v_rfin": np.array([0.561]), "v_vbias": np.array([0.561])}
 
 def figures(**kw: float) -> dict[str, float]:
     t, cols = synth(**kw)
-    return conv_figures(t, cols, OP, 10.0, C_NODE_F, R_B_OHM)
+    return conv_figures(t, cols, OP, SETUP)
 
 
 def test_known_figures_come_back() -> None:
@@ -74,7 +84,7 @@ def test_the_supply_side_second_measurement_agrees() -> None:
 
 def test_the_supply_side_measurement_catches_a_wrong_load() -> None:
     t, cols = synth()
-    f = conv_figures(t, cols, OP, 10.0, C_NODE_F * 2, R_B_OHM)
+    f = conv_figures(t, cols, OP, dataclasses.replace(SETUP, c_if_node_f=C_NODE_F * 2))
     assert abs(f["gmc_supply_ms"] / f["gmc_ms"] - 1) > 0.3
 
 
@@ -98,13 +108,33 @@ def test_dc_current_drift_rule(step: float, fails: bool) -> None:
         figures(idc_step=step)
 
 
-@pytest.mark.parametrize("step_mv, fails", [(0.049, False), (0.051, True), (-0.051, True)])
+@pytest.mark.parametrize("step_mv, fails", [(0.0249, False), (0.0251, True), (-0.0251, True)])
 def test_vb_residual_rule(step_mv: float, fails: bool) -> None:
     if fails:
         with pytest.raises(BenchError, match="mV left"):
             figures(vb_step_v=step_mv * 1e-3)
     else:
-        assert figures(vb_step_v=step_mv * 1e-3)["vb_residual_mv"] == pytest.approx(abs(step_mv) * 10, rel=1e-3)
+        assert figures(vb_step_v=step_mv * 1e-3)["vb_residual_mv"] == pytest.approx(abs(step_mv) * 20, rel=1e-3)
+
+
+def test_vb_residual_scales_with_the_loop_bound() -> None:
+    t, cols = synth(vb_step_v=0.03e-3)
+    with pytest.raises(BenchError, match="mV left"):
+        conv_figures(t, cols, OP, SETUP)
+    short = dataclasses.replace(SETUP, tau_s=10e-9)
+    assert conv_figures(t, cols, OP, short)["vb_residual_mv"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_iref_headroom_is_vdd_less_the_port() -> None:
+    assert figures(v_iref_v=0.55)["iref_headroom_mv"] == pytest.approx(530.0, rel=1e-9)
+    assert figures(v_iref_v=0.881)["iref_headroom_mv"] == pytest.approx(199.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("idc_ma, error_pct", [(0.736, 0.0), (0.8096, 10.0), (0.6624, 10.0), (0.81, 10.054), (0.662, 10.054)])
+def test_ratio_error_both_ways(idc_ma: float, error_pct: float) -> None:
+    f = figures(idc_a=idc_ma * 1e-3)
+    assert f["dc_over_iref"] == pytest.approx(idc_ma * 1e-3 / IREF_A, rel=1e-9)
+    assert f["ratio_error_pct"] == pytest.approx(error_pct, abs=2e-3)
 
 
 @pytest.mark.parametrize("a_l, fails", [(0.2969, True), (0.2971, False), (0.3029, False), (0.3031, True)])
@@ -119,7 +149,7 @@ def test_lo_amplitude_must_be_0p3_v_within_1_pct(a_l: float, fails: bool) -> Non
 def test_too_short_a_run_fails() -> None:
     t, cols = synth()
     with pytest.raises(BenchError, match="samples"):
-        conv_figures(t[N:], {k: v[N:] for k, v in cols.items()}, OP, 10.0, C_NODE_F, R_B_OHM)
+        conv_figures(t[N:], {k: v[N:] for k, v in cols.items()}, OP, SETUP)
 
 
 def test_non_uniform_samples_fail() -> None:
@@ -127,7 +157,7 @@ def test_non_uniform_samples_fail() -> None:
     t = t.copy()
     t[-5] += 0.2e-12
     with pytest.raises(BenchError, match="uniform"):
-        conv_figures(t, cols, OP, 10.0, C_NODE_F, R_B_OHM)
+        conv_figures(t, cols, OP, SETUP)
 
 
 def write_raw(path: Path, t: np.ndarray, cols: dict[str, np.ndarray]) -> None:
@@ -159,8 +189,8 @@ def test_one_core_unit_or_three_are_summed_alike() -> None:
     three["i(@q.xdut.xqm0.qnpn13g2[ic])"] = ic_total / 3
     three["i(@q.xdut.xqm1.qnpn13g2[ic])"] = ic_total / 3
     three["i(@q.xdut.xqm2.qnpn13g2[ic])"] = ic_total / 3
-    a = conv_figures(t, one, OP, 10.0, C_NODE_F, R_B_OHM)["gmc_ms"]
-    b = conv_figures(t, three, OP, 10.0, C_NODE_F, R_B_OHM)["gmc_ms"]
+    a = conv_figures(t, one, OP, SETUP)["gmc_ms"]
+    b = conv_figures(t, three, OP, SETUP)["gmc_ms"]
     assert a == pytest.approx(14.0, rel=1e-9) and b == pytest.approx(14.0, rel=1e-9)
 
 
@@ -168,14 +198,14 @@ def test_a_run_without_core_probes_fails() -> None:
     t, cols = synth()
     cols = {k: v for k, v in cols.items() if "@q" not in k}
     with pytest.raises(BenchError, match="collector-current probe"):
-        conv_figures(t, cols, OP, 10.0, C_NODE_F, R_B_OHM)
+        conv_figures(t, cols, OP, SETUP)
 
 
 def test_a_run_without_a_net_fails() -> None:
     t, cols = synth()
     del cols["i(vdd)"]
     with pytest.raises(BenchError, match=r"i\(vdd\) missing"):
-        conv_figures(t, cols, OP, 10.0, C_NODE_F, R_B_OHM)
+        conv_figures(t, cols, OP, SETUP)
 
 
 def test_missing_waveform_file_fails(tmp_path: Path) -> None:
@@ -259,3 +289,108 @@ def test_tones_fit_the_window() -> None:
     assert tones.bin_of(tones.F_LO_HZ) == 21 and tones.bin_of(tones.F_RF_HZ) == 26 and tones.bin_of(tones.F_IF_HZ) == 5
     with pytest.raises(ValueError):
         tones.bin_of(21.5e9)
+
+
+# ------------------------------------------------------------------------------
+# loop
+# ------------------------------------------------------------------------------
+
+T_STEP = 150e-9
+
+
+def loop_run(response, step_v: float = 2e-3, start: float = 140e-9, end: float = 230e-9,
+             before=lambda t: 0.0) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """V_b at rfin with the LO on it, and the iref source's current, at the loop deck's 1 ps."""
+    t = start + np.arange(int(round((end - start) / 1e-12)) + 1) * 1e-12
+    after = t >= T_STEP
+    x = np.where(after, t - T_STEP, 0.0)
+    vb = 0.55 + np.array([before(v) for v in t]) if callable(before) else 0.55
+    vb = vb + np.where(after, step_v * response(x), 0.0)
+    lo = 0.3 * np.sin(2 * math.pi * tones.F_LO_HZ * t)
+    iref = np.where(after, 92e-6 * 1.05, 92e-6)
+    return t, {"v(rfin)": vb + lo, "i(@iref[current])": iref}
+
+
+def first_order(tau_s: float):
+    return lambda x: 1 - np.exp(-x / tau_s)
+
+
+def second_order(zeta: float, wn: float):
+    wd = wn * math.sqrt(1 - zeta**2)
+    return lambda x: 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta * wn / wd * np.sin(wd * x))
+
+
+def test_loop_first_order_gives_its_time_constant() -> None:
+    f = loop_figures(*loop_run(first_order(10e-9)))
+    assert f["overshoot_pct"] == pytest.approx(0.0, abs=0.05)
+    assert f["tau_ns"] == pytest.approx(10.0, rel=0.06)
+    assert f["step_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert f["al_mv"] == pytest.approx(300.0, rel=1e-6)
+    assert f["settle_ns"] == pytest.approx(10 * math.log(20) + 0.5, abs=0.3)
+
+
+def test_loop_ringing_gives_its_overshoot_and_envelope() -> None:
+    zeta, wn = 0.5, 2 * math.pi * 20e6
+    f = loop_figures(*loop_run(second_order(zeta, wn)))
+    assert f["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2)), abs=0.5)
+    envelope_ns = 1e9 / (zeta * wn)
+    assert envelope_ns * 0.9 <= f["tau_ns"] <= envelope_ns * 1.3
+
+
+def test_loop_overshoot_orders_with_damping() -> None:
+    low = loop_figures(*loop_run(second_order(0.4, 2 * math.pi * 20e6)))["overshoot_pct"]
+    high = loop_figures(*loop_run(second_order(0.6, 2 * math.pi * 20e6)))["overshoot_pct"]
+    assert low > high
+
+
+def test_loop_step_of_the_wrong_sense_fails() -> None:
+    with pytest.raises(BenchError, match="not holding"):
+        loop_figures(*loop_run(first_order(5e-9), step_v=-2e-3))
+
+
+@pytest.mark.parametrize("drift_v_per_s, fails", [(0.15e-3 / 8e-9 * 0.1, False), (0.25e-3 / 8e-9, True)])
+def test_loop_unsettled_before_the_step_fails(drift_v_per_s: float, fails: bool) -> None:
+    run = loop_run(first_order(5e-9), before=lambda t: drift_v_per_s * min(t, T_STEP))
+    if fails:
+        with pytest.raises(BenchError, match="before the step"):
+            loop_figures(*run)
+    else:
+        loop_figures(*run)
+
+
+def test_loop_unsettled_at_the_end_fails() -> None:
+    with pytest.raises(BenchError, match="within the run"):
+        loop_figures(*loop_run(first_order(60e-9)))
+
+
+def test_loop_without_a_step_fails() -> None:
+    t, w = loop_run(first_order(5e-9))
+    w["i(@iref[current])"] = np.full(t.size, 92e-6)
+    with pytest.raises(BenchError, match="does not step"):
+        loop_figures(t, w)
+
+
+def test_loop_missing_vector_and_uneven_samples_fail() -> None:
+    t, w = loop_run(first_order(5e-9))
+    with pytest.raises(BenchError, match="missing"):
+        loop_figures(t, {"v(rfin)": w["v(rfin)"]})
+    uneven = t.copy()
+    uneven[100] += 0.3e-12
+    with pytest.raises(BenchError, match="uniform"):
+        loop_figures(uneven, w)
+
+
+def test_loop_run_folder_without_waveforms_fails(tmp_path: Path) -> None:
+    with pytest.raises(BenchError, match="missing"):
+        benchpost.run_loop(tmp_path)
+
+
+def test_loop_run_folder_gives_the_figures(tmp_path: Path) -> None:
+    t, w = loop_run(first_order(8e-9))
+    keep = slice(None, None, 1)
+    write_raw(tmp_path / "loop.raw", t[keep], {k: v[keep] for k, v in w.items()})
+    assert benchpost.run_loop(tmp_path)["tau_ns"] == pytest.approx(8.0, rel=0.06)
+
+
+def test_the_residual_bound_is_the_loop_tau_row() -> None:
+    assert benchpost.spec_max(benchpost.TAU_ROW) > 0

@@ -1,13 +1,19 @@
-"""Finding the core devices in a netlist, and composing a bench deck."""
+# ------------------------------------------------------------------------------
+# test_benchrun.py
+# Core devices, deck composition and the ngspice run judge
+# ------------------------------------------------------------------------------
 
 from __future__ import annotations
 
+import shutil
 from pathlib import Path
 
 import pytest
 
 from pickmixbias import benchrun
-from pickmixbias.benchrun import RunError, core_devices
+from pickmixbias.benchrun import DONE_LINE, RunError, core_devices, judge_log
+
+LOGS = Path(__file__).resolve().parent / "cases" / "ngspice_logs"
 
 EXTRACTED = """* mixer, extracted by Magic
 .subckt mixer rfin ifout iref vdd vss
@@ -30,7 +36,12 @@ def test_core_devices_of_an_extracted_netlist() -> None:
 
 def test_core_devices_of_the_schematic() -> None:
     text = (Path(__file__).resolve().parents[1] / "cells" / "mixer.spice").read_text()
-    assert core_devices(text) == ["xqm0", "xqm1"]
+    assert core_devices(text) == [f"xqm{i}" for i in range(8)]
+
+
+def test_the_replica_on_rfin_is_not_core() -> None:
+    text = (Path(__file__).resolve().parents[1] / "cells" / "mixer.spice").read_text()
+    assert "xqr0 iref rfin" in text and "xqr0" not in core_devices(text)
 
 
 def test_a_replica_device_is_not_core() -> None:
@@ -71,13 +82,24 @@ def test_main_needs_its_environment(monkeypatch: pytest.MonkeyPatch) -> None:
 
 
 @pytest.mark.parametrize("text", ["Error: unknown subckt: xyz", "ERROR: fatal error in ngspice", "could not find a valid modelname",
-                                  "doAnalyses: TRAN:  Timestep too small"])
+                                  "doAnalyses: TRAN:  Timestep too small", "op simulation(s) aborted",
+                                  "Error: Transient op failed, timestep too small",
+                                  "Warning from checkvalid: vector a is not available or has zero length.",
+                                  " meas op m1 find v(nosuch) at=0 failed!", "Unable to find definition of model mm"])
 def test_error_lines_are_caught(text: str) -> None:
     assert benchrun.ERROR_LINE.search(text)
 
 
 def test_ordinary_lines_are_not_errors() -> None:
     assert not benchrun.ERROR_LINE.search("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 6201\n")
+
+
+def test_a_singular_matrix_warning_is_not_an_error_line() -> None:
+    assert not benchrun.ERROR_LINE.search("Warning: singular matrix:  check node b\nWarning: Dynamic gmin stepping failed\n")
+
+
+def test_an_unused_model_card_is_not_an_error_line() -> None:
+    assert not benchrun.ERROR_LINE.search("Unknown model type pspnqs103va - ignored\n")
 
 
 def test_main_prints_name_equals_number(monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture[str],
@@ -98,3 +120,93 @@ def test_main_fails_on_a_failed_run(monkeypatch: pytest.MonkeyPatch, capsys: pyt
         monkeypatch.setenv(k, str(tmp_path))
     assert benchrun.main(["conv"]) == 1
     assert "ngspice failed" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Judging stored logs
+# ------------------------------------------------------------------------------
+
+def stored_log(name: str) -> str:
+    return (LOGS / f"{name}.ngspice.txt").read_text()
+
+
+def test_a_clean_log_passes() -> None:
+    judge_log(stored_log("clean"), 0)
+
+
+@pytest.mark.parametrize("name", ["recovered_gmin", "recovered_tran_op"])
+def test_a_recovered_singular_matrix_passes(name: str) -> None:
+    text = stored_log(name)
+    assert "singular matrix" in text
+    judge_log(text, 0)
+
+
+@pytest.mark.parametrize("returncode", [1, 0])
+def test_failed_gmin_and_source_stepping_fails(returncode: int) -> None:
+    text = stored_log("failed_op")
+    assert "gmin stepping failed" in text and "source stepping failed" in text
+    with pytest.raises(RunError, match="Transient op failed"):
+        judge_log(text, returncode)
+
+
+def test_source_stepping_failure_stands_without_the_transient_op() -> None:
+    text = stored_log("recovered_tran_op").replace("Note: Transient op finished successfully", "")
+    with pytest.raises(RunError, match="source stepping failed"):
+        judge_log(text, 0)
+
+
+def test_a_transient_that_cannot_step_fails() -> None:
+    with pytest.raises(RunError, match="Timestep too small"):
+        judge_log(stored_log("failed_tran"), 0)
+
+
+def test_a_cut_short_log_fails() -> None:
+    text = stored_log("clean")
+    end = text.index(DONE_LINE)
+    for cut in [*range(0, end, 40), end, end + len(DONE_LINE) // 2]:
+        with pytest.raises(RunError, match="cut short"):
+            judge_log(text[:cut], 0)
+
+
+def test_a_missing_done_line_fails() -> None:
+    text = stored_log("clean").replace(DONE_LINE, "")
+    with pytest.raises(RunError, match="cut short"):
+        judge_log(text, 0)
+
+
+def test_output_after_the_done_line_fails() -> None:
+    text = stored_log("clean").replace(DONE_LINE, f"{DONE_LINE}\nNo. of Data Rows : 208")
+    with pytest.raises(RunError, match="after"):
+        judge_log(text, 0)
+
+
+def test_a_nonzero_exit_fails_even_with_the_done_line() -> None:
+    text = stored_log("clean")
+    assert DONE_LINE in text
+    with pytest.raises(RunError, match="exit 1"):
+        judge_log(text, 1)
+
+
+def test_an_error_line_fails() -> None:
+    text = stored_log("missing_vector")
+    with pytest.raises(RunError, match="nosuch is not available"):
+        judge_log(text, 0)
+
+    alone = "\n".join(line for line in text.splitlines() if not line.startswith("Warning"))
+    with pytest.raises(RunError, match='Error: RHS "v\\(nosuch\\)/v\\(in\\)" invalid'):
+        judge_log(alone, 0)
+
+
+# ------------------------------------------------------------------------------
+# Running the decks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_run_ngspice_judges_its_own_log(tmp_path: Path) -> None:
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    text = benchrun.run_ngspice((LOGS / "recovered_gmin.sp").read_text(), tmp_path, "recovered")
+    assert text == (tmp_path / "recovered.ngspice.txt").read_text()
+    assert DONE_LINE in text and "singular matrix" in text
+
+    with pytest.raises(RunError, match="exit 1.*Transient op failed"):
+        benchrun.run_ngspice((LOGS / "failed_op.sp").read_text(), tmp_path, "failed")

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from pickmixbias import kit
-from pickmixbias.cell import CapCmim, CellError, Hbt, MixerCell, Nmos, Rppd
+from pickmixbias.cell import BiasLoop, CapCmim, CellError, Hbt, MixerCell, Mos, Rppd
 from pickmixbias.design import DesignError, load
 
 from conftest import ROOT, ngspice_header, run_ngspice
@@ -25,8 +25,10 @@ def cell() -> MixerCell:
 
 def test_design_loads_and_reports_its_figures(cell: MixerCell) -> None:
     f = cell.figures()
-    assert f["mirror_ratio"] == pytest.approx(0.5)
-    assert f["core_nx"] == 8 and f["replica_nx"] == 16
+    assert f["mirror_ratio"] == pytest.approx(8)
+    assert f["core_nx"] == 8 and f["replica_nx"] == 1
+    assert f["iref_a"] * f["mirror_ratio"] == pytest.approx(f["i_dc_a"], rel=1e-3)
+    assert f["c_int_farad"] == pytest.approx(cell.loop.c_int_count * cell.loop.c_int.c_farad())
     assert 0.65 <= f["vbe_peak_v"] <= 0.96
 
 
@@ -100,8 +102,8 @@ def test_cmim_max_area(l_um: float, ok: bool) -> None:
 
 
 @pytest.mark.parametrize("l_um, ok", [(0.12, False), (0.13, True)])
-def test_nmos_min_length(l_um: float, ok: bool) -> None:
-    make = lambda: Nmos(w_m=1e-6, l_m=l_um * 1e-6, fingers=1)
+def test_mos_min_length(l_um: float, ok: bool) -> None:
+    make = lambda: Mos(channel="n", w_m=1e-6, l_m=l_um * 1e-6, fingers=1)
     if ok:
         make()
     else:
@@ -109,20 +111,69 @@ def test_nmos_min_length(l_um: float, ok: bool) -> None:
             make()
 
 
-def test_nmos_finger_width() -> None:
-    Nmos(w_m=1.5e-6, l_m=0.13e-6, fingers=10)
+def test_mos_finger_width() -> None:
+    Mos(channel="p", w_m=1.5e-6, l_m=0.13e-6, fingers=10)
     with pytest.raises(CellError, match="finger width"):
-        Nmos(w_m=1.4e-6, l_m=0.13e-6, fingers=10)
+        Mos(channel="p", w_m=1.4e-6, l_m=0.13e-6, fingers=10)
+
+
+@pytest.mark.parametrize("channel", ["x", "N", "", None])
+def test_mos_channel_is_n_or_p(channel: object) -> None:
+    with pytest.raises(CellError, match="channel"):
+        Mos(channel=channel, w_m=1e-6, l_m=0.5e-6, fingers=1)  # type: ignore[arg-type]
+
+
+def test_mos_models_are_the_kits() -> None:
+    assert Mos(channel="n", w_m=1e-6, l_m=0.5e-6, fingers=1).model == "sg13_lv_nmos"
+    assert Mos(channel="p", w_m=1e-6, l_m=0.5e-6, fingers=1).model == "sg13_lv_pmos"
+
+
+@pytest.mark.parametrize("field", ["m_in", "m_diode", "m_up", "m_down"])
+def test_each_loop_transistor_has_its_channel(cell: MixerCell, field: str) -> None:
+    wrong = getattr(cell.loop, field)
+    flipped = dataclasses.replace(wrong, channel="p" if wrong.channel == "n" else "n")
+    with pytest.raises(CellError, match=f"{field} must be"):
+        dataclasses.replace(cell.loop, **{field: flipped})
+
+
+def test_replica_base_is_the_lo_driven_node(cell: MixerCell) -> None:
+    assert BiasLoop.REPLICA_BASE == "rfin"
+    from pickmixbias.emit import netlist
+
+    replica = [line for line in netlist.instances(cell) if line.startswith("xqr")]
+    assert replica and all(line.split()[2] == "rfin" for line in replica)
 
 
 @pytest.mark.parametrize("iref", [0.0, -1e-6, math.nan, math.inf, 1.01e-3, "1u", True])
 def test_iref_must_be_a_positive_sane_current(cell: MixerCell, iref: object) -> None:
     with pytest.raises(CellError):
-        dataclasses.replace(cell.mirror, iref_a=iref)
+        dataclasses.replace(cell.loop, iref_a=iref)
 
 
 def test_iref_just_under_the_cap_passes(cell: MixerCell) -> None:
-    assert dataclasses.replace(cell.mirror, iref_a=1e-3).iref_a == 1e-3
+    assert dataclasses.replace(cell.loop, iref_a=1e-3).iref_a == 1e-3
+
+
+@pytest.mark.parametrize("law", ["ptat", "", 1.0])
+def test_iref_law_must_be_one_the_benches_feed(cell: MixerCell, law: object) -> None:
+    with pytest.raises(CellError, match="iref law"):
+        dataclasses.replace(cell.loop, iref_law=law)
+
+
+@pytest.mark.parametrize("factor, ok", [(1.0009, True), (0.9991, True), (1.0011, False), (0.9989, False)])
+def test_iref_is_the_dc_current_over_the_ratio(cell: MixerCell, factor: float, ok: bool) -> None:
+    loop = dataclasses.replace(cell.loop, iref_a=cell.loop.i_dc_a / cell.mirror_ratio * factor)
+    if ok:
+        dataclasses.replace(cell, loop=loop)
+    else:
+        with pytest.raises(CellError, match="iref x mirror ratio"):
+            dataclasses.replace(cell, loop=loop)
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5, True])
+def test_c_int_count_must_be_whole_and_positive(cell: MixerCell, count: object) -> None:
+    with pytest.raises(CellError, match="c_int_count"):
+        dataclasses.replace(cell.loop, c_int_count=count)
 
 
 def _with_op(cell: MixerCell, **kw: float) -> MixerCell:
@@ -153,7 +204,7 @@ def test_if_load_rating_against_the_dc_current(cell: MixerCell) -> None:
 
 def test_core_and_replica_share_one_unit(cell: MixerCell) -> None:
     with pytest.raises(CellError, match="one unit device"):
-        dataclasses.replace(cell, mirror=dataclasses.replace(cell.mirror, replica=Hbt(nx=2, units=8)))
+        dataclasses.replace(cell, loop=dataclasses.replace(cell.loop, replica=Hbt(nx=2, units=1)))
 
 
 # --- garbled design files -------------------------------------------------------------
@@ -166,12 +217,14 @@ GOOD = DESIGN.read_text()
     [
         ("this is [not toml", "not valid TOML"),
         (GOOD.replace("[c_lo]", "[c_lox]"), r"unknown sections|\[c_lo\] is missing"),
-        (GOOD.replace("iref_a = 0.3e-6", 'iref_a = "0.3u"'), "must be a number"),
-        (GOOD.replace("fingers = 8", "fingers = 8\nfinger = 2"), "unknown keys"),
+        (GOOD.replace("iref_a = 92e-6", 'iref_a = "92u"'), "must be a number"),
+        (GOOD.replace("fingers = 4", "fingers = 4\nfinger = 2", 1), "unknown keys"),
         (re.sub(r"\ni_pk_a = [^\n]*", "", GOOD), "lacks"),
         (GOOD.replace("[core]", "[core_old]").replace("[replica]", "[core]\nnx = 12\nunits = 2\n[replica]"), "unknown sections"),
-        (re.sub(r"\[core\][^\n]*\nnx = 4", "[core]\nnx = 12", GOOD), "valid range"),
-        (GOOD.replace("iref_a = 0.3e-6", "iref_a = -0.3e-6"), "iref must be positive"),
+        (re.sub(r"\[core\][^\n]*\nnx = 1", "[core]\nnx = 12", GOOD), "valid range"),
+        (GOOD.replace("iref_a = 92e-6", "iref_a = -92e-6"), "iref_a must be positive"),
+        (GOOD.replace('iref_law = "constant"', 'iref_law = "ptat"'), "iref law"),
+        (GOOD.replace("count = 1", "count = 0"), "c_int_count"),
     ],
 )
 def test_garbled_design_file_fails_clearly(tmp_path: Path, text: str, message: str) -> None:

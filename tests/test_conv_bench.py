@@ -1,11 +1,14 @@
-"""The conv bench on the schematic netlist in ngspice (typ): second measurement and settling.
+# ------------------------------------------------------------------------------
+# test_conv_bench.py
+# The conv bench on the schematic in ngspice
+# ------------------------------------------------------------------------------
+"""The conv bench on the schematic netlist in ngspice (typ): second measurements and settling.
 
 - gm_c from the collector-current probes against gm_c from the supply's IF current with the
-  load known (architecture, section 6): within 15 %, tight enough to catch a factor of 2.
-- Issue 6, case 1: the bench starts from the LO-off operating point (no precharge). A run
-  precharged 20 mV above it is still moving at the bench's window and the post script refuses
-  it; with the settling stretched to 60 ns, the two starts give the same V_b within 0.5 mV and
-  the same gm_c within 1 %.
+  load known: within 15 %, tight enough to catch a factor of 2.
+- The bench starts from the LO-off operating point and ramps the LO. A run cut at 35 ns is
+  still moving and the post script refuses it; the bench's 100 ns run agrees with a 140 ns run
+  within 0.5 mV of V_b and 1 % of gm_c.
 """
 
 from __future__ import annotations
@@ -15,6 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from scipy.special import ive
 
 from pickmixbias import benchpost, tones
 from pickmixbias.design import load
@@ -24,12 +28,9 @@ from conftest import ROOT, run_ngspice, schematic_conv_deck
 
 pytestmark = pytest.mark.ngspice
 
-# The follower's gate (port iref) at the LO-off operating point, typ: 0.954 V (signoff sim conv --schematic, typ).
-FOLLOWER_GATE_V = 0.954
-
-
-BENCH_TRAN = "tran 0.5p 33n 29.9n"
-LONG_TRAN = "tran 0.5p 63n 59.9n"
+BENCH_TRAN = "tran 0.5p 100n 96.9n 1p"
+LONG_TRAN = "tran 0.5p 140n 136.9n 1p"
+SHORT_TRAN = "tran 0.5p 35n 31.9n 1p"
 
 
 def conv_deck(folder: Path, extra: str = "", tran: str = BENCH_TRAN) -> str:
@@ -45,20 +46,13 @@ def figures(folder: Path) -> dict[str, float]:
     return benchpost.measure_conv(folder, "typ", "typ")
 
 
-def precharge() -> str:
-    """The bias network 20 mV above its LO-off operating point: vbias, rfin and the follower's gate."""
-    v_b = load(ROOT / "designs" / "mixer.toml").operating.v_b_v + 0.02
-    return f".ic v(xdut.vbias)={v_b} v(rfin)={v_b} v(iref)={FOLLOWER_GATE_V + 0.02}"
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory: pytest.TempPathFactory) -> Path:
     base = tmp_path_factory.mktemp("conv")
     decks = {
         "plain": conv_deck(base / "plain"),
-        "precharged": conv_deck(base / "precharged", precharge()),
+        "short": conv_deck(base / "short", tran=SHORT_TRAN),
         "plain_long": conv_deck(base / "plain_long", tran=LONG_TRAN),
-        "precharged_long": conv_deck(base / "precharged_long", precharge(), tran=LONG_TRAN),
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda kv: run_ngspice(kv[1], base / kv[0], timeout_s=900), decks.items()))
@@ -70,15 +64,9 @@ def test_gmc_probe_against_the_supply_side_measurement(runs: Path) -> None:
     assert plain["gmc_supply_ms"] == pytest.approx(plain["gmc_ms"], rel=0.15)
 
 
-def test_a_precharged_run_is_refused_at_the_bench_window(runs: Path) -> None:
+def test_a_run_cut_short_is_refused(runs: Path) -> None:
     with pytest.raises(benchpost.BenchError, match="not settled"):
-        figures(runs / "precharged")
-
-
-def test_two_starts_agree_once_settled(runs: Path) -> None:
-    plain, pre = figures(runs / "plain_long"), figures(runs / "precharged_long")
-    assert abs(plain["vb_mv"] - pre["vb_mv"]) <= 0.5
-    assert pre["gmc_ms"] == pytest.approx(plain["gmc_ms"], rel=0.01)
+        figures(runs / "short")
 
 
 def test_the_bench_window_agrees_with_the_settled_run(runs: Path) -> None:
@@ -99,15 +87,22 @@ def test_each_conv_figure_against_a_hand_calculation(runs: Path) -> None:
     last = slice(-tones.samples_per_window() - 1, -1)
     v_if = w["v(ifout)"][last].mean()
     v_bias, v_rfin = w["v(xdut.vbias)"][last].mean(), w["v(rfin)"][last].mean()
-    r_if, r_b = cell.r_if.r_ohm("typ"), cell.mirror.r_b.r_ohm("typ")
+    r_if, r_b = cell.r_if.r_ohm("typ"), cell.loop.r_b.r_ohm("typ")
     # DC current: all the DC into ifout comes through R_IF.
     assert f["icc_ma"] == pytest.approx((1.08 - v_if) / r_if * 1e3, rel=0.02)
-    # LO-on base current, the R_B drop over R_B, against VBIC's own base-current probes of the core:
-    # the probes read 26 % higher on this run (2026-12-22); within 35 %, which a factor of 2 is not.
+    # LO-on base current, the R_B drop over R_B, against VBIC's own base-current probes of the core
+    # (R_B also feeds the replica): within 35 %, which a factor of 2 is not.
     assert f["ib_ua"] == pytest.approx((v_bias - v_rfin) / r_b * 1e6, rel=1e-9)
     assert f["ib_probe_ua"] == pytest.approx(f["ib_ua"], rel=0.35)
-    # V_b shift: the follower holds vbias, so the shift is about I_B R_B.
-    assert f["vb_shift_mv"] == pytest.approx(f["ib_ua"] * 1e-6 * r_b * 1e3, rel=0.35)
+    # V_b shift from LO off to LO on at a held current: NF V_T ln I0(A_L / NF V_T) for an
+    # exponential device (0.244 V at 27 C); the emitter resistance takes some of it.
+    nf_vt = 1.018 * 0.025865
+    x = 0.3 / nf_vt
+    assert f["vb_shift_mv"] == pytest.approx(nf_vt * (math.log(ive(0, x)) + x) * 1e3, rel=0.15)
+    # DC current over iref: the R_IF current over the design's iref.
+    assert f["dc_over_iref"] == pytest.approx((1.08 - v_if) / r_if / cell.loop.iref_a, rel=0.02)
+    # iref headroom: vdd less the port's level over the same window.
+    assert f["iref_headroom_mv"] == pytest.approx((1.08 - w["v(iref)"][last].mean()) * 1e3, rel=1e-6)
     # Gain: gm_c times the IF port's impedance, R_IF against C_LO and the 20 fF load.
     c_f = cell.c_lo.c_farad("typ") + 20e-15
     z_ohm = abs(1 / (1 / r_if + 2j * 3.141592653589793 * tones.F_IF_HZ * c_f))

@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------
+# benchpost.py
+# Figures of the conv and loop benches
+# ------------------------------------------------------------------------------
 """Measurements of the benches: read what a deck wrote in its run folder and give the figures.
 
 pickmixbias.benchrun calls these after each ngspice run and prints the figures as `name = number`.
@@ -19,11 +23,12 @@ import numpy as np
 from . import tones
 
 LIMITS_FILE = Path("signoff/mixer.limits.toml")
+CONFIG_FILE = Path("signoff/mixer.toml")
 DESIGN_FILE = Path("designs/mixer.toml")
 
 # conv: the vectors that benches/conv.sp writes (ASCII rawfile), and the core's device probes
 # that pickmixbias.benchrun saves (conv_probes.spice), one a unit device, named as the netlist names it.
-CONV_NETS = ("v(rfin)", "v(ifout)", "v(xdut.vbias)", "i(vdd)")
+CONV_NETS = ("v(rfin)", "v(ifout)", "v(xdut.vbias)", "v(iref)", "v(vdd)", "i(vdd)")
 CORE_IC = re.compile(r"^i\(@q\.xdut\.[^.]+\.qnpn13g2\[ic\]\)$")
 CORE_IB = re.compile(r"^i\(@q\.xdut\.[^.]+\.qnpn13g2\[ib\]\)$")
 CONV_OP_COLUMNS = ("v_rfin", "v_vbias")
@@ -31,12 +36,11 @@ CONV_OP_COLUMNS = ("v_rfin", "v_vbias")
 # Architecture, section 6 and design review R7: a run whose DC current or V_b moves more
 # than 0.5 % between the last two 1 ns windows has not settled.
 DRIFT_LIMIT = 0.005
-# Issue 6, case 1: the V_b error left at the window, drift per ns times the bias time
-# constant, stays under 0.5 mV.
+# The V_b error left at the window, drift per ns times the loop's time constant, stays under
+# 0.5 mV. The time constant is the bound of the loop_tau row of signoff/mixer.toml, which the
+# loop bench holds with the envelope it measures (design review R9).
 RESIDUAL_LIMIT_V = 0.5e-3
-# The slowest bias time constant of the block, an upper bound: 80 ns schematic runs at typ
-# and wcs settled with 6 to 8 ns (docs/review.md, issue 6 case 1).
-TAU_BIAS_S = 10e-9
+TAU_ROW = "loop_tau"
 # The LO amplitude at the base must be the specification's 0.3 V within 1 %.
 A_L_TARGET_V = 0.3
 A_L_TOLERANCE = 0.01
@@ -146,6 +150,30 @@ def spec_min(name: str, path: Path = LIMITS_FILE) -> float:
     raise BenchError(f"{path}: no row {name!r} with a min")
 
 
+def spec_max(name: str, path: Path = CONFIG_FILE) -> float:
+    """The max of a row of the project's own configuration."""
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise BenchError(f"{path}: can't read the configuration: {exc}") from exc
+    for row in data.get("spec", []):
+        if row.get("name") == name and "max" in row:
+            return float(row["max"])
+    raise BenchError(f"{path}: no row {name!r} with a max")
+
+
+@dataclass(frozen=True)
+class ConvSetup:
+    """What the conv figures need from the design and the specification."""
+
+    gmc_min_ms: float  # the gmc row's limit, for gmc_pass
+    c_if_node_f: float  # C_LO at the CAP corner plus the bench's 20 fF
+    r_b_ohm: float  # R_B at the RES corner
+    iref_a: float  # the design's one reference current
+    mirror_ratio: float  # drawn: core units over replica units
+    tau_s: float  # bound of the loop's time constant
+
+
 def relative_move(new: float, old: float) -> float:
     if old == 0:
         return math.inf if new != 0 else 0.0
@@ -156,9 +184,7 @@ def conv_figures(
     t_s: np.ndarray,
     w: dict[str, np.ndarray],
     op: dict[str, np.ndarray],
-    gmc_min_ms: float,
-    c_if_node_f: float,
-    r_b_ohm: float,
+    setup: ConvSetup,
 ) -> dict[str, float]:
     """Figures of the conv bench; raises BenchError on a run that is not settled or not at A_L."""
     wins = last_windows(t_s, 3)
@@ -176,9 +202,9 @@ def conv_figures(
         move = relative_move(values[0], values[1])
         if move > DRIFT_LIMIT:
             raise BenchError(f"not settled: {label} moved {move * 100:.3f} % between the last two windows (limit 0.5 %)")
-    residual_v = abs(vb[0] - vb[1]) * (TAU_BIAS_S / tones.WINDOW_S)
+    residual_v = abs(vb[0] - vb[1]) * (setup.tau_s / tones.WINDOW_S)
     if residual_v > RESIDUAL_LIMIT_V:
-        raise BenchError(f"not settled: V_b drifts {abs(vb[0] - vb[1]) * 1e3:.4f} mV/ns; x tau {TAU_BIAS_S * 1e9:.0f} ns = "
+        raise BenchError(f"not settled: V_b drifts {abs(vb[0] - vb[1]) * 1e3:.4f} mV/ns; x tau {setup.tau_s * 1e9:.0f} ns = "
                          f"{residual_v * 1e3:.3f} mV left (limit 0.5 mV)")
 
     a_l = abs(tone_phasor(w["v(rfin)"][sl], tones.F_LO_HZ))
@@ -192,17 +218,20 @@ def conv_figures(
     # Second measurement: the IF current out of vdd flows through R_IF into ifout;
     # the collector takes it less what the known node capacitance takes.
     i_rif = -tone_phasor(w["i(vdd)"][sl], tones.F_IF_HZ)
-    ic_if_supply = i_rif - 1j * 2 * math.pi * tones.F_IF_HZ * c_if_node_f * v_if
+    ic_if_supply = i_rif - 1j * 2 * math.pi * tones.F_IF_HZ * setup.c_if_node_f * v_if
     gmc_ms = abs(ic_if) / a_r * 1e3
     vb_off = float(op["v_rfin"][0])
     # The LO-on base DC current is what flows from the replica through R_B (design review R6).
-    i_b = float(np.mean(w["v(xdut.vbias)"][sl] - w["v(rfin)"][sl])) / r_b_ohm
+    i_b = float(np.mean(w["v(xdut.vbias)"][sl] - w["v(rfin)"][sl])) / setup.r_b_ohm
+    # The source that feeds iref hangs from vdd; its room is vdd less the port's level.
+    headroom_v = float(np.mean(w["v(vdd)"][sl] - w["v(iref)"][sl]))
+    dc_over_iref = idc[0] / setup.iref_a
     return {
         "gmc_ms": gmc_ms,
         "gmc_supply_ms": abs(ic_if_supply) / a_r * 1e3,
         "icc_ma": idc[0] * 1e3,
         "gc_db": 20 * math.log10(abs(v_if) / a_r),
-        "gmc_pass": 1.0 if gmc_ms >= gmc_min_ms * (1 - FLOAT_TOLERANCE) else 0.0,
+        "gmc_pass": 1.0 if gmc_ms >= setup.gmc_min_ms * (1 - FLOAT_TOLERANCE) else 0.0,
         "al_mv": a_l * 1e3,
         "ar_mv": a_r * 1e3,
         "ipk_ma": float(np.max(ic[sl])) * 1e3,
@@ -212,6 +241,9 @@ def conv_figures(
         "vb_shift_mv": (vb_off - vb[0]) * 1e3,
         "vb_residual_mv": residual_v * 1e3,
         "drift_pct": relative_move(idc[0], idc[1]) * 100,
+        "iref_headroom_mv": headroom_v * 1e3,
+        "dc_over_iref": dc_over_iref,
+        "ratio_error_pct": abs(dc_over_iref / setup.mirror_ratio - 1) * 100,
     }
 
 
@@ -223,8 +255,15 @@ def measure_conv(run_dir: Path, cap_corner: str, res_corner: str) -> dict[str, f
     t_s, w = read_raw(run_dir / "conv.raw")
     _, op = read_wrdata(run_dir / "conv_op.txt", CONV_OP_COLUMNS)
     cell = load(DESIGN_FILE)
-    c_node_f = cell.c_lo.c_farad(cap_corner) + 20e-15
-    return conv_figures(t_s, w, op, spec_min("gmc"), c_node_f, cell.mirror.r_b.r_ohm(res_corner))
+    setup = ConvSetup(
+        gmc_min_ms=spec_min("gmc"),
+        c_if_node_f=cell.c_lo.c_farad(cap_corner) + 20e-15,
+        r_b_ohm=cell.loop.r_b.r_ohm(res_corner),
+        iref_a=cell.loop.iref_a,
+        mirror_ratio=cell.mirror_ratio,
+        tau_s=spec_max(TAU_ROW) * 1e-9,
+    )
+    return conv_figures(t_s, w, op, setup)
 
 
 def run_conv(run_dir: Path) -> dict[str, float]:
@@ -235,4 +274,83 @@ def run_conv(run_dir: Path) -> dict[str, float]:
     return measure_conv(run_dir, cap, res)
 
 
-BENCHES = {"conv": run_conv}
+# ------------------------------------------------------------------------------
+# loop
+# ------------------------------------------------------------------------------
+
+LOOP_NETS = ("v(rfin)", "i(@iref[current])")
+LOOP_STEP_S = 1e-12  # the deck's output step; 1000 samples make one window
+SETTLE_BAND = 0.05  # settling time: the last exit from 5 % of the step
+ENVELOPE_BAND = (0.02, 0.3)  # |error| range the envelope time constant is fitted over
+PRE_STEP_DRIFT = 0.1  # V_b may move at most 10 % of the step in the 8 ns before it
+PRE_STEP_S = 8e-9
+FINAL_S = 5e-9  # the final value: the mean over the last 5 ns
+
+
+def moving_mean(x: np.ndarray, n: int) -> np.ndarray:
+    """Mean of each run of n samples, the i-th ending at sample i + n - 1."""
+    c = np.concatenate([[0.0], np.cumsum(x)])
+    return (c[n:] - c[:-n]) / n
+
+
+def loop_figures(t_s: np.ndarray, w: dict[str, np.ndarray]) -> dict[str, float]:
+    """Overshoot, settling time and envelope time constant of V_b after the step of iref."""
+    for name in LOOP_NETS:
+        if name not in w:
+            raise BenchError(f"vector {name} missing from the run")
+    if t_s.size < 2 or not np.allclose(np.diff(t_s), LOOP_STEP_S, rtol=1e-3, atol=0):
+        raise BenchError(f"samples are not uniform at {LOOP_STEP_S} s; linearize the run")
+    n = int(round(tones.WINDOW_S / LOOP_STEP_S))
+    vb = moving_mean(w["v(rfin)"], n)
+    t = t_s[n - 1:]
+    i_ref = w["i(@iref[current])"]
+    i0, i1 = float(i_ref[0]), float(i_ref[-1])
+    if not i1 > i0 > 0:
+        raise BenchError(f"iref does not step up: {i0 * 1e6:.3f} uA to {i1 * 1e6:.3f} uA")
+    t_step = float(t_s[np.argmax(i_ref > (i0 + i1) / 2)])
+    if t_step - PRE_STEP_S < t[0]:
+        raise BenchError("the run keeps too little before the step")
+
+    before = float(np.interp(t_step, t, vb))
+    final = float(np.mean(vb[t > t[-1] - FINAL_S]))
+    step = final - before
+    if step <= 0:
+        raise BenchError(f"V_b moved {step * 1e3:.4f} mV for a rise of iref; the loop is not holding it")
+    drift = before - float(np.interp(t_step - PRE_STEP_S, t, vb))
+    if abs(drift) > PRE_STEP_DRIFT * step:
+        raise BenchError(f"not settled before the step: V_b moved {drift * 1e3:.4f} mV in {PRE_STEP_S * 1e9:.0f} ns, "
+                         f"over {PRE_STEP_DRIFT * 100:.0f} % of the {step * 1e3:.4f} mV step")
+
+    after = t > t_step
+    err = (vb[after] - final) / step
+    t_after = t[after] - t_step
+    outside = np.nonzero(np.abs(err) > SETTLE_BAND)[0]
+    settle_s = float(t_after[outside[-1]]) if outside.size else 0.0
+    if settle_s > t[-1] - t_step - 2 * FINAL_S:
+        raise BenchError(f"not settled within the run: V_b still {abs(err[outside[-1]]) * 100:.1f} % off at its end")
+    low, high = ENVELOPE_BAND
+    ring = (np.abs(err) >= low) & (np.abs(err) <= high)
+    if not np.any(ring):
+        raise BenchError("no sample of the settling to fit the envelope on")
+    tau_s = float(np.max(t_after[ring] / np.log(1 / np.abs(err[ring]))))
+
+    # LO amplitude over the last window before the step, not held to a limit here
+    last = slice(int(np.searchsorted(t_s, t_step)) - n, int(np.searchsorted(t_s, t_step)))
+    x = w["v(rfin)"][last]
+    a_l = abs(2.0 * np.fft.rfft(x)[int(round(tones.F_LO_HZ * tones.WINDOW_S))] / x.size)
+    return {
+        "step_mv": step * 1e3,
+        "overshoot_pct": max(0.0, float(np.max(err))) * 100,
+        "settle_ns": settle_s * 1e9,
+        "tau_ns": tau_s * 1e9,
+        "vb_mv": before * 1e3,
+        "al_mv": a_l * 1e3,
+    }
+
+
+def run_loop(run_dir: Path) -> dict[str, float]:
+    t_s, w = read_raw(run_dir / "loop.raw")
+    return loop_figures(t_s, w)
+
+
+BENCHES = {"conv": run_conv, "loop": run_loop}

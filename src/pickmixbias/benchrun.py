@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------
+# benchrun.py
+# Run a bench deck with probes on the core
+# ------------------------------------------------------------------------------
 """Run a bench deck on the netlist signoff gives, with probes on the core's npn13G2 devices.
 
 signoff runs this once a corner and a sample (a [[bench]] with command = ...), from the project's
@@ -10,6 +14,15 @@ The extracted netlist names the unit devices as Magic numbers them, and signoff 
 schematic name only for a device alone on its nets, which the parallel core units are not.
 So the core devices are found by their nets: every npn13G2 whose collector is ifout and whose
 base is rfin. The deck (benches/NAME.sp) includes NAME_probes.spice, which this writes.
+
+A run is judged by its log, which ngspice writes itself (-o) so that warnings and results keep
+their order. Every bench deck must end its .control block with the line
+
+    echo pickmixbias: analyses done
+
+and a run passes only when ngspice exits 0, no line of the log reports an analysis that failed or
+a missing vector or model, and that echo is the last thing the deck printed. A singular-matrix
+warning is not a failure by itself, because ngspice often recovers by gmin or source stepping.
 """
 
 from __future__ import annotations
@@ -24,12 +37,86 @@ from . import benchpost
 
 DECKS = Path("benches")
 NGSPICE_TIMEOUT_S = 1800  # a run is voided past this; never a pass
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find|no such vector|unknown (subckt|model)|singular matrix|timestep too small", re.I | re.M)
+
+
+# ------------------------------------------------------------------------------
+# Judging a log
+# ------------------------------------------------------------------------------
+
+# Echoed by the last line of every bench deck's .control block
+DONE_LINE = "pickmixbias: analyses done"
+
+# ngspice's wording for an analysis that stopped, or a model or vector that is not there.
+# "Unknown model type X - ignored" is let through because it only drops a .model card of a
+# type no loaded device provides (the kit's pspnqs103va without psp103_nqs.osdi). An
+# instance of such a model still fails, on "Unable to find definition of model".
+ERROR_LINE = re.compile(
+    "|".join([
+        r"^\s*(error|fatal)\b",
+        r"simulation\(s\) aborted",
+        r"simulation interrupted",
+        r"no simulations run",
+        r"DC solution failed",
+        r"timestep too small",
+        r"could not find",
+        r"can't find model",
+        r"unable to find definition of model",
+        r"unknown subckt",
+        r"unknown model(?! type \S+ - ignored)",
+        r"no such vector",
+        r"is not available or has zero length",
+        r"^\s*meas\b.*\bfailed!",
+    ]),
+    re.I | re.M,
+)
+
+# After gmin and source stepping both fail, ngspice 45 tries a transient operating point.
+# The op is solved only when that finishes, so a source stepping failure stands until then.
+STEPPING_FAILED = re.compile(r"source stepping failed", re.I)
+TRAN_OP_DONE    = re.compile(r"transient op finished successfully", re.I)
+
+# Printed by ngspice itself after the .control block ends
+CLOSING_LINE = re.compile(r"Note: Simulation executed from \.control section")
 
 
 class RunError(RuntimeError):
     """A run that failed or can't be judged."""
 
+
+def failing_line(text: str) -> str | None:
+    """The first line of a log that reports a failure, or None."""
+    stepping_failed = None
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            return line.strip()
+        if STEPPING_FAILED.search(line):
+            stepping_failed = line.strip()
+        elif TRAN_OP_DONE.search(line):
+            stepping_failed = None
+    return stepping_failed
+
+
+def judge_log(text: str, returncode: int) -> None:
+    """Raise RunError unless ngspice exited 0, reported no failure, and the deck's last output is DONE_LINE."""
+    failure = failing_line(text)
+    printed = [line.strip() for line in text.splitlines() if line.strip()]
+    if returncode != 0:
+        raise RunError(f"ngspice failed (exit {returncode}): {failure or ' | '.join(printed[-3:]) or 'no output'}")
+    if failure:
+        raise RunError(f"ngspice failed: {failure}")
+
+    deck_lines = [line for line in printed if not CLOSING_LINE.fullmatch(line)]
+    last = deck_lines[-1] if deck_lines else ""
+    if last == DONE_LINE:
+        return
+    if DONE_LINE in deck_lines:
+        raise RunError(f"ngspice printed more after {DONE_LINE!r}: {last!r}")
+    raise RunError(f"ngspice log cut short, no {DONE_LINE!r}; last line {last!r}")
+
+
+# ------------------------------------------------------------------------------
+# Netlist and deck
+# ------------------------------------------------------------------------------
 
 def _joined_lines(text: str) -> list[str]:
     """SPICE lines with '+' continuations joined and comments dropped."""
@@ -86,24 +173,36 @@ def compose(deck: str, header: str, netlist_path: Path) -> str:
     return f"{title}\n{header.rstrip()}\n.include {netlist_path}\n{body}"
 
 
-def run_ngspice(deck_text: str, folder: Path, name: str) -> str:
-    """Run one deck in its folder with one thread; raise RunError on a failure or an error line."""
-    (folder / f"{name}.sp").write_text(deck_text)
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+def call_ngspice(folder: Path, name: str) -> tuple[str, int]:
+    """Run folder/NAME.sp in batch mode with one thread; the log and the exit code, not judged."""
+    log = folder / f"{name}.ngspice.txt"
+    log.unlink(missing_ok=True)
     try:
         proc = subprocess.run(
-            ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+            ["ngspice", "-b", "-o", log.name, f"{name}.sp"], cwd=folder, capture_output=True, text=True,
             timeout=NGSPICE_TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
     except subprocess.TimeoutExpired as exc:
         raise RunError(f"ngspice ran past {NGSPICE_TIMEOUT_S} s") from exc
     except FileNotFoundError as exc:
         raise RunError("ngspice is not on PATH") from exc
-    out = proc.stdout + proc.stderr
-    (folder / f"{name}.ngspice.txt").write_text(out)
-    bad = ERROR_LINE.search(out)
-    if proc.returncode != 0 or bad:
-        raise RunError(f"ngspice failed (exit {proc.returncode}): {bad.group(0) if bad else out[-400:]}")
-    return out
+
+    # ngspice prints to its own streams until it has opened the log
+    if not log.is_file() or not log.stat().st_size:
+        log.write_text(proc.stdout + proc.stderr)
+    return log.read_text(errors="replace"), proc.returncode
+
+
+def run_ngspice(deck_text: str, folder: Path, name: str) -> str:
+    """Run one deck in its folder and judge its log; raise RunError on a failed or cut-short run."""
+    (folder / f"{name}.sp").write_text(deck_text)
+    text, returncode = call_ngspice(folder, name)
+    judge_log(text, returncode)
+    return text
 
 
 def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path) -> dict[str, float]:
@@ -117,6 +216,10 @@ def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path) 
     run_ngspice(deck, run_dir, bench)
     return benchpost.BENCHES[bench](run_dir)
 
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv

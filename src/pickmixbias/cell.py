@@ -1,19 +1,22 @@
+# ------------------------------------------------------------------------------
+# cell.py
+# Typed description of the mixer block
+# ------------------------------------------------------------------------------
 """Typed description of the mixer block: devices with SI units in field names.
 
 Each dataclass is frozen and checks its ranges on creation; a value past a
 limit raises CellError with the limit and its source. Values at a RES or CAP
 corner come from the kit's model files through pickmixbias.kit.
 
-Block (the buffered replica of docs/sizing.md, section "Bias"):
+Block (the bias loop of docs/sizing.md, section 3):
 
-    vdd ──┬──────────────┬──────────────┐
-          │ drain        │            R_IF (rppd)
-    iref ─┼─ gate  M_F   │              ├──── ifout
-          │ (nmos)       │            C_LO (cmim) to vss
-          │  source ── vbias ── R_B (rppd) ── rfin = base of Q_mix (units x npn13G2)
-          │              │  C_DEC, R_BL to vss            emitters to vss
-          Q_rep (units x npn13G2): collector iref, base vbias, emitter vss
-    vss ── ptap substrate ties
+    vdd ──┬───────────┬──────────────┬──────────────┐
+          │ iref      M2 (diode) ── M3 (pmos)     R_IF (rppd)
+          │  │          │   nd       │              ├──── ifout
+          │  ├─ R_Z ─ C_INT   M1 ── vbias ── M4   C_LO (cmim) to vss
+          │  │ (nint)   gate nint    │
+          │ Q_rep ─ base on rfin     R_B (rppd) ── rfin = base of Q_mix and Q_rep
+    vss ──┴── emitters, ptap substrate ties
 """
 
 from __future__ import annotations
@@ -60,25 +63,32 @@ class Hbt:
 
 
 @dataclass(frozen=True)
-class Nmos:
-    """sg13_lv_nmos: the replica's follower."""
+class Mos:
+    """sg13_lv_nmos or sg13_lv_pmos: one transistor of the bias loop."""
 
+    channel: str  # "n" or "p"
     w_m: float  # total width
     l_m: float
     fingers: int
 
     L_MIN_M = 0.13e-6  # SG13G2 Layout Rules, Gat.a: min. GatPoly width (the lv gate length)
-    W_FINGER_MIN_M = 0.15e-6  # sg13_lv_nmos subcircuit: wmin
+    W_FINGER_MIN_M = 0.15e-6  # sg13_lv_nmos and sg13_lv_pmos subcircuits: wmin
 
     def __post_init__(self) -> None:
-        _positive("nmos w_m", self.w_m)
-        _positive("nmos l_m", self.l_m)
+        if self.channel not in ("n", "p"):
+            raise CellError(f"mos channel must be 'n' or 'p', got {self.channel!r}")
+        _positive("mos w_m", self.w_m)
+        _positive("mos l_m", self.l_m)
         if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
-            raise CellError(f"nmos fingers must be a whole number >= 1, got {self.fingers!r}")
+            raise CellError(f"mos fingers must be a whole number >= 1, got {self.fingers!r}")
         if self.l_m < self.L_MIN_M * (1 - 1e-9):
-            raise CellError(f"nmos l = {self.l_m * 1e6:.3f} um is under the kit minimum 0.13 um")
+            raise CellError(f"mos l = {self.l_m * 1e6:.3f} um is under the kit minimum 0.13 um")
         if self.w_m / self.fingers < self.W_FINGER_MIN_M * (1 - 1e-9):
-            raise CellError(f"nmos finger width {self.w_m / self.fingers * 1e6:.3f} um is under the kit minimum 0.15 um")
+            raise CellError(f"mos finger width {self.w_m / self.fingers * 1e6:.3f} um is under the kit minimum 0.15 um")
+
+    @property
+    def model(self) -> str:
+        return "sg13_lv_nmos" if self.channel == "n" else "sg13_lv_pmos"
 
 
 @dataclass(frozen=True)
@@ -138,25 +148,55 @@ class CapCmim:
 
 
 @dataclass(frozen=True)
-class BiasMirror:
-    """The buffered replica: Q_rep sets vbias at iref; M_F supplies the base currents; R_B feeds rfin."""
+class BiasLoop:
+    """The replica bias loop.
 
-    replica: Hbt
-    follower: Nmos
-    r_b: Rppd
-    r_bleed: Rppd
-    c_dec: CapCmim
-    iref_a: float  # the one bias current fed into iref, at every corner and sample
+    Q_rep's base is rfin, the LO-driven node itself, so it carries the LO-on current of a
+    unit of the core. Its collector is the integrating node nint (the iref port): iref flows
+    in, Q_rep's collector current flows out, and R_Z in series with C_INT holds the
+    difference. M1 (gate nint) and the mirror M2/M3 push vbias up, M4 (gate nd) pulls it
+    down, and R_B feeds vbias to rfin. The loop settles where Q_rep's LO-on average current
+    equals iref, so the core carries iref times the mirror ratio.
+    """
 
+    replica: Hbt  # Q_rep, base on rfin
+    r_z: Rppd  # the integrator's zero
+    c_int: CapCmim  # the integrator, one of c_int_count in parallel
+    c_int_count: int
+    m_in: Mos  # M1, gate nint, drain nd
+    m_diode: Mos  # M2, pmos diode at nd
+    m_up: Mos  # M3, pmos, nd to vbias
+    m_down: Mos  # M4, nmos, gate nd, pulls vbias down
+    r_b: Rppd  # vbias to rfin
+    i_dc_a: float  # the core's LO-on DC current the loop holds
+    iref_a: float  # the one bias current fed into iref, at every corner, temperature and sample
+    iref_law: str = "constant"  # iref over temperature
+
+    REPLICA_BASE = "rfin"  # the LO-driven node
     IREF_MAX_A = 1e-3  # a bias reference above 1 mA is a wiring mistake, not a design
+    IREF_LAWS = ("constant",)
+    RATIO_TOLERANCE = 1e-3  # iref x mirror ratio against i_dc_a, rounding of the design file
 
     def __post_init__(self) -> None:
-        if not isinstance(self.iref_a, (int, float)) or isinstance(self.iref_a, bool) or not math.isfinite(self.iref_a):
-            raise CellError(f"iref must be a number, got {self.iref_a!r}")
-        if self.iref_a <= 0:
-            raise CellError(f"iref must be positive, got {self.iref_a!r} A")
+        for name, mos, channel in (("m_in", self.m_in, "n"), ("m_diode", self.m_diode, "p"),
+                                   ("m_up", self.m_up, "p"), ("m_down", self.m_down, "n")):
+            if mos.channel != channel:
+                raise CellError(f"{name} must be {channel}-channel, got {mos.channel!r}")
+        if not isinstance(self.c_int_count, int) or isinstance(self.c_int_count, bool) or self.c_int_count < 1:
+            raise CellError(f"c_int_count must be a whole number >= 1, got {self.c_int_count!r}")
+        for name in ("iref_a", "i_dc_a"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise CellError(f"{name} must be a number, got {value!r}")
+            if value <= 0:
+                raise CellError(f"{name} must be positive, got {value!r} A")
         if self.iref_a > self.IREF_MAX_A:
             raise CellError(f"iref = {self.iref_a} A is over {self.IREF_MAX_A} A")
+        if self.iref_law not in self.IREF_LAWS:
+            raise CellError(f"iref law {self.iref_law!r} is not one of {self.IREF_LAWS}")
+
+    def c_int_farad(self, corner: str = "typ") -> float:
+        return self.c_int_count * self.c_int.c_farad(corner)
 
 
 @dataclass(frozen=True)
@@ -175,10 +215,10 @@ class Operating:
 
 @dataclass(frozen=True)
 class MixerCell:
-    """The whole block: mixer core, buffered replica bias, IF load, LO bypass."""
+    """The whole block: mixer core, replica bias loop, IF load, LO bypass."""
 
     core: Hbt
-    mirror: BiasMirror
+    loop: BiasLoop
     r_if: Rppd
     c_lo: CapCmim
     operating: Operating
@@ -187,9 +227,14 @@ class MixerCell:
 
     def __post_init__(self) -> None:
         rng = kit.hbt_range()
-        if self.mirror.replica.nx != self.core.nx:
+        if self.loop.replica.nx != self.core.nx:
             raise CellError(
-                f"core and replica must share one unit device: core nx = {self.core.nx}, replica nx = {self.mirror.replica.nx}"
+                f"core and replica must share one unit device: core nx = {self.core.nx}, replica nx = {self.loop.replica.nx}"
+            )
+        drawn = self.loop.iref_a * self.mirror_ratio
+        if abs(drawn / self.loop.i_dc_a - 1) > self.loop.RATIO_TOLERANCE:
+            raise CellError(
+                f"iref x mirror ratio = {drawn * 1e3:.4f} mA, not the loop's DC current {self.loop.i_dc_a * 1e3:.4f} mA"
             )
         op = self.operating
         if op.i_pk_a > self.core.ic_rated_a:
@@ -208,7 +253,7 @@ class MixerCell:
     @property
     def mirror_ratio(self) -> float:
         """Nx of the core over Nx of the replica."""
-        return self.core.nx_total / self.mirror.replica.nx_total
+        return self.core.nx_total / self.loop.replica.nx_total
 
     @property
     def vbe_peak_v(self) -> float:
@@ -218,15 +263,16 @@ class MixerCell:
         """Derived figures that travel with the cell, in SI units."""
         return {
             "core_nx": float(self.core.nx_total),
-            "replica_nx": float(self.mirror.replica.nx_total),
+            "replica_nx": float(self.loop.replica.nx_total),
             "mirror_ratio": self.mirror_ratio,
-            "iref_a": self.mirror.iref_a,
+            "iref_a": self.loop.iref_a,
+            "i_dc_a": self.loop.i_dc_a,
             "core_ic_rated_a": self.core.ic_rated_a,
             "vbe_peak_v": self.vbe_peak_v,
-            "r_b_ohm": self.mirror.r_b.r_ohm(corner),
-            "r_bleed_ohm": self.mirror.r_bleed.r_ohm(corner),
+            "r_b_ohm": self.loop.r_b.r_ohm(corner),
+            "r_z_ohm": self.loop.r_z.r_ohm(corner),
+            "c_int_farad": self.loop.c_int_farad(corner),
             "r_if_ohm": self.r_if.r_ohm(corner),
             "r_if_rated_a": self.r_if.i_rated_a,
             "c_lo_farad": self.c_lo.c_farad(corner),
-            "c_dec_farad": self.mirror.c_dec.c_farad(corner),
         }

@@ -8,21 +8,25 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import tomlfile
-from .cell import BiasMirror, CapCmim, CellError, Hbt, MixerCell, Nmos, Operating, Rppd
+from .cell import BiasLoop, CapCmim, CellError, Hbt, MixerCell, Mos, Operating, Rppd
 
 SECTIONS: dict[str, tuple[str, ...]] = {
     "core": ("nx", "units"),
     "replica": ("nx", "units"),
-    "follower": ("w_m", "l_m", "fingers"),
+    "r_z": ("w_m", "l_m", "i_design_a"),
+    "c_int": ("w_m", "l_m", "count"),
+    "m_in": ("w_m", "l_m", "fingers"),
+    "m_diode": ("w_m", "l_m", "fingers"),
+    "m_up": ("w_m", "l_m", "fingers"),
+    "m_down": ("w_m", "l_m", "fingers"),
     "r_b": ("w_m", "l_m", "i_design_a"),
-    "r_bleed": ("w_m", "l_m", "i_design_a"),
     "r_if": ("w_m", "l_m", "i_design_a"),
     "c_lo": ("w_m", "l_m"),
-    "c_dec": ("w_m", "l_m"),
-    "bias": ("iref_a",),
+    "bias": ("i_dc_a", "iref_a"),
     "operating": ("a_l_v", "v_b_v", "i_pk_a", "i_dc_a"),
 }
-TOP_KEYS = ("name", "about")
+TOP_KEYS = ("name", "about", "iref_law")
+CHANNELS = {"m_in": "n", "m_diode": "p", "m_up": "p", "m_down": "n"}
 
 
 class DesignError(ValueError):
@@ -37,13 +41,16 @@ def load(path: str | Path) -> MixerCell:
         return MixerCell(
             name=str(data.get("name", "mixer")),
             core=Hbt(nx=t["core"]["nx"], units=t["core"]["units"]),
-            mirror=BiasMirror(
+            loop=BiasLoop(
                 replica=Hbt(nx=t["replica"]["nx"], units=t["replica"]["units"]),
-                follower=Nmos(w_m=t["follower"]["w_m"], l_m=t["follower"]["l_m"], fingers=t["follower"]["fingers"]),
+                r_z=Rppd(**t["r_z"]),
+                c_int=CapCmim(w_m=t["c_int"]["w_m"], l_m=t["c_int"]["l_m"]),
+                c_int_count=t["c_int"]["count"],
+                **{name: Mos(channel=ch, **t[name]) for name, ch in CHANNELS.items()},
                 r_b=Rppd(**t["r_b"]),
-                r_bleed=Rppd(**t["r_bleed"]),
-                c_dec=CapCmim(**t["c_dec"]),
+                i_dc_a=t["bias"]["i_dc_a"],
                 iref_a=t["bias"]["iref_a"],
+                iref_law=data.get("iref_law", "constant"),
             ),
             r_if=Rppd(**t["r_if"]),
             c_lo=CapCmim(**t["c_lo"]),

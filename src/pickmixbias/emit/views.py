@@ -16,7 +16,7 @@ BENCH_HEADER = (
 
 def bench_include(cell: MixerCell, source: str) -> str:
     """`.param NAME_iref_a`, the design's bias reference."""
-    return BENCH_HEADER.format(source=source) + f".param {cell.name}_iref_a = {cell.mirror.iref_a:.6g}\n"
+    return BENCH_HEADER.format(source=source) + f".param {cell.name}_iref_a = {cell.loop.iref_a:.6g}\n"
 
 
 def write_all(cell: MixerCell, out: Path, source: str = "designs/mixer.toml") -> list[Path]:

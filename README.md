@@ -21,7 +21,7 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 ## The model
 The large-signal model of the paper, re-derived in docs/derivations.md, runs from a fit file of the device (GP-style parameters and the waveform shape).
 `pickmixbias fit` writes them from ngspice runs of the kit's npn13G2, one file a HBT corner and size, into data/fits/; each file names the command that made it and holds its residuals.
-data/fits/npn13g2_nx4x2_{typ,bcs,wcs}.toml are the block's core, two units of Nx = 4.
+data/fits/npn13g2_nx1x8_{typ,bcs,wcs}.toml are the block's core, eight units of Nx = 1 (`make fits`); data/fits/npn13g2_nx4x2_{typ,bcs,wcs}.toml are the first block's core, two units of Nx = 4, which docs/study.md and the fitter's tests use.
 docs/study.md, section 1, gives the fitted parameters, the residuals and the model against ngspice transients of the lone core.
 tests/cases/model_fixture.toml is an own test fixture of the model's tests, not a fit, and no figure of it describes the kit.
 
@@ -37,26 +37,33 @@ Every figure names the model that made it: "refined" (gm_c = g1/2 along the peri
 `make bench-model` (A_L from 0.05 to 0.5 V, V_b from 0.35 to 0.75 V, the test fixture; run 2026-12-23 00:32 on one core of this machine, otherwise idle) gives both models' 10,000 points in 1.17 s, of which the periodic solution that both share takes 1.15 s. The aim of well under a second for such a map is not met. One point takes about 0.1 s, and `pickmixbias vb` about 2 s.
 
 ## The block
-`mixer` (ports rfin, ifout, iref, vdd, vss): two unit npn13G2 (Nx = 4) as the core, a buffered replica bias (four unit npn13G2, an sg13_lv_nmos follower, rppd R_B and bleed, cap_cmim decoupling), an rppd IF load and a cap_cmim LO bypass. The sizing and its reasons: docs/sizing.md. The design review and its tests: docs/review.md.
-Bias: feed iref = 0.30 uA (designs/mixer.toml, `[bias] iref_a`), the same at every corner.
+`mixer` (ports rfin, ifout, iref, vdd, vss): eight unit npn13G2 (Nx = 1) as the core and a bias loop whose replica is one more unit with its base on rfin, the LO-driven node, so that the loop holds the core's LO-on DC current at iref times 8 from -40 to 85 C. The loop integrates on C_INT (cap_cmim) with a zero (rppd R_Z), drives vbias with an sg13_lv_nmos and sg13_lv_pmos push-pull stage, and feeds rfin through rppd R_B; an rppd IF load and a cap_cmim LO bypass complete the block. It is stable for 1 pF to 10 pF of source capacitance at rfin. The sizing and its reasons: docs/sizing.md. The design review and its tests: docs/review.md and doc/design_review.rst.
+Bias: feed iref = 92 uA (designs/mixer.toml, `[bias] iref_a`, constant over temperature), the same at every corner, from a source that can work with 0.5 V across it. The LO should turn on over some tens of ns (the benches ramp it over 20 ns), so that the loop tracks it.
 
 ## Figures
-Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 0.30 uA at every corner (run: `signoff run signoff/mixer.toml`, 2026-12-22 22:52, verdict SIGNOFF OPEN):
+Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 92 uA at every corner and temperature (run: `signoff run signoff/mixer.toml`, 2026-12-23 04:33, verdict SIGNOFF OPEN):
 
-| Corner | gm_c (mS) | DC current, LO on (mA) | G_c (dB) | V_b (mV) | LO-on base current (uA) | V_b shift (mV) |
-|---|---|---|---|---|---|---|
-| typ | 15.45 | 0.724 | 2.46 | 559.3 | 0.73 | 0.80 |
-| bcs | 18.05 | 0.810 | 4.47 | 553.6 | 0.35 | 0.32 |
-| wcs | 13.44 | 0.651 | 0.60 | 566.5 | 1.23 | 1.51 |
+| Corner | gm_c at -40 / 27 / 85 C (mS) | DC current, LO on, 27 C (mA) | G_c, 27 C (dB) | V_b, 27 C (mV) | iref headroom, worst (mV) |
+|---|---|---|---|---|---|
+| typ | 17.84 / 15.71 / 14.05 | 0.740 | 2.34 | 559.7 | 501 |
+| bcs | 19.71 / 17.02 / 15.02 | 0.742 | 3.68 | 549.6 | 503 |
+| wcs | 16.34 / 14.61 / 13.19 | 0.738 | 1.07 | 571.6 | 497 |
 
-| Row | Limit | Worst (corner) | State |
+| Row | Limit | Worst (where) | State |
 |---|---|---|---|
-| gmc | >= 10 mS | 13.44 mS (wcs) | met |
-| idc | <= 3 mA | 0.810 mA (bcs) | met |
-| yield, 40 samples at typ | >= 0.9 | 1.0 (gm_c 13.82 to 17.93 mS, mean 15.41, sigma 1.03) | met |
+| gmc | >= 10 mS | 14.61 mS (wcs) | met |
+| idc | <= 3 mA | 0.742 mA (bcs) | met |
+| yield, 40 samples at typ | >= 0.9 | 1.0 (gm_c 13.91 to 19.04 mS, mean 15.91, sigma 1.29) | met |
+| gmc_temp (own) | >= 10 mS at -40 and 85 C | 13.19 mS (wcs, 85 C) | met |
+| idc_temp (own) | <= 3 mA at -40 and 85 C | 0.743 mA (bcs, -40 C) | met |
+| iref_headroom, iref_headroom_temp (own) | >= 200 mV | 497 mV (wcs, 85 C) | met |
+| mirror_ratio, mirror_ratio_temp (own) | DC / iref within 10 % of 8 | 0.95 % (bcs, -40 C) | met |
+| loop_overshoot (own) | <= 25 % at 1 and 10 pF | 21.8 % (bcs, 1 pF) | met |
+| loop_tau (own) | <= 20 ns | 12.3 ns (wcs, 10 pF) | met |
+| bias_settled (own) | <= 0.5 mV | 0.31 mV (wcs) | met |
 | ip1db | >= 20 mV | not measured: the p1db bench is not built | open |
 | peak_error | <= 2 dB | not measured: the peak bench is not built | open |
 
-Block area 2417 um^2 (44.76 um x 54.01 um). DRC, LVS, extraction, LEF, rebuilt views and the four planted faults pass in that run.
-The extraction has no resistance in the npn13G2 wiring (a 'tool:' row in signoff/pending; the own estimate, 4 % of gm_c at wcs, stands in).
+Block area 6968 um^2 (91.44 um x 76.20 um), most of it the 8.4 pF of C_INT. DRC, LVS, extraction, LEF, rebuilt views and the five planted faults pass in that run.
+The extraction has no resistance in the npn13G2 wiring (a 'tool:' row in signoff/pending; the own estimate, 0.5 % of gm_c at wcs and 85 C, stands in).
 Only a last line SIGNOFF PASS is signed off; signoff/pending lists what is not met or not built.

@@ -4,7 +4,7 @@
 
 ### 1.1 Fits
 The model's parameters are fitted to ngspice runs of the block's core as drawn: two npn13G2 units of Nx = 4 in parallel (the card's `npn13G2` subcircuit from cornerHBT.lib, each unit its own instance), at V_CE = 0.8 V.
-`pickmixbias fit --corner C --nx 4 --units 2` makes the runs and writes data/fits/npn13g2_nx4x2_C.toml, and `make fits` does so for typ, bcs and wcs.
+`pickmixbias fit --corner C --nx 4 --units 2` makes the runs and writes data/fits/npn13g2_nx4x2_C.toml for the first block's core (two units of Nx = 4), which sections 1.1 and 1.2 describe. The block with the bias loop has a core of eight units of Nx = 1, fitted by `make fits` (section 1.3).
 The three files below were written by `make fits` on 2026-12-23 at 02:09 (ngspice-45, the kit under $PDK_ROOT).
 
 The runs are a forward Gummel sweep (V_BE 0.40 to 1.00 V in 5 mV steps), two output sweeps, Y-parameters from 1 to 40 GHz at seven biases (10 uA to 2.5 mA per unit of Nx), and collector waveforms at 21 GHz on a grid of V_b from 0.45 to 0.70 V and A_L of 0.134, 0.2, 0.3 and 0.4 V.
@@ -71,7 +71,7 @@ The run settles for 0.5 ns and is read over the next 1 ns window at 0.5 ps.
 ngspice's figures are those of the collector terminal current: its mean, its peak, the magnitude of its 21 GHz component and abs(I_c(5 GHz)) / A_R.
 The model's figures come from the same fit file at the same points, the refined model for DC, I_pk, C1 and gm_c, and the paper's (Eqs. 13, 12 and 18 to 19) beside it.
 The refined C1 and I_pk are those of the model's terminal current, its transport current less the B-C charge current along its own periodic solution.
-The table below was made by `make lone` (`pickmixbias lone data/fits/npn13g2_nx4x2_C.toml`) on 2026-12-23 at 02:10.
+The table below was made by `pickmixbias lone data/fits/npn13g2_nx4x2_C.toml` for each corner on 2026-12-23 at 02:10.
 The paper's I_pk is the refined model's, from the same periodic solution.
 
 | Corner | V_b (V) | DC ngspice / refined / paper (mA) | I_pk ngspice / model (mA) | C1 ngspice / refined / paper (mA) | gm_c ngspice / refined / paper (mS) | refined error (dB) | paper error (dB) |
@@ -118,3 +118,23 @@ tests/test_fit_ngspice.py repeats the comparison of the first table at typ on ev
 It also fits Nx = 2 and Nx = 8 (one unit, 27 C) and holds Is at Nx = 8 to the card's 4.81e-17 x Nx/4 = 9.62e-17 A within 2 %, and the ratios of Is and IKF to the card's 4.
 The same two fits, run on their own on 2026-12-23 at 02:08, gave Is of 2.409e-17 and 9.597e-17 A and ratios of 3.98 (Is) and 3.94 (IKF).
 tests/test_fit.py fits committed ngspice runs of a SPICE Gummel-Poon device (tests/cases/gp_fit/) and holds its Is, NF, VAF, IKF, BF, RE, RB, RC, CJE, CJC and TF to the true values within 0.1 to 3 % (the tolerance of each is in the test), and the transit time over the fitted currents within 3 %.
+
+### 1.3 The core of the block with the bias loop
+The core of the block with the bias loop is eight unit npn13G2 of Nx = 1 in parallel. `make fits` (`pickmixbias fit --corner C --nx 1 --units 8 --idc 0.00074`, 2026-12-23 04:31) fitted it at each corner, at the operating temperature rise of 0.84 K, into data/fits/npn13g2_nx1x8_C.toml. The residuals (rms, in %) are in this table.
+
+| Corner | Gummel ln I_C | Gummel ln I_B | abs(Y) of Y11, Y12, Y21 | Saturation | k waveform |
+|---|---|---|---|---|---|
+| typ | 0.61 | 5.8 | 2.7 | 0.72 | 6.2 |
+| bcs | 0.71 | 5.6 | 2.6 | 1.24 | 6.0 |
+| wcs | 0.56 | 5.7 | 3.1 | 0.36 | 5.5 |
+
+The model from these fits against ngspice transients of the lone core at A_L = 0.3 V (`pickmixbias lone data/fits/npn13g2_nx1x8_C.toml --vb 0.55 0.57 0.60`, 2026-12-23) is summarised below. Each entry is the refined gm_c's error, with the paper's error after the slash, in dB.
+
+| Corner | V_b = 0.55 V | V_b = 0.57 V | V_b = 0.60 V |
+|---|---|---|---|
+| typ | +0.18 / -15.8 | +0.14 / -14.9 | +0.04 / -13.5 |
+| bcs | +0.20 / -15.9 | +0.14 / -14.9 | -0.03 / -13.6 |
+| wcs | +0.19 / -15.8 | +0.17 / -14.9 | +0.08 / -13.4 |
+
+At V_b = 0.67, 0.70 and 0.75 V (`make lone`, 2026-12-23 04:33) the refined gm_c is within 0.64 dB at every corner, and the paper's is 7.1 to 10.8 dB under.
+
