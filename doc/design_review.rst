@@ -137,7 +137,7 @@ the first round's budget finding, counted again for the loop. "Extracted run" be
        C_INT, which then refills at iref / C_INT for about 100 ns.
      - medium
      - Benches ramp the LO from 0 over 20 ns (conv) or 40 ns (loop). M4 pulls vbias down
-       while the LO turns on, so the loop tracks it and nint stays near 0.55 V. conv reads
+       while the LO turns on, so that the loop can follow it. conv reads
        its windows from 96.9 ns.
      - The timed extracted conv run (R8). tests/test_conv_bench.py: a run cut at 35 ns is
        refused as unsettled; the 100 ns run agrees with a 140 ns run within 0.5 mV of V_b

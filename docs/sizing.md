@@ -55,7 +55,7 @@ iref is the LO-on DC current over the mirror ratio: 0.736 mA / 8 = 92 uA. It is 
 nint sits at M1's gate-source voltage, 0.53 to 0.58 V with the LO on, whatever V_b is. The source that feeds iref from vdd = 1.08 V therefore keeps about 0.5 V. The first block's nmos follower put its gate at V_b plus a V_GS, 1.055 V at -40 C. Q_rep's collector at 0.55 V stays out of saturation at the LO peak (V_b + A_L = 0.93 V at the coldest point, a base-collector forward voltage of 0.38 V at which the junction carries nothing that matters).
 
 ### 3.5 LO turn-on and settling (design review R10)
-Every bench starts from the LO-off operating point (no precharge, no uic), where the core already carries iref times the ratio. The benches ramp the LO amplitude from 0 over 20 ns (conv) or 40 ns (loop, for 10 pF), as an LO driver turns on, so that the loop tracks it and C_INT never empties. conv then settles until 96.9 ns and reads its three windows. Its post script voids a run whose V_b left to settle, its drift per ns times the loop_tau bound of 20 ns, exceeds 0.5 mV (bias_settled, design review R9). The loop bench measures that time constant as the envelope of V_b's settling, so that a settling which rings is not read at a zero crossing of its drift.
+Every bench starts from the LO-off operating point (no precharge, no uic), where the core already carries iref times the ratio. The benches ramp the LO amplitude from 0 over 20 ns (conv) or 40 ns (loop, for 10 pF), as an LO driver turns on, so that the loop can follow it instead of emptying C_INT at once. conv then settles until 96.9 ns and reads its three windows. Its post script voids a run whose V_b left to settle, its drift per ns times the loop_tau bound of 20 ns, exceeds 0.5 mV (bias_settled, design review R9). The loop bench measures that time constant as the envelope of V_b's settling, so that a settling which rings is not read at a zero crossing of its drift.
 
 ### 3.6 Emitter straps (design review R11)
 The mirror matches currents near the LO peak, about 5 mA for 0.74 mA of DC current, so emitter resistance that the core has and the replica has not is magnified. Every unit, the replica included, has the same emitter strap: a Metal2 bar over its emitter with 33 Via2 to the Metal3 vss plane, 0.30 Ohm (9 Ohm / 33 + 0.025 Ohm of spreading, typical values of the kit's extraction file), and the plane's run to the vss pin is about 5 mOhm. The strap is 1 % of a unit's RE of 28.5 Ohm, so the sizing's RE is unchanged by it. tests/test_npn_wiring.py runs the estimate on the schematic at wcs and 85 C (2026-12-23): gm_c 13.18 mS without the wiring and 13.11 mS with it (0.05 Ohm taken for the shared part, ten times the estimate). With 1 Ohm of common return that the core has and the replica has not (the case of R11), gm_c is 11.99 mS and the DC current over iref 7.57 instead of 8.04. Magic extracts no resistance in this wiring, so the estimate stands in for it (pex:npn_wires in signoff/pending).
