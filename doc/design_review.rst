@@ -117,7 +117,8 @@ the first round's budget finding, counted again for the loop. "Extracted run" be
        at 3 corners.
      - docs/sizing.md, section 7: 49 conv runs of 100 ns at 81 s each, 3 more in the fault,
        6 loop runs of 230 ns at 100 s each, 9 schematic runs in pytest; about 87 CPU-minutes,
-       about 44 min on 2 cores. The extracted run took 18 min on 8 cores.
+       about 44 min on 2 cores. The extracted run took 18 min on 8 cores. CI on a fresh clone
+       of commit 2e9f204 took 14 min 35 s of wall time and 71.5 min of user CPU time.
    * - R9
      - The loop's stability depends on capacitance outside the block: a second pole at R_B
        times the capacitance at rfin, which is the DC block or the LO driver.

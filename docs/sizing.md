@@ -144,4 +144,4 @@ The counts of CI's runs are in this table. Each run's time was measured on one t
 | loop, extracted: 3 corners at 1 pF and 10 pF | 6 | 230 ns | 100 s | 10 min |
 | conv, loop and conv_up on the schematic in pytest (tests/test_conv_bench.py, tests/test_loop_bench.py, tests/test_npn_wiring.py) | 9 | 35 to 230 ns | up to 60 s | about 7 min |
 
-The conv transient holds its time step at 1 ps; at 0.5 ps the same run took 126 s and gave a gm_c 0.23 % lower (15.676 against 15.713 mS, typ, extracted). The signoff run of 2026-12-23 04:33 took 18 min of wall time on the 8 cores of this machine. On 2 cores the simulations above need about 44 min, which with DRC, LVS, extraction and the rest of pytest keeps CI under 60 minutes.
+The conv transient holds its time step at 1 ps; at 0.5 ps the same run took 126 s and gave a gm_c 0.23 % lower (15.676 against 15.713 mS, typ, extracted). The signoff run of 2026-12-23 04:33 took 18 min of wall time on the 8 cores of this machine. On 2 cores the simulations above need about 44 min. `bash .ci/run` on a fresh clone of commit 2e9f204 (2026-12-23 04:58) took 14 min 35 s of wall time and 71.5 min of user CPU time on this machine, about 36 min on 2 cores, under the 60 minutes of the budget.
