@@ -392,5 +392,12 @@ def test_loop_run_folder_gives_the_figures(tmp_path: Path) -> None:
     assert benchpost.run_loop(tmp_path)["tau_ns"] == pytest.approx(8.0, rel=0.06)
 
 
-def test_the_residual_bound_is_the_loop_tau_row() -> None:
+def test_the_residual_bound_is_the_loop_tau_row(tmp_path: Path) -> None:
     assert benchpost.spec_max(benchpost.TAU_ROW) > 0
+    bad = tmp_path / "config.toml"
+    bad.write_text("[[spec]]\nname = 'loop_tau'\nmin = 3\n")
+    with pytest.raises(BenchError, match="no row 'loop_tau' with a max"):
+        benchpost.spec_max(benchpost.TAU_ROW, bad)
+    bad.write_text("[[spec]\nname = ")
+    with pytest.raises(BenchError, match="can't read"):
+        benchpost.spec_max(benchpost.TAU_ROW, bad)

@@ -138,28 +138,26 @@ def tone_phasor(x: np.ndarray, f_hz: float) -> complex:
     return complex(2.0 * np.fft.rfft(x)[k] / n)
 
 
-def spec_min(name: str, path: Path = LIMITS_FILE) -> float:
-    """The min of a row of the specification."""
+def spec_bound(name: str, bound: str, path: Path) -> float:
+    """The min or max of a [[spec]] row of a configuration or limits file."""
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise BenchError(f"{path}: can't read the specification: {exc}") from exc
+        raise BenchError(f"{path}: can't read it: {exc}") from exc
     for row in data.get("spec", []):
-        if row.get("name") == name and "min" in row:
-            return float(row["min"])
-    raise BenchError(f"{path}: no row {name!r} with a min")
+        if row.get("name") == name and bound in row:
+            return float(row[bound])
+    raise BenchError(f"{path}: no row {name!r} with a {bound}")
+
+
+def spec_min(name: str, path: Path = LIMITS_FILE) -> float:
+    """The min of a row of the specification."""
+    return spec_bound(name, "min", path)
 
 
 def spec_max(name: str, path: Path = CONFIG_FILE) -> float:
     """The max of a row of the project's own configuration."""
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise BenchError(f"{path}: can't read the configuration: {exc}") from exc
-    for row in data.get("spec", []):
-        if row.get("name") == name and "max" in row:
-            return float(row["max"])
-    raise BenchError(f"{path}: no row {name!r} with a max")
+    return spec_bound(name, "max", path)
 
 
 @dataclass(frozen=True)
