@@ -1,4 +1,7 @@
-"""Range checks of the cell description: a case on each side of every limit, and bad input."""
+# ------------------------------------------------------------------------------
+# test_cell.py
+# Cell description: range checks and values at a corner
+# ------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -28,7 +31,7 @@ def test_design_loads_and_reports_its_figures(cell: MixerCell) -> None:
     assert f["mirror_ratio"] == pytest.approx(8)
     assert f["core_nx"] == 8 and f["replica_nx"] == 1
     assert f["iref_a"] * f["mirror_ratio"] == pytest.approx(f["i_dc_a"], rel=1e-3)
-    assert f["c_int_farad"] == pytest.approx(cell.loop.c_int_count * cell.loop.c_int.c_farad())
+    assert f["c_int_farad"] == pytest.approx(cell.loop.c_int_count * cell.loop.c_int.c_farad(), abs=0)
     assert 0.65 <= f["vbe_peak_v"] <= 0.96
 
 
@@ -89,6 +92,18 @@ def test_cmim_min_side(side_um: float, ok: bool) -> None:
     else:
         with pytest.raises(CellError, match="MIM.a"):
             make()
+
+
+def test_cmim_min_side_message_gives_the_side_in_um() -> None:
+    with pytest.raises(CellError, match=r"cmim side 1\.130 um"):
+        CapCmim(w_m=1.13e-6, l_m=5e-6)
+
+
+def test_cmim_capacitance_by_hand() -> None:
+    # Smallest square, where the perimeter is 8.6 % of the total. cap_typ: cap_carea = 1.5e-15 F/um^2
+    # (cornerCAP.lib); cmim_core: CJSW = 40e-18 F/um (capacitors_mod.lib).
+    # 1.5e-15 x 1.14 x 1.14 + 40e-18 x 2 x (1.14 + 1.14) = 1.9494e-15 + 0.1824e-15 = 2.1318e-15 F
+    assert CapCmim(w_m=1.14e-6, l_m=1.14e-6).c_farad("typ") == pytest.approx(2.1318e-15, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("l_um, ok", [(75.0, True), (75.01, False)])
@@ -291,5 +306,19 @@ def test_rppd_and_cmim_values_against_ngspice(tmp_path: Path) -> None:
     out = run_ngspice(deck, tmp_path)
     r_meas = float(re.search(r"r_meas\s*=\s*([\d.eE+-]+)", out).group(1))
     c_meas = float(re.search(r"c_meas\s*=\s*([\d.eE+-]+)", out).group(1))
-    assert r.r_ohm("wcs") == pytest.approx(r_meas, rel=0.02)
-    assert c.c_farad("wcs") == pytest.approx(c_meas, rel=0.02)
+    # Tight enough to see the card's own width offset (1 % at w = 0.5 um)
+    assert r.r_ohm("wcs") == pytest.approx(r_meas, rel=2e-3)
+    assert c.c_farad("wcs") == pytest.approx(c_meas, rel=2e-3, abs=0)
+
+
+def test_rppd_card_without_its_width_offset_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    models = tmp_path / "nokit" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    real = kit.models_dir()
+    (models / "cornerRES.lib").write_text((real / "cornerRES.lib").read_text())
+    text, count = re.subn(r"(\.model res_rppd r3_cmc\n(?:\+.*\n)*?)\+xw=.*\n", r"\1", (real / "resistors_mod.lib").read_text())
+    assert count == 1, "the kit's rppd card no longer has an xw line"
+    (models / "resistors_mod.lib").write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="xw"):
+        kit.rppd_terms("typ", kit="nokit")

@@ -93,8 +93,8 @@ def test_depletion_charge_is_the_integral_of_its_capacitance() -> None:
 def test_depletion_capacitance_is_continuous_at_fc() -> None:
     v_fc = 0.8 * 0.9
     _, c = device.depletion(np.array([v_fc - 1e-9, v_fc + 1e-9]), 18e-15, 0.9, 0.12, 0.8)
-    assert c[0] == pytest.approx(c[1], rel=1e-7)
-    assert c[0] == pytest.approx(18e-15 / (1 - 0.8) ** 0.12, rel=1e-7)
+    assert c[0] == pytest.approx(c[1], rel=1e-7, abs=0)
+    assert c[0] == pytest.approx(18e-15 / (1 - 0.8) ** 0.12, rel=1e-7, abs=0)
 
 
 @pytest.mark.parametrize("u", [0.45, 0.7, 0.85, 0.95])
@@ -103,14 +103,14 @@ def test_analytic_derivatives_match_finite_differences(gp: GpParams, u: float) -
     lo, mid, hi = (device.junction(gp, np.array([x])) for x in (u - du, u, u + du))
     for value, slope in (("ic_a", "gm_s"), ("ib_a", "gb_s"), ("q_be_c", "c_be_f"), ("q_bc_c", "c_bc_f")):
         numeric = (getattr(hi, value) - getattr(lo, value)) / (2 * du)
-        assert getattr(mid, slope) == pytest.approx(numeric, rel=1e-5), value
+        assert getattr(mid, slope) == pytest.approx(numeric, rel=1e-5, abs=0), value
 
 
 def test_eq5_is_the_charge_derivative_at_low_injection(gp: GpParams) -> None:
     # Eq. 5 leaves out the derivatives of TFF and NqB; with XTF = 0 and Early far away they vanish
     flat = dataclasses.replace(gp, xtf=0.0, var_v=1e6, vaf_v=1e6)
     u = np.array([0.5, 0.6, 0.7])
-    assert device.c_be_eq5(flat, u) == pytest.approx(device.junction(flat, u).c_be_f, rel=1e-3)
+    assert device.c_be_eq5(flat, u) == pytest.approx(device.junction(flat, u).c_be_f, rel=1e-3, abs=0)
 
 
 def test_eq5_differs_where_the_transit_time_moves(gp: GpParams) -> None:

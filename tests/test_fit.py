@@ -55,7 +55,7 @@ def fixture_fit() -> fit.Fit:
     ("cje_f", 0.02), ("cjc_f", 0.02), ("tf_s", 0.03), ("rb_ohm", 0.02), ("rc_ohm", 0.03),
 ])
 def test_fit_of_a_known_device_gives_its_parameters_back(fixture_fit: fit.Fit, name: str, tolerance: float) -> None:
-    assert getattr(fixture_fit.params.gp, name) == pytest.approx(generate.TRUTH[name], rel=tolerance)
+    assert getattr(fixture_fit.params.gp, name) == pytest.approx(generate.TRUTH[name], rel=tolerance, abs=0)
 
 
 def test_transit_time_is_recovered_over_the_fitted_currents(fixture_fit: fit.Fit) -> None:
@@ -93,7 +93,7 @@ def test_fit_file_reads_back_as_written(fixture_fit: fit.Fit, tmp_path: Path) ->
     back = fitfile.load(path)
     assert back.corner == "typ" and back.device == {"nx": 4, "units": 2, "dtemp_k": 0.0}
     for item in dataclasses.fields(device.GpParams):
-        assert getattr(back.gp, item.name) == pytest.approx(getattr(fixture_fit.params.gp, item.name), rel=1e-5)
+        assert getattr(back.gp, item.name) == pytest.approx(getattr(fixture_fit.params.gp, item.name), rel=1e-5, abs=0)
     assert set(back.residuals) == set(fixture_fit.residuals)
 
 
@@ -186,7 +186,7 @@ def test_ideal_terms_of_a_pure_exponential() -> None:
     vt, is_a, nf, var, vaf, vce = 0.025865, 2e-16, 1.03, 5.0, 180.0, 0.8
     v = np.linspace(0.4, 1.0, 121)
     ic = is_a * np.exp(v / (nf * vt)) * (1.0 - v / var - (v - vce) / vaf)
-    assert fit.ideal_terms(fit.Sweep(v, ic, ic / 500), vce, var, vaf, vt, 8) == pytest.approx((is_a, nf), rel=1e-6)
+    assert fit.ideal_terms(fit.Sweep(v, ic, ic / 500), vce, var, vaf, vt, 8) == pytest.approx((is_a, nf), rel=1e-6, abs=0)
 
 
 def test_an_output_curve_that_falls_with_vce_fails() -> None:
@@ -245,7 +245,7 @@ def test_a_size_the_card_does_not_cover_fails(nx: int, units: int) -> None:
 def test_card_is_and_ikf_closed_form() -> None:
     # the card: is = 4.81E-17*(Nx*0.25)*vbic_is, ikf = 0.009*(Nx*0.25); vbic_is is 1.26 at bcs
     card = kit.hbt_card(8, "bcs")
-    assert card["is"] == pytest.approx(4.81e-17 * 2 * 1.26, rel=1e-12)
+    assert card["is"] == pytest.approx(4.81e-17 * 2 * 1.26, rel=1e-12, abs=0)
     assert card["ikf"] == pytest.approx(0.018, rel=1e-12)
 
 

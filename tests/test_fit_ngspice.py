@@ -42,7 +42,7 @@ def nx_fits(tmp_path_factory: pytest.TempPathFactory) -> dict[int, fit.Fit]:
 
 def test_fitted_is_matches_the_card_closed_form(nx_fits: dict[int, fit.Fit]) -> None:
     # card: is = 4.81E-17 * (Nx * 0.25) * vbic_is, vbic_is = 1 at typ, 27 C: 9.62e-17 A at Nx = 8
-    assert nx_fits[8].params.gp.is_a == pytest.approx(9.62e-17, rel=0.02)
+    assert nx_fits[8].params.gp.is_a == pytest.approx(9.62e-17, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("name", ["is_a", "ikf_a"])

@@ -104,7 +104,7 @@ def test_if_load_of_the_design() -> None:
     cell = load(ROOT / "designs" / "mixer.toml")
     typ, wcs = IfLoad.of_cell(cell, "typ"), IfLoad.of_cell(cell, "wcs")
     assert typ.r_ohm == pytest.approx(cell.r_if.r_ohm("typ"))
-    assert typ.c_farad == pytest.approx(cell.c_lo.c_farad("typ") + 20e-15)
+    assert typ.c_farad == pytest.approx(cell.c_lo.c_farad("typ") + 20e-15, abs=0)
     assert wcs.r_ohm != typ.r_ohm
 
 

@@ -72,7 +72,7 @@ def source_hits(path: Path, table: dict) -> list[str]:
 def test_table_is_read_whole() -> None:
     table = paper_table()
     assert len(table) == len(FIELD) + 1  # every named row and V_T
-    assert table["TF"][0] == pytest.approx(table["TF"][1] * 1e-12)
+    assert table["TF"][0] == pytest.approx(table["TF"][1] * 1e-12, abs=0)
     assert sum(digits >= 4 for _, _, digits in table.values()) >= 15
 
 

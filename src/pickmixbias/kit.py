@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------
+# kit.py
+# Values read from the IHP SG13G2 kit
+# ------------------------------------------------------------------------------
 """Values read from the IHP SG13G2 kit under $PDK_ROOT, never retyped.
 
 Sources (all under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models):
@@ -170,7 +174,11 @@ def hbt_card(nx: int, corner: str = "typ", temp_c: float = 27.0, selft: int = 1,
 
 @dataclass(frozen=True)
 class RppdTerms:
-    """Terms of the kit's rppd subcircuit: R = rsh * leff / weff + 2 * rzspec / w (b = 0)."""
+    """Terms of the kit's rppd (b = 0): R = rsh * l / (w + xw_m) + 2 * rzspec / w.
+
+    The width offset is counted twice in the kit: the subcircuit passes W = w + 0.006 um, and the
+    r3_cmc card res_rppd adds its own xw = 0.006 um. xw_m is their sum.
+    """
 
     rsh_ohm_sq: float
     xw_m: float
@@ -190,7 +198,14 @@ def rppd_terms(corner: str = "typ", kit: str = KIT_NAME) -> RppdTerms:
     m_rz = re.search(r"rzspec\s*=\s*([\d.eE+-]+)", body)
     if not m_w or not m_rz:
         raise KitError("rppd weff or rzspec not found in resistors_mod.lib")
-    return RppdTerms(rsh_ohm_sq=rsh, xw_m=float(m_w.group(1)), rzspec_ohm_m=float(m_rz.group(1)))
+
+    # The card's own width offset, in um
+    m_card = re.search(r"^\.model\s+res_rppd\s+r3_cmc\b(.*?)(?=^\s*$|^\.)", body, re.M | re.S)
+    m_xw = re.search(r"^\+\s*xw\s*=\s*([\d.eE+-]+)", m_card.group(1), re.M) if m_card else None
+    if not m_xw:
+        raise KitError("rppd card res_rppd or its xw not found in resistors_mod.lib")
+    return RppdTerms(rsh_ohm_sq=rsh, xw_m=float(m_w.group(1)) + float(m_xw.group(1)) * 1e-6,
+                     rzspec_ohm_m=float(m_rz.group(1)))
 
 
 @dataclass(frozen=True)
