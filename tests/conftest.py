@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------
+# conftest.py
+# Kit headers and ngspice runs for the tests
+# ------------------------------------------------------------------------------
 """Shared fixtures: the kit must be present (PDK_ROOT); ngspice runs go to a tmp folder each."""
 
 from __future__ import annotations
@@ -62,7 +66,7 @@ def schematic_conv_deck(folder: Path, corner: str, cells: str, extra: str = "", 
     folder.mkdir(parents=True, exist_ok=True)
     schematic = folder / "cells.spice"
     schematic.write_text(cells)
-    (folder / "conv_probes.spice").write_text(benchrun.probes_include(benchrun.core_devices(cells)))
+    (folder / "conv_probes.spice").write_text(benchrun.netlist_probes(cells))
     header = "\n".join([ngspice_header(corner), ".param vdd=1.08", views.bench_include(cell, "designs/mixer.toml"), extra])
     text = (ROOT / "benches" / "conv.sp").read_text() if deck is None else deck
     return benchrun.compose(text, header, schematic)

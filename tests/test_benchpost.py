@@ -18,11 +18,10 @@ from pickmixbias.benchpost import BenchError, ConvSetup, conv_figures, loop_figu
 N = tones.samples_per_window()
 C_NODE_F = 316e-15
 R_IF_OHM = 317.0
-R_B_OHM = 1065.0
 IREF_A = 92e-6
 RATIO = 8.0
 TAU_S = 20e-9
-SETUP = ConvSetup(gmc_min_ms=10.0, c_if_node_f=C_NODE_F, r_b_ohm=R_B_OHM, iref_a=IREF_A, mirror_ratio=RATIO, tau_s=TAU_S)
+SETUP = ConvSetup(gmc_min_ms=10.0, c_if_node_f=C_NODE_F, iref_a=IREF_A, mirror_ratio=RATIO, tau_s=TAU_S)
 
 
 def synth(
@@ -48,12 +47,13 @@ def synth(
     v_ifout = 0.9 + abs(v_if_ph) * np.cos(w * tones.F_IF_HZ + np.angle(v_if_ph))
     i_rif_ph = -v_if_ph / R_IF_OHM  # R_IF current from vdd into ifout
     i_vdd = -(idc_a + abs(i_rif_ph) * np.cos(w * tones.F_IF_HZ + np.angle(i_rif_ph)))
-    ib = np.full(t.size, idc_a / 800)
+    ib = np.full(t.size, idc_a / 800)  # each core unit's base current; the replica's is ib / 16
     cols = {
         "v(rfin)": v_rfin, "v(ifout)": v_ifout, "v(xdut.vbias)": np.full(t.size, vb_v + 1e-3), "i(vdd)": i_vdd,
         "v(iref)": np.full(t.size, v_iref_v), "v(vdd)": np.full(t.size, 1.08),
         "i(@q.xdut.xqm0.qnpn13g2[ic])": ic / 2, "i(@q.xdut.xqm1.qnpn13g2[ic])": ic / 2,
         "i(@q.xdut.xqm0.qnpn13g2[ib])": ib / 2, "i(@q.xdut.xqm1.qnpn13g2[ib])": ib / 2,
+        "i(@q.xdut.xqr0.qnpn13g2[ib])": ib / 16,
     }
     return t, cols
 
@@ -73,8 +73,7 @@ def test_known_figures_come_back() -> None:
     assert f["al_mv"] == pytest.approx(300.0, rel=1e-6)
     assert f["ar_mv"] == pytest.approx(2.0, rel=1e-6)
     assert f["vb_shift_mv"] == pytest.approx(1.0, abs=1e-6)
-    assert f["ib_ua"] == pytest.approx(1e-3 / R_B_OHM * 1e6, rel=1e-6)  # the R_B drop is 1 mV
-    assert f["ib_probe_ua"] == pytest.approx(0.7e-3 / 800 * 1e6, rel=1e-6)
+    assert f["ib_ua"] == pytest.approx(0.7e-3 / 800 * (1 + 1 / 16) * 1e6, rel=1e-6)
 
 
 def test_the_supply_side_second_measurement_agrees() -> None:
@@ -123,6 +122,16 @@ def test_vb_residual_scales_with_the_loop_bound() -> None:
         conv_figures(t, cols, OP, SETUP)
     short = dataclasses.replace(SETUP, tau_s=10e-9)
     assert conv_figures(t, cols, OP, short)["vb_residual_mv"] == pytest.approx(0.3, rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "new, old, move",
+    [(0.0, 0.0, 0.0), (1e-3, 0.0, math.inf), (-1.1, -1.0, 0.1), (-1.0, -1.1, 0.1 / 1.1), (1.0, 1.1, 0.1 / 1.1)],
+    ids=["zero_to_zero", "from_zero", "negative_up", "negative_down", "positive_down"],
+)
+def test_relative_move_of_zero_and_negative_references(new: float, old: float, move: float) -> None:
+    # ngspice gives a supply current as negative; its move must read as large as a positive one's.
+    assert benchpost.relative_move(new, old) == pytest.approx(move)
 
 
 def test_iref_headroom_is_vdd_less_the_port() -> None:
@@ -189,9 +198,34 @@ def test_one_core_unit_or_three_are_summed_alike() -> None:
     three["i(@q.xdut.xqm0.qnpn13g2[ic])"] = ic_total / 3
     three["i(@q.xdut.xqm1.qnpn13g2[ic])"] = ic_total / 3
     three["i(@q.xdut.xqm2.qnpn13g2[ic])"] = ic_total / 3
+    for k in (1, 2):
+        three[f"i(@q.xdut.xqm{k}.qnpn13g2[ib])"] = cols["i(@q.xdut.xqm0.qnpn13g2[ib])"]
     a = conv_figures(t, one, OP, SETUP)["gmc_ms"]
     b = conv_figures(t, three, OP, SETUP)["gmc_ms"]
     assert a == pytest.approx(14.0, rel=1e-9) and b == pytest.approx(14.0, rel=1e-9)
+
+
+def test_the_replica_counts_in_the_base_current_only() -> None:
+    t, cols = synth()
+    with_replica = conv_figures(t, cols, OP, SETUP)
+    cols["i(@q.xdut.xqr0.qnpn13g2[ib])"] = cols["i(@q.xdut.xqr0.qnpn13g2[ib])"] * 3
+    tripled = conv_figures(t, cols, OP, SETUP)
+    assert tripled["gmc_ms"] == with_replica["gmc_ms"] and tripled["icc_ma"] == with_replica["icc_ma"]
+    assert tripled["ib_ua"] - with_replica["ib_ua"] == pytest.approx(2 * 0.7e-3 / 800 / 16 * 1e6, rel=1e-6)
+
+
+def test_a_run_without_the_replica_probe_fails() -> None:
+    t, cols = synth()
+    del cols["i(@q.xdut.xqr0.qnpn13g2[ib])"]
+    with pytest.raises(BenchError, match="replica"):
+        conv_figures(t, cols, OP, SETUP)
+
+
+def test_a_core_unit_without_its_base_probe_fails() -> None:
+    t, cols = synth()
+    del cols["i(@q.xdut.xqm1.qnpn13g2[ib])"]
+    with pytest.raises(BenchError, match="xqm1"):
+        conv_figures(t, cols, OP, SETUP)
 
 
 def test_a_run_without_core_probes_fails() -> None:
@@ -248,7 +282,6 @@ def test_garbled_op_file_fails(tmp_path: Path, text: str) -> None:
 
 def test_a_run_folder_without_waveforms_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     monkeypatch.setenv("SIGNOFF_CAP", "typ")
-    monkeypatch.setenv("SIGNOFF_RES", "typ")
     with pytest.raises(BenchError, match="missing"):
         benchpost.run_conv(tmp_path)
 
@@ -260,18 +293,16 @@ def run_folder(folder: Path) -> None:
     np.savetxt(folder / "conv_op.txt", np.array([[1.0, 0.561, 1.0, 0.562]]))
 
 
-def test_a_run_folder_needs_its_corners(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+def test_a_run_folder_needs_its_corner(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     run_folder(tmp_path)
-    monkeypatch.delenv("SIGNOFF_RES", raising=False)
-    monkeypatch.setenv("SIGNOFF_CAP", "typ")
-    with pytest.raises(BenchError, match="SIGNOFF_RES"):
+    monkeypatch.delenv("SIGNOFF_CAP", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_CAP"):
         benchpost.run_conv(tmp_path)
 
 
 def test_a_run_folder_gives_the_figures(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     run_folder(tmp_path)
     monkeypatch.setenv("SIGNOFF_CAP", "typ")
-    monkeypatch.setenv("SIGNOFF_RES", "typ")
     monkeypatch.chdir(Path(__file__).resolve().parents[1])
     f = benchpost.run_conv(tmp_path)
     assert f["gmc_pass"] == 1.0 and f["gmc_ms"] == pytest.approx(14.0, rel=1e-6)

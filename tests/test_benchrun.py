@@ -18,7 +18,7 @@ LOGS = Path(__file__).resolve().parent / "cases" / "ngspice_logs"
 EXTRACTED = """* mixer, extracted by Magic
 .subckt mixer rfin ifout iref vdd vss
 X2 rfin__label0xt0 vbias__label3xt5 vss__label5xt11 rppd l=1.8u w=0.5u b=0 postsim=1
-X13 iref vbias vss vss npn13g2 nx=4
+X13 iref rfin__label0xt0 vss vss npn13g2 nx=4
 X17 ifout rfin vss vss npn13g2 nx=4
 X18 ifout__label1xt3 rfin__label0xt0 vss vss
 + npn13g2 nx=4
@@ -59,8 +59,20 @@ def test_no_cell_fails() -> None:
 
 
 def test_probes_name_each_device() -> None:
-    text = benchrun.probes_include(["x17", "x18"])
+    text = benchrun.probes_include(["x17", "x18"], ["x13"])
     assert "@q.xdut.x17.qnpn13g2[ic]" in text and "@q.xdut.x18.qnpn13g2[ib]" in text
+    assert "@q.xdut.x13.qnpn13g2[ib]" in text and "x13.qnpn13g2[ic]" not in text
+
+
+def test_replica_devices_of_an_extracted_netlist_and_the_schematic() -> None:
+    assert benchrun.replica_devices(EXTRACTED) == ["x13"]
+    text = (Path(__file__).resolve().parents[1] / "cells" / "mixer.spice").read_text()
+    assert benchrun.replica_devices(text) == ["xqr0"]
+
+
+def test_no_replica_device_fails() -> None:
+    with pytest.raises(RunError, match="collector iref"):
+        benchrun.netlist_probes(EXTRACTED.replace("X13 iref rfin", "X13 nd rfin"))
 
 
 def test_compose_keeps_the_title_first(tmp_path: Path) -> None:

@@ -2,18 +2,11 @@
 # test_conv_bench.py
 # The conv bench on the schematic in ngspice
 # ------------------------------------------------------------------------------
-"""The conv bench on the schematic netlist in ngspice (typ): second measurements and settling.
-
-- gm_c from the collector-current probes against gm_c from the supply's IF current with the
-  load known: within 15 %, tight enough to catch a factor of 2.
-- The bench starts from the LO-off operating point and ramps the LO. A run cut at 35 ns is
-  still moving and the post script refuses it; the bench's 100 ns run agrees with a 140 ns run
-  within 0.5 mV of V_b and 1 % of gm_c.
-"""
 
 from __future__ import annotations
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -43,7 +36,7 @@ def conv_deck(folder: Path, extra: str = "", tran: str = BENCH_TRAN) -> str:
 
 
 def figures(folder: Path) -> dict[str, float]:
-    return benchpost.measure_conv(folder, "typ", "typ")
+    return benchpost.measure_conv(folder, "typ")
 
 
 @pytest.fixture(scope="module")
@@ -51,10 +44,11 @@ def runs(tmp_path_factory: pytest.TempPathFactory) -> Path:
     base = tmp_path_factory.mktemp("conv")
     decks = {
         "plain": conv_deck(base / "plain"),
+        "tight": conv_deck(base / "tight", extra=".option reltol=1e-4"),
         "short": conv_deck(base / "short", tran=SHORT_TRAN),
         "plain_long": conv_deck(base / "plain_long", tran=LONG_TRAN),
     }
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         list(pool.map(lambda kv: run_ngspice(kv[1], base / kv[0], timeout_s=900), decks.items()))
     return base
 
@@ -86,14 +80,21 @@ def test_each_conv_figure_against_a_hand_calculation(runs: Path) -> None:
     t, w = benchpost.read_raw(runs / "plain" / "conv.raw")
     last = slice(-tones.samples_per_window() - 1, -1)
     v_if = w["v(ifout)"][last].mean()
-    v_bias, v_rfin = w["v(xdut.vbias)"][last].mean(), w["v(rfin)"][last].mean()
     r_if, r_b = cell.r_if.r_ohm("typ"), cell.loop.r_b.r_ohm("typ")
     # DC current: all the DC into ifout comes through R_IF.
     assert f["icc_ma"] == pytest.approx((1.08 - v_if) / r_if * 1e3, rel=0.02)
-    # LO-on base current, the R_B drop over R_B, against VBIC's own base-current probes of the core
-    # (R_B also feeds the replica): within 35 %, which a factor of 2 is not.
-    assert f["ib_ua"] == pytest.approx((v_bias - v_rfin) / r_b * 1e6, rel=1e-9)
-    assert f["ib_probe_ua"] == pytest.approx(f["ib_ua"], rel=0.35)
+    # LO-on base current of core and replica against what R_B carries, less the DC block's charging
+    # current. The R_B drop is read on a run at reltol 1e-4, where the charge currents' Newton error
+    # falls under 0.1 uA.
+    tight = figures(runs / "tight")
+    _, wt = benchpost.read_raw(runs / "tight" / "conv.raw")
+    n = tones.samples_per_window()
+    prior, newest = slice(-2 * n - 1, -n - 1), last
+    c_block_f = float(re.search(r"^\.param c_block_f = (\d+)p", (ROOT / "benches" / "conv.sp").read_text(), re.M).group(1)) * 1e-12
+    drift_v_per_s = (wt["v(rfin)"][newest].mean() - wt["v(rfin)"][prior].mean()) / tones.WINDOW_S
+    i_rb = (wt["v(xdut.vbias)"][newest] - wt["v(rfin)"][newest]).mean() / r_b - c_block_f * drift_v_per_s
+    assert tight["ib_ua"] == pytest.approx(i_rb * 1e6, rel=0.05)
+    assert f["ib_ua"] == pytest.approx(tight["ib_ua"], rel=0.02)
     # V_b shift from LO off to LO on at a held current: NF V_T ln I0(A_L / NF V_T) for an
     # exponential device (0.244 V at 27 C); the emitter resistance takes some of it.
     nf_vt = 1.018 * 0.025865

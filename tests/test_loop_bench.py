@@ -36,7 +36,7 @@ def deck(folder: Path, bench: str, iref_factor: float = 1.0, extra: str = "") ->
     folder.mkdir(parents=True, exist_ok=True)
     cells = netlist.subckt(cell)
     (folder / "cells.spice").write_text(cells)
-    (folder / f"{bench}_probes.spice").write_text(benchrun.probes_include(benchrun.core_devices(cells)))
+    (folder / f"{bench}_probes.spice").write_text(benchrun.netlist_probes(cells))
     header = "\n".join([ngspice_header("typ"), ".param vdd=1.08", views.bench_include(cell, "designs/mixer.toml"), extra])
     return benchrun.compose((ROOT / "benches" / f"{bench}.sp").read_text(), header, folder / "cells.spice")
 
@@ -56,8 +56,8 @@ def runs(tmp_path_factory: pytest.TempPathFactory) -> Path:
 
 def test_loop_step_against_two_conv_runs(runs: Path) -> None:
     step = benchpost.run_loop(runs / "loop")
-    base = benchpost.measure_conv(runs / "conv", "typ", "typ")
-    up = benchpost.measure_conv(runs / "conv_up", "typ", "typ")
+    base = benchpost.measure_conv(runs / "conv", "typ")
+    up = benchpost.measure_conv(runs / "conv_up", "typ")
     assert up["vb_mv"] > base["vb_mv"]
     assert step["step_mv"] == pytest.approx(up["vb_mv"] - base["vb_mv"], rel=0.15)
 

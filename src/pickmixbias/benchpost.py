@@ -26,14 +26,14 @@ LIMITS_FILE = Path("signoff/mixer.limits.toml")
 CONFIG_FILE = Path("signoff/mixer.toml")
 DESIGN_FILE = Path("designs/mixer.toml")
 
-# conv: the vectors that benches/conv.sp writes (ASCII rawfile), and the core's device probes
-# that pickmixbias.benchrun saves (conv_probes.spice), one a unit device, named as the netlist names it.
+# conv: the vectors that benches/conv.sp writes (ASCII rawfile), and the device probes that
+# pickmixbias.benchrun saves (conv_probes.spice), named as the netlist names the unit devices:
+# collector and base current of every core unit, base current of every replica unit.
 CONV_NETS = ("v(rfin)", "v(ifout)", "v(xdut.vbias)", "v(iref)", "v(vdd)", "i(vdd)")
-CORE_IC = re.compile(r"^i\(@q\.xdut\.[^.]+\.qnpn13g2\[ic\]\)$")
-CORE_IB = re.compile(r"^i\(@q\.xdut\.[^.]+\.qnpn13g2\[ib\]\)$")
+UNIT_PROBE = re.compile(r"^i\(@q\.xdut\.([^.]+)\.qnpn13g2\[(ic|ib)\]\)$")
 CONV_OP_COLUMNS = ("v_rfin", "v_vbias")
 
-# Architecture, section 6 and design review R7: a run whose DC current or V_b moves more
+# Design review R7: a run whose DC current or V_b moves more
 # than 0.5 % between the last two 1 ns windows has not settled.
 DRIFT_LIMIT = 0.005
 # The V_b error left at the window, drift per ns times the loop's time constant, stays under
@@ -103,12 +103,25 @@ def read_raw(path: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     return table[:, 1], {n: table[:, 2 + i] for i, n in enumerate(names[1:])}
 
 
-def summed(vectors: dict[str, np.ndarray], pattern: re.Pattern[str], what: str) -> np.ndarray:
-    """The sum of every vector whose name matches; fails when none does."""
-    hits = [v for n, v in vectors.items() if pattern.match(n)]
-    if not hits:
-        raise BenchError(f"no {what} probe in the run (names: {sorted(vectors)[:8]} ...)")
-    return np.sum(hits, axis=0)
+def unit_currents(vectors: dict[str, np.ndarray]) -> tuple[np.ndarray, np.ndarray]:
+    """Collector current summed over the core units, base current summed over the core and replica units.
+
+    The core units are those with a collector probe; every one of them must have a base probe too,
+    and at least one unit (the replica) has a base probe alone.
+    """
+    probes: dict[str, dict[str, np.ndarray]] = {}
+    for name, v in vectors.items():
+        m = UNIT_PROBE.match(name)
+        if m:
+            probes.setdefault(m.group(2), {})[m.group(1)] = v
+    collector, base = probes.get("ic", {}), probes.get("ib", {})
+    if not collector:
+        raise BenchError(f"no core collector-current probe in the run (names: {sorted(vectors)[:8]} ...)")
+    if not set(collector) <= set(base):
+        raise BenchError(f"no base-current probe of core units {sorted(set(collector) - set(base))}")
+    if not set(base) - set(collector):
+        raise BenchError("no replica base-current probe in the run")
+    return np.sum(list(collector.values()), axis=0), np.sum(list(base.values()), axis=0)
 
 
 @dataclass(frozen=True)
@@ -166,7 +179,6 @@ class ConvSetup:
 
     gmc_min_ms: float  # the gmc row's limit, for gmc_pass
     c_if_node_f: float  # C_LO at the CAP corner plus the bench's 20 fF
-    r_b_ohm: float  # R_B at the RES corner
     iref_a: float  # the design's one reference current
     mirror_ratio: float  # drawn: core units over replica units
     tau_s: float  # bound of the loop's time constant
@@ -189,8 +201,7 @@ def conv_figures(
     for name in CONV_NETS:
         if name not in w:
             raise BenchError(f"vector {name} missing from the run")
-    ic = summed(w, CORE_IC, "core collector-current")
-    ib = summed(w, CORE_IB, "core base-current")
+    ic, ib = unit_currents(w)
     newest, prior, oldest = wins
     sl = newest.index
 
@@ -219,8 +230,6 @@ def conv_figures(
     ic_if_supply = i_rif - 1j * 2 * math.pi * tones.F_IF_HZ * setup.c_if_node_f * v_if
     gmc_ms = abs(ic_if) / a_r * 1e3
     vb_off = float(op["v_rfin"][0])
-    # The LO-on base DC current is what flows from the replica through R_B (design review R6).
-    i_b = float(np.mean(w["v(xdut.vbias)"][sl] - w["v(rfin)"][sl])) / setup.r_b_ohm
     # The source that feeds iref hangs from vdd; its room is vdd less the port's level.
     headroom_v = float(np.mean(w["v(vdd)"][sl] - w["v(iref)"][sl]))
     dc_over_iref = idc[0] / setup.iref_a
@@ -234,8 +243,10 @@ def conv_figures(
         "ar_mv": a_r * 1e3,
         "ipk_ma": float(np.max(ic[sl])) * 1e3,
         "vb_mv": vb[0] * 1e3,
-        "ib_ua": i_b * 1e6,
-        "ib_probe_ua": float(np.mean(ib[sl])) * 1e6,
+        # LO-on base DC current of core and replica, which R_B carries (design review R6). The
+        # devices' own static currents, because the mean of the R_B drop also holds the charge
+        # currents' Newton error, which grows as the time step shrinks.
+        "ib_ua": float(np.mean(ib[sl])) * 1e6,
         "vb_shift_mv": (vb_off - vb[0]) * 1e3,
         "vb_residual_mv": residual_v * 1e3,
         "drift_pct": relative_move(idc[0], idc[1]) * 100,
@@ -245,9 +256,8 @@ def conv_figures(
     }
 
 
-def measure_conv(run_dir: Path, cap_corner: str, res_corner: str) -> dict[str, float]:
-    """The conv figures of one run folder, with the design's C_LO (plus the bench's 20 fF) at the
-    CAP corner and its R_B at the RES corner."""
+def measure_conv(run_dir: Path, cap_corner: str) -> dict[str, float]:
+    """The conv figures of one run folder, with the design's C_LO (plus the bench's 20 fF) at the CAP corner."""
     from .design import load
 
     t_s, w = read_raw(run_dir / "conv.raw")
@@ -256,7 +266,6 @@ def measure_conv(run_dir: Path, cap_corner: str, res_corner: str) -> dict[str, f
     setup = ConvSetup(
         gmc_min_ms=spec_min("gmc"),
         c_if_node_f=cell.c_lo.c_farad(cap_corner) + 20e-15,
-        r_b_ohm=cell.loop.r_b.r_ohm(res_corner),
         iref_a=cell.loop.iref_a,
         mirror_ratio=cell.mirror_ratio,
         tau_s=spec_max(TAU_ROW) * 1e-9,
@@ -265,11 +274,11 @@ def measure_conv(run_dir: Path, cap_corner: str, res_corner: str) -> dict[str, f
 
 
 def run_conv(run_dir: Path) -> dict[str, float]:
-    """measure_conv at the corners signoff gives the run (SIGNOFF_CAP, SIGNOFF_RES)."""
-    cap, res = os.environ.get("SIGNOFF_CAP"), os.environ.get("SIGNOFF_RES")
-    if not cap or not res:
-        raise BenchError("SIGNOFF_CAP and SIGNOFF_RES (the corners of the run) must be set")
-    return measure_conv(run_dir, cap, res)
+    """measure_conv at the CAP corner signoff gives the run (SIGNOFF_CAP)."""
+    cap = os.environ.get("SIGNOFF_CAP")
+    if not cap:
+        raise BenchError("SIGNOFF_CAP (the CAP corner of the run) must be set")
+    return measure_conv(run_dir, cap)
 
 
 # ------------------------------------------------------------------------------

@@ -12,8 +12,9 @@ SIGNOFF_NETLIST (the cell under test: schematic or extracted) set:
 
 The extracted netlist names the unit devices as Magic numbers them, and signoff keeps a
 schematic name only for a device alone on its nets, which the parallel core units are not.
-So the core devices are found by their nets: every npn13G2 whose collector is ifout and whose
-base is rfin. The deck (benches/NAME.sp) includes NAME_probes.spice, which this writes.
+So the devices are found by their nets: the core is every npn13G2 whose collector is ifout and
+whose base is rfin, the replica every one whose collector is iref and whose base is rfin. The deck
+(benches/NAME.sp) includes NAME_probes.spice, which this writes.
 
 A run is judged by its log, which ngspice writes itself (-o) so that warnings and results keep
 their order. Every bench deck must end its .control block with the line
@@ -162,9 +163,22 @@ def core_devices(netlist: str, cell: str = "mixer", collector: str = "ifout", ba
     return found
 
 
-def probes_include(devices: list[str], instance: str = "xdut") -> str:
-    probes = " ".join(f"@q.{instance}.{d}.qnpn13g2[{t}]" for d in devices for t in ("ic", "ib"))
-    return f"* Written by pickmixbias.benchrun: the core's unit devices, found by their nets.\n.save {probes}\n"
+def replica_devices(netlist: str, cell: str = "mixer") -> list[str]:
+    """Instance names of the replica's npn13G2 devices: collector iref, base rfin."""
+    return core_devices(netlist, cell, collector="iref")
+
+
+def probes_include(core: list[str], replica: list[str], instance: str = "xdut") -> str:
+    """Collector and base current of every core unit, base current of every replica unit."""
+    probes = [f"@q.{instance}.{d}.qnpn13g2[{t}]" for d in core for t in ("ic", "ib")]
+    probes += [f"@q.{instance}.{d}.qnpn13g2[ib]" for d in replica]
+    return ("* Written by pickmixbias.benchrun: the core's and the replica's unit devices, found by their nets.\n"
+            f".save {' '.join(probes)}\n")
+
+
+def netlist_probes(netlist: str) -> str:
+    """probes_include for the core and replica devices of a netlist's text."""
+    return probes_include(core_devices(netlist), replica_devices(netlist))
 
 
 def compose(deck: str, header: str, netlist_path: Path) -> str:
@@ -210,8 +224,7 @@ def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path) 
     for what, p in (("header", header_path), ("netlist", netlist_path), ("deck", DECKS / f"{bench}.sp")):
         if not p.is_file():
             raise RunError(f"{what} file missing: {p}")
-    devices = core_devices(netlist_path.read_text())
-    (run_dir / f"{bench}_probes.spice").write_text(probes_include(devices))
+    (run_dir / f"{bench}_probes.spice").write_text(netlist_probes(netlist_path.read_text()))
     deck = compose((DECKS / f"{bench}.sp").read_text(), header_path.read_text(), netlist_path.resolve())
     run_ngspice(deck, run_dir, bench)
     return benchpost.BENCHES[bench](run_dir)
