@@ -458,13 +458,18 @@ def _transistor(c: Canvas, mos: Mos, x: int, activ_bottom: int, drain_bar_y: int
     gates = [g.moved(v) for g in mos.gates]
 
     # Gate strap
+    # A gate shorter than the contact (L under 0.16 um) needs the strap widened at both ends.
     cnt_top = activ.bottom - GATE_DROP_NM
     cnt_bottom = cnt_top - CNT_NM
-    c.rect(GATPOLY, _box(gates[0].left, cnt_bottom - CNT_POLY_ENC_NM, gates[-1].right, gates[0].bottom))
+    cnt_left = gates[0].center().x - CNT_NM // 2
+    cnt_right = gates[-1].center().x + CNT_NM // 2
+    c.rect(GATPOLY, _box(min(gates[0].left, cnt_left - CNT_POLY_ENC_NM), cnt_bottom - CNT_POLY_ENC_NM,
+                         max(gates[-1].right, cnt_right + CNT_POLY_ENC_NM), gates[0].bottom))
     for g in gates:
         cx = g.center().x
         c.rect(CONT, _box(cx - CNT_NM // 2, cnt_bottom, cx + CNT_NM // 2, cnt_top))
-    gate_bar = c.metal("Metal1", _box(gates[0].left, cnt_bottom - M1_ENDCAP_NM, gates[-1].right, cnt_top + M1_ENDCAP_NM))
+    gate_bar = c.metal("Metal1", _box(min(gates[0].left, cnt_left - M1_ENDCAP_NM), cnt_bottom - M1_ENDCAP_NM,
+                                      max(gates[-1].right, cnt_right + M1_ENDCAP_NM), cnt_top + M1_ENDCAP_NM))
 
     # Drain bar and source columns
     drains = strips[1::2]
