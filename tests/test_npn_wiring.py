@@ -1,99 +1,220 @@
 # ------------------------------------------------------------------------------
 # test_npn_wiring.py
-# Own estimate of the npn13G2 emitter wiring
+# Own estimate of the npn13G2 wiring resistance
 # ------------------------------------------------------------------------------
-"""The own check that stands in for the npn13G2 wiring resistance that signoff's extraction leaves out.
-
-signoff's pex notes that Magic extracts no resistance in the wires to an npn13G2 (signoff/pending,
-pex:npn_wires). Every unit device, the replica included, has the same emitter strap: a Metal2 bar
-over its emitter with a Via2 array up to the Metal3 vss plane. Estimate, typical values of the kit's
-extraction file (RVIA2 = 9 Ohm a via, Metal2 and Metal3 88 mOhm/sq):
-- per unit: 9 Ohm over the Via2 count of its strap (read from the drawn layout), plus 0.025 Ohm of
-  spreading in the Metal2 bar;
-- shared: 0.005 Ohm, the Metal3 plane from the row to the vss pin (about 0.05 squares); 0.05 Ohm
-  is used, ten times the estimate.
-The conv bench on the schematic at wcs and 85 C, with and without those resistors, keeps gm_c above
-the 10.5 mS design target. The case of design review R11 (1 Ohm of common return that the core has
-and the replica has not) is run beside it, and loses more.
-"""
 
 from __future__ import annotations
 
 import re
 from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from pickmixbias import benchpost
+from pickmixbias import benchpost, benchrun, wiring
 from pickmixbias.design import load
 from pickmixbias.emit import layout, netlist
 
 from conftest import ROOT, run_ngspice, schematic_conv_deck
 
-pytestmark = pytest.mark.ngspice
-
-RVIA2_OHM = 9.0
-R_SPREAD_OHM = 0.025
-R_SHARED_OHM = 0.05
+DESIGN = ROOT / "designs" / "mixer.toml"
+GMC_TARGET_MS = 10.5
+GMC_LOSS_MAX = 0.10
 R11_OHM = 1.0
-VIA2 = (29, 0)
 TEMP_C = 85
 
 
-def strap_via_counts() -> list[int]:
-    """Via2 count on each unit's emitter strap (Metal2 bar of EMITTER_STRAP_NM over the emitter)."""
-    cell = load(ROOT / "designs" / "mixer.toml")
-    ly = layout.draw(cell)
-    top = ly.cell(cell.name)
-    vias = db.Region(top.begin_shapes_rec(ly.find_layer(*VIA2)))
-    counts = []
-    for inst in top.each_inst():
-        if not (inst.is_pcell() and inst.pcell_declaration().name() == "npn13G2"):
-            continue
-        box = inst.bbox()
-        counts.append((vias & db.Region(box)).count())
-    return counts
+@pytest.fixture(scope="module")
+def drawn() -> db.Layout:
+    return layout.draw(load(DESIGN))
 
 
-def deck(folder: Path, r_unit_ohm: float, r_core_ohm: float, r_all_ohm: float) -> str:
-    """conv at wcs and TEMP_C: every unit's emitter through r_unit_ohm; the core's units then share
-    r_core_ohm, and core and replica together r_all_ohm, to vss."""
-    cell = load(ROOT / "designs" / "mixer.toml")
+@pytest.fixture(scope="module")
+def typical(drawn: db.Layout) -> wiring.Wiring:
+    return wiring.estimate(drawn, wiring.read_sheet("typical"))
+
+
+@pytest.fixture(scope="module")
+def kit_tech() -> str:
+    return wiring.tech_file().read_text()
+
+
+def _segment(w: wiring.Wiring, a: str, b: str) -> wiring.Segment:
+    (seg,) = [s for s in w.segments if {s.a, s.b} == {a, b}]
+    return seg
+
+
+# ------------------------------------------------------------------------------
+# Estimate against hand calculations
+# ------------------------------------------------------------------------------
+# Typical section: Metal2 and Metal3 88 mOhm/sq, Via1 and Via2 9 Ohm a cut.
+
+
+def test_every_unit_has_the_same_straps(drawn: db.Layout, typical: wiring.Wiring) -> None:
+    cell = load(DESIGN)
+    found = wiring.units(drawn)
+    assert [u.name for u in found] == [f"xqr{i}" for i in range(cell.loop.replica.units)] + [
+        f"xqm{i}" for i in range(cell.core.units)]
+    assert len({(u.emitter_cuts, u.base_cuts, u.collector_cuts, u.strap.width(), u.strap.height()) for u in found}) == 1
+    assert found[0].emitter_cuts >= 20
+    assert len(set(typical.units.values())) == 1
+
+
+def test_emitter_strap_by_hand(typical: wiring.Wiring) -> None:
+    # 33 Via2: 9 / 33 = 0.2727. Strap 5.20 x 1.555 um fed at its centre: 0.088 x 5.20 / (12 x 1.555)
+    # = 0.0245. Metal3 column 6.70 um wide from the strap's centre (y 3.3225 um) to the vss pin's
+    # top (y 1.000 um): 0.088 x 2.3225 / 6.70 = 0.0305. Sum 0.3278 Ohm.
+    hand = 9 / 33 + 0.088 * 5.20 / (12 * 1.555) + 0.088 * 2.3225 / 6.70
+    assert typical.units["xqm0"].emitter == pytest.approx(hand, rel=0.02)
+
+
+def test_base_strap_by_hand(typical: wiring.Wiring) -> None:
+    # Base bar 1.95 um less 2 x 0.05 um endcap holds (1.85 + 0.29) // 0.48 = 4 Via1: 9 / 4 = 2.25 Ohm.
+    assert typical.units["xqm3"].base == pytest.approx(9 / 4, rel=0.02)
+
+
+def test_collector_strap_by_hand(typical: wiring.Wiring) -> None:
+    # Collector bar 1.85 um less 2 x 0.05 um holds (1.75 + 0.29) // 0.48 = 4 Via1: 9 / 4 = 2.25 Ohm.
+    assert typical.units["xqr0"].collector == pytest.approx(9 / 4, rel=0.02)
+
+
+def test_base_bus_segment_by_hand(typical: wiring.Wiring) -> None:
+    # Unit pitch 6.70 um along a bus 1.48 um tall: 0.088 x 6.70 / 1.48 = 0.398 Ohm.
+    seg = _segment(typical, "rfin__bus_xqm2", "rfin__bus_xqm3")
+    assert seg.ohm == pytest.approx(0.088 * 6.70 / 1.48, rel=0.02)
+
+
+def test_collector_bus_lead_by_hand(typical: wiring.Wiring) -> None:
+    # Last core unit at x 60.59 um to the ifout island's left edge at 76.91 um:
+    # 0.088 x 16.32 / 1.48 = 0.970 Ohm.
+    seg = _segment(typical, "ifout__bus_xqm7", "ifout")
+    assert seg.ohm == pytest.approx(0.088 * 16.32 / 1.48, rel=0.02)
+
+
+def test_replica_bus_by_hand(typical: wiring.Wiring) -> None:
+    # Replica at x 6.99 um to the iref vertical's centre at 6.84 um: 0.088 x 0.15 / 1.48 = 8.9 mOhm.
+    seg = _segment(typical, "iref__bus_xqr0", "iref")
+    assert seg.ohm == pytest.approx(0.088 * 0.15 / 1.48, rel=0.02)
+
+
+def test_high_end_section(drawn: db.Layout) -> None:
+    # High-end: Via1 20 Ohm a cut, Metal2 103 mOhm/sq.
+    high = wiring.estimate(drawn, wiring.read_sheet("high"))
+    assert high.units["xqm0"].base == pytest.approx(20 / 4, rel=0.02)
+    assert _segment(high, "rfin__bus_xqm2", "rfin__bus_xqm3").ohm == pytest.approx(0.103 * 6.70 / 1.48, rel=0.02)
+
+
+def test_inserted_netlist_keeps_the_core(typical: wiring.Wiring) -> None:
+    text = wiring.insert(netlist.subckt(load(DESIGN)), typical)
+    assert benchrun.core_devices(text) == [f"xqm{i}" for i in range(8)]
+    assert "xqr0 iref__xqr0 rfin__xqr0 vss__xqr0 vss npn13G2" in text
+    assert len(re.findall(r"^rw", text, flags=re.M)) == 3 * 9 + 9 + 8 + 1
+
+
+# ------------------------------------------------------------------------------
+# Refusals
+# ------------------------------------------------------------------------------
+
+
+def test_missing_tech_file_fails(tmp_path: Path) -> None:
+    with pytest.raises(wiring.WiringError, match="can't be read"):
+        wiring.read_sheet("typical", tmp_path / "absent.tech")
+
+
+def test_binary_tech_file_fails(tmp_path: Path) -> None:
+    path = tmp_path / "binary.tech"
+    path.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(wiring.WiringError):
+        wiring.read_sheet("typical", path)
+
+
+@pytest.mark.parametrize(
+    "pattern, replacement, section",
+    [
+        (r"(resist \(allm2\)/metal2\s+)88\b", r"\g<1>8x8", "typical"),
+        (r"(contact via1\s+)9000\b", r"\g<1>0", "typical"),
+        (r"\n contact via2\s+9000\n", "\n", "typical"),
+        (r"\nvariants \(hrhc\),\(hrlc\)\n.*?(?=\nvariants )", "", "high"),
+        (r"\nextract\n", "\nextraction\n", "typical"),
+    ],
+    ids=["garbled_value", "zero_value", "missing_line", "missing_section", "missing_extract"],
+)
+def test_broken_tech_file_fails(tmp_path: Path, kit_tech: str, pattern: str, replacement: str, section: str) -> None:
+    broken, count = re.subn(pattern, replacement, kit_tech, count=1, flags=re.S)
+    assert count == 1, "the kit's file no longer holds the line this case breaks"
+    path = tmp_path / "broken.tech"
+    path.write_text(broken)
+    with pytest.raises(wiring.WiringError):
+        wiring.read_sheet(section, path)
+
+
+def test_unknown_section_fails() -> None:
+    with pytest.raises(wiring.WiringError, match="unknown section"):
+        wiring.read_sheet("nominal")
+
+
+def test_layout_without_npn_fails() -> None:
+    ly = layout.draw(load(DESIGN))
+    top = ly.cell("mixer")
+    for inst in [i for i in top.each_inst() if i.cell.basic_name() == "npn13G2"]:
+        inst.delete()
+    with pytest.raises(wiring.WiringError, match="no npn13G2"):
+        wiring.estimate(ly, wiring.read_sheet("typical"))
+
+
+def test_unit_without_straps_fails() -> None:
+    ly = layout.draw(load(DESIGN))
+    ly.cell("mixer").shapes(ly.find_layer(*wiring.VIA2)).clear()
+    with pytest.raises(wiring.WiringError, match="no Via2"):
+        wiring.estimate(ly, wiring.read_sheet("typical"))
+
+
+# ------------------------------------------------------------------------------
+# conv on the schematic at wcs and 85 C
+# ------------------------------------------------------------------------------
+
+
+def r11_cells() -> str:
+    """Bare units, with every core emitter through R11_OHM of common return that the replica has not."""
+    cell = load(DESIGN)
     text = netlist.subckt(cell)
-    if r_unit_ohm or r_core_ohm or r_all_ohm:
-        text = re.sub(r"^(xq([mr])(\d+)) (\S+) rfin vss vss", r"\1 \4 rfin ve\2\3 vss", text, flags=re.M)
-        wires = "".join(f"rwm{i} vem{i} vcore {r_unit_ohm:.6g}\n" for i in range(cell.core.units))
-        wires += "".join(f"rwr{i} ver{i} vall {r_unit_ohm:.6g}\n" for i in range(cell.loop.replica.units))
-        wires += f"rwcore vcore vall {max(r_core_ohm, 1e-6):.6g}\nrwall vall vss {max(r_all_ohm, 1e-6):.6g}\n"
-        text = text.replace(f".ends {cell.name}", wires + f".ends {cell.name}")
-    composed = schematic_conv_deck(folder, "wcs", text)
+    text = re.sub(r"^(xqm\d+) (\S+) rfin vss vss", r"\1 \2 rfin vcore vss", text, flags=re.M)
+    return text.replace(f".ends {cell.name}", f"rwcore vcore vss {R11_OHM:g}\n.ends {cell.name}")
+
+
+def deck(folder: Path, cells: str) -> str:
+    composed = schematic_conv_deck(folder, "wcs", cells)
     if ".temp 27" not in composed:
         pytest.fail("the conv header no longer sets .temp 27")
     return composed.replace(".temp 27", f".temp {TEMP_C}")
 
 
-def figures(folder: Path) -> dict[str, float]:
-    return benchpost.measure_conv(folder, "wcs", "wcs")
+@pytest.mark.ngspice
+def test_wiring_gm_c_and_mirror(tmp_path: Path, drawn: db.Layout) -> None:
+    cell = load(DESIGN)
+    bare = netlist.subckt(cell)
+    # High-end wiring goes with the wcs corner, the pessimistic pairing.
+    high = wiring.estimate(drawn, wiring.read_sheet("high"))
+    runs = {"bare": bare, "wired": wiring.insert(bare, high), "r11": r11_cells()}
 
-
-def test_every_unit_has_the_same_strap() -> None:
-    counts = strap_via_counts()
-    cell = load(ROOT / "designs" / "mixer.toml")
-    assert len(counts) == cell.core.units + cell.loop.replica.units
-    assert len(set(counts)) == 1 and counts[0] >= 20
-
-
-def test_emitter_wiring_and_the_r11_case(tmp_path: Path) -> None:
-    r_unit = RVIA2_OHM / min(strap_via_counts()) + R_SPREAD_OHM
-    runs = {"bare": (0.0, 0.0, 0.0), "wired": (r_unit, 0.0, R_SHARED_OHM), "r11": (0.0, R11_OHM, 0.0)}
+    started = datetime.now()
     with ThreadPoolExecutor(max_workers=3) as pool:
-        list(pool.map(lambda kv: run_ngspice(deck(tmp_path / kv[0], *kv[1]), tmp_path / kv[0], timeout_s=900), runs.items()))
-    bare, wired, r11 = (figures(tmp_path / name) for name in runs)
-    for name, f in (("bare", bare), ("wired", wired), ("r11", r11)):
-        print(f"{name}: gm_c {f['gmc_ms']:.3f} mS, DC {f['icc_ma']:.4f} mA, DC/iref {f['dc_over_iref']:.3f} at wcs, {TEMP_C} C")
-    print(f"r_unit = {r_unit:.3f} Ohm, r_shared = {R_SHARED_OHM} Ohm")
-    assert wired["gmc_ms"] >= 10.5
-    assert 1 - wired["gmc_ms"] / bare["gmc_ms"] < 0.10
-    assert r11["gmc_ms"] < wired["gmc_ms"] and r11["icc_ma"] < bare["icc_ma"]
+        list(pool.map(lambda kv: run_ngspice(deck(tmp_path / kv[0], kv[1]), tmp_path / kv[0], timeout_s=900), runs.items()))
+    figures = {name: benchpost.measure_conv(tmp_path / name, "wcs") for name in runs}
+
+    print(f"\nconv, schematic, wcs, {TEMP_C} C, started {started:%Y-%m-%d %H:%M}")
+    for name, f in figures.items():
+        print(f"{name:6s} gm_c {f['gmc_ms']:7.3f} mS   DC {f['icc_ma']:.4f} mA   DC/iref {f['dc_over_iref']:.3f}")
+    unit = high.units["xqm0"]
+    print(f"high-end per unit: emitter {unit.emitter:.3f}, base {unit.base:.3f}, collector {unit.collector:.3f} Ohm")
+
+    bare_f, wired_f, r11_f = figures["bare"], figures["wired"], figures["r11"]
+    assert wired_f["gmc_ms"] >= GMC_TARGET_MS
+    assert 1 - wired_f["gmc_ms"] / bare_f["gmc_ms"] < GMC_LOSS_MAX
+    assert r11_f["gmc_ms"] < wired_f["gmc_ms"] and r11_f["icc_ma"] < bare_f["icc_ma"]
+
+    # Mirror error, against the limit of the mirror_ratio row
+    limit = benchpost.spec_max("mirror_ratio", ROOT / "signoff" / "mixer.toml") / 100
+    assert abs(wired_f["dc_over_iref"] / cell.mirror_ratio - 1) <= limit

@@ -1,0 +1,473 @@
+# ------------------------------------------------------------------------------
+# wiring.py
+# Estimated wiring resistance of the npn13G2 unit devices
+# ------------------------------------------------------------------------------
+"""Resistance of the drawn wiring to every npn13G2 unit device, which Magic's extraction leaves out.
+
+Sheet and via resistances are read from the kit's Magic extraction file, in one of its three
+sections (typical, high-end, low-end). The drawn geometry is read from the top cell's own shapes,
+so the PCell's internal Metal1, contacts and emitter Via1 are not part of the estimate.
+
+Per unit device:
+
+    emitter    Via2 array of the strap, in parallel, plus the strap's Metal2 fed at its centre
+               and drained evenly along its width (Rs x W / 12 H), plus the Metal3 plane in one
+               column of the unit's pitch from the strap's centre down to the vss pin
+    base       Via1 array on the PCell's Metal1 base bar, in parallel
+    collector  Via1 array on the PCell's Metal1 collector bar, in parallel
+
+Per bus (Metal2, one segment between neighbouring taps, Rs x length / bus height):
+
+    rfin       the base bus, from the rfin pin at the left edge to every unit
+    ifout      the core's collector bus, from its units to the left edge of the ifout island
+    iref       the replica's collector bus, from its units to the iref vertical
+
+The Metal4 plate that lies on the vss plane is left out, so the plane's share is pessimistic.
+R_B's column joins the base bus within the rfin pin's width, so it is placed on the rfin node.
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .cell import MixerCell
+from .emit import layout as drawing
+from .kit import KitError, kit_root
+
+# ------------------------------------------------------------------------------
+# Kit's extraction file
+# ------------------------------------------------------------------------------
+
+TECH_FILE = Path("libs.tech") / "magic" / "ihp-sg13g2-extract.tech"
+
+# Section name -> a variant that its `variants` line must list
+SECTIONS: dict[str, str] = {
+    "typical": "()",
+    "high":    "(hrhc)",
+    "low":     "(lrhc)",
+}
+METAL_KEYS: dict[str, str] = {
+    "Metal2": "(allm2)/metal2",
+    "Metal3": "(allm3)/metal3",
+}
+VIA_KEYS: dict[str, str] = {
+    "Via1": "via1",
+    "Via2": "via2",
+}
+
+NPN = "npn13G2"
+VIA1 = (drawing.VIAS["Metal1"].layer, 0)
+VIA2 = (drawing.VIAS["Metal2"].layer, 0)
+METAL1_PIN = (drawing.METAL_LAYER["Metal1"], drawing.PIN_DT)
+METAL2 = (drawing.METAL_LAYER["Metal2"], drawing.DRAWING_DT)
+METAL3 = (drawing.METAL_LAYER["Metal3"], drawing.DRAWING_DT)
+
+
+class WiringError(RuntimeError):
+    """A tech file or a layout from which no wiring estimate can be made."""
+
+
+@dataclass(frozen=True)
+class Sheet:
+    """Sheet and via resistances of one section of the extraction file, in Ohm."""
+
+    section: str
+    metal_ohm_sq: dict[str, float]  # keyed Metal2, Metal3
+    via_ohm: dict[str, float]  # one cut, keyed Via1, Via2
+
+
+def tech_file() -> Path:
+    try:
+        return kit_root() / TECH_FILE
+    except KitError as exc:
+        raise WiringError(str(exc)) from exc
+
+
+def _extract_block(text: str, path: Path) -> list[str]:
+    lines = text.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.rstrip() == "extract")
+        end = next(i for i in range(start + 1, len(lines)) if lines[i].rstrip() == "end")
+    except StopIteration as exc:
+        raise WiringError(f"{path}: no extract section closed by 'end'") from exc
+    return lines[start + 1 : end]
+
+
+def _section(lines: list[str], variant: str, path: Path) -> list[str]:
+    """The lines under every `variants` line that lists `variant`."""
+    out: list[str] = []
+    listed, taken = False, False
+    for line in lines:
+        words = line.split()
+        if words and words[0] == "variants":
+            taken = variant in re.findall(r"\([^()]*\)|\*", "".join(words[1:]))
+            listed = listed or taken
+        elif taken:
+            out.append(line)
+    if not listed:
+        raise WiringError(f"{path}: no extract section lists the variant {variant}")
+    return out
+
+
+def _milliohm(words: list[str], line: str, path: Path) -> float:
+    if len(words) not in (3, 4):
+        raise WiringError(f"{path}: garbled line {line.strip()!r}")
+    try:
+        value = float(words[2])
+    except ValueError as exc:
+        raise WiringError(f"{path}: garbled line {line.strip()!r}") from exc
+    if not value > 0:
+        raise WiringError(f"{path}: no positive resistance in {line.strip()!r}")
+    return value
+
+
+def read_sheet(section: str = "typical", path: Path | None = None) -> Sheet:
+    """Metal2, Metal3, Via1 and Via2 resistances of one section of the kit's extraction file."""
+    if section not in SECTIONS:
+        raise WiringError(f"unknown section {section!r}; one of {', '.join(SECTIONS)}")
+    path = tech_file() if path is None else Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise WiringError(f"{path}: can't be read ({exc})") from exc
+
+    # Collect the wanted lines
+    wanted = {("resist", key) for key in METAL_KEYS.values()} | {("contact", key) for key in VIA_KEYS.values()}
+    found: dict[tuple[str, str], list[float]] = {}
+    for line in _section(_extract_block(text, path), SECTIONS[section], path):
+        words = line.split("#")[0].split()
+        if tuple(words[:2]) in wanted:
+            found.setdefault((words[0], words[1]), []).append(_milliohm(words, line, path))
+
+    # Pick the wanted ones
+    def one(kind: str, key: str) -> float:
+        values = found.get((kind, key), [])
+        if len(values) != 1:
+            raise WiringError(f"{path}: {len(values)} '{kind} {key}' lines in the {section} section, not one")
+        return values[0] / 1000
+
+    return Sheet(
+        section=section,
+        metal_ohm_sq={metal: one("resist", key) for metal, key in METAL_KEYS.items()},
+        via_ohm={via: one("contact", key) for via, key in VIA_KEYS.items()},
+    )
+
+
+# ------------------------------------------------------------------------------
+# Drawn geometry
+# ------------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One npn13G2 instance and the wiring drawn onto it."""
+
+    name: str  # netlist instance: xqm0.. left to right, xqr0.. left to right
+    collector_net: str  # ifout (core) or iref (replica)
+    bbox: db.Box
+    base_bar: db.Box  # PCell's Metal1 pin
+    collector_bar: db.Box  # PCell's Metal1 pin
+    strap: db.Box  # emitter strap, Metal2
+    emitter_cuts: int  # Via2 on the strap
+    base_cuts: int  # Via1 on the base bar
+    collector_cuts: int  # Via1 on the collector bar
+    base_bus: db.Box
+    collector_bus: db.Box
+    plane: db.Box  # Metal3 under the strap, down to the vss pin
+
+
+@dataclass(frozen=True)
+class Bus:
+    """A Metal2 bus: its box, the taps of its units and the end where the net leaves it."""
+
+    net: str
+    box: db.Box
+    taps: tuple[tuple[str, int], ...]  # unit name, x of its via array
+    end_x: int
+
+
+def _top(ly: db.Layout) -> db.Cell:
+    tops = [c for c in ly.top_cells() if not c.is_proxy()]
+    if len(tops) != 1:
+        raise WiringError(f"the layout has {len(tops)} top cells, not one")
+    return tops[0]
+
+
+def _shapes(ly: db.Layout, cell: db.Cell, layer: tuple[int, int], recursive: bool = False) -> list[db.Box]:
+    """Boxes of a layer: the cell's own, or with its children's."""
+    index = ly.find_layer(*layer)
+    if index is None:
+        return []
+    if not recursive:
+        return [s.bbox() for s in cell.shapes(index).each() if not s.is_text()]
+    out, it = [], cell.begin_shapes_rec(index)
+    while not it.at_end():
+        if not it.shape().is_text():
+            out.append(it.shape().bbox().transformed(it.trans()))
+        it.next()
+    return out
+
+
+def _pins(ly: db.Layout, cell: db.Cell, metal: str) -> dict[str, db.Box]:
+    """Pin rectangles of a metal, keyed by the label that sits on each."""
+    number = drawing.METAL_LAYER[metal]
+    index = ly.find_layer(number, drawing.LABEL_DT)
+    labels = [] if index is None else [s.text for s in cell.shapes(index).each(db.Shapes.STexts)]
+    boxes = _shapes(ly, cell, (number, drawing.PIN_DT))
+    return {t.string: b for t in labels for b in boxes if b.contains(t.position())}
+
+
+def _cuts(cuts: list[db.Box], area: db.Box) -> list[db.Box]:
+    return [c for c in cuts if c.inside(area)]
+
+
+def _holder(boxes: list[db.Box], parts: list[db.Box], what: str) -> db.Box:
+    """The widest box that holds every part."""
+    holding = [b for b in boxes if all(p.inside(b) for p in parts)]
+    if not holding:
+        raise WiringError(f"no {what}")
+    return max(holding, key=lambda b: (b.width(), b.height()))
+
+
+def _npns(ly: db.Layout, top: db.Cell) -> list[db.Instance]:
+    found = [i for i in top.each_inst() if i.cell.basic_name() == NPN]
+    if not found:
+        raise WiringError(f"no {NPN} in the layout's top cell {top.name}")
+    for inst in found:
+        if inst.is_regular_array() or inst.trans.angle != 0 or inst.trans.is_mirror():
+            raise WiringError(f"{NPN} at {inst.trans} is rotated, mirrored or arrayed; the estimate needs R0 units")
+    return sorted(found, key=lambda i: i.bbox().center().x)
+
+
+def units(ly: db.Layout) -> list[Unit]:
+    """Every npn13G2 unit of the top cell, replica first then core, each left to right."""
+    top = _top(ly)
+    via1, via2 = _shapes(ly, top, VIA1), _shapes(ly, top, VIA2)
+    metal2, metal3 = _shapes(ly, top, METAL2), _shapes(ly, top, METAL3)
+    pins = {**_pins(ly, top, "Metal2"), **_pins(ly, top, "Metal3")}
+    for port in ("rfin", "ifout", "vss"):
+        if port not in pins:
+            raise WiringError(f"no {port} pin in {top.name}")
+
+    # Terminals of each instance
+    drafts = []
+    for inst in _npns(ly, top):
+        bars = sorted(_shapes(ly, inst.cell, METAL1_PIN, recursive=True), key=lambda b: b.center().y)
+        emitters = _shapes(ly, inst.cell, METAL2, recursive=True)
+        if len(bars) != 2 or len(emitters) != 1:
+            raise WiringError(f"{NPN} at {inst.trans}: not one base bar, one collector bar and one emitter bar")
+        base, collector = (b.transformed(inst.trans) for b in bars)
+        emitter = emitters[0].transformed(inst.trans)
+        where = f"{NPN} at {inst.trans}"
+
+        strap = _holder(metal2, [emitter], f"emitter strap on the {where}")
+        base_cuts, collector_cuts = _cuts(via1, base), _cuts(via1, collector)
+        emitter_cuts = _cuts(via2, strap)
+        for cuts, what in ((emitter_cuts, "Via2 on the emitter strap"), (base_cuts, "Via1 on the base bar"),
+                           (collector_cuts, "Via1 on the collector bar")):
+            if not cuts:
+                raise WiringError(f"no {what} of the {where}")
+        base_bus = _holder(metal2, base_cuts, f"Metal2 over the base Via1 of the {where}")
+        collector_bus = _holder(metal2, collector_cuts, f"Metal2 over the collector Via1 of the {where}")
+        column = db.Box(strap.left, pins["vss"].top, strap.right, strap.top)
+        plane = _holder(metal3, [column], f"Metal3 plane from the emitter strap of the {where} to the vss pin")
+        drafts.append(dict(
+            collector_net="ifout" if pins["ifout"].inside(collector_bus) else "iref",
+            bbox=inst.bbox(), base_bar=base, collector_bar=collector, strap=strap,
+            emitter_cuts=len(emitter_cuts), base_cuts=len(base_cuts), collector_cuts=len(collector_cuts),
+            base_bus=base_bus, collector_bus=collector_bus, plane=plane,
+        ))
+
+    # Names as the netlist gives them
+    out = []
+    for net, prefix in (("iref", "xqr"), ("ifout", "xqm")):
+        members = [d for d in drafts if d["collector_net"] == net]
+        out += [Unit(name=f"{prefix}{k}", **d) for k, d in enumerate(members)]
+    return out
+
+
+def buses(ly: db.Layout, found: list[Unit]) -> dict[str, Bus]:
+    """The rfin, ifout and iref buses with their taps and ends."""
+    top = _top(ly)
+    metal2, via2 = _shapes(ly, top, METAL2), _shapes(ly, top, VIA2)
+    pins = _pins(ly, top, "Metal2")
+    out: dict[str, Bus] = {}
+
+    # Base bus, ending at the rfin pin
+    boxes = {u.base_bus for u in found}
+    if len(boxes) != 1:
+        raise WiringError(f"the units sit on {len(boxes)} base buses, not one")
+    (box,) = boxes
+    if not pins["rfin"].inside(box):
+        raise WiringError("the rfin pin is not on the base bus")
+    out["rfin"] = Bus("rfin", box, tuple((u.name, u.base_bar.center().x) for u in found), pins["rfin"].center().x)
+
+    # Collector buses
+    for net in ("ifout", "iref"):
+        members = [u for u in found if u.collector_net == net]
+        boxes = {u.collector_bus for u in members}
+        if len(boxes) != 1:
+            raise WiringError(f"the {net} units sit on {len(boxes)} collector buses, not one")
+        (box,) = boxes
+        taps = tuple((u.name, u.collector_bar.center().x) for u in members)
+        if net == "ifout":
+            # The island is the Metal2 stack on the bus, right of the units, with Via2 up to C_LO.
+            right = max(x for _, x in taps)
+            islands = [b for b in metal2 if b != box and b.overlaps(box) and b.left > right and _cuts(via2, b)]
+            if not islands:
+                raise WiringError("no ifout island on the collector bus")
+            end = min(b.left for b in islands)
+        else:
+            risers = [b for b in metal2 if b != box and b.overlaps(box) and b.top > box.top]
+            if len(risers) != 1:
+                raise WiringError(f"{len(risers)} iref verticals on the replica's collector bus, not one")
+            end = risers[0].center().x
+        out[net] = Bus(net, box, taps, end)
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Resistances
+# ------------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class UnitOhm:
+    """One unit's straps in Ohm; the emitter is the sum of its three parts."""
+
+    emitter: float
+    base: float
+    collector: float
+    strap_vias: float  # the emitter's Via2 part
+    strap_spread: float  # the emitter's Metal2 part
+    plane: float  # the emitter's Metal3 part
+
+
+@dataclass(frozen=True)
+class Segment:
+    """One bus segment between two nodes of the netlist."""
+
+    net: str
+    a: str
+    b: str
+    length_nm: int
+    width_nm: int
+    ohm: float
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """The estimate of one drawn block in one section of the extraction file."""
+
+    section: str
+    units: dict[str, UnitOhm]
+    nets: dict[str, str]  # unit name -> its collector net
+    segments: tuple[Segment, ...]
+
+
+def unit_ohm(unit: Unit, sheet: Sheet, vss_pin_top: int) -> UnitOhm:
+    strap = unit.strap
+    vias = sheet.via_ohm["Via2"] / unit.emitter_cuts
+    spread = sheet.metal_ohm_sq["Metal2"] * strap.width() / (12 * strap.height())
+    drop = strap.center().y - vss_pin_top
+    if drop <= 0:
+        raise WiringError(f"the emitter strap of {unit.name} is not above the vss pin")
+    plane = sheet.metal_ohm_sq["Metal3"] * drop / unit.bbox.width()
+    return UnitOhm(
+        emitter=vias + spread + plane,
+        base=sheet.via_ohm["Via1"] / unit.base_cuts,
+        collector=sheet.via_ohm["Via1"] / unit.collector_cuts,
+        strap_vias=vias,
+        strap_spread=spread,
+        plane=plane,
+    )
+
+
+def tap(net: str, unit: str) -> str:
+    """Node of a bus at a unit's via array."""
+    return f"{net}__bus_{unit}"
+
+
+def bus_segments(bus: Bus, sheet: Sheet) -> list[Segment]:
+    """Segments between neighbouring nodes along the bus, the end node being the net itself."""
+    nodes = sorted([(x, tap(bus.net, name)) for name, x in bus.taps] + [(bus.end_x, bus.net)])
+    out = []
+    for (x0, a), (x1, b) in zip(nodes, nodes[1:]):
+        if x1 <= x0:
+            raise WiringError(f"{a} and {b} sit at one place on the {bus.net} bus")
+        width = bus.box.height()
+        out.append(Segment(bus.net, a, b, x1 - x0, width, sheet.metal_ohm_sq["Metal2"] * (x1 - x0) / width))
+    return out
+
+
+def estimate(ly: db.Layout, sheet: Sheet) -> Wiring:
+    """Every unit's strap resistances and every bus segment of the drawn layout."""
+    found = units(ly)
+    vss_top = _pins(ly, _top(ly), "Metal3")["vss"].top
+    segments = [s for bus in buses(ly, found).values() for s in bus_segments(bus, sheet)]
+    return Wiring(
+        section=sheet.section,
+        units={u.name: unit_ohm(u, sheet, vss_top) for u in found},
+        nets={u.name: u.collector_net for u in found},
+        segments=tuple(segments),
+    )
+
+
+def for_cell(cell: MixerCell, section: str = "typical", path: Path | None = None) -> Wiring:
+    """Draw the cell and estimate its wiring in one section of the extraction file."""
+    return estimate(drawing.draw(cell), read_sheet(section, path))
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+NPN_LINE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(npn13G2\b.*)$", re.I)
+
+
+def insert(text: str, wiring: Wiring, cell: str = "mixer") -> str:
+    """The netlist text with every unit's terminals moved onto the estimated resistors.
+
+    Device-side nodes are named NET__UNIT, so that benchrun.core_devices still finds the core
+    by its collector and base nets.
+    """
+    lines = text.splitlines()
+    try:
+        start = next(i for i, l in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\b", l, re.I))
+        end = next(i for i in range(start, len(lines)) if re.match(r"\.ends\b", lines[i], re.I))
+    except StopIteration as exc:
+        raise WiringError(f"no .subckt {cell} closed by .ends in the netlist") from exc
+
+    # Unit devices
+    seen: list[str] = []
+    wires: list[str] = [f"* npn13G2 wiring estimate, {wiring.section} section of the extraction file"]
+    for i in range(start + 1, end):
+        m = NPN_LINE.match(lines[i])
+        if not m:
+            continue
+        name, c, b, e, s, rest = m.groups()
+        if name not in wiring.units:
+            raise WiringError(f"{name} is in the netlist but not in the layout")
+        if (c, b, e) != (wiring.nets[name], "rfin", "vss"):
+            raise WiringError(f"{name} is wired {c} {b} {e} in the netlist, {wiring.nets[name]} rfin vss in the layout")
+        seen.append(name)
+        ohm = wiring.units[name]
+        lines[i] = f"{name} {c}__{name} {b}__{name} {e}__{name} {s} {rest}"
+        wires += [
+            f"rwc_{name} {c}__{name} {tap(c, name)} {ohm.collector:.6g}",
+            f"rwb_{name} {b}__{name} {tap(b, name)} {ohm.base:.6g}",
+            f"rwe_{name} {e}__{name} {e} {ohm.emitter:.6g}",
+        ]
+    missing = sorted(set(wiring.units) - set(seen))
+    if missing or len(seen) != len(set(seen)):
+        raise WiringError(f"netlist and layout differ in their npn13G2 units (missing {missing}, found {seen})")
+
+    # Bus segments
+    for net in dict.fromkeys(seg.net for seg in wiring.segments):
+        chain = [seg for seg in wiring.segments if seg.net == net]
+        wires += [f"rwbus_{net}{k} {seg.a} {seg.b} {seg.ohm:.6g}" for k, seg in enumerate(chain)]
+    return "\n".join(lines[:end] + wires + lines[end:]) + "\n"
