@@ -1,11 +1,14 @@
-# pickmixbias: the README's commands; `make test` is the test command.
+# ------------------------------------------------------------------------------
+# Makefile
+# The README's commands; `make test` is the test command
+# ------------------------------------------------------------------------------
 PYTHON ?= python3
 DESIGN ?= designs/mixer.toml
 export PDK_ROOT ?= /opt/pdk
 # The package is run from this tree's src/, so that a copy of the project (signoff's faults) runs its own code.
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: install design emit views test pytest signoff bench-model fits lone
+.PHONY: install design emit views test pytest signoff bench-model fits lone crossings
 
 install:
 	$(PYTHON) -m pip install -q -e ".[test]"
@@ -47,3 +50,14 @@ lone:
 	for corner in typ bcs wcs; do \
 	  $(PYTHON) -m pickmixbias.cli lone data/fits/npn13g2_nx$(FIT_NX)x$(FIT_UNITS)_$$corner.toml || exit 1; \
 	done
+
+# conv and loop at the crossings of the operating range, on the extracted netlist; not part of CI.
+# loop_worst is a corner of signoff/mixer.toml, the others of signoff/crossings.toml.
+CROSSINGS_COLD ?= wcs_cold,wcs_cold_1v2,hbt_bcs_rc_wcs_cold,hbt_wcs_rc_bcs_cold,loop_worst
+CROSSINGS_HOT  ?= bcs_hot,hbt_bcs_rc_wcs_hot,hbt_wcs_rc_bcs_hot
+crossings: emit
+	rm -rf build/crossings
+	signoff sim signoff/crossings.toml conv loop --corner $(CROSSINGS_COLD) --at temp=-40 --samples 0 --out build/crossings/cold | tee build/crossings.cold.txt
+	signoff sim signoff/crossings.toml conv loop --corner $(CROSSINGS_HOT) --at temp=85 --samples 0 --out build/crossings/hot | tee build/crossings.hot.txt
+	$(PYTHON) -m pickmixbias.crossings build/crossings > build/crossings.md
+	cat build/crossings.md
