@@ -1,4 +1,8 @@
-"""Tones and the analysis window (architecture, section 2): 21, 26 and 5 GHz in a 1 ns window."""
+# ------------------------------------------------------------------------------
+# tones.py
+# Tones and the analysis window
+# ------------------------------------------------------------------------------
+"""LO, RF and IF at 21, 26 and 5 GHz, each a whole number of cycles in the 1 ns window."""
 
 from __future__ import annotations
 

@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------
+# lef.py
+# LEF abstract of a drawn cell
+# ------------------------------------------------------------------------------
 """LEF abstract of a drawn cell: its size, each port's pin shapes on their own metal, OBS over all other metal.
 
 Read from the layout itself: a pin is a rectangle on a metal's pin datatype (2) that holds a

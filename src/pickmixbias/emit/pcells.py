@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------
+# pcells.py
+# The kit's SG13_dev PCells in plain Python
+# ------------------------------------------------------------------------------
 """Load the kit's PCell library "SG13_dev" into plain Python (klayout.db) and make PCell variants.
 
 Source: $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/pymacros/autorun.lym,

@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------
+# views.py
+# Write every view of a cell
+# ------------------------------------------------------------------------------
 """Write every view of a cell: SPICE netlist and bias parameters, GDS, LEF."""
 
 from __future__ import annotations
