@@ -99,7 +99,7 @@ def test_cmim_min_side_message_gives_the_side_in_um() -> None:
         CapCmim(w_m=1.13e-6, l_m=5e-6)
 
 
-def test_cmim_capacitance_by_hand() -> None:
+def test_cmim_capacitance_against_a_hand_calculation() -> None:
     # Smallest square, where the perimeter is 8.6 % of the total. cap_typ: cap_carea = 1.5e-15 F/um^2
     # (cornerCAP.lib); cmim_core: CJSW = 40e-18 F/um (capacitors_mod.lib).
     # 1.5e-15 x 1.14 x 1.14 + 40e-18 x 2 x (1.14 + 1.14) = 1.9494e-15 + 0.1824e-15 = 2.1318e-15 F

@@ -62,7 +62,7 @@ def test_every_unit_has_the_same_straps(drawn: db.Layout, typical: wiring.Wiring
     assert len(set(typical.units.values())) == 1
 
 
-def test_emitter_strap_by_hand(typical: wiring.Wiring) -> None:
+def test_emitter_strap_against_a_hand_calculation(typical: wiring.Wiring) -> None:
     # 33 Via2: 9 / 33 = 0.2727. Strap 5.20 x 1.555 um fed at its centre: 0.088 x 5.20 / (12 x 1.555)
     # = 0.0245. Metal3 column 6.70 um wide from the strap's centre (y 3.3225 um) to the vss pin's
     # top (y 1.000 um): 0.088 x 2.3225 / 6.70 = 0.0305. Sum 0.3278 Ohm.
@@ -70,30 +70,30 @@ def test_emitter_strap_by_hand(typical: wiring.Wiring) -> None:
     assert typical.units["xqm0"].emitter == pytest.approx(hand, rel=0.02)
 
 
-def test_base_strap_by_hand(typical: wiring.Wiring) -> None:
+def test_base_strap_against_a_hand_calculation(typical: wiring.Wiring) -> None:
     # Base bar 1.95 um less 2 x 0.05 um endcap holds (1.85 + 0.29) // 0.48 = 4 Via1: 9 / 4 = 2.25 Ohm.
     assert typical.units["xqm3"].base == pytest.approx(9 / 4, rel=0.02)
 
 
-def test_collector_strap_by_hand(typical: wiring.Wiring) -> None:
+def test_collector_strap_against_a_hand_calculation(typical: wiring.Wiring) -> None:
     # Collector bar 1.85 um less 2 x 0.05 um holds (1.75 + 0.29) // 0.48 = 4 Via1: 9 / 4 = 2.25 Ohm.
     assert typical.units["xqr0"].collector == pytest.approx(9 / 4, rel=0.02)
 
 
-def test_base_bus_segment_by_hand(typical: wiring.Wiring) -> None:
+def test_base_bus_segment_against_a_hand_calculation(typical: wiring.Wiring) -> None:
     # Unit pitch 6.70 um along a bus 1.48 um tall: 0.088 x 6.70 / 1.48 = 0.398 Ohm.
     seg = _segment(typical, "rfin__bus_xqm2", "rfin__bus_xqm3")
     assert seg.ohm == pytest.approx(0.088 * 6.70 / 1.48, rel=0.02)
 
 
-def test_collector_bus_lead_by_hand(typical: wiring.Wiring) -> None:
+def test_collector_bus_lead_against_a_hand_calculation(typical: wiring.Wiring) -> None:
     # Last core unit at x 60.59 um to the ifout island's left edge at 76.91 um:
     # 0.088 x 16.32 / 1.48 = 0.970 Ohm.
     seg = _segment(typical, "ifout__bus_xqm7", "ifout")
     assert seg.ohm == pytest.approx(0.088 * 16.32 / 1.48, rel=0.02)
 
 
-def test_replica_bus_by_hand(typical: wiring.Wiring) -> None:
+def test_replica_bus_against_a_hand_calculation(typical: wiring.Wiring) -> None:
     # Replica at x 6.99 um to the iref vertical's centre at 6.84 um: 0.088 x 0.15 / 1.48 = 8.9 mOhm.
     seg = _segment(typical, "iref__bus_xqr0", "iref")
     assert seg.ohm == pytest.approx(0.088 * 0.15 / 1.48, rel=0.02)
