@@ -1,42 +1,38 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review of the mixer block
+================================
 
-The cases of issue 6 that held for the plan, in brief. The tests and runs that cover them
-are in the project's review table, docs/review.md, section "Second review of the plan".
+This is the project's one review table. It holds every finding of the design review
+(R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
+findings of the project's own probes and runs (P1 to P9). Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
 
-Case 1: a bias precharge can pass the settling check unsettled
---------------------------------------------------------------
-The plan allowed an ``.ic`` precharge of the bias nodes from the model and judged settling
-only by a 0.5 % move between two windows. A slow bias node drifts far less than 0.5 % per
-window while millivolts of error remain, so gm_c and the DC current would be read at the
-model's bias, not the mirror's. Held: on the schematic, a 20 mV precharge of the buffered
-replica rings for about 50 ns. The conv bench now starts from the netlist's own LO-off
-operating point (no precharge), and its post script also bounds the V_b left to settle,
-drift per ns times the 10 ns bias time constant bound, to 0.5 mV.
-
-Case 2: iref was not an output and could differ by corner
----------------------------------------------------------
-The block is biased by a current, but the plan's outputs were V_b and the collector current;
-a bench could derive a different iref at each corner and pass every row with a bias no chip
-gets. Held. iref is now an output of the sizing (designs/mixer.toml), written once to
-cells/mixer.bench.spice, and the conv bench feeds that one value at every corner and sample.
-The naive choice, the mixer's LO-on current over the mirror ratio, is about a thousand times
-too large: the replica sees no LO, and at V_b = 0.56 V a unit of Nx = 4 carries 82 nA.
-
-Design review: the model's and the fitter's findings R1, R2, R4, R5 and R7
-==========================================================================
-
-The first design review found these faults in the plan of the model and the fitter. Each is
-fixed and held by a test; the table gives the failing case, its severity, the fix and the test.
+The runs named in the rows are these.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 28 28
+   :widths: 20 80
 
-   * - Finding
+   * - Name
+     - Run
+   * - extracted run
+     - ``signoff run signoff/mixer.toml`` inside ``bash .ci/run`` on a fresh clone of commit
+       72ea704 with an empty HOME, 2026-12-23 07:51 to 08:03, on the block with the
+       re-compensated loop (M2 and M3 of 5 um / 0.13 um, R_Z of 2.7 kOhm). Magic extraction with
+       parasitics "rc", verdict SIGNOFF OPEN (ip1db and peak_error open, their benches not built)
+   * - crossing run
+     - ``make crossings`` of 2026-12-23 07:39 on the same block (docs/sizing.md, section 6.2)
+   * - first loop's run
+     - ``signoff run signoff/mixer.toml`` of 2026-12-23 04:33 on the first loop (M2 and M3 of
+       20 um / 0.5 um, R_Z of 2.2 kOhm)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - #
      - Failing case
      - Severity
-     - Fix
+     - Fix, or the reason for none
      - Test or run
    * - R1
      - The paper's gm_c = C1k / (2 A_L) is at most C0k / A_L for a current that never goes
@@ -47,110 +43,274 @@ fixed and held by a test; the table gives the failing case, its severity, the fi
        d ic / d V_be' along the periodic solution of the same model. The paper's gm_c is
        printed beside it and labelled "paper".
      - tests/test_mixer.py: test_r1_refined_gmc_vanishes_with_the_lo,
-       test_r1_paper_bound_gmc_under_c0k_over_a_l, test_r1_paper_gmc_keeps_converting_without_lo;
-       tests/test_device.py: test_exponential_device_closed_form; tests/test_fit_ngspice.py:
-       test_refined_gmc_within_2_db_of_the_lone_device (typ, V_b = 0.67, 0.70, 0.75 V,
-       A_L = 0.3 V, fit from data/fits/), and docs/study.md, section 1.2, at every corner.
+       test_r1_paper_bound_gmc_under_c0k_over_a_l, test_r1_paper_gmc_keeps_converting_without_lo.
+       tests/test_device.py: test_exponential_device_closed_form. tests/test_fit_ngspice.py:
+       test_refined_gmc_within_2_db_of_the_lone_device. docs/study.md, section 1.3: within
+       0.2 dB of the lone core at the block's bias, every corner.
    * - R2
-     - gm_c(V_b) peaks, so a target has two roots or none; brentq over a wide bracket fails
+     - gm_c(V_b) peaks, so a target has two roots or none, and brentq over a wide bracket fails
        or returns the high root.
      - medium
      - A 121-point scan from cut-off to the LO-on DC cap of 3 mA, the first upward crossing,
-       brentq inside that cell; an unreachable target is an error naming the largest gm_c.
+       brentq inside that cell. An unreachable target is an error naming the largest gm_c.
      - tests/test_bias.py: test_r2_two_roots_give_the_low_one,
        test_r2_one_percent_either_side_of_the_peak, test_r2_a_root_past_the_dc_cap_fails,
        test_first_upward_crossing, test_command_line_says_unreachable_and_exits_non_zero.
+   * - R3
+     - Doubling the mirror ratio raises the LO-on DC current only about 1.2 times, so idc would
+       not catch it. With one replica unit, a halved replica is no valid device.
+     - medium
+     - "Mirror ratio doubled" is planted in the layout writer (the core drawn with twice its
+       units, schematic unchanged) and must fail lvs. "Emitter multiplier halved" is planted in
+       the design (four core units of eight) and must fail spec:gmc.
+     - [[fault]] mirror_ratio_doubled and emitter_multiplier_halved. Extracted run: lvs reports
+       "xqm0 is npn13g2 emitters=8 in the schematic and emitters=16 in the layout", and spec:gmc
+       reads 7.40 mS at wcs with the core halved.
    * - R4
-     - The fault "C0k used in place of C1k" changes gm_LO in mixer.py, where no Fourier or
-       V_b test looks, so it would pass.
+     - The fault "C0k used in place of C1k" changes gm_LO in mixer.py, where no Fourier or V_b
+       test looks, so it would pass.
      - medium
      - A mixer.py test: gm_LO x A_L against the FFT fundamental at k = 1, T1 = Tp/4,
        I_bm = 0, where C1 = I_pk/2 and C0 = I_pk/pi differ by 36 %.
-     - tests/test_mixer.py: test_r4_gm_lo_matches_fft_fundamental, run on the patched copy
-       by the [[fault]] c0k_for_c1k of signoff/mixer.toml.
+     - tests/test_mixer.py: test_r4_gm_lo_matches_fft_fundamental, run on the patched copy by
+       [[fault]] c0k_for_c1k (extracted run: the test failed on it, as it must).
    * - R5
      - At Nx = 2, V_b = 0.70 V and A_L = 0.3 V the LO peak takes the device to 6.5 to 9 mA,
-       past the card's 3 mA x Nx, and V_b + A_L past its 0.96 V; a model never held to an
-       ngspice peak can be wrong there unseen.
+       past the card's 3 mA x Nx, and V_b + A_L past its 0.96 V.
      - medium
-     - The cell refuses a design past the card's range; the model's I_pk is compared once
-       with the peak of an ngspice transient of the lone device; the k fit leaves out every
-       waveform whose peak passes 3 mA x Nx.
-     - tests/test_cell.py (a case on each side of each limit); tests/test_fit_ngspice.py:
-       test_model_current_within_2_db_of_the_lone_device; tests/test_fit.py:
-       test_tran_points_outside_the_current_range_are_left_out. The sizing's Nx rule waits
-       for pickmixbias size (part:size).
+     - The cell refuses a design past the card's range and an rppd past its current rating. The
+       model's I_pk is compared with the peak of an ngspice transient of the lone device. The k
+       fit leaves out every waveform whose peak passes 3 mA x Nx. The sizing's rule on Nx waits
+       for ``pickmixbias size`` (part:size in signoff/pending).
+     - tests/test_cell.py (a case on each side of each limit). tests/test_fit_ngspice.py:
+       test_model_current_within_2_db_of_the_lone_device. tests/test_fit.py:
+       test_tran_points_outside_the_current_range_are_left_out.
+   * - R6
+     - The LO-on base current (about 1 uA) through R_B shifts V_b, and an ideal DC block hides
+       it.
+     - medium
+     - The loop supplies every base current through R_B and holds the replica's collector
+       current at iref whatever the base currents are, so their shift is removed. conv prints
+       the LO-on base DC current of core and replica (ib_ua, see P3) and the V_b shift from LO
+       off to LO on. The model's solution of the loop node is not built (part:size).
+     - tests/test_conv_bench.py: test_each_conv_figure_against_a_hand_calculation holds ib_ua
+       to the R_B current less the DC block's charging current within 5 %.
    * - R7
-     - The card's self-heating (rth x cth about 5 ns) makes a DC sweep run at a temperature
-       that follows each point's power, which the mixer, driven at 21 GHz, never sees.
+     - Transients read mid-settling: the bias node and the card's self-heating (rth x cth about
+       5 ns) move the DC current and V_b through the window.
      - medium
-     - The fitter runs every sweep with selft = 0 at dtemp = rth x V_CE x I_C of a unit at
-       the design's LO-on DC current, and the fit file states it.
-     - tests/test_fit.py: test_operating_temperature_rise_closed_form,
-       test_fit_file_reads_back_as_written; the self_heating line of each file in data/fits/.
-
-Design review: the bias loop's findings R8 to R11
-=================================================
-
-The second round of the design review found these faults in the changed plan of the bias. R8 is
-the first round's budget finding, counted again for the loop. "Extracted run" below is
-`signoff run signoff/mixer.toml` of 2026-12-23 04:33; "schematic run" is
-`signoff sim signoff/mixer.toml conv --schematic` and `... loop --schematic` of 2026-12-23
-03:44 to 03:57.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 28 28
-
-   * - Finding
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run
+     - conv ramps the LO from the LO-off operating point and reads its windows from 96.9 ns. A
+       run whose DC current or V_b moves more than 0.5 % between the last two windows is void.
+       The fitter runs at the operating temperature with selft = 0.
+     - tests/test_benchpost.py: test_dc_current_drift_rule (0.49 % passes, 0.51 % fails, both
+       signs), test_relative_move_of_zero_and_negative_references. tests/test_fit.py:
+       test_operating_temperature_rise_closed_form.
    * - R8
-     - The simulation budget was never counted; the loop makes every conv run longer.
+     - The simulation budget was never counted.
      - medium
      - Budget counted in simulated ns of extracted netlist, with one extracted conv run timed
-       before the counts were fixed: 100 ns, 126 s of CPU time, alone on one thread
-       (2026-12-23 03:58). CI runs conv at 3 corners, at 2 temperatures of each corner and
-       on 40 samples, the loop bench at 3 corners and 2 source capacitances, and the gmc fault
-       at 3 corners.
-     - docs/sizing.md, section 7: 49 conv runs of 100 ns at 81 s each, 3 more in the fault,
-       6 loop runs of 230 ns at 100 s each, 9 schematic runs in pytest; about 87 CPU-minutes,
-       about 44 min on 2 cores. The extracted run took 18 min on 8 cores. CI on a fresh clone
-       of commit 2e9f204 took 14 min 35 s of wall time and 71.5 min of user CPU time.
+       before the counts were fixed (100 ns, 126 s of CPU time at 0.5 ps, 81 s at 1 ps).
+     - docs/sizing.md, section 7: the counts, CPU-minutes and times of CI's runs, with the
+       loop_worst corner. The CI run of the extracted run took 12 min 33 s of wall time and
+       61 min of user CPU time on this machine's 8 cores.
    * - R9
-     - The loop's stability depends on capacitance outside the block: a second pole at R_B
-       times the capacitance at rfin, which is the DC block or the LO driver.
+     - The loop's stability depends on the capacitance at rfin, which is outside the block. At
+       the loop's worst crossing (hbt bcs, res wcs, cap bcs, -40 C) the first loop overshot
+       33.4 % at 1 pF as the bench read it, and 45 % as V_b read per LO period.
      - high
-     - The loop's output is a current (M3 up, M4 down) into the rfin node, so that node
-       integrates; a zero (R_Z, 2.2 kOhm, in series with C_INT, 8.4 pF) gives the phase
-       back. The datasheet states 1 pF to 10 pF at rfin. bias_settled takes its time constant
-       from the loop_tau row, which the loop bench holds with the measured envelope of V_b.
-     - Rows loop_overshoot (<= 25 %) and loop_tau (<= 20 ns) at 1 pF and 10 pF, 3 corners.
-       Schematic run: overshoot 10.7 to 19.9 %, envelope 1.4 to 12.6 ns. Extracted run:
-       overshoot 9.4 to 21.8 %, envelope 1.5 to 12.3 ns (docs/sizing.md, section 6.2).
-       tests/test_benchpost.py holds the figures to first- and second-order responses of
-       known overshoot and time constant; tests/test_loop_bench.py holds the V_b step to two
-       conv runs at iref and 1.05 iref.
+     - The loop integrates on C_INT with a zero (R_Z). The mirror's pole at nd, set by the
+       large M2 and M3 (20 um / 0.5 um, 4 fingers each), sat near 0.6 GHz, under the loop's
+       crossover at 1 pF. M2 and M3 are now 5 um / 0.13 um with 4 fingers, a quarter of the
+       gate area, which moves that pole about four times higher at the same current, and R_Z is
+       2.7 kOhm (docs/sizing.md, section 3.3). In an LO-off loop-gain
+       analysis at the worst crossing the phase margin went from 35 to 71 degrees at 1 pF
+       (74 to 83 degrees at 10 pF). The datasheet states 1 pF to 10 pF at rfin.
+     - Rows loop_overshoot (<= 25 %) and loop_tau (<= 20 ns) at 1 pF and 10 pF at typ, bcs,
+       wcs and loop_worst. Extracted run: overshoot 1.7 to 12.6 % and envelope 0.9 to 12.2 ns.
+       Read per LO period (5-period smoothing, the reading of R20) the same runs give at most
+       13.0 %. tests/test_benchpost.py holds the figures to first- and second-order responses;
+       tests/test_loop_bench.py holds the V_b step to two conv runs.
    * - R10
-     - The CI budget was counted before the loop existed; an LO switched on at once empties
+     - The CI budget was counted before the loop existed. An LO switched on at once empties
        C_INT, which then refills at iref / C_INT for about 100 ns.
      - medium
-     - Benches ramp the LO from 0 over 20 ns (conv) or 40 ns (loop). M4 pulls vbias down
-       while the LO turns on, so that the loop can follow it. conv reads
-       its windows from 96.9 ns.
-     - The timed extracted conv run (R8). tests/test_conv_bench.py: a run cut at 35 ns is
-       refused as unsettled; the 100 ns run agrees with a 140 ns run within 0.5 mV of V_b
-       and 1 % of gm_c.
+     - Benches ramp the LO from 0 over 20 ns (conv) or 40 ns (loop). M4 pulls vbias down while
+       the LO turns on, so that the loop can follow it.
+     - tests/test_conv_bench.py: a run cut at 35 ns is refused as unsettled, and the 100 ns run
+       agrees with a 140 ns run within 0.5 mV of V_b and 1 % of gm_c.
    * - R11
-     - The LO-on mirror magnifies unmatched emitter resistance: 1 Ohm at wcs and 85 C takes
-       10.5 mS under 10 mS.
+     - The LO-on mirror magnifies emitter resistance that the core has and the replica has not:
+       1 Ohm at wcs and 85 C takes 10.5 mS under 10 mS.
      - medium
-     - The same emitter strap on every unit, replica included (33 Via2 each, 0.30 Ohm), into
-       a Metal3 vss plane of about 5 mOhm shared return; conv prints the DC current over iref
-       against the drawn ratio, with the rows mirror_ratio and mirror_ratio_temp (<= 10 %).
-     - tests/test_layout.py: every unit's strap is identical. tests/test_npn_wiring.py,
-       schematic at wcs and 85 C: gm_c 13.18 mS bare, 13.11 mS with the straps, 11.99 mS
-       with 1 Ohm of core-only return (DC over iref 7.57 against 8.04). Extracted run: DC over
-       iref 8.00 to 8.08 against the drawn 8, rows mirror_ratio and mirror_ratio_temp met.
+     - The same emitter strap on every unit, the replica included, into a Metal3 vss plane.
+       conv prints the DC current over iref against the drawn ratio, with the rows
+       mirror_ratio and mirror_ratio_temp (<= 10 %). The wiring that Magic does not extract is
+       estimated (P2).
+     - tests/test_npn_wiring.py: every unit's straps are identical; the conv bench on the
+       schematic at wcs and 85 C bare, with the whole wiring estimate, and with 1 Ohm of
+       core-only return (docs/sizing.md, section 3.7). Extracted run: mirror_ratio at most
+       0.84 %.
+   * - R12
+     - The next release's stacked cascode LNA keeps 0.21 V of V_CE at 27 C and 0.16 V at -40 C
+       at 1.08 V, where fT is 1.3 to 2.6 times under the 0.8 V fit's.
+     - medium
+     - Separate the two DC paths of the cascode, or take a resistive shunt-feedback cascode, and
+       fit the device at the V_CE that each device sees.
+     - None yet. The LNA is not built (part:lna in signoff/pending).
+   * - R13
+     - A crossing mended at a mixed corner could not be kept as a row, because an ``at`` row
+       moves hbt, res and cap together, and the list missed the loop's worst case.
+     - medium-low
+     - A mended mixed crossing becomes a project [[corner]] of signoff/mixer.toml, its runs
+       counted in the budget. The loop's worst case (hbt bcs, res wcs, cap bcs, -40 C) missed
+       loop_overshoot on the first loop and is now the corner loop_worst, so every row of the
+       project runs there in CI.
+     - ``make crossings`` (signoff/crossings.toml): crossing run, every row met at every
+       crossing (docs/sizing.md, section 6.2). ``signoff run`` validates the configuration and
+       lists the corners (extracted run: "typ, bcs, wcs, loop_worst").
+   * - R14
+     - The peak grid runs past the core's saturation knee, so the model's peak sits at the
+       grid's end and ngspice's does not.
+     - high
+     - Open: the peak bench is not built (mixer:spec:peak_error in signoff/pending).
+     - None yet.
+   * - R15
+     - A peak grid from cut-off breaks the budget.
+     - medium
+     - Open: the peak bench is not built.
+     - None yet.
+   * - R16
+     - The sizing's margin was applied to the model, not to the bench.
+     - medium
+     - Open: the sizing is not built (part:size).
+     - None yet.
+   * - R17
+     - The tool's only IP1dB is the paper's fixed-V_b figure, about 1.7 times the block's.
+     - medium
+     - Open: the compression bench is not built (mixer:spec:ip1db).
+     - None yet.
+   * - R18
+     - The IF load's collector-substrate junction has no source in the fit.
+     - medium-low
+     - Open: the sizing is not built (part:size).
+     - None yet.
+   * - R19
+     - A sizing with the 85 C margin alone fails the yield row.
+     - medium
+     - Open: the sizing is not built (part:size). The block's DC current is still the hand
+       sizing's 0.736 mA.
+     - CI's 40-sample yield on the block as it is (extracted run: 1.0).
+   * - R20
+     - The loop bench reads V_b as a 1 ns moving mean and under-reads the overshoot of a loop
+       that rings at about 1.5 ns.
+     - medium
+     - Open for the bench. The loop's re-compensation (R9) was judged on V_b read per LO period,
+       where the extracted loop runs give at most 13.0 % against the row's 25 %.
+     - The per-period reading of the extracted run's loop waveforms (R9). The bench's own
+       reading is not changed yet.
+   * - C1
+     - A bias precharge from the model can pass the settling check unsettled, because a slow
+       bias node drifts far less than 0.5 % a window while millivolts of error remain.
+     - medium
+     - conv starts from the netlist's own LO-off operating point (no precharge), and the row
+       bias_settled bounds the V_b left to settle (drift per ns times the loop_tau bound) to
+       0.5 mV.
+     - tests/test_conv_bench.py: test_a_run_cut_short_is_refused,
+       test_the_bench_window_agrees_with_the_settled_run. Extracted run: bias_settled at most
+       0.38 mV.
+   * - C2
+     - iref was not an output and could differ by corner, so every row could pass with a bias
+       no chip gets.
+     - medium
+     - iref is an output of the sizing (designs/mixer.toml, 92 uA, constant over temperature),
+       written once to cells/mixer.bench.spice, which every bench reads at every corner,
+       temperature and sample.
+     - tests/test_cell.py (the cell refuses an iref that is not the DC current over the mirror
+       ratio). Extracted run: DC current over iref within 0.84 % of 8 everywhere.
+   * - P1
+     - signoff keeps a schematic name only for an npn13G2 alone on its nets, so the parallel
+       core units are renamed in the extracted netlist.
+     - medium
+     - pickmixbias.benchrun finds the core (collector ifout, base rfin) and the replica
+       (collector iref, base rfin) by their nets in whatever netlist it is given.
+     - tests/test_benchrun.py: test_core_devices_of_an_extracted_netlist,
+       test_replica_devices_of_an_extracted_netlist_and_the_schematic,
+       test_no_replica_device_fails.
+   * - P2
+     - Magic extracts no resistance in the wires to an npn13G2, so the emitter, base and
+       collector wiring of the core and replica is simulated without it.
+     - medium
+     - pex:npn_wires stays open as a 'tool:' row. pickmixbias.wiring estimates every unit's
+       emitter, base and collector strap and the Metal2 buses from the drawn layout, with the
+       sheet and via resistances of the kit's Magic extraction file, and inserts them into the
+       schematic.
+     - tests/test_npn_wiring.py: each kind of resistance against a hand calculation from the
+       drawn geometry; missing or garbled inputs fail; conv at wcs and 85 C with the high-end
+       values (docs/sizing.md, section 3.7).
+   * - P3
+     - conv's LO-on base current, read as the mean R_B drop over R_B, depended on the time step:
+       0.84 uA at 0.5 ps and 1.09 uA at 1 ps (extracted, typ), 0.11 uA at 0.25 ps (schematic).
+     - low
+     - Cause: at ngspice's default reltol of 1e-3 the Newton error of the devices' charge
+       currents leaves a false DC current in the base terminals, which grows as the step
+       shrinks (-0.07, -0.19 and -0.95 uA at 1, 0.5 and 0.25 ps, typ, schematic; -0.01 uA at
+       reltol 1e-4). The loop holds V_b, so the devices' static base currents stay put and the
+       error shows only in the R_B drop. ib_ua is now the sum of the static base-current probes
+       of the core and the replica. R_B itself read 1 % high (P4).
+     - tests/test_conv_bench.py: ib_ua against the R_B current at reltol 1e-4, less the DC
+       block's charging current, within 5 %, and against the bench's own run within 2 %.
+       tests/test_benchpost.py: test_the_replica_counts_in_the_base_current_only,
+       test_a_run_without_the_replica_probe_fails.
+   * - P4
+     - Rppd.r_ohm counted the rppd's width offset once, where the kit counts it twice (the
+       subcircuit passes W = w + 0.006 um and the card res_rppd adds its own xw = 0.006 um).
+       R_B read 1065 Ohm against ngspice's 1054 Ohm (typ), within the old test's 2 %.
+     - low
+     - kit.rppd_terms reads the card's xw as well.
+     - tests/test_cell.py: test_rppd_and_cmim_values_against_ngspice within 0.2 %,
+       test_rppd_card_without_its_width_offset_fails.
+   * - P5
+     - The rppd model (r3_cmc) prints "V(i1,c) voltage is greater than specified by vmax", and
+       some runs print "The temperature limiting function received NaN".
+     - low
+     - None needed. Both are printed only for Newton iterates of the operating point that
+       ngspice rejects: the iref and nz nodes, held at DC only by the off replica, M1's gate and
+       C_INT, are thrown to 1e3 to 1e15 V before gmin stepping converges. vmax defaults to
+       9.9e9 V and the kit's card does not set it. The NaN is VBIC's self-heating limiter on
+       such an iterate. A run with a full .nodeset at the solution prints neither and gives
+       every conv figure equal within 1e-9 relative (typ, schematic, 2026-12-23 07:30).
+     - The run judge (pickmixbias.benchrun) lets warnings through and fails on failed analyses;
+       tests/test_benchrun.py.
+   * - P6
+     - pytest.approx with only rel keeps its default absolute tolerance of 1e-12, so 14
+       comparisons of values under 1e-12 (farads, Is, TF) passed whatever the value. A mutated
+       cmim perimeter term passed for this reason.
+     - medium
+     - Every such comparison now has abs = 0. The 14 were found by running the whole test suite
+       once with pytest.approx wrapped to report an expected value under 1e-9 given without abs
+       (2026-12-23 07:35 and 07:47); every test still passes.
+     - tests/test_cell.py: test_cmim_capacitance_against_a_hand_calculation fails on the mutated
+       perimeter term.
+   * - P7
+     - A random mutation draw of the project's measurement code (16 mutants) left four alive:
+       the cmim perimeter term, the zero and the sign of relative_move's reference, and the unit
+       of the cmim minimum-side message.
+     - low
+     - A case for each.
+     - tests/test_cell.py: test_cmim_capacitance_against_a_hand_calculation,
+       test_cmim_min_side_message_gives_the_side_in_um. tests/test_benchpost.py:
+       test_relative_move_of_zero_and_negative_references. Each was run against its mutant and
+       failed.
+   * - P8
+     - The first block's follower put the iref port at 0.95 V at 27 C and 1.055 V at -40 C,
+       leaving the source that feeds iref no room at 1.08 V.
+     - medium
+     - The bias loop puts the iref port at M1's V_GS.
+     - Rows iref_headroom and iref_headroom_temp (>= 200 mV). Extracted run: at least 522 mV.
+   * - P9
+     - M2 and M3 at 0.13 um are shorter than the gate contact, so the layout writer's gate strap
+       left the contacts of the outer fingers outside the poly and Metal1 (Cnt.g, Cnt.h, M1.c,
+       M1.c1).
+     - medium
+     - The gate strap is widened at both ends to enclose every contact.
+     - signoff's drc on the block (extracted run: no violation).

@@ -9,6 +9,7 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 | `make design` | installs the package, writes the views of designs/mixer.toml into build/ (SPICE netlist, GDS, LEF) and prints the cell's figures |
 | `make test` | the test command: pytest, then `make signoff` (emit, then `signoff run signoff/mixer.toml`) |
 | `make bench-model` | times a 100 x 100 (A_L, V_b) map of both models (a benchmark, not a test) |
+| `make crossings` | conv and the loop bench on the extracted netlist at the crossings of the operating range (signoff/crossings.toml), not part of CI; prints their tables |
 
 `bash .ci/run` is CI: it installs what the project uses, runs `make test`, prints signoff/pending and fails unless signoff ends in SIGNOFF PASS or SIGNOFF OPEN.
 `make views` copies the built netlist and LEF into cells/ and lef/, which are committed; signoff's rebuilt check holds them equal to a fresh build.
@@ -37,33 +38,36 @@ Every figure names the model that made it: "refined" (gm_c = g1/2 along the peri
 `make bench-model` (A_L from 0.05 to 0.5 V, V_b from 0.35 to 0.75 V, the test fixture; run 2026-12-23 00:32 on one core of this machine, otherwise idle) gives both models' 10,000 points in 1.17 s, of which the periodic solution that both share takes 1.15 s. The aim of well under a second for such a map is not met. One point takes about 0.1 s, and `pickmixbias vb` about 2 s.
 
 ## The block
-`mixer` (ports rfin, ifout, iref, vdd, vss): eight unit npn13G2 (Nx = 1) as the core and a bias loop whose replica is one more unit with its base on rfin, the LO-driven node, so that the loop holds the core's LO-on DC current at iref times 8 from -40 to 85 C. The loop integrates on C_INT (cap_cmim) with a zero (rppd R_Z), drives vbias with an sg13_lv_nmos and sg13_lv_pmos push-pull stage, and feeds rfin through rppd R_B; an rppd IF load and a cap_cmim LO bypass complete the block. It is stable for 1 pF to 10 pF of source capacitance at rfin. The sizing and its reasons: docs/sizing.md. The design review and its tests: docs/review.md and doc/design_review.rst.
+`mixer` (ports rfin, ifout, iref, vdd, vss): eight unit npn13G2 (Nx = 1) as the core and a bias loop whose replica is one more unit with its base on rfin, the LO-driven node, so that the loop holds the core's LO-on DC current at iref times 8 from -40 to 85 C. The loop integrates on C_INT (cap_cmim) with a zero (rppd R_Z), drives vbias with an sg13_lv_nmos and sg13_lv_pmos push-pull stage, and feeds rfin through rppd R_B; an rppd IF load and a cap_cmim LO bypass complete the block. It is stable for 1 pF to 10 pF of source capacitance at rfin. The sizing and its reasons: docs/sizing.md. The design review, each finding with its test or run: doc/design_review.rst.
 Bias: feed iref = 92 uA (designs/mixer.toml, `[bias] iref_a`, constant over temperature), the same at every corner, from a source that can work with 0.5 V across it. The LO should turn on over some tens of ns (the benches ramp it over 20 ns), so that the loop tracks it.
 
 ## Figures
-Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 92 uA at every corner and temperature (run: `signoff run signoff/mixer.toml`, 2026-12-23 04:33, verdict SIGNOFF OPEN):
+Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 92 uA at every corner and temperature (run: `signoff run signoff/mixer.toml` in `bash .ci/run` on a fresh clone of commit 72ea704, 2026-12-23 07:51 to 08:03, verdict SIGNOFF OPEN):
 
 | Corner | gm_c at -40 / 27 / 85 C (mS) | DC current, LO on, 27 C (mA) | G_c, 27 C (dB) | V_b, 27 C (mV) | iref headroom, worst (mV) |
 |---|---|---|---|---|---|
-| typ | 17.84 / 15.71 / 14.05 | 0.740 | 2.34 | 559.7 | 501 |
-| bcs | 19.71 / 17.02 / 15.02 | 0.742 | 3.68 | 549.6 | 503 |
-| wcs | 16.34 / 14.61 / 13.19 | 0.738 | 1.07 | 571.6 | 497 |
+| typ | 17.80 / 15.67 / 14.00 | 0.738 | 2.31 | 559.6 | 527 |
+| bcs | 19.68 / 16.99 / 14.98 | 0.741 | 3.66 | 549.6 | 530 |
+| wcs | 16.30 / 14.57 / 13.15 | 0.736 | 1.05 | 571.5 | 522 |
+
+The rows on the same run are in this table. loop_worst is the loop's worst crossing of the operating range (hbt bcs, res wcs, cap bcs, -40 C), kept as a corner in CI.
 
 | Row | Limit | Worst (where) | State |
 |---|---|---|---|
-| gmc | >= 10 mS | 14.61 mS (wcs) | met |
-| idc | <= 3 mA | 0.742 mA (bcs) | met |
-| yield, 40 samples at typ | >= 0.9 | 1.0 (gm_c 13.91 to 19.04 mS, mean 15.91, sigma 1.29) | met |
-| gmc_temp (own) | >= 10 mS at -40 and 85 C | 13.19 mS (wcs, 85 C) | met |
-| idc_temp (own) | <= 3 mA at -40 and 85 C | 0.743 mA (bcs, -40 C) | met |
-| iref_headroom, iref_headroom_temp (own) | >= 200 mV | 497 mV (wcs, 85 C) | met |
-| mirror_ratio, mirror_ratio_temp (own) | DC / iref within 10 % of 8 | 0.95 % (bcs, -40 C) | met |
-| loop_overshoot (own) | <= 25 % at 1 and 10 pF | 21.8 % (bcs, 1 pF) | met |
-| loop_tau (own) | <= 20 ns | 12.3 ns (wcs, 10 pF) | met |
-| bias_settled (own) | <= 0.5 mV | 0.31 mV (wcs) | met |
+| gmc | >= 10 mS | 14.57 mS (wcs) | met |
+| idc | <= 3 mA | 0.741 mA (bcs) | met |
+| yield, 40 samples at typ | >= 0.9 | 1.0 (gm_c 13.87 to 19.00 mS, mean 15.86, sigma 1.30) | met |
+| gmc_temp (own) | >= 10 mS at -40 and 85 C | 13.15 mS (wcs, 85 C) | met |
+| idc_temp (own) | <= 3 mA at -40 and 85 C | 0.742 mA (bcs, -40 C) | met |
+| iref_headroom, iref_headroom_temp (own) | >= 200 mV | 522 mV (wcs, 85 C) | met |
+| mirror_ratio, mirror_ratio_temp (own) | DC / iref within 10 % of 8 | 0.84 % (bcs, -40 C) | met |
+| loop_overshoot (own) | <= 25 % at 1 and 10 pF | 12.6 % (bcs, 10 pF) | met |
+| loop_tau (own) | <= 20 ns | 12.2 ns (typ, 10 pF) | met |
+| bias_settled (own) | <= 0.5 mV | 0.38 mV (wcs) | met |
 | ip1db | >= 20 mV | not measured: the p1db bench is not built | open |
 | peak_error | <= 2 dB | not measured: the peak bench is not built | open |
 
 Block area 6968 um^2 (91.44 um x 76.20 um), most of it the 8.4 pF of C_INT. DRC, LVS, extraction, LEF, rebuilt views and the five planted faults pass in that run.
-The extraction has no resistance in the npn13G2 wiring (a 'tool:' row in signoff/pending; the own estimate, 0.5 % of gm_c at wcs and 85 C, stands in).
+At the eight crossings of the operating range (`make crossings`, 2026-12-23 07:39) every row is met: gm_c at least 13.17 mS, loop overshoot at most 14.0 % (docs/sizing.md, section 6.2).
+The extraction has no resistance in the npn13G2 wiring (a 'tool:' row in signoff/pending). The own estimate of the straps and buses stands in: 2.1 % of gm_c at wcs and 85 C (docs/sizing.md, section 3.7).
 Only a last line SIGNOFF PASS is signed off; signoff/pending lists what is not met or not built.

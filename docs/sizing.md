@@ -38,27 +38,60 @@ The loop is drawn in the docstring of pickmixbias.cell and listed in cells/mixer
 | Device | Kit cell and size | Role |
 |---|---|---|
 | Q_rep | npn13G2 Nx = 1, one unit | base on rfin, collector on nint (the iref port) |
-| R_Z | rppd 0.5 um x 4 um, 2.2 kOhm | the integrator's zero |
+| R_Z | rppd 0.5 um x 5 um, 2.7 kOhm | the integrator's zero |
 | C_INT | cap_cmim 75 um x 75 um, 8.4 pF | the integrator, nint through R_Z to vss |
 | M1 | sg13_lv_nmos 3 um / 1 um | gate on nint, sets the current of the mirror |
-| M2, M3 | sg13_lv_pmos 20 um / 0.5 um, 4 fingers each | mirror; M3 pulls vbias up |
+| M2, M3 | sg13_lv_pmos 5 um / 0.13 um, 4 fingers each | mirror; M3 pulls vbias up |
 | M4 | sg13_lv_nmos 2 um / 0.5 um, gate on nd | pulls vbias down when M1's current falls |
-| R_B | rppd 0.5 um x 1.8 um, 1.07 kOhm | vbias to rfin |
+| R_B | rppd 0.5 um x 1.8 um, 1.05 kOhm | vbias to rfin |
 
 iref flows into nint and Q_rep's collector current flows out, so nint integrates their difference on C_INT. When Q_rep carries more than iref, nint falls, M1 and M3 carry less, nd rises, M4 pulls harder, and vbias and rfin fall. M3 and M4 form a push-pull output, so vbias can be pulled down as fast as up. That matters when the LO turns on, because V_b must then fall by about 230 mV.
 The output is a current into the rfin node. The node's capacitance is mostly outside the block (the DC block or the LO driver), so the output stage integrates a second time, with a gain that falls as that capacitance grows. R_Z puts a zero into the first integrator, and the loop is stable for 1 pF to 10 pF at rfin, the range that the datasheet states. R_B carries only the LO-on base currents of core and replica (about 1 uA), and the loop removes their drop from V_b.
 
-### 3.3 iref, an output of the sizing
+### 3.3 Compensation
+The loop gain has two integrations (C_INT, and the rfin node fed by a current), the zero of R_Z and C_INT near 7 MHz, and two poles of its own: the mirror's at nd (gm of M2 over the gate capacitance of M2, M3 and M4) and R_B against the capacitance at vbias. At 1 pF the crossover lies near 0.5 to 0.6 GHz, so the mirror's pole must sit well above it. The first loop had M2 and M3 of 20 um / 0.5 um with 4 fingers each, which put that pole near 0.6 GHz (0.56 mS of M2 over about 150 fF at nd, LO-off operating point of the worst crossing), and it overshot 33.4 % at 1 pF at the loop's worst crossing (hbt bcs, res wcs, cap bcs, -40 C), as the loop bench read it on the extracted netlist (`signoff sim signoff/crossings.toml loop --corner loop_worst --at temp=-40`, 2026-12-23 07:11). M2 and M3 are now 5 um / 0.13 um with 4 fingers. Their gate area is a quarter of the first ones', so at the same current the pole moves about four times higher, and the large-signal pull of M4, which sets how fast V_b falls as the LO turns on, is unchanged. R_Z went from 2.2 to 2.7 kOhm to give the 10 pF end more phase.
+An LO-off loop-gain analysis (the loop broken at M1's gate, on the schematic, an exploratory deck not kept in the project, 2026-12-23 07:14 to 07:22) gave these phase margins before and after the change. Halving M3 and M4 instead gave 61 degrees at the worst crossing, but at 10 pF the loop then no longer settled from the LO turn-on by the loop bench's step at 150 ns.
+
+| Corner | Source capacitance | Crossover, first loop / now (MHz) | Phase margin, first loop / now (degrees) |
+|---|---|---|---|
+| loop_worst (-40 C) | 1 pF | 473 / 596 | 35.5 / 70.7 |
+| loop_worst (-40 C) | 10 pF | 75 / 71 | 73.6 / 82.5 |
+| typ (27 C) | 1 pF | 335 / 398 | 46.4 / 76.7 |
+| typ (27 C) | 10 pF | 47 / 47 | 74.0 / 81.4 |
+| bcs (27 C) | 10 pF | 45 / 45 | 71.2 / 78.8 |
+| wcs (85 C) | 1 pF | 266 / 316 | 53.7 / 80.1 |
+
+### 3.4 iref, an output of the sizing
 iref is the LO-on DC current over the mirror ratio: 0.736 mA / 8 = 92 uA. It is one value at every corner, temperature and sample, and its temperature law is constant. designs/mixer.toml states both, the cell refuses an iref that is not i_dc_a over the ratio within 0.1 %, and `pickmixbias emit` writes it to cells/mixer.bench.spice, which every bench reads.
 
-### 3.4 Headroom
-nint sits at M1's gate-source voltage, 0.53 to 0.58 V with the LO on, whatever V_b is. The source that feeds iref from vdd = 1.08 V therefore keeps about 0.5 V. The first block's nmos follower put its gate at V_b plus a V_GS, 1.055 V at -40 C. Q_rep's collector at 0.55 V stays out of saturation at the LO peak (V_b + A_L = 0.93 V at the coldest point, a base-collector forward voltage of 0.38 V at which the junction carries nothing that matters).
+### 3.5 Headroom
+nint sits at M1's gate-source voltage, 0.50 to 0.56 V with the LO on at 1.08 V, whatever V_b is. The source that feeds iref from vdd = 1.08 V therefore keeps about 0.5 V. The first block's nmos follower put its gate at V_b plus a V_GS, 1.055 V at -40 C. Q_rep's collector at 0.55 V stays out of saturation at the LO peak (V_b + A_L = 0.93 V at the coldest point, a base-collector forward voltage of 0.38 V at which the junction carries nothing that matters).
 
-### 3.5 LO turn-on and settling (design review R10)
+### 3.6 LO turn-on and settling (design review R10)
 Every bench starts from the LO-off operating point (no precharge, no uic), where the core already carries iref times the ratio. The benches ramp the LO amplitude from 0 over 20 ns (conv) or 40 ns (loop, for 10 pF), as an LO driver turns on, so that the loop can follow it instead of emptying C_INT at once. conv then settles until 96.9 ns and reads its three windows. Its post script voids a run whose V_b left to settle, its drift per ns times the loop_tau bound of 20 ns, exceeds 0.5 mV (bias_settled, design review R9). The loop bench measures that time constant as the envelope of V_b's settling, so that a settling which rings is not read at a zero crossing of its drift.
 
-### 3.6 Emitter straps (design review R11)
-The mirror matches currents near the LO peak, about 5 mA for 0.74 mA of DC current, so emitter resistance that the core has and the replica has not is magnified. Every unit, the replica included, has the same emitter strap: a Metal2 bar over its emitter with 33 Via2 to the Metal3 vss plane, 0.30 Ohm (9 Ohm / 33 + 0.025 Ohm of spreading, typical values of the kit's extraction file), and the plane's run to the vss pin is about 5 mOhm. The strap is 1 % of a unit's RE of 28.5 Ohm, so the sizing's RE is unchanged by it. tests/test_npn_wiring.py runs the estimate on the schematic at wcs and 85 C (2026-12-23): gm_c 13.18 mS without the wiring and 13.11 mS with it (0.05 Ohm taken for the shared part, ten times the estimate). With 1 Ohm of common return that the core has and the replica has not (the case of R11), gm_c is 11.99 mS and the DC current over iref 7.57 instead of 8.04. Magic extracts no resistance in this wiring, so the estimate stands in for it (pex:npn_wires in signoff/pending).
+### 3.7 Wiring of the unit devices (design review R11)
+The mirror matches currents near the LO peak, about 5 mA for 0.74 mA of DC current, so emitter resistance that the core has and the replica has not is magnified. Every unit, the replica included, has the same emitter strap: a Metal2 bar over its emitter with 33 Via2 up to the Metal3 vss plane, which runs straight down to the vss pin along the block's bottom edge.
+Magic extracts no resistance in the wires to an npn13G2 (pex:npn_wires in signoff/pending), so pickmixbias.wiring estimates it from the drawn layout with the sheet and via resistances of the kit's Magic extraction file. The estimate covers each unit's emitter (Via2 array, the strap's spread, and the plane in one column of the unit's pitch), its base and collector straps (the Via1 array on each of the PCell's Metal1 bars), and the Metal2 rfin, ifout and iref buses between units. The PCell's own Metal1, contacts and emitter Via1 are not in it, and neither is the Metal4 plate on the vss plane, which makes the plane's share pessimistic.
+The estimate's values are in the next table, typical and high-end sections of the extraction file. Each is held to a hand calculation from the drawn geometry in tests/test_npn_wiring.py.
+
+| Part | Typical (Ohm) | High-end (Ohm) |
+|---|---|---|
+| Emitter: 33 Via2, strap spread and plane column | 0.328 | 0.671 |
+| Base: 4 Via1 on the 1.95 um bar | 2.25 | 5.00 |
+| Collector: 4 Via1 on the 1.85 um bar | 2.25 | 5.00 |
+| rfin bus, between neighbouring units (6.70 um of a 1.48 um bus) | 0.398 | 0.466 |
+| ifout bus, last core unit to the ifout island (16.32 um) | 0.970 | 1.136 |
+
+The conv bench runs on the schematic at wcs and 85 C with the high-end values inserted, without them, and in the case of design review R11 (1 Ohm of common return that the core has and the replica has not). The run of 2026-12-23 07:47 (tests/test_npn_wiring.py) gave these figures.
+
+| Netlist | gm_c (mS) | DC current (mA) | DC over iref |
+|---|---|---|---|
+| Bare | 13.17 | 0.738 | 8.02 |
+| Whole wiring estimate, high-end | 12.89 | 0.732 | 7.96 |
+| 1 Ohm of core-only return (R11) | 11.98 | 0.694 | 7.55 |
+
+The wiring costs 2.1 % of gm_c, most of it in the base path, and moves DC over iref by 0.8 %. The replica sits nearest the rfin pin on the base bus, so the core units see slightly more of the LO drop along it. The 4 Via1 on each of the PCell's 0.24 um base and collector bars are the largest part, 5 Ohm a unit at high-end values against 0.67 Ohm for the emitter.
 
 ## 4. IF port
 - R_IF = rppd 3 um x 3.4 um, 0.32 kOhm at typ; at 0.74 mA the collector sits at 1.08 - 0.24 = 0.84 V.
@@ -66,82 +99,118 @@ The mirror matches currents near the LO peak, about 5 mA for 0.74 mA of DC curre
 - Headroom: the collector stays above V_b + A_L - 0.4 V = 0.53 V at the coldest point, with 0.3 V to spare.
 
 ## 5. Valid range (design review R5)
-The cell description refuses a design past each of these limits.
+The cell description refuses a design past each of these limits. The values are those of the extracted run of section 6.1.
 
 | Check | Value | Limit (source) |
 |---|---|---|
-| I_pk, highest point (bcs, -40 C) | 5.75 mA | 3 mA x Nx = 24 mA (card's valid range) |
+| I_pk, highest corner (bcs, -40 C) | 5.68 mA (6.35 mA in the highest of the 40 mismatch samples) | 3 mA x Nx = 24 mA (card's valid range) |
 | V_be' peak = V_b + A_L, highest V_b (wcs, -40 C) | 0.626 + 0.3 = 0.926 V | 0.65 to 0.96 V (card) |
 | R_IF current, rated for the idc limit | 3 mA | 1.2 mA/um x 3 um = 3.6 mA (SG13G2 Process Specification, section 2.8) |
 
 ## 6. Check by simulation
-### 6.1 Schematic
-`signoff sim signoff/mixer.toml conv --schematic` and `signoff sim signoff/mixer.toml loop --schematic`, 2026-12-23 03:44 to 03:57, gave these conv figures.
+### 6.1 Extracted, at the corners of CI
+The figures below come from `signoff run signoff/mixer.toml` as `bash .ci/run` ran it on a fresh clone of commit 72ea704 (2026-12-23 07:51 to 08:03, Magic extraction with parasitics "rc", verdict SIGNOFF OPEN). The conv bench gave these figures. loop_worst is the loop's worst crossing (hbt bcs, res wcs, cap bcs), which CI runs as a corner of its own at -40 C and, for the temperature rows, at 85 C.
 
-| Corner | Temperature | gm_c (mS) | DC current (mA) | DC / iref | V_b (mV) | iref headroom (mV) | V_b left to settle (mV) |
-|---|---|---|---|---|---|---|---|
-| typ | -40 C | 17.82 | 0.745 | 8.09 | 615.6 | 550 | 0.14 |
-| typ | 27 C | 15.70 | 0.743 | 8.08 | 560.1 | 528 | 0.18 |
-| typ | 85 C | 14.04 | 0.742 | 8.07 | 508.3 | 503 | 0.23 |
-| bcs | -40 C | 19.68 | 0.746 | 8.11 | 606.4 | 551 | 0.06 |
-| bcs | 27 C | 17.00 | 0.745 | 8.10 | 550.0 | 530 | 0.08 |
-| bcs | 85 C | 15.00 | 0.744 | 8.08 | 497.4 | 505 | 0.09 |
-| wcs | -40 C | 16.32 | 0.743 | 8.07 | 626.2 | 549 | 0.23 |
-| wcs | 27 C | 14.60 | 0.741 | 8.06 | 572.0 | 526 | 0.30 |
-| wcs | 85 C | 13.18 | 0.740 | 8.04 | 521.5 | 499 | 0.39 |
+| Corner | Temperature | gm_c (mS) | DC current (mA) | DC / iref | G_c (dB) | V_b (mV) | LO-on base current (uA) | iref headroom (mV) | V_b left to settle (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | -40 C | 17.80 | 0.739 | 8.04 | 3.42 | 615.2 | 0.58 | 579 | 0.24 |
+| typ | 27 C | 15.67 | 0.738 | 8.02 | 2.31 | 559.6 | 1.10 | 554 | 0.30 |
+| typ | 85 C | 14.00 | 0.737 | 8.01 | 1.32 | 507.8 | 1.56 | 527 | 0.37 |
+| bcs | -40 C | 19.68 | 0.742 | 8.07 | 4.95 | 606.0 | 0.32 | 580 | 0.16 |
+| bcs | 27 C | 16.99 | 0.741 | 8.05 | 3.66 | 549.6 | 0.60 | 556 | 0.19 |
+| bcs | 85 C | 14.98 | 0.740 | 8.04 | 2.57 | 497.0 | 0.84 | 530 | 0.23 |
+| wcs | -40 C | 16.30 | 0.737 | 8.01 | 2.03 | 625.8 | 1.02 | 577 | 0.31 |
+| wcs | 27 C | 14.57 | 0.736 | 8.00 | 1.05 | 571.5 | 1.94 | 551 | 0.38 |
+| wcs | 85 C | 13.15 | 0.734 | 7.98 | 0.14 | 521.0 | 2.77 | 522 | 0.45 |
+| loop_worst | -40 C | 19.63 | 0.739 | 8.04 | 5.05 | 605.9 | 0.32 | 580 | 0.20 |
+| loop_worst | 85 C | 14.93 | 0.737 | 8.01 | 2.66 | 496.8 | 0.84 | 530 | 0.31 |
 
-The 40 mismatch samples at typ gave gm_c from 13.45 to 17.88 mS (sigma 1.06 mS), all passing; the DC current spread from 0.615 to 0.879 mA, because one replica unit carries the mirror's whole mismatch.
-The loop bench gave these figures on the same run.
-
-| Corner | Source capacitance | V_b step (mV) | Overshoot (%) | Settling to 5 % (ns) | Envelope time constant (ns) |
-|---|---|---|---|---|---|
-| typ | 1 pF | 2.11 | 18.8 | 3.2 | 2.9 |
-| typ | 10 pF | 2.10 | 14.8 | 37.2 | 12.4 |
-| bcs | 1 pF | 1.96 | 19.9 | 3.3 | 3.9 |
-| bcs | 10 pF | 1.95 | 18.2 | 35.4 | 12.3 |
-| wcs | 1 pF | 2.25 | 17.3 | 3.0 | 1.4 |
-| wcs | 10 pF | 2.30 | 10.7 | 36.1 | 12.6 |
-
-### 6.2 Extracted
-`signoff run signoff/mixer.toml` of 2026-12-23 04:33 (Magic extraction with parasitics "rc") gave these conv figures on the extracted netlist.
-
-| Corner | Temperature | gm_c (mS) | DC current (mA) | DC / iref | V_b (mV) | iref headroom (mV) | V_b left to settle (mV) |
-|---|---|---|---|---|---|---|---|
-| typ | -40 C | 17.84 | 0.741 | 8.06 | 615.3 | 548 | 0.15 |
-| typ | 27 C | 15.71 | 0.740 | 8.04 | 559.7 | 527 | 0.20 |
-| typ | 85 C | 14.05 | 0.739 | 8.03 | 507.9 | 501 | 0.24 |
-| bcs | -40 C | 19.71 | 0.743 | 8.08 | 606.0 | 548 | 0.07 |
-| bcs | 27 C | 17.02 | 0.742 | 8.07 | 549.6 | 528 | 0.08 |
-| bcs | 85 C | 15.02 | 0.741 | 8.05 | 497.0 | 503 | 0.10 |
-| wcs | -40 C | 16.34 | 0.739 | 8.03 | 625.8 | 546 | 0.24 |
-| wcs | 27 C | 14.61 | 0.738 | 8.02 | 571.6 | 524 | 0.31 |
-| wcs | 85 C | 13.19 | 0.736 | 8.00 | 521.1 | 497 | 0.40 |
-
-The 40 mismatch samples at typ gave gm_c from 13.91 to 19.04 mS (mean 15.91, sigma 1.29 mS), so the yield row reads 1.0; the DC current spread from 0.616 to 0.969 mA.
-Margins against the design targets: gm_c 13.19 mS at wcs and 85 C against 10.5 mS (+26 %); DC current 0.743 mA at its highest against 2.5 mA.
+The 40 mismatch samples at typ gave gm_c from 13.87 to 19.00 mS (mean 15.86, sigma 1.30 mS), so the yield row reads 1.0. The DC current spread from 0.614 to 0.967 mA, because one replica unit carries the mirror's whole mismatch.
+Margins against the design targets are 13.15 mS at wcs and 85 C against 10.5 mS (+25 %), and 0.742 mA of DC current at its highest against 2.5 mA.
+Note that the V_b left to settle reaches 0.45 mV at wcs and 85 C, where the post script voids a run at 0.5 mV. The row bias_settled holds it at the corners' own temperature, where it is at most 0.38 mV.
 The loop bench gave these figures on the same run.
 
 | Corner | Source capacitance | A_L at rfin (mV) | V_b step (mV) | Overshoot (%) | Settling to 5 % (ns) | Envelope time constant (ns) |
 |---|---|---|---|---|---|---|
-| typ | 1 pF | 283.8 | 2.10 | 21.1 | 3.1 | 1.6 |
-| typ | 10 pF | 301.0 | 2.10 | 13.6 | 36.2 | 12.1 |
-| bcs | 1 pF | 285.2 | 1.95 | 21.8 | 3.2 | 2.8 |
-| bcs | 10 pF | 301.2 | 1.94 | 16.9 | 34.9 | 11.9 |
-| wcs | 1 pF | 282.5 | 2.24 | 20.0 | 3.0 | 1.5 |
-| wcs | 10 pF | 300.9 | 2.31 | 9.4 | 34.0 | 12.3 |
+| typ | 1 pF | 283.6 | 2.10 | 2.3 | 1.6 | 1.0 |
+| typ | 10 pF | 301.0 | 2.18 | 8.3 | 33.3 | 12.2 |
+| bcs | 1 pF | 284.9 | 1.96 | 3.0 | 1.6 | 1.1 |
+| bcs | 10 pF | 301.1 | 1.95 | 12.6 | 36.2 | 12.2 |
+| wcs | 1 pF | 282.3 | 2.23 | 1.7 | 1.6 | 1.0 |
+| wcs | 10 pF | 300.9 | 2.52 | 2.8 | 11.6 | 8.8 |
+| loop_worst | 1 pF | 285.1 | 1.71 | 7.9 | 2.0 | 0.9 |
+| loop_worst | 10 pF | 301.2 | 1.77 | 6.8 | 23.0 | 9.9 |
 
 The loop bench drives rfin from the same source amplitude as conv through its own capacitance, so A_L at rfin is 5 % under 0.3 V at 1 pF. The bench measures the loop's dynamics and holds no row on A_L.
-The worst overshoot is 21.8 % against the 25 % of loop_overshoot, and the slowest envelope 12.3 ns against the 20 ns of loop_tau.
+The worst overshoot is 12.6 % against the 25 % of loop_overshoot, and the slowest envelope 12.2 ns against the 20 ns of loop_tau. The bench reads V_b as a 1 ns moving mean, which under-reads a ringing loop (design review R20). Read as the mean over each LO period, smoothed over 5 periods, the same waveforms give at most 13.0 % (bcs at 10 pF, and loop_worst at 1 pF).
+
+### 6.2 Crossings of the operating range
+`make crossings` runs conv and the loop bench once at each crossing of the operating range on the extracted netlist (signoff/crossings.toml, which includes signoff/mixer.toml and through it the locked limits). It is not part of CI. The crossings are numbered as in this table.
+
+| # | HBT | RES | CAP | Temperature | Supply |
+|---|---|---|---|---|---|
+| 1 | wcs | wcs | wcs | -40 C | 1.08 V |
+| 2 | wcs | wcs | wcs | -40 C | 1.2 V |
+| 3 | bcs | bcs | bcs | 85 C | 1.08 V |
+| 4 | bcs | wcs | wcs | -40 C | 1.08 V |
+| 5 | bcs | wcs | wcs | 85 C | 1.08 V |
+| 6 | wcs | bcs | bcs | -40 C | 1.08 V |
+| 7 | wcs | bcs | bcs | 85 C | 1.08 V |
+| 8 | bcs | wcs | bcs | -40 C | 1.08 V |
+
+The run of 2026-12-23 07:39 gave every figure that conv prints at each crossing, as below.
+
+| Figure | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| gmc_ms | 16.3 | 16.35 | 14.98 | 19.64 | 14.93 | 16.31 | 13.17 | 19.63 |
+| gmc_supply_ms | 14.74 | 15 | 13.43 | 17.92 | 13.57 | 14.52 | 11.68 | 17.57 |
+| icc_ma | 0.7369 | 0.7404 | 0.7397 | 0.7374 | 0.734 | 0.7412 | 0.7392 | 0.7394 |
+| gc_db | 2.032 | 2.075 | 2.569 | 3.737 | 1.337 | 3.223 | 1.355 | 5.047 |
+| gmc_pass | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| al_mv | 299 | 299.1 | 299.7 | 299.8 | 299.8 | 299 | 299 | 299.8 |
+| ar_mv | 1.978 | 1.978 | 1.982 | 1.982 | 1.982 | 1.978 | 1.977 | 1.983 |
+| ipk_ma | 5.175 | 5.197 | 4.888 | 5.657 | 4.863 | 5.19 | 4.585 | 5.66 |
+| vb_mv | 625.8 | 625.8 | 497 | 605.8 | 496.6 | 626.1 | 521.4 | 605.9 |
+| ib_ua | 1.024 | 1.029 | 0.8448 | 0.3149 | 0.8384 | 1.03 | 2.786 | 0.3155 |
+| vb_shift_mv | 233.1 | 233 | 224 | 240.7 | 224.4 | 232.8 | 217.9 | 240.5 |
+| vb_residual_mv | 0.3145 | 0.1879 | 0.2311 | 0.2764 | 0.4099 | 0.1786 | 0.2651 | 0.2045 |
+| drift_pct | 0.03876 | 0.02319 | 0.02663 | 0.04018 | 0.0466 | 0.02229 | 0.02715 | 0.02995 |
+| iref_headroom_mv | 576.8 | 627 | 530.4 | 580.1 | 530.3 | 576.8 | 522.2 | 580.1 |
+| dc_over_iref | 8.01 | 8.048 | 8.04 | 8.016 | 7.978 | 8.057 | 8.035 | 8.037 |
+| ratio_error_pct | 0.1234 | 0.5972 | 0.4977 | 0.1962 | 0.2765 | 0.7089 | 0.4345 | 0.4645 |
+
+The loop bench gave these figures on the same run.
+
+| Crossing | Source capacitance | V_b step (mV) | Overshoot (%) | Settling to 5 % (ns) | Envelope time constant (ns) | A_L at rfin (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 1 pF | 2.02 | 4.6 | 1.4 | 0.9 | 282.4 |
+| 1 | 10 pF | 2.26 | 2.5 | 9.8 | 7.2 | 300.9 |
+| 2 | 1 pF | 2.00 | 6.7 | 1.8 | 0.8 | 282.4 |
+| 2 | 10 pF | 2.19 | 1.3 | 7.5 | 3.1 | 300.9 |
+| 3 | 1 pF | 2.19 | 1.7 | 1.9 | 1.1 | 284.9 |
+| 3 | 10 pF | 2.17 | 14.0 | 41.7 | 14.0 | 301.1 |
+| 4 | 1 pF | 1.70 | 7.5 | 2.0 | 0.9 | 285.1 |
+| 4 | 10 pF | 1.91 | 1.6 | 8.7 | 3.6 | 301.2 |
+| 5 | 1 pF | 2.19 | 2.4 | 1.7 | 1.0 | 285.0 |
+| 5 | 10 pF | 2.47 | 3.6 | 12.0 | 10.4 | 301.2 |
+| 6 | 1 pF | 2.02 | 2.8 | 1.6 | 1.0 | 282.3 |
+| 6 | 10 pF | 2.03 | 12.0 | 34.9 | 11.9 | 300.8 |
+| 7 | 1 pF | 2.45 | 0.0 | 2.2 | 1.2 | 282.1 |
+| 7 | 10 pF | 2.42 | 13.1 | 43.7 | 14.6 | 300.8 |
+| 8 | 1 pF | 1.71 | 7.9 | 2.0 | 0.9 | 285.1 |
+| 8 | 10 pF | 1.77 | 6.8 | 23.0 | 9.9 | 301.2 |
+
+Every row of signoff/mixer.toml is met at every crossing. The first loop missed loop_overshoot at crossing 8, the loop's worst case: 33.4 % at 1 pF as the bench reads it (2026-12-23 07:11, section 3.3). The loop was re-compensated, and crossing 8 is kept in CI as the corner loop_worst of signoff/mixer.toml, so that every row runs there. With the first loop, conv met its rows at every crossing as well (2026-12-23 07:10 and 07:12), and the loop bench ran only at crossing 8. The other crossings are not kept in CI.
 
 ## 7. Simulation budget (design review R8 and R10)
-One extracted conv run of 100 ns at typ, alone on this machine with one thread and the time step at 0.5 ps (2026-12-23 03:58), took 126 s of CPU time and 20 MB of memory, before any count was fixed.
-The counts of CI's runs are in this table. Each run's time was measured on one thread of this machine, with at most three other runs beside it (2026-12-23 04:28 to 04:32).
+One extracted conv run of 100 ns at typ, alone on this machine with one thread and the time step at 0.5 ps (2026-12-23 03:58), took 126 s of CPU time and 20 MB of memory, before any count was fixed. The bench now holds the step at 1 ps, and at 0.5 ps the same run gave a gm_c 0.23 % lower (15.676 against 15.713 mS, typ, extracted, first loop).
+The counts of CI's runs are in the next table. The CPU time of each run was measured on the re-compensated block with two runs alone on this machine (extracted conv at typ and loop at bcs, 10 pF, 2026-12-23 08:06). Beside seven other runs, as in CI, a run takes longer.
 
 | Runs | Count | Simulated time each | CPU time each | CPU time |
 |---|---|---|---|---|
-| conv, extracted: 3 corners at 27 C, 3 corners at -40 and 85 C, 40 samples at typ | 49 | 100 ns | 81 s | 66 min |
-| conv, extracted, in the fault emitter_multiplier_halved (spec:gmc, 3 corners) | 3 | 100 ns | 81 s | 4 min |
-| loop, extracted: 3 corners at 1 pF and 10 pF | 6 | 230 ns | 100 s | 10 min |
-| conv, loop and conv_up on the schematic in pytest (tests/test_conv_bench.py, tests/test_loop_bench.py, tests/test_npn_wiring.py) | 9 | 35 to 230 ns | up to 60 s | about 7 min |
+| conv, extracted: 4 corners at their own temperature, the same 4 at -40 and 85 C (loop_worst at -40 C twice), 40 samples at typ | 52 | 100 ns | 44 s | 38 min |
+| conv, extracted, in the fault emitter_multiplier_halved (spec:gmc, 4 corners) | 4 | 100 ns | 44 s | 3 min |
+| loop, extracted: 4 corners at 1 pF and 10 pF | 8 | 230 ns | 48 s | 6 min |
+| conv, loop and conv_up on the schematic in pytest (tests/test_conv_bench.py, tests/test_loop_bench.py, tests/test_npn_wiring.py) | 10 | 35 to 230 ns | up to 60 s | about 7 min |
 
-The conv transient holds its time step at 1 ps; at 0.5 ps the same run took 126 s and gave a gm_c 0.23 % lower (15.676 against 15.713 mS, typ, extracted). The signoff run of 2026-12-23 04:33 took 18 min of wall time on the 8 cores of this machine. On 2 cores the simulations above need about 44 min. `bash .ci/run` on a fresh clone of commit 2e9f204 (2026-12-23 04:58) took 14 min 35 s of wall time and 71.5 min of user CPU time on this machine, about 36 min on 2 cores, under the 60 minutes of the budget.
+`bash .ci/run` on a fresh clone of commit 72ea704 with an empty HOME (2026-12-23 07:51 to 08:03) took 12 min 33 s of wall time and 61 min of user CPU time on the 8 cores of this machine, of which pytest took 2 min 40 s. That is under the 30 minutes that CI aims at and the 60 minutes of the budget. The loop_worst corner added 3 conv runs, 2 loop runs and 1 fault run to CI, about 5 CPU-minutes. `make crossings` (8 conv and 16 loop runs) took 4 min of wall time and 24 min of user CPU time (2026-12-23 07:39) and is not part of CI.
