@@ -51,11 +51,12 @@ def test_main_prints_a_table_a_bench(tmp_path: Path, capsys: pytest.CaptureFixtu
     [
         ("", "no figures"),
         ("gmc_ms = 16\nerror: conv: not settled\n", "not a figure"),
-        ("gmc_ms = fast\n", "not a number"),
-        ("gmc_ms = nan\n", "not finite"),
+        ("gmc_ms = fast\n", "not a figure"),
+        ("gmc_ms = nan\n", "not a figure"),
+        ("gmc_ms = 1e999\n", "not finite"),
         ("gmc_ms = 16\ngmc_ms = 17\n", "twice"),
     ],
-    ids=["empty", "failed_run", "garbled_value", "not_finite", "printed_twice"],
+    ids=["empty", "failed_run", "garbled_value", "nan", "overflow", "printed_twice"],
 )
 def test_a_bad_log_fails(tmp_path: Path, text: str, match: str) -> None:
     run(tmp_path, "cold", "conv", "a", text)

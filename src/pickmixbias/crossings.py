@@ -15,12 +15,12 @@ printed) and prints one Markdown table a bench.
 from __future__ import annotations
 
 import math
-import re
 import sys
 from pathlib import Path
 
+from .spice import FIGURE
+
 BENCHES = ("conv", "loop")
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class CrossingError(RuntimeError):
@@ -37,13 +37,10 @@ def read_figures(log: Path) -> dict[str, float]:
     for line in text.splitlines():
         if not line.strip():
             continue
-        m = FIGURE_LINE.match(line.strip())
+        m = FIGURE.fullmatch(line.strip())
         if not m:
             raise CrossingError(f"{log}: not a figure: {line.strip()!r}")
-        try:
-            value = float(m.group(2))
-        except ValueError as exc:
-            raise CrossingError(f"{log}: not a number: {line.strip()!r}") from exc
+        value = float(m.group(2))
         if not math.isfinite(value):
             raise CrossingError(f"{log}: not finite: {line.strip()!r}")
         if m.group(1) in figures:

@@ -204,12 +204,7 @@ def _shapes(ly: db.Layout, cell: db.Cell, layer: tuple[int, int], recursive: boo
         return []
     if not recursive:
         return [s.bbox() for s in cell.shapes(index).each() if not s.is_text()]
-    out, it = [], cell.begin_shapes_rec(index)
-    while not it.at_end():
-        if not it.shape().is_text():
-            out.append(it.shape().bbox().transformed(it.trans()))
-        it.next()
-    return out
+    return drawing._boxes(cell, layer)
 
 
 def _pins(ly: db.Layout, cell: db.Cell, metal: str) -> dict[str, db.Box]:
