@@ -368,6 +368,34 @@ def test_loop_ringing_gives_its_overshoot_and_envelope() -> None:
     assert envelope_ns * 0.9 <= f["tau_ns"] <= envelope_ns * 1.3
 
 
+# The loop at 1 pF of source capacitance rings at about 1.5 ns with about 25 % of overshoot
+# (design review R20): the LO's 47.6 ps period is close enough to it that V_b must be read per
+# LO period, not as a 1 ns mean.
+RING_PERIOD_S = 1.5e-9
+RING_OVERSHOOT = 0.25
+
+
+def damping_for(period_s: float, overshoot: float) -> tuple[float, float]:
+    """zeta and omega_n of the second-order step response with this ring period and overshoot."""
+    zeta = -math.log(overshoot) / math.sqrt(math.pi**2 + math.log(overshoot) ** 2)
+    return zeta, 2 * math.pi / period_s / math.sqrt(1 - zeta**2)
+
+
+@pytest.mark.xfail(strict=True, reason="miss:loop_bench_window in signoff/pending")
+def test_r20_the_ring_at_1_pf_reads_its_overshoot_and_envelope() -> None:
+    zeta, wn = damping_for(RING_PERIOD_S, RING_OVERSHOOT)
+    f = loop_figures(*loop_run(second_order(zeta, wn)))
+    assert f["overshoot_pct"] == pytest.approx(100 * RING_OVERSHOOT, abs=1.0)
+    assert f["tau_ns"] == pytest.approx(1e9 / (zeta * wn), rel=0.1)
+
+
+@pytest.mark.xfail(strict=True, reason="miss:loop_bench_window in signoff/pending")
+def test_r20_a_fast_first_order_response_reads_no_overshoot() -> None:
+    f = loop_figures(*loop_run(first_order(0.5e-9)))
+    assert f["overshoot_pct"] == pytest.approx(0.0, abs=0.5)
+    assert f["tau_ns"] == pytest.approx(0.5, rel=0.1)
+
+
 def test_loop_overshoot_orders_with_damping() -> None:
     low = loop_figures(*loop_run(second_order(0.4, 2 * math.pi * 20e6)))["overshoot_pct"]
     high = loop_figures(*loop_run(second_order(0.6, 2 * math.pi * 20e6)))["overshoot_pct"]
