@@ -3,10 +3,17 @@ loop: step response of the mixer block's bias loop with the LO on
 * capacitance that the loop must be stable for (1 pF to 10 pF; signoff sets csrc by the row's at).
 * The run starts from the LO-off operating point; the LO amplitude ramps from 0 over t_ramp,
 * the loop settles, and iref steps up by 5 % at t_step. V_b and the iref port from 10 ns before
-* the step to the end go to loop.raw at 1 ps; pickmixbias.benchpost reads them and gives the
-* overshoot, the settling time and the envelope time constant of V_b. The time step is held at
-* 2 ps, enough for V_b averaged over whole LO cycles.
-.param al_src_v = 0.305   ; as in the conv bench
+* the step to the end go to loop.raw at ngspice's own time points (no linearize), at most 2 ps
+* apart. pickmixbias.benchpost reads V_b as the mean of v(rfin) over each LO period (design
+* review R20) and gives the overshoot, the settling time and the envelope time constant of V_b;
+* it voids a run whose per-period V_b scatters more than 2 % of the step before it. The 2 ps step
+* against 1 and 0.5 ps: docs/sizing.md, section 6.1.
+* The extracted block's input at 21 GHz acts as about 68 fF behind the DC block (0.305 V gave
+* 287 mV at 1 pF, loop_worst), so the source is set for A_L = 0.3 V at rfin at each csrc; with it
+* A_L is 298.3 to 301.5 mV at every corner at 1 and 10 pF. The post script holds A_L to 0.3 V
+* within 1 %, as conv does. tests/test_loop_bench.py sets 38 fF for the schematic.
+.param c_in_f = 68f
+.param al_src_v = {0.3 * (1 + c_in_f / csrc)}
 .param t_ramp = 40n       ; LO turn-on ramp, slow enough for 10 pF
 .param t_step = 150n
 .param step_frac = 0.05
@@ -20,7 +27,6 @@ cif ifout 0 20f
 .control
 set num_threads=1
 tran 1p 230n 140n 2p
-linearize
 set filetype=ascii
 write loop.raw
 echo pickmixbias: analyses done

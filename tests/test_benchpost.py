@@ -169,6 +169,27 @@ def test_non_uniform_samples_fail() -> None:
         conv_figures(t, cols, OP, SETUP)
 
 
+@pytest.mark.parametrize("short, fails", [(0, False), (1, True), (2, True)])
+def test_windows_need_every_sample(short: int, fails: bool) -> None:
+    t = 30e-9 + np.arange(3 * N + 1 - short) * tones.STEP_S
+    if fails:
+        with pytest.raises(BenchError, match="samples, need"):
+            benchpost.last_windows(t, 3)
+    else:
+        wins = benchpost.last_windows(t, 3)
+        assert [w.index for w in wins] == [slice(2 * N, 3 * N), slice(N, 2 * N), slice(0, N)]
+
+
+def test_a_coarser_step_just_before_the_windows_is_let_through() -> None:
+    # A run switches to the fine step where its windows begin: the step before them is not theirs.
+    t = 30e-9 + np.arange(3 * N + 1) * tones.STEP_S
+    t = np.concatenate([[t[0] - 4 * tones.STEP_S], t])
+    assert benchpost.last_windows(t, 3)[-1].index == slice(1, N + 1)
+    t[1] += 0.5 * tones.STEP_S  # the first step inside the oldest window
+    with pytest.raises(BenchError, match="uniform"):
+        benchpost.last_windows(t, 3)
+
+
 def write_raw(path: Path, t: np.ndarray, cols: dict[str, np.ndarray]) -> None:
     """An ngspice ASCII rawfile of one real plot, as `write` makes it."""
     names = list(cols)
@@ -329,13 +350,25 @@ def test_tones_fit_the_window() -> None:
 T_STEP = 150e-9
 
 
+# ngspice's own time points, as the loop deck writes them: uneven, at most its 2 ps apart
+LOOP_STEPS_S = np.array([2.0, 1.3, 0.7, 1.9, 1.1]) * 1e-12
+
+
+def loop_time(start: float, end: float, steps: np.ndarray = LOOP_STEPS_S) -> np.ndarray:
+    """Time points from start to end that cycle through the given steps."""
+    n = int((end - start) / steps.mean()) + steps.size + 1
+    t = start + np.concatenate([[0.0], np.cumsum(np.resize(steps, n))])
+    t = t[t < end]
+    return np.append(t, end)
+
+
 def loop_run(response, step_v: float = 2e-3, start: float = 140e-9, end: float = 230e-9,
-             before=lambda t: 0.0) -> tuple[np.ndarray, dict[str, np.ndarray]]:
-    """V_b at rfin with the LO on it, and the iref source's current, at the loop deck's 1 ps."""
-    t = start + np.arange(int(round((end - start) / 1e-12)) + 1) * 1e-12
+             before=lambda t: 0.0, steps: np.ndarray = LOOP_STEPS_S) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """V_b at rfin with the LO on it, and the iref source's current, at the loop deck's time points."""
+    t = loop_time(start, end, steps)
     after = t >= T_STEP
     x = np.where(after, t - T_STEP, 0.0)
-    vb = 0.55 + np.array([before(v) for v in t]) if callable(before) else 0.55
+    vb = 0.55 + np.array([before(v) for v in t])
     vb = vb + np.where(after, step_v * response(x), 0.0)
     lo = 0.3 * np.sin(2 * math.pi * tones.F_LO_HZ * t)
     iref = np.where(after, 92e-6 * 1.05, 92e-6)
@@ -353,11 +386,12 @@ def second_order(zeta: float, wn: float):
 
 def test_loop_first_order_gives_its_time_constant() -> None:
     f = loop_figures(*loop_run(first_order(10e-9)))
-    assert f["overshoot_pct"] == pytest.approx(0.0, abs=0.05)
+    assert f["overshoot_pct"] == pytest.approx(0.0, abs=0.2)  # the uneven points leave 0.3 % of the step
     assert f["tau_ns"] == pytest.approx(10.0, rel=0.06)
-    assert f["step_mv"] == pytest.approx(2.0, rel=1e-3)
+    # the run ends 80 ns after the step, 8 time constants; the uneven points leave 6 uV peak to peak
+    assert f["step_mv"] == pytest.approx(2.0 * (1 - math.exp(-7.75)), abs=0.004)
     assert f["al_mv"] == pytest.approx(300.0, rel=1e-6)
-    assert f["settle_ns"] == pytest.approx(10 * math.log(20) + 0.5, abs=0.3)
+    assert f["settle_ns"] == pytest.approx(10 * math.log(20), abs=0.3)
 
 
 def test_loop_ringing_gives_its_overshoot_and_envelope() -> None:
@@ -381,7 +415,6 @@ def damping_for(period_s: float, overshoot: float) -> tuple[float, float]:
     return zeta, 2 * math.pi / period_s / math.sqrt(1 - zeta**2)
 
 
-@pytest.mark.xfail(strict=True, reason="miss:loop_bench_window in signoff/pending")
 def test_r20_the_ring_at_1_pf_reads_its_overshoot_and_envelope() -> None:
     zeta, wn = damping_for(RING_PERIOD_S, RING_OVERSHOOT)
     f = loop_figures(*loop_run(second_order(zeta, wn)))
@@ -389,7 +422,6 @@ def test_r20_the_ring_at_1_pf_reads_its_overshoot_and_envelope() -> None:
     assert f["tau_ns"] == pytest.approx(1e9 / (zeta * wn), rel=0.1)
 
 
-@pytest.mark.xfail(strict=True, reason="miss:loop_bench_window in signoff/pending")
 def test_r20_a_fast_first_order_response_reads_no_overshoot() -> None:
     f = loop_figures(*loop_run(first_order(0.5e-9)))
     assert f["overshoot_pct"] == pytest.approx(0.0, abs=0.5)
@@ -429,14 +461,63 @@ def test_loop_without_a_step_fails() -> None:
         loop_figures(t, w)
 
 
-def test_loop_missing_vector_and_uneven_samples_fail() -> None:
+def test_loop_missing_vector_fails() -> None:
     t, w = loop_run(first_order(5e-9))
     with pytest.raises(BenchError, match="missing"):
         loop_figures(t, {"v(rfin)": w["v(rfin)"]})
-    uneven = t.copy()
-    uneven[100] += 0.3e-12
-    with pytest.raises(BenchError, match="uniform"):
-        loop_figures(uneven, w)
+
+
+def test_loop_time_that_does_not_increase_fails() -> None:
+    t, w = loop_run(first_order(5e-9))
+    t = t.copy()
+    t[100] = t[99]
+    with pytest.raises(BenchError, match="does not increase"):
+        loop_figures(t, w)
+
+
+@pytest.mark.parametrize("largest_ps, fails", [(2.0, False), (2.01, True)])
+def test_loop_time_step_past_the_decks_fails(largest_ps: float, fails: bool) -> None:
+    run = loop_run(first_order(5e-9), steps=np.array([largest_ps, 1.0, 0.7]) * 1e-12)
+    if fails:
+        with pytest.raises(BenchError, match="time step"):
+            loop_figures(*run)
+    else:
+        loop_figures(*run)
+
+
+@pytest.mark.parametrize("scatter, fails", [(0.019, False), (0.021, True)])
+def test_loop_ripple_per_period_rule(scatter: float, fails: bool) -> None:
+    # A tone at half the LO frequency before the step: the periods' means alternate by +-a
+    a = scatter * 2e-3 / 2
+    tone = lambda t: a * math.pi / 2 * math.sin(math.pi * tones.F_LO_HZ * t) if t < T_STEP else 0.0  # noqa: E731
+    run = loop_run(first_order(5e-9), before=tone, steps=np.array([0.5e-12]))  # fine: no ripple of its own
+    if fails:
+        with pytest.raises(BenchError, match="scatters"):
+            loop_figures(*run)
+    else:
+        assert loop_figures(*run)["ripple_pct"] == pytest.approx(100 * scatter, rel=0.02)
+
+
+@pytest.mark.parametrize("a_l, fails", [(0.2971, False), (0.2969, True), (0.3029, False), (0.3031, True)])
+def test_loop_lo_amplitude_must_be_0p3_v_within_1_pct(a_l: float, fails: bool) -> None:
+    t, w = loop_run(first_order(5e-9))
+    w["v(rfin)"] = w["v(rfin)"] + (a_l - 0.3) * np.sin(2 * math.pi * tones.F_LO_HZ * t)
+    if fails:
+        with pytest.raises(BenchError, match="A_L at rfin"):
+            loop_figures(t, w)
+    else:
+        assert loop_figures(t, w)["al_mv"] == pytest.approx(a_l * 1e3, rel=1e-6)
+
+
+def test_period_means_of_a_ramp_and_a_sine() -> None:
+    t = loop_time(0.0, 2e-9)
+    period = 1 / tones.F_LO_HZ
+    centre, means = benchpost.period_means(t, 1e6 * t + 0.3 * np.sin(2 * math.pi * t / period), period)
+    assert centre[0] == pytest.approx(period / 2, rel=1e-9)
+    assert np.allclose(np.diff(centre), period, rtol=1e-9, atol=0)
+    assert np.allclose(means, 1e6 * centre, rtol=0, atol=0.3 * 2e-3)
+    with pytest.raises(BenchError, match="no whole LO period"):
+        benchpost.period_means(t[:20], t[:20], period)
 
 
 def test_loop_run_folder_without_waveforms_fails(tmp_path: Path) -> None:

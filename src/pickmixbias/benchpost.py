@@ -286,30 +286,72 @@ def run_conv(run_dir: Path) -> dict[str, float]:
 # ------------------------------------------------------------------------------
 
 LOOP_NETS = ("v(rfin)", "i(@iref[current])")
-LOOP_STEP_S = 1e-12  # the deck's output step; 1000 samples make one window
+# The deck writes ngspice's own time points (no linearize), at most this far apart (its tmax).
+LOOP_MAX_STEP_S = 2e-12
+LO_PERIOD_S = 1 / tones.F_LO_HZ
 SETTLE_BAND = 0.05  # settling time: the last exit from 5 % of the step
 ENVELOPE_BAND = (0.02, 0.3)  # |error| range the envelope time constant is fitted over
 PRE_STEP_DRIFT = 0.1  # V_b may move at most 10 % of the step in the 8 ns before it
 PRE_STEP_S = 8e-9
 FINAL_S = 5e-9  # the final value: the mean over the last 5 ns
+# The scatter of the per-period V_b about its trend over the 8 ns before the step, peak to peak:
+# what the time step leaves of the LO in each period's mean. Over 2 % of the step, the overshoot
+# could be off by a point, and the run is void.
+RIPPLE_LIMIT = 0.02
 
 
-def moving_mean(x: np.ndarray, n: int) -> np.ndarray:
-    """Mean of each run of n samples, the i-th ending at sample i + n - 1."""
-    c = np.concatenate([[0.0], np.cumsum(x)])
-    return (c[n:] - c[:-n]) / n
+def period_means(t_s: np.ndarray, v: np.ndarray, period_s: float) -> tuple[np.ndarray, np.ndarray]:
+    """Mean of v over each whole period k * period_s to (k + 1) * period_s inside t_s, and its centre.
+
+    v is taken as linear between its samples, as the simulator's time points give it, and
+    integrated exactly, so the mean of a whole period holds no LO and none of its harmonics
+    beyond what the time step leaves.
+    """
+    area = np.concatenate([[0.0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t_s))])
+    edges = np.arange(math.ceil(t_s[0] / period_s), math.floor(t_s[-1] / period_s) + 1) * period_s
+    if edges.size < 2:
+        raise BenchError("the run holds no whole LO period")
+    i = np.clip(np.searchsorted(t_s, edges, side="right") - 1, 0, t_s.size - 2)
+    into = edges - t_s[i]
+    v_edge = v[i] + (v[i + 1] - v[i]) / (t_s[i + 1] - t_s[i]) * into
+    area_edge = area[i] + into * (v[i] + v_edge) / 2
+    return (edges[:-1] + edges[1:]) / 2, np.diff(area_edge) / period_s
+
+
+def lo_amplitude(t_s: np.ndarray, v: np.ndarray, end_s: float, periods: int = 21, harmonics: int = 5) -> float:
+    """Peak amplitude of the LO over the whole LO periods that end at the last period edge before end_s.
+
+    A least-squares fit of DC and the LO's first harmonics to the samples themselves: linear
+    interpolation between time points 2 ps apart would take 0.6 % off a 21 GHz sine.
+    """
+    stop = math.floor(end_s / LO_PERIOD_S * (1 + FLOAT_TOLERANCE)) * LO_PERIOD_S
+    start = stop - periods * LO_PERIOD_S
+    if start < t_s[0]:
+        raise BenchError("the run keeps too little before the step to read A_L")
+    keep = (t_s >= start) & (t_s <= stop)
+    phase = 2 * math.pi * tones.F_LO_HZ * t_s[keep]
+    columns = [np.ones(phase.size)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(k * phase), np.sin(k * phase)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(columns), v[keep], rcond=None)
+    return float(math.hypot(coef[1], coef[2]))
 
 
 def loop_figures(t_s: np.ndarray, w: dict[str, np.ndarray]) -> dict[str, float]:
-    """Overshoot, settling time and envelope time constant of V_b after the step of iref."""
+    """Overshoot, settling time and envelope time constant of V_b after the step of iref.
+
+    V_b is the mean of v(rfin) over each LO period (design review R20): the loop at 1 pF rings
+    at about 1.5 ns, which a mean over a longer window would cut.
+    """
     for name in LOOP_NETS:
         if name not in w:
             raise BenchError(f"vector {name} missing from the run")
-    if t_s.size < 2 or not np.allclose(np.diff(t_s), LOOP_STEP_S, rtol=1e-3, atol=0):
-        raise BenchError(f"samples are not uniform at {LOOP_STEP_S} s; linearize the run")
-    n = int(round(tones.WINDOW_S / LOOP_STEP_S))
-    vb = moving_mean(w["v(rfin)"], n)
-    t = t_s[n - 1:]
+    steps = np.diff(t_s)
+    if t_s.size < 2 or not np.all(steps > 0):
+        raise BenchError("time does not increase from sample to sample")
+    if np.max(steps) > LOOP_MAX_STEP_S * (1 + 1e-3):
+        raise BenchError(f"a time step of {np.max(steps) * 1e12:.3f} ps, over the deck's {LOOP_MAX_STEP_S * 1e12:g} ps")
+    t, vb = period_means(t_s, w["v(rfin)"], LO_PERIOD_S)
     i_ref = w["i(@iref[current])"]
     i0, i1 = float(i_ref[0]), float(i_ref[-1])
     if not i1 > i0 > 0:
@@ -318,7 +360,7 @@ def loop_figures(t_s: np.ndarray, w: dict[str, np.ndarray]) -> dict[str, float]:
     if t_step - PRE_STEP_S < t[0]:
         raise BenchError("the run keeps too little before the step")
 
-    before = float(np.interp(t_step, t, vb))
+    before = float(vb[np.nonzero(t + LO_PERIOD_S / 2 <= t_step * (1 + FLOAT_TOLERANCE))[0][-1]])  # the last whole period before it
     final = float(np.mean(vb[t > t[-1] - FINAL_S]))
     step = final - before
     if step <= 0:
@@ -327,6 +369,12 @@ def loop_figures(t_s: np.ndarray, w: dict[str, np.ndarray]) -> dict[str, float]:
     if abs(drift) > PRE_STEP_DRIFT * step:
         raise BenchError(f"not settled before the step: V_b moved {drift * 1e3:.4f} mV in {PRE_STEP_S * 1e9:.0f} ns, "
                          f"over {PRE_STEP_DRIFT * 100:.0f} % of the {step * 1e3:.4f} mV step")
+    pre = (t > t_step - PRE_STEP_S) & (t < t_step)
+    scatter = vb[pre] - np.polyval(np.polyfit(t[pre], vb[pre], 1), t[pre])
+    ripple = float(np.ptp(scatter)) / step
+    if ripple > RIPPLE_LIMIT:
+        raise BenchError(f"V_b per LO period scatters {ripple * 100:.2f} % of the step before it "
+                         f"(limit {RIPPLE_LIMIT * 100:.0f} %); the time step is too coarse")
 
     after = t > t_step
     err = (vb[after] - final) / step
@@ -341,10 +389,10 @@ def loop_figures(t_s: np.ndarray, w: dict[str, np.ndarray]) -> dict[str, float]:
         raise BenchError("no sample of the settling to fit the envelope on")
     tau_s = float(np.max(t_after[ring] / np.log(1 / np.abs(err[ring]))))
 
-    # LO amplitude over the last window before the step, not held to a limit here
-    last = slice(int(np.searchsorted(t_s, t_step)) - n, int(np.searchsorted(t_s, t_step)))
-    x = w["v(rfin)"][last]
-    a_l = abs(2.0 * np.fft.rfft(x)[int(round(tones.F_LO_HZ * tones.WINDOW_S))] / x.size)
+    # LO amplitude over the last whole LO periods before the step; held to A_L_TARGET_V like conv's
+    a_l = lo_amplitude(t_s, w["v(rfin)"], t_step)
+    if abs(a_l / A_L_TARGET_V - 1) > A_L_TOLERANCE:
+        raise BenchError(f"A_L at rfin is {a_l * 1e3:.2f} mV, not 300 mV within 1 %")
     return {
         "step_mv": step * 1e3,
         "overshoot_pct": max(0.0, float(np.max(err))) * 100,
@@ -352,6 +400,7 @@ def loop_figures(t_s: np.ndarray, w: dict[str, np.ndarray]) -> dict[str, float]:
         "tau_ns": tau_s * 1e9,
         "vb_mv": before * 1e3,
         "al_mv": a_l * 1e3,
+        "ripple_pct": ripple * 100,
     }
 
 
