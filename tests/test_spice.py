@@ -36,6 +36,28 @@ def test_a_line_that_is_not_understood_fails(line: str) -> None:
         spice.read_log(f"Circuit: x\n{line}\n", "r")
 
 
+RECOVERED_GMIN = ("Circuit: x\nWarning: singular matrix:  check node b\nNote: Starting dynamic gmin stepping\n"
+                  "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 1\nv(b) = 5.000000e-01\n")
+RECOVERED_TRAN_OP = ("Circuit: x\nWarning: singular matrix:  check node b\nNote: Starting dynamic gmin stepping\n"
+                     "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                     "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+                     "Warning: source stepping failed\nNote: Transient op started\n"
+                     "Note: Transient op finished successfully\nv(a) = 6.292919e-01\n")
+
+
+def test_an_operating_point_recovered_by_stepping_is_read() -> None:
+    # the lines of tests/cases/ngspice_logs, recovered_gmin and recovered_tran_op
+    assert spice.read_log(RECOVERED_GMIN, "r") == {"v(b)": 0.5}
+    assert spice.read_log(RECOVERED_TRAN_OP, "r") == {"v(a)": 0.6292919}
+
+
+@pytest.mark.parametrize("cut", ["Note: Dynamic gmin stepping completed\n", "Note: Transient op finished successfully\n"])
+def test_a_stepping_that_never_completes_fails(cut: str) -> None:
+    text = RECOVERED_GMIN if "gmin" in cut else RECOVERED_TRAN_OP
+    with pytest.raises(spice.SpiceError, match="no recovery follows"):
+        spice.read_log(text.replace(cut, ""), "r")
+
+
 @pytest.mark.ngspice
 def test_a_clean_run_gives_its_figures_with_one_thread(tmp_path: Path) -> None:
     result = spice.run_one(spice.Run("clean", DECK.format(volts=1.5, extra="wrdata out.txt v(a)"), ("out.txt",)),

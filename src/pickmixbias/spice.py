@@ -31,6 +31,16 @@ CHATTER = [re.compile(p) for p in (
     r"No\. of Data Rows : \d+",
     r"Reference value : +[-+\d.eE]+",    # progress of a long transient
 )]
+# An operating point that ngspice recovers by stepping. Its lines are let through only when a
+# completion note follows them, as pickmixbias.benchrun judges a bench's log; a stepping that
+# never completes leaves them standing, and the run fails on the first.
+STEPPING = [re.compile(p) for p in (
+    r"Warning: singular matrix: +check node \S+",
+    r"Note: Starting (dynamic gmin|true gmin|source) stepping",
+    r"Warning: (Dynamic gmin|True gmin|source) stepping failed",
+    r"Note: Transient op started",
+)]
+RECOVERED = re.compile(r"Note: ((Dynamic gmin|True gmin|Source) stepping completed|Transient op finished successfully)", re.I)
 FIGURE = re.compile(r"([A-Za-z_][\w.()\[\]]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
 
@@ -57,14 +67,25 @@ class Result:
 def read_log(text: str, name: str) -> dict[str, float]:
     """The `name = number` lines of a run's output; any line that is neither that nor known chatter fails."""
     figures: dict[str, float] = {}
+    stepping: list[str] = []  # stepping lines not yet followed by a completion note
     for line in text.splitlines():
         line = line.strip()
         if any(p.fullmatch(line) for p in CHATTER):
             continue
+        if any(p.fullmatch(line) for p in STEPPING):
+            stepping.append(line)
+            continue
+        if RECOVERED.fullmatch(line):
+            stepping.clear()
+            continue
+        if stepping:
+            break
         figure = FIGURE.fullmatch(line)
         if not figure:
             raise SpiceError(f"run {name}: ngspice printed a line that is not understood: {line!r}")
         figures[figure.group(1)] = float(figure.group(2))
+    if stepping:
+        raise SpiceError(f"run {name}: ngspice printed a line that is not understood: {stepping[0]!r} (no recovery follows)")
     return figures
 
 
