@@ -3,7 +3,7 @@ Design review of the mixer block
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P9). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P11). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -20,7 +20,7 @@ The runs named in the rows are these.
        re-compensated loop (M2 and M3 of 5 um / 0.13 um, R_Z of 2.7 kOhm). Magic extraction with
        parasitics "rc", verdict SIGNOFF OPEN (ip1db and peak_error open, their benches not built)
    * - crossing run
-     - ``make crossings`` of 2026-12-23 07:39 on the same block (docs/sizing.md, section 6.2)
+     - ``make crossings`` of 2026-12-23 09:12 to 09:17 on the same block, with the loop bench of R20 (docs/sizing.md, section 6.2)
    * - first loop's run
      - ``signoff run signoff/mixer.toml`` of 2026-12-23 04:33 on the first loop (M2 and M3 of
        20 um / 0.5 um, R_Z of 2.2 kOhm)
@@ -126,10 +126,13 @@ The runs named in the rows are these.
        analysis at the worst crossing the phase margin went from 35 to 71 degrees at 1 pF
        (74 to 83 degrees at 10 pF). The datasheet states 1 pF to 10 pF at rfin.
      - Rows loop_overshoot (<= 25 %) and loop_tau (<= 20 ns) at 1 pF and 10 pF at typ, bcs,
-       wcs and loop_worst. Extracted run: overshoot 1.7 to 12.6 % and envelope 0.9 to 12.2 ns.
-       Read per LO period (5-period smoothing, the reading of R20) the same runs give at most
-       13.0 %. tests/test_benchpost.py holds the figures to first- and second-order responses;
-       tests/test_loop_bench.py holds the V_b step to two conv runs.
+       wcs and loop_worst, and loop_overshoot_temp and loop_tau_temp at the same corners at -40
+       and 85 C. Read per LO period (R20), the extracted loop runs of 2026-12-23 09:02 give an
+       overshoot of 0.1 to 14.0 % (worst bcs, 10 pF, 85 C; loop_worst at 1 pF 13.5 %) and an
+       envelope of 0.48 to 13.8 ns; at the eight crossings of `make crossings` at most 14.0 %
+       (docs/sizing.md, sections 6.1 and 6.2). tests/test_benchpost.py holds the figures to
+       first- and second-order responses; tests/test_loop_bench.py holds the V_b step to two
+       conv runs and the overshoot to a run at half the time step.
    * - R10
      - The CI budget was counted before the loop existed. An LO switched on at once empties
        C_INT, which then refills at iref / C_INT for about 100 ns.
@@ -201,13 +204,28 @@ The runs named in the rows are these.
        sizing's 0.736 mA.
      - CI's 40-sample yield on the block as it is (extracted run: 1.0).
    * - R20
-     - The loop bench reads V_b as a 1 ns moving mean and under-reads the overshoot of a loop
-       that rings at about 1.5 ns.
+     - The loop bench read V_b as a 1 ns moving mean and under-read the overshoot of a loop
+       that rings at about 1.5 ns. On a synthetic second-order step (1.5 ns ring, 25 %
+       overshoot, a 300 mV LO at 21 GHz on it) the 1 ns mean read 10.4 % and an envelope of
+       0.98 ns for a 0.5 ns first-order response. Its 1 ps linearized samples also left an LO
+       ripple of about 5 % of the step in a single period's mean.
      - medium
-     - Open for the bench. The loop's re-compensation (R9) was judged on V_b read per LO period,
-       where the extracted loop runs give at most 13.0 % against the row's 25 %.
-     - The per-period reading of the extracted run's loop waveforms (R9). The bench's own
-       reading is not changed yet.
+     - V_b is now the mean of v(rfin) over each whole LO period, integrated exactly over
+       ngspice's own time points (the deck no longer linearizes; its time step stays at 2 ps),
+       so a period's mean holds no LO beyond what the time step leaves. The post script checks
+       that no step exceeds 2 ps and voids a run whose per-period V_b scatters more than 2 % of
+       the step over the 8 ns before it; the extracted runs scatter 0.40 to 0.77 %. A_L is
+       read by a least-squares fit to the samples, and the deck sets its source for 0.3 V at
+       rfin at each csrc (the block's input acts as about 68 fF behind the DC block); the post
+       script holds A_L to 0.3 V within 1 %, as conv does.
+     - tests/test_benchpost.py: test_r20_the_ring_at_1_pf_reads_its_overshoot_and_envelope
+       (25.0 % and 0.574 ns read, against 25 % and 0.541 ns),
+       test_r20_a_fast_first_order_response_reads_no_overshoot, both written first and failing
+       on the 1 ns mean (commit e822eea); test_loop_ripple_per_period_rule, test_loop_time_step_past_the_decks_fails,
+       test_loop_lo_amplitude_must_be_0p3_v_within_1_pct, test_period_means_of_a_ramp_and_a_sine.
+       tests/test_loop_bench.py: test_r20_the_overshoot_stands_at_half_the_time_step (bcs,
+       1 pF, schematic, 2 ps against 1 ps: within 1 point and 10 %). Extracted, loop_worst at
+       1 pF: 13.49, 13.61 and 13.56 % at 2, 1 and 0.5 ps (docs/sizing.md, section 6.1).
    * - C1
      - A bias precharge from the model can pass the settling check unsettled, because a slow
        bias node drifts far less than 0.5 % a window while millivolts of error remain.
@@ -257,6 +275,12 @@ The runs named in the rows are these.
        reltol 1e-4). The loop holds V_b, so the devices' static base currents stay put and the
        error shows only in the R_B drop. ib_ua is now the sum of the static base-current probes
        of the core and the replica. R_B itself read 1 % high (P4).
+       The probes are not static, though: each unit's ib carries about +-147 uA of charge
+       current at the LO for a mean of about 0.12 uA. The mean of the 0.5 ps linearized samples
+       gave 1.101 and 1.100 uA with the time step held at 1 and 0.5 ps (typ, extracted,
+       2026-12-23 09:12), while the trapezoid over ngspice's own time points of the same runs
+       gave 0.75 and 0.92 uA. The bench keeps the first reading, which the R_B current at
+       reltol 1e-4 supports; no row uses ib_ua.
      - tests/test_conv_bench.py: ib_ua against the R_B current at reltol 1e-4, less the DC
        block's charging current, within 5 %, and against the bench's own run within 2 %.
        tests/test_benchpost.py: test_the_replica_counts_in_the_base_current_only,
@@ -314,3 +338,24 @@ The runs named in the rows are these.
      - medium
      - The gate strap is widened at both ends to enclose every contact.
      - signoff's drc on the block (extracted run: no violation).
+   * - P10
+     - The fitter's runner (pickmixbias.spice) failed a run on any line it did not list, so an
+       operating point that ngspice recovers by gmin or source stepping, whose warnings the
+       bench judge lets through, voided a fit.
+     - low
+     - The stepping lines (singular matrix, the start and failure of each stepping, the
+       transient operating point's start) are let through when a completion note follows them;
+       a stepping that never completes still fails the run on its first line.
+     - tests/test_spice.py: test_an_operating_point_recovered_by_stepping_is_read (the lines of
+       the recovered_gmin and recovered_tran_op logs of tests/cases/ngspice_logs),
+       test_a_stepping_that_never_completes_fails, test_a_line_that_is_not_understood_fails.
+   * - P11
+     - A random mutation draw over benchpost.py left two mutants of last_windows alive: its size
+       check accepting a run one or two samples short (count * n - 1 for count * n + 1), and its
+       uniformity check reaching one step further back (count * n + 2), which a real run's
+       coarser step before the fine windows would fail.
+     - low
+     - A case for each.
+     - tests/test_benchpost.py: test_windows_need_every_sample (0, 1 and 2 samples short),
+       test_a_coarser_step_just_before_the_windows_is_let_through. Each was run against its
+       mutant and failed (2026-12-23 09:06).

@@ -61,13 +61,16 @@ The rows on the same run are in this table. loop_worst is the loop's worst cross
 | idc_temp (own) | <= 3 mA at -40 and 85 C | 0.742 mA (bcs, -40 C) | met |
 | iref_headroom, iref_headroom_temp (own) | >= 200 mV | 522 mV (wcs, 85 C) | met |
 | mirror_ratio, mirror_ratio_temp (own) | DC / iref within 10 % of 8 | 0.84 % (bcs, -40 C) | met |
-| loop_overshoot (own) | <= 25 % at 1 and 10 pF | 12.6 % (bcs, 10 pF) | met |
-| loop_tau (own) | <= 20 ns | 12.2 ns (typ, 10 pF) | met |
+| loop_overshoot (own) | <= 25 % at 1 and 10 pF | 13.5 % (loop_worst, 1 pF) * | met |
+| loop_overshoot_temp (own) | <= 25 % at 1 and 10 pF, -40 and 85 C | 14.0 % (bcs, 10 pF, 85 C) * | met |
+| loop_tau, loop_tau_temp (own) | <= 20 ns | 12.2 ns (typ, 10 pF); 13.8 ns (bcs, 10 pF, 85 C) * | met |
 | bias_settled (own) | <= 0.5 mV | 0.38 mV (wcs) | met |
 | ip1db | >= 20 mV | not measured: the p1db bench is not built | open |
 | peak_error | <= 2 dB | not measured: the peak bench is not built | open |
 
+\* The loop rows read V_b per LO period (design review R20): `signoff sim signoff/mixer.toml loop --samples 0` on the extracted netlist, 2026-12-23 09:02, with this bench (docs/sizing.md, section 6.1). The 1 ns mean that the run of 72ea704 used read 12.6 % and 7.9 % at loop_worst, 1 pF.
+
 Block area 6968 um^2 (91.44 um x 76.20 um), most of it the 8.4 pF of C_INT. DRC, LVS, extraction, LEF, rebuilt views and the five planted faults pass in that run.
-At the eight crossings of the operating range (`make crossings`, 2026-12-23 07:39) every row is met: gm_c at least 13.17 mS, loop overshoot at most 14.0 % (docs/sizing.md, section 6.2).
+At the eight crossings of the operating range (`make crossings`, 2026-12-23 09:12 to 09:17) every row is met: gm_c at least 13.17 mS, loop overshoot at most 14.0 %, envelope at most 14.5 ns (docs/sizing.md, section 6.2).
 The extraction has no resistance in the npn13G2 wiring (a 'tool:' row in signoff/pending). The own estimate of the straps and buses stands in: 2.1 % of gm_c at wcs and 85 C (docs/sizing.md, section 3.7).
 Only a last line SIGNOFF PASS is signed off; signoff/pending lists what is not met or not built.

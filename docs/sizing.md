@@ -128,21 +128,36 @@ The figures below come from `signoff run signoff/mixer.toml` as `bash .ci/run` r
 The 40 mismatch samples at typ gave gm_c from 13.87 to 19.00 mS (mean 15.86, sigma 1.30 mS), so the yield row reads 1.0. The DC current spread from 0.614 to 0.967 mA, because one replica unit carries the mirror's whole mismatch.
 Margins against the design targets are 13.15 mS at wcs and 85 C against 10.5 mS (+25 %), and 0.742 mA of DC current at its highest against 2.5 mA.
 Note that the V_b left to settle reaches 0.45 mV at wcs and 85 C, where the post script voids a run at 0.5 mV. The row bias_settled holds it at the corners' own temperature, where it is at most 0.38 mV.
-The loop bench gave these figures on the same run.
+The loop bench, read per LO period (design review R20), gave these figures on the extracted netlist in `signoff sim signoff/mixer.toml loop --samples 0` of 2026-12-23 09:02, with the bench and rows of this commit (loop_overshoot and loop_tau at the corners' own temperature, loop_overshoot_temp and loop_tau_temp at -40 and 85 C; CI runs the same 24 runs, with loop_worst at -40 C twice). The last column is the scatter of V_b per LO period over the 8 ns before the step, which the post script holds under 2 % of the step.
 
-| Corner | Source capacitance | A_L at rfin (mV) | V_b step (mV) | Overshoot (%) | Settling to 5 % (ns) | Envelope time constant (ns) |
-|---|---|---|---|---|---|---|
-| typ | 1 pF | 283.6 | 2.10 | 2.3 | 1.6 | 1.0 |
-| typ | 10 pF | 301.0 | 2.18 | 8.3 | 33.3 | 12.2 |
-| bcs | 1 pF | 284.9 | 1.96 | 3.0 | 1.6 | 1.1 |
-| bcs | 10 pF | 301.1 | 1.95 | 12.6 | 36.2 | 12.2 |
-| wcs | 1 pF | 282.3 | 2.23 | 1.7 | 1.6 | 1.0 |
-| wcs | 10 pF | 300.9 | 2.52 | 2.8 | 11.6 | 8.8 |
-| loop_worst | 1 pF | 285.1 | 1.71 | 7.9 | 2.0 | 0.9 |
-| loop_worst | 10 pF | 301.2 | 1.77 | 6.8 | 23.0 | 9.9 |
+| Corner | Temperature | Source capacitance | A_L at rfin (mV) | V_b step (mV) | Overshoot (%) | Settling to 5 % (ns) | Envelope time constant (ns) | Scatter (% of step) |
+|---|---|---|---|---|---|---|---|---|
+| typ | -40 C | 1 pF | 300.0 | 1.88 | 7.2 | 1.4 | 0.8 | 0.66 |
+| typ | -40 C | 10 pF | 300.0 | 1.94 | 7.6 | 27.5 | 11.1 | 0.57 |
+| typ | 27 C | 1 pF | 299.9 | 2.11 | 3.0 | 0.9 | 0.5 | 0.59 |
+| typ | 27 C | 10 pF | 300.0 | 2.17 | 8.4 | 33.0 | 12.2 | 0.51 |
+| typ | 85 C | 1 pF | 299.8 | 2.34 | 0.6 | 1.3 | 0.6 | 0.50 |
+| typ | 85 C | 10 pF | 300.0 | 2.38 | 9.4 | 38.8 | 13.6 | 0.46 |
+| bcs | -40 C | 1 pF | 301.4 | 1.71 | 7.1 | 1.5 | 2.2 | 0.77 |
+| bcs | -40 C | 10 pF | 300.1 | 1.70 | 11.5 | 30.8 | 11.0 | 0.66 |
+| bcs | 27 C | 1 pF | 301.3 | 1.96 | 3.5 | 0.9 | 1.3 | 0.71 |
+| bcs | 27 C | 10 pF | 300.1 | 1.94 | 12.7 | 35.8 | 12.2 | 0.57 |
+| bcs | 85 C | 1 pF | 301.2 | 2.20 | 1.8 | 1.3 | 0.6 | 0.52 |
+| bcs | 85 C | 10 pF | 300.1 | 2.16 | 14.0 | 41.3 | 13.8 | 0.51 |
+| wcs | -40 C | 1 pF | 298.6 | 2.03 | 7.0 | 1.4 | 0.5 | 0.60 |
+| wcs | -40 C | 10 pF | 299.9 | 2.24 | 2.6 | 9.3 | 7.3 | 0.49 |
+| wcs | 27 C | 1 pF | 298.5 | 2.24 | 2.6 | 0.9 | 0.5 | 0.61 |
+| wcs | 27 C | 10 pF | 299.8 | 2.49 | 2.8 | 11.0 | 8.8 | 0.44 |
+| wcs | 85 C | 1 pF | 298.4 | 2.46 | 0.1 | 1.2 | 0.6 | 0.48 |
+| wcs | 85 C | 10 pF | 299.8 | 2.76 | 3.2 | 13.0 | 10.6 | 0.40 |
+| loop_worst | -40 C | 1 pF | 301.5 | 1.71 | 13.5 | 1.4 | 1.2 | 0.77 |
+| loop_worst | -40 C | 10 pF | 300.2 | 1.76 | 6.9 | 22.8 | 9.9 | 0.63 |
+| loop_worst | 85 C | 1 pF | 301.4 | 2.20 | 3.5 | 1.0 | 0.6 | 0.53 |
+| loop_worst | 85 C | 10 pF | 300.1 | 2.25 | 9.1 | 35.1 | 12.7 | 0.49 |
 
-The loop bench drives rfin from the same source amplitude as conv through its own capacitance, so A_L at rfin is 5 % under 0.3 V at 1 pF. The bench measures the loop's dynamics and holds no row on A_L.
-The worst overshoot is 12.6 % against the 25 % of loop_overshoot, and the slowest envelope 12.2 ns against the 20 ns of loop_tau. The bench reads V_b as a 1 ns moving mean, which under-reads a ringing loop (design review R20). Read as the mean over each LO period, smoothed over 5 periods, the same waveforms give at most 13.0 % (bcs at 10 pF, and loop_worst at 1 pF).
+The worst overshoot is 14.0 % (bcs, 10 pF, 85 C) against the 25 % of loop_overshoot, and the slowest envelope 13.8 ns at the same point against the 20 ns of loop_tau. At the loop's worst crossing at 1 pF the overshoot is 13.5 %.
+Read as a 1 ns moving mean, as the bench did before, the extracted run of 72ea704 gave 1.7 to 12.6 %, 7.9 % at loop_worst and 1 pF; the per-period reading gives 13.5 % there. The same loop_worst step, run with the time step held at 2, 1 and 0.5 ps (the source then still at 0.305 V, A_L 287 mV; exploratory runs of 2026-12-23 08:58 on the extracted netlist), read 13.49, 13.61 and 13.56 %, and their per-period scatter before the step was 0.65, 0.35 and 0.15 % of the step. tests/test_loop_bench.py holds the deck's 2 ps against 1 ps at bcs and 1 pF on the schematic.
+The deck sets its LO source for A_L = 0.3 V at rfin at each csrc: the block's input acts as about 68 fF behind the DC block (0.305 V gave 287 mV at 1 pF at loop_worst, read by the least-squares fit). A_L then stays within 0.6 % of 0.3 V at every point above.
 
 ### 6.2 Crossings of the operating range
 `make crossings` runs conv and the loop bench once at each crossing of the operating range on the extracted netlist (signoff/crossings.toml, which includes signoff/mixer.toml and through it the locked limits). It is not part of CI. The crossings are numbered as in this table.
@@ -158,7 +173,7 @@ The worst overshoot is 12.6 % against the 25 % of loop_overshoot, and the slowes
 | 7 | wcs | bcs | bcs | 85 C | 1.08 V |
 | 8 | bcs | wcs | bcs | -40 C | 1.08 V |
 
-The run of 2026-12-23 07:39 gave every figure that conv prints at each crossing, as below.
+The run of 2026-12-23 09:12 to 09:17, on the bench of design review R20, gave every figure that conv prints at each crossing, as below. conv is unchanged by R20, and its figures equal those of the first run of the re-compensated block (07:39).
 
 | Figure | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -179,26 +194,28 @@ The run of 2026-12-23 07:39 gave every figure that conv prints at each crossing,
 | dc_over_iref | 8.01 | 8.048 | 8.04 | 8.016 | 7.978 | 8.057 | 8.035 | 8.037 |
 | ratio_error_pct | 0.1234 | 0.5972 | 0.4977 | 0.1962 | 0.2765 | 0.7089 | 0.4345 | 0.4645 |
 
-The loop bench gave these figures on the same run.
+The loop bench, reading V_b per LO period, gave these figures on the same run. The last column is the scatter of V_b per LO period before the step, in % of the step.
 
-| Crossing | Source capacitance | V_b step (mV) | Overshoot (%) | Settling to 5 % (ns) | Envelope time constant (ns) | A_L at rfin (mV) |
-|---|---|---|---|---|---|---|
-| 1 | 1 pF | 2.02 | 4.6 | 1.4 | 0.9 | 282.4 |
-| 1 | 10 pF | 2.26 | 2.5 | 9.8 | 7.2 | 300.9 |
-| 2 | 1 pF | 2.00 | 6.7 | 1.8 | 0.8 | 282.4 |
-| 2 | 10 pF | 2.19 | 1.3 | 7.5 | 3.1 | 300.9 |
-| 3 | 1 pF | 2.19 | 1.7 | 1.9 | 1.1 | 284.9 |
-| 3 | 10 pF | 2.17 | 14.0 | 41.7 | 14.0 | 301.1 |
-| 4 | 1 pF | 1.70 | 7.5 | 2.0 | 0.9 | 285.1 |
-| 4 | 10 pF | 1.91 | 1.6 | 8.7 | 3.6 | 301.2 |
-| 5 | 1 pF | 2.19 | 2.4 | 1.7 | 1.0 | 285.0 |
-| 5 | 10 pF | 2.47 | 3.6 | 12.0 | 10.4 | 301.2 |
-| 6 | 1 pF | 2.02 | 2.8 | 1.6 | 1.0 | 282.3 |
-| 6 | 10 pF | 2.03 | 12.0 | 34.9 | 11.9 | 300.8 |
-| 7 | 1 pF | 2.45 | 0.0 | 2.2 | 1.2 | 282.1 |
-| 7 | 10 pF | 2.42 | 13.1 | 43.7 | 14.6 | 300.8 |
-| 8 | 1 pF | 1.71 | 7.9 | 2.0 | 0.9 | 285.1 |
-| 8 | 10 pF | 1.77 | 6.8 | 23.0 | 9.9 | 301.2 |
+| Crossing | Source capacitance | V_b step (mV) | Overshoot (%) | Settling to 5 % (ns) | Envelope time constant (ns) | A_L at rfin (mV) | Scatter (%) |
+|---|---|---|---|---|---|---|---|
+| 1 | 1 pF | 2.03 | 7.0 | 1.4 | 0.5 | 298.6 | 0.60 |
+| 1 | 10 pF | 2.24 | 2.6 | 9.3 | 7.3 | 299.9 | 0.49 |
+| 2 | 1 pF | 2.02 | 13.8 | 1.2 | 0.5 | 298.7 | 0.60 |
+| 2 | 10 pF | 2.17 | 1.5 | 6.9 | 2.6 | 299.9 | 0.51 |
+| 3 | 1 pF | 2.20 | 1.8 | 1.3 | 0.6 | 301.2 | 0.52 |
+| 3 | 10 pF | 2.16 | 14.0 | 41.3 | 13.8 | 300.1 | 0.51 |
+| 4 | 1 pF | 1.71 | 13.2 | 1.4 | 0.9 | 301.5 | 0.77 |
+| 4 | 10 pF | 1.89 | 1.7 | 8.2 | 3.1 | 300.2 | 0.59 |
+| 5 | 1 pF | 2.20 | 3.2 | 1.0 | 0.6 | 301.4 | 0.53 |
+| 5 | 10 pF | 2.45 | 3.7 | 11.4 | 10.4 | 300.1 | 0.45 |
+| 6 | 1 pF | 2.03 | 3.4 | 0.9 | 0.7 | 298.5 | 0.62 |
+| 6 | 10 pF | 2.02 | 12.2 | 34.5 | 11.9 | 299.8 | 0.55 |
+| 7 | 1 pF | 2.46 | 0.1 | 1.6 | 0.7 | 298.3 | 0.48 |
+| 7 | 10 pF | 2.41 | 13.2 | 43.3 | 14.5 | 299.8 | 0.46 |
+| 8 | 1 pF | 1.71 | 13.5 | 1.4 | 1.2 | 301.5 | 0.77 |
+| 8 | 10 pF | 1.76 | 6.9 | 22.8 | 9.9 | 300.2 | 0.63 |
+
+The worst overshoot is 14.0 % (crossing 3 at 10 pF) and the slowest envelope 14.5 ns (crossing 7 at 10 pF). Read as a 1 ns moving mean, as the bench did before R20, the run of 07:39 gave at most 14.0 % as well, but at 1 pF at most 7.9 %, where the per-period reading gives up to 13.8 % (crossing 2).
 
 Every row of signoff/mixer.toml is met at every crossing. The first loop missed loop_overshoot at crossing 8, the loop's worst case: 33.4 % at 1 pF as the bench reads it (2026-12-23 07:11, section 3.3). The loop was re-compensated, and crossing 8 is kept in CI as the corner loop_worst of signoff/mixer.toml, so that every row runs there. With the first loop, conv met its rows at every crossing as well (2026-12-23 07:10 and 07:12), and the loop bench ran only at crossing 8. The other crossings are not kept in CI.
 
@@ -210,7 +227,7 @@ The counts of CI's runs are in the next table. The CPU time of each run was meas
 |---|---|---|---|---|
 | conv, extracted: 4 corners at their own temperature, the same 4 at -40 and 85 C (loop_worst at -40 C twice), 40 samples at typ | 52 | 100 ns | 44 s | 38 min |
 | conv, extracted, in the fault emitter_multiplier_halved (spec:gmc, 4 corners) | 4 | 100 ns | 44 s | 3 min |
-| loop, extracted: 4 corners at 1 pF and 10 pF | 8 | 230 ns | 48 s | 6 min |
-| conv, loop and conv_up on the schematic in pytest (tests/test_conv_bench.py, tests/test_loop_bench.py, tests/test_npn_wiring.py) | 10 | 35 to 230 ns | up to 60 s | about 7 min |
+| loop, extracted: 4 corners at 1 pF and 10 pF, at their own temperature and at -40 and 85 C (loop_worst at -40 C twice) | 24 | 230 ns | 48 s | 19 min |
+| conv, loop, loop at half the time step and conv_up on the schematic in pytest (tests/test_conv_bench.py, tests/test_loop_bench.py, tests/test_npn_wiring.py) | 11 | 35 to 230 ns | up to 100 s | about 9 min |
 
 `bash .ci/run` on a fresh clone of commit 72ea704 with an empty HOME (2026-12-23 07:51 to 08:03) took 12 min 33 s of wall time and 61 min of user CPU time on the 8 cores of this machine, of which pytest took 2 min 40 s. That is under the 30 minutes that CI aims at and the 60 minutes of the budget. The loop_worst corner added 3 conv runs, 2 loop runs and 1 fault run to CI, about 5 CPU-minutes. `make crossings` (8 conv and 16 loop runs) took 4 min of wall time and 24 min of user CPU time (2026-12-23 07:39) and is not part of CI.
