@@ -195,6 +195,38 @@ def test_bad_drive_is_refused(gp: GpParams, v_b: float, a_l: float, steps: int) 
         device.lo_periodic(gp, v_b, a_l, F_LO, steps=steps)
 
 
+# ---- collector level a point ------------------------------------------------------------
+
+def test_a_level_per_point_is_the_fit_held_there(gp: GpParams) -> None:
+    levels = np.array([0.8, 0.3, 0.1])
+    per_point = device.lo_periodic(gp, 0.62, 0.3, F_LO, vce_v=levels)
+    for k, level in enumerate(levels):
+        held = device.lo_periodic(dataclasses.replace(gp, vce_v=level), 0.62, 0.3, F_LO)
+        assert per_point.i_dc_a[k] == pytest.approx(float(held.i_dc_a), rel=1e-9)
+        assert per_point.ic_a[k] == pytest.approx(held.ic_a, rel=1e-9)
+    assert np.array_equal(per_point.vce_v, levels)
+    # no level given: the fit's own, as before
+    assert np.all(device.lo_periodic(gp, [0.5, 0.6], 0.3, F_LO).vce_v == gp.vce_v)
+
+
+def test_dc_solves_take_a_level_per_point(gp: GpParams) -> None:
+    levels = np.array([0.8, 0.15])
+    current = device.dc_current(gp, np.array([0.85, 0.85]), levels)
+    for k, level in enumerate(levels):
+        held = dataclasses.replace(gp, vce_v=level)
+        assert current[k] == pytest.approx(float(device.dc_current(held, np.array([0.85]))[0]), rel=1e-12)
+        back = device.external_for_current(gp, current[k:k + 1], levels[k:k + 1])
+        assert back[0] == pytest.approx(0.85, abs=1e-9)
+    # a low collector level raises NqB through the reverse current, so the current falls
+    assert current[1] < current[0]
+
+
+@pytest.mark.parametrize("level", [0.0, -0.1, float("nan")])
+def test_a_bad_collector_level_is_refused(gp: GpParams, level: float) -> None:
+    with pytest.raises(ModelError, match="collector level"):
+        device.lo_periodic(gp, 0.56, 0.3, F_LO, vce_v=[0.5, level])
+
+
 # ---- peak of a sampled period: unequal values, both orders -----------------------------
 
 @pytest.mark.parametrize("top", [0, 1, 7, 15])

@@ -70,7 +70,7 @@ class GpParams:
     re_ohm: float       # emitter resistance
     rc_ohm: float       # collector resistance (lumped into vce_v by the model)
     temp_c: float       # device temperature
-    vce_v: float        # collector held this far above the internal emitter
+    vce_v: float        # collector held this far above the internal emitter, where no level is given
 
     def __post_init__(self) -> None:
         for item in fields(self):
@@ -122,7 +122,7 @@ def depletion(v: np.ndarray, cj_f: float, vj_v: float, m: float, fc: float) -> t
 
 @dataclass(frozen=True)
 class Junction:
-    """Currents, charges and their derivatives at an internal V_be (the collector held at vce_v)."""
+    """Currents, charges and their derivatives at an internal V_be and a collector level."""
 
     ic_a: np.ndarray     # collector transport current, Eq. 1
     ib_a: np.ndarray     # ideal forward base current, Is/BF (e^(V_be/NF V_T) - 1)
@@ -136,10 +136,21 @@ class Junction:
     c_bc_f: np.ndarray   # d q_bc / d V_be
 
 
-def junction(p: GpParams, v_be_v: np.ndarray) -> Junction:
+def _level(p: GpParams, vce_v) -> np.ndarray | float:
+    """The collector level above the internal emitter: the fit's own where none is given."""
+    if vce_v is None:
+        return p.vce_v
+    vce = np.asarray(vce_v, dtype=float)
+    if not np.all(np.isfinite(vce)) or np.any(vce <= 0):
+        raise ModelError("a collector level must be finite and > 0 V")
+    return vce
+
+
+def junction(p: GpParams, v_be_v: np.ndarray, vce_v=None) -> Junction:
+    """The junction at internal V_be, the collector vce_v (broadcast with V_be) above the internal emitter."""
     u = np.asarray(v_be_v, dtype=float)
     vt = p.vt_v
-    v_bc = u - p.vce_v
+    v_bc = u - _level(p, vce_v)
 
     # transport currents
     e_f = _exp(u / (p.nf * vt))
@@ -232,38 +243,53 @@ def solve_decreasing(residual: Residual, u0: np.ndarray, lo: np.ndarray, hi: np.
     raise ModelError(f"Newton solve did not converge in {NEWTON_ITERATIONS_MAX} iterations")
 
 
-def dc_internal(p: GpParams, v_be_ext_v: np.ndarray) -> np.ndarray:
+def _levels(p: GpParams, vce_v, shape: tuple[int, ...]) -> np.ndarray | None:
+    """A given collector level spread over the points, flat; None where the fit's own holds."""
+    if vce_v is None:
+        return None
+    return np.broadcast_to(_level(p, vce_v), shape).ravel()
+
+
+def _at(levels: np.ndarray | None, index: np.ndarray) -> np.ndarray | None:
+    return None if levels is None else levels[index]
+
+
+def dc_internal(p: GpParams, v_be_ext_v: np.ndarray, vce_v=None) -> np.ndarray:
     """Internal V_be for an external V_be' at DC: V_be' = V_be + RB ib + RE (ic + ib)."""
     v_ext = np.asarray(v_be_ext_v, dtype=float)
     flat = v_ext.ravel()
+    levels = _levels(p, vce_v, v_ext.shape)
 
     def residual(u: np.ndarray, index: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-        j = junction(p, u)
+        j = junction(p, u, _at(levels, index))
         f = flat[index] - u - p.re_ohm * (j.ic_a + j.ib_a) - p.rb_ohm * j.ib_a
         return f, -1.0 - p.re_ohm * (j.gm_s + j.gb_s) - p.rb_ohm * j.gb_s
 
     return solve_decreasing(residual, v_ext, v_ext - BRACKET_V - 1.0, v_ext + 1e-3)
 
 
-def dc_current(p: GpParams, v_be_ext_v: np.ndarray) -> np.ndarray:
+def dc_current(p: GpParams, v_be_ext_v: np.ndarray, vce_v=None) -> np.ndarray:
     """I_o(V_be') at DC: the collector current for an external base-emitter voltage."""
-    return junction(p, dc_internal(p, v_be_ext_v)).ic_a
+    v_ext = np.asarray(v_be_ext_v, dtype=float)
+    vce = None if vce_v is None else np.broadcast_to(_level(p, vce_v), v_ext.shape)
+    return junction(p, dc_internal(p, v_ext, vce), vce).ic_a
 
 
-def external_for_current(p: GpParams, ic_a: np.ndarray) -> np.ndarray:
+def external_for_current(p: GpParams, ic_a: np.ndarray, vce_v=None) -> np.ndarray:
     """The external V_be' at which the DC collector current is ic_a (> 0)."""
     target = np.asarray(ic_a, dtype=float)
     if np.any(target <= 0) or not np.all(np.isfinite(target)):
         raise ModelError("a collector current to invert must be finite and > 0")
     log_target = np.log(target).ravel()
+    levels = _levels(p, vce_v, target.shape)
 
     def residual(u: np.ndarray, index: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-        j = junction(p, u)
+        j = junction(p, u, _at(levels, index))
         ic = np.maximum(j.ic_a, 1e-300)
         return log_target[index] - np.log(ic), -j.gm_s / ic
 
     u = solve_decreasing(residual, np.full_like(target, 0.7), np.full_like(target, 1e-3), np.full_like(target, 2.0))
-    j = junction(p, u)
+    j = junction(p, u, None if levels is None else levels.reshape(target.shape))
     return u + p.re_ohm * (j.ic_a + j.ib_a) + p.rb_ohm * j.ib_a
 
 
@@ -286,6 +312,7 @@ class LoSolution:
     ib_a: np.ndarray     # ideal forward base current
     g_s: np.ndarray      # d ic / d V_be' along the solution
     periods: int         # periods run to reach the periodic state
+    vce_v: np.ndarray    # collector level of each point, above the internal emitter
 
     @property
     def i_dc_a(self) -> np.ndarray:
@@ -318,25 +345,30 @@ def periodic_peak(samples: np.ndarray) -> np.ndarray:
     return y1 - 0.25 * (y0 - y2) * np.clip(offset, -0.5, 0.5)
 
 
-def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PER_PERIOD) -> LoSolution:
+def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PER_PERIOD,
+                vce_v=None) -> LoSolution:
     """Drive V_be' = V_b + A_L cos(w t) at the external base, from the DC state at the LO peak, until periodic.
 
     BDF2 in the base charge; at each step the internal V_be solves
     V_be' = V_be + RE (ic + ib + dq_be/dt) + RB (ib + dq_be/dt + dq_bc/dt).
+    The collector stays at vce_v (broadcast with V_b and A_L) over the period, at the fit's V_CE
+    where none is given.
     """
-    v_b, a_l = np.broadcast_arrays(np.asarray(v_b_v, dtype=float), np.asarray(a_l_v, dtype=float))
+    level = p.vce_v if vce_v is None else _level(p, vce_v)
+    v_b, a_l, vce = np.broadcast_arrays(np.asarray(v_b_v, dtype=float), np.asarray(a_l_v, dtype=float),
+                                        np.asarray(level, dtype=float))
     if np.any(a_l < 0) or not np.all(np.isfinite(a_l)) or not np.all(np.isfinite(v_b)):
         raise ModelError("A_L must be finite and >= 0, V_b finite")
     if steps < 16:
         raise ModelError(f"{steps} steps a period are too few")
     shape = v_b.shape
-    v_b, a_l = v_b.ravel(), a_l.ravel()
+    v_b, a_l, vce = v_b.ravel(), a_l.ravel(), vce.ravel()
     tp = 1.0 / f_lo_hz
     h = tp / steps
     drive = v_b[:, None] + a_l[:, None] * np.cos(2 * math.pi * np.arange(steps) / steps)
 
-    u = u_old = u_older = dc_internal(p, drive[:, 0])
-    j = junction(p, u)
+    u = u_old = u_older = dc_internal(p, drive[:, 0], vce)
+    j = junction(p, u, vce)
     q_be_old, q_be = j.q_be_c, j.q_be_c.copy()
     q_b_old, q_b = j.q_be_c + j.q_bc_c, j.q_be_c + j.q_bc_c
     record = np.empty((v_b.size, steps))
@@ -349,7 +381,7 @@ def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PE
             q_be_new, q_b_new = np.empty_like(q_be), np.empty_like(q_b)
 
             def residual(x: np.ndarray, index: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-                k = junction(p, x)
+                k = junction(p, x, vce[index])
                 q_be_new[index] = k.q_be_c
                 q_b_new[index] = k.q_be_c + k.q_bc_c
                 i_be = (1.5 * k.q_be_c + hist_be[index]) / h
@@ -370,7 +402,7 @@ def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PE
     else:
         raise ModelError(f"no periodic LO solution within {PERIODS_MAX} periods")
 
-    j = junction(p, record)
+    j = junction(p, record, vce[:, None])
     full = shape + (steps,)
     return LoSolution(
         tp_s=tp,
@@ -379,4 +411,5 @@ def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PE
         ib_a=j.ib_a.reshape(full),
         g_s=small_signal_gain(p, j).reshape(full),
         periods=period,
+        vce_v=vce.reshape(shape).copy(),
     )
