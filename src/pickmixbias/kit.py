@@ -228,3 +228,40 @@ def cmim_terms(corner: str = "typ", kit: str = KIT_NAME) -> CmimTerms:
     if not m_sw:
         raise KitError("cmim_core CJSW not found")
     return CmimTerms(carea_f_per_um2=carea, cjsw_f_per_um=float(m_sw.group(1)))
+
+
+@dataclass(frozen=True)
+class JunctionTerms:
+    """A graded depletion capacitance of the npn13G2 card: CJ (1 - V/VJ)^-M, linear above FC VJ."""
+
+    cj_f: float
+    vj_v: float
+    m: float
+    fc: float
+
+    def __post_init__(self) -> None:
+        if not (self.cj_f >= 0 and self.vj_v > 0 and 0 <= self.m < 1 and 0 <= self.fc < 1):
+            raise KitError(f"npn13G2 junction out of range: CJ {self.cj_f} F, VJ {self.vj_v} V, M {self.m}, FC {self.fc}")
+
+
+def _card_values(nx: int, corner: str, names: tuple[str, ...], kit: str) -> list[float]:
+    card = hbt_card(nx, corner, kit=kit)
+    missing = [name for name in names if name not in card]
+    if missing:
+        raise KitError(f"npn13G2 card has no {', '.join(missing)}")
+    return [card[name] for name in names]
+
+
+def collector_substrate(nx: int, corner: str = "typ", kit: str = KIT_NAME) -> JunctionTerms:
+    """The card's collector-substrate junction of one device: cjcp graded by ps and ms."""
+    cj, vj, m, fc = _card_values(nx, corner, ("cjcp", "ps", "ms", "fc"), kit)
+    return JunctionTerms(cj, vj, m, fc)
+
+
+def collector_base(nx: int, corner: str = "typ", kit: str = KIT_NAME) -> tuple[JunctionTerms, float]:
+    """The card's collector-base capacitance of one device: the intrinsic and extrinsic junctions
+    (cjc and cjep, both graded by pc and mc) and the fixed overlap cbco, in farads."""
+    cjc, cjep, vj, m, fc, overlap = _card_values(nx, corner, ("cjc", "cjep", "pc", "mc", "fc", "cbco"), kit)
+    if overlap < 0:
+        raise KitError(f"npn13G2 cbco is negative: {overlap} F")
+    return JunctionTerms(cjc + cjep, vj, m, fc), overlap

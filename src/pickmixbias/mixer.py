@@ -5,13 +5,15 @@
 
 from __future__ import annotations
 
+import dataclasses
 import math
 import sys
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy as np
 
-from . import device, tones, waveform
+from . import device, kit, tones, waveform
 from .fitfile import ModelParams
 
 PAPER = "paper"
@@ -21,6 +23,13 @@ REFINED = "refined"
 COMPRESSION_1DB = 1.0 - 10.0 ** (-1.0 / 20.0)
 # the bench's own load at ifout, beside the block's C_LO
 BENCH_IF_LOAD_F = 20e-15
+# the specification's low supply, which binds the collector's headroom
+SUPPLY_V = 1.08
+
+# Collector level: secant steps on V_C = vdd - I_DC(V_C) R_IF
+LEVEL_TOLERANCE_V = 1e-6
+LEVEL_ITERATIONS_MAX = 12
+LEVEL_FLOOR_V = 1e-3
 
 
 # ==============================================================================
@@ -29,28 +38,159 @@ BENCH_IF_LOAD_F = 20e-15
 
 @dataclass(frozen=True)
 class IfLoad:
-    """R_IF from vdd with the capacitance at ifout, seen by the collector at f_IF."""
+    """R_IF from vdd with every capacitance at ifout, seen by the collector at f_IF.
+
+    c_farad is what does not move with bias (C_LO, the bench's load, the wiring), named part by
+    part in parts_f where known. The core's collector-base junction is forward-biased by
+    V_B - V_C, its collector-substrate junction by -V_C (the substrate at vss).
+    """
 
     r_ohm: float
     c_farad: float
+    collector_base: kit.JunctionTerms | None = None
+    collector_substrate: kit.JunctionTerms | None = None
+    vdd_v: float = SUPPLY_V
+    parts_f: tuple[tuple[str, float], ...] = ()
 
     def __post_init__(self) -> None:
         if not (math.isfinite(self.r_ohm) and self.r_ohm > 0 and math.isfinite(self.c_farad) and self.c_farad >= 0):
             raise device.ModelError(f"IF load needs R > 0 and C >= 0, got {self.r_ohm} Ohm, {self.c_farad} F")
+        if not (math.isfinite(self.vdd_v) and self.vdd_v > 0):
+            raise device.ModelError(f"IF load needs a supply > 0, got {self.vdd_v} V")
+        if self.parts_f:
+            names = [name for name, _ in self.parts_f]
+            values = [value for _, value in self.parts_f]
+            if len(set(names)) != len(names) or not all(math.isfinite(v) and v >= 0 for v in values):
+                raise device.ModelError(f"IF load parts must have names of their own and C >= 0: {self.parts_f}")
+            if not math.isclose(sum(values), self.c_farad, rel_tol=1e-12, abs_tol=0):
+                raise device.ModelError(f"IF load parts add up to {sum(values)} F, not its {self.c_farad} F")
 
-    def impedance(self, f_hz: float) -> complex:
-        return self.r_ohm / (1.0 + 2j * math.pi * f_hz * self.r_ohm * self.c_farad)
+    @property
+    def junctions(self) -> bool:
+        return self.collector_base is not None or self.collector_substrate is not None
+
+    def terms_f(self, v_c_v=None, v_b_v=None) -> dict[str, np.ndarray]:
+        """Each capacitance at ifout, the junctions at the collector and base DC levels."""
+        out = {name: np.asarray(value, dtype=float) for name, value in (self.parts_f or (("fixed", self.c_farad),))}
+        if not self.junctions:
+            return out
+        if v_c_v is None or v_b_v is None:
+            raise device.ModelError("the IF load's junctions need the collector and base DC levels")
+        v_c, v_b = np.broadcast_arrays(np.asarray(v_c_v, dtype=float), np.asarray(v_b_v, dtype=float))
+        if not (np.all(np.isfinite(v_c)) and np.all(np.isfinite(v_b))):
+            raise device.ModelError("the collector and base DC levels must be finite")
+        for name, junction, forward in (("collector_base", self.collector_base, v_b - v_c),
+                                        ("collector_substrate", self.collector_substrate, -v_c)):
+            if junction is not None:
+                out[name] = device.depletion(forward, junction.cj_f, junction.vj_v, junction.m, junction.fc)[1]
+        return out
+
+    def capacitance_f(self, v_c_v=None, v_b_v=None) -> np.ndarray:
+        terms = list(self.terms_f(v_c_v, v_b_v).values())
+        return np.sum(np.broadcast_arrays(*terms), axis=0) if terms else np.asarray(0.0)
+
+    def impedance(self, f_hz: float, v_c_v=None, v_b_v=None) -> np.ndarray:
+        return self.r_ohm / (1.0 + 2j * math.pi * f_hz * self.r_ohm * self.capacitance_f(v_c_v, v_b_v))
+
+    def level_v(self, i_dc_a) -> np.ndarray:
+        """The collector's DC level with the LO-on DC current through R_IF."""
+        return self.vdd_v - np.asarray(i_dc_a, dtype=float) * self.r_ohm
 
     @classmethod
-    def of_cell(cls, cell, corner: str = "typ") -> "IfLoad":
-        """The block's R_IF and C_LO at a RES and CAP corner, with the bench's 20 fF."""
-        return cls(r_ohm=cell.r_if.r_ohm(corner), c_farad=cell.c_lo.c_farad(corner) + BENCH_IF_LOAD_F)
+    def of_cell(cls, cell, corner: str = "typ", fit: ModelParams | None = None, hbt_corner: str | None = None,
+                wiring_f: float | None = None, vdd_v: float = SUPPLY_V) -> "IfLoad":
+        """The block's load at a RES and CAP corner with the bench's 20 fF and the core's junctions.
+
+        The collector-base junction is the fit's CJC where a fit is given, else the card's; the
+        collector-substrate junction is always the card's, at the fit's HBT corner, else at
+        hbt_corner, else at corner. The wiring is the layout writer's estimate unless wiring_f
+        gives it.
+        """
+        units, nx = cell.core.units, cell.core.nx
+        hbt = hbt_corner or (fit.corner if fit is not None and fit.corner else corner)
+        if wiring_f is None:
+            wiring_f = _drawn_wiring_f(cell)
+        fixed = [("c_lo", cell.c_lo.c_farad(corner)), ("bench", BENCH_IF_LOAD_F), ("wiring", wiring_f)]
+
+        # Core's junctions, every unit in parallel
+        if fit is not None:
+            if fit.device is not None and (int(fit.device["nx"]), int(fit.device["units"])) != (nx, units):
+                raise device.ModelError(
+                    f"{fit.source}: a fit of {int(fit.device['units'])} x Nx = {int(fit.device['nx'])}, "
+                    f"not the core's {units} x Nx = {nx}")
+            gp = fit.gp
+            base = kit.JunctionTerms(gp.cjc_f, gp.vjc_v, gp.mjc, gp.fc)
+        else:
+            unit, overlap = kit.collector_base(nx, hbt)
+            base = dataclasses.replace(unit, cj_f=unit.cj_f * units)
+            fixed.append(("collector_base_overlap", overlap * units))
+        unit = kit.collector_substrate(nx, hbt)
+        substrate = dataclasses.replace(unit, cj_f=unit.cj_f * units)
+        return cls(r_ohm=cell.r_if.r_ohm(corner), c_farad=math.fsum(c for _, c in fixed), collector_base=base,
+                   collector_substrate=substrate, vdd_v=vdd_v, parts_f=tuple(fixed))
 
 
-def gc_db(gmc_s: np.ndarray, load: IfLoad, f_if_hz: float = tones.F_IF_HZ) -> np.ndarray:
+@lru_cache(maxsize=8)
+def _drawn_wiring_f(cell) -> float:
+    from . import wiring
+
+    return wiring.if_node_capacitance(cell).total_f
+
+
+def gc_db(gmc_s: np.ndarray, load: IfLoad, f_if_hz: float = tones.F_IF_HZ, v_c_v=None, v_b_v=None) -> np.ndarray:
     """Voltage conversion gain from the base to ifout."""
     with np.errstate(divide="ignore"):
-        return 20.0 * np.log10(np.asarray(gmc_s) * abs(load.impedance(f_if_hz)))
+        return 20.0 * np.log10(np.asarray(gmc_s) * np.abs(load.impedance(f_if_hz, v_c_v, v_b_v)))
+
+
+# ==============================================================================
+# Collector level
+# ==============================================================================
+
+@dataclass(frozen=True)
+class Collector:
+    """The core with its collector at the load's DC level: the level and the periodic solution there."""
+
+    v_c_v: np.ndarray
+    solution: device.LoSolution
+    iterations: int
+
+
+def collector_level(params: ModelParams, a_l_v, v_b_v, load: IfLoad, f_lo_hz: float = tones.F_LO_HZ) -> Collector:
+    """V_C = vdd - I_DC(V_C) R_IF at every (A_L, V_b), I_DC the LO-on DC current of the core.
+
+    Secant steps from the fit's own V_CE, held inside [LEVEL_FLOOR_V, vdd]. A point whose DC
+    current at the floor is still more than R_IF can carry has no level, and fails.
+    """
+    a_l, v_b = np.broadcast_arrays(np.asarray(a_l_v, dtype=float), np.asarray(v_b_v, dtype=float))
+    vdd, r = load.vdd_v, load.r_ohm
+    level = np.full(v_b.shape, min(max(params.gp.vce_v, LEVEL_FLOOR_V), vdd))
+    last_level = last_miss = None
+    for iteration in range(1, LEVEL_ITERATIONS_MAX + 1):
+        solution = device.lo_periodic(params.gp, v_b, a_l, f_lo_hz, vce_v=level)
+        miss = level - load.level_v(solution.i_dc_a)
+        if np.max(np.abs(miss)) < LEVEL_TOLERANCE_V:
+            return Collector(level, solution, iteration)
+
+        # secant where two points differ, else a plain step
+        step = miss.copy()
+        if last_level is not None:
+            slope_run = level - last_level
+            slope = np.divide(miss - last_miss, slope_run, out=np.ones_like(miss), where=slope_run != 0)
+            usable = (slope_run != 0) & (slope > 0)
+            step = np.where(usable, miss / np.where(usable, slope, 1.0), miss)
+        last_level, last_miss = level, miss
+        level = np.clip(level - step, LEVEL_FLOOR_V, vdd)
+
+        stuck = (last_level == LEVEL_FLOOR_V) & (level == LEVEL_FLOOR_V) & (last_miss > LEVEL_TOLERANCE_V)
+        if np.any(stuck):
+            k = np.argwhere(stuck)[0]
+            i_dc = float(solution.i_dc_a[tuple(k)])
+            raise device.ModelError(
+                f"no collector level at V_b = {float(v_b[tuple(k)]):.4f} V, A_L = {float(a_l[tuple(k)]):.4f} V: "
+                f"the model's LO-on DC current {i_dc * 1e3:.3f} mA at {LEVEL_FLOOR_V * 1e3:g} mV through "
+                f"R_IF = {r:.1f} Ohm is more than the {vdd} V supply gives")
+    raise device.ModelError(f"the collector level did not settle within {LEVEL_ITERATIONS_MAX} steps")
 
 
 # ==============================================================================
@@ -79,12 +219,13 @@ class PaperWave:
 
 
 def paper_wave(params: ModelParams, a_l_v, v_b_v, solution: device.LoSolution) -> PaperWave:
-    """I_bm at DC, I_pk from the periodic solution, V_tt from the knee fraction, then T1 and k."""
+    """I_bm at DC, I_pk from the periodic solution, V_tt from the knee fraction, then T1 and k,
+    all with the collector where the solution held it."""
     a_l, v_b = np.broadcast_arrays(np.asarray(a_l_v, dtype=float), np.asarray(v_b_v, dtype=float))
     i_pk = solution.i_pk_a
-    v_tt = device.external_for_current(params.gp, params.shape.knee_fraction * i_pk)
+    v_tt = device.external_for_current(params.gp, params.shape.knee_fraction * i_pk, solution.vce_v)
     return PaperWave(
-        i_bm_a=device.dc_current(params.gp, v_b),
+        i_bm_a=device.dc_current(params.gp, v_b, solution.vce_v),
         i_pk_a=i_pk,
         v_tt_v=v_tt,
         t1_s=waveform.t1_s(v_tt, v_b, a_l, solution.tp_s),
@@ -168,13 +309,16 @@ class Prediction:
     ip1db_v: np.ndarray   # paper
     iip3_v: np.ndarray    # paper
     ib_dc_a: np.ndarray   # refined: LO-on base DC current
+    v_c_v: np.ndarray     # collector DC level, R_IF carrying the refined DC current
+    c_if_f: np.ndarray    # every capacitance at ifout at that level
     linearity_model: str = PAPER
 
 
 def predict(params: ModelParams, a_l_v, v_b_v, load: IfLoad,
             f_lo_hz: float = tones.F_LO_HZ, f_if_hz: float = tones.F_IF_HZ) -> Prediction:
     a_l, v_b = np.broadcast_arrays(_driven(a_l_v), np.asarray(v_b_v, dtype=float))
-    solution = device.lo_periodic(params.gp, v_b, a_l, f_lo_hz)
+    collector = collector_level(params, a_l, v_b, load, f_lo_hz)
+    solution, v_c = collector.solution, collector.v_c_v
     wave = paper_wave(params, a_l, v_b, solution)
     gmc_p = gmc_paper(wave, a_l)
     gmc_r = gmc_refined(solution)
@@ -183,18 +327,25 @@ def predict(params: ModelParams, a_l_v, v_b_v, load: IfLoad,
         a_l_v=a_l,
         v_b_v=v_b,
         wave=wave,
-        paper=Figures(PAPER, gmc_p, wave.c0k(), gc_db(gmc_p, load, f_if_hz)),
-        refined=Figures(REFINED, gmc_r, solution.i_dc_a, gc_db(gmc_r, load, f_if_hz)),
+        paper=Figures(PAPER, gmc_p, wave.c0k(), gc_db(gmc_p, load, f_if_hz, v_c, v_b)),
+        refined=Figures(REFINED, gmc_r, solution.i_dc_a, gc_db(gmc_r, load, f_if_hz, v_c, v_b)),
         ip1db_v=ip1db,
         iip3_v=iip3,
         ib_dc_a=solution.ib_dc_a,
+        v_c_v=v_c,
+        c_if_f=np.broadcast_to(load.capacitance_f(v_c, v_b), v_b.shape),
     )
 
 
-def refined(params: ModelParams, a_l_v, v_b_v, f_lo_hz: float = tones.F_LO_HZ) -> tuple[np.ndarray, np.ndarray]:
-    """The refined gm_c and LO-on DC current alone, for bias searches."""
+def refined(params: ModelParams, a_l_v, v_b_v, f_lo_hz: float = tones.F_LO_HZ,
+            load: IfLoad | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """The refined gm_c and LO-on DC current alone, for bias searches; the collector at the load's
+    DC level where a load is given, else at the fit's V_CE."""
     a_l, v_b = np.broadcast_arrays(_driven(a_l_v), np.asarray(v_b_v, dtype=float))
-    solution = device.lo_periodic(params.gp, v_b, a_l, f_lo_hz)
+    if load is None:
+        solution = device.lo_periodic(params.gp, v_b, a_l, f_lo_hz)
+    else:
+        solution = collector_level(params, a_l, v_b, load, f_lo_hz).solution
     return gmc_refined(solution), solution.i_dc_a
 
 
@@ -210,6 +361,8 @@ def report(prediction: Prediction) -> list[str]:
         f"v_tt_mv = {scalar(w.v_tt_v) * 1e3:.4g}",
         f"t1_over_tp = {scalar(w.t1_s) / w.tp_s:.4g}",
         f"k = {scalar(w.k):.4g}",
+        f"v_c_mv = {scalar(p.v_c_v) * 1e3:.4g}",
+        f"c_ifout_ff = {scalar(p.c_if_f) * 1e15:.4g}",
     ]
     for fig in (p.refined, p.paper):
         lines += [

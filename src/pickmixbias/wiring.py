@@ -28,6 +28,7 @@ R_B's column joins the base bus within the rfin pin's width, so it is placed on 
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -466,3 +467,274 @@ def insert(text: str, wiring: Wiring, cell: str = "mixer") -> str:
         chain = [seg for seg in wiring.segments if seg.net == net]
         wires += [f"rwbus_{net}{k} {seg.a} {seg.b} {seg.ohm:.6g}" for k, seg in enumerate(chain)]
     return "\n".join(lines[:end] + wires + lines[end:]) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Capacitance of a drawn net
+# ------------------------------------------------------------------------------
+
+# Metal -> its types and plane in the extraction file, bottom to top
+CAP_KEYS: dict[str, str] = {
+    "Metal1":    "allm1 metal1",
+    "Metal2":    "allm2 metal2",
+    "Metal3":    "allm3 metal3",
+    "Metal4":    "allm4 metal4",
+    "Metal5":    "allm5 metal5",
+    "TopMetal1": "allm6 metal6",
+}
+# cmim's top plate (MIM) and its vias to TopMetal1 (Vmim), GDS numbers of the kit's sg13g2.lyp.
+# MIM lies between Metal5 and TopMetal1 and shields them from each other, as the cap1 plane does
+# in the extraction file; its own capacitance is the cap_cmim device's.
+MIM = (36, 0)
+VMIM = (129, 0)
+STACK: tuple[str, ...] = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1")
+AF = 1e-18
+NM_PER_UM = 1000
+# Flood fill across the vias: one pass a via level is enough for the drawn block; the bound only
+# stops a fill that would never settle.
+FILL_PASSES_MAX = 20
+
+
+@dataclass(frozen=True)
+class CapTable:
+    """Parasitic capacitances of one section of the extraction file: aF/um^2, aF/um and um."""
+
+    section: str
+    area: dict[str, float]  # to the substrate, per metal
+    perimeter: dict[str, float]  # fringe to the substrate, per metal
+    sidewall: dict[str, tuple[float, float]]  # (aF/um at 1 um, offset in um): C = value x length / (space + offset)
+    overlap: dict[tuple[str, str], float]  # (upper, lower) metal
+    halo_um: float  # farthest a sidewall reaches
+
+
+def _number(word: str, line: str, path: Path) -> float:
+    try:
+        value = float(word)
+    except ValueError as exc:
+        raise WiringError(f"{path}: garbled line {line.strip()!r}") from exc
+    if not math.isfinite(value):
+        raise WiringError(f"{path}: garbled line {line.strip()!r}")
+    return value
+
+
+def read_capacitance(section: str = "typical", path: Path | None = None) -> CapTable:
+    """Area, perimeter, sidewall and overlap capacitances of Metal1 to TopMetal1 in one section."""
+    if section not in SECTIONS:
+        raise WiringError(f"unknown section {section!r}; one of {', '.join(SECTIONS)}")
+    path = tech_file() if path is None else Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise WiringError(f"{path}: can't be read ({exc})") from exc
+    block = _extract_block(text, path)
+
+    # sidehalo sits ahead of every variants line
+    halos = [line for line in block if line.split()[:1] == ["sidehalo"]]
+    if len(halos) != 1 or len(halos[0].split()) != 2:
+        raise WiringError(f"{path}: {len(halos)} sidehalo lines, not one of two words")
+    halo = _number(halos[0].split()[1], halos[0], path)
+
+    # Collect the wanted lines
+    metal_of = {key: metal for metal, key in CAP_KEYS.items()}
+    found: dict[tuple[str, ...], list[tuple[float, ...]]] = {}
+    for line in _section(block, SECTIONS[section], path):
+        words = line.split("#")[0].split()
+        if len(words) < 3 or words[0] not in ("defaultareacap", "defaultperimeter", "defaultsidewall", "defaultoverlap"):
+            continue
+        first = metal_of.get(" ".join(words[1:3]))
+        if first is None:
+            continue
+        if words[0] == "defaultoverlap":
+            second = metal_of.get(" ".join(words[3:5]))
+            if second is None:
+                continue
+            key, values = (words[0], first, second), words[5:]
+        else:
+            key, values = (words[0], first), words[3:]
+        wanted = 2 if words[0] == "defaultsidewall" else 1
+        if len(values) != wanted:
+            raise WiringError(f"{path}: garbled line {line.strip()!r}")
+        numbers = tuple(_number(w, line, path) for w in values)
+        if not numbers[0] > 0:
+            raise WiringError(f"{path}: no positive capacitance in {line.strip()!r}")
+        found.setdefault(key, []).append(numbers)
+
+    # Pick the wanted ones
+    def one(*key: str) -> tuple[float, ...]:
+        values = found.get(key, [])
+        if len(values) != 1:
+            raise WiringError(f"{path}: {len(values)} '{' '.join(key)}' lines in the {section} section, not one")
+        return values[0]
+
+    metals = list(CAP_KEYS)
+    return CapTable(
+        section=section,
+        area={m: one("defaultareacap", m)[0] for m in metals},
+        perimeter={m: one("defaultperimeter", m)[0] for m in metals},
+        sidewall={m: one("defaultsidewall", m) for m in metals},
+        overlap={(u, l): one("defaultoverlap", u, l)[0] for i, u in enumerate(metals) for l in metals[:i]},
+        halo_um=halo,
+    )
+
+
+def _layer_region(ly: db.Layout, layers: list[tuple[int, int]]) -> db.Region:
+    region = db.Region()
+    top = _top(ly)
+    for spec in layers:
+        index = ly.find_layer(*spec)
+        if index is not None:
+            region += db.Region(top.begin_shapes_rec(index))
+    return region.merged()
+
+
+def _conductors(ly: db.Layout) -> tuple[dict[str, db.Region], list[tuple[str, str, db.Region]]]:
+    """Every shape of each conductor in the stack, PCells included, and the vias between them."""
+    layers = {m: [(drawing.METAL_LAYER[m], drawing.DRAWING_DT), (drawing.METAL_LAYER[m], drawing.PIN_DT)]
+              for m in CAP_KEYS}
+    layers["MIM"] = [MIM]
+    shapes = {name: _layer_region(ly, layers[name]) for name in STACK}
+    metals = list(CAP_KEYS)
+    vias = [(lower, upper, _layer_region(ly, [(drawing.VIAS[lower].layer, 0)])) for lower, upper in zip(metals, metals[1:])]
+    vias.append(("MIM", "TopMetal1", _layer_region(ly, [VMIM])))
+    return shapes, vias
+
+
+def net_regions(ly: db.Layout, net: str, shapes: dict[str, db.Region] | None = None,
+                vias: list[tuple[str, str, db.Region]] | None = None) -> dict[str, db.Region]:
+    """The conductors of a net, from the pin that carries its label, followed through the vias."""
+    if shapes is None or vias is None:
+        shapes, vias = _conductors(ly)
+    top = _top(ly)
+    seeds = [(metal, box) for metal in CAP_KEYS for name, box in _pins(ly, top, metal).items() if name == net]
+    if len(seeds) != 1:
+        raise WiringError(f"{len(seeds)} pins labelled {net} in {top.name}, not one")
+    metal, box = seeds[0]
+    found = {name: db.Region() for name in STACK}
+    found[metal] = shapes[metal].interacting(db.Region(box))
+    for _ in range(FILL_PASSES_MAX):
+        size = sum(r.count() for r in found.values())
+        for lower, upper, cuts in vias:
+            joined = cuts.interacting(found[lower]) + cuts.interacting(found[upper])
+            found[lower] = shapes[lower].interacting(joined + found[lower])
+            found[upper] = shapes[upper].interacting(joined + found[upper])
+        if sum(r.count() for r in found.values()) == size:
+            return found
+    raise WiringError(f"the net {net} did not settle in {FILL_PASSES_MAX} passes over the vias")
+
+
+@dataclass(frozen=True)
+class NetCapacitance:
+    """A drawn net's capacitance to everything else, in farads, by kind."""
+
+    net: str
+    section: str
+    area_f: float  # to the substrate
+    overlap_f: float  # to other nets' metal above or below
+    perimeter_f: float  # fringe to the substrate
+    sidewall_f: float  # to other nets' metal beside it
+
+    @property
+    def total_f(self) -> float:
+        return self.area_f + self.overlap_f + self.perimeter_f + self.sidewall_f
+
+
+def net_capacitance(ly: db.Layout, net: str, table: CapTable) -> NetCapacitance:
+    """Area, overlap, fringe and sidewall capacitance of a drawn net.
+
+    Area is taken to the nearest conductor below and the nearest above, each of any net shielding
+    what lies past it; the part of another net gives an overlap term, the part over nothing gives
+    the area term. The fringe of every edge goes to the substrate, and sidewalls are taken between
+    facing edges within the file's sidehalo.
+    """
+    shapes, vias = _conductors(ly)
+    mine = net_regions(ly, net, shapes, vias)
+    others = {name: shapes[name] - mine[name] for name in STACK}
+    um2 = float(NM_PER_UM * NM_PER_UM)
+    area = overlap = perimeter = sidewall = 0.0
+    for metal in CAP_KEYS:
+        region = mine[metal]
+        if region.is_empty():
+            continue
+        level = STACK.index(metal)
+
+        # Below, nearest first, then the substrate
+        rest = region.dup()
+        for lower in reversed(STACK[:level]):
+            if lower in CAP_KEYS:
+                overlap += (rest & others[lower]).area() / um2 * table.overlap[(metal, lower)]
+            rest -= shapes[lower]
+        area += rest.area() / um2 * table.area[metal]
+
+        # Above, nearest first
+        rest = region.dup()
+        for upper in STACK[level + 1 :]:
+            if upper in CAP_KEYS:
+                overlap += (rest & others[upper]).area() / um2 * table.overlap[(upper, metal)]
+            rest -= shapes[upper]
+
+        # Edges
+        perimeter += region.perimeter() / NM_PER_UM * table.perimeter[metal]
+        value, offset = table.sidewall[metal]
+        reach = int(round(table.halo_um * NM_PER_UM))
+        for pair in region.separation_check(others[metal], reach, False, db.Metrics.Projection).each():
+            sidewall += pair.first.length() / NM_PER_UM * value / (pair.distance() / NM_PER_UM + offset)
+    return NetCapacitance(net, table.section, area * AF, overlap * AF, perimeter * AF, sidewall * AF)
+
+
+def if_node_capacitance(cell: MixerCell, section: str = "typical", path: Path | None = None) -> NetCapacitance:
+    """Draw the cell and estimate the wiring capacitance at ifout in one section of the extraction file."""
+    return net_capacitance(drawing.draw(cell), "ifout", read_capacitance(section, path))
+
+
+# ------------------------------------------------------------------------------
+# Capacitance at a net of an extracted netlist
+# ------------------------------------------------------------------------------
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+
+
+def spice_value(word: str) -> float:
+    """A SPICE number such as 3.94813e-16, 20f or 1.2meg."""
+    m = SPICE_NUMBER.match(word)
+    if not m:
+        raise WiringError(f"not a SPICE number: {word!r}")
+    return float(m.group(1)) * SPICE_SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
+def on_net(node: str, net: str) -> bool:
+    """An extracted node belongs to its net: 'ifout__label1xt9' is a piece of ifout."""
+    node = node.lower()
+    return node == net or node.startswith(f"{net}__")
+
+
+def netlist_capacitance(text: str, net: str, cell: str = "mixer") -> float:
+    """Sum of the capacitors of a subcircuit with one end on the net and the other off it, in farads."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    try:
+        start = next(i for i, l in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\b", l, re.I))
+        end = next(i for i in range(start, len(lines)) if re.match(r"\.ends\b", lines[i], re.I))
+    except StopIteration as exc:
+        raise WiringError(f"no .subckt {cell} closed by .ends in the netlist") from exc
+
+    total = 0.0
+    for line in lines[start + 1 : end]:
+        if not line[0] in "cC":
+            continue
+        words = line.split()
+        if len(words) < 4:
+            raise WiringError(f"capacitor line not understood: {line!r}")
+        value = spice_value(words[3])
+        if not value >= 0:
+            raise WiringError(f"negative capacitor: {line!r}")
+        if on_net(words[1], net) != on_net(words[2], net):
+            total += value
+    return total
