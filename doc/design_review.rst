@@ -111,8 +111,9 @@ The runs named in the rows are these.
      - Budget counted in simulated ns of extracted netlist, with one extracted conv run timed
        before the counts were fixed (100 ns, 126 s of CPU time at 0.5 ps, 81 s at 1 ps).
      - docs/sizing.md, section 7: the counts, CPU-minutes and times of CI's runs, with the
-       loop_worst corner. The CI run of the extracted run took 12 min 33 s of wall time and
-       61 min of user CPU time on this machine's 8 cores.
+       loop_worst corner and the loop's temperature rows. CI on commit 45f6517 took 17 min 56 s
+       of wall time and 84 min of user CPU time on this machine's 8 cores, shared with two other
+       jobs; on 72ea704, alone and with 8 loop runs instead of 24, 12 min 33 s and 61 min.
    * - R9
      - The loop's stability depends on the capacitance at rfin, which is outside the block. At
        the loop's worst crossing (hbt bcs, res wcs, cap bcs, -40 C) the first loop overshot

@@ -230,4 +230,4 @@ The counts of CI's runs are in the next table. The CPU time of each run was meas
 | loop, extracted: 4 corners at 1 pF and 10 pF, at their own temperature and at -40 and 85 C (loop_worst at -40 C twice) | 24 | 230 ns | 48 s | 19 min |
 | conv, loop, loop at half the time step and conv_up on the schematic in pytest (tests/test_conv_bench.py, tests/test_loop_bench.py, tests/test_npn_wiring.py) | 11 | 35 to 230 ns | up to 100 s | about 9 min |
 
-`bash .ci/run` on a fresh clone of commit 72ea704 with an empty HOME (2026-12-23 07:51 to 08:03) took 12 min 33 s of wall time and 61 min of user CPU time on the 8 cores of this machine, of which pytest took 2 min 40 s. That is under the 30 minutes that CI aims at and the 60 minutes of the budget. The loop_worst corner added 3 conv runs, 2 loop runs and 1 fault run to CI, about 5 CPU-minutes. `make crossings` (8 conv and 16 loop runs) took 4 min of wall time and 24 min of user CPU time (2026-12-23 07:39) and is not part of CI.
+`bash .ci/run` on a fresh clone of commit 45f6517 with an empty HOME (2026-12-23 09:22 to 09:40) took 17 min 56 s of wall time and 84 min of user CPU time on the 8 cores of this machine, of which pytest took 3 min 3 s. Two other jobs shared the machine for most of that run (load average up to 10), so both figures are high. The run of 72ea704, alone on the machine with 8 loop runs instead of 24, took 12 min 33 s and 61 min. Both are under the 30 minutes that CI aims at and the 60 minutes of the budget. `make crossings` (8 conv and 16 loop runs) took 5 min of wall time (2026-12-23 09:12 to 09:17) and is not part of CI.
