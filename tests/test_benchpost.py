@@ -12,8 +12,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias import benchpost, tones
+from pickmixbias import benchpost, kit, tones
 from pickmixbias.benchpost import BenchError, ConvSetup, conv_figures, loop_figures, read_raw, read_wrdata
+from pickmixbias.mixer import IfLoad
 
 N = tones.samples_per_window()
 C_NODE_F = 316e-15
@@ -21,7 +22,8 @@ R_IF_OHM = 317.0
 IREF_A = 92e-6
 RATIO = 8.0
 TAU_S = 20e-9
-SETUP = ConvSetup(gmc_min_ms=10.0, c_if_node_f=C_NODE_F, iref_a=IREF_A, mirror_ratio=RATIO, tau_s=TAU_S)
+NODE = IfLoad(r_ohm=R_IF_OHM, c_farad=C_NODE_F)
+SETUP = ConvSetup(gmc_min_ms=10.0, if_node=NODE, iref_a=IREF_A, mirror_ratio=RATIO, tau_s=TAU_S)
 
 
 def synth(
@@ -33,6 +35,7 @@ def synth(
     vb_v: float = 0.56,
     vb_step_v: float = 0.0,
     v_iref_v: float = 0.55,
+    c_node_f: float = C_NODE_F,
 ) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Three windows plus one sample; each window steps the DC current and V_b by the given amounts."""
     t = np.arange(3 * N + 1) * tones.STEP_S + 30e-9
@@ -42,7 +45,7 @@ def synth(
     i_if = gmc_s * a_r_v  # collector IF current amplitude
     ic = idc_a * (1 + idc_step * window) + i_if * np.cos(w * tones.F_IF_HZ)
     # IF at ifout: the collector's current into R_IF || C: v = -i_c * Z
-    z = 1 / (1 / R_IF_OHM + 1j * 2 * math.pi * tones.F_IF_HZ * C_NODE_F)
+    z = 1 / (1 / R_IF_OHM + 1j * 2 * math.pi * tones.F_IF_HZ * c_node_f)
     v_if_ph = -i_if * z
     v_ifout = 0.9 + abs(v_if_ph) * np.cos(w * tones.F_IF_HZ + np.angle(v_if_ph))
     i_rif_ph = -v_if_ph / R_IF_OHM  # R_IF current from vdd into ifout
@@ -83,8 +86,43 @@ def test_the_supply_side_second_measurement_agrees() -> None:
 
 def test_the_supply_side_measurement_catches_a_wrong_load() -> None:
     t, cols = synth()
-    f = conv_figures(t, cols, OP, dataclasses.replace(SETUP, c_if_node_f=C_NODE_F * 2))
+    doubled = IfLoad(r_ohm=R_IF_OHM, c_farad=C_NODE_F * 2)
+    f = conv_figures(t, cols, OP, dataclasses.replace(SETUP, if_node=doubled))
     assert abs(f["gmc_supply_ms"] / f["gmc_ms"] - 1) > 0.3
+
+
+def test_the_supply_side_measurement_leaves_the_loops_supply_current_out() -> None:
+    # 1.5 uA of IF drawn from vdd by the loop, not through R_IF
+    t, cols = synth()
+    phase = 2 * math.pi * tones.F_IF_HZ * (t - t[0])
+    cols["i(vdd)"] = cols["i(vdd)"] - 1.5e-6 * np.cos(phase + 0.7)
+    f = conv_figures(t, cols, OP, SETUP)
+    assert f["gmc_supply_ms"] == pytest.approx(f["gmc_ms"], rel=1e-6)
+    assert f["loop_if_ua"] == pytest.approx(1.5, rel=1e-6)
+    assert figures()["loop_if_ua"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_supply_side_measurement_catches_a_wrong_resistance() -> None:
+    t, cols = synth()
+    f = conv_figures(t, cols, OP, dataclasses.replace(SETUP, if_node=IfLoad(r_ohm=R_IF_OHM * 1.1, c_farad=C_NODE_F)))
+    assert abs(f["gmc_supply_ms"] / f["gmc_ms"] - 1) > 0.005
+
+
+def test_the_supply_side_measurement_takes_the_junctions_at_the_run_levels() -> None:
+    # 316 fF fixed, a collector-base junction of 14 fF at zero bias (VJ 0.558 V, M 0.12) reverse-biased
+    # by V_C - V_B = 0.9 - 0.56 V: 14 / (1 + 0.34 / 0.558)^0.12 = 13.223 fF; a substrate junction of
+    # 12 fF (VJ 0.46 V, M 0.23) at 0.9 V: 12 / (1 + 0.9 / 0.46)^0.23 = 9.352 fF. Node 338.575 fF.
+    node = IfLoad(r_ohm=R_IF_OHM, c_farad=C_NODE_F,
+                  collector_base=kit.JunctionTerms(14e-15, 0.558, 0.12, 0.8),
+                  collector_substrate=kit.JunctionTerms(12e-15, 0.46, 0.23, 0.8))
+    hand_f = C_NODE_F + 14e-15 / (1 + 0.34 / 0.558) ** 0.12 + 12e-15 / (1 + 0.9 / 0.46) ** 0.23
+    assert hand_f == pytest.approx(338.575e-15, rel=1e-5, abs=0)
+    t, cols = synth(c_node_f=hand_f)
+    f = conv_figures(t, cols, OP, dataclasses.replace(SETUP, if_node=node))
+    assert f["c_ifout_ff"] == pytest.approx(hand_f * 1e15, rel=1e-3)
+    assert f["gmc_supply_ms"] == pytest.approx(f["gmc_ms"], rel=1e-3)
+    # the fixed part alone reads the supply side about 7 % under
+    assert f["gmc_supply_ms"] / conv_figures(t, cols, OP, SETUP)["gmc_supply_ms"] > 1.05
 
 
 def test_gain_is_the_if_voltage_over_a_r() -> None:
@@ -301,32 +339,78 @@ def test_garbled_op_file_fails(tmp_path: Path, text: str) -> None:
         read_wrdata(path, benchpost.CONV_OP_COLUMNS)
 
 
-def test_a_run_folder_without_waveforms_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+def signoff_env(monkeypatch: pytest.MonkeyPatch, folder: Path) -> None:
     monkeypatch.setenv("SIGNOFF_CAP", "typ")
+    monkeypatch.setenv("SIGNOFF_HBT", "typ")
+    monkeypatch.setenv("SIGNOFF_RES", "typ")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+
+
+def test_a_run_folder_without_waveforms_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    signoff_env(monkeypatch, tmp_path)
     with pytest.raises(BenchError, match="missing"):
         benchpost.run_conv(tmp_path)
 
 
-def run_folder(folder: Path) -> None:
-    """A run folder as conv leaves it: the rawfile and the operating point."""
+NETLIST = ".subckt mixer rfin ifout iref vdd vss\nCw0 ifout__a vss 30f\nCw1 iref vss 10f\n.ends mixer\n"
+
+
+def run_folder(folder: Path, netlist: str = NETLIST) -> None:
+    """A run folder as conv leaves it: the rawfile, the operating point and the netlist under test."""
     t, cols = synth()
     write_raw(folder / "conv.raw", t, cols)
     np.savetxt(folder / "conv_op.txt", np.array([[1.0, 0.561, 1.0, 0.562]]))
+    (folder / "cells.spice").write_text(netlist)
 
 
-def test_a_run_folder_needs_its_corner(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+@pytest.mark.parametrize("name", ["SIGNOFF_CAP", "SIGNOFF_HBT", "SIGNOFF_RES", "SIGNOFF_NETLIST"])
+def test_a_run_folder_needs_its_corners_and_netlist(tmp_path: Path, monkeypatch: pytest.MonkeyPatch, name: str) -> None:
     run_folder(tmp_path)
-    monkeypatch.delenv("SIGNOFF_CAP", raising=False)
-    with pytest.raises(BenchError, match="SIGNOFF_CAP"):
+    signoff_env(monkeypatch, tmp_path)
+    monkeypatch.delenv(name)
+    with pytest.raises(BenchError, match=name):
+        benchpost.run_conv(tmp_path)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (None, "can't be read"),
+    ("* no cell here\n", "no .subckt mixer"),
+    (NETLIST.replace("30f", "3o0f"), "not a SPICE number"),
+], ids=["missing", "no_cell", "garbled_value"])
+def test_a_run_folder_with_a_bad_netlist_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                               netlist: str | None, message: str) -> None:
+    run_folder(tmp_path, netlist or "")
+    if netlist is None:
+        (tmp_path / "cells.spice").unlink()
+    signoff_env(monkeypatch, tmp_path)
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    with pytest.raises(BenchError, match=message):
         benchpost.run_conv(tmp_path)
 
 
 def test_a_run_folder_gives_the_figures(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     run_folder(tmp_path)
-    monkeypatch.setenv("SIGNOFF_CAP", "typ")
+    signoff_env(monkeypatch, tmp_path)
     monkeypatch.chdir(Path(__file__).resolve().parents[1])
     f = benchpost.run_conv(tmp_path)
     assert f["gmc_pass"] == 1.0 and f["gmc_ms"] == pytest.approx(14.0, rel=1e-6)
+
+
+def test_the_node_holds_the_netlist_capacitors_and_the_card_junctions(tmp_path: Path,
+                                                                      monkeypatch: pytest.MonkeyPatch) -> None:
+    # C_LO at typ, 20 fF, the netlist's 30 fF at ifout (its 10 fF at iref left out), and the card's
+    # eight units at V_B = 0.56 V, V_C = 0.9 V: (cjc + cjep) 1.2725 fF graded by pc 0.558 V and
+    # mc 0.12, cbco 0.59 fF, cjcp 1.5042 fF graded by ps 0.46 V and ms 0.23, each times 8.
+    from pickmixbias.design import load
+
+    run_folder(tmp_path)
+    signoff_env(monkeypatch, tmp_path)
+    root = Path(__file__).resolve().parents[1]
+    monkeypatch.chdir(root)
+    c_lo = load(root / "designs" / "mixer.toml").c_lo.c_farad("typ")
+    junctions = 8 * (1.2725e-15 / (1 + 0.34 / 0.558) ** 0.12 + 0.59e-15 + 1.50424e-15 / (1 + 0.9 / 0.46) ** 0.23)
+    hand_f = c_lo + 20e-15 + 30e-15 + junctions
+    assert benchpost.run_conv(tmp_path)["c_ifout_ff"] == pytest.approx(hand_f * 1e15, rel=1e-4)
 
 
 def test_spec_threshold_is_read_from_the_specification(tmp_path: Path) -> None:

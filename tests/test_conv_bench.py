@@ -48,14 +48,17 @@ def runs(tmp_path_factory: pytest.TempPathFactory) -> Path:
         "short": conv_deck(base / "short", tran=SHORT_TRAN),
         "plain_long": conv_deck(base / "plain_long", tran=LONG_TRAN),
     }
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         list(pool.map(lambda kv: run_ngspice(kv[1], base / kv[0], timeout_s=900), decks.items()))
     return base
 
 
 def test_gmc_probe_against_the_supply_side_measurement(runs: Path) -> None:
+    # 0.4 % apart at typ once the node holds the core's junctions (340 fF); 316 fF read 1.5 % under
+    # only because the loop's own IF supply current, then in i(vdd), made up for the missing 24 fF.
     plain = figures(runs / "plain")
-    assert plain["gmc_supply_ms"] == pytest.approx(plain["gmc_ms"], rel=0.15)
+    assert plain["gmc_supply_ms"] == pytest.approx(plain["gmc_ms"], rel=0.02)
+    assert 330 < plain["c_ifout_ff"] < 350
 
 
 def test_a_run_cut_short_is_refused(runs: Path) -> None:
@@ -104,9 +107,9 @@ def test_each_conv_figure_against_a_hand_calculation(runs: Path) -> None:
     assert f["dc_over_iref"] == pytest.approx((1.08 - v_if) / r_if / cell.loop.iref_a, rel=0.02)
     # iref headroom: vdd less the port's level over the same window.
     assert f["iref_headroom_mv"] == pytest.approx((1.08 - w["v(iref)"][last].mean()) * 1e3, rel=1e-6)
-    # Gain: gm_c times the IF port's impedance, R_IF against C_LO and the 20 fF load.
-    c_f = cell.c_lo.c_farad("typ") + 20e-15
-    z_ohm = abs(1 / (1 / r_if + 2j * 3.141592653589793 * tones.F_IF_HZ * c_f))
-    assert f["gc_db"] == pytest.approx(20 * math.log10(f["gmc_ms"] * 1e-3 * z_ohm), abs=1.5)
+    # Gain: gm_c times the IF port's impedance, R_IF against every capacitance at ifout.
+    c_f = f["c_ifout_ff"] * 1e-15
+    z_ohm = abs(1 / (1 / r_if + 2j * math.pi * tones.F_IF_HZ * c_f))
+    assert f["gc_db"] == pytest.approx(20 * math.log10(f["gmc_ms"] * 1e-3 * z_ohm), abs=0.1)
     # Peak collector current: above the DC current, under the card's 3 mA x Nx.
     assert f["icc_ma"] < f["ipk_ma"] < cell.core.ic_rated_a * 1e3

@@ -11,6 +11,7 @@ amplitude off its target raises BenchError, which voids the run.
 
 from __future__ import annotations
 
+import dataclasses
 import math
 import os
 import re
@@ -21,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from . import tones
+from .mixer import IfLoad
 
 LIMITS_FILE = Path("signoff/mixer.limits.toml")
 CONFIG_FILE = Path("signoff/mixer.toml")
@@ -178,7 +180,7 @@ class ConvSetup:
     """What the conv figures need from the design and the specification."""
 
     gmc_min_ms: float  # the gmc row's limit, for gmc_pass
-    c_if_node_f: float  # C_LO at the CAP corner plus the bench's 20 fF
+    if_node: IfLoad  # R_IF and every capacitance at ifout, the junctions taken at the run's own levels
     iref_a: float  # the design's one reference current
     mirror_ratio: float  # drawn: core units over replica units
     tau_s: float  # bound of the loop's time constant
@@ -224,10 +226,13 @@ def conv_figures(
         raise BenchError("no RF tone at rfin")
     ic_if = tone_phasor(ic[sl], tones.F_IF_HZ)
     v_if = tone_phasor(w["v(ifout)"][sl], tones.F_IF_HZ)
-    # Second measurement: the IF current out of vdd flows through R_IF into ifout;
-    # the collector takes it less what the known node capacitance takes.
-    i_rif = -tone_phasor(w["i(vdd)"][sl], tones.F_IF_HZ)
-    ic_if_supply = i_rif - 1j * 2 * math.pi * tones.F_IF_HZ * setup.c_if_node_f * v_if
+    # Second measurement: R_IF's IF current less what the node's capacitance takes, the core's
+    # junctions included because the probe holds no charge current. R_IF's current is read across
+    # it, since i(vdd) also carries the loop's own IF current (loop_if_ua) through R_Z.
+    c_node_f = float(setup.if_node.capacitance_f(float(np.mean(w["v(ifout)"][sl])), vb[0]))
+    i_rif = (tone_phasor(w["v(vdd)"][sl], tones.F_IF_HZ) - v_if) / setup.if_node.r_ohm
+    i_loop = -tone_phasor(w["i(vdd)"][sl], tones.F_IF_HZ) - i_rif
+    ic_if_supply = i_rif - 1j * 2 * math.pi * tones.F_IF_HZ * c_node_f * v_if
     gmc_ms = abs(ic_if) / a_r * 1e3
     vb_off = float(op["v_rfin"][0])
     # The source that feeds iref hangs from vdd; its room is vdd less the port's level.
@@ -236,6 +241,8 @@ def conv_figures(
     return {
         "gmc_ms": gmc_ms,
         "gmc_supply_ms": abs(ic_if_supply) / a_r * 1e3,
+        "c_ifout_ff": c_node_f * 1e15,
+        "loop_if_ua": abs(i_loop) * 1e6,
         "icc_ma": idc[0] * 1e3,
         "gc_db": 20 * math.log10(abs(v_if) / a_r),
         "gmc_pass": 1.0 if gmc_ms >= setup.gmc_min_ms * (1 - FLOAT_TOLERANCE) else 0.0,
@@ -256,16 +263,34 @@ def conv_figures(
     }
 
 
-def measure_conv(run_dir: Path, cap_corner: str) -> dict[str, float]:
-    """The conv figures of one run folder, with the design's C_LO (plus the bench's 20 fF) at the CAP corner."""
+def measure_conv(run_dir: Path, cap_corner: str, hbt_corner: str | None = None, res_corner: str | None = None,
+                 netlist: Path | None = None) -> dict[str, float]:
+    """The conv figures of one run folder.
+
+    The node at ifout holds the design's C_LO at the CAP corner, the bench's 20 fF, the capacitors
+    that the netlist under test (run_dir/cells.spice unless given) has at ifout, and the card's
+    junctions of the core at the HBT corner; R_IF is taken at the RES corner. Both corners are
+    the CAP corner unless given.
+    """
+    from . import wiring
     from .design import load
 
     t_s, w = read_raw(run_dir / "conv.raw")
     _, op = read_wrdata(run_dir / "conv_op.txt", CONV_OP_COLUMNS)
+    netlist = run_dir / "cells.spice" if netlist is None else Path(netlist)
+    try:
+        text = netlist.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise BenchError(f"{netlist}: the netlist under test can't be read ({exc})") from exc
+    try:
+        wiring_f = wiring.netlist_capacitance(text, "ifout")
+    except wiring.WiringError as exc:
+        raise BenchError(f"{netlist}: {exc}") from exc
     cell = load(DESIGN_FILE)
+    node = IfLoad.of_cell(cell, cap_corner, hbt_corner=hbt_corner or cap_corner, wiring_f=wiring_f)
     setup = ConvSetup(
         gmc_min_ms=spec_min("gmc"),
-        c_if_node_f=cell.c_lo.c_farad(cap_corner) + 20e-15,
+        if_node=dataclasses.replace(node, r_ohm=cell.r_if.r_ohm(res_corner or cap_corner)),
         iref_a=cell.loop.iref_a,
         mirror_ratio=cell.mirror_ratio,
         tau_s=spec_max(TAU_ROW) * 1e-9,
@@ -274,11 +299,13 @@ def measure_conv(run_dir: Path, cap_corner: str) -> dict[str, float]:
 
 
 def run_conv(run_dir: Path) -> dict[str, float]:
-    """measure_conv at the CAP corner signoff gives the run (SIGNOFF_CAP)."""
-    cap = os.environ.get("SIGNOFF_CAP")
-    if not cap:
-        raise BenchError("SIGNOFF_CAP (the CAP corner of the run) must be set")
-    return measure_conv(run_dir, cap)
+    """measure_conv at the corners signoff gives the run, on its netlist."""
+    told = {name: os.environ.get(name) for name in ("SIGNOFF_CAP", "SIGNOFF_HBT", "SIGNOFF_RES", "SIGNOFF_NETLIST")}
+    missing = [name for name, value in told.items() if not value]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} (the run's corners and netlist) must be set")
+    return measure_conv(run_dir, told["SIGNOFF_CAP"], told["SIGNOFF_HBT"], told["SIGNOFF_RES"],
+                        Path(told["SIGNOFF_NETLIST"]))
 
 
 # ------------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # wiring.py
-# Estimated wiring resistance of the npn13G2 unit devices
+# Estimated wiring resistance and ifout capacitance of the block
 # ------------------------------------------------------------------------------
 """Resistance of the drawn wiring to every npn13G2 unit device, which Magic's extraction leaves out.
 
@@ -24,6 +24,10 @@ Per bus (Metal2, one segment between neighbouring taps, Rs x length / bus height
 
 The Metal4 plate that lies on the vss plane is left out, so the plane's share is pessimistic.
 R_B's column joins the base bus within the rfin pin's width, so it is placed on the rfin node.
+
+The capacitance of a drawn net (ifout, for the IF load) is taken from the same file's area,
+perimeter, sidewall and overlap capacitances. netlist_capacitance reads the capacitance that an
+extracted netlist holds at the same net, which the estimate is held against.
 """
 
 from __future__ import annotations
