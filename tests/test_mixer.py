@@ -5,6 +5,8 @@
 
 from __future__ import annotations
 
+import re
+
 import math
 
 import numpy as np
@@ -201,12 +203,44 @@ def test_command_line_point(capsys: pytest.CaptureFixture[str]) -> None:
     assert 0.0 < float(point["v_c_mv"]) < 1080.0
 
 
-@pytest.mark.xfail(strict=True, reason="miss:cli_map_if_levels: the map asks gc_db for G_c with no collector level")
 def test_command_line_map(capsys: pytest.CaptureFixture[str]) -> None:
     from pickmixbias.cli import main
 
     assert main(["map", str(FIXTURE), "--points", "3", "--al-max", "0.3", "--vb-max", "0.6"]) == 0
-    assert "map_points = 9" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "map_points = 9" in out and "map_points_outside = 5" in out
+
+
+@pytest.mark.parametrize("argv", [["--vb-min", "0.9", "--vb-max", "0.5"], ["--al-min", "0.3", "--al-max", "0.2"],
+                                  ["--al-min", "0"], ["--points", "1"]])
+def test_command_line_map_refuses_an_empty_or_reversed_range(argv: list[str], capsys) -> None:
+    from pickmixbias.cli import main
+
+    assert main(["map", str(FIXTURE), *argv]) == 2
+    assert "the map needs" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("vb, al, reason", [
+    (2.0, 0.3, "no collector level"),
+    (0.5, 0.9, "no collector level"),
+    (0.44, 0.3, "V_b outside the fit's 0.450 to 0.700 V"),
+    (0.56, 0.13, "A_L outside the fitted 0.134 to 0.4 V"),
+    (0.665, 0.3, "V_b \\+ A_L over the card's V_BE of 0.96 V"),
+])
+def test_command_line_model_refuses_a_point_outside_the_ranges(vb: float, al: float, reason: str, capsys) -> None:
+    from pickmixbias.cli import main
+
+    assert main(["model", str(FIXTURE), "--vb", str(vb), "--al", str(al)]) == 2
+    err = capsys.readouterr().err
+    assert re.search(reason, err), err
+
+
+@pytest.mark.parametrize("vb, al", [(0.45, 0.3), (0.56, 0.134), (0.66, 0.3), (0.56, 0.4)])
+def test_command_line_model_prints_a_point_just_inside_the_ranges(vb: float, al: float, capsys) -> None:
+    from pickmixbias.cli import main
+
+    assert main(["model", str(FIXTURE), "--vb", str(vb), "--al", str(al)]) == 0
+    assert "gmc_refined_ms" in capsys.readouterr().out
 
 
 def test_command_line_refuses_a_garbled_fit(tmp_path, capsys: pytest.CaptureFixture[str]) -> None:

@@ -5,6 +5,12 @@
 about = "model test fixture, npn13G2-like, Nx = 8"
 source = "tests/cases/model_fixture.toml (own fixture, not a fit)"
 
+[device]         # one device of Nx = 8, for the card's range
+nx       = 8
+units    = 1
+dtemp_k  = 0
+idc_a    = 0.74e-3
+
 [conditions]
 temp_c = 27.0
 vce_v  = 0.8
