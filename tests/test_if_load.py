@@ -277,8 +277,12 @@ def test_parts_must_add_up_with_names_of_their_own(parts) -> None:
 
 
 def test_a_fit_of_another_size_is_refused(cell, params: ModelParams) -> None:
-    other = ModelParams(params.gp, params.shape, "nx4x2 fixture", corner="typ", device={"nx": 4, "units": 2, "dtemp_k": 0})
-    with pytest.raises(device.ModelError, match="not the core's 8 x Nx = 1"):
+    # the core's Nx is 8: one device of Nx = 8 or two of Nx = 4 stand for it, one of Nx = 4 does not
+    for nx, units in ((8, 1), (4, 2)):
+        same = ModelParams(params.gp, params.shape, "fixture", corner="typ", device={"nx": nx, "units": units, "dtemp_k": 0})
+        IfLoad.of_cell(cell, "typ", fit=same, wiring_f=0.0)
+    other = ModelParams(params.gp, params.shape, "nx4x1 fixture", corner="typ", device={"nx": 4, "units": 1, "dtemp_k": 0})
+    with pytest.raises(device.ModelError, match="not the core's Nx of 8"):
         IfLoad.of_cell(cell, "typ", fit=other, wiring_f=0.0)
 
 

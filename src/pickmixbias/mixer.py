@@ -114,10 +114,10 @@ class IfLoad:
 
         # Core's junctions, every unit in parallel
         if fit is not None:
-            if fit.device is not None and (int(fit.device["nx"]), int(fit.device["units"])) != (nx, units):
+            if fit.device is not None and int(fit.device["nx"]) * int(fit.device["units"]) != nx * units:
                 raise device.ModelError(
                     f"{fit.source}: a fit of {int(fit.device['units'])} x Nx = {int(fit.device['nx'])}, "
-                    f"not the core's {units} x Nx = {nx}")
+                    f"not the core's Nx of {nx * units}")
             gp = fit.gp
             base = kit.JunctionTerms(gp.cjc_f, gp.vjc_v, gp.mjc, gp.fc)
         else:
