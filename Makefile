@@ -37,19 +37,26 @@ signoff: emit
 bench-model:
 	$(PYTHON) -m pickmixbias.cli map tests/cases/model_fixture.toml --points 100
 
-# Fit the model to ngspice runs of the design's core (eight units of Nx = 1) at each HBT corner; writes data/fits/
+# Fit the model to ngspice runs of the design's core (eight units of Nx = 1) at each HBT corner and
+# temperature; writes data/fits/npn13g2_nx1x8_CORNER_TEMP.toml (TEMP as 27c, m40c, 85c)
 FIT_NX ?= 1
 FIT_UNITS ?= 8
+FIT_CORNERS ?= typ bcs wcs
+FIT_TEMPS ?= -40 27 85
+FIT_WORKERS ?= 4
 fits:
-	for corner in typ bcs wcs; do \
-	  $(PYTHON) -m pickmixbias.cli fit --corner $$corner --nx $(FIT_NX) --units $(FIT_UNITS) || exit 1; \
-	done
+	for temp in $(FIT_TEMPS); do for corner in $(FIT_CORNERS); do \
+	  $(PYTHON) -m pickmixbias.cli fit --corner $$corner --temp $$temp --nx $(FIT_NX) --units $(FIT_UNITS) \
+	    --workers $(FIT_WORKERS) || exit 1; \
+	done; done
 
 # The model against ngspice transients of the lone device of each fit (docs/study.md, section 1).
 lone:
-	for corner in typ bcs wcs; do \
-	  $(PYTHON) -m pickmixbias.cli lone data/fits/npn13g2_nx$(FIT_NX)x$(FIT_UNITS)_$$corner.toml || exit 1; \
-	done
+	for temp in $(FIT_TEMPS); do for corner in $(FIT_CORNERS); do \
+	  tag=$$(echo $$temp | sed 's/^-/m/; s/\./p/')c; \
+	  $(PYTHON) -m pickmixbias.cli lone data/fits/npn13g2_nx$(FIT_NX)x$(FIT_UNITS)_$${corner}_$$tag.toml \
+	    --workers $(FIT_WORKERS) || exit 1; \
+	done; done
 
 # conv and loop at the crossings of the operating range, on the extracted netlist; not part of CI.
 # loop_worst is a corner of signoff/mixer.toml, the others of signoff/crossings.toml.

@@ -54,17 +54,17 @@ def test_fitted_is_and_ikf_scale_with_nx_as_the_card_says(nx_fits: dict[int, fit
 
 @pytest.fixture(scope="module")
 def lone_rows(tmp_path_factory: pytest.TempPathFactory) -> list[lone.Row]:
-    params = fitfile.load(ROOT / "data" / "fits" / "npn13g2_nx4x2_typ.toml")
+    params = fitfile.load(ROOT / "data" / "fits" / "npn13g2_nx4x2_typ_27c.toml")
     return lone.compare(params, tmp_path_factory.mktemp("lone"), 3)
 
 
-@pytest.mark.parametrize("index", range(len(lone.V_B_V)))
+@pytest.mark.parametrize("index", range(len(lone.IDC_RATIOS)))
 def test_refined_gmc_within_2_db_of_the_lone_device(lone_rows: list[lone.Row], index: int) -> None:
     """Design review R1: the refined gm_c against ngspice's |I_c(5 GHz)| / A_R."""
     assert abs(lone_rows[index].error_db("gmc_s")) <= lone.GMC_LIMIT_DB
 
 
-@pytest.mark.parametrize("index", range(len(lone.V_B_V)))
+@pytest.mark.parametrize("index", range(len(lone.IDC_RATIOS)))
 @pytest.mark.parametrize("name", ["idc_a", "ipk_a", "c1_a"])
 def test_model_current_within_2_db_of_the_lone_device(lone_rows: list[lone.Row], index: int, name: str) -> None:
     """Design review R1 and R5: DC, peak and LO fundamental of the collector current."""
@@ -74,3 +74,77 @@ def test_model_current_within_2_db_of_the_lone_device(lone_rows: list[lone.Row],
 def test_the_paper_gmc_stays_under_the_lone_device(lone_rows: list[lone.Row]) -> None:
     # design review R1: gm_c = C1k / (2 A_L) is bounded by C0k / A_L, far under ngspice here
     assert all(row.error_db("gmc_s", "paper") < -3.0 for row in lone_rows)
+
+
+# --- temperature ------------------------------------------------------------------------
+
+CORE = dict(nx=1, units=8)
+
+
+def gummel_at(setup: fit.Setup, folder: Path, temp_range_c: float | None = None) -> fit.Sweep:
+    """The Gummel sweep of a setup, over the range of its own temperature or of temp_range_c."""
+    run = fit.gummel_run(setup.device_lines(), setup.vce_v, setup.temp_c if temp_range_c is None else temp_range_c)
+    spice.run_batch([run], folder, 1)
+    return fit.read_gummel(folder / "gummel")
+
+
+@pytest.mark.parametrize("corner", ["bcs", "wcs"])
+@pytest.mark.parametrize("temp", [-40.0, 27.0, 85.0])
+def test_gummel_sweep_spans_the_fit_currents_at_each_temperature(tmp_path: Path, corner: str, temp: float) -> None:
+    # bcs has the lowest V_BE at nA, wcs the highest at tens of mA
+    setup = fit.Setup(corner, temp_c=temp, **CORE)
+    gummel = gummel_at(setup, tmp_path)
+    scale = setup.nx_total
+    assert gummel.ic[0] < fit.IDEAL_IC_PER_NX_A[0] * scale
+    assert gummel.ic[-1] > fit.kit.hbt_range().ic_max_a_per_nx * scale
+    for current in (fit.EARLY_IC_PER_NX_A, fit.SATURATION_IC_PER_NX_A, *fit.AC_IC_PER_NX_A):
+        fit._vbe_for(gummel, current * scale)
+
+
+def test_the_27_c_sweep_at_minus_40_c_misses_the_card_current(tmp_path: Path) -> None:
+    setup = fit.Setup("wcs", temp_c=-40.0, **CORE)
+    gummel = gummel_at(setup, tmp_path, temp_range_c=27.0)
+    with pytest.raises(fit.FitError, match="does not reach"):
+        fit._vbe_for(gummel, fit.kit.hbt_range().ic_max_a_per_nx * setup.nx_total)
+
+
+def test_the_27_c_sweep_at_85_c_misses_the_ideal_region(tmp_path: Path) -> None:
+    setup = fit.Setup("bcs", temp_c=85.0, **CORE)
+    gummel = gummel_at(setup, tmp_path, temp_range_c=27.0)
+    assert gummel.ic[0] > fit.IDEAL_IC_PER_NX_A[0] * setup.nx_total
+
+
+def test_a_fit_at_minus_40_c_gives_a_file_the_lookup_finds(tmp_path: Path) -> None:
+    # four waveform points instead of 24, to keep the runs few (1 + 2 + 7 + 4)
+    idc = 0.74e-3
+    setup = fit.Setup("typ", dtemp_k=fit.operating_dtemp_k(1, 8, idc), temp_c=-40.0, idc_a=idc, **CORE)
+    gummel = gummel_at(setup, tmp_path)
+    grid = [(v, a) for v in setup.tran_vb_v()[3:5] for a in (0.2, 0.3)]
+    runs, plan = fit.second_runs(setup, gummel, grid=grid)
+    assert len(runs) == 13
+    spice.run_batch(runs, tmp_path, 4)
+    result = fit.fit_runs(fit.read_runs(tmp_path, plan), setup, setup.card())
+    path = fit.write_fit_file(result, tmp_path / "fits", "pickmixbias fit --corner typ --temp -40 --nx 1 --units 8")
+    assert path == fitfile.lookup("typ", -40, 1, 8, tmp_path / "fits")
+    params = fitfile.load(path)
+    assert params.ambient_c == -40.0 and params.device["idc_a"] == idc
+    assert params.residuals["gummel_ic_rms_log"] < 0.02 and params.residuals["ac_y_rms"] < 0.06
+
+
+@pytest.fixture(scope="module")
+def lone_at_temperature(tmp_path_factory: pytest.TempPathFactory) -> dict[float, lone.Row]:
+    """The core's typ fit at -40 and 85 C against its lone ngspice run at the fit's operating current."""
+    rows = {}
+    for temp in (-40.0, 85.0):
+        params = fitfile.load(fitfile.lookup("typ", temp, 1, 8, ROOT / "data" / "fits"))
+        v_b = lone.default_vb(params, (1.0,))
+        rows[temp] = lone.compare(params, tmp_path_factory.mktemp(f"lone{temp:g}"), 1, v_b)[0]
+    return rows
+
+
+@pytest.mark.parametrize("temp", [-40.0, 85.0])
+@pytest.mark.parametrize("name", ["idc_a", "ipk_a", "c1_a", "gmc_s"])
+def test_model_within_2_db_of_the_lone_core_away_from_27_c(lone_at_temperature: dict[float, lone.Row],
+                                                           temp: float, name: str) -> None:
+    """Design review R1 and R5 at the ends of the operating range, each with its own fit."""
+    assert abs(lone_at_temperature[temp].error_db(name)) <= lone.GMC_LIMIT_DB

@@ -64,3 +64,75 @@ def test_the_self_heating_run_keeps_the_card_thermal_network_and_settles_longer(
     assert "selft=0 dtemp=1" in plain.deck and "selft=1 dtemp=0" in heated.deck
     assert f"{lone.SETTLE_S - tones.STEP_S:.9g}" in plain.deck
     assert f"{lone.SETTLE_SELF_HEATING_S - tones.STEP_S:.9g}" in heated.deck
+
+
+# --- default biases from the fit's operating current ------------------------------------
+
+FITS = Path(__file__).resolve().parents[1] / "data" / "fits"
+
+
+@pytest.fixture(scope="module", params=["npn13g2_nx1x8_typ_m40c", "npn13g2_nx1x8_wcs_85c", "npn13g2_nx4x2_bcs_27c"])
+def fitted(request: pytest.FixtureRequest):
+    from pickmixbias import fitfile
+
+    params = fitfile.load(FITS / f"{request.param}.toml")
+    return params, lone.default_vb(params)
+
+
+def test_default_biases_land_on_half_one_and_two_times_the_operating_current(fitted) -> None:
+    params, v_b = fitted
+    idc = params.device["idc_a"]
+    assert lone.IDC_RATIOS == (0.5, 1.0, 2.0) and len(v_b) == 3
+    for ratio, v in zip(lone.IDC_RATIOS, v_b):
+        assert lone.model_idc_a(params, v) == pytest.approx(ratio * idc, rel=1e-4)
+    assert v_b[0] < v_b[1] < v_b[2]
+
+
+def test_a_bias_a_millivolt_off_misses_the_current(fitted) -> None:
+    # the LO-on DC current moves by some percent a millivolt here, far past the solver's tolerance
+    params, v_b = fitted
+    idc = params.device["idc_a"]
+    for shift in (-1e-3, 1e-3):
+        assert lone.model_idc_a(params, v_b[1] + shift) != pytest.approx(idc, rel=1e-2)
+
+
+def test_default_biases_follow_the_fit_temperature() -> None:
+    from pickmixbias import fitfile
+
+    v_b = {temp: lone.default_vb(fitfile.load(fitfile.lookup("typ", temp, 1, 8, FITS)), (1.0,))[0]
+           for temp in (-40.0, 27.0, 85.0)}
+    assert v_b[-40.0] > v_b[27.0] > v_b[85.0]
+
+
+def test_a_fit_without_an_operating_current_has_no_default_bias(tmp_path: Path) -> None:
+    from pickmixbias import fitfile
+
+    path = tmp_path / "fit.toml"
+    path.write_text((FITS / "npn13g2_nx1x8_typ_27c.toml").read_text().replace("idc_a    = 0.00074", "idc_a    = 0"))
+    with pytest.raises(lone.LoneError, match="no operating current"):
+        lone.default_vb(fitfile.load(path))
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, math.nan])
+def test_a_current_ratio_that_is_not_positive_fails(ratio: float) -> None:
+    from pickmixbias import fitfile
+
+    with pytest.raises(lone.LoneError, match="ratio"):
+        lone.default_vb(fitfile.load(FITS / "npn13g2_nx1x8_typ_27c.toml"), (ratio,))
+
+
+def test_a_cold_fit_runs_ngspice_cold_with_its_rise() -> None:
+    from pickmixbias import fitfile
+
+    setup = lone.setup_of(fitfile.load(FITS / "npn13g2_nx1x8_bcs_m40c.toml"))
+    assert (setup.temp_c, setup.corner, setup.nx, setup.units, setup.idc_a) == (-40.0, "bcs", 1, 8, 0.74e-3)
+    deck = lone.run(setup, 0, 0.6).deck
+    assert ".temp -40\n" in deck and "selft=0 dtemp=0.840046" in deck
+
+
+def test_lone_command_fails_on_a_fit_without_its_device(capsys) -> None:
+    from conftest import ROOT
+    from pickmixbias import cli
+
+    assert cli.main(["lone", str(ROOT / "tests" / "cases" / "model_fixture.toml")]) == 2
+    assert "not a fit" in capsys.readouterr().err

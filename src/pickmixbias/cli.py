@@ -17,7 +17,7 @@ from .device import ModelError
 from .fitfile import FitFileError
 from .fit import FitError
 from .kit import KitError
-from .lone import V_B_V, LoneError
+from .lone import A_L_V, IDC_RATIOS, LoneError
 from .spice import SpiceError
 
 
@@ -92,9 +92,10 @@ def _fit(args: argparse.Namespace) -> int:
 
     idc = args.idc if args.idc is not None else load(args.design).operating.i_dc_a
     dtemp = fit.operating_dtemp_k(args.nx, args.units, idc, corner=args.corner)
-    setup = fit.Setup(args.corner, args.nx, args.units, dtemp)
+    setup = fit.Setup(args.corner, args.nx, args.units, dtemp, temp_c=args.temp, idc_a=idc)
     result = fit.run_fit(setup, Path(args.runs) / setup.name, args.workers)
-    command = f"pickmixbias fit --corner {args.corner} --nx {args.nx} --units {args.units} --idc {idc:g}"
+    command = (f"pickmixbias fit --corner {args.corner} --temp {args.temp:g} --nx {args.nx} --units {args.units} "
+               f"--idc {idc:g}")
     path = fit.write_fit_file(result, Path(args.out), command)
     print(f"wrote {path}")
     print(f"dtemp_k = {dtemp:.4g}")
@@ -109,8 +110,10 @@ def _lone(args: argparse.Namespace) -> int:
     from . import fitfile, lone
 
     params = fitfile.load(args.fit)
-    rows = lone.compare(params, Path(args.runs) / f"lone_{Path(args.fit).stem}", args.workers, tuple(args.vb),
-                        args.self_heating)
+    v_b = tuple(args.vb) if args.vb else None
+    rows = lone.compare(params, Path(args.runs) / f"lone_{Path(args.fit).stem}", args.workers, v_b, args.self_heating)
+    print(f"fit_idc_ma = {params.device['idc_a'] * 1e3:.4g}")
+    print(f"fit_temp_c = {params.ambient_c:g}")
     print("\n".join(lone.report(rows)))
     return 0
 
@@ -127,6 +130,9 @@ def main(argv: list[str] | None = None) -> int:
     p_fit.add_argument("--corner", required=True, help="HBT corner of the kit (typ, bcs or wcs)")
     p_fit.add_argument("--nx", type=int, required=True, help="emitter multiplier of one unit (the card's Nx)")
     p_fit.add_argument("--units", type=int, default=1, help="units in parallel (default 1)")
+    p_fit.add_argument("--temp", type=float, default=27.0,
+                       help="temperature, C (default 27); the fit holds at this temperature only, and its file name "
+                       "carries it (npn13g2_nx1x8_typ_m40c.toml at -40 C)")
     p_fit.add_argument("--idc", type=float, help="LO-on DC current of all units, A, that sets the temperature rise "
                        "(default: the design's operating i_dc_a)")
     p_fit.add_argument("--design", type=Path, default=Path("designs/mixer.toml"))
@@ -139,7 +145,10 @@ def main(argv: list[str] | None = None) -> int:
     p_lone.add_argument("fit", type=Path, help="fit file written by pickmixbias fit")
     p_lone.add_argument("--runs", default="build/fit", help="folder of the ngspice runs (default build/fit)")
     p_lone.add_argument("--workers", type=int, help="ngspice runs at once (default: the cores)")
-    p_lone.add_argument("--vb", type=float, nargs="+", default=list(V_B_V), help=f"DC base voltages, V (default {V_B_V})")
+    p_lone.add_argument("--vb", type=float, nargs="+",
+                        help="DC base voltages, V (default: the V_b at which the refined model's LO-on DC current at "
+                        f"A_L = {A_L_V:g} V is {', '.join(f'{r:g}' for r in IDC_RATIOS)} times the fit's operating current, "
+                        "its --idc)")
     p_lone.add_argument("--self-heating", action="store_true",
                         help="run ngspice with the card's self-heating, as in the block, instead of at the fit's temperature")
     p_lone.set_defaults(func=_lone)

@@ -7,13 +7,15 @@ from __future__ import annotations
 
 import dataclasses
 import math
+import re
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from . import device, kit, spice, tones, waveform
+from . import device, fitfile, kit, spice, tones, waveform
 from .device import GpParams
 from .fitfile import ModelParams
 from .waveform import WaveShape
@@ -21,8 +23,8 @@ from .waveform import WaveShape
 VCE_V = 0.8
 TEMP_C = 27.0
 
-# Sweeps
-GUMMEL_VBE_V = (0.40, 1.00, 0.005)
+# Sweeps, at TEMP_C
+GUMMEL_VBE_V = (0.40, 1.05, 0.005)
 EARLY_VCE_V = (0.0, 1.2, 0.01)
 EARLY_FIT_VCE_V = (0.5, 1.1)          # above quasi-saturation, below the card's avalanche
 SATURATION_VCE_V = (0.0, 0.8, 0.01)
@@ -32,6 +34,14 @@ TRAN_VB_V = (0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
 TRAN_AL_V = (0.134, 0.2, 0.3, 0.4)       # 0.134 V is the LO-trade row's drive, 7 dB under 0.3 V
 TRAN_STEPS_PER_PERIOD = 128
 TRAN_SETTLE_PERIODS = 10
+
+# Away from TEMP_C the sweeps move by these slopes times (temp_c - TEMP_C). V_BE at a fixed current
+# falls about 2.1 mV/K at nA, where the junction alone sets it, but only 0.7 to 1 mV/K at 1 to 24 mA,
+# where RB, RE and high injection take much of it (Gummel runs of 8 x Nx = 1 at -40, 27 and 85 C).
+# The Gummel sweep's ends are rounded outwards to its step.
+GUMMEL_LOW_SLOPE_V_PER_K = -2.0e-3
+GUMMEL_HIGH_SLOPE_V_PER_K = -0.75e-3
+TRAN_VB_SLOPE_V_PER_K = -0.8e-3     # the waveform grid's peaks lie at 1 to 24 mA
 
 # Collector currents per unit of total Nx that pick the points of each fit
 IDEAL_IC_PER_NX_A = (2.5e-10, 2.5e-7)       # Is, NF: no resistive drop, no high injection
@@ -81,6 +91,7 @@ class Setup:
     dtemp_k: float = 0.0
     vce_v: float = VCE_V
     temp_c: float = TEMP_C
+    idc_a: float = 0.0          # LO-on DC current of all units, which sets dtemp_k
 
     def __post_init__(self) -> None:
         rng = kit.hbt_range()
@@ -90,6 +101,11 @@ class Setup:
             raise FitError(f"units must be >= 1, got {self.units}")
         if not math.isfinite(self.dtemp_k) or self.dtemp_k < 0:
             raise FitError(f"dtemp must be finite and >= 0 K, got {self.dtemp_k}")
+        if not math.isfinite(self.idc_a) or self.idc_a < 0:
+            raise FitError(f"the operating DC current must be finite and >= 0, got {self.idc_a}")
+        low, high = card_temp_range()
+        if not (math.isfinite(self.temp_c) and low <= self.temp_c <= high):
+            raise FitError(f"{self.temp_c:g} C is outside the card's {low:g} to {high:g} C")
 
     @property
     def nx_total(self) -> int:
@@ -97,7 +113,13 @@ class Setup:
 
     @property
     def name(self) -> str:
-        return f"npn13g2_nx{self.nx}x{self.units}_{self.corner}"
+        return fitfile.fit_name(self.corner, self.temp_c, self.nx, self.units)
+
+    def gummel_vbe_v(self) -> tuple[float, float, float]:
+        return gummel_range(self.temp_c)
+
+    def tran_vb_v(self) -> tuple[float, ...]:
+        return tran_grid_vb(self.temp_c)
 
     def card(self) -> dict[str, float]:
         # the card's temper is the circuit's temperature; dtemp acts inside the device
@@ -113,6 +135,34 @@ class Setup:
         return "\n".join(lines)
 
 
+@lru_cache(maxsize=None)
+def card_temp_range() -> tuple[float, float]:
+    """The temperature range the npn13G2 card's header states (Temp: -40 C - +125 C)."""
+    path = kit.models_dir() / "sg13g2_hbt_mod.lib"
+    if not path.is_file():
+        raise kit.KitError(f"kit file missing: {path}")
+    m = re.search(r"^\*\s*Temp:\s*([-+]?\d+(?:\.\d+)?)\D*?-\s*([-+]?\d+(?:\.\d+)?)",
+                  path.read_text(errors="replace"), re.M)
+    if not m:
+        raise kit.KitError(f"{path}: the npn13G2 card states no temperature range")
+    return float(m.group(1)), float(m.group(2))
+
+
+def gummel_range(temp_c: float) -> tuple[float, float, float]:
+    """V_BE from, to and step of the Gummel sweep at temp_c."""
+    lo, hi, step = GUMMEL_VBE_V
+    delta = temp_c - TEMP_C
+    lo = math.floor(round((lo + GUMMEL_LOW_SLOPE_V_PER_K * delta) / step, 6)) * step
+    hi = math.ceil(round((hi + GUMMEL_HIGH_SLOPE_V_PER_K * delta) / step, 6)) * step
+    return round(lo, 6), round(hi, 6), step
+
+
+def tran_grid_vb(temp_c: float) -> tuple[float, ...]:
+    """V_b of the waveform grid at temp_c, to the mV."""
+    shift = TRAN_VB_SLOPE_V_PER_K * (temp_c - TEMP_C)
+    return tuple(round(v + shift, 3) for v in TRAN_VB_V)
+
+
 def operating_dtemp_k(nx: int, units: int, idc_a: float, vce_v: float = VCE_V, corner: str = "typ") -> float:
     """Temperature rise of each unit at the mixer's LO-on DC current: the card's rth times its power."""
     if not math.isfinite(idc_a) or idc_a < 0:
@@ -124,8 +174,8 @@ def _deck(title: str, device_lines: str, sources: str, control: str) -> str:
     return f"{title}\n{device_lines}\n{sources}\n.control\n{control.strip()}\n.endc\n.end\n"
 
 
-def gummel_run(device_lines: str, vce_v: float = VCE_V) -> spice.Run:
-    lo, hi, step = GUMMEL_VBE_V
+def gummel_run(device_lines: str, vce_v: float = VCE_V, temp_c: float = TEMP_C) -> spice.Run:
+    lo, hi, step = gummel_range(temp_c)
     return spice.Run("gummel", _deck(
         "fit: forward Gummel sweep", device_lines,
         f"vb b 0 dc {lo}\nvc c 0 dc {vce_v}",
@@ -662,7 +712,7 @@ def second_runs(setup: Setup, gummel: Sweep, device_lines: str | None = None,
     early_v = _vbe_for(gummel, EARLY_IC_PER_NX_A * scale)
     saturation_v = _vbe_for(gummel, SATURATION_IC_PER_NX_A * scale)
     ac_v = [_vbe_for(gummel, i * scale) for i in AC_IC_PER_NX_A]
-    grid = grid if grid is not None else [(v, a) for v in TRAN_VB_V for a in TRAN_AL_V]
+    grid = grid if grid is not None else [(v, a) for v in setup.tran_vb_v() for a in TRAN_AL_V]
     runs = output_runs(lines, early_v, saturation_v)
     runs += [ac_run(lines, i, v, setup.vce_v) for i, v in enumerate(ac_v)]
     runs += [tran_run(lines, i, v, a, setup.vce_v) for i, (v, a) in enumerate(grid)]
@@ -716,7 +766,7 @@ def fit_runs(runs: Runs, setup: Setup, card: dict[str, float]) -> Fit:
 def run_fit(setup: Setup, workdir: Path, workers: int | None = None) -> Fit:
     """The runs of one setup in workdir (Gummel first, then the rest placed on it), and the fit."""
     workdir = Path(workdir)
-    first = spice.run_batch([gummel_run(setup.device_lines(), setup.vce_v)], workdir, workers)
+    first = spice.run_batch([gummel_run(setup.device_lines(), setup.vce_v, setup.temp_c)], workdir, workers)
     gummel = read_gummel(first["gummel"].folder)
     runs, plan = second_runs(setup, gummel)
     spice.run_batch(runs, workdir, workers)
@@ -744,13 +794,15 @@ def fit_file_text(result: Fit, command: str) -> str:
         "# Generated by pickmixbias fit (src/pickmixbias/fit.py); do not edit. Regenerate with:",
         f"#   {command}",
         f"# ngspice runs of npn13G2 from cornerHBT.lib hbt_{s.corner}: {s.units} unit(s) of Nx = {s.nx} in parallel,",
-        f"# V_CE = {s.vce_v:g} V, {s.temp_c:g} C plus the operating temperature rise.",
+        f"# V_CE = {s.vce_v:g} V, {s.temp_c:g} C plus the operating temperature rise; Gummel sweep "
+        f"{s.gummel_vbe_v()[0]:g} to {s.gummel_vbe_v()[1]:g} V, waveform V_b {min(s.tran_vb_v()):g} to "
+        f"{max(s.tran_vb_v()):g} V.",
         "# Fitted: Is, NF (ideal region), VAF (output sweep), IKF, RE, BF, CJE, CJC, TF, XTF, ITF, RB (one",
         "# least-squares fit of the Gummel sweep and of Y11, Y12, Y21 from 1 to 40 GHz), RC (saturation",
         "# sweep, alternated with that fit; the model lumps RC into vce_v), m and f (collector waveforms",
         "# at 21 GHz).",
         f"# Taken from the card, which the runs do not determine: {card_taken}; NR is set to NF.",
-        f'about = "npn13G2, {s.units} x Nx = {s.nx}, hbt_{s.corner}, fitted to ngspice"',
+        f'about = "npn13G2, {s.units} x Nx = {s.nx}, hbt_{s.corner}, {s.temp_c:g} C, fitted to ngspice"',
         f'source = "{result.params.source}"',
         f'corner = "{s.corner}"',
         f'self_heating = "fitted at the operating temperature: selft = 0 and dtemp = {s.dtemp_k:.4g} K, the card\'s '
@@ -760,9 +812,10 @@ def fit_file_text(result: Fit, command: str) -> str:
         f"nx       = {s.nx}",
         f"units    = {s.units}",
         f"dtemp_k  = {s.dtemp_k:.6g}",
+        f"idc_a    = {s.idc_a:.6g}",
         "",
         "[conditions]",
-        f"temp_c = {p.temp_c:.6g}",
+        f"temp_c = {p.temp_c:.10g}",
         f"vce_v  = {p.vce_v:.6g}",
         "",
         "[gp]",

@@ -10,17 +10,22 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from . import device, fit, mixer, spice, tones
 from .fitfile import ModelParams
 
-V_B_V = (0.67, 0.70, 0.75)
 A_L_V = 0.3
 A_R_V = 1e-3
 SETTLE_S = 0.5e-9          # the base is voltage-driven and self-heating is off: a few LO periods settle it
 SETTLE_SELF_HEATING_S = 40e-9   # about eight times the card's rth x cth (5.2 ns at Nx = 4)
 # Design review R1: the refined gm_c within 2 dB of the lone device.
 GMC_LIMIT_DB = 2.0
+
+# Default biases: the V_b at which the refined model's LO-on DC current at A_L_V is each of these
+# times the fit's operating current (its --idc).
+IDC_RATIOS = (0.5, 1.0, 2.0)
+VB_TOLERANCE_V = 1e-7
 
 
 class LoneError(RuntimeError):
@@ -32,7 +37,35 @@ def setup_of(params: ModelParams) -> fit.Setup:
     if params.corner is None or params.device is None:
         raise LoneError(f"{params.source}: not a fit of pickmixbias fit (no corner or [device])")
     d = params.device
-    return fit.Setup(params.corner, int(d["nx"]), int(d["units"]), d["dtemp_k"], params.gp.vce_v)
+    return fit.Setup(params.corner, int(d["nx"]), int(d["units"]), d["dtemp_k"], params.gp.vce_v,
+                     temp_c=params.ambient_c, idc_a=d["idc_a"])
+
+
+def model_idc_a(params: ModelParams, v_b_v: float) -> float:
+    """The refined model's LO-on DC current at one V_b, A_L = A_L_V."""
+    return float(device.lo_periodic(params.gp, np.array([v_b_v]), np.array([A_L_V]), tones.F_LO_HZ).i_dc_a[0])
+
+
+def default_vb(params: ModelParams, ratios: tuple[float, ...] = IDC_RATIOS) -> tuple[float, ...]:
+    """The V_b of each ratio times the fit's operating current, by brentq on the refined model."""
+    setup = setup_of(params)
+    if setup.idc_a <= 0:
+        raise LoneError(f"{params.source}: the fit records no operating current (idc_a = {setup.idc_a:g} A)")
+    found = []
+    for ratio in ratios:
+        target = ratio * setup.idc_a
+        if not (math.isfinite(target) and target > 0):
+            raise LoneError(f"a current ratio must be finite and > 0, got {ratio}")
+
+        # At V_b = top the LO-off current is the target and the LO raises the mean; at top - A_L only
+        # the drive's peak reaches it.
+        top = float(device.external_for_current(params.gp, np.array([target]))[0])
+        low, high = top - A_L_V, top
+        error = lambda v: model_idc_a(params, v) - target
+        if not error(low) < 0 < error(high):
+            raise LoneError(f"{params.source}: {target * 1e3:.4g} mA is not bracketed by V_b = {low:.4f} to {high:.4f} V")
+        found.append(float(optimize.brentq(error, low, high, xtol=VB_TOLERANCE_V)))
+    return tuple(found)
 
 
 def run(setup: fit.Setup, index: int, v_b_v: float, self_heating: bool = False) -> spice.Run:
@@ -126,9 +159,11 @@ class Row:
 
 
 def compare(params: ModelParams, workdir: Path, workers: int | None = None,
-            v_b_v: tuple[float, ...] = V_B_V, self_heating: bool = False) -> list[Row]:
-    """ngspice at the fit's temperature (or with the card's self-heating) against the model at each V_b."""
+            v_b_v: tuple[float, ...] | None = None, self_heating: bool = False) -> list[Row]:
+    """ngspice at the fit's temperature (or with the card's self-heating) against the model at each V_b
+    (default_vb when none are given)."""
     setup = setup_of(params)
+    v_b_v = default_vb(params) if v_b_v is None else tuple(v_b_v)
     results = spice.run_batch([run(setup, i, v, self_heating) for i, v in enumerate(v_b_v)], workdir, workers)
     measured = [measure(results[f"lone{i}"].folder) for i in range(len(v_b_v))]
     refined, paper = model(params, v_b_v)
@@ -140,6 +175,7 @@ def report(rows: list[Row]) -> list[str]:
     lines = []
     for row in rows:
         tag = f"vb{round(row.v_b_v * 1e3)}"
+        lines.append(f"{tag}_v_b_mv = {row.v_b_v * 1e3:.6g}")
         for source in ("ngspice", "refined", "paper"):
             figures = getattr(row, source)
             lines += [f"{tag}_{source}_idc_ma = {figures.idc_a * 1e3:.4g}",
