@@ -1,7 +1,7 @@
 # pickmixbias
 
 Equation-based sizing of a single-ended npn13G2 transconductance downconversion mixer on IHP SG13G2, proved on a laid-out, signed-off block.
-It implements the large-signal model of *Predicting the Performance of a 26 GHz Transconductance Modulated Downconversion Mixer as a Function of LO Drive and DC Bias* (Ball, Electronics, 2022), recomputed and fitted to the kit's VBIC npn13G2. The model and its fitter are built; the fits of the block's core at each HBT corner are in data/fits/ (the paper's text is in docs/paper/).
+It implements the large-signal model of *Predicting the Performance of a 26 GHz Transconductance Modulated Downconversion Mixer as a Function of LO Drive and DC Bias* (Ball, Electronics, 2022), recomputed and fitted to the kit's VBIC npn13G2. The model and its fitter are built; the fits of the block's core at each HBT corner and at -40, 27 and 85 C are in data/fits/ (the paper's text is in docs/paper/).
 
 ## Commands
 | Command | What it does |
@@ -21,8 +21,10 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 
 ## The model
 The large-signal model of the paper, re-derived in docs/derivations.md, runs from a fit file of the device (GP-style parameters and the waveform shape).
-`pickmixbias fit` writes them from ngspice runs of the kit's npn13G2, one file a HBT corner and size, into data/fits/; each file names the command that made it and holds its residuals.
-data/fits/npn13g2_nx1x8_{typ,bcs,wcs}.toml are the block's core, eight units of Nx = 1 (`make fits`); data/fits/npn13g2_nx4x2_{typ,bcs,wcs}.toml are the first block's core, two units of Nx = 4, which docs/study.md and the fitter's tests use.
+`pickmixbias fit` writes them from ngspice runs of the kit's npn13G2, one file a HBT corner, size and temperature, into data/fits/; each file names the command that made it and holds its residuals.
+A fit holds only at the temperature it was made at, which its name carries (27c, m40c for -40 C, 85c).
+data/fits/npn13g2_nx1x8_{typ,bcs,wcs}_{m40c,27c,85c}.toml are the block's core, eight units of Nx = 1 (`make fits`); data/fits/npn13g2_nx4x2_{typ,bcs,wcs}_27c.toml are the first block's core, two units of Nx = 4, which docs/study.md and the fitter's tests use.
+`pickmixbias.fitfile.lookup(corner, temp_c, nx, units)` finds the file of a fit and fails, naming the file, when there is none.
 docs/study.md, section 1, gives the fitted parameters, the residuals and the model against ngspice transients of the lone core.
 tests/cases/model_fixture.toml is an own test fixture of the model's tests, not a fit, and no figure of it describes the kit.
 
@@ -31,8 +33,8 @@ tests/cases/model_fixture.toml is an own test fixture of the model's tests, not 
 | `pickmixbias model FIT --al 0.3 --vb 0.56` | one point: I_bm, I_pk, V_tt, T1, k; gm_c, LO-on DC current and G_c of the refined and of the paper's model; IP1dB and IIP3 of the paper's |
 | `pickmixbias vb FIT --al 0.3 --gmc 10e-3` | the V_b of the refined model for a target gm_c, under the 3 mA DC cap, with Eq. 34 as printed and as derived beside it; exit 2 when the target is out of reach |
 | `pickmixbias map FIT` | the time of an (A_L, V_b) map of both models |
-| `pickmixbias fit --corner typ --nx 4 --units 2` | runs ngspice on the kit's npn13G2 (build/fit/) and writes data/fits/npn13g2_nx4x2_typ.toml; `make fits` does the three corners |
-| `pickmixbias lone FIT` | DC, I_pk, C1 and gm_c of the model against an ngspice transient of the lone device of a fit, at V_b = 0.67, 0.70 and 0.75 V (or `--vb`), A_L = 0.3 V, at the fit's temperature (or `--self-heating`); `make lone` does the three corners |
+| `pickmixbias fit --corner typ --temp -40 --nx 1 --units 8` | runs ngspice on the kit's npn13G2 (build/fit/) and writes data/fits/npn13g2_nx1x8_typ_m40c.toml; `make fits` does the three corners at -40, 27 and 85 C |
+| `pickmixbias lone FIT` | DC, I_pk, C1 and gm_c of the model against an ngspice transient of the lone device of a fit, at the V_b where the model's LO-on DC current is 0.5, 1 and 2 times the fit's operating current (or `--vb`), A_L = 0.3 V, at the fit's temperature (or `--self-heating`); `make lone` does every fit of the core |
 
 Every figure names the model that made it: "refined" (gm_c = g1/2 along the periodic solution, the default) or "paper" (Eqs. 18 to 33).
 `make bench-model` (A_L from 0.05 to 0.5 V, V_b from 0.35 to 0.75 V, the test fixture; run 2026-12-23 00:32 on one core of this machine, otherwise idle) gives both models' 10,000 points in 1.17 s, of which the periodic solution that both share takes 1.15 s. The aim of well under a second for such a map is not met. One point takes about 0.1 s, and `pickmixbias vb` about 2 s.

@@ -4,10 +4,11 @@
 
 ### 1.1 Fits
 The model's parameters are fitted to ngspice runs of the block's core as drawn: two npn13G2 units of Nx = 4 in parallel (the card's `npn13G2` subcircuit from cornerHBT.lib, each unit its own instance), at V_CE = 0.8 V.
-`pickmixbias fit --corner C --nx 4 --units 2` makes the runs and writes data/fits/npn13g2_nx4x2_C.toml for the first block's core (two units of Nx = 4), which sections 1.1 and 1.2 describe. The block with the bias loop has a core of eight units of Nx = 1, fitted by `make fits` (section 1.3).
-The three files below were written by `make fits` on 2026-12-23 at 02:09 (ngspice-45, the kit under $PDK_ROOT).
+`pickmixbias fit --corner C --temp 27 --nx 4 --units 2 --idc 0.00078` makes the runs and writes data/fits/npn13g2_nx4x2_C_27c.toml for the first block's core (two units of Nx = 4), which sections 1.1 and 1.2 describe. The block with the bias loop has a core of eight units of Nx = 1, fitted by `make fits` at -40, 27 and 85 C (sections 1.3 and 1.4).
+The three files below were written by that command on 2026-12-23 at 09:35 (ngspice-45, the kit under $PDK_ROOT).
+A fit of the core (8 x Nx = 1, typ, -40 C) makes 34 ngspice runs, which take about 3.7 s of CPU. With the fitting it takes about 17 s of CPU, or 12 s of wall time at four workers.
 
-The runs are a forward Gummel sweep (V_BE 0.40 to 1.00 V in 5 mV steps), two output sweeps, Y-parameters from 1 to 40 GHz at seven biases (10 uA to 2.5 mA per unit of Nx), and collector waveforms at 21 GHz on a grid of V_b from 0.45 to 0.70 V and A_L of 0.134, 0.2, 0.3 and 0.4 V.
+The runs are a forward Gummel sweep (V_BE 0.40 to 1.05 V in 5 mV steps at 27 C), two output sweeps, Y-parameters from 1 to 40 GHz at seven biases (10 uA to 2.5 mA per unit of Nx), and collector waveforms at 21 GHz on a grid of V_b from 0.45 to 0.70 V at 27 C and A_L of 0.134, 0.2, 0.3 and 0.4 V.
 The parameters come from these runs as follows.
 
 | Parameters | Run | Method |
@@ -36,16 +37,16 @@ The fitted parameters are listed below for the whole core (two units).
 | Is | A | 1.109e-16 | 1.397e-16 | 8.207e-17 |
 | NF |  | 1.0178 | 1.0178 | 1.0178 |
 | VAF | V | 250.9 | 250.2 | 251.8 |
-| IKF | mA | 59.58 | 85.28 | 50.93 |
-| BF |  | 919 | 1695 | 522.2 |
-| RE | Ohm | 4.092 | 3.229 | 5.021 |
-| RB | Ohm | 4.526 | 3.811 | 5.283 |
-| RC | Ohm | 14.47 | 13.4 | 15.48 |
-| CJE | fF | 18.68 | 15.64 | 21.76 |
+| IKF | mA | 59.58 | 85.28 | 50.77 |
+| BF |  | 919 | 1695 | 522.3 |
+| RE | Ohm | 4.092 | 3.229 | 5.013 |
+| RB | Ohm | 4.526 | 3.811 | 5.355 |
+| RC | Ohm | 14.47 | 13.4 | 15.5 |
+| CJE | fF | 18.68 | 15.64 | 21.75 |
 | CJC | fF | 14.49 | 13.26 | 15.7 |
-| TF | ps | 0.09123 | 0.07957 | 0.1039 |
-| XTF |  | 104.1 | 498.9 | 5.376 |
-| ITF | A | 8.117 | 3.329 | 1.877 |
+| TF | ps | 0.09123 | 0.07957 | 0.1031 |
+| XTF |  | 104.1 | 498.9 | 70.97 |
+| ITF | A | 8.117 | 3.329 | 64.6 |
 | m (1/V) | | -2.496 | -2.474 | -2.586 |
 | f | | 3.24 | 3.234 | 3.266 |
 
@@ -53,13 +54,13 @@ The residuals of each fit are written into its file.
 
 | Residual (RMS) | typ | bcs | wcs |
 |---|---|---|---|
-| Gummel, ln I_C | 0.65 % | 0.76 % | 0.59 % |
-| Gummel, ln I_B | 5.82 % | 5.62 % | 5.73 % |
-| Y11, relative |Y| | 1.38 % | 1.17 % | 1.71 % |
-| Y12, relative |Y| | 3.94 % | 3.31 % | 4.58 % |
-| Y21, relative |Y| | 2.31 % | 2.77 % | 2.16 % |
-| Y11, Y12, Y21 together | 2.76 % | 2.58 % | 3.09 % |
-| saturation sweep, I_C / max | 0.83 % | 1.35 % | 0.43 % |
+| Gummel, ln I_C | 0.65 % | 0.76 % | 0.63 % |
+| Gummel, ln I_B | 5.82 % | 5.62 % | 5.75 % |
+| Y11, relative |Y| | 1.38 % | 1.17 % | 1.69 % |
+| Y12, relative |Y| | 3.94 % | 3.31 % | 4.61 % |
+| Y21, relative |Y| | 2.31 % | 2.77 % | 2.11 % |
+| Y11, Y12, Y21 together | 2.76 % | 2.58 % | 3.08 % |
+| saturation sweep, I_C / max | 0.83 % | 1.35 % | 0.48 % |
 | waveform, k from the line | 6.23 % | 6.05 % | 5.47 % |
 | waveform, best k at each point | 5.83 % | 5.56 % | 4.78 % |
 
@@ -71,7 +72,7 @@ The run settles for 0.5 ns and is read over the next 1 ns window at 0.5 ps.
 ngspice's figures are those of the collector terminal current: its mean, its peak, the magnitude of its 21 GHz component and abs(I_c(5 GHz)) / A_R.
 The model's figures come from the same fit file at the same points, the refined model for DC, I_pk, C1 and gm_c, and the paper's (Eqs. 13, 12 and 18 to 19) beside it.
 The refined C1 and I_pk are those of the model's terminal current, its transport current less the B-C charge current along its own periodic solution.
-The table below was made by `pickmixbias lone data/fits/npn13g2_nx4x2_C.toml` for each corner on 2026-12-23 at 02:10.
+The table below was made by `pickmixbias lone data/fits/npn13g2_nx4x2_C_27c.toml --vb 0.67 0.70 0.75` for each corner on 2026-12-23 at 09:36.
 The paper's I_pk is the refined model's, from the same periodic solution.
 
 | Corner | V_b (V) | DC ngspice / refined / paper (mA) | I_pk ngspice / model (mA) | C1 ngspice / refined / paper (mA) | gm_c ngspice / refined / paper (mS) | refined error (dB) | paper error (dB) |
@@ -82,14 +83,14 @@ The paper's I_pk is the refined model's, from the same periodic solution.
 | bcs | 0.67 | 5.871 / 5.791 / 5.353 | 27.95 / 27.07 | 10.500 / 10.320 / 9.833 | 56.93 / 53.89 / 16.39 | -0.48 | -10.81 |
 | bcs | 0.70 | 8.082 / 7.874 / 6.979 | 35.49 / 33.92 | 14.160 / 13.750 / 12.780 | 65.14 / 60.48 / 21.29 | -0.65 | -9.71 |
 | bcs | 0.75 | 12.550 / 12.020 / 10.230 | 47.66 / 45.96 | 21.200 / 20.250 / 18.530 | 73.44 / 69.18 / 30.89 | -0.52 | -7.52 |
-| wcs | 0.67 | 3.590 / 3.593 / 3.476 | 17.10 / 16.92 | 6.468 / 6.425 / 6.318 | 34.54 / 33.95 / 10.53 | -0.15 | -10.32 |
-| wcs | 0.70 | 4.930 / 4.904 / 4.579 | 21.62 / 21.27 | 8.682 / 8.587 / 8.261 | 39.12 / 38.20 / 13.77 | -0.21 | -9.07 |
-| wcs | 0.75 | 7.634 / 7.522 / 6.818 | 29.62 / 28.91 | 12.940 / 12.700 / 12.070 | 45.48 / 43.81 / 20.11 | -0.32 | -7.08 |
+| wcs | 0.67 | 3.590 / 3.596 / 3.479 | 17.10 / 16.93 | 6.468 / 6.430 / 6.324 | 34.54 / 33.99 / 10.54 | -0.14 | -10.31 |
+| wcs | 0.70 | 4.930 / 4.909 / 4.584 | 21.62 / 21.29 | 8.682 / 8.595 / 8.269 | 39.12 / 38.24 / 13.78 | -0.20 | -9.06 |
+| wcs | 0.75 | 7.634 / 7.529 / 6.825 | 29.62 / 28.95 | 12.940 / 12.710 / 12.080 | 45.48 / 43.87 / 20.14 | -0.31 | -7.08 |
 
 The refined gm_c is within 0.7 dB of ngspice at every point (design review R1's limit is 2 dB) and the model's I_pk within 5 % (R5).
 The paper's gm_c lies 7 to 11 dB under ngspice, as R1 found.
 These biases are well above the block's: the DC current with the LO on is 3.6 to 12.6 mA against the idc limit of 3 mA, and the peaks of 17 to 48 mA pass the card's valid 24 mA for Nx = 8.
-The same comparison at the block's bias (`pickmixbias lone FIT --vb 0.55 0.57 0.60`, 2026-12-23 02:10) is given in the next table.
+The same comparison at the block's bias (`pickmixbias lone FIT --vb 0.55 0.57 0.60`, 2026-12-23 09:36) is given in the next table.
 
 | Corner | V_b (V) | DC ngspice / refined (mA) | I_pk ngspice / model (mA) | gm_c ngspice / refined / paper (mS) | refined error (dB) | paper error (dB) |
 |---|---|---|---|---|---|---|
@@ -99,12 +100,12 @@ The same comparison at the block's bias (`pickmixbias lone FIT --vb 0.55 0.57 0.
 | bcs | 0.55 | 0.753 / 0.769 | 5.32 / 5.36 | 17.58 / 18.00 / 2.84 | +0.21 | -15.84 |
 | bcs | 0.57 | 1.203 / 1.227 | 7.92 / 7.98 | 24.10 / 24.49 / 4.33 | +0.14 | -14.92 |
 | bcs | 0.60 | 2.169 / 2.198 | 12.85 / 12.85 | 34.46 / 34.31 / 7.20 | -0.04 | -13.60 |
-| wcs | 0.55 | 0.452 / 0.461 | 3.25 / 3.24 | 10.73 / 10.99 / 1.74 | +0.21 | -15.81 |
-| wcs | 0.57 | 0.728 / 0.742 | 4.86 / 4.87 | 14.78 / 15.10 / 2.68 | +0.18 | -14.83 |
-| wcs | 0.60 | 1.323 / 1.343 | 7.91 / 7.93 | 21.15 / 21.36 / 4.53 | +0.09 | -13.39 |
+| wcs | 0.55 | 0.452 / 0.461 | 3.25 / 3.24 | 10.73 / 10.99 / 1.74 | +0.21 | -15.80 |
+| wcs | 0.57 | 0.728 / 0.743 | 4.86 / 4.88 | 14.78 / 15.11 / 2.68 | +0.19 | -14.82 |
+| wcs | 0.60 | 1.323 / 1.344 | 7.91 / 7.93 | 21.15 / 21.38 / 4.53 | +0.09 | -13.39 |
 
 The fits are made at a fixed temperature, while the block heats itself.
-With the card's self-heating on, as in the block, and 40 ns of settling (`pickmixbias lone FIT --vb 0.55 0.57 0.60 --self-heating`, typ, 2026-12-23 02:10), ngspice gives the figures in the next table beside those at the fit's temperature.
+With the card's self-heating on, as in the block, and 40 ns of settling (`pickmixbias lone FIT --vb 0.55 0.57 0.60 --self-heating`, typ, 2026-12-23 09:36), ngspice gives the figures in the next table beside those at the fit's temperature.
 
 | V_b (V) | DC, fit temperature / self-heating (mA) | gm_c, fit temperature / self-heating (mS) | refined gm_c error against self-heating (dB) |
 |---|---|---|---|
@@ -114,27 +115,131 @@ With the card's self-heating on, as in the block, and 40 ns of settling (`pickmi
 
 The DC current differs by under 2 % and gm_c by under 0.1 dB, so the fit's temperature rise of 1.02 K stands for the block's own heating in this range.
 
-tests/test_fit_ngspice.py repeats the comparison of the first table at typ on every CI run and holds each of DC, I_pk, C1 and the refined gm_c within 2 dB.
+Without `--vb`, `pickmixbias lone` runs at the V_b where the refined model's LO-on DC current at A_L = 0.3 V is 0.5, 1 and 2 times the fit's operating current (the `--idc` of the fit, 0.78 mA here).
+Those runs (`pickmixbias lone data/fits/npn13g2_nx4x2_C_27c.toml`, 2026-12-23 09:36) give the next table.
+
+| Corner | V_b (mV) | DC ngspice / refined (mA) | gm_c ngspice / refined / paper (mS) | refined error (dB) | paper error (dB) |
+|---|---|---|---|---|---|
+| typ | 533.45 | 0.383 / 0.390 | 10.02 / 10.26 / 1.49 | +0.21 | -16.57 |
+| typ | 560.52 | 0.766 / 0.780 | 16.41 / 16.75 / 2.82 | +0.18 | -15.31 |
+| typ | 594.32 | 1.537 / 1.560 | 25.26 / 25.42 / 5.20 | +0.06 | -13.74 |
+| bcs | 525.17 | 0.383 / 0.390 | 10.58 / 10.85 / 1.50 | +0.22 | -16.94 |
+| bcs | 550.57 | 0.764 / 0.780 | 17.75 / 18.18 / 2.87 | +0.20 | -15.82 |
+| bcs | 581.55 | 1.532 / 1.560 | 28.06 / 28.31 / 5.35 | +0.08 | -14.40 |
+| wcs | 543.57 | 0.382 / 0.390 | 9.50 / 9.75 / 1.49 | +0.22 | -16.10 |
+| wcs | 572.24 | 0.765 / 0.780 | 15.25 / 15.58 / 2.80 | +0.18 | -14.72 |
+| wcs | 608.71 | 1.537 / 1.560 | 22.93 / 23.14 / 5.15 | +0.08 | -12.97 |
+
+tests/test_fit_ngspice.py repeats this comparison at typ on every CI run and holds each of DC, I_pk, C1 and the refined gm_c within 2 dB.
 It also fits Nx = 2 and Nx = 8 (one unit, 27 C) and holds Is at Nx = 8 to the card's 4.81e-17 x Nx/4 = 9.62e-17 A within 2 %, and the ratios of Is and IKF to the card's 4.
 The same two fits, run on their own on 2026-12-23 at 02:08, gave Is of 2.409e-17 and 9.597e-17 A and ratios of 3.98 (Is) and 3.94 (IKF).
 tests/test_fit.py fits committed ngspice runs of a SPICE Gummel-Poon device (tests/cases/gp_fit/) and holds its Is, NF, VAF, IKF, BF, RE, RB, RC, CJE, CJC and TF to the true values within 0.1 to 3 % (the tolerance of each is in the test), and the transit time over the fitted currents within 3 %.
 
 ### 1.3 The core of the block with the bias loop
-The core of the block with the bias loop is eight unit npn13G2 of Nx = 1 in parallel. `make fits` (`pickmixbias fit --corner C --nx 1 --units 8 --idc 0.00074`, 2026-12-23 04:31) fitted it at each corner, at the operating temperature rise of 0.84 K, into data/fits/npn13g2_nx1x8_C.toml. The residuals (rms, in %) are in this table.
+The core of the block with the bias loop is eight unit npn13G2 of Nx = 1 in parallel. `make fits` (`pickmixbias fit --corner C --temp T --nx 1 --units 8 --idc 0.00074`, 2026-12-23 09:32 to 09:35) fitted it at each corner and at -40, 27 and 85 C, at the operating temperature rise of 0.84 K, into data/fits/npn13g2_nx1x8_C_T.toml (T as m40c, 27c, 85c). The residuals at 27 C (rms, in %) are in this table. Section 1.4 gives the other temperatures.
 
 | Corner | Gummel ln I_C | Gummel ln I_B | abs(Y) of Y11, Y12, Y21 | Saturation | k waveform |
 |---|---|---|---|---|---|
 | typ | 0.61 | 5.8 | 2.7 | 0.72 | 6.2 |
 | bcs | 0.71 | 5.6 | 2.6 | 1.24 | 6.0 |
-| wcs | 0.56 | 5.7 | 3.1 | 0.36 | 5.5 |
+| wcs | 0.60 | 5.7 | 3.1 | 0.41 | 5.5 |
 
-The model from these fits against ngspice transients of the lone core at A_L = 0.3 V (`pickmixbias lone data/fits/npn13g2_nx1x8_C.toml --vb 0.55 0.57 0.60`, 2026-12-23) is summarised below. Each entry is the refined gm_c's error, with the paper's error after the slash, in dB.
+The model from these fits against ngspice transients of the lone core at A_L = 0.3 V (`pickmixbias lone data/fits/npn13g2_nx1x8_C_27c.toml --vb 0.55 0.57 0.60`, 2026-12-23 09:36) is summarised below. Each entry is the refined gm_c's error, with the paper's error after the slash, in dB.
 
 | Corner | V_b = 0.55 V | V_b = 0.57 V | V_b = 0.60 V |
 |---|---|---|---|
 | typ | +0.18 / -15.8 | +0.14 / -14.9 | +0.04 / -13.5 |
 | bcs | +0.20 / -15.9 | +0.14 / -14.9 | -0.03 / -13.6 |
-| wcs | +0.19 / -15.8 | +0.17 / -14.9 | +0.08 / -13.4 |
+| wcs | +0.20 / -15.8 | +0.17 / -14.9 | +0.09 / -13.4 |
 
-At V_b = 0.67, 0.70 and 0.75 V (`make lone`, 2026-12-23 04:33) the refined gm_c is within 0.64 dB at every corner, and the paper's is 7.1 to 10.8 dB under.
+At V_b = 0.67, 0.70 and 0.75 V (`pickmixbias lone data/fits/npn13g2_nx1x8_C_27c.toml --vb 0.67 0.70 0.75`, 2026-12-23 09:36) the refined gm_c is within 0.64 dB at every corner, and the paper's is 7.1 to 10.8 dB under.
 
+
+### 1.4 The core's fits over temperature
+The model's equations carry no temperature law, so a fit holds only at the temperature it was made at, and the sizing takes a fit for every corner and temperature it uses.
+`pickmixbias fit --temp T` runs ngspice with `.temp T` and the operating rise of 0.84 K, and the file's name carries the temperature (npn13g2_nx1x8_typ_m40c.toml at -40 C).
+`pickmixbias.fitfile.lookup(corner, temp_c, nx, units, folder)` returns the file of a fit and raises FitFileError, naming the file it looked for, when the file is missing, cannot be read, or holds another corner, size or temperature.
+A temperature with no fit is therefore an error, and the 27 C fit is never used elsewhere with V_T moved.
+
+V_BE at a fixed current moves with temperature, so the two sweeps set in V_b follow it, with the ends of the Gummel sweep rounded outwards to its 5 mV step.
+
+| Sweep | At 27 C (V) | Slope (mV/K) | -40 C (V) | 85 C (V) |
+|---|---|---|---|---|
+| Gummel, start | 0.40 | -2.0 | 0.530 | 0.280 |
+| Gummel, end | 1.05 | -0.75 | 1.105 | 1.010 |
+| Waveform grid, V_b | 0.45 to 0.70 | -0.8 | 0.504 to 0.754 | 0.404 to 0.654 |
+
+The slopes differ because V_BE falls about 2.1 mV/K at nA, where the junction alone sets it, but only 0.7 to 1 mV/K at 1 to 24 mA, where RB, RE and high injection take much of it.
+A Gummel sweep of the core from 0.20 to 1.30 V at each corner and temperature (`fit.gummel_run` with the range widened, 2026-12-23 09:40) gave the V_BE in the next table at the two currents that bound the fit: 2 nA, the lower end of the Is and NF region (0.25 nA per Nx), at bcs, whose V_BE is lowest, and 24 mA, the card's 3 mA x Nx, at wcs, whose V_BE is highest.
+
+| Temperature | V_BE at 2 nA, bcs (V) | Sweep start (V) | V_BE at 24 mA, wcs (V) | Sweep end (V) |
+|---|---|---|---|---|
+| -40 C | 0.582 | 0.530 | 1.062 | 1.105 |
+| 27 C | 0.438 | 0.400 | 1.014 | 1.050 |
+| 85 C | 0.308 | 0.280 | 0.973 | 1.010 |
+
+The 27 C sweep's end was raised from 1.00 to 1.05 V, because at wcs it stopped at 19 mA. The typ and bcs fits at 27 C are unchanged by this, and the wcs fits moved by under 2 % in every parameter but XTF and ITF.
+The other runs are placed on the Gummel sweep by current (output sweeps, Y-parameters) or are set in V_CE.
+The Early fit's range of 0.5 to 1.1 V stays straight at every temperature (the largest departure from the fitted line is 2e-5 of I_C at -40, 27 and 85 C, typ), and the saturation fit's range of 0.05 to 0.6 V gives residuals of 0.3 to 1.3 %.
+The bounds of the least-squares fit scale with Nx and not with temperature.
+
+The fitted parameters of the whole core (eight units) are listed below.
+
+| Parameter | Unit | typ -40 | typ 27 | typ 85 | bcs -40 | bcs 27 | bcs 85 | wcs -40 | wcs 27 | wcs 85 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Is | A | 6.576e-22 | 1.092e-16 | 1.052e-13 | 8.285e-22 | 1.375e-16 | 1.324e-13 | 4.871e-22 | 8.073e-17 | 7.788e-14 |
+| NF |  | 1.0079 | 1.0182 | 1.0280 | 1.0079 | 1.0182 | 1.0280 | 1.0079 | 1.0182 | 1.0280 |
+| BF |  | 1699 | 917.4 | 645.3 | 3130 | 1692 | 1196 | 977.4 | 521.7 | 364.9 |
+| IKF | mA | 329.6 | 61.16 | 45.79 | 5984 | 88.48 | 51.63 | 98.48 | 51.68 | 42.75 |
+| RB | Ohm | 3.904 | 4.424 | 4.865 | 3.238 | 3.687 | 3.99 | 4.702 | 5.306 | 5.778 |
+| RE | Ohm | 4.667 | 4.091 | 3.742 | 3.642 | 3.228 | 2.901 | 5.606 | 5.008 | 4.616 |
+| CJE | fF | 19.12 | 19.31 | 19.52 | 15.89 | 16.14 | 16.49 | 22.38 | 22.51 | 22.6 |
+| CJC | fF | 13.92 | 14.49 | 15.05 | 12.81 | 13.26 | 13.69 | 15.01 | 15.71 | 16.4 |
+| TF | ps | 0.06075 | 0.09265 | 0.1197 | 0.05442 | 0.08218 | 0.1013 | 0.06423 | 0.1037 | 0.1365 |
+| m | 1/V | -1.888 | -2.488 | -2.927 | -1.714 | -2.448 | -3.029 | -2.145 | -2.595 | -2.949 |
+| f |  | 3.035 | 3.238 | 3.288 | 2.97 | 3.221 | 3.331 | 3.171 | 3.273 | 3.296 |
+
+Their residuals (rms, in %) are in the next table.
+
+| Residual | typ -40 | typ 27 | typ 85 | bcs -40 | bcs 27 | bcs 85 | wcs -40 | wcs 27 | wcs 85 |
+|---|---|---|---|---|---|---|---|---|---|
+| Gummel, ln I_C | 0.72 | 0.61 | 0.56 | 0.73 | 0.71 | 0.62 | 0.77 | 0.60 | 0.54 |
+| Gummel, ln I_B | 6.05 | 5.81 | 5.08 | 6.22 | 5.61 | 5.09 | 6.04 | 5.75 | 5.02 |
+| Y11, Y12, Y21 together | 3.82 | 2.73 | 1.62 | 3.13 | 2.56 | 1.76 | 4.49 | 3.07 | 1.59 |
+| Y12 | 5.88 | 3.91 | 1.70 | 4.65 | 3.29 | 1.85 | 6.94 | 4.59 | 1.70 |
+| saturation sweep, I_C / max | 0.70 | 0.72 | 0.50 | 1.05 | 1.24 | 0.79 | 0.31 | 0.41 | 0.31 |
+| waveform, k from the line | 6.08 | 6.24 | 5.44 | 8.13 | 6.01 | 5.93 | 6.53 | 5.47 | 5.35 |
+
+At -40 C the Gummel sweep up to 24 mA shows too little of the high-injection knee to separate IKF from RE: IKF rises to 330 mA at typ and 6.0 A at bcs, against 61 and 88 mA at 27 C, while RE rises 13 to 14 %. The DC fit itself is no worse (0.72 and 0.73 % in ln I_C), so this is a trade inside the fit and not a loss of accuracy over the fitted currents.
+ITF sits at 75 A at typ -40 C, near its bound of 80 A (10 A per Nx). XTF and ITF are not separable at these currents (section 1.1).
+The Y12 residual and the k residual are largest at -40 C, up to 6.9 % (wcs) and 8.1 % (bcs).
+
+The model from these fits against ngspice transients of the lone core (`pickmixbias lone data/fits/npn13g2_nx1x8_C_T.toml`, the runs of `make lone`, 2026-12-23 09:35 to 09:36) is given in full for typ at -40 and 85 C in the next table.
+Each V_b is the one at which the refined model's LO-on DC current is 0.5, 1 and 2 times the fit's operating current of 0.74 mA, and ngspice runs at the fit's own temperature.
+
+| Temperature | V_b (mV) | DC ngspice / refined / paper (mA) | I_pk ngspice / model (mA) | C1 ngspice / refined / paper (mA) | gm_c ngspice / refined / paper (mS) | refined error (dB) | paper error (dB) |
+|---|---|---|---|---|---|---|---|
+| -40 C | 590.87 | 0.364 / 0.370 / 0.485 | 3.002 / 2.977 | 0.920 / 0.882 / 0.913 | 11.40 / 11.63 / 1.52 | +0.18 | -17.49 |
+| -40 C | 614.18 | 0.728 / 0.740 / 0.903 | 5.362 / 5.360 | 1.521 / 1.497 / 1.692 | 18.03 / 18.30 / 2.82 | +0.13 | -16.12 |
+| -40 C | 644.40 | 1.463 / 1.480 / 1.635 | 9.364 / 9.339 | 2.827 / 2.817 / 3.044 | 26.74 / 26.79 / 5.07 | +0.02 | -14.44 |
+| 85 C | 476.98 | 0.367 / 0.370 / 0.426 | 2.584 / 2.543 | 0.919 / 0.893 / 0.798 | 8.447 / 8.605 / 1.33 | +0.16 | -16.06 |
+| 85 C | 506.84 | 0.731 / 0.740 / 0.832 | 4.739 / 4.734 | 1.506 / 1.488 / 1.549 | 14.24 / 14.55 / 2.58 | +0.19 | -14.83 |
+| 85 C | 542.84 | 1.459 / 1.480 / 1.594 | 8.512 / 8.547 | 2.778 / 2.779 / 2.942 | 22.57 / 22.90 / 4.90 | +0.12 | -13.26 |
+
+The refined gm_c's error at every corner and temperature, with the paper's after the slash, in dB, is summarised below, with the V_b at the operating current.
+
+| Corner | Temperature | V_b at 0.74 mA (mV) | 0.37 mA | 0.74 mA | 1.48 mA |
+|---|---|---|---|---|---|
+| typ | -40 C | 614.18 | +0.18 / -17.5 | +0.13 / -16.1 | +0.02 / -14.4 |
+| typ | 27 C | 558.48 | +0.18 / -16.7 | +0.17 / -15.4 | +0.06 / -13.9 |
+| typ | 85 C | 506.84 | +0.16 / -16.1 | +0.19 / -14.8 | +0.12 / -13.3 |
+| bcs | -40 C | 605.29 | +0.18 / -18.0 | +0.14 / -16.8 | +0.01 / -15.3 |
+| bcs | 27 C | 548.69 | +0.20 / -17.0 | +0.20 / -15.9 | +0.09 / -14.5 |
+| bcs | 85 C | 496.25 | +0.15 / -16.4 | +0.19 / -15.2 | +0.13 / -13.8 |
+| wcs | -40 C | 624.45 | +0.17 / -17.0 | +0.10 / -15.5 | -0.01 / -13.7 |
+| wcs | 27 C | 570.04 | +0.20 / -16.2 | +0.17 / -14.9 | +0.08 / -13.1 |
+| wcs | 85 C | 519.65 | +0.20 / -15.7 | +0.20 / -14.3 | +0.14 / -12.6 |
+
+The refined gm_c is within 0.21 dB of ngspice at every point, and its DC current is 0.7 to 1.9 % above ngspice's.
+The paper's gm_c lies 12.6 to 18.0 dB under.
+tests/test_fit_ngspice.py repeats the typ comparison at -40 and 85 C at the operating current and holds DC, I_pk, C1 and the refined gm_c within 2 dB.
