@@ -38,23 +38,28 @@ def load(path: str | Path) -> MixerCell:
     path = Path(path)
     data, t = tomlfile.read(path, "design file", SECTIONS, TOP_KEYS, DesignError)
     try:
-        return MixerCell(
-            name=str(data.get("name", "mixer")),
-            core=Hbt(nx=t["core"]["nx"], units=t["core"]["units"]),
-            loop=BiasLoop(
-                replica=Hbt(nx=t["replica"]["nx"], units=t["replica"]["units"]),
-                r_z=Rppd(**t["r_z"]),
-                c_int=CapCmim(w_m=t["c_int"]["w_m"], l_m=t["c_int"]["l_m"]),
-                c_int_count=t["c_int"]["count"],
-                **{name: Mos(channel=ch, **t[name]) for name, ch in CHANNELS.items()},
-                r_b=Rppd(**t["r_b"]),
-                i_dc_a=t["bias"]["i_dc_a"],
-                iref_a=t["bias"]["iref_a"],
-                iref_law=data.get("iref_law", "constant"),
-            ),
-            r_if=Rppd(**t["r_if"]),
-            c_lo=CapCmim(**t["c_lo"]),
-            operating=Operating(**t["operating"]),
-        )
+        return build(data, t)
     except CellError as exc:
         raise DesignError(f"{path}: {exc}") from exc
+
+
+def build(data: dict, t: dict[str, dict]) -> MixerCell:
+    """The cell of a design's top keys and sections, as a design file holds them; CellError if out of range."""
+    return MixerCell(
+        name=str(data.get("name", "mixer")),
+        core=Hbt(nx=t["core"]["nx"], units=t["core"]["units"]),
+        loop=BiasLoop(
+            replica=Hbt(nx=t["replica"]["nx"], units=t["replica"]["units"]),
+            r_z=Rppd(**t["r_z"]),
+            c_int=CapCmim(w_m=t["c_int"]["w_m"], l_m=t["c_int"]["l_m"]),
+            c_int_count=t["c_int"]["count"],
+            **{name: Mos(channel=ch, **t[name]) for name, ch in CHANNELS.items()},
+            r_b=Rppd(**t["r_b"]),
+            i_dc_a=t["bias"]["i_dc_a"],
+            iref_a=t["bias"]["iref_a"],
+            iref_law=data.get("iref_law", "constant"),
+        ),
+        r_if=Rppd(**t["r_if"]),
+        c_lo=CapCmim(**t["c_lo"]),
+        operating=Operating(**t["operating"]),
+    )

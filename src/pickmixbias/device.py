@@ -95,6 +95,45 @@ class GpParams:
         return BOLTZMANN_J_PER_K * (self.temp_c + ZERO_CELSIUS_K) / ELECTRON_CHARGE_C
 
 
+def stack(devices: list[GpParams], counts: list[int]) -> GpParams:
+    """One GpParams whose fields hold a value a point: counts[k] points of devices[k], in order.
+
+    The model's functions take it with that many points, flat, so that several fits solve in one
+    vectorised call. Each device was checked when it was made.
+    """
+    if not devices or len(devices) != len(counts) or min(counts) < 1:
+        raise ModelError("a stack needs one point count of at least 1 for each device")
+    stacked = object.__new__(GpParams)
+    for item in fields(GpParams):
+        values = np.repeat([float(getattr(d, item.name)) for d in devices], counts)
+        object.__setattr__(stacked, item.name, values)
+    return stacked
+
+
+def _stacked(p: GpParams) -> bool:
+    return isinstance(p.is_a, np.ndarray)
+
+
+def _take(p: GpParams, index: np.ndarray) -> GpParams:
+    """The points `index` of a stack; a single device as it is."""
+    if not _stacked(p):
+        return p
+    taken = object.__new__(GpParams)
+    for item in fields(GpParams):
+        object.__setattr__(taken, item.name, getattr(p, item.name)[index])
+    return taken
+
+
+def _column(p: GpParams) -> GpParams:
+    """A stack shaped (points, 1), to meet values of shape (points, samples)."""
+    if not _stacked(p):
+        return p
+    column = object.__new__(GpParams)
+    for item in fields(GpParams):
+        object.__setattr__(column, item.name, getattr(p, item.name)[:, None])
+    return column
+
+
 # ==============================================================================
 # Junction: Eqs. 1-7
 # ==============================================================================
@@ -106,7 +145,7 @@ def _exp(x: np.ndarray) -> np.ndarray:
 def depletion(v: np.ndarray, cj_f: float, vj_v: float, m: float, fc: float) -> tuple[np.ndarray, np.ndarray]:
     """Depletion charge and capacitance, CJ/(1 - V/VJ)^M, extended linearly in C above FC*VJ."""
     v = np.asarray(v, dtype=float)
-    if cj_f == 0:
+    if np.all(np.asarray(cj_f) == 0):
         return np.zeros_like(v), np.zeros_like(v)
     v_fc = fc * vj_v
     x = 1.0 - np.minimum(v, v_fc) / vj_v
@@ -261,9 +300,10 @@ def dc_internal(p: GpParams, v_be_ext_v: np.ndarray, vce_v=None) -> np.ndarray:
     levels = _levels(p, vce_v, v_ext.shape)
 
     def residual(u: np.ndarray, index: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-        j = junction(p, u, _at(levels, index))
-        f = flat[index] - u - p.re_ohm * (j.ic_a + j.ib_a) - p.rb_ohm * j.ib_a
-        return f, -1.0 - p.re_ohm * (j.gm_s + j.gb_s) - p.rb_ohm * j.gb_s
+        q = _take(p, index)
+        j = junction(q, u, _at(levels, index))
+        f = flat[index] - u - q.re_ohm * (j.ic_a + j.ib_a) - q.rb_ohm * j.ib_a
+        return f, -1.0 - q.re_ohm * (j.gm_s + j.gb_s) - q.rb_ohm * j.gb_s
 
     return solve_decreasing(residual, v_ext, v_ext - BRACKET_V - 1.0, v_ext + 1e-3)
 
@@ -284,7 +324,7 @@ def external_for_current(p: GpParams, ic_a: np.ndarray, vce_v=None) -> np.ndarra
     levels = _levels(p, vce_v, target.shape)
 
     def residual(u: np.ndarray, index: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-        j = junction(p, u, _at(levels, index))
+        j = junction(_take(p, index), u, _at(levels, index))
         ic = np.maximum(j.ic_a, 1e-300)
         return log_target[index] - np.log(ic), -j.gm_s / ic
 
@@ -381,14 +421,15 @@ def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PE
             q_be_new, q_b_new = np.empty_like(q_be), np.empty_like(q_b)
 
             def residual(x: np.ndarray, index: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-                k = junction(p, x, vce[index])
+                q = _take(p, index)
+                k = junction(q, x, vce[index])
                 q_be_new[index] = k.q_be_c
                 q_b_new[index] = k.q_be_c + k.q_bc_c
                 i_be = (1.5 * k.q_be_c + hist_be[index]) / h
                 i_b = (1.5 * q_b_new[index] + hist_b[index]) / h
-                f = v_s[index] - x - p.re_ohm * (k.ic_a + k.ib_a + i_be) - p.rb_ohm * (k.ib_a + i_b)
-                df = (-1.0 - p.re_ohm * (k.gm_s + k.gb_s + 1.5 * k.c_be_f / h)
-                      - p.rb_ohm * (k.gb_s + 1.5 * (k.c_be_f + k.c_bc_f) / h))
+                f = v_s[index] - x - q.re_ohm * (k.ic_a + k.ib_a + i_be) - q.rb_ohm * (k.ib_a + i_b)
+                df = (-1.0 - q.re_ohm * (k.gm_s + k.gb_s + 1.5 * k.c_be_f / h)
+                      - q.rb_ohm * (k.gb_s + 1.5 * (k.c_be_f + k.c_bc_f) / h))
                 return f, df
 
             guess = 3.0 * (u - u_old) + u_older
@@ -402,14 +443,15 @@ def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PE
     else:
         raise ModelError(f"no periodic LO solution within {PERIODS_MAX} periods")
 
-    j = junction(p, record, vce[:, None])
+    column = _column(p)
+    j = junction(column, record, vce[:, None])
     full = shape + (steps,)
     return LoSolution(
         tp_s=tp,
         v_be_v=record.reshape(full),
         ic_a=j.ic_a.reshape(full),
         ib_a=j.ib_a.reshape(full),
-        g_s=small_signal_gain(p, j).reshape(full),
+        g_s=small_signal_gain(column, j).reshape(full),
         periods=period,
         vce_v=vce.reshape(shape).copy(),
     )

@@ -164,7 +164,7 @@ def collector_level(params: ModelParams, a_l_v, v_b_v, load: IfLoad, f_lo_hz: fl
     """
     a_l, v_b = np.broadcast_arrays(np.asarray(a_l_v, dtype=float), np.asarray(v_b_v, dtype=float))
     vdd, r = load.vdd_v, load.r_ohm
-    level = np.full(v_b.shape, min(max(params.gp.vce_v, LEVEL_FLOOR_V), vdd))
+    level = np.clip(np.broadcast_to(np.asarray(params.gp.vce_v, dtype=float), v_b.shape), LEVEL_FLOOR_V, vdd)
     last_level = last_miss = None
     for iteration in range(1, LEVEL_ITERATIONS_MAX + 1):
         solution = device.lo_periodic(params.gp, v_b, a_l, f_lo_hz, vce_v=level)
@@ -189,7 +189,7 @@ def collector_level(params: ModelParams, a_l_v, v_b_v, load: IfLoad, f_lo_hz: fl
             raise device.ModelError(
                 f"no collector level at V_b = {float(v_b[tuple(k)]):.4f} V, A_L = {float(a_l[tuple(k)]):.4f} V: "
                 f"the model's LO-on DC current {i_dc * 1e3:.3f} mA at {LEVEL_FLOOR_V * 1e3:g} mV through "
-                f"R_IF = {r:.1f} Ohm is more than the {vdd} V supply gives")
+                f"R_IF = {float(np.broadcast_to(r, v_b.shape)[tuple(k)]):.1f} Ohm is more than the {vdd} V supply gives")
     raise device.ModelError(f"the collector level did not settle within {LEVEL_ITERATIONS_MAX} steps")
 
 
@@ -315,9 +315,14 @@ class Prediction:
 
 
 def predict(params: ModelParams, a_l_v, v_b_v, load: IfLoad,
-            f_lo_hz: float = tones.F_LO_HZ, f_if_hz: float = tones.F_IF_HZ) -> Prediction:
+            f_lo_hz: float = tones.F_LO_HZ, f_if_hz: float = tones.F_IF_HZ,
+            collector: Collector | None = None) -> Prediction:
+    """Both models at (A_L, V_b); collector, when given, is the collector level already solved there."""
     a_l, v_b = np.broadcast_arrays(_driven(a_l_v), np.asarray(v_b_v, dtype=float))
-    collector = collector_level(params, a_l, v_b, load, f_lo_hz)
+    if collector is None:
+        collector = collector_level(params, a_l, v_b, load, f_lo_hz)
+    elif np.shape(collector.v_c_v) != v_b.shape:
+        raise device.ModelError(f"a collector level of shape {np.shape(collector.v_c_v)} for points of shape {v_b.shape}")
     solution, v_c = collector.solution, collector.v_c_v
     wave = paper_wave(params, a_l, v_b, solution)
     gmc_p = gmc_paper(wave, a_l)

@@ -13,7 +13,7 @@ from typing import Callable, Sequence
 
 import numpy as np
 
-from . import bias, device, fitfile, kit, mixer, tomlfile
+from . import bias, device, fitfile, kit, mixer, tomlfile, tones
 from .fitfile import ModelParams
 
 CORNERS = ("typ", "bcs", "wcs")
@@ -22,11 +22,11 @@ INPUTS_FILE = Path("designs/mixer.size.toml")
 DESIGN_FILE = Path("designs/mixer.toml")
 COMMAND = "pickmixbias size"
 
-# Inverse: a scan, then two finer scans of the cell it found, then a straight line
+# Inverse: a scan, then a finer scan of the cell it found, then a straight line
 CAP_POINTS = 41
 SCAN_POINTS = 121
-FINE_POINTS = 17
-FINE_PASSES = 2
+FINE_POINTS = 33
+FINE_PASSES = 1
 
 # Sections of the inputs file that the sizing copies into the design as they are
 KEPT = {
@@ -158,27 +158,93 @@ def load_fits(folder: Path, nx: int, units: int) -> list[FitCase]:
 
 
 # ==============================================================================
-# Inverse of the refined model
+# The refined model of every fit at once
 # ==============================================================================
 
-Evaluate = Callable[[np.ndarray], np.ndarray]
+@dataclass(frozen=True)
+class Resistors:
+    """R_IF of each point from one supply: all that the collector level needs of a load."""
+
+    vdd_v: float
+    r_ohm: np.ndarray
+
+    def level_v(self, i_dc_a) -> np.ndarray:
+        return self.vdd_v - np.asarray(i_dc_a, dtype=float) * self.r_ohm
 
 
-def crossing(evaluate: Evaluate, grid: np.ndarray, values: np.ndarray, target: float) -> float | None:
-    """V_b of the first upward crossing of target, refined by finer scans of its cell; None if none."""
-    cell = bias.first_upward_crossing(values, target)
-    if cell is None:
-        return None
-    lo, hi, v_lo, v_hi = grid[cell], grid[cell + 1], values[cell], values[cell + 1]
+class Stack:
+    """The fits' refined model, solved for all of them in one vectorised call a step.
+
+    The scans hold the collector at each fit's own V_CE. At the design's DC current the IF load
+    puts it at about 0.9 V instead, which moves gm_c by well under 0.1 % (the Early voltage is
+    some 250 V), and the figures at the settled V_b are taken there with the load.
+    """
+
+    def __init__(self, fits: Sequence[FitCase], a_l_v: float) -> None:
+        self.fits = list(fits)
+        self.a_l_v = a_l_v
+
+    def solve(self, grids: Sequence[np.ndarray], index: Sequence[int]) -> list[device.LoSolution]:
+        counts = [g.size for g in grids]
+        gp = device.stack([self.fits[k].params.gp for k in index], counts)
+        whole = device.lo_periodic(gp, np.concatenate(grids), self.a_l_v, tones.F_LO_HZ)
+        return split(whole, counts)
+
+    def levels(self, grids: Sequence[np.ndarray], loads: Sequence[mixer.IfLoad]) -> list[mixer.Collector]:
+        """Every fit's collector at its IF load's DC level, solved together; one grid and load a fit."""
+        counts = [g.size for g in grids]
+        gp = device.stack([f.params.gp for f in self.fits], counts)
+        through = Resistors(vdd_v=loads[0].vdd_v, r_ohm=np.repeat([load.r_ohm for load in loads], counts))
+        if any(load.vdd_v != through.vdd_v for load in loads):
+            raise SizeError("the IF loads of one sizing must share one supply")
+        whole = mixer.collector_level(ModelParams(gp=gp, shape=self.fits[0].params.shape), self.a_l_v,
+                                      np.concatenate(grids), through)
+        edges = np.cumsum(counts)[:-1]
+        return [mixer.Collector(v_c, s, whole.iterations)
+                for v_c, s in zip(np.split(whole.v_c_v, edges), split(whole.solution, counts))]
+
+    def refined(self, grids: Sequence[np.ndarray], index: Sequence[int]) -> tuple[list[np.ndarray], list[np.ndarray]]:
+        solutions = self.solve(grids, index)
+        return [mixer.gmc_refined(s) for s in solutions], [s.i_dc_a for s in solutions]
+
+
+def split(solution: device.LoSolution, counts: Sequence[int]) -> list[device.LoSolution]:
+    """A stacked solution, cut back into one a fit."""
+    edges = np.cumsum(counts)[:-1]
+    parts = {name: np.split(getattr(solution, name), edges) for name in ("v_be_v", "ic_a", "ib_a", "g_s", "vce_v")}
+    return [device.LoSolution(tp_s=solution.tp_s, periods=solution.periods, **{n: parts[n][k] for n in parts})
+            for k in range(len(counts))]
+
+
+def crossings(evaluate: Callable[[list[np.ndarray], list[int]], list[np.ndarray]], grids: Sequence[np.ndarray],
+              values: Sequence[np.ndarray], targets: Sequence[float]) -> list[float | None]:
+    """For each fit, the V_b of the first upward crossing of its target, refined by finer scans of the
+    cell it lies in and a straight line there; None where the scan never crosses it."""
+    found: dict[int, tuple[float, float, float, float]] = {}
+    for k, (grid, v, target) in enumerate(zip(grids, values, targets)):
+        cell = bias.first_upward_crossing(v, target)
+        if cell is not None:
+            found[k] = (grid[cell], grid[cell + 1], v[cell], v[cell + 1])
     for _ in range(FINE_PASSES):
-        fine = np.linspace(lo, hi, FINE_POINTS)
-        v = evaluate(fine)
-        v[0], v[-1] = v_lo, v_hi
-        inner = bias.first_upward_crossing(v, target)
-        if inner is None:
-            raise device.ModelError(f"the cell [{lo:.6f}, {hi:.6f}] V no longer brackets {target:.6g}")
-        lo, hi, v_lo, v_hi = fine[inner], fine[inner + 1], v[inner], v[inner + 1]
-    return float(lo + (target - v_lo) * (hi - lo) / (v_hi - v_lo))
+        index = sorted(found)
+        if not index:
+            break
+        fine = [np.linspace(found[k][0], found[k][1], FINE_POINTS) for k in index]
+        for k, grid, v in zip(index, fine, evaluate(fine, index)):
+            v = v.copy()
+            v[0], v[-1] = found[k][2], found[k][3]
+            inner = bias.first_upward_crossing(v, targets[k])
+            if inner is None:
+                raise device.ModelError(f"the cell [{grid[0]:.6f}, {grid[-1]:.6f}] V no longer brackets {targets[k]:.6g}")
+            found[k] = (grid[inner], grid[inner + 1], v[inner], v[inner + 1])
+    out: list[float | None] = []
+    for k in range(len(grids)):
+        if k not in found:
+            out.append(None)
+            continue
+        lo, hi, v_lo, v_hi = found[k]
+        out.append(float(lo + (targets[k] - v_lo) * (hi - lo) / (v_hi - v_lo)))
+    return out
 
 
 @dataclass(frozen=True)
@@ -190,19 +256,25 @@ class Scan:
     idc_a: np.ndarray
 
 
+def scans(stack: Stack, idc_cap_a: float = bias.IDC_CAP_A) -> list[Scan]:
+    """Each fit's grid from cut-off to the V_b where its LO-on DC current reaches the cap."""
+    a_l, every = stack.a_l_v, list(range(len(stack.fits)))
+    ends = [device.external_for_current(f.params.gp, np.array([bias.CUTOFF_CURRENT_A, 10.0 * idc_cap_a]))
+            for f in stack.fits]
+    coarse = [np.linspace(lo - a_l, hi, CAP_POINTS) for lo, hi in ends]
+    dc = lambda grids, index: stack.refined(grids, index)[1]  # noqa: E731
+    caps = crossings(dc, coarse, dc(coarse, every), [idc_cap_a] * len(every))
+    for f, v_cap, (_, hi) in zip(stack.fits, caps, ends):
+        if v_cap is None:
+            raise SizeError(f"fit {f.key}: the LO-on DC current does not reach {idc_cap_a * 1e3:.3g} mA by V_b = {hi:.3f} V")
+    grids = [np.linspace(lo - a_l, v_cap, SCAN_POINTS) for (lo, _), v_cap in zip(ends, caps)]
+    gmc, idc = stack.refined(grids, every)
+    return [Scan(g, m, i) for g, m, i in zip(grids, gmc, idc)]
+
+
 def scan(params: ModelParams, a_l_v: float, idc_cap_a: float = bias.IDC_CAP_A) -> Scan:
-    gp = params.gp
-    both = lambda v: mixer.refined(params, a_l_v, v)  # noqa: E731
-    v_cut = float(device.external_for_current(gp, np.array([bias.CUTOFF_CURRENT_A]))[0]) - a_l_v
-    v_top = float(device.external_for_current(gp, np.array([10.0 * idc_cap_a]))[0])
-    coarse = np.linspace(v_cut, v_top, CAP_POINTS)
-    v_cap = crossing(lambda v: both(v)[1], coarse, both(coarse)[1], idc_cap_a)
-    if v_cap is None:
-        raise SizeError(f"{params.source}: the LO-on DC current does not reach {idc_cap_a * 1e3:.3g} mA "
-                        f"by V_b = {v_top:.3f} V")
-    grid = np.linspace(v_cut, v_cap, SCAN_POINTS)
-    gmc, idc = both(grid)
-    return Scan(grid, gmc, idc)
+    """One fit's scan."""
+    return scans(Stack([FitCase("one", 27.0, params)], a_l_v), idc_cap_a)[0]
 
 
 # ==============================================================================
@@ -220,7 +292,7 @@ class Row:
     v_b_target_v: float        # refined: V_b where gm_c meets the model's target
     idc_target_a: float        # refined: LO-on DC current there
     v_b_settled_v: float       # refined: V_b where the LO-on DC current is the design's
-    gmc_refined_s: float       # at the settled V_b
+    gmc_refined_s: float       # at the settled V_b, the collector at the IF load's level
     gc_refined_db: float
     i_pk_unit_a: float         # refined: peak collector current of one unit
     ip1db_paper_v: float
@@ -245,8 +317,11 @@ class Sizing:
         return next(r for r in self.rows if r.binding)
 
 
-def size(inputs: Inputs, fits: Sequence[FitCase], if_loads: dict[str, mixer.IfLoad]) -> Sizing:
-    """The design's DC current: the largest that any fit needs for its target. Raises SizeError."""
+def size(inputs: Inputs, fits: Sequence[FitCase], loads: Callable[[FitCase], mixer.IfLoad] | None = None) -> Sizing:
+    """The design's DC current: the largest that any fit needs for its target. Raises SizeError.
+
+    loads gives each fit's IF load; by default the block's, drawn from the inputs' kept sizes.
+    """
     start = time.perf_counter()
     if not fits:
         raise SizeError("no fits to size from")
@@ -260,55 +335,72 @@ def size(inputs: Inputs, fits: Sequence[FitCase], if_loads: dict[str, mixer.IfLo
     n_units = int(units.pop())
     if n_units < inputs.units_min:
         raise SizeError(f"the fits' core has {n_units} units, under the {inputs.units_min} of the inputs")
+    loads = loads or block_loads(inputs, n_units)
 
     # DC current each fit needs
-    scans = [scan(f.params, inputs.a_l_v) for f in fits]
-    needs = []
-    for f, s in zip(fits, scans):
-        target = inputs.target_model_s(f.corner, f.temp_c)
-        both = lambda v, p=f.params: mixer.refined(p, inputs.a_l_v, v)  # noqa: E731
-        v_b = crossing(lambda v: both(v)[0], s.grid, s.gmc_s, target)
+    stack = Stack(fits, inputs.a_l_v)
+    every = list(range(len(fits)))
+    found = scans(stack)
+    grids = [s.grid for s in found]
+    targets = [inputs.target_model_s(f.corner, f.temp_c) for f in fits]
+    gmc = lambda g, index: stack.refined(g, index)[0]  # noqa: E731
+    v_targets = crossings(gmc, grids, [s.gmc_s for s in found], targets)
+    for f, s, v_b, target in zip(fits, found, v_targets, targets):
         if v_b is None:
             best = int(np.argmax(s.gmc_s))
             raise SizeError(f"fit {f.key} ({f.path or f.params.source}): gm_c = {target * 1e3:.4g} mS (model) is out of "
                             f"reach at A_L = {inputs.a_l_v * 1e3:.4g} mV; the largest is {s.gmc_s[best] * 1e3:.4g} mS "
                             f"at V_b = {s.grid[best] * 1e3:.2f} mV, under {bias.IDC_CAP_A * 1e3:.3g} mA of DC current")
-        needs.append((v_b, float(both(np.array([v_b]))[1][0])))
-    first = int(np.argmax([idc for _, idc in needs]))
-    i_dc = needs[first][1]
+    at_target = stack.refined([np.array([v]) for v in v_targets], every)[1]
+    needs = [float(i[0]) for i in at_target]
+    first = int(np.argmax(needs))
+    i_dc = needs[first]
     if i_dc > inputs.idc_design_max_a:
         raise SizeError(f"fit {fits[first].key} needs {i_dc * 1e3:.4g} mA of DC current, over the design target of "
                         f"{inputs.idc_design_max_a * 1e3:.4g} mA")
 
     # every fit at the design's DC current
-    rated = kit.hbt_range().ic_max_a_per_nx * inputs.core_nx
-    rows = []
-    for k, (f, s, (v_b, idc)) in enumerate(zip(fits, scans, needs)):
-        both = lambda v, p=f.params: mixer.refined(p, inputs.a_l_v, v)  # noqa: E731
-        settled = crossing(lambda v: both(v)[1], s.grid, s.idc_a, i_dc)
-        if settled is None:
+    dc = lambda g, index: stack.refined(g, index)[1]  # noqa: E731
+    settled = crossings(dc, grids, [s.idc_a for s in found], [i_dc] * len(fits))
+    for f, v_b in zip(fits, settled):
+        if v_b is None:
             raise SizeError(f"fit {f.key}: the LO-on DC current does not reach {i_dc * 1e3:.4g} mA under the cap")
-        p = mixer.predict(f.params, inputs.a_l_v, settled, if_loads[f.corner])
-        i_pk_unit = float(p.wave.i_pk_a) / n_units
+    rated = kit.hbt_range().ic_max_a_per_nx * inputs.core_nx
+    every_load = [loads(f) for f in fits]
+    levels = stack.levels([np.array([v]) for v in settled], every_load)
+    rows = []
+    for k, (f, v_b, v_t, idc, target) in enumerate(zip(fits, settled, v_targets, needs, targets)):
+        p = mixer.predict(f.params, inputs.a_l_v, np.array([v_b]), every_load[k], collector=levels[k])
+        first_of = lambda x: float(np.ravel(x)[0])  # noqa: E731
+        i_pk_unit = first_of(p.wave.i_pk_a) / n_units
         if i_pk_unit > rated:
             raise SizeError(f"fit {f.key}: the peak collector current of one unit is {i_pk_unit * 1e3:.3g} mA, over the "
                             f"card's 3 mA x Nx = {rated * 1e3:.3g} mA")
         rows.append(Row(
-            corner=f.corner, temp_c=f.temp_c,
-            target_bench_s=inputs.target_bench_s(f.corner, f.temp_c), target_model_s=inputs.target_model_s(f.corner, f.temp_c),
-            v_b_target_v=v_b, idc_target_a=idc, v_b_settled_v=settled,
-            gmc_refined_s=float(p.refined.gmc_s), gc_refined_db=float(p.refined.gc_db), i_pk_unit_a=i_pk_unit,
-            ip1db_paper_v=float(p.ip1db_v), iip3_paper_v=float(p.iip3_v), binding=k == first,
+            corner=f.corner, temp_c=f.temp_c, target_bench_s=inputs.target_bench_s(f.corner, f.temp_c),
+            target_model_s=target, v_b_target_v=v_t, idc_target_a=idc, v_b_settled_v=v_b,
+            gmc_refined_s=first_of(p.refined.gmc_s), gc_refined_db=first_of(p.refined.gc_db), i_pk_unit_a=i_pk_unit,
+            ip1db_paper_v=first_of(p.ip1db_v), iip3_paper_v=first_of(p.iip3_v), binding=k == first,
         ))
     return Sizing(inputs, n_units, i_dc, tuple(rows), time.perf_counter() - start)
 
 
-def if_loads(inputs: Inputs) -> dict[str, mixer.IfLoad]:
-    """The IF load at each corner, from the kept R_IF and C_LO."""
-    from .cell import CapCmim, Rppd
+def stand_in_cell(inputs: Inputs, units: int):
+    """The block drawn from the kept sizes. Its IF load depends on the drawn sizes alone, so a stand-in
+    bias (1 mA, a peak V_be' of 0.8 V) serves; it never reaches the design file."""
+    from .design import build
 
-    r_if, c_lo = Rppd(**inputs.kept["r_if"]), CapCmim(**inputs.kept["c_lo"])
-    return {c: mixer.IfLoad(r_ohm=r_if.r_ohm(c), c_farad=c_lo.c_farad(c) + mixer.BENCH_IF_LOAD_F) for c in CORNERS}
+    i_dc = 1e-3
+    tables = {**inputs.kept, "core": {"nx": inputs.core_nx, "units": units},
+              "bias": {"i_dc_a": i_dc, "iref_a": i_dc * inputs.kept["replica"]["units"] / units},
+              "operating": {"a_l_v": inputs.a_l_v, "v_b_v": 0.8 - inputs.a_l_v, "i_pk_a": i_dc, "i_dc_a": i_dc}}
+    return build(inputs.header, tables)
+
+
+def block_loads(inputs: Inputs, units: int) -> Callable[[FitCase], mixer.IfLoad]:
+    """Each fit's IF load: R_IF and C_LO at its corner, the wiring, the fit's CJC and the card's cjcp."""
+    cell = stand_in_cell(inputs, units)
+    return lambda f: mixer.IfLoad.of_cell(cell, f.corner, fit=f.params, vdd_v=inputs.supply_v)
 
 
 def fit_ranges() -> tuple[float, ...]:
@@ -405,7 +497,7 @@ if __name__ == "__main__":
     start = time.perf_counter()
     bias.solve_vb(cases[0].params, given.a_l_v, given.target_model_s(cases[0].corner, cases[0].temp_c))
     one_vb = time.perf_counter() - start
-    sizing = size(given, cases, if_loads(given))
+    sizing = size(given, cases)
     print(f"vb_one_fit_s = {one_vb:.3f}")
     print(f"size_fits = {len(cases)}")
     print(f"size_s = {sizing.seconds:.3f}")
