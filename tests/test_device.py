@@ -241,3 +241,24 @@ def test_periodic_peak_recovers_a_parabola(top: int, lean: float) -> None:
 
 def test_periodic_peak_of_a_flat_top() -> None:
     assert device.periodic_peak(np.array([1.0, 3.0, 3.0, 3.0, 1.0])) == 3.0
+
+
+def test_a_stack_of_devices_solves_as_each_alone() -> None:
+    fixture = fitfile.load(ROOT / "tests" / "cases" / "model_fixture.toml").gp
+    other = dataclasses.replace(fixture, is_a=fixture.is_a * 3, re_ohm=1.5, temp_c=85.0)
+    v_b = [np.array([0.50, 0.55, 0.60]), np.array([0.45, 0.52])]
+    alone = [device.lo_periodic(p, v, 0.3, 21e9) for p, v in zip((fixture, other), v_b)]
+    stacked = device.lo_periodic(device.stack([fixture, other], [3, 2]), np.concatenate(v_b), 0.3, 21e9)
+    for name in ("i_dc_a", "i_pk_a"):
+        together = np.concatenate([getattr(s, name) for s in alone])
+        assert np.allclose(getattr(stacked, name), together, rtol=1e-9, atol=0)
+    assert np.allclose(mixer.gmc_refined(stacked), np.concatenate([mixer.gmc_refined(s) for s in alone]), rtol=1e-9, atol=0)
+    assert np.allclose(device.external_for_current(device.stack([fixture, other], [1, 1]), np.array([1e-3, 1e-3])),
+                       [device.external_for_current(p, np.array([1e-3]))[0] for p in (fixture, other)], rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("devices, counts", [(2, [3]), (2, [3, 0]), (0, [])])
+def test_a_stack_needs_a_count_of_at_least_one_a_device(devices: int, counts: list[int]) -> None:
+    fixture = fitfile.load(ROOT / "tests" / "cases" / "model_fixture.toml").gp
+    with pytest.raises(device.ModelError, match="a stack needs"):
+        device.stack([fixture] * devices, counts)
