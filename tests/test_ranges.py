@@ -42,7 +42,8 @@ def test_only_the_points_that_break_a_limit_are_flagged() -> None:
 def test_the_fit_range_follows_the_fits_temperature() -> None:
     cold = dataclasses.replace(FIXTURE, gp=dataclasses.replace(FIXTURE.gp, temp_c=-40.0))
     low, high = ranges.limits(cold).v_b_v
-    assert low == pytest.approx(0.45 + 0.8e-3 * 67, rel=1e-9) and high == pytest.approx(0.70 + 0.8e-3 * 67, rel=1e-9)
+    # the fitter's own grid at -40 C, rounded to the mV
+    assert (low, high) == (pytest.approx(0.504, abs=1e-12), pytest.approx(0.754, abs=1e-12))
 
 
 def test_a_fit_without_its_size_fails() -> None:

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # cli.py
-# Command line: emit, fit, lone, model, vb, map
+# Command line: size, emit, fit, lone, model, vb, map
 # ------------------------------------------------------------------------------
 
 """pickmixbias: sizing of an npn13G2 transconductance mixer from the model of Ball (2022)."""
@@ -18,6 +18,7 @@ from .fitfile import FitFileError
 from .fit import FitError
 from .kit import KitError
 from .lone import A_L_V, IDC_RATIOS, LoneError
+from .size import SizeError
 from .spice import SpiceError
 
 
@@ -39,18 +40,32 @@ def _load(args: argparse.Namespace):
     return fitfile.load(args.fit), mixer.IfLoad.of_cell(load(args.design), args.corner)
 
 
+def _inside(params, a_l_v, v_b_v, i_pk_a) -> None:
+    """Refuse a point outside the card's or the fit's range instead of printing it as a prediction."""
+    from . import ranges
+
+    broken = ranges.reasons(ranges.outside(params, a_l_v, v_b_v, i_pk_a))
+    if broken:
+        raise ModelError(f"A_L = {float(a_l_v) * 1e3:.4g} mV, V_b = {float(v_b_v) * 1e3:.4g} mV is no prediction: "
+                         + "; ".join(broken))
+
+
 def _model(args: argparse.Namespace) -> int:
     from . import mixer
 
     params, if_load = _load(args)
-    print("\n".join(mixer.report(mixer.predict(params, args.al, args.vb, if_load))))
+    prediction = mixer.predict(params, args.al, args.vb, if_load)
+    _inside(params, args.al, args.vb, prediction.wave.i_pk_a)
+    print("\n".join(mixer.report(prediction)))
     return 0
 
 
 def _vb(args: argparse.Namespace) -> int:
-    from . import bias, fitfile
+    from . import bias, device, fitfile, tones
 
-    choice = bias.solve_vb(fitfile.load(args.fit), args.al, args.gmc, idc_cap_a=args.idc_cap)
+    params = fitfile.load(args.fit)
+    choice = bias.solve_vb(params, args.al, args.gmc, idc_cap_a=args.idc_cap)
+    _inside(params, args.al, choice.v_b_v, device.lo_periodic(params.gp, choice.v_b_v, args.al, tones.F_LO_HZ).i_pk_a)
     print("\n".join(choice.report()))
     return 0
 
@@ -60,19 +75,39 @@ def _map(args: argparse.Namespace) -> int:
 
     import numpy as np
 
-    from . import device, mixer, tones
+    from . import device, mixer, ranges, tones
 
+    if not (0 < args.al_min < args.al_max and args.vb_min < args.vb_max and args.points >= 2):
+        raise ModelError(f"the map needs 0 < al-min < al-max, vb-min < vb-max and at least 2 points, got "
+                         f"A_L {args.al_min:g} to {args.al_max:g} V, V_b {args.vb_min:g} to {args.vb_max:g} V, "
+                         f"{args.points} points")
     params, if_load = _load(args)
     a_l, v_b = np.meshgrid(np.linspace(args.al_min, args.al_max, args.points),
                            np.linspace(args.vb_min, args.vb_max, args.points), indexing="ij")
+
+    # points past the card or the fit are flagged at the fit's V_CE and left out
     start = time.perf_counter()
-    solution = device.lo_periodic(params.gp, v_b, a_l, tones.F_LO_HZ)
+    flags = ranges.outside(params, a_l, v_b, device.lo_periodic(params.gp, v_b, a_l, tones.F_LO_HZ).i_pk_a)
+    inside = ~np.any(list(flags.values()), axis=0)
+    for reason, hit in flags.items():
+        if np.any(hit):
+            print(f"# {int(np.sum(hit))} points: {reason}")
+    print(f"map_points = {a_l.size}")
+    print(f"map_points_outside = {int(np.sum(~inside))}")
+    if not np.any(inside):
+        raise ModelError("no point of the map is inside the card's and the fit's range")
+    flagged = time.perf_counter()
+
+    # the rest with the collector at the IF load's level
+    a_in, v_in = a_l[inside], v_b[inside]
+    collector = mixer.collector_level(params, a_in, v_in, if_load)
+    solution, v_c = collector.solution, collector.v_c_v
     solved = time.perf_counter()
-    refined_gc = mixer.gc_db(mixer.gmc_refined(solution), if_load)
+    refined_gc = mixer.gc_db(mixer.gmc_refined(solution), if_load, v_c_v=v_c, v_b_v=v_in)
     refined_dc = solution.i_dc_a
     refined_done = time.perf_counter()
-    wave = mixer.paper_wave(params, a_l, v_b, solution)
-    paper_gc = mixer.gc_db(mixer.gmc_paper(wave, a_l), if_load)
+    wave = mixer.paper_wave(params, a_in, v_in, solution)
+    paper_gc = mixer.gc_db(mixer.gmc_paper(wave, a_in), if_load, v_c_v=v_c, v_b_v=v_in)
     paper_dc = wave.c0k()
     paper_done = time.perf_counter()
     for name, values in (("gc_refined_db", refined_gc), ("idc_refined_ma", refined_dc * 1e3),
@@ -80,10 +115,34 @@ def _map(args: argparse.Namespace) -> int:
         if np.any(np.isnan(values)):
             raise ModelError(f"{name} has a value that is not a number")
         print(f"{name}_max = {np.max(values):.4g}")
-    print(f"map_points = {a_l.size}")
-    print(f"periodic_solution_s = {solved - start:.3f}")
-    print(f"refined_s = {refined_done - start:.3f}")
-    print(f"paper_s = {solved - start + paper_done - refined_done:.3f}")
+    print(f"range_check_s = {flagged - start:.3f}")
+    print(f"periodic_solution_s = {solved - flagged:.3f}")
+    print(f"refined_s = {refined_done - flagged:.3f}")
+    print(f"paper_s = {solved - flagged + paper_done - refined_done:.3f}")
+    return 0
+
+
+def _size(args: argparse.Namespace) -> int:
+    import dataclasses
+
+    from . import size
+
+    inputs = size.read_inputs(args.inputs)
+    given = {"a_l_v": args.al, "gmc_s": args.gmc, "supply_v": args.supply}
+    inputs = dataclasses.replace(inputs, **{k: v for k, v in given.items() if v is not None})
+    fits = size.load_fits(args.fits, inputs.core_nx, inputs.units_min)
+    sizing = size.size(inputs, fits)
+    text = size.design_text(sizing, args.inputs)
+    table = size.table(sizing)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    args.table.parent.mkdir(parents=True, exist_ok=True)
+    args.table.write_text(table)
+    print(table)
+    print(f"wrote {args.out}")
+    print(f"wrote {args.table}")
+    for line in size.summary(sizing):
+        print(line)
     return 0
 
 
@@ -180,10 +239,21 @@ def main(argv: list[str] | None = None) -> int:
     p_map.add_argument("--vb-max", type=float, default=0.75)
     p_map.set_defaults(func=_map)
 
+    p_size = sub.add_parser("size", help="size the block from the model at every fit and write the design file")
+    p_size.add_argument("--inputs", type=Path, default=Path("designs/mixer.size.toml"),
+                        help="targets, margins and the sizes the sizing keeps (default designs/mixer.size.toml)")
+    p_size.add_argument("--fits", type=Path, default=Path("data/fits"), help="folder of the fit files (default data/fits)")
+    p_size.add_argument("--al", type=float, help="LO amplitude at the base, V peak (default: the inputs')")
+    p_size.add_argument("--gmc", type=float, help="the specification's gm_c, S, before the margins (default: the inputs')")
+    p_size.add_argument("--supply", type=float, help="supply, V (default: the inputs')")
+    p_size.add_argument("--out", type=Path, default=Path("designs/mixer.toml"), help="design file to write")
+    p_size.add_argument("--table", type=Path, default=Path("build/size/table.md"), help="sizing table to write")
+    p_size.set_defaults(func=_size)
+
     args = parser.parse_args(argv)
     try:
         return int(args.func(args))
-    except (DesignError, KitError, FitFileError, ModelError, FitError, LoneError, SpiceError) as exc:
+    except (DesignError, KitError, FitFileError, ModelError, FitError, LoneError, SpiceError, SizeError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
 

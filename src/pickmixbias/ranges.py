@@ -30,12 +30,12 @@ def limits(params: ModelParams) -> Limits:
         raise ModelError(f"{params.source}: the fit states no device size (nx, units), so the card's range can't be held")
     card = kit.hbt_range()
     nx_total = int(params.device["nx"]) * int(params.device["units"])
-    shift = fit.TRAN_VB_SLOPE_V_PER_K * (params.ambient_c - fit.TEMP_C)
+    grid = fit.tran_grid_vb(params.ambient_c)
     return Limits(
         ic_max_a=card.ic_max_a_per_nx * nx_total,
         vbe_max_v=card.vbe_max_v,
         a_l_v=(min(fit.TRAN_AL_V), max(fit.TRAN_AL_V)),
-        v_b_v=(min(fit.TRAN_VB_V) + shift, max(fit.TRAN_VB_V) + shift),
+        v_b_v=(min(grid), max(grid)),
     )
 
 
