@@ -4,7 +4,9 @@ conv: conversion transconductance of the mixer block at A_L = 0.3 V, A_R = 2 mV
 * LO 21 GHz, RF 26 GHz, IF 5 GHz; the window is 1 ns, a whole number of cycles of each tone.
 * The run starts from the LO-off operating point (no precharge, no uic). The LO amplitude
 * ramps from 0 over t_ramp, as an LO driver turns on, so that the bias loop tracks it; then
-* the loop settles, and the last 3 windows of 1 ns at 0.5 ps go to conv.raw. The time step is
+* the loop settles until 126.9 ns (the sized block's lower iref refills C_INT more slowly: at wcs
+* and 85 C a run to 100 ns left 0.59 mV of V_b to settle), and the last 3 windows of 1 ns at 0.5 ps
+* go to conv.raw. The time step is
 * held at 1 ps; against 0.5 ps it moved gm_c by 0.23 % (extracted, typ) at 60 % of the cost.
 * pickmixbias.benchpost reads it and gives the figures.
 * pickmixbias.benchrun writes conv_probes.spice: a .save of each core device, found by its nets.
@@ -26,7 +28,7 @@ cif ifout 0 20f
 set num_threads=1
 op
 wrdata conv_op.txt v(rfin) v(xdut.vbias)
-tran 0.5p 100n 96.9n 1p
+tran 0.5p 130n 126.9n 1p
 linearize
 set filetype=ascii
 write conv.raw

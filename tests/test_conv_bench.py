@@ -21,8 +21,8 @@ from conftest import ROOT, run_ngspice, schematic_conv_deck
 
 pytestmark = pytest.mark.ngspice
 
-BENCH_TRAN = "tran 0.5p 100n 96.9n 1p"
-LONG_TRAN = "tran 0.5p 140n 136.9n 1p"
+BENCH_TRAN = "tran 0.5p 130n 126.9n 1p"
+LONG_TRAN = "tran 0.5p 170n 166.9n 1p"
 SHORT_TRAN = "tran 0.5p 35n 31.9n 1p"
 
 

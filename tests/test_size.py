@@ -46,6 +46,7 @@ def inputs(**changes) -> size.Inputs:
         a_l_v=0.3, gmc_s=10e-3, margin_typ=0.15, margin_worst=0.05, supply_v=1.08, idc_design_max_a=2.5e-3,
         yield_z=2.33, yield_sigma_rel=0.08, yield_source="test", core_nx=1, units_min=8, kept=kept,
         excess_db={size.fit_key(c, t): 0.0 for c in size.CORNERS for t in size.TEMPS_C}, excess_source="test",
+        wiring_db=0.0, wiring_source="test",
     )
     return dataclasses.replace(base, **changes)
 
@@ -60,9 +61,9 @@ def run(fits: list[size.FitCase], **changes) -> size.Sizing:
 # ------------------------------------------------------------------------------
 
 def test_targets_in_the_bench_and_the_model() -> None:
-    i = inputs(excess_db={**inputs().excess_db, "wcs_85c": 0.5})
+    i = inputs(excess_db={**inputs().excess_db, "wcs_85c": 0.5}, wiring_db=0.2)
     assert i.target_bench_s("wcs", 85.0) == pytest.approx(10.5e-3, rel=1e-12)
-    assert i.target_model_s("wcs", 85.0) == pytest.approx(10.5e-3 * 10 ** (0.5 / 20), rel=1e-12)
+    assert i.target_model_s("wcs", 85.0) == pytest.approx(10.5e-3 * 10 ** (0.7 / 20), rel=1e-12)
     # typ and 27 C: the largest of the worst-corner margin, the typ margin and the yield margin
     assert i.target_bench_s("typ", 27.0) == pytest.approx(10e-3 / (1 - 2.33 * 0.08), rel=1e-12)
     assert inputs(yield_sigma_rel=0.01).target_bench_s("typ", 27.0) == pytest.approx(11.5e-3, rel=1e-12)
@@ -151,3 +152,67 @@ def test_fits_of_two_cores_fail() -> None:
 def test_a_missing_model_excess_fails() -> None:
     with pytest.raises(size.SizeError, match="no model excess for wcs_85c"):
         inputs(excess_db={"typ_27c": 0.0}).target_model_s("wcs", 85.0)
+
+
+# ------------------------------------------------------------------------------
+# the committed design
+# ------------------------------------------------------------------------------
+
+def test_make_size_regenerates_the_committed_design(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    from pickmixbias import cli
+    from pickmixbias.emit import views
+
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "mixer.toml"
+    assert cli.main(["size", "--out", str(out), "--table", str(tmp_path / "table.md")]) == 0
+    assert out.read_text() == DESIGN.read_text()
+    assert "(sets DC)" in (tmp_path / "table.md").read_text()
+
+    # the cell's own range checks, then its views
+    cell = load(out)
+    assert cell.loop.iref_a * cell.mirror_ratio == pytest.approx(cell.loop.i_dc_a, rel=1e-6)
+    written = views.write_all(cell, tmp_path / "build", source=str(out))
+    assert any(p.suffix == ".gds" for p in map(Path, written))
+
+
+def test_a_sizing_that_fails_writes_nothing(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                            capsys: pytest.CaptureFixture[str]) -> None:
+    from pickmixbias import cli
+
+    monkeypatch.chdir(ROOT)
+    out, table = tmp_path / "mixer.toml", tmp_path / "table.md"
+    assert cli.main(["size", "--gmc", "40e-3", "--out", str(out), "--table", str(table)]) == 2
+    assert "out of reach" in capsys.readouterr().err
+    assert not out.exists() and not table.exists()
+
+
+def test_a_missing_fit_fails_naming_it(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                       capsys: pytest.CaptureFixture[str]) -> None:
+    import shutil
+
+    from pickmixbias import cli
+
+    monkeypatch.chdir(ROOT)
+    fits = tmp_path / "fits"
+    shutil.copytree(ROOT / "data" / "fits", fits)
+    (fits / "npn13g2_nx1x8_wcs_85c.toml").unlink()
+    assert cli.main(["size", "--fits", str(fits), "--out", str(tmp_path / "mixer.toml")]) == 2
+    assert "npn13g2_nx1x8_wcs_85c.toml" in capsys.readouterr().err
+    (fits / "npn13g2_nx1x8_wcs_m40c.toml").write_text("[gp]\nis_a = 'x'\n")
+    assert cli.main(["size", "--fits", str(fits), "--out", str(tmp_path / "mixer.toml")]) == 2
+    assert not (tmp_path / "mixer.toml").exists()
+
+
+@pytest.mark.parametrize("mangle, message", [
+    (lambda t: t.replace("margin_worst     = 0.05", "margin_worst     = 1.05"), "margin_worst must lie in"),
+    (lambda t: t.replace("units = 1\n", "units = 1.5\n", 1), "must be a whole number"),
+    (lambda t: t.replace("wcs_85c  = 0.318\n", ""), "lacks"),
+    (lambda t: t.replace('excess_source = "', 'excess_source = "" # "'), "excess_source must name"),
+    (lambda t: t + "[extra]\nx = 1\n", "unknown sections"),
+    (lambda t: t.replace("db = 0.169", "db = -0.1"), "wiring's share must be >= 0"),
+])
+def test_a_garbled_inputs_file_fails(tmp_path: Path, mangle, message: str) -> None:
+    bad = tmp_path / "inputs.toml"
+    bad.write_text(mangle((ROOT / "designs" / "mixer.size.toml").read_text()))
+    with pytest.raises(size.SizeError, match=message):
+        size.read_inputs(bad)

@@ -45,11 +45,12 @@ INTEGER_KEYS = ("nx", "units", "count", "fingers")
 SECTIONS = {
     "targets": ("a_l_v", "gmc_s", "margin_typ", "margin_worst", "supply_v", "idc_design_max_a"),
     "yield": ("z", "sigma_rel"),
+    "wiring": ("db",),
     "core": ("nx", "units_min"),
     "model_excess_db": tuple(f"{c}_{t}" for c in CORNERS for t in ("m40c", "27c", "85c")),
     **KEPT,
 }
-TOP_KEYS = ("name", "about", "iref_law", "yield_source", "excess_source")
+TOP_KEYS = ("name", "about", "iref_law", "yield_source", "excess_source", "wiring_source")
 
 
 class SizeError(ValueError):
@@ -81,6 +82,8 @@ class Inputs:
     yield_source: str
     excess_db: dict[str, float]  # refined model over the extracted conv at equal DC, by fit_key
     excess_source: str
+    wiring_db: float           # gm_c that the npn13G2 wiring takes, which the extraction leaves out
+    wiring_source: str
     core_nx: int
     units_min: int
     kept: dict[str, dict[str, float | int]]
@@ -95,11 +98,12 @@ class Inputs:
         return worst
 
     def target_model_s(self, corner: str, temp_c: float) -> float:
-        """The bench's target in the refined model's terms: raised by the model's excess."""
+        """The bench's target in the refined model's terms: raised by the model's excess over the extracted
+        conv and by what the wiring estimate takes off the extracted conv."""
         key = fit_key(corner, temp_c)
         if key not in self.excess_db:
             raise SizeError(f"no model excess for {key} in the inputs")
-        return self.target_bench_s(corner, temp_c) * 10 ** (self.excess_db[key] / 20)
+        return self.target_bench_s(corner, temp_c) * 10 ** ((self.excess_db[key] + self.wiring_db) / 20)
 
 
 def read_inputs(path: Path = INPUTS_FILE) -> Inputs:
@@ -108,7 +112,7 @@ def read_inputs(path: Path = INPUTS_FILE) -> Inputs:
         for key in keys:
             if key in INTEGER_KEYS and not isinstance(t[name][key], int):
                 raise SizeError(f"{path}: [{name}] {key} must be a whole number, got {t[name][key]!r}")
-    for key in ("yield_source", "excess_source"):
+    for key in ("yield_source", "excess_source", "wiring_source"):
         if not isinstance(data.get(key), str) or not data[key].strip():
             raise SizeError(f"{path}: {key} must name where the figures come from")
     targets, spread = t["targets"], t["yield"]
@@ -118,6 +122,7 @@ def read_inputs(path: Path = INPUTS_FILE) -> Inputs:
         idc_design_max_a=float(targets["idc_design_max_a"]),
         yield_z=float(spread["z"]), yield_sigma_rel=float(spread["sigma_rel"]), yield_source=data["yield_source"],
         excess_db={k: float(v) for k, v in t["model_excess_db"].items()}, excess_source=data["excess_source"],
+        wiring_db=float(t["wiring"]["db"]), wiring_source=data["wiring_source"],
         core_nx=int(t["core"]["nx"]), units_min=int(t["core"]["units_min"]),
         kept={name: dict(t[name]) for name in KEPT},
         header={k: str(data[k]) for k in ("name", "about", "iref_law") if k in data},
@@ -128,6 +133,8 @@ def read_inputs(path: Path = INPUTS_FILE) -> Inputs:
     for name in ("margin_typ", "margin_worst"):
         if not 0 <= getattr(inputs, name) < 1:
             raise SizeError(f"{path}: {name} must lie in [0, 1), got {getattr(inputs, name)}")
+    if not inputs.wiring_db >= 0:
+        raise SizeError(f"{path}: the wiring's share must be >= 0 dB, got {inputs.wiring_db}")
     if not 0 <= inputs.yield_sigma_rel * inputs.yield_z < 1:
         raise SizeError(f"{path}: z x sigma_rel must lie in [0, 1), got {inputs.yield_z * inputs.yield_sigma_rel}")
     return inputs
@@ -446,7 +453,8 @@ def design_text(sizing: Sizing, inputs_path: Path = INPUTS_FILE) -> str:
         f"# The core's LO-on DC current is the largest that a fit needs for its gm_c target: "
         f"{fit_key(binding.corner, binding.temp_c)}.",
         f"# Target in the bench's terms {binding.target_bench_s * 1e3:.4g} mS there, raised by the model's excess over "
-        f"the extracted conv ({i.excess_db[fit_key(binding.corner, binding.temp_c)]:+.3f} dB; {i.excess_source}).",
+        f"the extracted conv ({i.excess_db[fit_key(binding.corner, binding.temp_c)]:+.3f} dB; {i.excess_source})",
+        f"# and by the npn13G2 wiring that the extraction leaves out ({i.wiring_db:+.3f} dB; {i.wiring_source}).",
         f"# Yield margin at typ and 27 C: {i.gmc_s * 1e3:.4g} mS + {i.yield_z:g} sigma, sigma {i.yield_sigma_rel * 100:.3g} % "
         f"of the mean ({i.yield_source}).",
         f'name = "{i.header.get("name", "mixer")}"',
