@@ -3,7 +3,7 @@ Design review of the mixer block
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P11). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P14). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -99,7 +99,7 @@ The runs named in the rows are these.
      - Transients read mid-settling: the bias node and the card's self-heating (rth x cth about
        5 ns) move the DC current and V_b through the window.
      - medium
-     - conv ramps the LO from the LO-off operating point and reads its windows from 96.9 ns. A
+     - conv ramps the LO from the LO-off operating point and reads its windows from 126.9 ns. A
        run whose DC current or V_b moves more than 0.5 % between the last two windows is void.
        The fitter runs at the operating temperature with selft = 0.
      - tests/test_benchpost.py: test_dc_current_drift_rule (0.49 % passes, 0.51 % fails, both
@@ -176,8 +176,17 @@ The runs named in the rows are these.
      - The peak grid runs past the core's saturation knee, so the model's peak sits at the
        grid's end and ngspice's does not.
      - high
-     - Open: the peak bench is not built (mixer:spec:peak_error in signoff/pending).
-     - None yet.
+     - The model's collector now sits at the IF load's DC level, vdd less the LO-on DC current
+       through R_IF (mixer.collector_level), and G_c is taken there. That does not bring the
+       collapse past the edge: against the lone core in ngspice (typ, 27 C, A_L = 0.3 V) the
+       model's G_c is +0.49 dB at V_b = 0.62 V (2.31 mA), but +3.3 dB at 0.63 V and +6.6 dB
+       at 0.64 V, nearly all of it gm_c, because ngspice's collector swings about 0.1 V at the
+       LO over the card's collector resistance and quasi-saturation, which the model holds at
+       DC. Listed as miss:model_headroom_edge. The peak bench (mixer:spec:peak_error) is not
+       built; its grid end at 50 mV past the edge is what the plan relies on.
+     - tests/test_if_load_ngspice.py: test_gc_past_the_headroom_edge_against_the_lone_core
+       (0.62 V passes within 1 dB; 0.63 and 0.64 V are xfail, miss:model_headroom_edge).
+       tests/test_if_load.py: the collector level against vdd - I_DC R_IF.
    * - R15
      - A peak grid from cut-off breaks the budget.
      - medium
@@ -186,8 +195,16 @@ The runs named in the rows are these.
    * - R16
      - The sizing's margin was applied to the model, not to the bench.
      - medium
-     - Open: the sizing is not built (part:size).
-     - None yet.
+     - `pickmixbias size` raises each fit's target by the refined model's measured excess over
+       the extracted conv at equal DC current, 0.22 to 0.32 dB over the nine fits (CI of
+       45f6517), and by the gm_c that the wiring estimate takes off the extracted block,
+       0.169 dB at wcs and 85 C (pex:npn_wires). Both are recorded with their runs in
+       designs/mixer.size.toml and in the first lines of designs/mixer.toml. The first sizing,
+       without the wiring's share, read 10.56 mS on the extracted block at wcs and 85 C but
+       10.37 mS with the wiring estimate, under the 10.5 mS target (P12).
+     - tests/test_npn_wiring.py: test_wiring_gm_c_and_mirror (schematic, wcs, 85 C, high-end
+       wiring: 10.57 mS, run of 2026-12-23 10:03). Extracted conv at wcs and 85 C: 10.76 mS
+       (``signoff sim`` of 10:04). tests/test_size.py: test_targets_in_the_bench_and_the_model.
    * - R17
      - The tool's only IP1dB is the paper's fixed-V_b figure, about 1.7 times the block's.
      - medium
@@ -196,14 +213,26 @@ The runs named in the rows are these.
    * - R18
      - The IF load's collector-substrate junction has no source in the fit.
      - medium-low
-     - Open: the sizing is not built (part:size).
-     - None yet.
+     - The model's IF load holds every capacitance at ifout: C_LO, the bench's 20 fF, the
+       drawn wiring (the layout writer's estimate with the kit's Magic extraction file, 33.4 fF
+       against 32.2 fF in the extracted netlist), the fit's CJC and the card's cjcp and its
+       grading a unit, both at their operating voltages: 372.9 fF at typ and 27 C against the
+       316 fF of before. conv's second gm_c measurement takes the same node and reads R_IF's
+       current across it, because the loop draws about 1 uA of IF from vdd.
+     - tests/test_if_load_ngspice.py: |Z_IF| at 5 GHz against an ngspice AC run of the lone core
+       with the block's R_IF and C_LO, 89.76 against 89.08 Ohm (2 % allowed; leaving out cjcp
+       moves it 3.2 %). tests/test_if_load.py: each term against a hand calculation, the wiring
+       within 20 % of the extracted netlist's. tests/test_conv_bench.py: gmc_supply within 2 %
+       of gmc.
    * - R19
      - A sizing with the 85 C margin alone fails the yield row.
      - medium
-     - Open: the sizing is not built (part:size). The block's DC current is still the hand
-       sizing's 0.736 mA.
-     - CI's 40-sample yield on the block as it is (extracted run: 1.0).
+     - The sizing also holds gm_c at typ and 27 C to 10 mS + 2.33 sigma, sigma 8.23 % of the
+       mean from the 40 samples of CI on 45f6517 (1.305 mS at 15.86 mS): 12.37 mS in the bench's
+       terms. It needs 0.5386 mA there against 0.5475 mA at wcs and 85 C, which sets the DC
+       current; the typ figure binds next.
+     - CI's 40-sample yield on the sized block. tests/test_size.py:
+       test_targets_in_the_bench_and_the_model.
    * - R20
      - The loop bench read V_b as a 1 ns moving mean and under-read the overshoot of a loop
        that rings at about 1.5 ns. On a synthetic second-order step (1.5 ns ring, 25 %
@@ -360,3 +389,31 @@ The runs named in the rows are these.
      - tests/test_benchpost.py: test_windows_need_every_sample (0, 1 and 2 samples short),
        test_a_coarser_step_just_before_the_windows_is_let_through. Each was run against its
        mutant and failed (2026-12-23 09:06).
+   * - P12
+     - The first sizing met 10.5 mS at wcs and 85 C on the extracted block (10.56 mS) but read
+       10.37 mS on the schematic with the wiring estimate, because the extraction leaves out the
+       npn13G2 wiring whose share the target did not hold.
+     - medium
+     - The sizing's target holds the wiring estimate's share (0.169 dB) beside the model's
+       excess (R16). The sized block reads 10.57 mS with the wiring, 10.76 mS extracted.
+     - tests/test_npn_wiring.py: test_wiring_gm_c_and_mirror, which failed on the first sizing
+       (run of 2026-12-23 10:01) and passes on this one (10:03).
+   * - P13
+     - With the sized block's lower iref (68.4 against 92 uA) conv's run to 100 ns was void at
+       wcs and 85 C: 0.59 mV of V_b left to settle against 0.5 mV. At typ and 85 C it left
+       0.48 mV.
+     - medium
+     - conv settles until 126.9 ns (0.18 mV left at wcs and 85 C). The loop keeps its sizes;
+       loop_tau and loop_overshoot still pass with margin on the sized block.
+     - The bias_settled row on the extracted block at every corner, and the rows' void rule
+       (tests/test_benchpost.py: test_vb_residual_rule).
+   * - P14
+     - At -40 C the Gummel sweep up to 3 mA x Nx shows too little of the high-injection knee
+       to separate IKF from RE: IKF reads 330 mA (typ) and 6.0 A (bcs, 75 % of its bound)
+       against 61 and 88 mA at 27 C, and ITF of the typ -40 C fit reads 75 A against its 80 A
+       bound. The Gummel residual stays 0.73 %.
+     - low
+     - None needed for the sizing: at the block's currents these terms barely act, and the
+       refined gm_c of every -40 C fit stands within 0.21 dB of the lone core in ngspice
+       (docs/study.md). A fit that needs them at -40 C needs a sweep past the card's current.
+     - `make lone` on the nine fits (runs of 2026-12-23 09:35 to 09:36).

@@ -1,14 +1,16 @@
 # pickmixbias
 
 Equation-based sizing of a single-ended npn13G2 transconductance downconversion mixer on IHP SG13G2, proved on a laid-out, signed-off block.
-It implements the large-signal model of *Predicting the Performance of a 26 GHz Transconductance Modulated Downconversion Mixer as a Function of LO Drive and DC Bias* (Ball, Electronics, 2022), recomputed and fitted to the kit's VBIC npn13G2. The model and its fitter are built; the fits of the block's core at each HBT corner and at -40, 27 and 85 C are in data/fits/ (the paper's text is in docs/paper/).
+It implements the large-signal model of *Predicting the Performance of a 26 GHz Transconductance Modulated Downconversion Mixer as a Function of LO Drive and DC Bias* (Ball, Electronics, 2022), recomputed and fitted to the kit's VBIC npn13G2. `pickmixbias size` writes the block's design file from that model at every HBT corner and at -40, 27 and 85 C (the paper's text is in docs/paper/).
 
 ## Commands
 | Command | What it does |
 |---|---|
+| `make size` | sizes the block from the fits and designs/mixer.size.toml, and writes designs/mixer.toml and build/size/table.md |
 | `make design` | installs the package, writes the views of designs/mixer.toml into build/ (SPICE netlist, GDS, LEF) and prints the cell's figures |
 | `make test` | the test command: pytest, then `make signoff` (emit, then `signoff run signoff/mixer.toml`) |
 | `make bench-model` | times a 100 x 100 (A_L, V_b) map of both models (a benchmark, not a test) |
+| `make bench-size` | times the whole sizing beside one `pickmixbias vb` inverse, in one process (a benchmark, not a test) |
 | `make crossings` | conv and the loop bench on the extracted netlist at the crossings of the operating range (signoff/crossings.toml), not part of CI; prints their tables |
 
 `bash .ci/run` is CI: it installs what the project uses, runs `make test`, prints signoff/pending and fails unless signoff ends in SIGNOFF PASS or SIGNOFF OPEN.
@@ -32,11 +34,14 @@ tests/cases/model_fixture.toml is an own test fixture of the model's tests, not 
 |---|---|
 | `pickmixbias model FIT --al 0.3 --vb 0.56` | one point: I_bm, I_pk, V_tt, T1, k; gm_c, LO-on DC current and G_c of the refined and of the paper's model; IP1dB and IIP3 of the paper's |
 | `pickmixbias vb FIT --al 0.3 --gmc 10e-3` | the V_b of the refined model for a target gm_c, under the 3 mA DC cap, with Eq. 34 as printed and as derived beside it; exit 2 when the target is out of reach |
-| `pickmixbias map FIT` | the time of an (A_L, V_b) map of both models |
+| `pickmixbias map FIT` | the time of an (A_L, V_b) map of both models, and how many of its points lie outside the card's or the fit's range |
+| `pickmixbias size` | the sizing: for each of the nine fits the DC current that meets its gm_c target in the bench's terms, the largest of them as the design's, and at that current each fit's settled V_b, peak collector current of one unit, gm_c, G_c, IP1dB and IIP3; writes designs/mixer.toml; exit 2, writing nothing, when a target is out of reach or a limit is passed |
 | `pickmixbias fit --corner typ --temp -40 --nx 1 --units 8` | runs ngspice on the kit's npn13G2 (build/fit/) and writes data/fits/npn13g2_nx1x8_typ_m40c.toml; `make fits` does the three corners at -40, 27 and 85 C |
 | `pickmixbias lone FIT` | DC, I_pk, C1 and gm_c of the model against an ngspice transient of the lone device of a fit, at the V_b where the model's LO-on DC current is 0.5, 1 and 2 times the fit's operating current (or `--vb`), A_L = 0.3 V, at the fit's temperature (or `--self-heating`); `make lone` does every fit of the core |
 
 Every figure names the model that made it: "refined" (gm_c = g1/2 along the periodic solution, the default) or "paper" (Eqs. 18 to 33).
+model, vb and map print no point past the card's valid range (3 mA x Nx of collector current at the LO peak, a V_BE of 0.96 V) or outside what the fit was made over (A_L of 0.134 to 0.4 V, the V_b of its waveform grid): model and vb exit 2 naming the limit, and map counts such points and leaves them out.
+G_c is taken with the whole IF load (R_IF against C_LO, the bench's 20 fF, the drawn wiring, and the core's collector-base and collector-substrate junctions at their levels), the collector at vdd less the DC current through R_IF.
 `make bench-model` (A_L from 0.05 to 0.5 V, V_b from 0.35 to 0.75 V, the test fixture; run 2026-12-23 00:32 on one core of this machine, otherwise idle) gives both models' 10,000 points in 1.17 s, of which the periodic solution that both share takes 1.15 s. The aim of well under a second for such a map is not met. One point takes about 0.1 s, and `pickmixbias vb` about 2 s.
 
 ## The block

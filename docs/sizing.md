@@ -1,6 +1,6 @@
 # Sizing of the mixer block
 
-designs/mixer.toml holds the sizing of the proof block. It is a hand calculation on the kit's npn13G2 card and textbook large-signal algebra, checked by the simulations named below; `pickmixbias size` (part:size) will later write the file from the model. Every figure from a simulation names its run.
+designs/mixer.toml holds the sizing of the proof block. `pickmixbias size` (make size) writes it from the refined model at the nine fits of the core (typ, bcs and wcs at -40, 27 and 85 C) and from designs/mixer.size.toml, which states the targets, the margins and the sizes that the sizing keeps: the bias loop and its passives, R_IF and C_LO, whose reasons are given below. Every figure from a simulation names its run.
 
 ## 1. Targets
 The binding rows and the design targets of the margins are these.
@@ -9,7 +9,7 @@ The binding rows and the design targets of the margins are these.
 |---|---|---|
 | gm_c at A_L = 0.3 V | >= 10 mS, at 27 C and at -40 and 85 C | >= 10.5 mS at wcs and 85 C |
 | collector DC current, LO on | <= 3 mA, at 27 C and at -40 and 85 C | <= 2.5 mA at bcs |
-| yield on gm_c, 40 samples | >= 0.9 | mean gm_c several sigma above 10 mS |
+| yield on gm_c, 40 samples | >= 0.9 | gm_c >= 10 mS + 2.33 sigma at typ and 27 C (12.37 mS) |
 | iref headroom, LO on | >= 200 mV at every corner and temperature | |
 | DC current over iref | within 10 % of the drawn ratio | |
 | loop overshoot after an iref step | <= 25 % at 1 pF and 10 pF at rfin | |
@@ -25,7 +25,29 @@ With v_be = V_b + A_L cos(theta) and x = A_L / (NF V_T) = 11.39, an exponential 
 
 At the LO peak the emitter resistance takes part of the drive. RE is 28.5 Ohm a unit of Nx = 1 (card), 3.57 Ohm for the eight in parallel, the same as the first block's two units of Nx = 4. The first block's runs measured 15.65 mS at 0.740 mA (schematic, typ), 21 mS per mA, about 0.59 of the ideal figure.
 
-gm_c at a held DC current falls as 1/V_T with temperature, so the DC current is set for 85 C at wcs. The ideal figure at 85 C is 36 x 300/358 = 30 mS per mA, and 0.59 of it is 17.8 mS per mA. The design target of 10.5 mS then needs 0.59 mA. The design holds 0.736 mA, 25 % above that, so that the extraction, the emitter wiring and the mismatch of the one replica unit keep gm_c above 10.5 mS. The p1db bench (a later issue) decides whether the current is lowered for IP1dB.
+gm_c at a held DC current falls as 1/V_T with temperature, so the DC current is set for 85 C at wcs. The ideal figure at 85 C is 36 x 300/358 = 30 mS per mA, and 0.59 of it is 17.8 mS per mA. The design target of 10.5 mS then needs 0.59 mA by this estimate, against the 0.5475 mA that the model sets below. The hand sizing held 0.736 mA.
+
+### 2.1 Sizing by the model
+For every fit, the sizing finds the LO-on DC current at which the refined gm_c meets that fit's target, and the largest of these is the design's, because the loop holds one DC current everywhere. The target is given in the bench's terms and raised into the model's by two measured figures (design review R16):
+- the refined model's excess over the extracted conv at equal DC current, 0.22 to 0.32 dB over the nine fits (CI on commit 45f6517, 2026-12-23 09:22 to 09:40, the block at 0.736 mA);
+- the gm_c that the npn13G2 wiring takes, which the extraction leaves out (pex:npn_wires in signoff/pending), 0.169 dB at wcs and 85 C with the high-end wiring estimate (tests/test_npn_wiring.py, 2026-12-23 10:01).
+
+In the bench's terms the target is 10.5 mS at every fit, and at typ and 27 C the largest of 11.5 mS and the yield margin 10 mS + 2.33 sigma, sigma 8.23 % of the mean from the 40 samples of the same CI run: 12.37 mS (R19).
+The table gives each fit as `make size` prints it (2026-12-23 10:05). Each fit's settled V_b is where the model carries the design's DC current, the loop's operating point; gm_c, G_c (the collector at the IF load's level, every capacitance at ifout) and the paper's IP1dB and IIP3 are taken there.
+
+| Fit | gm_c target, bench (mS) | gm_c target, refined (mS) | V_b at target, refined (mV) | DC at target, refined (mA) | settled V_b, refined (mV) | gm_c, refined (mS) | G_c, refined (dB) | peak I_C of one unit, refined (mA) | IP1dB, paper (mV) | IIP3, paper (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ_m40c | 10.500 | 11.000 | 588.5 | 0.3420 | 603.4 | 15.17 | 1.95 | 0.521 | 75.2 | 228.2 |
+| typ_27c | 12.373 | 13.020 | 545.6 | 0.5386 | 546.3 | 13.18 | 0.72 | 0.483 | 76.6 | 232.2 |
+| typ_85c | 10.500 | 11.091 | 490.3 | 0.5114 | 493.3 | 11.68 | -0.33 | 0.453 | 77.3 | 234.4 |
+| bcs_m40c | 10.500 | 11.023 | 579.2 | 0.3132 | 595.4 | 16.56 | 3.36 | 0.541 | 74.0 | 224.5 |
+| bcs_27c | 10.500 | 11.067 | 526.2 | 0.3994 | 537.3 | 14.11 | 1.96 | 0.497 | 75.9 | 230.1 |
+| bcs_85c | 10.500 | 11.085 | 478.0 | 0.4790 | 483.4 | 12.33 | 0.78 | 0.463 | 76.7 | 232.6 |
+| wcs_m40c | 10.500 | 10.982 | 599.8 | 0.3744 | 612.8 | 14.02 | 0.65 | 0.504 | 76.3 | 231.4 |
+| wcs_27c | 10.500 | 11.047 | 550.4 | 0.4639 | 557.1 | 12.39 | -0.44 | 0.470 | 78.0 | 236.5 |
+| wcs_85c (sets DC) | 10.500 | 11.106 | 505.4 | 0.5475 | 505.4 | 11.11 | -1.39 | 0.444 | 78.5 | 238.1 |
+
+The wcs fit at 85 C sets 0.5475 mA, so iref = 0.5475 / 8 = 68.4 uA. typ at 27 C needs 0.5386 mA and binds next. The peak collector current of one unit is at most 0.541 mA against the card's 3 mA, so the core stays at eight units. The paper's IP1dB holds V_b fixed and reads about 1.7 times the block's (design review R17); it bounds nothing until the p1db bench holds a refined one. `make size` regenerates designs/mixer.toml byte for byte (tests/test_size.py), and the whole sizing takes about 2.5 s on one core, of which drawing the block for its wiring takes about 1 s (`make bench-size`).
 
 ## 3. Bias loop
 ### 3.1 Why the replica sits on the LO-driven base
@@ -68,7 +90,7 @@ iref is the LO-on DC current over the mirror ratio: 0.736 mA / 8 = 92 uA. It is 
 nint sits at M1's gate-source voltage, 0.50 to 0.56 V with the LO on at 1.08 V, whatever V_b is. The source that feeds iref from vdd = 1.08 V therefore keeps about 0.5 V. The first block's nmos follower put its gate at V_b plus a V_GS, 1.055 V at -40 C. Q_rep's collector at 0.55 V stays out of saturation at the LO peak (V_b + A_L = 0.93 V at the coldest point, a base-collector forward voltage of 0.38 V at which the junction carries nothing that matters).
 
 ### 3.6 LO turn-on and settling (design review R10)
-Every bench starts from the LO-off operating point (no precharge, no uic), where the core already carries iref times the ratio. The benches ramp the LO amplitude from 0 over 20 ns (conv) or 40 ns (loop, for 10 pF), as an LO driver turns on, so that the loop can follow it instead of emptying C_INT at once. conv then settles until 96.9 ns and reads its three windows. Its post script voids a run whose V_b left to settle, its drift per ns times the loop_tau bound of 20 ns, exceeds 0.5 mV (bias_settled, design review R9). The loop bench measures that time constant as the envelope of V_b's settling, so that a settling which rings is not read at a zero crossing of its drift.
+Every bench starts from the LO-off operating point (no precharge, no uic), where the core already carries iref times the ratio. The benches ramp the LO amplitude from 0 over 20 ns (conv) or 40 ns (loop, for 10 pF), as an LO driver turns on, so that the loop can follow it instead of emptying C_INT at once. conv then settles until 126.9 ns and reads its three windows. It settled until 96.9 ns before the sizing lowered iref from 92 to 68.4 uA: C_INT then refills more slowly after the LO turns on, and at wcs and 85 C the run to 100 ns left 0.59 mV of V_b to settle (void), where the run to 130 ns leaves 0.18 mV. Its post script voids a run whose V_b left to settle, its drift per ns times the loop_tau bound of 20 ns, exceeds 0.5 mV (bias_settled, design review R9). The loop bench measures that time constant as the envelope of V_b's settling, so that a settling which rings is not read at a zero crossing of its drift.
 
 ### 3.7 Wiring of the unit devices (design review R11)
 The mirror matches currents near the LO peak, about 5 mA for 0.74 mA of DC current, so emitter resistance that the core has and the replica has not is magnified. Every unit, the replica included, has the same emitter strap: a Metal2 bar over its emitter with 33 Via2 up to the Metal3 vss plane, which runs straight down to the vss pin along the block's bottom edge.
