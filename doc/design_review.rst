@@ -19,6 +19,12 @@ The runs named in the rows are these.
        72ea704 with an empty HOME, 2026-12-23 07:51 to 08:03, on the block with the
        re-compensated loop (M2 and M3 of 5 um / 0.13 um, R_Z of 2.7 kOhm). Magic extraction with
        parasitics "rc", verdict SIGNOFF OPEN (ip1db and peak_error open, their benches not built)
+   * - sized run
+     - ``signoff run signoff/mixer.toml`` inside ``bash .ci/run`` on a fresh clone of commit
+       6dd5c9f with an empty HOME, 2026-12-23 10:19 to 10:34, on the block that `pickmixbias
+       size` wrote (0.5475 mA, iref 68.4 uA). Every row met, ip1db and peak_error open. Its
+       faults check stopped on a planted fault whose patch still held the hand design's lines
+       (mended in the next commit)
    * - crossing run
      - ``make crossings`` of 2026-12-23 09:12 to 09:17 on the same block, with the loop bench of R20 (docs/sizing.md, section 6.2)
    * - first loop's run
@@ -111,9 +117,10 @@ The runs named in the rows are these.
      - Budget counted in simulated ns of extracted netlist, with one extracted conv run timed
        before the counts were fixed (100 ns, 126 s of CPU time at 0.5 ps, 81 s at 1 ps).
      - docs/sizing.md, section 7: the counts, CPU-minutes and times of CI's runs, with the
-       loop_worst corner and the loop's temperature rows. CI on commit 45f6517 took 17 min 56 s
-       of wall time and 84 min of user CPU time on this machine's 8 cores, shared with two other
-       jobs; on 72ea704, alone and with 8 loop runs instead of 24, 12 min 33 s and 61 min.
+       loop_worst corner and the loop's temperature rows. CI on commit 6dd5c9f (the sized
+       block, conv at 130 ns) took 15 min 17 s of wall time and 85 min of user CPU time on this
+       machine's 8 cores; on 45f6517, shared with two other jobs, 17 min 56 s and 84 min; on
+       72ea704, alone and with 8 loop runs instead of 24, 12 min 33 s and 61 min.
    * - R9
      - The loop's stability depends on the capacitance at rfin, which is outside the block. At
        the loop's worst crossing (hbt bcs, res wcs, cap bcs, -40 C) the first loop overshot
@@ -128,10 +135,11 @@ The runs named in the rows are these.
        (74 to 83 degrees at 10 pF). The datasheet states 1 pF to 10 pF at rfin.
      - Rows loop_overshoot (<= 25 %) and loop_tau (<= 20 ns) at 1 pF and 10 pF at typ, bcs,
        wcs and loop_worst, and loop_overshoot_temp and loop_tau_temp at the same corners at -40
-       and 85 C. Read per LO period (R20), the extracted loop runs of 2026-12-23 09:02 give an
-       overshoot of 0.1 to 14.0 % (worst bcs, 10 pF, 85 C; loop_worst at 1 pF 13.5 %) and an
-       envelope of 0.48 to 13.8 ns; at the eight crossings of `make crossings` at most 14.0 %
-       (docs/sizing.md, sections 6.1 and 6.2). tests/test_benchpost.py holds the figures to
+       and 85 C. Read per LO period (R20), the extracted loop runs of 2026-12-23 09:02 on the
+       hand design gave an overshoot of 0.1 to 14.0 % (worst bcs, 10 pF, 85 C; loop_worst at
+       1 pF 13.5 %) and an envelope of 0.48 to 13.8 ns. On the sized block, whose lower iref
+       slows the loop, the sized run gives 0.1 to 16.1 % and 0.5 to 16.5 ns, worst at the same
+       point (docs/sizing.md, sections 6.1 and 6.2). tests/test_benchpost.py holds the figures to
        first- and second-order responses; tests/test_loop_bench.py holds the V_b step to two
        conv runs and the overshoot to a run at half the time step.
    * - R10
@@ -153,7 +161,7 @@ The runs named in the rows are these.
      - tests/test_npn_wiring.py: every unit's straps are identical; the conv bench on the
        schematic at wcs and 85 C bare, with the whole wiring estimate, and with 1 Ohm of
        core-only return (docs/sizing.md, section 3.7). Extracted run: mirror_ratio at most
-       0.84 %.
+       0.84 %; sized run: at most 1.13 %.
    * - R12
      - The next release's stacked cascode LNA keeps 0.21 V of V_CE at 27 C and 0.16 V at -40 C
        at 1.08 V, where fT is 1.3 to 2.6 times under the 0.8 V fit's.
@@ -244,7 +252,7 @@ The runs named in the rows are these.
        ngspice's own time points (the deck no longer linearizes; its time step stays at 2 ps),
        so a period's mean holds no LO beyond what the time step leaves. The post script checks
        that no step exceeds 2 ps and voids a run whose per-period V_b scatters more than 2 % of
-       the step over the 8 ns before it; the extracted runs scatter 0.40 to 0.77 %. A_L is
+       the step over the 8 ns before it; the extracted runs scatter 0.40 to 0.83 %. A_L is
        read by a least-squares fit to the samples, and the deck sets its source for 0.3 V at
        rfin at each csrc (the block's input acts as about 68 fF behind the DC block); the post
        script holds A_L to 0.3 V within 1 %, as conv does.
@@ -265,16 +273,16 @@ The runs named in the rows are these.
        0.5 mV.
      - tests/test_conv_bench.py: test_a_run_cut_short_is_refused,
        test_the_bench_window_agrees_with_the_settled_run. Extracted run: bias_settled at most
-       0.38 mV.
+       0.38 mV; sized run, settling to 126.9 ns: at most 0.15 mV (P13).
    * - C2
      - iref was not an output and could differ by corner, so every row could pass with a bias
        no chip gets.
      - medium
-     - iref is an output of the sizing (designs/mixer.toml, 92 uA, constant over temperature),
+     - iref is an output of the sizing (designs/mixer.toml, 68.4 uA, constant over temperature),
        written once to cells/mixer.bench.spice, which every bench reads at every corner,
        temperature and sample.
      - tests/test_cell.py (the cell refuses an iref that is not the DC current over the mirror
-       ratio). Extracted run: DC current over iref within 0.84 % of 8 everywhere.
+       ratio). Sized run: DC current over iref within 1.13 % of 8 everywhere.
    * - P1
      - signoff keeps a schematic name only for an npn13G2 alone on its nets, so the parallel
        core units are renamed in the extracted netlist.
@@ -360,7 +368,7 @@ The runs named in the rows are these.
        leaving the source that feeds iref no room at 1.08 V.
      - medium
      - The bias loop puts the iref port at M1's V_GS.
-     - Rows iref_headroom and iref_headroom_temp (>= 200 mV). Extracted run: at least 522 mV.
+     - Rows iref_headroom and iref_headroom_temp (>= 200 mV). Sized run: at least 525 mV.
    * - P9
      - M2 and M3 at 0.13 um are shorter than the gate contact, so the layout writer's gate strap
        left the contacts of the outer fingers outside the poly and Metal1 (Cnt.g, Cnt.h, M1.c,

@@ -42,42 +42,43 @@ tests/cases/model_fixture.toml is an own test fixture of the model's tests, not 
 Every figure names the model that made it: "refined" (gm_c = g1/2 along the periodic solution, the default) or "paper" (Eqs. 18 to 33).
 model, vb and map print no point past the card's valid range (3 mA x Nx of collector current at the LO peak, a V_BE of 0.96 V) or outside what the fit was made over (A_L of 0.134 to 0.4 V, the V_b of its waveform grid): model and vb exit 2 naming the limit, and map counts such points and leaves them out.
 G_c is taken with the whole IF load (R_IF against C_LO, the bench's 20 fF, the drawn wiring, and the core's collector-base and collector-substrate junctions at their levels), the collector at vdd less the DC current through R_IF.
-`make bench-model` (A_L from 0.05 to 0.5 V, V_b from 0.35 to 0.75 V, the test fixture; run 2026-12-23 00:32 on one core of this machine, otherwise idle) gives both models' 10,000 points in 1.17 s, of which the periodic solution that both share takes 1.15 s. The aim of well under a second for such a map is not met. One point takes about 0.1 s, and `pickmixbias vb` about 2 s.
+`make bench-model` (A_L from 0.05 to 0.5 V, V_b from 0.35 to 0.75 V, the test fixture; run 2026-12-23 10:44 on this machine, otherwise idle) flags 6890 of the 10,000 points as outside the card's or the fit's range in 1.1 s and solves the other 3110, the collector at the IF load's level, in 4.1 s. `make bench-size` (same run) takes 2.5 s for the whole sizing of nine fits, about 1 s of it drawing the block for its wiring, against 2.0 s for one `pickmixbias vb` inverse of one fit; the aim of well under a second is not met.
 
 ## The block
 `mixer` (ports rfin, ifout, iref, vdd, vss): eight unit npn13G2 (Nx = 1) as the core and a bias loop whose replica is one more unit with its base on rfin, the LO-driven node, so that the loop holds the core's LO-on DC current at iref times 8 from -40 to 85 C. The loop integrates on C_INT (cap_cmim) with a zero (rppd R_Z), drives vbias with an sg13_lv_nmos and sg13_lv_pmos push-pull stage, and feeds rfin through rppd R_B; an rppd IF load and a cap_cmim LO bypass complete the block. It is stable for 1 pF to 10 pF of source capacitance at rfin. The sizing and its reasons: docs/sizing.md. The design review, each finding with its test or run: doc/design_review.rst.
-Bias: feed iref = 92 uA (designs/mixer.toml, `[bias] iref_a`, constant over temperature), the same at every corner, from a source that can work with 0.5 V across it. The LO should turn on over some tens of ns (the benches ramp it over 20 ns), so that the loop tracks it.
+Bias: feed iref = 68.4 uA (designs/mixer.toml, `[bias] iref_a`, constant over temperature), the same at every corner, from a source that can work with 0.5 V across it. The LO should turn on over some tens of ns (the benches ramp it over 20 ns), so that the loop tracks it; the loop then settles within about 130 ns.
 
 ## Figures
-Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 92 uA at every corner and temperature (run: `signoff run signoff/mixer.toml` in `bash .ci/run` on a fresh clone of commit 72ea704, 2026-12-23 07:51 to 08:03, verdict SIGNOFF OPEN):
+Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 68.4 uA at every corner and temperature, the block as `pickmixbias size` wrote it (run: `signoff run signoff/mixer.toml` in `bash .ci/run` on a fresh clone of commit 6dd5c9f, 2026-12-23 10:19 to 10:34; every row met, ip1db and peak_error open; docs/sizing.md, section 6.1):
 
 | Corner | gm_c at -40 / 27 / 85 C (mS) | DC current, LO on, 27 C (mA) | G_c, 27 C (dB) | V_b, 27 C (mV) | iref headroom, worst (mV) |
 |---|---|---|---|---|---|
-| typ | 17.80 / 15.67 / 14.00 | 0.738 | 2.31 | 559.6 | 527 |
-| bcs | 19.68 / 16.99 / 14.98 | 0.741 | 3.66 | 549.6 | 530 |
-| wcs | 16.30 / 14.57 / 13.15 | 0.736 | 1.05 | 571.5 | 522 |
+| typ | 14.85 / 12.85 / 11.36 | 0.552 | 0.61 | 547.8 | 529 |
+| bcs | 16.21 / 13.76 / 12.02 | 0.553 | 1.85 | 538.4 | 532 |
+| wcs | 13.72 / 12.06 / 10.76 | 0.551 | -0.57 | 559.0 | 525 |
 
 The rows on the same run are in this table. loop_worst is the loop's worst crossing of the operating range (hbt bcs, res wcs, cap bcs, -40 C), kept as a corner in CI.
 
 | Row | Limit | Worst (where) | State |
 |---|---|---|---|
-| gmc | >= 10 mS | 14.57 mS (wcs) | met |
-| idc | <= 3 mA | 0.741 mA (bcs) | met |
-| yield, 40 samples at typ | >= 0.9 | 1.0 (gm_c 13.87 to 19.00 mS, mean 15.86, sigma 1.30) | met |
-| gmc_temp (own) | >= 10 mS at -40 and 85 C | 13.15 mS (wcs, 85 C) | met |
-| idc_temp (own) | <= 3 mA at -40 and 85 C | 0.742 mA (bcs, -40 C) | met |
-| iref_headroom, iref_headroom_temp (own) | >= 200 mV | 522 mV (wcs, 85 C) | met |
-| mirror_ratio, mirror_ratio_temp (own) | DC / iref within 10 % of 8 | 0.84 % (bcs, -40 C) | met |
-| loop_overshoot (own) | <= 25 % at 1 and 10 pF | 13.5 % (loop_worst, 1 pF) * | met |
-| loop_overshoot_temp (own) | <= 25 % at 1 and 10 pF, -40 and 85 C | 14.0 % (bcs, 10 pF, 85 C) * | met |
-| loop_tau, loop_tau_temp (own) | <= 20 ns | 12.2 ns (typ, 10 pF); 13.8 ns (bcs, 10 pF, 85 C) * | met |
-| bias_settled (own) | <= 0.5 mV | 0.38 mV (wcs) | met |
+| gmc | >= 10 mS | 12.06 mS (wcs) | met |
+| idc | <= 3 mA | 0.553 mA (bcs) | met |
+| yield, 40 samples at typ | >= 0.9 | 1.0 (gm_c 11.28 to 15.74 mS, mean 13.02, sigma 1.13) | met |
+| gmc_temp (own) | >= 10 mS at -40 and 85 C | 10.76 mS (wcs, 85 C) | met |
+| idc_temp (own) | <= 3 mA at -40 and 85 C | 0.554 mA (bcs, -40 C) | met |
+| iref_headroom, iref_headroom_temp (own) | >= 200 mV | 525 mV (wcs, 85 C) | met |
+| mirror_ratio, mirror_ratio_temp (own) | DC / iref within 10 % of 8 | 1.1 % (bcs, -40 C) | met |
+| loop_overshoot (own) | <= 25 % at 1 and 10 pF | 14.6 % (bcs, 10 pF) | met |
+| loop_overshoot_temp (own) | <= 25 % at 1 and 10 pF, -40 and 85 C | 16.1 % (bcs, 10 pF, 85 C) | met |
+| loop_tau, loop_tau_temp (own) | <= 20 ns | 13.9 ns (bcs, 10 pF); 16.5 ns (bcs, 10 pF, 85 C) | met |
+| bias_settled (own) | <= 0.5 mV | 0.15 mV (wcs) | met |
 | ip1db | >= 20 mV | not measured: the p1db bench is not built | open |
 | peak_error | <= 2 dB | not measured: the peak bench is not built | open |
 
-\* The loop rows read V_b per LO period (design review R20): `signoff sim signoff/mixer.toml loop --samples 0` on the extracted netlist, 2026-12-23 09:02, with this bench (docs/sizing.md, section 6.1). The 1 ns mean that the run of 72ea704 used read 12.6 % and 7.9 % at loop_worst, 1 pF.
+The loop rows read V_b per LO period (design review R20).
+The design targets of the sizing are met with 2.5 % to spare at wcs and 85 C (10.76 against 10.5 mS; 10.57 mS with the npn13G2 wiring estimate), and the typ figure of 12.85 mS is over 10 mS + 2.33 sigma of the samples (12.63 mS).
 
 Block area 6968 um^2 (91.44 um x 76.20 um), most of it the 8.4 pF of C_INT. DRC, LVS, extraction, LEF, rebuilt views and the five planted faults pass in that run.
-At the eight crossings of the operating range (`make crossings`, 2026-12-23 09:12 to 09:17) every row is met: gm_c at least 13.17 mS, loop overshoot at most 14.0 %, envelope at most 14.5 ns (docs/sizing.md, section 6.2).
-The extraction has no resistance in the npn13G2 wiring (a 'tool:' row in signoff/pending). The own estimate of the straps and buses stands in: 2.1 % of gm_c at wcs and 85 C (docs/sizing.md, section 3.7).
+At the eight crossings of the operating range (`make crossings`, 2026-12-23 10:40 to 10:47, the sized block) every row is met: gm_c at least 10.76 mS, loop overshoot at most 16.1 %, envelope at most 17.2 ns (docs/sizing.md, section 6.2).
+The extraction has no resistance in the npn13G2 wiring (a 'tool:' row in signoff/pending). The own estimate of the straps and buses stands in: 1.9 % of gm_c at wcs and 85 C on the sized block (10.78 to 10.57 mS, schematic), a share that the sizing's target holds.
 Only a last line SIGNOFF PASS is signed off; signoff/pending lists what is not met or not built.

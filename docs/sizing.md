@@ -84,7 +84,7 @@ An LO-off loop-gain analysis (the loop broken at M1's gate, on the schematic, an
 | wcs (85 C) | 1 pF | 266 / 316 | 53.7 / 80.1 |
 
 ### 3.4 iref, an output of the sizing
-iref is the LO-on DC current over the mirror ratio: 0.736 mA / 8 = 92 uA. It is one value at every corner, temperature and sample, and its temperature law is constant. designs/mixer.toml states both, the cell refuses an iref that is not i_dc_a over the ratio within 0.1 %, and `pickmixbias emit` writes it to cells/mixer.bench.spice, which every bench reads.
+iref is the LO-on DC current over the mirror ratio: 0.5475 mA / 8 = 68.4 uA (section 2.1; the hand sizing had 0.736 mA and 92 uA). It is one value at every corner, temperature and sample, and its temperature law is constant. designs/mixer.toml states both, the cell refuses an iref that is not i_dc_a over the ratio within 0.1 %, and `pickmixbias emit` writes it to cells/mixer.bench.spice, which every bench reads.
 
 ### 3.5 Headroom
 nint sits at M1's gate-source voltage, 0.50 to 0.56 V with the LO on at 1.08 V, whatever V_b is. The source that feeds iref from vdd = 1.08 V therefore keeps about 0.5 V. The first block's nmos follower put its gate at V_b plus a V_GS, 1.055 V at -40 C. Q_rep's collector at 0.55 V stays out of saturation at the LO peak (V_b + A_L = 0.93 V at the coldest point, a base-collector forward voltage of 0.38 V at which the junction carries nothing that matters).
@@ -93,7 +93,7 @@ nint sits at M1's gate-source voltage, 0.50 to 0.56 V with the LO on at 1.08 V, 
 Every bench starts from the LO-off operating point (no precharge, no uic), where the core already carries iref times the ratio. The benches ramp the LO amplitude from 0 over 20 ns (conv) or 40 ns (loop, for 10 pF), as an LO driver turns on, so that the loop can follow it instead of emptying C_INT at once. conv then settles until 126.9 ns and reads its three windows. It settled until 96.9 ns before the sizing lowered iref from 92 to 68.4 uA: C_INT then refills more slowly after the LO turns on, and at wcs and 85 C the run to 100 ns left 0.59 mV of V_b to settle (void), where the run to 130 ns leaves 0.18 mV. Its post script voids a run whose V_b left to settle, its drift per ns times the loop_tau bound of 20 ns, exceeds 0.5 mV (bias_settled, design review R9). The loop bench measures that time constant as the envelope of V_b's settling, so that a settling which rings is not read at a zero crossing of its drift.
 
 ### 3.7 Wiring of the unit devices (design review R11)
-The mirror matches currents near the LO peak, about 5 mA for 0.74 mA of DC current, so emitter resistance that the core has and the replica has not is magnified. Every unit, the replica included, has the same emitter strap: a Metal2 bar over its emitter with 33 Via2 up to the Metal3 vss plane, which runs straight down to the vss pin along the block's bottom edge.
+The mirror matches currents near the LO peak, about 4 mA for 0.55 mA of DC current, so emitter resistance that the core has and the replica has not is magnified. Every unit, the replica included, has the same emitter strap: a Metal2 bar over its emitter with 33 Via2 up to the Metal3 vss plane, which runs straight down to the vss pin along the block's bottom edge.
 Magic extracts no resistance in the wires to an npn13G2 (pex:npn_wires in signoff/pending), so pickmixbias.wiring estimates it from the drawn layout with the sheet and via resistances of the kit's Magic extraction file. The estimate covers each unit's emitter (Via2 array, the strap's spread, and the plane in one column of the unit's pitch), its base and collector straps (the Via1 array on each of the PCell's Metal1 bars), and the Metal2 rfin, ifout and iref buses between units. The PCell's own Metal1, contacts and emitter Via1 are not in it, and neither is the Metal4 plate on the vss plane, which makes the plane's share pessimistic.
 The estimate's values are in the next table, typical and high-end sections of the extraction file. Each is held to a hand calculation from the drawn geometry in tests/test_npn_wiring.py.
 
@@ -105,18 +105,18 @@ The estimate's values are in the next table, typical and high-end sections of th
 | rfin bus, between neighbouring units (6.70 um of a 1.48 um bus) | 0.398 | 0.466 |
 | ifout bus, last core unit to the ifout island (16.32 um) | 0.970 | 1.136 |
 
-The conv bench runs on the schematic at wcs and 85 C with the high-end values inserted, without them, and in the case of design review R11 (1 Ohm of common return that the core has and the replica has not). The run of 2026-12-23 07:47 (tests/test_npn_wiring.py) gave these figures.
+The conv bench runs on the schematic at wcs and 85 C with the high-end values inserted, without them, and in the case of design review R11 (1 Ohm of common return that the core has and the replica has not). The run of 2026-12-23 10:03 on the sized block (tests/test_npn_wiring.py) gave these figures.
 
 | Netlist | gm_c (mS) | DC current (mA) | DC over iref |
 |---|---|---|---|
-| Bare | 13.17 | 0.738 | 8.02 |
-| Whole wiring estimate, high-end | 12.89 | 0.732 | 7.96 |
-| 1 Ohm of core-only return (R11) | 11.98 | 0.694 | 7.55 |
+| Bare | 10.779 | 0.5522 | 8.069 |
+| Whole wiring estimate, high-end | 10.570 | 0.5482 | 8.010 |
+| 1 Ohm of core-only return (R11) | 9.920 | 0.5244 | 7.663 |
 
-The wiring costs 2.1 % of gm_c, most of it in the base path, and moves DC over iref by 0.8 %. The replica sits nearest the rfin pin on the base bus, so the core units see slightly more of the LO drop along it. The 4 Via1 on each of the PCell's 0.24 um base and collector bars are the largest part, 5 Ohm a unit at high-end values against 0.67 Ohm for the emitter.
+The wiring costs 1.9 % of gm_c, most of it in the base path, and moves DC over iref by 0.7 %. The replica sits nearest the rfin pin on the base bus, so the core units see slightly more of the LO drop along it. The 4 Via1 on each of the PCell's 0.24 um base and collector bars are the largest part, 5 Ohm a unit at high-end values against 0.67 Ohm for the emitter. The sizing's target holds this share (section 2.1): on the hand design at 0.736 mA the same runs gave 13.17 and 12.89 mS (2.1 %, 2026-12-23 07:47).
 
 ## 4. IF port
-- R_IF = rppd 3 um x 3.4 um, 0.32 kOhm at typ; at 0.74 mA the collector sits at 1.08 - 0.24 = 0.84 V.
+- R_IF = rppd 3 um x 3.4 um, 0.32 kOhm at typ; at 0.55 mA the collector sits at 1.08 - 0.17 = 0.91 V.
 - C_LO = cap_cmim 14 um x 14 um, 0.30 pF: 26 Ohm at 21 GHz.
 - Headroom: the collector stays above V_b + A_L - 0.4 V = 0.53 V at the coldest point, with 0.3 V to spare.
 
@@ -131,55 +131,62 @@ The cell description refuses a design past each of these limits. The values are 
 
 ## 6. Check by simulation
 ### 6.1 Extracted, at the corners of CI
-The figures below come from `signoff run signoff/mixer.toml` as `bash .ci/run` ran it on a fresh clone of commit 72ea704 (2026-12-23 07:51 to 08:03, Magic extraction with parasitics "rc", verdict SIGNOFF OPEN). The conv bench gave these figures. loop_worst is the loop's worst crossing (hbt bcs, res wcs, cap bcs), which CI runs as a corner of its own at -40 C and, for the temperature rows, at 85 C.
+The figures below come from `signoff run signoff/mixer.toml` as `bash .ci/run` ran it on a fresh clone of commit 6dd5c9f (2026-12-23 10:19 to 10:34, Magic extraction with parasitics "rc"), on the block that `pickmixbias size` wrote (0.5475 mA). Every row of the specification and every own row was met there, and ip1db and peak_error were open (their benches are not built). That run's faults check stopped on a planted fault whose patch still held the hand design's lines; the patch was mended in the next commit, which changes no figure below. The conv bench gave these figures. loop_worst is the loop's worst crossing (hbt bcs, res wcs, cap bcs), which CI runs as a corner of its own at -40 C and, for the temperature rows, at 85 C.
 
 | Corner | Temperature | gm_c (mS) | DC current (mA) | DC / iref | G_c (dB) | V_b (mV) | LO-on base current (uA) | iref headroom (mV) | V_b left to settle (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | -40 C | 17.80 | 0.739 | 8.04 | 3.42 | 615.2 | 0.58 | 579 | 0.24 |
-| typ | 27 C | 15.67 | 0.738 | 8.02 | 2.31 | 559.6 | 1.10 | 554 | 0.30 |
-| typ | 85 C | 14.00 | 0.737 | 8.01 | 1.32 | 507.8 | 1.56 | 527 | 0.37 |
-| bcs | -40 C | 19.68 | 0.742 | 8.07 | 4.95 | 606.0 | 0.32 | 580 | 0.16 |
-| bcs | 27 C | 16.99 | 0.741 | 8.05 | 3.66 | 549.6 | 0.60 | 556 | 0.19 |
-| bcs | 85 C | 14.98 | 0.740 | 8.04 | 2.57 | 497.0 | 0.84 | 530 | 0.23 |
-| wcs | -40 C | 16.30 | 0.737 | 8.01 | 2.03 | 625.8 | 1.02 | 577 | 0.31 |
-| wcs | 27 C | 14.57 | 0.736 | 8.00 | 1.05 | 571.5 | 1.94 | 551 | 0.38 |
-| wcs | 85 C | 13.15 | 0.734 | 7.98 | 0.14 | 521.0 | 2.77 | 522 | 0.45 |
-| loop_worst | -40 C | 19.63 | 0.739 | 8.04 | 5.05 | 605.9 | 0.32 | 580 | 0.20 |
-| loop_worst | 85 C | 14.93 | 0.737 | 8.01 | 2.66 | 496.8 | 0.84 | 530 | 0.31 |
+| typ | -40 C | 14.85 | 0.553 | 8.08 | 1.86 | 604.8 | 0.43 | 579 | 0.07 |
+| typ | 27 C | 12.85 | 0.552 | 8.06 | 0.61 | 547.8 | 0.80 | 556 | 0.09 |
+| typ | 85 C | 11.36 | 0.551 | 8.05 | -0.47 | 494.7 | 1.14 | 529 | 0.11 |
+| bcs | -40 C | 16.21 | 0.554 | 8.09 | 3.27 | 596.4 | 0.23 | 580 | 0.03 |
+| bcs | 27 C | 13.76 | 0.553 | 8.08 | 1.85 | 538.4 | 0.43 | 557 | 0.04 |
+| bcs | 85 C | 12.02 | 0.552 | 8.07 | 0.66 | 484.4 | 0.61 | 532 | 0.04 |
+| wcs | -40 C | 13.72 | 0.551 | 8.06 | 0.55 | 614.6 | 0.75 | 578 | 0.12 |
+| wcs | 27 C | 12.06 | 0.551 | 8.05 | -0.57 | 559.0 | 1.42 | 553 | 0.15 |
+| wcs | 85 C | 10.76 | 0.550 | 8.03 | -1.57 | 507.2 | 2.02 | 525 | 0.18 |
+| loop_worst | -40 C | 16.19 | 0.553 | 8.07 | 3.38 | 596.3 | 0.23 | 580 | 0.06 |
+| loop_worst | 85 C | 12.00 | 0.551 | 8.05 | 0.77 | 484.3 | 0.61 | 532 | 0.09 |
 
-The 40 mismatch samples at typ gave gm_c from 13.87 to 19.00 mS (mean 15.86, sigma 1.30 mS), so the yield row reads 1.0. The DC current spread from 0.614 to 0.967 mA, because one replica unit carries the mirror's whole mismatch.
-Margins against the design targets are 13.15 mS at wcs and 85 C against 10.5 mS (+25 %), and 0.742 mA of DC current at its highest against 2.5 mA.
-Note that the V_b left to settle reaches 0.45 mV at wcs and 85 C, where the post script voids a run at 0.5 mV. The row bias_settled holds it at the corners' own temperature, where it is at most 0.38 mV.
-The loop bench, read per LO period (design review R20), gave these figures on the extracted netlist in `signoff sim signoff/mixer.toml loop --samples 0` of 2026-12-23 09:02, with the bench and rows of this commit (loop_overshoot and loop_tau at the corners' own temperature, loop_overshoot_temp and loop_tau_temp at -40 and 85 C; CI runs the same 24 runs, with loop_worst at -40 C twice). The last column is the scatter of V_b per LO period over the 8 ns before the step, which the post script holds under 2 % of the step.
+The 40 mismatch samples at typ gave gm_c from 11.28 to 15.74 mS (mean 13.02, sigma 1.129 mS, 8.67 % of the mean), so the yield row reads 1.0. 10 mS + 2.33 sigma is 12.63 mS, under the typ figure of 12.85 mS. The DC current spread from 0.459 to 0.724 mA, because one replica unit carries the mirror's whole mismatch.
+Margins against the design targets are 10.76 mS at wcs and 85 C against 10.5 mS (+2.5 %, 10.57 mS with the wiring estimate), and 0.554 mA of DC current at its highest against 2.5 mA. The V_b left to settle is at most 0.18 mV.
+The model's settled V_b (section 2.1) stands 1.0 to 1.9 mV under conv's at each of the nine corners and temperatures, against the aim of 10 mV, as the next table gives.
+
+| Corner | V_b at -40 C, model / conv (mV) | V_b at 27 C, model / conv (mV) | V_b at 85 C, model / conv (mV) |
+|---|---|---|---|
+| typ | 603.4 / 604.8 | 546.3 / 547.8 | 493.3 / 494.7 |
+| bcs | 595.4 / 596.4 | 537.3 / 538.4 | 483.4 / 484.4 |
+| wcs | 612.8 / 614.6 | 557.1 / 559.0 | 505.4 / 507.2 |
+
+The loop bench, read per LO period (design review R20), gave these figures on the same run. The last column is the scatter of V_b per LO period over the 8 ns before the step, which the post script holds under 2 % of the step.
 
 | Corner | Temperature | Source capacitance | A_L at rfin (mV) | V_b step (mV) | Overshoot (%) | Settling to 5 % (ns) | Envelope time constant (ns) | Scatter (% of step) |
 |---|---|---|---|---|---|---|---|---|
-| typ | -40 C | 1 pF | 300.0 | 1.88 | 7.2 | 1.4 | 0.8 | 0.66 |
-| typ | -40 C | 10 pF | 300.0 | 1.94 | 7.6 | 27.5 | 11.1 | 0.57 |
-| typ | 27 C | 1 pF | 299.9 | 2.11 | 3.0 | 0.9 | 0.5 | 0.59 |
-| typ | 27 C | 10 pF | 300.0 | 2.17 | 8.4 | 33.0 | 12.2 | 0.51 |
-| typ | 85 C | 1 pF | 299.8 | 2.34 | 0.6 | 1.3 | 0.6 | 0.50 |
-| typ | 85 C | 10 pF | 300.0 | 2.38 | 9.4 | 38.8 | 13.6 | 0.46 |
-| bcs | -40 C | 1 pF | 301.4 | 1.71 | 7.1 | 1.5 | 2.2 | 0.77 |
-| bcs | -40 C | 10 pF | 300.1 | 1.70 | 11.5 | 30.8 | 11.0 | 0.66 |
-| bcs | 27 C | 1 pF | 301.3 | 1.96 | 3.5 | 0.9 | 1.3 | 0.71 |
-| bcs | 27 C | 10 pF | 300.1 | 1.94 | 12.7 | 35.8 | 12.2 | 0.57 |
-| bcs | 85 C | 1 pF | 301.2 | 2.20 | 1.8 | 1.3 | 0.6 | 0.52 |
-| bcs | 85 C | 10 pF | 300.1 | 2.16 | 14.0 | 41.3 | 13.8 | 0.51 |
-| wcs | -40 C | 1 pF | 298.6 | 2.03 | 7.0 | 1.4 | 0.5 | 0.60 |
-| wcs | -40 C | 10 pF | 299.9 | 2.24 | 2.6 | 9.3 | 7.3 | 0.49 |
-| wcs | 27 C | 1 pF | 298.5 | 2.24 | 2.6 | 0.9 | 0.5 | 0.61 |
-| wcs | 27 C | 10 pF | 299.8 | 2.49 | 2.8 | 11.0 | 8.8 | 0.44 |
-| wcs | 85 C | 1 pF | 298.4 | 2.46 | 0.1 | 1.2 | 0.6 | 0.48 |
-| wcs | 85 C | 10 pF | 299.8 | 2.76 | 3.2 | 13.0 | 10.6 | 0.40 |
-| loop_worst | -40 C | 1 pF | 301.5 | 1.71 | 13.5 | 1.4 | 1.2 | 0.77 |
-| loop_worst | -40 C | 10 pF | 300.2 | 1.76 | 6.9 | 22.8 | 9.9 | 0.63 |
-| loop_worst | 85 C | 1 pF | 301.4 | 2.20 | 3.5 | 1.0 | 0.6 | 0.53 |
-| loop_worst | 85 C | 10 pF | 300.1 | 2.25 | 9.1 | 35.1 | 12.7 | 0.49 |
+| typ | -40 C | 1 pF | 300.1 | 1.69 | 3.9 | 0.9 | 0.5 | 0.74 |
+| typ | -40 C | 10 pF | 300.0 | 1.75 | 8.8 | 33.3 | 12.3 | 0.63 |
+| typ | 27 C | 1 pF | 300.0 | 1.94 | 1.1 | 1.2 | 0.6 | 0.63 |
+| typ | 27 C | 10 pF | 300.0 | 1.97 | 10.3 | 40.0 | 13.7 | 0.57 |
+| typ | 85 C | 1 pF | 300.0 | 2.17 | 0.2 | 1.6 | 0.8 | 0.54 |
+| typ | 85 C | 10 pF | 300.0 | 2.13 | 12.4 | 47.3 | 15.8 | 0.52 |
+| bcs | -40 C | 1 pF | 301.5 | 1.56 | 4.2 | 0.9 | 1.7 | 0.81 |
+| bcs | -40 C | 10 pF | 300.2 | 1.54 | 13.0 | 35.5 | 12.1 | 0.72 |
+| bcs | 27 C | 1 pF | 301.4 | 1.82 | 2.2 | 1.2 | 1.0 | 0.74 |
+| bcs | 27 C | 10 pF | 300.1 | 1.78 | 14.6 | 41.3 | 13.9 | 0.63 |
+| bcs | 85 C | 1 pF | 301.4 | 2.06 | 1.5 | 1.7 | 0.8 | 0.56 |
+| bcs | 85 C | 10 pF | 300.1 | 1.97 | 16.1 | 47.8 | 16.5 | 0.83 |
+| wcs | -40 C | 1 pF | 298.7 | 1.81 | 3.9 | 0.9 | 0.5 | 0.73 |
+| wcs | -40 C | 10 pF | 299.9 | 2.05 | 3.0 | 10.9 | 9.0 | 0.54 |
+| wcs | 27 C | 1 pF | 298.6 | 2.04 | 0.5 | 1.2 | 0.6 | 0.61 |
+| wcs | 27 C | 10 pF | 299.9 | 2.31 | 3.9 | 12.7 | 11.4 | 0.48 |
+| wcs | 85 C | 1 pF | 298.6 | 2.26 | 0.1 | 1.6 | 0.7 | 0.50 |
+| wcs | 85 C | 10 pF | 299.9 | 2.55 | 5.0 | 30.8 | 13.5 | 0.43 |
+| loop_worst | -40 C | 1 pF | 301.6 | 1.56 | 8.6 | 1.5 | 0.5 | 0.82 |
+| loop_worst | -40 C | 10 pF | 300.2 | 1.61 | 7.9 | 28.3 | 11.1 | 0.69 |
+| loop_worst | 85 C | 1 pF | 301.5 | 2.06 | 1.2 | 1.3 | 0.7 | 0.56 |
+| loop_worst | 85 C | 10 pF | 300.2 | 2.07 | 11.6 | 43.1 | 14.5 | 0.53 |
 
-The worst overshoot is 14.0 % (bcs, 10 pF, 85 C) against the 25 % of loop_overshoot, and the slowest envelope 13.8 ns at the same point against the 20 ns of loop_tau. At the loop's worst crossing at 1 pF the overshoot is 13.5 %.
-Read as a 1 ns moving mean, as the bench did before, the extracted run of 72ea704 gave 1.7 to 12.6 %, 7.9 % at loop_worst and 1 pF; the per-period reading gives 13.5 % there. The same loop_worst step, run with the time step held at 2, 1 and 0.5 ps (the source then still at 0.305 V, A_L 287 mV; exploratory runs of 2026-12-23 08:58 on the extracted netlist), read 13.49, 13.61 and 13.56 %, and their per-period scatter before the step was 0.65, 0.35 and 0.15 % of the step. tests/test_loop_bench.py holds the deck's 2 ps against 1 ps at bcs and 1 pF on the schematic.
-The deck sets its LO source for A_L = 0.3 V at rfin at each csrc: the block's input acts as about 68 fF behind the DC block (0.305 V gave 287 mV at 1 pF at loop_worst, read by the least-squares fit). A_L then stays within 0.6 % of 0.3 V at every point above.
+The worst overshoot is 16.1 % (bcs, 10 pF, 85 C) against the 25 % of loop_overshoot, and the slowest envelope 16.5 ns at the same point against the 20 ns of loop_tau. The lower iref of the sized block slows the loop: the same point read 14.0 % and 13.8 ns at 92 uA (`signoff sim signoff/mixer.toml loop --samples 0`, 2026-12-23 09:02, on the hand design).
+The deck sets its LO source for A_L = 0.3 V at rfin at each csrc: the block's input acts as about 68 fF behind the DC block (0.305 V gave 287 mV at 1 pF at loop_worst on the hand design, read by the least-squares fit). A_L stays within 0.6 % of 0.3 V at every point above.
+At the loop's worst crossing at 1 pF on the hand design, the step run with the time step held at 2, 1 and 0.5 ps (source then at 0.305 V, A_L 287 mV; exploratory runs of 2026-12-23 08:58 on the extracted netlist) read 13.49, 13.61 and 13.56 %, with a per-period scatter before the step of 0.65, 0.35 and 0.15 % of the step. tests/test_loop_bench.py holds the deck's 2 ps against 1 ps at bcs and 1 pF on the schematic. Read as a 1 ns moving mean, as the bench did before R20, the hand design's extracted run of 72ea704 gave 7.9 % at that point where the per-period reading gives 13.5 %.
 
 ### 6.2 Crossings of the operating range
 `make crossings` runs conv and the loop bench once at each crossing of the operating range on the extracted netlist (signoff/crossings.toml, which includes signoff/mixer.toml and through it the locked limits). It is not part of CI. The crossings are numbered as in this table.
@@ -195,61 +202,64 @@ The deck sets its LO source for A_L = 0.3 V at rfin at each csrc: the block's in
 | 7 | wcs | bcs | bcs | 85 C | 1.08 V |
 | 8 | bcs | wcs | bcs | -40 C | 1.08 V |
 
-The run of 2026-12-23 09:12 to 09:17, on the bench of design review R20, gave every figure that conv prints at each crossing, as below. conv is unchanged by R20, and its figures equal those of the first run of the re-compensated block (07:39).
+The run of 2026-12-23 10:40 to 10:47, on the sized block (0.5475 mA) with the loop bench of design review R20 and conv settling to 126.9 ns, gave every figure that conv prints at each crossing, as below.
 
 | Figure | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| gmc_ms | 16.3 | 16.35 | 14.98 | 19.64 | 14.93 | 16.31 | 13.17 | 19.63 |
-| gmc_supply_ms | 14.74 | 15 | 13.43 | 17.92 | 13.57 | 14.52 | 11.68 | 17.57 |
-| icc_ma | 0.7369 | 0.7404 | 0.7397 | 0.7374 | 0.734 | 0.7412 | 0.7392 | 0.7394 |
-| gc_db | 2.032 | 2.075 | 2.569 | 3.737 | 1.337 | 3.223 | 1.355 | 5.047 |
+| gmc_ms | 13.72 | 13.75 | 12.02 | 16.21 | 12 | 13.72 | 10.76 | 16.19 |
+| gmc_supply_ms | 13.87 | 13.9 | 12.14 | 16.35 | 12.1 | 13.89 | 10.89 | 16.35 |
+| c_ifout_ff | 404 | 403.6 | 340.4 | 399.4 | 399.2 | 345.1 | 344.9 | 340.6 |
+| loop_if_ua | 0.9158 | 1.305 | 0.7484 | 1.081 | 0.7507 | 0.9155 | 0.6758 | 1.089 |
+| icc_ma | 0.5514 | 0.5527 | 0.5521 | 0.5519 | 0.5498 | 0.553 | 0.5519 | 0.5526 |
+| gc_db | 0.5533 | 0.5782 | 0.6643 | 2.078 | -0.5401 | 1.727 | -0.3831 | 3.38 |
 | gmc_pass | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| al_mv | 299 | 299.1 | 299.7 | 299.8 | 299.8 | 299 | 299 | 299.8 |
-| ar_mv | 1.978 | 1.978 | 1.982 | 1.982 | 1.982 | 1.978 | 1.977 | 1.983 |
-| ipk_ma | 5.175 | 5.197 | 4.888 | 5.657 | 4.863 | 5.19 | 4.585 | 5.66 |
-| vb_mv | 625.8 | 625.8 | 497 | 605.8 | 496.6 | 626.1 | 521.4 | 605.9 |
-| ib_ua | 1.024 | 1.029 | 0.8448 | 0.3149 | 0.8384 | 1.03 | 2.786 | 0.3155 |
-| vb_shift_mv | 233.1 | 233 | 224 | 240.7 | 224.4 | 232.8 | 217.9 | 240.5 |
-| vb_residual_mv | 0.3145 | 0.1879 | 0.2311 | 0.2764 | 0.4099 | 0.1786 | 0.2651 | 0.2045 |
-| drift_pct | 0.03876 | 0.02319 | 0.02663 | 0.04018 | 0.0466 | 0.02229 | 0.02715 | 0.02995 |
-| iref_headroom_mv | 576.8 | 627 | 530.4 | 580.1 | 530.3 | 576.8 | 522.2 | 580.1 |
-| dc_over_iref | 8.01 | 8.048 | 8.04 | 8.016 | 7.978 | 8.057 | 8.035 | 8.037 |
-| ratio_error_pct | 0.1234 | 0.5972 | 0.4977 | 0.1962 | 0.2765 | 0.7089 | 0.4345 | 0.4645 |
+| al_mv | 299.1 | 299.1 | 299.8 | 299.8 | 299.8 | 299.1 | 299 | 299.8 |
+| ar_mv | 1.978 | 1.978 | 1.983 | 1.983 | 1.983 | 1.978 | 1.978 | 1.983 |
+| ipk_ma | 4.094 | 4.103 | 3.771 | 4.434 | 3.762 | 4.096 | 3.568 | 4.432 |
+| vb_mv | 614.6 | 614.5 | 484.4 | 596.2 | 484.2 | 614.7 | 507.4 | 596.3 |
+| ib_ua | 0.7503 | 0.7519 | 0.6143 | 0.2299 | 0.6121 | 0.7522 | 2.031 | 0.2301 |
+| vb_shift_mv | 237.3 | 237.3 | 226.6 | 243.6 | 226.8 | 237.1 | 221.5 | 243.5 |
+| vb_residual_mv | 0.1213 | 0.07465 | 0.04268 | 0.09579 | 0.166 | 0.0359 | 0.04979 | 0.06013 |
+| drift_pct | 0.0167 | 0.01031 | 0.005284 | 0.01537 | 0.02015 | 0.005103 | 0.005565 | 0.009827 |
+| iref_headroom_mv | 577.8 | 627.9 | 532.2 | 580.5 | 532 | 577.8 | 525.6 | 580.5 |
+| dc_over_iref | 8.058 | 8.076 | 8.067 | 8.064 | 8.034 | 8.081 | 8.065 | 8.074 |
+| ratio_error_pct | 0.7202 | 0.952 | 0.8366 | 0.802 | 0.4221 | 1.01 | 0.8087 | 0.9286 |
 
 The loop bench, reading V_b per LO period, gave these figures on the same run. The last column is the scatter of V_b per LO period before the step, in % of the step.
 
 | Crossing | Source capacitance | V_b step (mV) | Overshoot (%) | Settling to 5 % (ns) | Envelope time constant (ns) | A_L at rfin (mV) | Scatter (%) |
 |---|---|---|---|---|---|---|---|
-| 1 | 1 pF | 2.03 | 7.0 | 1.4 | 0.5 | 298.6 | 0.60 |
-| 1 | 10 pF | 2.24 | 2.6 | 9.3 | 7.3 | 299.9 | 0.49 |
-| 2 | 1 pF | 2.02 | 13.8 | 1.2 | 0.5 | 298.7 | 0.60 |
-| 2 | 10 pF | 2.17 | 1.5 | 6.9 | 2.6 | 299.9 | 0.51 |
-| 3 | 1 pF | 2.20 | 1.8 | 1.3 | 0.6 | 301.2 | 0.52 |
-| 3 | 10 pF | 2.16 | 14.0 | 41.3 | 13.8 | 300.1 | 0.51 |
-| 4 | 1 pF | 1.71 | 13.2 | 1.4 | 0.9 | 301.5 | 0.77 |
-| 4 | 10 pF | 1.89 | 1.7 | 8.2 | 3.1 | 300.2 | 0.59 |
-| 5 | 1 pF | 2.20 | 3.2 | 1.0 | 0.6 | 301.4 | 0.53 |
-| 5 | 10 pF | 2.45 | 3.7 | 11.4 | 10.4 | 300.1 | 0.45 |
-| 6 | 1 pF | 2.03 | 3.4 | 0.9 | 0.7 | 298.5 | 0.62 |
-| 6 | 10 pF | 2.02 | 12.2 | 34.5 | 11.9 | 299.8 | 0.55 |
-| 7 | 1 pF | 2.46 | 0.1 | 1.6 | 0.7 | 298.3 | 0.48 |
-| 7 | 10 pF | 2.41 | 13.2 | 43.3 | 14.5 | 299.8 | 0.46 |
-| 8 | 1 pF | 1.71 | 13.5 | 1.4 | 1.2 | 301.5 | 0.77 |
-| 8 | 10 pF | 1.76 | 6.9 | 22.8 | 9.9 | 300.2 | 0.63 |
+| 1 | 1 pF | 1.81 | 3.9 | 0.9 | 0.5 | 298.7 | 0.73 |
+| 1 | 10 pF | 2.05 | 3.0 | 10.9 | 9.0 | 299.9 | 0.54 |
+| 2 | 1 pF | 1.80 | 9.4 | 1.3 | 0.5 | 298.8 | 0.74 |
+| 2 | 10 pF | 1.99 | 1.3 | 8.5 | 3.2 | 299.9 | 0.55 |
+| 3 | 1 pF | 2.06 | 1.5 | 1.7 | 0.8 | 301.4 | 0.56 |
+| 3 | 10 pF | 1.97 | 16.1 | 47.8 | 16.5 | 300.1 | 0.83 |
+| 4 | 1 pF | 1.56 | 8.2 | 1.5 | 0.5 | 301.6 | 0.82 |
+| 4 | 10 pF | 1.77 | 2.0 | 9.9 | 5.7 | 300.2 | 0.63 |
+| 5 | 1 pF | 2.06 | 1.0 | 1.3 | 0.7 | 301.5 | 0.56 |
+| 5 | 10 pF | 2.31 | 5.5 | 32.8 | 13.2 | 300.2 | 0.47 |
+| 6 | 1 pF | 1.81 | 2.2 | 1.1 | 0.6 | 298.6 | 0.71 |
+| 6 | 10 pF | 1.79 | 13.6 | 38.8 | 13.0 | 299.9 | 0.62 |
+| 7 | 1 pF | 2.27 | 0.1 | 2.2 | 0.9 | 298.5 | 0.50 |
+| 7 | 10 pF | 2.14 | 15.4 | 49.8 | 17.2 | 299.8 | 0.84 |
+| 8 | 1 pF | 1.56 | 8.6 | 1.5 | 0.5 | 301.6 | 0.82 |
+| 8 | 10 pF | 1.61 | 7.9 | 28.3 | 11.1 | 300.2 | 0.69 |
 
-The worst overshoot is 14.0 % (crossing 3 at 10 pF) and the slowest envelope 14.5 ns (crossing 7 at 10 pF). Read as a 1 ns moving mean, as the bench did before R20, the run of 07:39 gave at most 14.0 % as well, but at 1 pF at most 7.9 %, where the per-period reading gives up to 13.8 % (crossing 2).
+The worst overshoot is 16.1 % (crossing 3 at 10 pF) and the slowest envelope 17.2 ns (crossing 7 at 10 pF), against 14.0 % and 14.5 ns on the hand design at 92 uA (run of 09:12 to 09:17). gm_c is at least 10.76 mS (crossing 7).
 
 Every row of signoff/mixer.toml is met at every crossing. The first loop missed loop_overshoot at crossing 8, the loop's worst case: 33.4 % at 1 pF as the bench reads it (2026-12-23 07:11, section 3.3). The loop was re-compensated, and crossing 8 is kept in CI as the corner loop_worst of signoff/mixer.toml, so that every row runs there. With the first loop, conv met its rows at every crossing as well (2026-12-23 07:10 and 07:12), and the loop bench ran only at crossing 8. The other crossings are not kept in CI.
 
 ## 7. Simulation budget (design review R8 and R10)
 One extracted conv run of 100 ns at typ, alone on this machine with one thread and the time step at 0.5 ps (2026-12-23 03:58), took 126 s of CPU time and 20 MB of memory, before any count was fixed. The bench now holds the step at 1 ps, and at 0.5 ps the same run gave a gm_c 0.23 % lower (15.676 against 15.713 mS, typ, extracted, first loop).
-The counts of CI's runs are in the next table. The CPU time of each run was measured on the re-compensated block with two runs alone on this machine (extracted conv at typ and loop at bcs, 10 pF, 2026-12-23 08:06). Beside seven other runs, as in CI, a run takes longer.
+The counts of CI's runs are in the next table. The CPU time of each run was measured on the re-compensated block with two runs alone on this machine (extracted conv of 100 ns at typ and loop at bcs, 10 pF, 2026-12-23 08:06); the conv figure for 130 ns is scaled from it. Beside seven other runs, as in CI, a run takes longer.
 
 | Runs | Count | Simulated time each | CPU time each | CPU time |
 |---|---|---|---|---|
-| conv, extracted: 4 corners at their own temperature, the same 4 at -40 and 85 C (loop_worst at -40 C twice), 40 samples at typ | 52 | 100 ns | 44 s | 38 min |
-| conv, extracted, in the fault emitter_multiplier_halved (spec:gmc, 4 corners) | 4 | 100 ns | 44 s | 3 min |
+| conv, extracted: 4 corners at their own temperature, the same 4 at -40 and 85 C (loop_worst at -40 C twice), 40 samples at typ | 52 | 130 ns | about 57 s | 49 min |
+| conv, extracted, in the fault emitter_multiplier_halved (spec:gmc, 4 corners) | 4 | 130 ns | about 57 s | 4 min |
 | loop, extracted: 4 corners at 1 pF and 10 pF, at their own temperature and at -40 and 85 C (loop_worst at -40 C twice) | 24 | 230 ns | 48 s | 19 min |
 | conv, loop, loop at half the time step and conv_up on the schematic in pytest (tests/test_conv_bench.py, tests/test_loop_bench.py, tests/test_npn_wiring.py) | 11 | 35 to 230 ns | up to 100 s | about 9 min |
+| the IF load's AC run and three 5 ns transients of the lone core, a 14-run fit at -40 C and the lone-core comparisons at -40 and 85 C, in pytest (tests/test_if_load_ngspice.py, tests/test_fit_ngspice.py) | about 60 | short | under 5 s | about 3 min |
 
-`bash .ci/run` on a fresh clone of commit 45f6517 with an empty HOME (2026-12-23 09:22 to 09:40) took 17 min 56 s of wall time and 84 min of user CPU time on the 8 cores of this machine, of which pytest took 3 min 3 s. Two other jobs shared the machine for most of that run (load average up to 10), so both figures are high. The run of 72ea704, alone on the machine with 8 loop runs instead of 24, took 12 min 33 s and 61 min. Both are under the 30 minutes that CI aims at and the 60 minutes of the budget. `make crossings` (8 conv and 16 loop runs) took 5 min of wall time (2026-12-23 09:12 to 09:17) and is not part of CI.
+`bash .ci/run` on a fresh clone of commit 6dd5c9f with an empty HOME (2026-12-23 10:19 to 10:34), the sized block with conv at 130 ns, took 15 min 17 s of wall time and 85 min of user CPU time on the 8 cores of this machine, of which pytest took 4 min 36 s; its faults check stopped early on a patch that no longer applied, which saves about 3 min. The run of 45f6517 (the hand design, conv at 100 ns, 24 loop runs) took 17 min 56 s and 84 min with two other jobs on the machine, and the run of 72ea704, alone with 8 loop runs, 12 min 33 s and 61 min. All are under the 30 minutes that CI aims at and the 60 minutes of the budget. `make crossings` (8 conv and 16 loop runs) took 5 min of wall time (2026-12-23 09:12 to 09:17) and is not part of CI.
