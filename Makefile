@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 # The package is run from this tree's src/, so that a copy of the project (signoff's faults) runs its own code.
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: install design size emit views test pytest signoff bench-model bench-size fits lone crossings
+.PHONY: install design size emit views test pytest signoff bench-model bench-size fits lone crossings peak-figure
 
 install:
 	$(PYTHON) -m pip install -q -e ".[test]"
@@ -76,3 +76,9 @@ crossings: emit
 	signoff sim signoff/crossings.toml conv loop --corner $(CROSSINGS_HOT) --at temp=85 --samples 0 --out build/crossings/hot | tee build/crossings.hot.txt
 	$(PYTHON) -m pickmixbias.crossings build/crossings > build/crossings.md
 	cat build/crossings.md
+
+# The peak bench's G_c against V_b, ngspice and both models, one panel a corner, from the spec
+# folder of a signoff run (RUN names that run in the figure).
+SPEC ?= build/signoff/mixer/spec
+peak-figure:
+	$(PYTHON) -m pickmixbias.peak $(SPEC) --out docs/figures/peak_gc.svg --run "$(RUN)"

@@ -34,9 +34,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import benchpost
+from . import benchpost, peak
 
 DECKS = Path("benches")
+BENCHES = {"conv": benchpost.run_conv, "loop": benchpost.run_loop, "peak": peak.run_peak}
+# Written into the run folder before the deck runs, from the probes' .save line
+PREPARE = {"peak": peak.prepare}
 NGSPICE_TIMEOUT_S = 1800  # a run is voided past this; never a pass
 
 
@@ -224,10 +227,13 @@ def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path) 
     for what, p in (("header", header_path), ("netlist", netlist_path), ("deck", DECKS / f"{bench}.sp")):
         if not p.is_file():
             raise RunError(f"{what} file missing: {p}")
-    (run_dir / f"{bench}_probes.spice").write_text(netlist_probes(netlist_path.read_text()))
+    probes = netlist_probes(netlist_path.read_text())
+    (run_dir / f"{bench}_probes.spice").write_text(probes)
+    if bench in PREPARE:
+        PREPARE[bench](run_dir, probes)
     deck = compose((DECKS / f"{bench}.sp").read_text(), header_path.read_text(), netlist_path.resolve())
     run_ngspice(deck, run_dir, bench)
-    return benchpost.BENCHES[bench](run_dir)
+    return BENCHES[bench](run_dir)
 
 
 # ------------------------------------------------------------------------------
@@ -236,8 +242,8 @@ def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path) 
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in benchpost.BENCHES:
-        print(f"usage: python3 -m pickmixbias.benchrun {{{'|'.join(benchpost.BENCHES)}}}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m pickmixbias.benchrun {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     env = {k: os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
     missing = [k for k, v in env.items() if not v]
@@ -246,7 +252,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         figures = run_bench(argv[0], Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]))
-    except (RunError, benchpost.BenchError) as exc:
+    except (RunError, benchpost.BenchError, FileNotFoundError) as exc:
         print(f"error: {argv[0]}: {exc}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -1,0 +1,206 @@
+# ------------------------------------------------------------------------------
+# test_peak.py
+# The peak bench's grid and figures
+# ------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pickmixbias import peak, tones
+from pickmixbias.benchpost import BenchError
+from pickmixbias.design import load
+
+from conftest import ROOT
+
+V_B = np.linspace(0.50, 0.59, 10)
+
+
+# ------------------------------------------------------------------------------
+# picking the peaks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sim, model, delta", [
+    ([1.0, 3.0, 2.0], [1.5, 2.0, 4.0], 1.0),    # model higher, at the grid's end
+    ([2.0, 3.0, 1.0], [4.0, 2.0, 1.5], 1.0),    # the same values in the other order
+    ([1.0, 4.0, 2.0], [1.5, 2.0, 3.0], -1.0),   # model lower: the error is still 1 dB
+])
+def test_the_error_is_the_size_of_model_less_ngspice_at_their_peaks(sim, model, delta) -> None:
+    v_b = np.array([0.50, 0.55, 0.60])
+    f = peak.figures(v_b, np.array(sim), np.array(model), np.array(model) - 10, None)
+    assert f["gc_delta_db"] == pytest.approx(delta, abs=1e-12)
+    assert f["gc_error_db"] == pytest.approx(abs(delta), abs=1e-12)
+    assert f["gc_peak_sim_db"] == max(sim) and f["gc_peak_model_db"] == max(model)
+    assert f["vb_peak_sim_mv"] == pytest.approx(550.0, abs=1e-9)
+    assert f["peak_sim_at_end"] == 0.0
+    assert f["peak_model_at_end"] == (1.0 if np.argmax(model) in (0, 2) else 0.0)
+    assert math.isnan(f["vb_edge_mv"])
+
+
+def test_a_peak_at_either_end_is_flagged() -> None:
+    assert peak.peak_of(V_B, np.arange(10.0)) == (9, True)
+    assert peak.peak_of(V_B, -np.arange(10.0)) == (0, True)
+    assert peak.peak_of(V_B, -np.abs(np.arange(10.0) - 4)) == (4, False)
+
+
+@pytest.mark.parametrize("bad", [[1.0, math.nan, 2.0], [1.0, -math.inf, 2.0], [1.0]])
+def test_a_gain_that_is_no_number_fails(bad) -> None:
+    with pytest.raises(BenchError, match="not a finite number"):
+        peak.peak_of(np.linspace(0.5, 0.6, len(bad)), np.array(bad))
+
+
+# ------------------------------------------------------------------------------
+# the grid
+# ------------------------------------------------------------------------------
+
+def test_the_headroom_edge_is_where_the_low_point_meets_the_base() -> None:
+    v_b = np.array([0.50, 0.55, 0.60])
+    # low point 0.45 V above V_b + A_L - 0.4 at 0.50 V, 0.05 V under it at 0.60 V
+    low = v_b + peak.A_L_V - peak.SATURATION_MARGIN_V + np.array([0.45, 0.20, -0.05])
+    c = peak.Curve(v_b, np.zeros(3), np.zeros(3), np.zeros(3), low)
+    assert peak.headroom_edge_v(c) == pytest.approx(0.59, abs=1e-12)
+    assert peak.headroom_edge_v(peak.Curve(v_b, np.zeros(3), np.zeros(3), np.zeros(3), low + 1)) is None
+
+
+@pytest.fixture(scope="module")
+def typ_grid() -> tuple[peak.Grid, peak.Curve]:
+    cell = load(ROOT / "designs" / "mixer.toml")
+    corners = peak.Corners("typ", "typ", "typ", 27.0)
+    fit = peak.fit_of(cell, corners, ROOT / "data" / "fits")
+    model = peak.model_load(cell, fit, corners)
+    g = peak.grid(fit, model)
+    return g, peak.curve(fit, model, g.v_b_v)
+
+
+def test_the_grid_spans_ten_db_to_past_the_edge(typ_grid) -> None:
+    g, c = typ_grid
+    assert g.v_b_v.size == peak.GRID_POINTS
+    assert c.gc_db[0] == pytest.approx(c.gc_db[-1] - peak.GRID_DEPTH_DB, abs=0.05)
+    assert g.edge_v is not None and g.v_b_v[0] < g.edge_v < g.v_b_v[-1]
+    assert g.v_b_v[-1] == pytest.approx(min(g.cap_v, g.edge_v + peak.PAST_EDGE_V), abs=1e-6)
+    assert c.i_dc_a[-1] <= peak.DC_CAP_A * 1.01
+
+
+@pytest.mark.parametrize("points", [7, 13])
+def test_a_grid_of_other_than_8_to_12_points_fails(points: int) -> None:
+    cell = load(ROOT / "designs" / "mixer.toml")
+    corners = peak.Corners("typ", "typ", "typ", 27.0)
+    fit = peak.fit_of(cell, corners, ROOT / "data" / "fits")
+    with pytest.raises(BenchError, match="8 to 12 points"):
+        peak.grid(fit, peak.model_load(cell, fit, corners), points)
+
+
+def test_a_temperature_without_a_fit_fails() -> None:
+    from pickmixbias.fitfile import FitFileError
+
+    cell = load(ROOT / "designs" / "mixer.toml")
+    with pytest.raises(FitFileError, match="npn13g2_nx1x8_typ_0c.toml"):
+        peak.fit_of(cell, peak.Corners("typ", "typ", "typ", 0.0), ROOT / "data" / "fits")
+
+
+# ------------------------------------------------------------------------------
+# the run folder
+# ------------------------------------------------------------------------------
+
+def test_the_grid_file_round_trips(tmp_path: Path) -> None:
+    probes = ".save @q.xdut.xqm0.qnpn13g2[ic] @q.xdut.xqm0.qnpn13g2[ib]\n"
+    corners = peak.Corners("typ", "typ", "typ", 27.0)
+    import os
+
+    here = Path.cwd()
+    os.chdir(ROOT)
+    try:
+        g = peak.prepare(tmp_path, probes, corners)
+    finally:
+        os.chdir(here)
+    back = peak.read_grid(tmp_path)
+    assert np.allclose(back.v_b_v, g.v_b_v, rtol=0, atol=1e-6) and back.edge_v == pytest.approx(g.edge_v, abs=1e-6)
+    text = (tmp_path / peak.GRID_FILE).read_text()
+    assert "set peak_vectors = ( @q.xdut.xqm0.qnpn13g2[ic] @q.xdut.xqm0.qnpn13g2[ib] )" in text
+
+
+@pytest.mark.parametrize("text", ["", "0.5 0.6\nedge x\ncap 0.7\n", "0.5 0.6\ncap 0.7\nedge 0.6\n", "0.5 x\nedge none\ncap 0.7\n"])
+def test_a_garbled_or_missing_grid_file_fails(tmp_path: Path, text: str) -> None:
+    if text:
+        (tmp_path / peak.GRID_TABLE).write_text(text)
+    with pytest.raises(BenchError, match="grid"):
+        peak.read_grid(tmp_path)
+
+
+def test_point_files_are_matched_to_the_grid(tmp_path: Path) -> None:
+    v_b = np.array([0.537149, 0.54836])
+    for name in ("peak_0.537149.txt", "peak_0.54836.txt", peak.GRID_TABLE):
+        (tmp_path / name).write_text("")
+    assert [p.name for p in peak.point_files(tmp_path, v_b)] == ["peak_0.537149.txt", "peak_0.54836.txt"]
+    (tmp_path / "peak_0.559.txt").write_text("")
+    with pytest.raises(BenchError, match="3 point files for a grid of 2"):
+        peak.point_files(tmp_path, v_b)
+    (tmp_path / "peak_0.559.txt").unlink()
+    (tmp_path / "peak_0.54836.txt").unlink()
+    with pytest.raises(BenchError, match="0 files for the grid point at V_b = 0.548360"):
+        peak.point_files(tmp_path, v_b)
+
+
+def test_a_point_needs_its_window_and_nets() -> None:
+    n = tones.samples_per_window()
+    t = 24e-9 + np.arange(n + 1) * tones.STEP_S
+    w = 2 * math.pi * t
+    probes = {"i(@q.xdut.xqm0.qnpn13g2[ic])": np.full(t.size, 1e-3), "i(@q.xdut.xqm0.qnpn13g2[ib])": np.full(t.size, 1e-6),
+              "i(@q.xdut.xqr0.qnpn13g2[ib])": np.full(t.size, 1e-7)}
+    cols = {"v(rfin)": 0.55 + 0.3 * np.cos(w * tones.F_LO_HZ) + 2e-3 * np.cos(w * tones.F_RF_HZ),
+            "v(ifout)": 0.9 + 4e-3 * np.cos(w * tones.F_IF_HZ), **probes}
+    f = peak.point_figures(t, cols)
+    assert f["gc_db"] == pytest.approx(20 * math.log10(2.0), abs=1e-9)
+    assert f["a_l_v"] == pytest.approx(0.3, rel=1e-9) and f["v_b_v"] == pytest.approx(0.55, rel=1e-9)
+    assert f["i_dc_a"] == pytest.approx(1e-3, rel=1e-12)
+    with pytest.raises(BenchError, match="last 2001 samples"):
+        peak.point_figures(t[1:], {k: v[1:] for k, v in cols.items()})
+    with pytest.raises(BenchError, match="v\\(ifout\\) missing"):
+        peak.point_figures(t, {k: v for k, v in cols.items() if k != "v(ifout)"})
+
+
+def test_the_run_needs_its_corners(monkeypatch: pytest.MonkeyPatch) -> None:
+    for name in ("SIGNOFF_HBT", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_TEMP"):
+        monkeypatch.setenv(name, "typ" if name != "SIGNOFF_TEMP" else "27")
+    assert peak.run_corners() == peak.Corners("typ", "typ", "typ", 27.0)
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    with pytest.raises(BenchError, match="not a temperature"):
+        peak.run_corners()
+    monkeypatch.delenv("SIGNOFF_CAP")
+    with pytest.raises(BenchError, match="SIGNOFF_CAP"):
+        peak.run_corners()
+
+
+def test_the_model_side_against_pickmixbias_model(typ_grid, capsys: pytest.CaptureFixture[str]) -> None:
+    import re
+
+    from pickmixbias.cli import main
+
+    g, c = typ_grid
+    k = 6
+    fit = ROOT / "data" / "fits" / "npn13g2_nx1x8_typ_27c.toml"
+    assert main(["model", str(fit), "--vb", f"{g.v_b_v[k]:.6f}", "--al", "0.3",
+                 "--design", str(ROOT / "designs" / "mixer.toml"), "--corner", "typ"]) == 0
+    gc = float(re.search(r"^gc_refined_db = (\S+)$", capsys.readouterr().out, re.M).group(1))
+    # the command takes the card's collector-base junction, the bench the fit's: a few fF
+    assert gc == pytest.approx(c.gc_db[k], abs=0.1)
+
+
+def test_the_header_names_the_run_corners() -> None:
+    text = (".lib /k/cornerRES.lib res_wcs\n.lib /k/cornerCAP.lib cap_bcs\n.lib /k/cornerHBT.lib hbt_bcs\n"
+            ".lib /k/cornerMOSlv.lib mos_tt\n.temp -40.0\n")
+    assert peak.header_corners(text) == peak.Corners("bcs", "wcs", "bcs", -40.0)
+    with pytest.raises(BenchError, match="names no HBT, RES and CAP"):
+        peak.header_corners(text.replace(".lib /k/cornerCAP.lib cap_bcs\n", ""))
+    with pytest.raises(BenchError, match="one .temp"):
+        peak.header_corners(text + ".temp 27\n")
+
+
+def test_the_figure_without_runs_fails(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    assert peak.main([str(tmp_path), "--out", str(tmp_path / "f.svg"), "--run", "none"]) == 1
+    assert "no peak runs" in capsys.readouterr().err
+    assert not (tmp_path / "f.svg").exists()
