@@ -117,7 +117,8 @@ The runs named in the rows are these.
      - Budget counted in simulated ns of extracted netlist, with one extracted conv run timed
        before the counts were fixed (100 ns, 126 s of CPU time at 0.5 ps, 81 s at 1 ps).
      - docs/sizing.md, section 7: the counts, CPU-minutes and times of CI's runs, with the
-       loop_worst corner and the loop's temperature rows. CI on commit 6dd5c9f (the sized
+       loop_worst corner, the loop's temperature rows and the peak bench (12 runs of 10 points,
+       about 22 CPU-minutes, R15). CI on commit 6dd5c9f (the sized
        block, conv at 130 ns) took 15 min 17 s of wall time and 85 min of user CPU time on this
        machine's 8 cores; on 45f6517, shared with two other jobs, 17 min 56 s and 84 min; on
        72ea704, alone and with 8 loop runs instead of 24, 12 min 33 s and 61 min.
@@ -190,16 +191,25 @@ The runs named in the rows are these.
        model's G_c is +0.49 dB at V_b = 0.62 V (2.31 mA), but +3.3 dB at 0.63 V and +6.6 dB
        at 0.64 V, nearly all of it gm_c, because ngspice's collector swings about 0.1 V at the
        LO over the card's collector resistance and quasi-saturation, which the model holds at
-       DC. Listed as miss:model_headroom_edge. The peak bench (mixer:spec:peak_error) is not
-       built; its grid end at 50 mV past the edge is what the plan relies on.
+       DC. Listed as miss:model_headroom_edge. The peak bench ends its grid at 50 mV past the
+       edge, and there peak_error reads 0.89 to 1.93 dB over every corner and temperature (row
+       2 dB), with the model's peak at the grid's end in every run (docs/study.md, section 2).
      - tests/test_if_load_ngspice.py: test_gc_past_the_headroom_edge_against_the_lone_core
-       (0.62 V passes within 1 dB; 0.63 and 0.64 V are xfail, miss:model_headroom_edge).
+       (0.62 V passes within 1 dB; 0.63 and 0.64 V are xfail, miss:model_headroom_edge). The
+       peak bench's rows peak_error and peak_error_temp on the extracted block; one grid point
+       against a conv-style run at the same forced V_b within 0.2 dB (tests/test_peak_bench.py:
+       7.617 against 7.632 dB).
        tests/test_if_load.py: the collector level against vdd - I_DC R_IF.
    * - R15
      - A peak grid from cut-off breaks the budget.
      - medium
-     - Open: the peak bench is not built.
-     - None yet.
+     - The peak bench runs a fixed grid of 10 points that the model sets, from 10 dB under the
+       model's G_c at the grid's end to the lower of 3 mA and 50 mV past the headroom edge,
+       each point 26 ns, in one ngspice run a corner: 12 runs in CI (4 corners at their own
+       temperature, and at -40 and 85 C), about 110 s of CPU each, 22 CPU-minutes.
+     - One extracted point timed alone: 10.8 s of CPU for 26 ns (2026-12-23 11:56). The R8 row.
+       tests/test_peak.py: test_the_grid_spans_ten_db_to_past_the_edge,
+       test_a_grid_of_other_than_8_to_12_points_fails.
    * - R16
      - The sizing's margin was applied to the model, not to the bench.
      - medium

@@ -11,6 +11,7 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 | `make test` | the test command: pytest, then `make signoff` (emit, then `signoff run signoff/mixer.toml`) |
 | `make bench-model` | times a 100 x 100 (A_L, V_b) map of both models (a benchmark, not a test) |
 | `make bench-size` | times the whole sizing beside one `pickmixbias vb` inverse, in one process (a benchmark, not a test) |
+| `make peak-figure RUN="..."` | draws the peak bench's G_c against V_b, ngspice and both models, from a signoff run's spec folder (SPEC, default build/signoff/mixer/spec) into docs/figures/peak_gc.svg, naming RUN in it |
 | `make crossings` | conv and the loop bench on the extracted netlist at the crossings of the operating range (signoff/crossings.toml), not part of CI; prints their tables |
 
 `bash .ci/run` is CI: it installs what the project uses, runs `make test`, prints signoff/pending and fails unless signoff ends in SIGNOFF PASS or SIGNOFF OPEN.
@@ -49,7 +50,7 @@ G_c is taken with the whole IF load (R_IF against C_LO, the bench's 20 fF, the d
 Bias: feed iref = 68.4 uA (designs/mixer.toml, `[bias] iref_a`, constant over temperature), the same at every corner, from a source that can work with 0.5 V across it. The LO should turn on over some tens of ns (the benches ramp it over 20 ns), so that the loop tracks it; the loop then settles within about 130 ns.
 
 ## Figures
-Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 68.4 uA at every corner and temperature, the block as `pickmixbias size` wrote it (run: `signoff run signoff/mixer.toml` in `bash .ci/run` on a fresh clone of commit 6dd5c9f, 2026-12-23 10:19 to 10:34; every row met, ip1db and peak_error open; docs/sizing.md, section 6.1):
+Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 68.4 uA at every corner and temperature, the block as `pickmixbias size` wrote it (run: `signoff run signoff/mixer.toml` in `bash .ci/run` on a fresh clone of commit 6dd5c9f, 2026-12-23 10:19 to 10:34; every row met, ip1db and peak_error open, the peak bench not built then; docs/sizing.md, section 6.1):
 
 | Corner | gm_c at -40 / 27 / 85 C (mS) | DC current, LO on, 27 C (mA) | G_c, 27 C (dB) | V_b, 27 C (mV) | iref headroom, worst (mV) |
 |---|---|---|---|---|---|
@@ -73,9 +74,11 @@ The rows on the same run are in this table. loop_worst is the loop's worst cross
 | loop_tau, loop_tau_temp (own) | <= 20 ns | 13.9 ns (bcs, 10 pF); 16.5 ns (bcs, 10 pF, 85 C) | met |
 | bias_settled (own) | <= 0.5 mV | 0.15 mV (wcs) | met |
 | ip1db | >= 20 mV | not measured: the p1db bench is not built | open |
-| peak_error | <= 2 dB | not measured: the peak bench is not built | open |
+| peak_error | <= 2 dB | 1.49 dB (wcs) * | met |
+| peak_error_temp (own) | <= 2 dB at -40 and 85 C | 1.93 dB (loop_worst, 85 C) * | met |
 
 The loop rows read V_b per LO period (design review R20).
+\* The peak rows come from `signoff sim signoff/mixer.toml peak --samples 0` on the same block (2026-12-23 10:57 to 11:44; docs/study.md, section 2, with the figure docs/figures/peak_gc.svg). The model's peak sits at the grid's end in every run, because past the headroom edge ngspice's G_c collapses and the model's does not (miss:model_headroom_edge).
 The design targets of the sizing are met with 2.5 % to spare at wcs and 85 C (10.76 against 10.5 mS; 10.57 mS with the npn13G2 wiring estimate), and the typ figure of 12.85 mS is over 10 mS + 2.33 sigma of the samples (12.63 mS).
 
 Block area 6968 um^2 (91.44 um x 76.20 um), most of it the 8.4 pF of C_INT. DRC, LVS, extraction, LEF, rebuilt views and the five planted faults pass in that run.

@@ -258,6 +258,7 @@ The counts of CI's runs are in the next table. The CPU time of each run was meas
 |---|---|---|---|---|
 | conv, extracted: 4 corners at their own temperature, the same 4 at -40 and 85 C (loop_worst at -40 C twice), 40 samples at typ | 52 | 130 ns | about 57 s | 49 min |
 | conv, extracted, in the fault emitter_multiplier_halved (spec:gmc, 4 corners) | 4 | 130 ns | about 57 s | 4 min |
+| peak, extracted: 4 corners at their own temperature and at -40 and 85 C (loop_worst at -40 C twice), 10 points of 26 ns each | 12 | 260 ns | about 110 s (one point 10.8 s alone, 2026-12-23 11:56) | 22 min |
 | loop, extracted: 4 corners at 1 pF and 10 pF, at their own temperature and at -40 and 85 C (loop_worst at -40 C twice) | 24 | 230 ns | 48 s | 19 min |
 | conv, loop, loop at half the time step and conv_up on the schematic in pytest (tests/test_conv_bench.py, tests/test_loop_bench.py, tests/test_npn_wiring.py) | 11 | 35 to 230 ns | up to 100 s | about 9 min |
 | the IF load's AC run and three 5 ns transients of the lone core, a 14-run fit at -40 C and the lone-core comparisons at -40 and 85 C, in pytest (tests/test_if_load_ngspice.py, tests/test_fit_ngspice.py) | about 60 | short | under 5 s | about 3 min |

@@ -243,3 +243,25 @@ The refined gm_c's error at every corner and temperature, with the paper's after
 The refined gm_c is within 0.21 dB of ngspice at every point, and its DC current is 0.7 to 1.9 % above ngspice's.
 The paper's gm_c lies 12.6 to 18.0 dB under.
 tests/test_fit_ngspice.py repeats the typ comparison at -40 and 85 C at the operating current and holds DC, I_pk, C1 and the refined gm_c within 2 dB.
+
+## 2. Peak conversion gain against ngspice
+The peak bench (benches/peak.sp with pickmixbias.peak) forces V_b at rfin, DC-coupled with the LO of 0.3 V and the RF of 2 mV, over a grid of 10 points that the model sets for each run. The grid starts where the refined model's G_c is 10 dB under its value at the grid's end, and ends at the lower of 3 mA of the model's DC current and 50 mV past the headroom edge, where the collector's low point (its DC level less the LO and IF swing) reaches V_b + A_L - 0.4 V. Each point runs 26 ns from its own operating point, so that the self-heating settles, and reads the last 1 ns. With V_b forced the bias loop rails, so iref is fed from a source with compliance. The model side takes the sizing's fit of the run's HBT corner and temperature, with the block's whole IF load at the run's RES and CAP corners. peak_error takes the size of the refined model's peak less ngspice's, and the paper's error is printed beside it.
+The next table gives the runs of `signoff sim signoff/mixer.toml peak --samples 0` on the extracted block that `pickmixbias size` wrote (2026-12-23 10:57 to 11:44, the code of commit 44b4082). CI runs the same grid at every corner (peak_error) and at -40 and 85 C (peak_error_temp).
+
+| Corner | Temperature | Peak G_c, ngspice (dB) | Peak G_c, refined (dB) | Peak G_c, paper (dB) | Error, refined (dB) | Error, paper (dB) | V_b of the peak, ngspice / refined (mV) | Headroom edge (mV) |
+|---|---|---|---|---|---|---|---|---|
+| typ | -40 C | 8.33 | 9.51 | -2.78 | 1.18 | 11.12 | 665.4 / 686.9 | 645.0 |
+| typ | 27 C | 7.69 | 9.13 | -2.66 | 1.44 | 10.35 | 614.4 / 636.6 | 597.1 |
+| typ | 85 C | 6.84 | 8.45 | -3.01 | 1.60 | 9.85 | 573.7 / 584.7 | 553.3 |
+| bcs | -40 C | 10.63 | 11.52 | -1.86 | 0.89 | 12.49 | 660.6 / 669.9 | 637.0 |
+| bcs | 27 C | 9.75 | 10.97 | -1.68 | 1.22 | 11.43 | 609.7 / 619.4 | 588.6 |
+| bcs | 85 C | 8.86 | 10.43 | -1.49 | 1.57 | 10.36 | 562.8 / 573.0 | 544.5 |
+| wcs | -40 C | 6.53 | 7.65 | -3.75 | 1.11 | 10.28 | 679.3 / 703.4 | 653.4 |
+| wcs | 27 C | 5.83 | 7.32 | -3.48 | 1.49 | 9.31 | 631.2 / 656.5 | 606.5 |
+| wcs | 85 C | 5.13 | 6.56 | -4.43 | 1.43 | 9.56 | 584.5 / 596.2 | 563.5 |
+| loop_worst | -40 C | 10.24 | 11.42 | -1.96 | 1.18 | 12.20 | 650.9 / 669.6 | 630.1 |
+| loop_worst | 85 C | 8.26 | 10.19 | -1.60 | 1.93 | 9.86 | 554.1 / 575.5 | 535.9 |
+
+Every error is at most 1.93 dB (loop_worst at 85 C) against the 2 dB of peak_error, so the row is met with little to spare. In every run the model's peak sits at the grid's end, which the bench flags: ngspice's G_c collapses within 20 to 25 mV past the headroom edge, and the model's keeps rising (miss:model_headroom_edge), so the grid's end, not the model, sets the model's peak. Below the edge the model stood within 0.33 dB of ngspice at every point of the typ runs at -40, 27 and 85 C (their points read one by one, 2026-12-23 10:50); the other corners' points were not read one by one. The paper's model reads 9.3 to 12.5 dB under ngspice. The wiring capacitance at ifout is 33.4 fF in the model's estimate and 32.2 fF in the extracted netlist.
+One grid point was checked against a second simulation: at V_b = 603.3 mV (typ, 27 C, schematic) the peak bench reads 7.617 dB and the conv deck with the same V_b forced in place of its DC block, read by conv's own post script, 7.632 dB (tests/test_peak_bench.py, 2026-12-23 10:53). The model's G_c on the grid agrees with `pickmixbias model` within 0.1 dB (tests/test_peak.py).
+The figure docs/figures/peak_gc.svg draws G_c against V_b at each corner, ngspice, the refined and the paper's model, with the headroom edge. It is written by `make peak-figure` from the runs above, which it names.
