@@ -8,7 +8,6 @@ script over its three windows. Within 0.2 dB, which a factor of 2 (6 dB) or a wr
 
 from __future__ import annotations
 
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 

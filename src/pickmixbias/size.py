@@ -5,7 +5,6 @@
 
 from __future__ import annotations
 
-import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,6 +13,7 @@ from typing import Callable, Sequence
 import numpy as np
 
 from . import bias, device, fitfile, kit, mixer, tomlfile, tones
+from .design import SECTIONS as DESIGN_SECTIONS
 from .fitfile import ModelParams
 
 CORNERS = ("typ", "bcs", "wcs")
@@ -29,18 +29,8 @@ FINE_POINTS = 33
 FINE_PASSES = 1
 
 # Sections of the inputs file that the sizing copies into the design as they are
-KEPT = {
-    "replica": ("nx", "units"),
-    "r_z": ("w_m", "l_m", "i_design_a"),
-    "c_int": ("w_m", "l_m", "count"),
-    "m_in": ("w_m", "l_m", "fingers"),
-    "m_diode": ("w_m", "l_m", "fingers"),
-    "m_up": ("w_m", "l_m", "fingers"),
-    "m_down": ("w_m", "l_m", "fingers"),
-    "r_b": ("w_m", "l_m", "i_design_a"),
-    "r_if": ("w_m", "l_m", "i_design_a"),
-    "c_lo": ("w_m", "l_m"),
-}
+KEPT = {name: DESIGN_SECTIONS[name] for name in ("replica", "r_z", "c_int", "m_in", "m_diode", "m_up", "m_down",
+                                                  "r_b", "r_if", "c_lo")}
 INTEGER_KEYS = ("nx", "units", "count", "fingers")
 SECTIONS = {
     "targets": ("a_l_v", "gmc_s", "margin_typ", "margin_worst", "supply_v", "idc_design_max_a"),

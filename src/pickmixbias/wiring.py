@@ -130,8 +130,8 @@ def _milliohm(words: list[str], line: str, path: Path) -> float:
     return value
 
 
-def read_sheet(section: str = "typical", path: Path | None = None) -> Sheet:
-    """Metal2, Metal3, Via1 and Via2 resistances of one section of the kit's extraction file."""
+def _tech_text(section: str, path: Path | None) -> tuple[Path, str]:
+    """The extraction file and its text, for a section that it has."""
     if section not in SECTIONS:
         raise WiringError(f"unknown section {section!r}; one of {', '.join(SECTIONS)}")
     path = tech_file() if path is None else Path(path)
@@ -139,6 +139,12 @@ def read_sheet(section: str = "typical", path: Path | None = None) -> Sheet:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as exc:
         raise WiringError(f"{path}: can't be read ({exc})") from exc
+    return path, text
+
+
+def read_sheet(section: str = "typical", path: Path | None = None) -> Sheet:
+    """Metal2, Metal3, Via1 and Via2 resistances of one section of the kit's extraction file."""
+    path, text = _tech_text(section, path)
 
     # Collect the wanted lines
     wanted = {("resist", key) for key in METAL_KEYS.values()} | {("contact", key) for key in VIA_KEYS.values()}
@@ -523,13 +529,7 @@ def _number(word: str, line: str, path: Path) -> float:
 
 def read_capacitance(section: str = "typical", path: Path | None = None) -> CapTable:
     """Area, perimeter, sidewall and overlap capacitances of Metal1 to TopMetal1 in one section."""
-    if section not in SECTIONS:
-        raise WiringError(f"unknown section {section!r}; one of {', '.join(SECTIONS)}")
-    path = tech_file() if path is None else Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as exc:
-        raise WiringError(f"{path}: can't be read ({exc})") from exc
+    path, text = _tech_text(section, path)
     block = _extract_block(text, path)
 
     # sidehalo sits ahead of every variants line
