@@ -263,4 +263,4 @@ The counts of CI's runs are in the next table. The CPU time of each run was meas
 | conv, loop, loop at half the time step and conv_up on the schematic in pytest (tests/test_conv_bench.py, tests/test_loop_bench.py, tests/test_npn_wiring.py) | 11 | 35 to 230 ns | up to 100 s | about 9 min |
 | the IF load's AC run and three 5 ns transients of the lone core, a 14-run fit at -40 C and the lone-core comparisons at -40 and 85 C, in pytest (tests/test_if_load_ngspice.py, tests/test_fit_ngspice.py) | about 60 | short | under 5 s | about 3 min |
 
-`bash .ci/run` on a fresh clone of commit 6dd5c9f with an empty HOME (2026-12-23 10:19 to 10:34), the sized block with conv at 130 ns, took 15 min 17 s of wall time and 85 min of user CPU time on the 8 cores of this machine, of which pytest took 4 min 36 s; its faults check stopped early on a patch that no longer applied, which saves about 3 min. The run of 45f6517 (the hand design, conv at 100 ns, 24 loop runs) took 17 min 56 s and 84 min with two other jobs on the machine, and the run of 72ea704, alone with 8 loop runs, 12 min 33 s and 61 min. All are under the 30 minutes that CI aims at and the 60 minutes of the budget. `make crossings` (8 conv and 16 loop runs) took 5 min of wall time (2026-12-23 09:12 to 09:17) and is not part of CI.
+`bash .ci/run` on a fresh clone of commit 184b0ca with an empty HOME (2026-12-23 12:11 to 12:35), the sized block with the peak bench, took 23 min 35 s of wall time and 121 min of user CPU time on the 8 cores of this machine, otherwise idle, of which pytest took 5 min 56 s. Its peak figures equal the runs of docs/study.md, section 2. The run of 6dd5c9f (no peak bench, its faults check cut short) took 15 min 17 s and 85 min, the run of 45f6517 (the hand design) 17 min 56 s and 84 min with two other jobs on the machine, and the run of 72ea704, alone with 8 loop runs, 12 min 33 s and 61 min. All are under the 30 minutes that CI aims at and the 60 minutes of the budget; the last leaves about 6 minutes of the 30, so the p1db bench must be counted before it is added. `make crossings` (8 conv and 16 loop runs) took 5 min of wall time (2026-12-23 09:12 to 09:17) and is not part of CI.
