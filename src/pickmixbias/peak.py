@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import device, fitfile, mixer, tones
-from .benchpost import BenchError, read_wrdata, tone_phasor, unit_currents
+from .benchpost import A_L_TOLERANCE, BenchError, read_wrdata, tone_phasor, unit_currents
 from .fitfile import ModelParams
 
 A_L_V = 0.3
@@ -297,7 +297,7 @@ def measure(run_dir: Path, corners: Corners, netlist_text: str) -> dict[str, flo
     names = ("v(rfin)", "v(ifout)") + tuple(f"i({p})" for p in probes)
     points = [point_figures(*read_point(path, names)) for path in point_files(run_dir, g.v_b_v)]
     for v, p in zip(g.v_b_v, points):
-        if abs(p["v_b_v"] - v) > 1e-4 or abs(p["a_l_v"] / A_L_V - 1) > 0.01:
+        if abs(p["v_b_v"] - v) > 1e-4 or abs(p["a_l_v"] / A_L_V - 1) > A_L_TOLERANCE:
             raise BenchError(f"the point at V_b = {v * 1e3:.2f} mV ran at V_b {p['v_b_v'] * 1e3:.2f} mV, "
                              f"A_L {p['a_l_v'] * 1e3:.1f} mV")
     cell = load(DESIGN_FILE)
