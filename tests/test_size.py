@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias import fitfile, mixer, size
+from pickmixbias import fitfile, mixer, p1db, size
 from pickmixbias.design import load
 
 from conftest import ROOT
@@ -43,6 +43,7 @@ def inputs(**changes) -> size.Inputs:
     }
     base = size.Inputs(
         a_l_v=0.3, gmc_s=10e-3, margin_typ=0.15, margin_worst=0.05, supply_v=1.08, idc_design_max_a=2.5e-3,
+        ip1db_v=25e-3,
         yield_z=2.33, yield_sigma_rel=0.08, yield_source="test", core_nx=1, units_min=8, kept=kept,
         excess_db={size.fit_key(c, t): 0.0 for c in size.CORNERS for t in size.TEMPS_C}, excess_source="test",
         wiring_db=0.0, wiring_source="test",
@@ -109,9 +110,10 @@ def test_the_v_b_invariant_holds_at_every_fit() -> None:
 def test_a_target_just_past_reach_names_the_fit_and_its_best() -> None:
     fit = fixture_fit("wcs", nf=1.10)
     best = float(np.max(size.scan(fit.params, 0.3).gmc_s))
-    run([fit], gmc_s=best / 1.05 * 0.999, idc_design_max_a=3e-3)
+    # near 3 mA R_IF leaves the collector no room for the IF swing; a 3 V supply gives it room
+    run([fit], gmc_s=best / 1.05 * 0.999, idc_design_max_a=3e-3, supply_v=3.0)
     with pytest.raises(size.SizeError, match=r"fit wcs_27c .* out of reach .* the largest is"):
-        run([fixture_fit("bcs"), fit], gmc_s=best / 1.05 * 1.001, idc_design_max_a=3e-3)
+        run([fixture_fit("bcs"), fit], gmc_s=best / 1.05 * 1.001, idc_design_max_a=3e-3, supply_v=3.0)
 
 
 @pytest.mark.parametrize("limit_ma, fails", [(0.6, False), (0.4, True)])
@@ -124,6 +126,33 @@ def test_dc_current_over_the_design_target_fails(limit_ma: float, fails: bool) -
             run(fits, idc_design_max_a=limit_ma * 1e-3)
     else:
         run(fits, idc_design_max_a=limit_ma * 1e-3)
+
+
+@pytest.mark.parametrize("factor, fails", [(0.99, False), (1.01, True)])
+def test_an_ip1db_target_just_past_the_model_fails(factor: float, fails: bool) -> None:
+    fits = [fixture_fit("wcs")]
+    s = run(fits)
+    load = size.block_loads(inputs(), 8)(fits[0])
+    reach = p1db.ip1db(fits[0].params, load, s.i_dc_a).refined_v
+    assert 0.025 < reach < 0.08
+    if fails:
+        with pytest.raises(size.SizeError, match="the IP1dB target"):
+            run(fits, ip1db_v=reach * factor)
+    else:
+        assert run(fits, ip1db_v=reach * factor).rows[0].compression_db > -1.0
+
+
+@pytest.mark.parametrize("past_v, fails", [(-0.005, False), (0.005, True)])
+def test_a_collector_without_room_for_the_if_swing_fails(past_v: float, fails: bool) -> None:
+    # the slack moves with the supply one for one: the DC current, and so V_b, stay
+    fits = [fixture_fit("wcs")]
+    slack = run(fits).rows[0].if_slack_v
+    supply = 1.08 - slack - past_v
+    if fails:
+        with pytest.raises(size.SizeError, match="collector's low point"):
+            run(fits, supply_v=supply)
+    else:
+        assert run(fits, supply_v=supply).rows[0].if_slack_v == pytest.approx(-past_v, abs=2e-3)
 
 
 @pytest.mark.parametrize("a_l, fails", [(0.134, False), (0.133, True), (0.4, False), (0.401, True)])
@@ -209,6 +238,7 @@ def test_a_missing_fit_fails_naming_it(tmp_path: Path, monkeypatch: pytest.Monke
     (lambda t: t.replace('excess_source = "', 'excess_source = "" # "'), "excess_source must name"),
     (lambda t: t + "[extra]\nx = 1\n", "unknown sections"),
     (lambda t: t.replace("db = 0.169", "db = -0.1"), "wiring's share must be >= 0"),
+    (lambda t: t.replace("ip1db_v          = 25e-3", "ip1db_v          = 0"), "ip1db_v must be > 0"),
 ])
 def test_a_garbled_inputs_file_fails(tmp_path: Path, mangle, message: str) -> None:
     bad = tmp_path / "inputs.toml"

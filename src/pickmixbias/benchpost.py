@@ -192,6 +192,19 @@ def relative_move(new: float, old: float) -> float:
     return abs(new - old) / abs(old)
 
 
+def settled(vb: list[float], idc: list[float], tau_s: float) -> float:
+    """V_b left to settle, from window means newest first; raises BenchError on a run still moving."""
+    for label, values in (("collector DC current", idc), ("V_b", vb)):
+        move = relative_move(values[0], values[1])
+        if move > DRIFT_LIMIT:
+            raise BenchError(f"not settled: {label} moved {move * 100:.3f} % between the last two windows (limit 0.5 %)")
+    residual_v = abs(vb[0] - vb[1]) * (tau_s / tones.WINDOW_S)
+    if residual_v > RESIDUAL_LIMIT_V:
+        raise BenchError(f"not settled: V_b drifts {abs(vb[0] - vb[1]) * 1e3:.4f} mV/ns; x tau {tau_s * 1e9:.0f} ns = "
+                         f"{residual_v * 1e3:.3f} mV left (limit 0.5 mV)")
+    return residual_v
+
+
 def conv_figures(
     t_s: np.ndarray,
     w: dict[str, np.ndarray],
@@ -209,14 +222,7 @@ def conv_figures(
 
     vb = [float(np.mean(w["v(rfin)"][x.index])) for x in wins]
     idc = [float(np.mean(ic[x.index])) for x in wins]
-    for label, values in (("collector DC current", idc), ("V_b", vb)):
-        move = relative_move(values[0], values[1])
-        if move > DRIFT_LIMIT:
-            raise BenchError(f"not settled: {label} moved {move * 100:.3f} % between the last two windows (limit 0.5 %)")
-    residual_v = abs(vb[0] - vb[1]) * (setup.tau_s / tones.WINDOW_S)
-    if residual_v > RESIDUAL_LIMIT_V:
-        raise BenchError(f"not settled: V_b drifts {abs(vb[0] - vb[1]) * 1e3:.4f} mV/ns; x tau {setup.tau_s * 1e9:.0f} ns = "
-                         f"{residual_v * 1e3:.3f} mV left (limit 0.5 mV)")
+    residual_v = settled(vb, idc, setup.tau_s)
 
     a_l = abs(tone_phasor(w["v(rfin)"][sl], tones.F_LO_HZ))
     a_r = abs(tone_phasor(w["v(rfin)"][sl], tones.F_RF_HZ))

@@ -34,12 +34,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import benchpost, peak
+from . import benchpost, p1db, peak
 
 DECKS = Path("benches")
-BENCHES = {"conv": benchpost.run_conv, "loop": benchpost.run_loop, "peak": peak.run_peak}
+BENCHES = {"conv": benchpost.run_conv, "loop": benchpost.run_loop, "peak": peak.run_peak, "p1db": p1db.run_p1db}
 # Written into the run folder before the deck runs, from the probes' .save line
-PREPARE = {"peak": peak.prepare}
+PREPARE = {"peak": peak.prepare, "p1db": p1db.prepare}
 NGSPICE_TIMEOUT_S = 1800  # a run is voided past this; never a pass
 
 

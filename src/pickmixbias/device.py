@@ -124,7 +124,17 @@ def _take(p: GpParams, index: np.ndarray) -> GpParams:
     return taken
 
 
-def _column(p: GpParams) -> GpParams:
+def spread(p: GpParams, samples: int) -> GpParams:
+    """A stack with each point repeated `samples` times, to meet values of shape (points, ...) made flat."""
+    if not _stacked(p):
+        return p
+    spread_out = object.__new__(GpParams)
+    for item in fields(GpParams):
+        object.__setattr__(spread_out, item.name, np.repeat(getattr(p, item.name), samples))
+    return spread_out
+
+
+def column(p: GpParams) -> GpParams:
     """A stack shaped (points, 1), to meet values of shape (points, samples)."""
     if not _stacked(p):
         return p
@@ -443,15 +453,15 @@ def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PE
     else:
         raise ModelError(f"no periodic LO solution within {PERIODS_MAX} periods")
 
-    column = _column(p)
-    j = junction(column, record, vce[:, None])
+    per_point = column(p)
+    j = junction(per_point, record, vce[:, None])
     full = shape + (steps,)
     return LoSolution(
         tp_s=tp,
         v_be_v=record.reshape(full),
         ic_a=j.ic_a.reshape(full),
         ib_a=j.ib_a.reshape(full),
-        g_s=small_signal_gain(column, j).reshape(full),
+        g_s=small_signal_gain(per_point, j).reshape(full),
         periods=period,
         vce_v=vce.reshape(shape).copy(),
     )

@@ -5,6 +5,7 @@
 
 from __future__ import annotations
 
+import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,7 +13,7 @@ from typing import Callable, Sequence
 
 import numpy as np
 
-from . import bias, device, fitfile, kit, mixer, tomlfile, tones
+from . import bias, device, fitfile, kit, mixer, p1db, peak, tomlfile, tones
 from .design import SECTIONS as DESIGN_SECTIONS
 from .fitfile import ModelParams
 
@@ -33,7 +34,7 @@ KEPT = {name: DESIGN_SECTIONS[name] for name in ("replica", "r_z", "c_int", "m_i
                                                   "r_b", "r_if", "c_lo")}
 INTEGER_KEYS = ("nx", "units", "count", "fingers")
 SECTIONS = {
-    "targets": ("a_l_v", "gmc_s", "margin_typ", "margin_worst", "supply_v", "idc_design_max_a"),
+    "targets": ("a_l_v", "gmc_s", "margin_typ", "margin_worst", "supply_v", "idc_design_max_a", "ip1db_v"),
     "yield": ("z", "sigma_rel"),
     "wiring": ("db",),
     "core": ("nx", "units_min"),
@@ -67,6 +68,7 @@ class Inputs:
     margin_worst: float        # over gmc_s at every other fit
     supply_v: float
     idc_design_max_a: float
+    ip1db_v: float             # the refined IP1dB (DC held) at every fit at least this
     yield_z: float             # gm_c at typ and 27 C at least gmc_s + z sigma
     yield_sigma_rel: float     # sigma of gm_c over mismatch, a fraction of its mean
     yield_source: str
@@ -109,7 +111,7 @@ def read_inputs(path: Path = INPUTS_FILE) -> Inputs:
     inputs = Inputs(
         a_l_v=float(targets["a_l_v"]), gmc_s=float(targets["gmc_s"]), margin_typ=float(targets["margin_typ"]),
         margin_worst=float(targets["margin_worst"]), supply_v=float(targets["supply_v"]),
-        idc_design_max_a=float(targets["idc_design_max_a"]),
+        idc_design_max_a=float(targets["idc_design_max_a"]), ip1db_v=float(targets["ip1db_v"]),
         yield_z=float(spread["z"]), yield_sigma_rel=float(spread["sigma_rel"]), yield_source=data["yield_source"],
         excess_db={k: float(v) for k, v in t["model_excess_db"].items()}, excess_source=data["excess_source"],
         wiring_db=float(t["wiring"]["db"]), wiring_source=data["wiring_source"],
@@ -117,7 +119,7 @@ def read_inputs(path: Path = INPUTS_FILE) -> Inputs:
         kept={name: dict(t[name]) for name in KEPT},
         header={k: str(data[k]) for k in ("name", "about", "iref_law") if k in data},
     )
-    for name in ("a_l_v", "gmc_s", "supply_v", "idc_design_max_a", "yield_z"):
+    for name in ("a_l_v", "gmc_s", "supply_v", "idc_design_max_a", "ip1db_v", "yield_z"):
         if not getattr(inputs, name) > 0:
             raise SizeError(f"{path}: {name} must be > 0, got {getattr(inputs, name)}")
     for name in ("margin_typ", "margin_worst"):
@@ -294,6 +296,8 @@ class Row:
     i_pk_unit_a: float         # refined: peak collector current of one unit
     ip1db_paper_v: float
     iip3_paper_v: float
+    compression_db: float      # refined, DC held: G_c at the IP1dB target against 2 mV
+    if_slack_v: float          # the collector's low point with the IP1dB target's IF swing, over V_b + A_L - 0.4 V
     binding: bool = False
 
 
@@ -365,6 +369,7 @@ def size(inputs: Inputs, fits: Sequence[FitCase], loads: Callable[[FitCase], mix
     rated = kit.hbt_range().ic_max_a_per_nx * inputs.core_nx
     every_load = [loads(f) for f in fits]
     levels = stack.levels([np.array([v]) for v in settled], every_load)
+    compression, slack = at_ip1db_target(inputs, fits, i_dc, settled, levels, every_load)
     rows = []
     for k, (f, v_b, v_t, idc, target) in enumerate(zip(fits, settled, v_targets, needs, targets)):
         p = mixer.predict(f.params, inputs.a_l_v, np.array([v_b]), every_load[k], collector=levels[k])
@@ -377,9 +382,44 @@ def size(inputs: Inputs, fits: Sequence[FitCase], loads: Callable[[FitCase], mix
             corner=f.corner, temp_c=f.temp_c, target_bench_s=inputs.target_bench_s(f.corner, f.temp_c),
             target_model_s=target, v_b_target_v=v_t, idc_target_a=idc, v_b_settled_v=v_b,
             gmc_refined_s=first_of(p.refined.gmc_s), gc_refined_db=first_of(p.refined.gc_db), i_pk_unit_a=i_pk_unit,
-            ip1db_paper_v=first_of(p.ip1db_v), iip3_paper_v=first_of(p.iip3_v), binding=k == first,
+            ip1db_paper_v=first_of(p.ip1db_v), iip3_paper_v=first_of(p.iip3_v),
+            compression_db=float(compression[k]), if_slack_v=float(slack[k]), binding=k == first,
         ))
+        if compression[k] <= -p1db.COMPRESSION_DB or slack[k] <= 0:
+            raise SizeError(
+                f"fit {f.key}: at {i_dc * 1e3:.4g} mA and A_R = {inputs.ip1db_v * 1e3:.4g} mV (the IP1dB target) G_c is "
+                f"{compression[k]:+.3f} dB from its 2 mV value and the collector's low point is "
+                f"{slack[k] * 1e3:+.1f} mV from V_b + A_L - {peak.SATURATION_MARGIN_V:g} V; the DC current can't both "
+                f"meet gm_c and hold IP1dB")
     return Sizing(inputs, n_units, i_dc, tuple(rows), time.perf_counter() - start)
+
+
+def at_ip1db_target(inputs: Inputs, fits: Sequence[FitCase], i_dc_a: float, settled: Sequence[float],
+                    levels: Sequence[mixer.Collector], loads: Sequence[mixer.IfLoad]) -> tuple[np.ndarray, np.ndarray]:
+    """Each fit's refined compression at A_R = the IP1dB target, the loop holding i_dc_a, and the
+    collector's slack with that A_R's IF swing on top of the LO's (design review R17).
+
+    The compression falls steadily with A_R, so a fit above -1 dB there has an IP1dB above the target.
+    """
+    count = len(fits)
+    gp = device.stack([f.params.gp for f in fits], [2] * count)
+    v_c = np.repeat([float(c.v_c_v[0]) for c in levels], 2)
+    a_r = np.tile([p1db.A_R_REFERENCE_V, inputs.ip1db_v], count)
+    held = p1db.held(ModelParams(gp=gp, shape=fits[0].params.shape), a_r, i_dc_a, v_c, inputs.a_l_v,
+                     np.repeat(settled, 2))
+    compression = 20 * np.log10(held.gmc_s[1::2] / held.gmc_s[0::2])
+
+    # LO swing from the RF-off solution, IF swing at the target
+    slack = []
+    for k, (collector, load) in enumerate(zip(levels, loads)):
+        ic = collector.solution.ic_a
+        steps = ic.shape[-1]
+        lo = 2 * float(np.abs(np.mean(ic * np.exp(-2j * math.pi * np.arange(steps) / steps), axis=-1))[0])
+        v_c_k, v_b_k = collector.v_c_v, np.array([held.v_b_v[2 * k + 1]])
+        swing = (lo * float(np.abs(load.impedance(tones.F_LO_HZ, v_c_k, v_b_k))[0])
+                 + held.gmc_s[2 * k + 1] * inputs.ip1db_v * float(np.abs(load.impedance(tones.F_IF_HZ, v_c_k, v_b_k))[0]))
+        slack.append(float(v_c_k[0]) - swing - (v_b_k[0] + inputs.a_l_v - peak.SATURATION_MARGIN_V))
+    return compression, np.array(slack)
 
 
 def stand_in_cell(inputs: Inputs, units: int):
@@ -415,14 +455,16 @@ def table(sizing: Sizing) -> str:
     """The sizing table, one row a fit; the fit that sets the DC current is marked."""
     head = ("| Fit | gm_c target, bench (mS) | gm_c target, refined (mS) | V_b at target, refined (mV) "
             "| DC at target, refined (mA) | settled V_b, refined (mV) | gm_c, refined (mS) | G_c, refined (dB) "
-            "| peak I_C of one unit, refined (mA) | IP1dB, paper (mV) | IIP3, paper (mV) |")
+            "| peak I_C of one unit, refined (mA) | G_c at the IP1dB target, refined, DC held (dB) "
+            "| collector slack at the IP1dB target (mV) | IP1dB, paper (mV) | IIP3, paper (mV) |")
     lines = [head, "|---" * head.count(" | ") + "|---|"]
     for r in sizing.rows:
         name = fit_key(r.corner, r.temp_c) + (" (sets DC)" if r.binding else "")
         lines.append(
             f"| {name} | {r.target_bench_s * 1e3:.3f} | {r.target_model_s * 1e3:.3f} | {r.v_b_target_v * 1e3:.1f} "
             f"| {r.idc_target_a * 1e3:.4f} | {r.v_b_settled_v * 1e3:.1f} | {r.gmc_refined_s * 1e3:.2f} "
-            f"| {r.gc_refined_db:.2f} | {r.i_pk_unit_a * 1e3:.3f} | {r.ip1db_paper_v * 1e3:.1f} "
+            f"| {r.gc_refined_db:.2f} | {r.i_pk_unit_a * 1e3:.3f} | {r.compression_db:+.3f} | {r.if_slack_v * 1e3:.0f} "
+            f"| {r.ip1db_paper_v * 1e3:.1f} "
             f"| {r.iip3_paper_v * 1e3:.1f} |")
     return "\n".join(lines) + "\n"
 
@@ -447,6 +489,9 @@ def design_text(sizing: Sizing, inputs_path: Path = INPUTS_FILE) -> str:
         f"# and by the npn13G2 wiring that the extraction leaves out ({i.wiring_db:+.3f} dB; {i.wiring_source}).",
         f"# Yield margin at typ and 27 C: {i.gmc_s * 1e3:.4g} mS + {i.yield_z:g} sigma, sigma {i.yield_sigma_rel * 100:.3g} % "
         f"of the mean ({i.yield_source}).",
+        f"# IP1dB target {i.ip1db_v * 1e3:.4g} mV: the refined G_c there, DC held, is at worst "
+        f"{min(r.compression_db for r in s.rows):+.3f} dB from its 2 mV value, and the collector keeps at least "
+        f"{min(r.if_slack_v for r in s.rows) * 1e3:.0f} mV of slack.",
         f'name = "{i.header.get("name", "mixer")}"',
         f'about = "{i.header.get("about", "")}"',
         f'iref_law = "{i.header.get("iref_law", "constant")}"',
