@@ -29,7 +29,10 @@ views: emit
 
 design: install emit
 
-test: pytest signoff
+# pytest beside signoff: pytest runs mostly on one core while signoff's benches fill the others.
+# Each target's output is printed whole when it ends.
+test:
+	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

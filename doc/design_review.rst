@@ -3,7 +3,7 @@ Design review of the mixer block
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P14). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P16). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -226,8 +226,20 @@ The runs named in the rows are these.
    * - R17
      - The tool's only IP1dB is the paper's fixed-V_b figure, about 1.7 times the block's.
      - medium
-     - Open: the compression bench is not built (mixer:spec:ip1db).
-     - None yet.
+     - The p1db bench steps A_R inside one settled transient through the loop (2 mV until
+       130 ns, then 15.7 to 62.8 mV at the base, 20 ns a step) and reads IP1dB between steps,
+       linearly in A_R^2. The refined IP1dB (pickmixbias.p1db) re-solves V_b at each A_R so that
+       the LO-on DC current with the RF on stays at iref x 8. On the extracted block it reads 33.1
+       to 47.3 mV against the bench's 34.0 to 49.4 mV, under it by 0.13 to 0.37 dB at every
+       corner and temperature; the paper's reads 74 to 79 mV. `pickmixbias size` now holds an
+       IP1dB target of 25 mV with it: every fit compresses by under 1 dB at 25 mV (worst
+       -0.577 dB) and the collector keeps room for that A_R's IF swing (at least 335 mV).
+     - Rows ip1db, ip1db_temp, ip1db_model_error and ip1db_model_error_temp on the extracted
+       block at every corner (p1db run). tests/test_p1db_bench.py: the step at 48 mV of source
+       against a conv run at that A_R settled from the start. tests/test_p1db.py: the reading on
+       made-up steps, and the refined IP1dB of an exponential device against its Bessel form.
+       tests/test_size.py: an IP1dB target just past the model's fails, and a supply 5 mV short
+       of the IF swing's room fails.
    * - R18
      - The IF load's collector-substrate junction has no source in the fit.
      - medium-low
@@ -435,3 +447,20 @@ The runs named in the rows are these.
        refined gm_c of every -40 C fit stands within 0.21 dB of the lone core in ngspice
        (docs/study.md). A fit that needs them at -40 C needs a sweep past the card's current.
      - `make lone` on the nine fits (runs of 2026-12-23 09:35 to 09:36).
+   * - P15
+     - The p1db deck wrote each step's windows to a file named by its end time in seconds, and
+       ngspice rewrote 1.3e-07 as 1.3E-07 in the name, so the post script found none of them and
+       the first run failed on a missing file.
+     - low
+     - The files are named by the step's end in picoseconds (p1db_130000.txt).
+     - The p1db run at every corner; tests/test_p1db.py: test_a_missing_step_file_fails.
+   * - P16
+     - With the IP1dB target's IF swing held, a sizing that needs close to 3 mA leaves the
+       collector under the base (the low point 708 mV short at 2.99 mA, wcs fixture), so the
+       sizing test of a gm_c target just inside reach, which sized to 2.99 mA, now stops on the
+       IF swing.
+     - low
+     - None in the product: the bound is the design's. The test of the gm_c reach runs with a
+       3 V supply, so that only the reach decides it.
+     - tests/test_size.py: test_a_target_just_past_reach_names_the_fit_and_its_best,
+       test_a_collector_without_room_for_the_if_swing_fails.

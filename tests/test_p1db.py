@@ -254,3 +254,14 @@ def test_a_model_that_never_compresses_fails() -> None:
     load = mixer.IfLoad(r_ohm=300.0, c_farad=300e-15)
     with pytest.raises(p1db.device.ModelError, match="never 1 dB under"):
         p1db.ip1db(p, load, 0.55e-3, scan_v=np.array([0.004, 0.008, 0.012]))
+
+
+def test_the_command_prints_both_ip1db(capsys) -> None:
+    from pickmixbias import cli
+
+    fit = str(ROOT / "data" / "fits" / "npn13g2_nx1x8_typ_27c.toml")
+    assert cli.main(["ip1db", fit, "--idc", "0.55e-3"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert 30 < float(printed["ip1db_refined_mv"]) < 55 < 70 < float(printed["ip1db_paper_mv"])
+    assert cli.main(["ip1db", fit, "--idc=-1e-3"]) == 2
+    assert "held DC current must be finite and > 0" in capsys.readouterr().err

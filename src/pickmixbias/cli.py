@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # cli.py
-# Command line: size, emit, fit, lone, model, vb, map
+# Command line: size, emit, fit, lone, model, vb, map, ip1db
 # ------------------------------------------------------------------------------
 
 """pickmixbias: sizing of an npn13G2 transconductance mixer from the model of Ball (2022)."""
@@ -122,6 +122,21 @@ def _map(args: argparse.Namespace) -> int:
     return 0
 
 
+def _ip1db(args: argparse.Namespace) -> int:
+    from . import p1db
+
+    params, if_load = _load(args)
+    i_dc = args.idc if args.idc is not None else load(args.design).loop.i_dc_a
+    result = p1db.ip1db(params, if_load, i_dc, args.al)
+    print(f"idc_held_ma = {i_dc * 1e3:.4g}")
+    print(f"v_b_mv = {result.v_b_v * 1e3:.4f}")
+    print(f"v_c_mv = {result.v_c_v * 1e3:.4g}")
+    print(f"gmc_refined_ms = {result.reference_s * 1e3:.4g}")
+    print(f"ip1db_refined_mv = {result.refined_v * 1e3:.4g}")
+    print(f"ip1db_paper_mv = {result.paper_v * 1e3:.4g}")
+    return 0
+
+
 def _size(args: argparse.Namespace) -> int:
     import dataclasses
 
@@ -238,6 +253,13 @@ def main(argv: list[str] | None = None) -> int:
     p_map.add_argument("--vb-min", type=float, default=0.35)
     p_map.add_argument("--vb-max", type=float, default=0.75)
     p_map.set_defaults(func=_map)
+
+    p_ip1db = sub.add_parser("ip1db", help="IP1dB with the LO-on DC current held, as the bias loop holds it (refined), "
+                             "and the paper's with V_b held")
+    model_arguments(p_ip1db)
+    p_ip1db.add_argument("--al", type=float, default=0.3, help="LO amplitude at the base, V peak (default 0.3)")
+    p_ip1db.add_argument("--idc", type=float, help="LO-on DC current the loop holds, A (default: the design's)")
+    p_ip1db.set_defaults(func=_ip1db)
 
     p_size = sub.add_parser("size", help="size the block from the model at every fit and write the design file")
     p_size.add_argument("--inputs", type=Path, default=Path("designs/mixer.size.toml"),

@@ -8,7 +8,7 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 |---|---|
 | `make size` | sizes the block from the fits and designs/mixer.size.toml, and writes designs/mixer.toml and build/size/table.md |
 | `make design` | installs the package, writes the views of designs/mixer.toml into build/ (SPICE netlist, GDS, LEF) and prints the cell's figures |
-| `make test` | the test command: pytest, then `make signoff` (emit, then `signoff run signoff/mixer.toml`) |
+| `make test` | the test command: pytest and, beside it, `make signoff` (emit, then `signoff run signoff/mixer.toml`); each one's output is printed when it ends |
 | `make bench-model` | times a 100 x 100 (A_L, V_b) map of both models (a benchmark, not a test) |
 | `make bench-size` | times the whole sizing beside one `pickmixbias vb` inverse, in one process (a benchmark, not a test) |
 | `make peak-figure RUN="..."` | draws the peak bench's G_c against V_b, ngspice and both models, from a signoff run's spec folder (SPEC, default build/signoff/mixer/spec) into docs/figures/peak_gc.svg, naming RUN in it |
@@ -36,7 +36,8 @@ tests/cases/model_fixture.toml is an own test fixture of the model's tests, not 
 | `pickmixbias model FIT --al 0.3 --vb 0.56` | one point: I_bm, I_pk, V_tt, T1, k; gm_c, LO-on DC current and G_c of the refined and of the paper's model; IP1dB and IIP3 of the paper's |
 | `pickmixbias vb FIT --al 0.3 --gmc 10e-3` | the V_b of the refined model for a target gm_c, under the 3 mA DC cap, with Eq. 34 as printed and as derived beside it; exit 2 when the target is out of reach |
 | `pickmixbias map FIT` | the time of an (A_L, V_b) map of both models, and how many of its points lie outside the card's or the fit's range |
-| `pickmixbias size` | the sizing: for each of the nine fits the DC current that meets its gm_c target in the bench's terms, the largest of them as the design's, and at that current each fit's settled V_b, peak collector current of one unit, gm_c, G_c, IP1dB and IIP3; writes designs/mixer.toml; exit 2, writing nothing, when a target is out of reach or a limit is passed |
+| `pickmixbias ip1db FIT --idc 0.55e-3` | the refined IP1dB, V_b re-solved at each A_R so that the LO-on DC current stays at --idc as the bias loop holds it (default: the design's), and the paper's IP1dB at V_b held, beside it |
+| `pickmixbias size` | the sizing: for each of the nine fits the DC current that meets its gm_c target in the bench's terms, the largest of them as the design's, and at that current each fit's settled V_b, peak collector current of one unit, gm_c, G_c, the refined compression and the collector's slack at the IP1dB target of 25 mV, and the paper's IP1dB and IIP3; writes designs/mixer.toml; exit 2, writing nothing, when a target is out of reach or a limit is passed |
 | `pickmixbias fit --corner typ --temp -40 --nx 1 --units 8` | runs ngspice on the kit's npn13G2 (build/fit/) and writes data/fits/npn13g2_nx1x8_typ_m40c.toml; `make fits` does the three corners at -40, 27 and 85 C |
 | `pickmixbias lone FIT` | DC, I_pk, C1 and gm_c of the model against an ngspice transient of the lone device of a fit, at the V_b where the model's LO-on DC current is 0.5, 1 and 2 times the fit's operating current (or `--vb`), A_L = 0.3 V, at the fit's temperature (or `--self-heating`); `make lone` does every fit of the core |
 

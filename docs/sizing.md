@@ -33,21 +33,26 @@ For every fit, the sizing finds the LO-on DC current at which the refined gm_c m
 - the gm_c that the npn13G2 wiring takes, which the extraction leaves out (pex:npn_wires in signoff/pending), 0.169 dB at wcs and 85 C with the high-end wiring estimate (tests/test_npn_wiring.py, 2026-12-23 10:01).
 
 In the bench's terms the target is 10.5 mS at every fit, and at typ and 27 C the largest of 11.5 mS and the yield margin 10 mS + 2.33 sigma, sigma 8.23 % of the mean from the 40 samples of the same CI run: 12.37 mS (R19).
-The table gives each fit as `make size` prints it (2026-12-23 10:05). Each fit's settled V_b is where the model carries the design's DC current, the loop's operating point; gm_c, G_c (the collector at the IF load's level, every capacitance at ifout) and the paper's IP1dB and IIP3 are taken there.
+The table gives each fit as `make size` prints it (2026-12-23 15:25, commit 14f68c8). Each fit's settled V_b is where the model carries the design's DC current, the loop's operating point; gm_c, G_c (the collector at the IF load's level, every capacitance at ifout) and the paper's IP1dB and IIP3 are taken there. The two columns on the IP1dB target are taken with the loop's DC current held as A_R rises (section 2.2).
 
-| Fit | gm_c target, bench (mS) | gm_c target, refined (mS) | V_b at target, refined (mV) | DC at target, refined (mA) | settled V_b, refined (mV) | gm_c, refined (mS) | G_c, refined (dB) | peak I_C of one unit, refined (mA) | IP1dB, paper (mV) | IIP3, paper (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ_m40c | 10.500 | 11.000 | 588.5 | 0.3420 | 603.4 | 15.17 | 1.95 | 0.521 | 75.2 | 228.2 |
-| typ_27c | 12.373 | 13.020 | 545.6 | 0.5386 | 546.3 | 13.18 | 0.72 | 0.483 | 76.6 | 232.2 |
-| typ_85c | 10.500 | 11.091 | 490.3 | 0.5114 | 493.3 | 11.68 | -0.33 | 0.453 | 77.3 | 234.4 |
-| bcs_m40c | 10.500 | 11.023 | 579.2 | 0.3132 | 595.4 | 16.56 | 3.36 | 0.541 | 74.0 | 224.5 |
-| bcs_27c | 10.500 | 11.067 | 526.2 | 0.3994 | 537.3 | 14.11 | 1.96 | 0.497 | 75.9 | 230.1 |
-| bcs_85c | 10.500 | 11.085 | 478.0 | 0.4790 | 483.4 | 12.33 | 0.78 | 0.463 | 76.7 | 232.6 |
-| wcs_m40c | 10.500 | 10.982 | 599.8 | 0.3744 | 612.8 | 14.02 | 0.65 | 0.504 | 76.3 | 231.4 |
-| wcs_27c | 10.500 | 11.047 | 550.4 | 0.4639 | 557.1 | 12.39 | -0.44 | 0.470 | 78.0 | 236.5 |
-| wcs_85c (sets DC) | 10.500 | 11.106 | 505.4 | 0.5475 | 505.4 | 11.11 | -1.39 | 0.444 | 78.5 | 238.1 |
+| Fit | gm_c target, bench (mS) | gm_c target, refined (mS) | V_b at target, refined (mV) | DC at target, refined (mA) | settled V_b, refined (mV) | gm_c, refined (mS) | G_c, refined (dB) | peak I_C of one unit, refined (mA) | G_c at the IP1dB target, refined, DC held (dB) | collector slack at the IP1dB target (mV) | IP1dB, paper (mV) | IIP3, paper (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ_m40c | 10.500 | 11.000 | 588.5 | 0.3420 | 603.4 | 15.17 | 1.95 | 0.521 | -0.472 | 355 | 75.2 | 228.2 |
+| typ_27c | 12.373 | 13.020 | 545.6 | 0.5386 | 546.3 | 13.18 | 0.72 | 0.483 | -0.387 | 416 | 76.6 | 232.2 |
+| typ_85c | 10.500 | 11.091 | 490.3 | 0.5114 | 493.3 | 11.68 | -0.33 | 0.453 | -0.321 | 472 | 77.3 | 234.4 |
+| bcs_m40c | 10.500 | 11.023 | 579.2 | 0.3132 | 595.4 | 16.56 | 3.36 | 0.541 | -0.577 | 373 | 74.0 | 224.5 |
+| bcs_27c | 10.500 | 11.067 | 526.2 | 0.3994 | 537.3 | 14.11 | 1.96 | 0.497 | -0.451 | 436 | 75.9 | 230.1 |
+| bcs_85c | 10.500 | 11.085 | 478.0 | 0.4790 | 483.4 | 12.33 | 0.78 | 0.463 | -0.361 | 493 | 76.7 | 232.6 |
+| wcs_m40c | 10.500 | 10.982 | 599.8 | 0.3744 | 612.8 | 14.02 | 0.65 | 0.504 | -0.394 | 335 | 76.3 | 231.4 |
+| wcs_27c | 10.500 | 11.047 | 550.4 | 0.4639 | 557.1 | 12.39 | -0.44 | 0.470 | -0.336 | 394 | 78.0 | 236.5 |
+| wcs_85c (sets DC) | 10.500 | 11.106 | 505.4 | 0.5475 | 505.4 | 11.11 | -1.39 | 0.444 | -0.287 | 448 | 78.5 | 238.1 |
 
-The wcs fit at 85 C sets 0.5475 mA, so iref = 0.5475 / 8 = 68.4 uA. typ at 27 C needs 0.5386 mA and binds next. The peak collector current of one unit is at most 0.541 mA against the card's 3 mA, so the core stays at eight units. The paper's IP1dB holds V_b fixed and reads about 1.7 times the block's (design review R17); it bounds nothing until the p1db bench holds a refined one. `make size` regenerates designs/mixer.toml byte for byte (tests/test_size.py), and the whole sizing takes about 2.5 s on one core, of which drawing the block for its wiring takes about 1 s (`make bench-size`).
+The wcs fit at 85 C sets 0.5475 mA, so iref = 0.5475 / 8 = 68.4 uA. typ at 27 C needs 0.5386 mA and binds next. The peak collector current of one unit is at most 0.541 mA against the card's 3 mA, so the core stays at eight units. `make size` regenerates designs/mixer.toml byte for byte (tests/test_size.py), and the whole sizing takes about 3.1 s on one core, of which drawing the block for its wiring takes about 1 s and the IP1dB check about 0.6 s (`make bench-size`).
+
+### 2.2 IP1dB target
+The paper's IP1dB holds V_b fixed, where the core expands slightly, and reads 74 to 79 mV, about 1.7 times the block's (design review R17). The bias loop holds the LO-on DC current instead, so it lowers V_b as the RF grows. The refined IP1dB (pickmixbias.p1db) does the same: at each A_R it solves V_b so that the LO-on DC current with the RF on is the design's, adding the RF to the periodic solution's drive quasi-statically and averaging over the LO and RF phases. It stands within 0.4 dB of the p1db bench at every corner and temperature of CI (docs/study.md, section 3), so the sizing uses it.
+The design target is 25 mV, over the ip1db row's 20 mV. At the design's DC current every fit must compress by less than 1 dB at A_R = 25 mV, and the collector's low point, with that A_R's IF swing on top of the LO's, must stay above V_b + A_L - 0.4 V, the peak bench's headroom edge. Either failing stops the sizing and names the fit. At 0.5475 mA the worst compression is -0.577 dB (bcs at -40 C) and the least slack 335 mV (wcs at -40 C), so neither bound is near. The IF-swing bound is the one that would bind as the DC current rises: near 3 mA R_IF takes the collector under the base (tests/test_size.py).
+
 
 ## 3. Bias loop
 ### 3.1 Why the replica sits on the LO-driven base
