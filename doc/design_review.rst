@@ -118,7 +118,11 @@ The runs named in the rows are these.
        before the counts were fixed (100 ns, 126 s of CPU time at 0.5 ps, 81 s at 1 ps).
      - docs/sizing.md, section 7: the counts, CPU-minutes and times of CI's runs, with the
        loop_worst corner, the loop's temperature rows and the peak bench (12 runs of 10 points,
-       about 22 CPU-minutes, R15). CI on commit 184b0ca (the sized block with the peak bench)
+       about 22 CPU-minutes, R15) and the p1db bench (12 runs of 270 ns, about 32 CPU-minutes).
+       CI on commit 5d92e56, with pytest beside signoff, took 24 min 11 s of wall time on this
+       machine's 8 cores, otherwise idle; on 14f68c8, pytest before signoff, 32 min 1 s, over the
+       30 minutes aimed at, with 156 CPU-minutes of runs in the spec check.
+       CI on commit 184b0ca (the sized block with the peak bench)
        took 23 min 35 s of wall time and 121 min of user CPU time on this machine's 8 cores,
        otherwise idle; on 6dd5c9f (no peak bench) 15 min 17 s and 85 min; on 45f6517, shared with two other jobs, 17 min 56 s and 84 min; on
        72ea704, alone and with 8 loop runs instead of 24, 12 min 33 s and 61 min.

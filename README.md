@@ -74,12 +74,15 @@ The rows on the same run are in this table. loop_worst is the loop's worst cross
 | loop_overshoot_temp (own) | <= 25 % at 1 and 10 pF, -40 and 85 C | 16.1 % (bcs, 10 pF, 85 C) | met |
 | loop_tau, loop_tau_temp (own) | <= 20 ns | 13.9 ns (bcs, 10 pF); 16.5 ns (bcs, 10 pF, 85 C) | met |
 | bias_settled (own) | <= 0.5 mV | 0.15 mV (wcs) | met |
-| ip1db | >= 20 mV | not measured: the p1db bench is not built | open |
+| ip1db | >= 20 mV | 34.3 mV (loop_worst) ** | met |
+| ip1db_temp (own) | >= 20 mV at -40 and 85 C | 34.0 mV (bcs, -40 C) ** | met |
+| ip1db_model_error, ip1db_model_error_temp (own) | refined IP1dB within 1 dB of the bench's | 0.36 dB (wcs, 85 C) ** | met |
 | peak_error | <= 2 dB | 1.49 dB (wcs) * | met |
 | peak_error_temp (own) | <= 2 dB at -40 and 85 C | 1.93 dB (loop_worst, 85 C) * | met |
 
 The loop rows read V_b per LO period (design review R20).
 \* The peak rows come from `signoff sim signoff/mixer.toml peak --samples 0` on the same block (2026-12-23 10:57 to 11:44; docs/study.md, section 2, with the figure docs/figures/peak_gc.svg). The model's peak sits at the grid's end in every run, because past the headroom edge ngspice's G_c collapses and the model's does not (miss:model_headroom_edge).
+\*\* The IP1dB rows come from the p1db bench in `bash .ci/run` on a fresh clone of commit 14f68c8 (2026-12-23 15:23 to 15:55; docs/study.md, section 3). The refined IP1dB, which holds the DC current as the loop does, stands 0.12 to 0.36 dB under ngspice's; the paper's, at V_b held, 4.0 to 6.8 dB over it.
 The design targets of the sizing are met with 2.5 % to spare at wcs and 85 C (10.76 against 10.5 mS; 10.57 mS with the npn13G2 wiring estimate), and the typ figure of 12.85 mS is over 10 mS + 2.33 sigma of the samples (12.63 mS).
 
 Block area 6968 um^2 (91.44 um x 76.20 um), most of it the 8.4 pF of C_INT. DRC, LVS, extraction, LEF, rebuilt views and the five planted faults pass in that run.

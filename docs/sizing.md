@@ -264,8 +264,10 @@ The counts of CI's runs are in the next table. The CPU time of each run was meas
 | conv, extracted: 4 corners at their own temperature, the same 4 at -40 and 85 C (loop_worst at -40 C twice), 40 samples at typ | 52 | 130 ns | about 57 s | 49 min |
 | conv, extracted, in the fault emitter_multiplier_halved (spec:gmc, 4 corners) | 4 | 130 ns | about 57 s | 4 min |
 | peak, extracted: 4 corners at their own temperature and at -40 and 85 C (loop_worst at -40 C twice), 10 points of 26 ns each | 12 | 260 ns | about 110 s (one point 10.8 s alone, 2026-12-23 11:56) | 22 min |
+| p1db, extracted: 4 corners at their own temperature and at -40 and 85 C (loop_worst at -40 C twice), one transient of 8 steps each | 12 | 270 ns | about 160 s beside seven other runs (1924 s for the 12 in CI of 14f68c8); 177 s for 370 ns alone (2026-12-23 14:29) | 32 min |
 | loop, extracted: 4 corners at 1 pF and 10 pF, at their own temperature and at -40 and 85 C (loop_worst at -40 C twice) | 24 | 230 ns | 48 s | 19 min |
 | conv, loop, loop at half the time step and conv_up on the schematic in pytest (tests/test_conv_bench.py, tests/test_loop_bench.py, tests/test_npn_wiring.py) | 11 | 35 to 230 ns | up to 100 s | about 9 min |
+| p1db to its sixth step and conv at that step's A_R, on the schematic in pytest (tests/test_p1db_bench.py), side by side | 2 | 230 and 130 ns | about 60 s of wall time for both | about 2 min |
 | the IF load's AC run and three 5 ns transients of the lone core, a 14-run fit at -40 C and the lone-core comparisons at -40 and 85 C, in pytest (tests/test_if_load_ngspice.py, tests/test_fit_ngspice.py) | about 60 | short | under 5 s | about 3 min |
 
-`bash .ci/run` on a fresh clone of commit 184b0ca with an empty HOME (2026-12-23 12:11 to 12:35), the sized block with the peak bench, took 23 min 35 s of wall time and 121 min of user CPU time on the 8 cores of this machine, otherwise idle, of which pytest took 5 min 56 s. Its peak figures equal the runs of docs/study.md, section 2. The run of 6dd5c9f (no peak bench, its faults check cut short) took 15 min 17 s and 85 min, the run of 45f6517 (the hand design) 17 min 56 s and 84 min with two other jobs on the machine, and the run of 72ea704, alone with 8 loop runs, 12 min 33 s and 61 min. All are under the 30 minutes that CI aims at and the 60 minutes of the budget; the last leaves about 6 minutes of the 30, so the p1db bench must be counted before it is added. `make crossings` (8 conv and 16 loop runs) took 5 min of wall time (2026-12-23 09:12 to 09:17) and is not part of CI.
+`bash .ci/run` on a fresh clone of commit 5d92e56 with an empty HOME (2026-12-23 15:57 to 16:21), with the p1db bench and pytest beside signoff, took 24 min 11 s of wall time on the 8 cores of this machine, otherwise idle: pytest 10 min 56 s, signoff's spec check 1241 s and its faults 199 s. The same CI on commit 14f68c8, pytest before signoff, took 32 min 1 s (pytest 7 min 39 s, spec 1211 s, faults 240 s), over the 30 minutes that CI aims at, which is why `make test` now runs pytest beside signoff. Its spec check ran 100 runs whose wall times add up to 9345 s, about 156 CPU-minutes (conv 3767 s, peak 1953 s, p1db 1924 s, loop 1701 s), packed within 3 % of that over 8 workers, so the spec check is bound by CPU and not by its order. Earlier, `bash .ci/run` on a fresh clone of commit 184b0ca with an empty HOME (2026-12-23 12:11 to 12:35), the sized block with the peak bench, took 23 min 35 s of wall time and 121 min of user CPU time on the 8 cores of this machine, otherwise idle, of which pytest took 5 min 56 s. Its peak figures equal the runs of docs/study.md, section 2. The run of 6dd5c9f (no peak bench, its faults check cut short) took 15 min 17 s and 85 min, the run of 45f6517 (the hand design) 17 min 56 s and 84 min with two other jobs on the machine, and the run of 72ea704, alone with 8 loop runs, 12 min 33 s and 61 min. All are under the 30 minutes that CI aims at and the 60 minutes of the budget; the last left about 6 minutes of the 30 before the p1db bench. `make crossings` (8 conv and 16 loop runs) took 5 min of wall time (2026-12-23 09:12 to 09:17) and is not part of CI.

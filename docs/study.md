@@ -265,3 +265,38 @@ The next table gives the runs of `signoff sim signoff/mixer.toml peak --samples 
 Every error is at most 1.93 dB (loop_worst at 85 C) against the 2 dB of peak_error, so the row is met with little to spare. In every run the model's peak sits at the grid's end, which the bench flags: ngspice's G_c collapses within 20 to 25 mV past the headroom edge, and the model's keeps rising (miss:model_headroom_edge), so the grid's end, not the model, sets the model's peak. Below the edge the model stood within 0.33 dB of ngspice at every point of the typ runs at -40, 27 and 85 C (their points read one by one, 2026-12-23 10:50); the other corners' points were not read one by one. The paper's model reads 9.3 to 12.5 dB under ngspice. The wiring capacitance at ifout is 33.4 fF in the model's estimate and 32.2 fF in the extracted netlist.
 One grid point was checked against a second simulation: at V_b = 603.3 mV (typ, 27 C, schematic) the peak bench reads 7.617 dB and the conv deck with the same V_b forced in place of its DC block, read by conv's own post script, 7.632 dB (tests/test_peak_bench.py, 2026-12-23 10:53). The model's G_c on the grid agrees with `pickmixbias model` within 0.1 dB (tests/test_peak.py).
 The figure docs/figures/peak_gc.svg draws G_c against V_b at each corner, ngspice, the refined and the paper's model, with the headroom edge. It is written by `make peak-figure` from the runs above, which it names.
+
+## 3. Input-referred 1 dB compression against ngspice
+The p1db bench (benches/p1db.sp with pickmixbias.p1db) drives the block as a user does, with A_L = 0.3 V through the bias loop, and steps the RF amplitude upward inside one transient. The first step holds about 2 mV until 130 ns, as conv's run settles, and each of the next seven raises the source by 8 mV (15.7 to 62.8 mV at the base), ramped over 0.5 ns and held 20 ns. Each step is read over its last three 1 ns windows with conv's settling rules, so that a step still moving voids the run. G_c is the IF fundamental at ifout over the measured A_R, and IP1dB is the A_R where G_c is 1 dB under the first step's, read linearly in A_R^2 between the two steps around it (exact for a third-order compression). A run whose steps never reach 1 dB fails.
+The replica sees the RF too, so the loop lowers V_b as the RF grows and holds the DC current. The refined IP1dB does the same in the model: at each A_R it solves V_b so that the LO-on DC current with the RF on is the design's 0.5475 mA. The RF is added to the drive of the LO's periodic solution quasi-statically and both phases are averaged, which gives the refined gm_c exactly as A_R goes to zero. For an exponential device it gives the Bessel form 2 I1(x) / (x I0(x)) with x = A_R / V_T (tests/test_p1db.py). The paper's IP1dB (Eq. 24, derived form) holds V_b fixed, where the core expands slightly, so it reads about 1.7 times the block's.
+The next table gives the p1db runs of `signoff run` in `bash .ci/run` on a fresh clone of commit 14f68c8 (2026-12-23 15:23 to 15:55), on the extracted block. The V_b and DC current are those of the first and last step.
+
+| Corner | Temperature | IP1dB, ngspice (mV) | IP1dB, refined (mV) | IP1dB, paper (mV) | Refined against ngspice (dB) | V_b, first / last step (mV) | DC current, first / last step (mA) |
+|---|---|---|---|---|---|---|---|
+| typ | -40 C | 37.5 | 36.5 | 75.2 | -0.24 | 604.8 / 585.9 | 0.553 / 0.551 |
+| typ | 27 C | 41.8 | 40.7 | 76.6 | -0.23 | 547.8 / 530.2 | 0.552 / 0.550 |
+| typ | 85 C | 46.1 | 44.9 | 77.3 | -0.23 | 494.7 / 478.2 | 0.551 / 0.549 |
+| bcs | -40 C | 34.0 | 33.1 | 74.0 | -0.23 | 596.4 / 575.4 | 0.554 / 0.550 |
+| bcs | 27 C | 38.5 | 37.8 | 75.9 | -0.16 | 538.4 / 519.2 | 0.553 / 0.549 |
+| bcs | 85 C | 43.0 | 42.4 | 76.7 | -0.12 | 484.4 / 466.5 | 0.552 / 0.548 |
+| wcs | -40 C | 41.2 | 39.8 | 76.3 | -0.30 | 614.6 / 597.5 | 0.551 / 0.552 |
+| wcs | 27 C | 45.1 | 43.5 | 78.0 | -0.33 | 559.0 / 542.9 | 0.551 / 0.551 |
+| wcs | 85 C | 49.4 | 47.3 | 78.5 | -0.36 | 507.2 / 492.1 | 0.550 / 0.550 |
+| loop_worst | -40 C | 34.3 | 33.1 | 74.0 | -0.29 | 596.3 / 575.4 | 0.553 / 0.550 |
+| loop_worst | 85 C | 43.5 | 42.4 | 76.7 | -0.23 | 484.3 / 466.6 | 0.551 / 0.549 |
+
+The least IP1dB is 34.0 mV (bcs at -40 C) against the ip1db row's 20 mV. The loop holds the DC current within 0.8 % over the steps while V_b falls 15 to 21 mV. The refined IP1dB stands 0.12 to 0.36 dB under ngspice's at every corner and temperature (rows ip1db_model_error and ip1db_model_error_temp, 1 dB), and the paper's 4.0 to 6.8 dB over it. The worst V_b left to settle at a step is 0.35 mV (bcs), against the 0.5 mV of bias_settled.
+The steps of the typ run at 27 C are in the next table, ngspice's compression beside the refined model's at the same A_R.
+
+| Step | A_R (mV) | G_c (dB) | Compression, ngspice (dB) | Compression, refined (dB) | V_b (mV) | DC current (mA) |
+|---|---|---|---|---|---|---|
+| 0 | 2.00 | 0.605 | 0 | 0 | 547.77 | 0.5519 |
+| 1 | 15.70 | 0.464 | -0.141 | -0.152 | 546.70 | 0.5523 |
+| 2 | 23.55 | 0.285 | -0.320 | -0.344 | 545.30 | 0.5524 |
+| 3 | 31.40 | 0.034 | -0.571 | -0.606 | 543.32 | 0.5521 |
+| 4 | 39.25 | -0.282 | -0.887 | -0.935 | 540.80 | 0.5517 |
+| 5 | 47.11 | -0.655 | -1.260 | -1.319 | 537.74 | 0.5512 |
+| 6 | 54.96 | -1.075 | -1.680 | -1.750 | 534.20 | 0.5507 |
+| 7 | 62.81 | -1.530 | -2.135 | -2.214 | 530.20 | 0.5501 |
+
+One step was checked against a second simulation on the schematic at typ and 27 C: the step at 48 mV of source, read inside the stepped transient after 20 ns, gives A_R 47.39 mV, G_c 0.046 dB, 0.5548 mA and V_b 536.20 mV, and conv's deck fed that A_R from the start and settled over 130 ns gives 47.35 mV, 0.054 dB, 0.5549 mA and 536.21 mV (tests/test_p1db_bench.py in `bash .ci/run` of commit 5d92e56, 2026-12-23 16:04). The test allows 0.1 dB, a quarter of the 0.4 dB between that step and the one before it.
