@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # cli.py
-# Command line: size, emit, fit, lone, model, vb, map, ip1db
+# Command line: size, emit, fit, lone, model, vb, map, ip1db, report
 # ------------------------------------------------------------------------------
 
 """pickmixbias: sizing of an npn13G2 transconductance mixer from the model of Ball (2022)."""
@@ -271,6 +271,11 @@ def main(argv: list[str] | None = None) -> int:
     p_size.add_argument("--out", type=Path, default=Path("designs/mixer.toml"), help="design file to write")
     p_size.add_argument("--table", type=Path, default=Path("build/size/table.md"), help="sizing table to write")
     p_size.set_defaults(func=_size)
+
+    p_report = sub.add_parser("report", add_help=False,
+                              help="the worst corner of every row of a signoff run, and the datasheet (report --help)")
+    p_report.add_argument("rest", nargs=argparse.REMAINDER)
+    p_report.set_defaults(func=lambda args: __import__("pickmixbias.report", fromlist=["main"]).main(args.rest))
 
     args = parser.parse_args(argv)
     try:

@@ -54,3 +54,12 @@ def subckt(cell: MixerCell, source: str = "designs/mixer.toml") -> str:
         + f"iref {cell.loop.iref_a * 1e6:.3f} uA\n"
         + f".subckt {cell.name} {' '.join(PORTS)}\n{body}\n.ends {cell.name}\n"
     )
+
+
+def ports(text: str, name: str) -> list[str]:
+    """The ports of `.subckt name` in a netlist's text, in order."""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise ValueError(f"no .subckt {name} in the netlist")

@@ -24,18 +24,21 @@ def bench_include(cell: MixerCell, source: str) -> str:
 
 
 def write_all(cell: MixerCell, out: Path, source: str = "designs/mixer.toml") -> list[Path]:
-    """Write out/cells/NAME.spice, out/cells/NAME.bench.spice, out/gds/NAME.gds and out/lef/NAME.lef."""
-    from . import layout
+    """Write out/cells/NAME.spice, NAME.bench.spice and NAME.sym, out/gds/NAME.gds and out/lef/NAME.lef."""
+    from . import layout, symbol
 
     paths = {
         "spice": out / "cells" / f"{cell.name}.spice",
         "bench": out / "cells" / f"{cell.name}.bench.spice",
+        "symbol": out / "cells" / f"{cell.name}.sym",
         "gds": out / "gds" / f"{cell.name}.gds",
         "lef": out / "lef" / f"{cell.name}.lef",
     }
     for p in paths.values():
         p.parent.mkdir(parents=True, exist_ok=True)
-    paths["spice"].write_text(netlist.subckt(cell, source))
+    text = netlist.subckt(cell, source)
+    paths["spice"].write_text(text)
+    paths["symbol"].write_text(symbol.symbol(cell.name, netlist.ports(text, cell.name), source))
     paths["bench"].write_text(bench_include(cell, source))
     drawn = layout.draw(cell)
     drawn.write(str(paths["gds"]))

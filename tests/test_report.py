@@ -1,0 +1,132 @@
+# ------------------------------------------------------------------------------
+# test_report.py
+# Worst corner and margin of every row, and the datasheet
+# ------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import pytest
+
+from pickmixbias import report
+from pickmixbias.report import ReportError
+
+from conftest import ROOT
+
+CONFIG = '''
+[[spec]]
+name = "gain"
+figure = "conv.gmc_ms"
+min = 10
+unit = "mS"
+
+[[spec]]
+name = "current"
+figure = "conv.icc_ma"
+max = 3
+unit = "mA"
+
+[[spec]]
+name = "intercept"
+figure = "iip3.iip3_mv"
+stretch = true
+unit = "mV"
+'''
+
+
+def write_run(base: Path, gain: dict[str, float], current: dict[str, float], notes: list[str] | None = None,
+              items: tuple[str, ...] = ("gain", "current")) -> Path:
+    (base / "spec").mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"gain,{w},{v},mS,layout" for w, v in gain.items()]
+    lines += [f"current,{w},{v},mA,layout" for w, v in current.items()]
+    (base / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    notes = ["stretch row intercept, not measured: there is no [[bench]] named iip3 yet"] if notes is None else notes
+    (base / "report.json").write_text(json.dumps({
+        "verdict": "PASS", "figures": {"mixer.area_um2": 6967.7},
+        "checks": {"spec": {"items": [{"name": n, "status": "pass", "text": "..."} for n in items], "notes": notes}},
+    }))
+    (base / "config.toml").write_text(CONFIG)
+    return base
+
+
+def lines_of(run: Path) -> dict[str, report.Line]:
+    _, found, _ = report.run_lines(run, run / "config.toml")
+    return {ln.row.name: ln for ln in found}
+
+
+@pytest.mark.parametrize("gain, current", [
+    ({"typ": 12.0, "bcs": 11.0, "wcs": 14.0}, {"typ": 0.5, "bcs": 0.7, "wcs": 0.6}),
+    ({"wcs": 14.0, "typ": 12.0, "bcs": 11.0}, {"bcs": 0.7, "wcs": 0.6, "typ": 0.5}),   # another order
+])
+def test_the_worst_corner_in_each_rows_own_sense(tmp_path: Path, gain, current) -> None:
+    found = lines_of(write_run(tmp_path, gain, current))
+    assert (found["gain"].worst.where, found["gain"].worst.value) == ("bcs", 11.0)
+    assert found["gain"].margin == pytest.approx(1.0)
+    assert (found["current"].worst.where, found["current"].worst.value) == ("bcs", 0.7)
+    assert found["current"].margin == pytest.approx(2.3)
+    assert found["gain"].count == 3
+
+
+@pytest.mark.parametrize("value, sign", [(10.0 - 1e-6, -1), (10.0 + 1e-6, 1)])
+def test_a_value_just_past_the_limit_has_a_negative_margin(tmp_path: Path, value: float, sign: int) -> None:
+    found = lines_of(write_run(tmp_path, {"typ": 12.0, "wcs": value}, {"typ": 0.5}))
+    assert found["gain"].worst.where == "wcs"
+    assert found["gain"].margin == pytest.approx(sign * 1e-6, abs=1e-9)
+
+
+def test_a_stretch_row_not_measured_names_signoffs_reason(tmp_path: Path) -> None:
+    found = lines_of(write_run(tmp_path, {"typ": 12.0}, {"typ": 0.5}))
+    assert found["intercept"].worst is None
+    assert found["intercept"].reason == "there is no [[bench]] named iip3 yet"
+    assert "| intercept (stretch) | no limit mV | not measured |" in report.table(list(found.values()))
+
+
+def test_a_row_the_run_does_not_name_fails(tmp_path: Path) -> None:
+    write_run(tmp_path, {"typ": 12.0}, {"typ": 0.5}, items=("gain",))
+    with pytest.raises(ReportError, match="row current: the run's report names no such item"):
+        lines_of(tmp_path)
+
+
+def test_a_row_without_values_is_reported_with_signoffs_text(tmp_path: Path) -> None:
+    found = lines_of(write_run(tmp_path, {"typ": 12.0}, {}))
+    assert found["current"].worst is None and found["current"].reason == "..."
+
+
+@pytest.mark.parametrize("mangle, match", [
+    (lambda run: (run / "report.json").write_text("{not json"), "can't read it"),
+    (lambda run: (run / "report.json").write_text('{"verdict": "PASS", "checks": {}}'), "no spec check"),
+    (lambda run: (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ngain,typ,x,mS,layout\n"),
+     "garbled record"),
+    (lambda run: (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ngain,typ,inf,mS,layout\n"),
+     "garbled record"),
+    (lambda run: (run / "spec" / "values.csv").unlink(), "can't read it"),
+    (lambda run: (run / "config.toml").write_text("[[spec]]\nname = 'gain'\n"), "without a name and figure"),
+])
+def test_a_garbled_or_missing_file_fails(tmp_path: Path, mangle, match: str) -> None:
+    write_run(tmp_path, {"typ": 12.0}, {"typ": 0.5})
+    mangle(tmp_path)
+    with pytest.raises(ReportError, match=match):
+        lines_of(tmp_path)
+
+
+def test_the_command_fails_on_a_missing_run(tmp_path: Path, capsys) -> None:
+    assert report.main([str(tmp_path / "nothing")]) == 1
+    assert "report.json" in capsys.readouterr().err
+
+
+def test_temperature_rows_are_set_out_by_corner() -> None:
+    values = {"gmc": [report.Value("typ", 12.0, "layout"), report.Value("loop_worst", 16.0, "layout")],
+              "gmc_temp": [report.Value("typ temp=-40", 14.0, "layout"), report.Value("typ temp=85", 11.0, "layout")]}
+    assert report.by_temperature(values, "gmc", "gmc_temp") == {"typ": {-40: 14.0, 27: 12.0, 85: 11.0},
+                                                                "loop_worst": {-40: 16.0}}
+    with pytest.raises(ReportError, match="names no temperature"):
+        report.by_temperature({"gmc_temp": [report.Value("typ", 1.0, "layout")]}, "gmc", "gmc_temp")
+
+
+def test_the_subcircuit_ports_have_descriptions() -> None:
+    ports = report.subckt_ports(ROOT / "cells" / "mixer.spice")
+    assert ports == ["rfin", "ifout", "iref", "vdd", "vss"]
+    assert set(ports) == set(report.PORTS)
