@@ -8,8 +8,8 @@ conv: conversion transconductance of the mixer block at A_L = 0.3 V, A_R = 2 mV
 * and 85 C a run to 100 ns left 0.59 mV of V_b to settle), and the last 3 windows of 1 ns at 0.5 ps
 * go to conv.raw. The time step is
 * held at 1 ps; against 0.5 ps it moved gm_c by 0.23 % (extracted, typ) at 60 % of the cost.
-* pickmixbias.benchpost reads it and gives the figures.
-* pickmixbias.benchrun writes conv_probes.spice: a .save of each core device, found by its nets.
+* pickmixbias.benches.benchpost reads it and gives the figures.
+* pickmixbias.benches.benchrun writes conv_probes.spice: a .save of each core device, found by its nets.
 .param al_src_v = 0.305   ; source amplitude; the post script fails unless A_L at rfin is 0.3 V within 1 %
 .param ar_src_v = 0.00202 ; RF source amplitude, A_R about 2 mV at rfin
 .param c_block_f = 4p     ; ideal DC block

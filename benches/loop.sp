@@ -4,7 +4,7 @@ loop: step response of the mixer block's bias loop with the LO on
 * The run starts from the LO-off operating point; the LO amplitude ramps from 0 over t_ramp,
 * the loop settles, and iref steps up by 5 % at t_step. V_b and the iref port from 10 ns before
 * the step to the end go to loop.raw at ngspice's own time points (no linearize), at most 2 ps
-* apart. pickmixbias.benchpost reads V_b as the mean of v(rfin) over each LO period (design
+* apart. pickmixbias.benches.benchpost reads V_b as the mean of v(rfin) over each LO period (design
 * review R20) and gives the overshoot, the settling time and the envelope time constant of V_b;
 * it voids a run whose per-period V_b scatters more than 2 % of the step before it. The 2 ps step
 * against 1 and 0.5 ps: docs/sizing.md, section 6.1.

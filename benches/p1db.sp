@@ -1,11 +1,11 @@
 p1db: input-referred 1 dB compression of the mixer block at A_L = 0.3 V, through the bias loop
 * rfin is driven as in conv: ideal sources through an ideal DC block, iref from an ideal source
 * (the design's one value, mixer_iref_a), 20 fF on ifout. The RF amplitude steps upward inside one
-* transient (vamp, written by pickmixbias.benchrun into p1db_steps.spice from pickmixbias.p1db):
+* transient (vamp, written by pickmixbias.benches.benchrun into p1db_steps.spice from pickmixbias.benches.p1db):
 * 2 mV until 130 ns, as conv's run settles, then a step every 20 ns, each ramped over 0.5 ns.
 * The replica sees the RF too, so the loop moves V_b at each step until the DC current is back.
 * The last 3 windows of 1 ns at 0.5 ps before each step's end go to p1db_END.txt (END in ps), with the core's
-* collector current summed (icore). pickmixbias.p1db reads them and gives the figures.
+* collector current summed (icore). pickmixbias.benches.p1db reads them and gives the figures.
 .param al_src_v = 0.305   ; the post script fails unless A_L at rfin is 0.3 V within 1 %
 .param c_block_f = 4p     ; ideal DC block
 .param t_ramp = 20n       ; LO turn-on ramp

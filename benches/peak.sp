@@ -1,7 +1,7 @@
 peak: conversion gain of the mixer block with V_b forced at rfin, over a fixed grid of V_b
 * rfin is driven DC-coupled: V_b from vb, then the LO (21 GHz, 0.3 V) and the RF (26 GHz, 2 mV)
 * in series, so that the model and ngspice see the same V_b at each point. The grid comes from
-* the model (pickmixbias.peak, written by pickmixbias.benchrun into peak_grid.spice with the
+* the model (pickmixbias.benches.peak, written by pickmixbias.benches.benchrun into peak_grid.spice with the
 * vectors to keep); 20 fF on ifout.
 * With V_b forced, the bias loop rails: M4 or M3 takes vbias to a rail and the replica's
 * collector leaves its range. iref is fed from a source with compliance, within 2 % of the

@@ -232,7 +232,7 @@ The runs named in the rows are these.
      - medium
      - The p1db bench steps A_R inside one settled transient through the loop (2 mV until
        130 ns, then 15.7 to 62.8 mV at the base, 20 ns a step) and reads IP1dB between steps,
-       linearly in A_R^2. The refined IP1dB (pickmixbias.p1db) re-solves V_b at each A_R so that
+       linearly in A_R^2. The refined IP1dB (pickmixbias.benches.p1db) re-solves V_b at each A_R so that
        the LO-on DC current with the RF on stays at iref x 8. On the extracted block it reads 33.1
        to 47.3 mV against the bench's 34.0 to 49.4 mV, under it by 0.13 to 0.37 dB at every
        corner and temperature; the paper's reads 74 to 79 mV. `pickmixbias size` now holds an
@@ -313,7 +313,7 @@ The runs named in the rows are these.
      - signoff keeps a schematic name only for an npn13G2 alone on its nets, so the parallel
        core units are renamed in the extracted netlist.
      - medium
-     - pickmixbias.benchrun finds the core (collector ifout, base rfin) and the replica
+     - pickmixbias.benches.benchrun finds the core (collector ifout, base rfin) and the replica
        (collector iref, base rfin) by their nets in whatever netlist it is given.
      - tests/test_benchrun.py: test_core_devices_of_an_extracted_netlist,
        test_replica_devices_of_an_extracted_netlist_and_the_schematic,
@@ -322,7 +322,7 @@ The runs named in the rows are these.
      - Magic extracts no resistance in the wires to an npn13G2, so the emitter, base and
        collector wiring of the core and replica is simulated without it.
      - medium
-     - pex:npn_wires stays open as a 'tool:' row. pickmixbias.wiring estimates every unit's
+     - pex:npn_wires stays open as a 'tool:' row. pickmixbias.emit.wiring estimates every unit's
        emitter, base and collector strap and the Metal2 buses from the drawn layout, with the
        sheet and via resistances of the kit's Magic extraction file, and inserts them into the
        schematic.
@@ -367,7 +367,7 @@ The runs named in the rows are these.
        9.9e9 V and the kit's card does not set it. The NaN is VBIC's self-heating limiter on
        such an iterate. A run with a full .nodeset at the solution prints neither and gives
        every conv figure equal within 1e-9 relative (typ, schematic, 2026-12-23 07:30).
-     - The run judge (pickmixbias.benchrun) lets warnings through and fails on failed analyses;
+     - The run judge (pickmixbias.benches.benchrun) lets warnings through and fails on failed analyses;
        tests/test_benchrun.py.
    * - P6
      - pytest.approx with only rel keeps its default absolute tolerance of 1e-12, so 14
@@ -403,7 +403,7 @@ The runs named in the rows are these.
      - The gate strap is widened at both ends to enclose every contact.
      - signoff's drc on the block (extracted run: no violation).
    * - P10
-     - The fitter's runner (pickmixbias.spice) failed a run on any line it did not list, so an
+     - The fitter's runner (pickmixbias.benches.spice) failed a run on any line it did not list, so an
        operating point that ngspice recovers by gmin or source stepping, whose warnings the
        bench judge lets through, voided a fit.
      - low

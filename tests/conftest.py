@@ -56,9 +56,9 @@ def run_ngspice(deck: str, folder: Path, timeout_s: float = 300) -> str:
 
 
 def schematic_conv_deck(folder: Path, corner: str, cells: str, extra: str = "", deck: str | None = None) -> str:
-    """benches/conv.sp (or the given deck text) as pickmixbias.benchrun composes it, on the netlist
+    """benches/conv.sp (or the given deck text) as pickmixbias.benches.benchrun composes it, on the netlist
     text `cells`, at a corner, in its own folder; `extra` goes into the header (e.g. an .ic)."""
-    from pickmixbias import benchrun
+    from pickmixbias.benches import benchrun
     from pickmixbias.design import load
     from pickmixbias.emit import views
 

@@ -12,9 +12,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias import benchpost, kit, tones
-from pickmixbias.benchpost import BenchError, ConvSetup, conv_figures, loop_figures, read_raw, read_wrdata
-from pickmixbias.mixer import IfLoad
+from pickmixbias.benches import benchpost, tones
+from pickmixbias import kit
+from pickmixbias.benches.benchpost import BenchError, ConvSetup, conv_figures, loop_figures, read_raw, read_wrdata
+from pickmixbias.model.mixer import IfLoad
 
 N = tones.samples_per_window()
 C_NODE_F = 316e-15

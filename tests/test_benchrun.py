@@ -10,8 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from pickmixbias import benchrun
-from pickmixbias.benchrun import DONE_LINE, RunError, core_devices, judge_log
+from pickmixbias.benches import benchrun
+from pickmixbias.benches.benchrun import DONE_LINE, RunError, core_devices, judge_log
 
 LOGS = Path(__file__).resolve().parent / "cases" / "ngspice_logs"
 

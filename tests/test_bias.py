@@ -14,10 +14,11 @@ import tomllib
 import numpy as np
 import pytest
 
-from pickmixbias import bias, fitfile, mixer
-from pickmixbias.bias import Unreachable
-from pickmixbias.device import ModelError
-from pickmixbias.fitfile import ModelParams
+from pickmixbias.model import bias, mixer
+from pickmixbias.fitter import fitfile
+from pickmixbias.model.bias import Unreachable
+from pickmixbias.model.device import ModelError
+from pickmixbias.fitter.fitfile import ModelParams
 
 from conftest import ROOT
 from test_device import ideal

@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 from scipy.special import ive
 
-from pickmixbias import benchpost, tones
+from pickmixbias.benches import benchpost, tones
 from pickmixbias.design import load
 from pickmixbias.emit import netlist
 

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from pickmixbias import crossings
-from pickmixbias.crossings import CrossingError
+from pickmixbias.benches import crossings
+from pickmixbias.benches.crossings import CrossingError
 
 
 def run(root: Path, group: str, bench: str, name: str, text: str) -> None:

@@ -13,9 +13,10 @@ import numpy as np
 import pytest
 from scipy.special import iv
 
-from pickmixbias import device, fitfile, mixer
-from pickmixbias.device import GpParams, ModelError
-from pickmixbias.fitfile import FitFileError
+from pickmixbias.model import device, mixer
+from pickmixbias.fitter import fitfile
+from pickmixbias.model.device import GpParams, ModelError
+from pickmixbias.fitter.fitfile import FitFileError
 
 from conftest import ROOT
 

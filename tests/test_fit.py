@@ -17,7 +17,10 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from pickmixbias import cli, device, fit, fitfile, kit, tones, waveform
+from pickmixbias import cli, kit
+from pickmixbias.model import device, waveform
+from pickmixbias.fitter import fit, fitfile
+from pickmixbias.benches import tones
 
 CASE = ROOT / "tests" / "cases" / "gp_fit"
 sys.path.insert(0, str(CASE))

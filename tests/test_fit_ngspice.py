@@ -12,7 +12,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from pickmixbias import fit, fitfile, lone, spice
+from pickmixbias.fitter import fit, fitfile, lone
+from pickmixbias.benches import spice
 
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "gp_fit"))
 import generate  # noqa: E402

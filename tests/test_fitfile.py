@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from pickmixbias import fit, fitfile
+from pickmixbias.fitter import fit, fitfile
 
 FITS = ROOT / "data" / "fits"
 

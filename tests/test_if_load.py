@@ -14,11 +14,14 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from pickmixbias import device, fitfile, kit, mixer, wiring
+from pickmixbias.model import device, mixer
+from pickmixbias.fitter import fitfile
+from pickmixbias import kit
+from pickmixbias.emit import wiring
 from pickmixbias.design import load
 from pickmixbias.emit import layout as drawing
-from pickmixbias.fitfile import ModelParams
-from pickmixbias.mixer import IfLoad
+from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.mixer import IfLoad
 
 from conftest import ROOT, kit_models
 

@@ -13,10 +13,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias import fitfile, mixer, tones
+from pickmixbias.fitter import fitfile
+from pickmixbias.model import mixer
+from pickmixbias.benches import tones
 from pickmixbias.design import load
-from pickmixbias.fitfile import ModelParams
-from pickmixbias.mixer import IfLoad
+from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.mixer import IfLoad
 
 from conftest import ROOT, ngspice_header, run_ngspice
 

@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias import fit, lone, tones
+from pickmixbias.fitter import fit, lone
+from pickmixbias.benches import tones
 
 
 def write_run(folder: Path, a_l_v: float = lone.A_L_V, ic_if_a: float = 20e-6) -> Path:
@@ -52,7 +53,7 @@ def test_error_db_sense_and_a_zero() -> None:
 
 def test_a_fit_file_without_its_device_is_refused() -> None:
     from conftest import ROOT
-    from pickmixbias import fitfile
+    from pickmixbias.fitter import fitfile
 
     with pytest.raises(lone.LoneError, match="not a fit"):
         lone.setup_of(fitfile.load(ROOT / "tests" / "cases" / "model_fixture.toml"))
@@ -73,7 +74,7 @@ FITS = Path(__file__).resolve().parents[1] / "data" / "fits"
 
 @pytest.fixture(scope="module", params=["npn13g2_nx1x8_typ_m40c", "npn13g2_nx1x8_wcs_85c", "npn13g2_nx4x2_bcs_27c"])
 def fitted(request: pytest.FixtureRequest):
-    from pickmixbias import fitfile
+    from pickmixbias.fitter import fitfile
 
     params = fitfile.load(FITS / f"{request.param}.toml")
     return params, lone.default_vb(params)
@@ -97,7 +98,7 @@ def test_a_bias_a_millivolt_off_misses_the_current(fitted) -> None:
 
 
 def test_default_biases_follow_the_fit_temperature() -> None:
-    from pickmixbias import fitfile
+    from pickmixbias.fitter import fitfile
 
     v_b = {temp: lone.default_vb(fitfile.load(fitfile.lookup("typ", temp, 1, 8, FITS)), (1.0,))[0]
            for temp in (-40.0, 27.0, 85.0)}
@@ -105,7 +106,7 @@ def test_default_biases_follow_the_fit_temperature() -> None:
 
 
 def test_a_fit_without_an_operating_current_has_no_default_bias(tmp_path: Path) -> None:
-    from pickmixbias import fitfile
+    from pickmixbias.fitter import fitfile
 
     path = tmp_path / "fit.toml"
     path.write_text((FITS / "npn13g2_nx1x8_typ_27c.toml").read_text().replace("idc_a    = 0.00074", "idc_a    = 0"))
@@ -115,14 +116,14 @@ def test_a_fit_without_an_operating_current_has_no_default_bias(tmp_path: Path) 
 
 @pytest.mark.parametrize("ratio", [0.0, -1.0, math.nan])
 def test_a_current_ratio_that_is_not_positive_fails(ratio: float) -> None:
-    from pickmixbias import fitfile
+    from pickmixbias.fitter import fitfile
 
     with pytest.raises(lone.LoneError, match="ratio"):
         lone.default_vb(fitfile.load(FITS / "npn13g2_nx1x8_typ_27c.toml"), (ratio,))
 
 
 def test_a_cold_fit_runs_ngspice_cold_with_its_rise() -> None:
-    from pickmixbias import fitfile
+    from pickmixbias.fitter import fitfile
 
     setup = lone.setup_of(fitfile.load(FITS / "npn13g2_nx1x8_bcs_m40c.toml"))
     assert (setup.temp_c, setup.corner, setup.nx, setup.units, setup.idc_a) == (-40.0, "bcs", 1, 8, 0.74e-3)

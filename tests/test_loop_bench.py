@@ -20,12 +20,12 @@ from pathlib import Path
 
 import pytest
 
-from pickmixbias import benchpost
+from pickmixbias.benches import benchpost
 from pickmixbias.design import load
 from pickmixbias.emit import netlist, views
 
 from conftest import ROOT, ngspice_header, run_ngspice
-from pickmixbias import benchrun
+from pickmixbias.benches import benchrun
 
 pytestmark = pytest.mark.ngspice
 

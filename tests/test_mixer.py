@@ -14,9 +14,10 @@ import pytest
 from scipy.optimize import brentq
 from scipy.special import iv
 
-from pickmixbias import device, fitfile, mixer, waveform
-from pickmixbias.fitfile import ModelParams
-from pickmixbias.mixer import IfLoad, PaperWave
+from pickmixbias.model import device, mixer, waveform
+from pickmixbias.fitter import fitfile
+from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.mixer import IfLoad, PaperWave
 
 from conftest import ROOT
 

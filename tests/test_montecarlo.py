@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias import montecarlo
-from pickmixbias.montecarlo import MonteCarloError
+from pickmixbias.results import montecarlo
+from pickmixbias.results.montecarlo import MonteCarloError
 
 
 def write_run(base: Path, gmc: list[float], idc: list[float] | None = None, corner: str = "typ") -> Path:

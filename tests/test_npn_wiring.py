@@ -13,7 +13,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pickmixbias import benchpost, benchrun, wiring
+from pickmixbias.benches import benchpost, benchrun
+from pickmixbias.emit import wiring
 from pickmixbias.design import load
 from pickmixbias.emit import layout, netlist
 

@@ -12,9 +12,11 @@ import pytest
 from scipy.optimize import brentq
 from scipy.special import iv
 
-from pickmixbias import fitfile, mixer, p1db, tones
-from pickmixbias.benchpost import BenchError
-from pickmixbias.fitfile import ModelParams
+from pickmixbias.fitter import fitfile
+from pickmixbias.model import mixer
+from pickmixbias.benches import p1db, tones
+from pickmixbias.benches.benchpost import BenchError
+from pickmixbias.fitter.fitfile import ModelParams
 
 from conftest import ROOT
 from test_device import ideal

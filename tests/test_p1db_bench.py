@@ -18,10 +18,10 @@ from pathlib import Path
 
 import pytest
 
-from pickmixbias import benchpost, benchrun, p1db
+from pickmixbias.benches import benchpost, benchrun, p1db
 from pickmixbias.design import load
 from pickmixbias.emit import netlist
-from pickmixbias.peak import Corners
+from pickmixbias.benches.peak import Corners
 
 from conftest import ROOT, run_ngspice, schematic_conv_deck
 

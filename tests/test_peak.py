@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias import peak, tones
-from pickmixbias.benchpost import BenchError
+from pickmixbias.benches import peak, tones
+from pickmixbias.benches.benchpost import BenchError
 from pickmixbias.design import load
 
 from conftest import ROOT
@@ -95,7 +95,7 @@ def test_a_grid_of_other_than_8_to_12_points_fails(points: int) -> None:
 
 
 def test_a_temperature_without_a_fit_fails() -> None:
-    from pickmixbias.fitfile import FitFileError
+    from pickmixbias.fitter.fitfile import FitFileError
 
     cell = load(ROOT / "designs" / "mixer.toml")
     with pytest.raises(FitFileError, match="npn13g2_nx1x8_typ_0c.toml"):

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias import benchpost, benchrun, peak
+from pickmixbias.benches import benchpost, benchrun, peak
 from pickmixbias.design import load
 from pickmixbias.emit import netlist, views
 

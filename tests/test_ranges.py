@@ -10,8 +10,9 @@ import dataclasses
 import numpy as np
 import pytest
 
-from pickmixbias import fitfile, ranges
-from pickmixbias.device import ModelError
+from pickmixbias.fitter import fitfile
+from pickmixbias.model import ranges
+from pickmixbias.model.device import ModelError
 
 from conftest import ROOT
 

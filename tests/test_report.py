@@ -10,8 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from pickmixbias import report
-from pickmixbias.report import ReportError
+from pickmixbias.results import report
+from pickmixbias.results.report import ReportError
 
 from conftest import ROOT
 
@@ -81,7 +81,7 @@ def test_a_stretch_row_not_measured_names_signoffs_reason(tmp_path: Path) -> Non
     found = lines_of(write_run(tmp_path, {"typ": 12.0}, {"typ": 0.5}))
     assert found["intercept"].worst is None
     assert found["intercept"].reason == "there is no [[bench]] named iip3 yet"
-    assert "| intercept (stretch) | no limit mV | not measured |" in report.table(list(found.values()))
+    assert "| intercept (stretch) | no limit | not measured |" in report.table(list(found.values()))
 
 
 def test_a_row_the_run_does_not_name_fails(tmp_path: Path) -> None:
@@ -130,3 +130,26 @@ def test_the_subcircuit_ports_have_descriptions() -> None:
     ports = report.subckt_ports(ROOT / "cells" / "mixer.spice")
     assert ports == ["rfin", "ifout", "iref", "vdd", "vss"]
     assert set(ports) == set(report.PORTS)
+
+
+def test_the_datasheet_names_its_run_and_holds_every_section(tmp_path: Path, monkeypatch) -> None:
+    monkeypatch.chdir(ROOT)
+    run = write_run(tmp_path / "run", {"typ": 12.0, "wcs": 11.0}, {"typ": 0.5})
+    text = report.datasheet(run, "the made-up run", "Written by a test", "| Figure |\n|---|\n", "mc run",
+                            config=run / "config.toml")
+    assert text.startswith("<!-- Written by a test. Do not edit. -->")
+    for k, title in enumerate(("Description", "Ports", "Operating conditions", "Rows of the specification",
+                               "Figures over temperature", "Monte Carlo", "Area", "Not judged by signoff"), 1):
+        assert f"## {k}. {title}" in text
+    assert "| gain | >= 10 mS | 11 mS | wcs | +1 mS | 2 | pass |" in text
+    assert "The 400-sample run (mc run)" in text and "| rfin | input |" in text
+
+
+def test_a_datasheet_without_the_area_fails(tmp_path: Path, monkeypatch) -> None:
+    monkeypatch.chdir(ROOT)
+    run = write_run(tmp_path / "run", {"typ": 12.0}, {"typ": 0.5})
+    data = json.loads((run / "report.json").read_text())
+    data["figures"] = {}
+    (run / "report.json").write_text(json.dumps(data))
+    with pytest.raises(ReportError, match="no figure mixer.area_um2"):
+        report.datasheet(run, "run", "made", None, "mc", config=run / "config.toml")

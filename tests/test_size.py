@@ -11,7 +11,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias import fitfile, mixer, p1db, size
+from pickmixbias.fitter import fitfile
+from pickmixbias.model import mixer
+from pickmixbias.benches import p1db
+from pickmixbias.sizing import size
 from pickmixbias.design import load
 
 from conftest import ROOT

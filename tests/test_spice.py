@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from pickmixbias import spice
+from pickmixbias.benches import spice
 
 DECK = """runner test
 r1 a 0 1k

@@ -10,8 +10,8 @@ import math
 import numpy as np
 import pytest
 
-from pickmixbias import waveform
-from pickmixbias.waveform import WaveformError, WaveShape
+from pickmixbias.model import waveform
+from pickmixbias.model.waveform import WaveformError, WaveShape
 
 TP = 1 / 21e9
 FFT_SAMPLES = 1 << 16

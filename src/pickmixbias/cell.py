@@ -24,7 +24,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from . import kit
+from pickmixbias import kit
 
 
 class CellError(ValueError):

@@ -11,20 +11,20 @@ import argparse
 import sys
 from pathlib import Path
 
-from .bias import IDC_CAP_A
-from .design import DesignError, load
-from .device import ModelError
-from .fitfile import FitFileError
-from .fit import FitError
-from .kit import KitError
-from .lone import A_L_V, IDC_RATIOS, LoneError
-from .size import SizeError
-from .spice import SpiceError
+from pickmixbias.model.bias import IDC_CAP_A
+from pickmixbias.design import DesignError, load
+from pickmixbias.model.device import ModelError
+from pickmixbias.fitter.fitfile import FitFileError
+from pickmixbias.fitter.fit import FitError
+from pickmixbias.kit import KitError
+from pickmixbias.fitter.lone import A_L_V, IDC_RATIOS, LoneError
+from pickmixbias.sizing.size import SizeError
+from pickmixbias.benches.spice import SpiceError
 
 
 def _emit(args: argparse.Namespace) -> int:
     cell = load(args.design)
-    from .emit import views
+    from pickmixbias.emit import views
 
     written = views.write_all(cell, Path(args.out), source=str(args.design))
     for path in written:
@@ -35,14 +35,15 @@ def _emit(args: argparse.Namespace) -> int:
 
 
 def _load(args: argparse.Namespace):
-    from . import fitfile, mixer
+    from pickmixbias.fitter import fitfile
+    from pickmixbias.model import mixer
 
     return fitfile.load(args.fit), mixer.IfLoad.of_cell(load(args.design), args.corner)
 
 
 def _inside(params, a_l_v, v_b_v, i_pk_a) -> None:
     """Refuse a point outside the card's or the fit's range instead of printing it as a prediction."""
-    from . import ranges
+    from pickmixbias.model import ranges
 
     broken = ranges.reasons(ranges.outside(params, a_l_v, v_b_v, i_pk_a))
     if broken:
@@ -51,7 +52,7 @@ def _inside(params, a_l_v, v_b_v, i_pk_a) -> None:
 
 
 def _model(args: argparse.Namespace) -> int:
-    from . import mixer
+    from pickmixbias.model import mixer
 
     params, if_load = _load(args)
     prediction = mixer.predict(params, args.al, args.vb, if_load)
@@ -61,7 +62,9 @@ def _model(args: argparse.Namespace) -> int:
 
 
 def _vb(args: argparse.Namespace) -> int:
-    from . import bias, device, fitfile, tones
+    from pickmixbias.model import bias, device
+    from pickmixbias.fitter import fitfile
+    from pickmixbias.benches import tones
 
     params = fitfile.load(args.fit)
     choice = bias.solve_vb(params, args.al, args.gmc, idc_cap_a=args.idc_cap)
@@ -75,7 +78,8 @@ def _map(args: argparse.Namespace) -> int:
 
     import numpy as np
 
-    from . import device, mixer, ranges, tones
+    from pickmixbias.model import device, mixer, ranges
+    from pickmixbias.benches import tones
 
     if not (0 < args.al_min < args.al_max and args.vb_min < args.vb_max and args.points >= 2):
         raise ModelError(f"the map needs 0 < al-min < al-max, vb-min < vb-max and at least 2 points, got "
@@ -123,7 +127,7 @@ def _map(args: argparse.Namespace) -> int:
 
 
 def _ip1db(args: argparse.Namespace) -> int:
-    from . import p1db
+    from pickmixbias.benches import p1db
 
     params, if_load = _load(args)
     i_dc = args.idc if args.idc is not None else load(args.design).loop.i_dc_a
@@ -140,7 +144,7 @@ def _ip1db(args: argparse.Namespace) -> int:
 def _size(args: argparse.Namespace) -> int:
     import dataclasses
 
-    from . import size
+    from pickmixbias.sizing import size
 
     inputs = size.read_inputs(args.inputs)
     given = {"a_l_v": args.al, "gmc_s": args.gmc, "supply_v": args.supply}
@@ -162,7 +166,7 @@ def _size(args: argparse.Namespace) -> int:
 
 
 def _fit(args: argparse.Namespace) -> int:
-    from . import fit
+    from pickmixbias.fitter import fit
 
     idc = args.idc if args.idc is not None else load(args.design).operating.i_dc_a
     dtemp = fit.operating_dtemp_k(args.nx, args.units, idc, corner=args.corner)
@@ -181,7 +185,7 @@ def _fit(args: argparse.Namespace) -> int:
 
 
 def _lone(args: argparse.Namespace) -> int:
-    from . import fitfile, lone
+    from pickmixbias.fitter import fitfile, lone
 
     params = fitfile.load(args.fit)
     v_b = tuple(args.vb) if args.vb else None
@@ -275,7 +279,7 @@ def main(argv: list[str] | None = None) -> int:
     p_report = sub.add_parser("report", add_help=False,
                               help="the worst corner of every row of a signoff run, and the datasheet (report --help)")
     p_report.add_argument("rest", nargs=argparse.REMAINDER)
-    p_report.set_defaults(func=lambda args: __import__("pickmixbias.report", fromlist=["main"]).main(args.rest))
+    p_report.set_defaults(func=lambda args: __import__("pickmixbias.results.report", fromlist=["main"]).main(args.rest))
 
     args = parser.parse_args(argv)
     try:

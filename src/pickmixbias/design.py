@@ -7,8 +7,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import tomlfile
-from .cell import BiasLoop, CapCmim, CellError, Hbt, MixerCell, Mos, Operating, Rppd
+from pickmixbias import tomlfile
+from pickmixbias.cell import BiasLoop, CapCmim, CellError, Hbt, MixerCell, Mos, Operating, Rppd
 
 SECTIONS: dict[str, tuple[str, ...]] = {
     "core": ("nx", "units"),

@@ -47,8 +47,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..cell import MixerCell
-from .pcells import new_layout, pcell
+from pickmixbias.cell import MixerCell
+from pickmixbias.emit.pcells import new_layout, pcell
 
 # ------------------------------------------------------------------------------
 # Ports, layers and rules

@@ -21,7 +21,7 @@ TECH_NAME = "sg13g2"
 
 def klayout_tech_dir() -> Path:
     """Kit's KLayout folder: $PDK_ROOT/ihp-sg13g2/libs.tech/klayout."""
-    from ..kit import kit_root
+    from pickmixbias.kit import kit_root
 
     return kit_root() / "libs.tech" / "klayout"
 

@@ -2,7 +2,7 @@
 # generate.py
 # ngspice runs of a known Gummel-Poon device for the fit tests
 # ------------------------------------------------------------------------------
-"""Writes the runs of pickmixbias.fit for the SPICE Gummel-Poon .model below into this folder.
+"""Writes the runs of pickmixbias.fitter.fit for the SPICE Gummel-Poon .model below into this folder.
 
 Run from the project's root: PYTHONPATH=src python3 tests/cases/gp_fit/generate.py
 The device is the model's own equations in ngspice's level-1 BJT, so a fit of these runs
@@ -16,7 +16,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from pickmixbias import fit, spice
+from pickmixbias.fitter import fit
+from pickmixbias.benches import spice
 
 HERE = Path(__file__).resolve().parent
 TRUTH = {

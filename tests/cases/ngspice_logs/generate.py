@@ -16,7 +16,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from pickmixbias import benchrun
+from pickmixbias.benches import benchrun
 
 HERE = Path(__file__).resolve().parent
 SPICEINIT = "set num_threads=1\n"

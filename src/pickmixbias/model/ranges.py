@@ -9,9 +9,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import fit, kit
-from .device import ModelError
-from .fitfile import ModelParams
+from pickmixbias.fitter import fit
+from pickmixbias import kit
+from pickmixbias.model.device import ModelError
+from pickmixbias.fitter.fitfile import ModelParams
 
 
 @dataclass(frozen=True)

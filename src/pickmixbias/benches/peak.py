@@ -13,9 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import device, fitfile, mixer, tones
-from .benchpost import A_L_TOLERANCE, BenchError, read_wrdata, tone_phasor, unit_currents
-from .fitfile import ModelParams
+from pickmixbias.model import device, mixer
+from pickmixbias.fitter import fitfile
+from pickmixbias.benches import tones
+from pickmixbias.benches.benchpost import A_L_TOLERANCE, BenchError, read_wrdata, tone_phasor, unit_currents
+from pickmixbias.fitter.fitfile import ModelParams
 
 A_L_V = 0.3
 A_R_V = 2e-3
@@ -254,8 +256,8 @@ def vector_names(probes: str) -> list[str]:
 
 def prepare(run_dir: Path, probes: str, corners: Corners | None = None) -> Grid:
     """Write the grid and the vectors for benches/peak.sp into the run folder."""
-    from .design import load
-    from .benchpost import DESIGN_FILE
+    from pickmixbias.design import load
+    from pickmixbias.benches.benchpost import DESIGN_FILE
 
     corners = corners or run_corners()
     cell = load(DESIGN_FILE)
@@ -263,7 +265,7 @@ def prepare(run_dir: Path, probes: str, corners: Corners | None = None) -> Grid:
     g = grid(fit, model_load(cell, fit, corners))
     values = " ".join(f"{v:.6f}" for v in g.v_b_v)
     (run_dir / GRID_FILE).write_text(
-        "* Written by pickmixbias.benchrun: the peak grid of this run, from the model.\n"
+        "* Written by pickmixbias.benches.benchrun: the peak grid of this run, from the model.\n"
         f".control\nset peak_grid = ( {values} )\nset peak_vectors = ( {' '.join(vector_names(probes))} )\n.endc\n")
     edge = "none" if g.edge_v is None else f"{g.edge_v:.6f}"
     (run_dir / GRID_TABLE).write_text(f"{values}\nedge {edge}\ncap {g.cap_v:.6f}\n")
@@ -288,9 +290,9 @@ def read_grid(run_dir: Path) -> Grid:
 
 def measure(run_dir: Path, corners: Corners, netlist_text: str) -> dict[str, float]:
     """The peak figures of one run folder."""
-    from . import wiring
-    from .benchpost import DESIGN_FILE
-    from .design import load
+    from pickmixbias.emit import wiring
+    from pickmixbias.benches.benchpost import DESIGN_FILE
+    from pickmixbias.design import load
 
     g = read_grid(run_dir)
     probes = vector_names((run_dir / "peak_probes.spice").read_text())
@@ -359,8 +361,8 @@ def figure(spec_dir: Path, out: Path, made_by: str) -> Path:
 
     matplotlib.use("svg")
     import matplotlib.pyplot as plt
-    from .benchpost import DESIGN_FILE
-    from .design import load
+    from pickmixbias.benches.benchpost import DESIGN_FILE
+    from pickmixbias.design import load
 
     cell = load(DESIGN_FILE)
     runs = panels(spec_dir)
@@ -398,13 +400,13 @@ def main(argv: list[str] | None = None) -> int:
     import argparse
     import sys
 
-    parser = argparse.ArgumentParser(prog="python3 -m pickmixbias.peak",
+    parser = argparse.ArgumentParser(prog="python3 -m pickmixbias.benches.peak",
                                      description="draw the peak bench's G_c against V_b, ngspice and both models")
     parser.add_argument("spec", type=Path, help="signoff's spec folder of a run (build/signoff/mixer/spec)")
     parser.add_argument("--out", type=Path, default=Path("docs/figures/peak_gc.svg"))
     parser.add_argument("--run", required=True, help="the run the folder holds, named in the figure")
     args = parser.parse_args(argv)
-    made_by = f"Written by python3 -m pickmixbias.peak {args.spec} --out {args.out}, from {args.run}"
+    made_by = f"Written by python3 -m pickmixbias.benches.peak {args.spec} --out {args.out}, from {args.run}"
     try:
         print(f"wrote {figure(args.spec, args.out, made_by)}")
     except (BenchError, OSError) as exc:

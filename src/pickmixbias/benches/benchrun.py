@@ -8,7 +8,7 @@ signoff runs this once a corner and a sample (a [[bench]] with command = ...), f
 root, with SIGNOFF_DIR (the run folder), SIGNOFF_HEADER (models, corner, seed, parameters) and
 SIGNOFF_NETLIST (the cell under test: schematic or extracted) set:
 
-    python3 -m pickmixbias.benchrun conv
+    python3 -m pickmixbias.benches.benchrun conv
 
 The extracted netlist names the unit devices as Magic numbers them, and signoff keeps a
 schematic name only for a device alone on its nets, which the parallel core units are not.
@@ -34,7 +34,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import benchpost, p1db, peak
+from pickmixbias.benches import benchpost, p1db, peak
 
 DECKS = Path("benches")
 BENCHES = {"conv": benchpost.run_conv, "loop": benchpost.run_loop, "peak": peak.run_peak, "p1db": p1db.run_p1db}
@@ -175,7 +175,7 @@ def probes_include(core: list[str], replica: list[str], instance: str = "xdut") 
     """Collector and base current of every core unit, base current of every replica unit."""
     probes = [f"@q.{instance}.{d}.qnpn13g2[{t}]" for d in core for t in ("ic", "ib")]
     probes += [f"@q.{instance}.{d}.qnpn13g2[ib]" for d in replica]
-    return ("* Written by pickmixbias.benchrun: the core's and the replica's unit devices, found by their nets.\n"
+    return ("* Written by pickmixbias.benches.benchrun: the core's and the replica's unit devices, found by their nets.\n"
             f".save {' '.join(probes)}\n")
 
 
@@ -243,7 +243,7 @@ def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path) 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m pickmixbias.benchrun {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: python3 -m pickmixbias.benches.benchrun {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     env = {k: os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
     missing = [k for k, v in env.items() if not v]

@@ -32,7 +32,7 @@ CHATTER = [re.compile(p) for p in (
     r"Reference value : +[-+\d.eE]+",    # progress of a long transient
 )]
 # An operating point that ngspice recovers by stepping. Its lines are let through only when a
-# completion note follows them, as pickmixbias.benchrun judges a bench's log; a stepping that
+# completion note follows them, as pickmixbias.benches.benchrun judges a bench's log; a stepping that
 # never completes leaves them standing, and the run fails on the first.
 STEPPING = [re.compile(p) for p in (
     r"Warning: singular matrix: +check node \S+",

@@ -5,9 +5,9 @@
 """The conv bench's mismatch samples of one signoff run: yield on gm_c and the spread of gm_c, the
 DC current and DC over iref, each least and greatest with its sample.
 
-    python3 -m pickmixbias.montecarlo build/mc400 --samples 400
+    python3 -m pickmixbias.results.montecarlo build/mc400 --samples 400
 
-reads build/mc400/spec/conv/typ_sample_N/command.log, the figures that pickmixbias.benchrun
+reads build/mc400/spec/conv/typ_sample_N/command.log, the figures that pickmixbias.benches.benchrun
 printed for each sample. A sample that is missing or printed no figure fails the whole report.
 """
 
@@ -133,9 +133,9 @@ def table(s: Summary) -> str:
 def main(argv: list[str] | None = None) -> int:
     import argparse
 
-    from .benchpost import LIMITS_FILE, BenchError, spec_min
+    from pickmixbias.benches.benchpost import LIMITS_FILE, BenchError, spec_min
 
-    parser = argparse.ArgumentParser(prog="python3 -m pickmixbias.montecarlo", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m pickmixbias.results.montecarlo", description=__doc__.splitlines()[0])
     parser.add_argument("run", type=Path, help="signoff's output folder of the run (signoff sim ... --out RUN)")
     parser.add_argument("--samples", type=int, required=True, help="samples the run was asked for")
     parser.add_argument("--corner", default="typ")

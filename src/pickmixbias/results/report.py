@@ -190,11 +190,12 @@ def table(report_lines: list[Line]) -> str:
     for ln in report_lines:
         unit = f" {ln.row.unit}" if ln.row.unit else ""
         kind = " (stretch)" if ln.row.stretch else ""
+        limit = ln.limit if ln.limit == "no limit" else f"{ln.limit}{unit}"
         if ln.worst is None:
-            body.append(f"| {ln.row.name}{kind} | {ln.limit}{unit} | not measured | | | 0 | {ln.status}: {ln.reason} |")
+            body.append(f"| {ln.row.name}{kind} | {limit} | not measured | | | 0 | {ln.status}: {ln.reason} |")
             continue
         margin = "no limit" if ln.margin is None else f"{ln.margin:+.4g}{unit}"
-        body.append(f"| {ln.row.name}{kind} | {ln.limit}{unit} | {ln.worst.value:.5g}{unit} | {ln.worst.where} "
+        body.append(f"| {ln.row.name}{kind} | {limit} | {ln.worst.value:.5g}{unit} | {ln.worst.where} "
                     f"| {margin} | {ln.count} | {ln.status} |")
     return head + "\n".join(body) + "\n"
 
@@ -221,7 +222,7 @@ TEMPERATURE_ROWS = (("gmc", "gmc_temp", "gm_c (mS)"), ("idc", "idc_temp", "DC cu
 
 
 def subckt_ports(netlist: Path, cell: str = "mixer") -> list[str]:
-    from .emit.netlist import ports
+    from pickmixbias.emit.netlist import ports
 
     try:
         return ports(netlist.read_text(), cell)
@@ -255,7 +256,7 @@ def by_temperature(values: dict[str, list[Value]], base: str, temp_row: str) -> 
 def datasheet(run: Path, run_name: str, made_by: str, mc_table: str | None, mc_name: str,
               config: Path = CONFIG_FILE, design: Path = Path("designs/mixer.toml"),
               netlist: Path = Path("cells/mixer.spice")) -> str:
-    from .design import load
+    from pickmixbias.design import load
 
     checks, report_lines, values = run_lines(run, config)
     cell = load(design)
@@ -307,9 +308,12 @@ def datasheet(run: Path, run_name: str, made_by: str, mc_table: str | None, mc_n
             cells.append(" / ".join(f"{got[k]:.4g}" if k in got else "-" for k in (-40, 27, 85)))
         out.append(f"| {corner} | " + " | ".join(cells) + " |")
     out += ["", "## 6. Monte Carlo"]
-    yield_line = next(ln for ln in report_lines if ln.row.name == "yield")
-    out.append(f"In CI, 40 fixed-seed mismatch samples at typ give a yield of {yield_line.worst.value:g} on gm_c >= 10 mS "
-               f"(row yield, at least 0.9)." if yield_line.worst else "The yield row was not measured in this run.")
+    yield_line = next((ln for ln in report_lines if ln.row.name == "yield"), None)
+    if yield_line is None or yield_line.worst is None:
+        out.append("The yield row was not measured in this run.")
+    else:
+        out.append(f"In the run, {yield_line.worst.where} gives a yield of {yield_line.worst.value:g} on gm_c >= 10 mS "
+                   f"(row yield, {yield_line.limit}).")
     if mc_table:
         out += [f"The 400-sample run ({mc_name}) gives the spread in the next table.", "", mc_table.rstrip()]
     else:
@@ -337,8 +341,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--mc-name", default="make mc400")
     args = parser.parse_args(argv)
 
-    from . import montecarlo
-    from .benchpost import LIMITS_FILE, BenchError, spec_min
+    from pickmixbias.results import montecarlo
+    from pickmixbias.benches.benchpost import LIMITS_FILE, BenchError, spec_min
 
     try:
         if not args.datasheet:

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 """Measurements of the benches: read what a deck wrote in its run folder and give the figures.
 
-pickmixbias.benchrun calls these after each ngspice run and prints the figures as `name = number`.
+pickmixbias.benches.benchrun calls these after each ngspice run and prints the figures as `name = number`.
 A missing or garbled waveform file, a window that is not whole, a drifting run or an LO
 amplitude off its target raises BenchError, which voids the run.
 """
@@ -21,15 +21,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import tones
-from .mixer import IfLoad
+from pickmixbias.benches import tones
+from pickmixbias.model.mixer import IfLoad
 
 LIMITS_FILE = Path("signoff/mixer.limits.toml")
 CONFIG_FILE = Path("signoff/mixer.toml")
 DESIGN_FILE = Path("designs/mixer.toml")
 
 # conv: the vectors that benches/conv.sp writes (ASCII rawfile), and the device probes that
-# pickmixbias.benchrun saves (conv_probes.spice), named as the netlist names the unit devices:
+# pickmixbias.benches.benchrun saves (conv_probes.spice), named as the netlist names the unit devices:
 # collector and base current of every core unit, base current of every replica unit.
 CONV_NETS = ("v(rfin)", "v(ifout)", "v(xdut.vbias)", "v(iref)", "v(vdd)", "i(vdd)")
 UNIT_PROBE = re.compile(r"^i\(@q\.xdut\.([^.]+)\.qnpn13g2\[(ic|ib)\]\)$")
@@ -278,8 +278,8 @@ def measure_conv(run_dir: Path, cap_corner: str, hbt_corner: str | None = None, 
     junctions of the core at the HBT corner; R_IF is taken at the RES corner. Both corners are
     the CAP corner unless given.
     """
-    from . import wiring
-    from .design import load
+    from pickmixbias.emit import wiring
+    from pickmixbias.design import load
 
     t_s, w = read_raw(run_dir / "conv.raw")
     _, op = read_wrdata(run_dir / "conv_op.txt", CONV_OP_COLUMNS)

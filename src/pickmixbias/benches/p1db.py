@@ -11,10 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import device, mixer, tones
-from .benchpost import (A_L_TARGET_V, A_L_TOLERANCE, TAU_ROW, BenchError, last_windows, read_wrdata, settled,
-                        spec_max, tone_phasor)
-from .fitfile import ModelParams
+from pickmixbias.model import device, mixer
+from pickmixbias.benches import tones
+from pickmixbias.benches.benchpost import (A_L_TARGET_V, A_L_TOLERANCE, TAU_ROW, BenchError, last_windows,
+                                          read_wrdata, settled, spec_max, tone_phasor)
+from pickmixbias.fitter.fitfile import ModelParams
 
 COMPRESSION_DB = 1.0
 A_L_V = 0.3
@@ -235,7 +236,7 @@ def prepare(run_dir: Path, probes: str, amplitudes_v=STEP_SOURCE_V) -> list[str]
     times = step_ends_s(len(amplitudes_v))
     ends = [f"{round(t * 1e12)}" for t in times]  # in ps: ngspice rewrites 1.3e-07 as 1.3E-07 in a file name
     (run_dir / STEPS_FILE).write_text(
-        "* Written by pickmixbias.benchrun: the RF amplitude's steps and the core's collector current.\n"
+        "* Written by pickmixbias.benches.benchrun: the RF amplitude's steps and the core's collector current.\n"
         f"vamp amp 0 pwl({source_pwl(amplitudes_v)})\n"
         f".control\nset p1db_ends = ( {' '.join(ends)} )\nset p1db_stop = {times[-1]:.6g}\n"
         f"set p1db_icore = ( {' '.join(core_sum(probes))} )\n.endc\n")
@@ -330,9 +331,9 @@ def step_file(run_dir: Path, end: str) -> Path:
 
 def measure(run_dir: Path, corners, tau_s: float | None = None) -> dict[str, float]:
     """The p1db figures of one run folder, with the model's at the run's corners."""
-    from .benchpost import DESIGN_FILE
-    from .design import load
-    from .peak import fit_of, model_load
+    from pickmixbias.benches.benchpost import DESIGN_FILE
+    from pickmixbias.design import load
+    from pickmixbias.benches.peak import fit_of, model_load
 
     tau_s = spec_max(TAU_ROW) * 1e-9 if tau_s is None else tau_s
     steps = []
@@ -350,6 +351,6 @@ def measure(run_dir: Path, corners, tau_s: float | None = None) -> dict[str, flo
 
 
 def run_p1db(run_dir: Path) -> dict[str, float]:
-    from .peak import run_corners
+    from pickmixbias.benches.peak import run_corners
 
     return measure(run_dir, run_corners())

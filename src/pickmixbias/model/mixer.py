@@ -13,8 +13,10 @@ from functools import lru_cache
 
 import numpy as np
 
-from . import device, kit, tones, waveform
-from .fitfile import ModelParams
+from pickmixbias.model import device, waveform
+from pickmixbias import kit
+from pickmixbias.benches import tones
+from pickmixbias.fitter.fitfile import ModelParams
 
 PAPER = "paper"
 REFINED = "refined"
@@ -132,7 +134,7 @@ class IfLoad:
 
 @lru_cache(maxsize=8)
 def _drawn_wiring_f(cell) -> float:
-    from . import wiring
+    from pickmixbias.emit import wiring
 
     return wiring.if_node_capacitance(cell).total_f
 
@@ -384,8 +386,8 @@ def report(prediction: Prediction) -> list[str]:
 
 
 if __name__ == "__main__":
-    from . import fitfile
-    from .design import load
+    from pickmixbias.fitter import fitfile
+    from pickmixbias.design import load
 
     fit = sys.argv[1] if len(sys.argv) > 1 else "tests/cases/model_fixture.toml"
     demo = predict(fitfile.load(fit), 0.3, 0.56, IfLoad.of_cell(load("designs/mixer.toml")))

@@ -39,9 +39,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .cell import MixerCell
-from .emit import layout as drawing
-from .kit import KitError, kit_root
+from pickmixbias.cell import MixerCell
+from pickmixbias.emit import layout as drawing
+from pickmixbias.kit import KitError, kit_root
 
 # ------------------------------------------------------------------------------
 # Kit's extraction file

@@ -12,8 +12,10 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import device, fit, mixer, spice, tones
-from .fitfile import ModelParams
+from pickmixbias.model import device, mixer
+from pickmixbias.fitter import fit
+from pickmixbias.benches import spice, tones
+from pickmixbias.fitter.fitfile import ModelParams
 
 A_L_V = 0.3
 A_R_V = 1e-3

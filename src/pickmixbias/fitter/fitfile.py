@@ -9,9 +9,9 @@ import math
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from . import tomlfile
-from .device import GpParams, ModelError
-from .waveform import WaveformError, WaveShape
+from pickmixbias import tomlfile
+from pickmixbias.model.device import GpParams, ModelError
+from pickmixbias.model.waveform import WaveformError, WaveShape
 
 CONDITIONS = ("temp_c", "vce_v")
 GP_KEYS = tuple(f.name for f in fields(GpParams) if f.name not in CONDITIONS)

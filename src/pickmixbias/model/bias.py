@@ -12,8 +12,9 @@ from typing import Callable
 import numpy as np
 from scipy.optimize import brentq
 
-from . import device, mixer, tones
-from .fitfile import ModelParams
+from pickmixbias.model import device, mixer
+from pickmixbias.benches import tones
+from pickmixbias.fitter.fitfile import ModelParams
 
 IDC_CAP_A = 3e-3            # the specification's idc row
 CUTOFF_CURRENT_A = 1e-9     # DC current at the LO peak below which the device counts as cut off

@@ -6,9 +6,9 @@
 
 `make crossings` runs `signoff sim` into build/crossings/GROUP/ and then
 
-    python3 -m pickmixbias.crossings build/crossings
+    python3 -m pickmixbias.benches.crossings build/crossings
 
-which reads each run folder's command.log (the `name = number` lines that pickmixbias.benchrun
+which reads each run folder's command.log (the `name = number` lines that pickmixbias.benches.benchrun
 printed) and prints one Markdown table a bench.
 """
 
@@ -18,7 +18,7 @@ import math
 import sys
 from pathlib import Path
 
-from .spice import FIGURE
+from pickmixbias.benches.spice import FIGURE
 
 BENCHES = ("conv", "loop")
 
@@ -82,7 +82,7 @@ def table(runs: dict[str, dict[str, float]]) -> str:
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python3 -m pickmixbias.crossings BUILD_FOLDER", file=sys.stderr)
+        print("usage: python3 -m pickmixbias.benches.crossings BUILD_FOLDER", file=sys.stderr)
         return 2
     root = Path(argv[0])
     try:

@@ -7,27 +7,31 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 | Command | What it does |
 |---|---|
 | `make size` | sizes the block from the fits and designs/mixer.size.toml, and writes designs/mixer.toml and build/size/table.md |
-| `make design` | installs the package, writes the views of designs/mixer.toml into build/ (SPICE netlist, GDS, LEF) and prints the cell's figures |
+| `make design` | installs the package, writes the views of designs/mixer.toml into build/ (SPICE netlist, xschem symbol, GDS, LEF) and prints the cell's figures |
 | `make test` | the test command: pytest and, beside it, `make signoff` (emit, then `signoff run signoff/mixer.toml`); each one's output is printed when it ends |
 | `make bench-model` | times a 100 x 100 (A_L, V_b) map of both models (a benchmark, not a test) |
 | `make bench-size` | times the whole sizing beside one `pickmixbias vb` inverse, in one process (a benchmark, not a test) |
 | `make peak-figure RUN="..."` | draws the peak bench's G_c against V_b, ngspice and both models, from a signoff run's spec folder (SPEC, default build/signoff/mixer/spec) into docs/figures/peak_gc.svg, naming RUN in it |
 | `make crossings` | conv and the loop bench on the extracted netlist at the crossings of the operating range (signoff/crossings.toml), not part of CI; prints their tables |
+| `make mc400` | conv at typ with 400 fixed-seed mismatch samples on the extracted netlist (`signoff sim`), about an hour on 8 cores, not part of CI; writes the yield on gm_c and the spread of gm_c, the DC current and DC over iref, each least and greatest with its sample, into build/mc400.txt and build/mc400.md |
+| `make datasheet RUN="..." MC_RUN="..."` | writes docs/datasheet.md with `pickmixbias report` from the last signoff run (build/signoff/mixer) and `make mc400`, naming both runs |
 
 `bash .ci/run` is CI: it installs what the project uses, runs `make test`, prints signoff/pending and fails unless signoff ends in SIGNOFF PASS or SIGNOFF OPEN.
-`make views` copies the built netlist and LEF into cells/ and lef/, which are committed; signoff's rebuilt check holds them equal to a fresh build.
+`make views` copies the built netlist, the xschem symbol and the LEF into cells/ and lef/, which are committed; signoff's rebuilt check holds them equal to a fresh build.
+To place the block in an xschem schematic, put cells/ on XSCHEM_LIBRARY_PATH and place mixer.sym: its pins come in the subcircuit's order, and the netlist it writes includes cells/mixer.spice (tests/test_symbol.py netlists one with xschem).
 
 ## Tools the project needs
 - `signoff`, the machine's sign-off command: the project's sign-off (DRC, LVS, extraction, the benches on the extracted netlist, the faults). Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is listed in signoff/pending.
 - ngspice 45, KLayout, Magic and Netgen on PATH, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
 - Python 3.11 with numpy, scipy, klayout and psutil (the kit's PCell library imports it); pytest for the tests.
+  `make install` installs the package with the Python of PYTHON (default python3) and stops with the way out when that Python is older than 3.11 or refuses pip, as a system Python that is externally managed does: make a virtual environment (`python3.11 -m venv .venv`) and give `PYTHON=.venv/bin/python` to every make.
 
 ## The model
 The large-signal model of the paper, re-derived in docs/derivations.md, runs from a fit file of the device (GP-style parameters and the waveform shape).
 `pickmixbias fit` writes them from ngspice runs of the kit's npn13G2, one file a HBT corner, size and temperature, into data/fits/; each file names the command that made it and holds its residuals.
 A fit holds only at the temperature it was made at, which its name carries (27c, m40c for -40 C, 85c).
 data/fits/npn13g2_nx1x8_{typ,bcs,wcs}_{m40c,27c,85c}.toml are the block's core, eight units of Nx = 1 (`make fits`); data/fits/npn13g2_nx4x2_{typ,bcs,wcs}_27c.toml are the first block's core, two units of Nx = 4, which docs/study.md and the fitter's tests use.
-`pickmixbias.fitfile.lookup(corner, temp_c, nx, units)` finds the file of a fit and fails, naming the file, when there is none.
+`pickmixbias.fitter.fitfile.lookup(corner, temp_c, nx, units)` finds the file of a fit and fails, naming the file, when there is none.
 docs/study.md, section 1, gives the fitted parameters, the residuals and the model against ngspice transients of the lone core.
 tests/cases/model_fixture.toml is an own test fixture of the model's tests, not a fit, and no figure of it describes the kit.
 
@@ -37,6 +41,7 @@ tests/cases/model_fixture.toml is an own test fixture of the model's tests, not 
 | `pickmixbias vb FIT --al 0.3 --gmc 10e-3` | the V_b of the refined model for a target gm_c, under the 3 mA DC cap, with Eq. 34 as printed and as derived beside it; exit 2 when the target is out of reach |
 | `pickmixbias map FIT` | the time of an (A_L, V_b) map of both models, and how many of its points lie outside the card's or the fit's range |
 | `pickmixbias ip1db FIT --idc 0.55e-3` | the refined IP1dB, V_b re-solved at each A_R so that the LO-on DC current stays at --idc as the bias loop holds it (default: the design's), and the paper's IP1dB at V_b held, beside it |
+| `pickmixbias report RUN` | for every row of signoff/mixer.toml, the worst corner or sample of signoff's run folder RUN (build/signoff/mixer), its figure, the limit and the margin in the row's own sense, and the rows not measured with signoff's reason; with `--datasheet` it writes the datasheet |
 | `pickmixbias size` | the sizing: for each of the nine fits the DC current that meets its gm_c target in the bench's terms, the largest of them as the design's, and at that current each fit's settled V_b, peak collector current of one unit, gm_c, G_c, the refined compression and the collector's slack at the IP1dB target of 25 mV, and the paper's IP1dB and IIP3; writes designs/mixer.toml; exit 2, writing nothing, when a target is out of reach or a limit is passed |
 | `pickmixbias fit --corner typ --temp -40 --nx 1 --units 8` | runs ngspice on the kit's npn13G2 (build/fit/) and writes data/fits/npn13g2_nx1x8_typ_m40c.toml; `make fits` does the three corners at -40, 27 and 85 C |
 | `pickmixbias lone FIT` | DC, I_pk, C1 and gm_c of the model against an ngspice transient of the lone device of a fit, at the V_b where the model's LO-on DC current is 0.5, 1 and 2 times the fit's operating current (or `--vb`), A_L = 0.3 V, at the fit's temperature (or `--self-heating`); `make lone` does every fit of the core |
@@ -45,6 +50,9 @@ Every figure names the model that made it: "refined" (gm_c = g1/2 along the peri
 model, vb and map print no point past the card's valid range (3 mA x Nx of collector current at the LO peak, a V_BE of 0.96 V) or outside what the fit was made over (A_L of 0.134 to 0.4 V, the V_b of its waveform grid): model and vb exit 2 naming the limit, and map counts such points and leaves them out.
 G_c is taken with the whole IF load (R_IF against C_LO, the bench's 20 fF, the drawn wiring, and the core's collector-base and collector-substrate junctions at their levels), the collector at vdd less the DC current through R_IF.
 `make bench-model` (A_L from 0.05 to 0.5 V, V_b from 0.35 to 0.75 V, the test fixture; run 2026-12-23 10:44 on this machine, otherwise idle) flags 6890 of the 10,000 points as outside the card's or the fit's range in 1.1 s and solves the other 3110, the collector at the IF load's level, in 4.1 s. `make bench-size` (same run) takes 2.5 s for the whole sizing of nine fits, about 1 s of it drawing the block for its wiring, against 2.0 s for one `pickmixbias vb` inverse of one fit; the aim of well under a second is not met.
+
+## The package
+The package is grouped by the stages of the flow. pickmixbias.model holds the device, the LO waveform, the mixer's figures and the bias inverse; pickmixbias.fitter the fits to ngspice runs of the kit's npn13G2; pickmixbias.sizing the sizing; pickmixbias.emit the block's views (netlist, symbol, layout, LEF) and the wiring estimate; pickmixbias.benches the benches' runner, post scripts and the frequencies they share; pickmixbias.results the report, the Monte Carlo summary and the datasheet. The block's description (cell, design) and the kit's data stay at the top.
 
 ## The block
 `mixer` (ports rfin, ifout, iref, vdd, vss): eight unit npn13G2 (Nx = 1) as the core and a bias loop whose replica is one more unit with its base on rfin, the LO-driven node, so that the loop holds the core's LO-on DC current at iref times 8 from -40 to 85 C. The loop integrates on C_INT (cap_cmim) with a zero (rppd R_Z), drives vbias with an sg13_lv_nmos and sg13_lv_pmos push-pull stage, and feeds rfin through rppd R_B; an rppd IF load and a cap_cmim LO bypass complete the block. It is stable for 1 pF to 10 pF of source capacitance at rfin. The sizing and its reasons: docs/sizing.md. The design review, each finding with its test or run: doc/design_review.rst.

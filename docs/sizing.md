@@ -50,7 +50,7 @@ The table gives each fit as `make size` prints it (2026-12-23 15:25, commit 14f6
 The wcs fit at 85 C sets 0.5475 mA, so iref = 0.5475 / 8 = 68.4 uA. typ at 27 C needs 0.5386 mA and binds next. The peak collector current of one unit is at most 0.541 mA against the card's 3 mA, so the core stays at eight units. `make size` regenerates designs/mixer.toml byte for byte (tests/test_size.py), and the whole sizing takes about 3.1 s on one core, of which drawing the block for its wiring takes about 1 s and the IP1dB check about 0.6 s (`make bench-size`).
 
 ### 2.2 IP1dB target
-The paper's IP1dB holds V_b fixed, where the core expands slightly, and reads 74 to 79 mV, about 1.7 times the block's (design review R17). The bias loop holds the LO-on DC current instead, so it lowers V_b as the RF grows. The refined IP1dB (pickmixbias.p1db) does the same: at each A_R it solves V_b so that the LO-on DC current with the RF on is the design's, adding the RF to the periodic solution's drive quasi-statically and averaging over the LO and RF phases. It stands within 0.4 dB of the p1db bench at every corner and temperature of CI (docs/study.md, section 3), so the sizing uses it.
+The paper's IP1dB holds V_b fixed, where the core expands slightly, and reads 74 to 79 mV, about 1.7 times the block's (design review R17). The bias loop holds the LO-on DC current instead, so it lowers V_b as the RF grows. The refined IP1dB (pickmixbias.benches.p1db) does the same: at each A_R it solves V_b so that the LO-on DC current with the RF on is the design's, adding the RF to the periodic solution's drive quasi-statically and averaging over the LO and RF phases. It stands within 0.4 dB of the p1db bench at every corner and temperature of CI (docs/study.md, section 3), so the sizing uses it.
 The design target is 25 mV, over the ip1db row's 20 mV. At the design's DC current every fit must compress by less than 1 dB at A_R = 25 mV, and the collector's low point, with that A_R's IF swing on top of the LO's, must stay above V_b + A_L - 0.4 V, the peak bench's headroom edge. Either failing stops the sizing and names the fit. At 0.5475 mA the worst compression is -0.577 dB (bcs at -40 C) and the least slack 335 mV (wcs at -40 C), so neither bound is near. The IF-swing bound is the one that would bind as the DC current rises: near 3 mA R_IF takes the collector under the base (tests/test_size.py).
 
 
@@ -99,7 +99,7 @@ Every bench starts from the LO-off operating point (no precharge, no uic), where
 
 ### 3.7 Wiring of the unit devices (design review R11)
 The mirror matches currents near the LO peak, about 4 mA for 0.55 mA of DC current, so emitter resistance that the core has and the replica has not is magnified. Every unit, the replica included, has the same emitter strap: a Metal2 bar over its emitter with 33 Via2 up to the Metal3 vss plane, which runs straight down to the vss pin along the block's bottom edge.
-Magic extracts no resistance in the wires to an npn13G2 (pex:npn_wires in signoff/pending), so pickmixbias.wiring estimates it from the drawn layout with the sheet and via resistances of the kit's Magic extraction file. The estimate covers each unit's emitter (Via2 array, the strap's spread, and the plane in one column of the unit's pitch), its base and collector straps (the Via1 array on each of the PCell's Metal1 bars), and the Metal2 rfin, ifout and iref buses between units. The PCell's own Metal1, contacts and emitter Via1 are not in it, and neither is the Metal4 plate on the vss plane, which makes the plane's share pessimistic.
+Magic extracts no resistance in the wires to an npn13G2 (pex:npn_wires in signoff/pending), so pickmixbias.emit.wiring estimates it from the drawn layout with the sheet and via resistances of the kit's Magic extraction file. The estimate covers each unit's emitter (Via2 array, the strap's spread, and the plane in one column of the unit's pitch), its base and collector straps (the Via1 array on each of the PCell's Metal1 bars), and the Metal2 rfin, ifout and iref buses between units. The PCell's own Metal1, contacts and emitter Via1 are not in it, and neither is the Metal4 plate on the vss plane, which makes the plane's share pessimistic.
 The estimate's values are in the next table, typical and high-end sections of the extraction file. Each is held to a hand calculation from the drawn geometry in tests/test_npn_wiring.py.
 
 | Part | Typical (Ohm) | High-end (Ohm) |

@@ -158,7 +158,7 @@ At V_b = 0.67, 0.70 and 0.75 V (`pickmixbias lone data/fits/npn13g2_nx1x8_C_27c.
 ### 1.4 The core's fits over temperature
 The model's equations carry no temperature law, so a fit holds only at the temperature it was made at, and the sizing takes a fit for every corner and temperature it uses.
 `pickmixbias fit --temp T` runs ngspice with `.temp T` and the operating rise of 0.84 K, and the file's name carries the temperature (npn13g2_nx1x8_typ_m40c.toml at -40 C).
-`pickmixbias.fitfile.lookup(corner, temp_c, nx, units, folder)` returns the file of a fit and raises FitFileError, naming the file it looked for, when the file is missing, cannot be read, or holds another corner, size or temperature.
+`pickmixbias.fitter.fitfile.lookup(corner, temp_c, nx, units, folder)` returns the file of a fit and raises FitFileError, naming the file it looked for, when the file is missing, cannot be read, or holds another corner, size or temperature.
 A temperature with no fit is therefore an error, and the 27 C fit is never used elsewhere with V_T moved.
 
 V_BE at a fixed current moves with temperature, so the two sweeps set in V_b follow it, with the ends of the Gummel sweep rounded outwards to its 5 mV step.
@@ -245,7 +245,7 @@ The paper's gm_c lies 12.6 to 18.0 dB under.
 tests/test_fit_ngspice.py repeats the typ comparison at -40 and 85 C at the operating current and holds DC, I_pk, C1 and the refined gm_c within 2 dB.
 
 ## 2. Peak conversion gain against ngspice
-The peak bench (benches/peak.sp with pickmixbias.peak) forces V_b at rfin, DC-coupled with the LO of 0.3 V and the RF of 2 mV, over a grid of 10 points that the model sets for each run. The grid starts where the refined model's G_c is 10 dB under its value at the grid's end, and ends at the lower of 3 mA of the model's DC current and 50 mV past the headroom edge, where the collector's low point (its DC level less the LO and IF swing) reaches V_b + A_L - 0.4 V. Each point runs 26 ns from its own operating point, so that the self-heating settles, and reads the last 1 ns. With V_b forced the bias loop rails, so iref is fed from a source with compliance. The model side takes the sizing's fit of the run's HBT corner and temperature, with the block's whole IF load at the run's RES and CAP corners. peak_error takes the size of the refined model's peak less ngspice's, and the paper's error is printed beside it.
+The peak bench (benches/peak.sp with pickmixbias.benches.peak) forces V_b at rfin, DC-coupled with the LO of 0.3 V and the RF of 2 mV, over a grid of 10 points that the model sets for each run. The grid starts where the refined model's G_c is 10 dB under its value at the grid's end, and ends at the lower of 3 mA of the model's DC current and 50 mV past the headroom edge, where the collector's low point (its DC level less the LO and IF swing) reaches V_b + A_L - 0.4 V. Each point runs 26 ns from its own operating point, so that the self-heating settles, and reads the last 1 ns. With V_b forced the bias loop rails, so iref is fed from a source with compliance. The model side takes the sizing's fit of the run's HBT corner and temperature, with the block's whole IF load at the run's RES and CAP corners. peak_error takes the size of the refined model's peak less ngspice's, and the paper's error is printed beside it.
 The next table gives the runs of `signoff sim signoff/mixer.toml peak --samples 0` on the extracted block that `pickmixbias size` wrote (2026-12-23 10:57 to 11:44, the code of commit 44b4082). CI runs the same grid at every corner (peak_error) and at -40 and 85 C (peak_error_temp).
 
 | Corner | Temperature | Peak G_c, ngspice (dB) | Peak G_c, refined (dB) | Peak G_c, paper (dB) | Error, refined (dB) | Error, paper (dB) | V_b of the peak, ngspice / refined (mV) | Headroom edge (mV) |
@@ -267,7 +267,7 @@ One grid point was checked against a second simulation: at V_b = 603.3 mV (typ, 
 The figure docs/figures/peak_gc.svg draws G_c against V_b at each corner, ngspice, the refined and the paper's model, with the headroom edge. It is written by `make peak-figure` from the runs above, which it names.
 
 ## 3. Input-referred 1 dB compression against ngspice
-The p1db bench (benches/p1db.sp with pickmixbias.p1db) drives the block as a user does, with A_L = 0.3 V through the bias loop, and steps the RF amplitude upward inside one transient. The first step holds about 2 mV until 130 ns, as conv's run settles, and each of the next seven raises the source by 8 mV (15.7 to 62.8 mV at the base), ramped over 0.5 ns and held 20 ns. Each step is read over its last three 1 ns windows with conv's settling rules, so that a step still moving voids the run. G_c is the IF fundamental at ifout over the measured A_R, and IP1dB is the A_R where G_c is 1 dB under the first step's, read linearly in A_R^2 between the two steps around it (exact for a third-order compression). A run whose steps never reach 1 dB fails.
+The p1db bench (benches/p1db.sp with pickmixbias.benches.p1db) drives the block as a user does, with A_L = 0.3 V through the bias loop, and steps the RF amplitude upward inside one transient. The first step holds about 2 mV until 130 ns, as conv's run settles, and each of the next seven raises the source by 8 mV (15.7 to 62.8 mV at the base), ramped over 0.5 ns and held 20 ns. Each step is read over its last three 1 ns windows with conv's settling rules, so that a step still moving voids the run. G_c is the IF fundamental at ifout over the measured A_R, and IP1dB is the A_R where G_c is 1 dB under the first step's, read linearly in A_R^2 between the two steps around it (exact for a third-order compression). A run whose steps never reach 1 dB fails.
 The replica sees the RF too, so the loop lowers V_b as the RF grows and holds the DC current. The refined IP1dB does the same in the model: at each A_R it solves V_b so that the LO-on DC current with the RF on is the design's 0.5475 mA. The RF is added to the drive of the LO's periodic solution quasi-statically and both phases are averaged, which gives the refined gm_c exactly as A_R goes to zero. For an exponential device it gives the Bessel form 2 I1(x) / (x I0(x)) with x = A_R / V_T (tests/test_p1db.py). The paper's IP1dB (Eq. 24, derived form) holds V_b fixed, where the core expands slightly, so it reads about 1.7 times the block's.
 The next table gives the p1db runs of `signoff run` in `bash .ci/run` on a fresh clone of commit 14f68c8 (2026-12-23 15:23 to 15:55), on the extracted block. The V_b and DC current are those of the first and last step.
 
