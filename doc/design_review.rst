@@ -3,7 +3,7 @@ Design review of the mixer block
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P16). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P17). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -468,3 +468,14 @@ The runs named in the rows are these.
        3 V supply, so that only the reach decides it.
      - tests/test_size.py: test_a_target_just_past_reach_names_the_fit_and_its_best,
        test_a_collector_without_room_for_the_if_swing_fails.
+   * - P17
+     - The one replica unit carries the mirror's whole mismatch, which the mirror_ratio rows,
+       judged at the nominal corners, do not see. Over 400 samples at typ DC over iref spreads
+       10.3 % and the least gm_c, 10.14 mS, comes with the least DC current (sample 185).
+     - medium-low
+     - None in the design: the sizing's yield margin (sigma 8.23 % of the mean) covers the 7.52 %
+       of the 400 samples, and all 400 meet 10 mS. The reason and the trade of a second replica
+       unit are in docs/sizing.md, section 3.8. The own row idc_samples holds the DC current of
+       each of CI's 40 samples under 3 mA.
+     - `make mc400` (2026-12-23 16:22 to 17:22); rows yield and idc_samples in CI;
+       tests/test_montecarlo.py.

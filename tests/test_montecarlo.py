@@ -74,5 +74,5 @@ def test_the_command_prints_and_fails(tmp_path: Path, capsys) -> None:
     assert montecarlo.main([str(tmp_path), "--samples", "3", "--table", str(tmp_path / "t.md")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["yield"] == "1" and printed["gmc_ms_least_sample"] == "2"
-    assert "| gm_c (mS) | 12 |" in (tmp_path / "t.md").read_text()
+    assert "| gm_c (mS) | 12.00 | 1.00 | 11.00 (2) | 13.00 (3) |" in (tmp_path / "t.md").read_text()
     assert montecarlo.main([str(tmp_path), "--samples", "4"]) == 1

@@ -107,7 +107,7 @@ def summarise(run: Path, samples: int, gmc_min_ms: float, corner: str = "typ") -
     )
 
 
-LABELS = {"gmc_ms": ("gm_c", "mS", 3), "icc_ma": ("DC current, LO on", "mA", 4), "dc_over_iref": ("DC over iref", "", 4)}
+LABELS = {"gmc_ms": ("gm_c", "mS", 2), "icc_ma": ("DC current, LO on", "mA", 4), "dc_over_iref": ("DC over iref", "", 3)}
 
 
 def report(s: Summary) -> list[str]:
@@ -125,8 +125,8 @@ def table(s: Summary) -> str:
     for sp in s.spreads.values():
         label, unit, digits = LABELS[sp.name]
         name = f"{label} ({unit})" if unit else label
-        rows.append(f"| {name} | {sp.mean:.{digits}g} | {sp.sigma:.{digits}g} | {sp.least:.{digits}g} ({sp.least_sample}) "
-                    f"| {sp.greatest:.{digits}g} ({sp.greatest_sample}) |")
+        rows.append(f"| {name} | {sp.mean:.{digits}f} | {sp.sigma:.{digits}f} | {sp.least:.{digits}f} ({sp.least_sample}) "
+                    f"| {sp.greatest:.{digits}f} ({sp.greatest_sample}) |")
     return head + "\n".join(rows) + "\n"
 
 
