@@ -277,7 +277,8 @@ def datasheet(run: Path, run_name: str, made_by: str, mc_table: str | None, mc_n
             "the same base, sees the LO and the RF as the core does, and the loop sets the base's DC level through "
             "R_B. The loop integrates on C_INT with a zero in R_Z. R_IF and C_LO load the IF on chip.",
             f"The figures below come from {run_name}, on the extracted netlist (Magic, parasitics \"rc\"). "
-            f"Its verdict was SIGNOFF {checks.verdict}.", ""]
+            f"Its verdict was SIGNOFF {checks.verdict}, and {len(pending_rows())} items stand open in signoff/pending "
+            "(section 8), so the block is not released.", ""]
     out += ["## 2. Ports", "The ports are listed in the order of the subcircuit.", "",
             "| Port | Direction | Description |", "|---|---|---|"]
     out += [f"| {p} | {PORTS[p][0]} | {PORTS[p][1]} |" for p in ports]
@@ -312,8 +313,8 @@ def datasheet(run: Path, run_name: str, made_by: str, mc_table: str | None, mc_n
     if yield_line is None or yield_line.worst is None:
         out.append("The yield row was not measured in this run.")
     else:
-        out.append(f"In the run, {yield_line.worst.where} gives a yield of {yield_line.worst.value:g} on gm_c >= 10 mS "
-                   f"(row yield, {yield_line.limit}).")
+        out.append(f"In the run, the yield row reads {yield_line.worst.value:g} on gm_c >= 10 mS ({yield_line.worst.where}), "
+                   f"against {yield_line.limit}.")
     if mc_table:
         out += [f"The 400-sample run ({mc_name}) gives the spread in the next table.", "", mc_table.rstrip()]
     else:

@@ -93,6 +93,8 @@ The loop rows read V_b per LO period (design review R20).
 \*\* The IP1dB rows come from the p1db bench in `bash .ci/run` on a fresh clone of commit 14f68c8 (2026-12-23 15:23 to 15:55; docs/study.md, section 3). The refined IP1dB, which holds the DC current as the loop does, stands 0.12 to 0.36 dB under ngspice's; the paper's, at V_b held, 4.0 to 6.8 dB over it.
 The design targets of the sizing are met with 2.5 % to spare at wcs and 85 C (10.76 against 10.5 mS; 10.57 mS with the npn13G2 wiring estimate), and the typ figure of 12.85 mS is over 10 mS + 2.33 sigma of the samples (12.63 mS).
 
+`make mc400` (400 fixed-seed mismatch samples at typ, extracted, 2026-12-23 16:22 to 17:22; docs/sizing.md, section 3.8) gave a yield of 1.0 on gm_c >= 10 mS: gm_c 10.14 to 16.52 mS (mean 12.95, sigma 0.97), the DC current 0.416 to 0.788 mA and DC over iref 6.07 to 11.52, its spread set by the one replica unit. docs/datasheet.md is written from a signoff run and that run by `make datasheet`.
+
 Block area 6968 um^2 (91.44 um x 76.20 um), most of it the 8.4 pF of C_INT. DRC, LVS, extraction, LEF, rebuilt views and the five planted faults pass in that run.
 At the eight crossings of the operating range (`make crossings`, 2026-12-23 10:40 to 10:47, the sized block) every row is met: gm_c at least 10.76 mS, loop overshoot at most 16.1 %, envelope at most 17.2 ns (docs/sizing.md, section 6.2).
 The extraction has no resistance in the npn13G2 wiring (a 'tool:' row in signoff/pending). The own estimate of the straps and buses stands in: 1.9 % of gm_c at wcs and 85 C on the sized block (10.78 to 10.57 mS, schematic), a share that the sizing's target holds.
