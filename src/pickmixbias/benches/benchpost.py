@@ -192,6 +192,17 @@ def relative_move(new: float, old: float) -> float:
     return abs(new - old) / abs(old)
 
 
+def input_tones(v_rfin: np.ndarray) -> tuple[float, float]:
+    """A_L and A_R at rfin over one window; raises BenchError unless A_L is 300 mV within 1 % and an RF tone is there."""
+    a_l = abs(tone_phasor(v_rfin, tones.F_LO_HZ))
+    a_r = abs(tone_phasor(v_rfin, tones.F_RF_HZ))
+    if abs(a_l / A_L_TARGET_V - 1) > A_L_TOLERANCE:
+        raise BenchError(f"A_L at rfin is {a_l * 1e3:.2f} mV, not 300 mV within 1 %")
+    if a_r <= 0:
+        raise BenchError("no RF tone at rfin")
+    return a_l, a_r
+
+
 def settled(vb: list[float], idc: list[float], tau_s: float) -> float:
     """V_b left to settle, from window means newest first; raises BenchError on a run still moving."""
     for label, values in (("collector DC current", idc), ("V_b", vb)):
@@ -224,12 +235,7 @@ def conv_figures(
     idc = [float(np.mean(ic[x.index])) for x in wins]
     residual_v = settled(vb, idc, setup.tau_s)
 
-    a_l = abs(tone_phasor(w["v(rfin)"][sl], tones.F_LO_HZ))
-    a_r = abs(tone_phasor(w["v(rfin)"][sl], tones.F_RF_HZ))
-    if abs(a_l / A_L_TARGET_V - 1) > A_L_TOLERANCE:
-        raise BenchError(f"A_L at rfin is {a_l * 1e3:.2f} mV, not 300 mV within 1 %")
-    if a_r <= 0:
-        raise BenchError("no RF tone at rfin")
+    a_l, a_r = input_tones(w["v(rfin)"][sl])
     ic_if = tone_phasor(ic[sl], tones.F_IF_HZ)
     v_if = tone_phasor(w["v(ifout)"][sl], tones.F_IF_HZ)
     # Second measurement: R_IF's IF current less what the node's capacitance takes, the core's

@@ -13,8 +13,8 @@ import numpy as np
 
 from pickmixbias.model import device, mixer
 from pickmixbias.benches import tones
-from pickmixbias.benches.benchpost import (A_L_TARGET_V, A_L_TOLERANCE, TAU_ROW, BenchError, last_windows,
-                                          read_wrdata, settled, spec_max, tone_phasor)
+from pickmixbias.benches.benchpost import (TAU_ROW, BenchError, input_tones, last_windows, read_wrdata, settled,
+                                          spec_max, tone_phasor)
 from pickmixbias.fitter.fitfile import ModelParams
 
 COMPRESSION_DB = 1.0
@@ -274,12 +274,7 @@ def step_figures(t_s: np.ndarray, w: dict[str, np.ndarray], end_s: float, tau_s:
     residual_v = settled(vb, idc, tau_s)
 
     sl = wins[0].index
-    a_l = abs(tone_phasor(w["v(rfin)"][sl], tones.F_LO_HZ))
-    a_r = abs(tone_phasor(w["v(rfin)"][sl], tones.F_RF_HZ))
-    if abs(a_l / A_L_TARGET_V - 1) > A_L_TOLERANCE:
-        raise BenchError(f"A_L at rfin is {a_l * 1e3:.2f} mV, not 300 mV within 1 %")
-    if a_r <= 0:
-        raise BenchError("no RF tone at rfin")
+    a_l, a_r = input_tones(w["v(rfin)"][sl])
     v_if = abs(tone_phasor(w["v(ifout)"][sl], tones.F_IF_HZ))
     i_if = abs(tone_phasor(w["icore"][sl], tones.F_IF_HZ))
     return {
