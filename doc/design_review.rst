@@ -232,7 +232,7 @@ The runs named in the rows are these.
      - medium
      - The p1db bench steps A_R inside one settled transient through the loop (2 mV until
        130 ns, then 15.7 to 62.8 mV at the base, 20 ns a step) and reads IP1dB between steps,
-       linearly in A_R^2. The refined IP1dB (pickmixbias.benches.p1db) re-solves V_b at each A_R so that
+       linearly in A_R^2. The refined IP1dB (pickmixbias.model.linearity) re-solves V_b at each A_R so that
        the LO-on DC current with the RF on stays at iref x 8. On the extracted block it reads 33.1
        to 47.3 mV against the bench's 34.0 to 49.4 mV, under it by 0.13 to 0.37 dB at every
        corner and temperature; the paper's reads 74 to 79 mV. `pickmixbias size` now holds an

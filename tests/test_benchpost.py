@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias.benches import benchpost, tones
+from pickmixbias.benches import benchpost
+from pickmixbias.model import tones
 from pickmixbias import kit
 from pickmixbias.benches.benchpost import BenchError, ConvSetup, conv_figures, loop_figures, read_raw, read_wrdata
 from pickmixbias.model.mixer import IfLoad

@@ -18,7 +18,7 @@ from pickmixbias.model import bias, mixer
 from pickmixbias.fitter import fitfile
 from pickmixbias.model.bias import Unreachable
 from pickmixbias.model.device import ModelError
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.params import ModelParams
 
 from conftest import ROOT
 from test_device import ideal

@@ -13,7 +13,8 @@ from pathlib import Path
 import pytest
 from scipy.special import ive
 
-from pickmixbias.benches import benchpost, tones
+from pickmixbias.benches import benchpost
+from pickmixbias.model import tones
 from pickmixbias.design import load
 from pickmixbias.emit import netlist
 

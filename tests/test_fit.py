@@ -18,9 +18,10 @@ import pytest
 
 from conftest import ROOT
 from pickmixbias import cli, kit
-from pickmixbias.model import device, waveform
+from pickmixbias.model import device, ranges, waveform
 from pickmixbias.fitter import fit, fitfile
-from pickmixbias.benches import tones
+from pickmixbias.model import tones
+from pickmixbias.model.params import ModelParams
 
 CASE = ROOT / "tests" / "cases" / "gp_fit"
 sys.path.insert(0, str(CASE))
@@ -297,7 +298,7 @@ def test_gummel_high_end_on_a_step_stays_and_one_past_it_widens(delta: float, hi
 @pytest.mark.parametrize("temp, first, last", [(-40.0, 0.504, 0.754), (27.0, 0.45, 0.70), (85.0, 0.404, 0.654)])
 def test_waveform_grid_moves_0_8_mv_per_kelvin(temp: float, first: float, last: float) -> None:
     grid = fit.Setup("typ", 1, 8, temp_c=temp).tran_vb_v()
-    assert (grid[0], grid[-1]) == pytest.approx((first, last), abs=1e-12) and len(grid) == len(fit.TRAN_VB_V)
+    assert (grid[0], grid[-1]) == pytest.approx((first, last), abs=1e-12) and len(grid) == len(ranges.TRAN_VB_V)
 
 
 def test_the_deck_runs_at_the_fit_temperature() -> None:
@@ -391,7 +392,7 @@ def test_waveform_error_of_the_clipped_cosine_itself_is_nil() -> None:
     gp = fit.GpParams(**generate.TRUTH, temp_c=27.0, vce_v=0.8)
     shape = fit.WaveShape(0.0, 1.5, fit.KNEE_FRACTION)
     point = synthetic_point(gp, shape, 0.6, 0.3)
-    assert fit.waveform_error(fitfile.ModelParams(gp, shape), point, 1.5) < 1e-3
+    assert fit.waveform_error(ModelParams(gp, shape), point, 1.5) < 1e-3
     # the B-C charge current taken in the wrong sense leaves twice it in the waveform
     wrong = dataclasses.replace(point, ic_a=2 * point.ic_a - fit.transport_current(gp, point))
-    assert fit.waveform_error(fitfile.ModelParams(gp, shape), wrong, 1.5) > 0.02
+    assert fit.waveform_error(ModelParams(gp, shape), wrong, 1.5) > 0.02

@@ -20,7 +20,7 @@ from pickmixbias import kit
 from pickmixbias.emit import wiring
 from pickmixbias.design import load
 from pickmixbias.emit import layout as drawing
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.params import ModelParams
 from pickmixbias.model.mixer import IfLoad
 
 from conftest import ROOT, kit_models

@@ -15,9 +15,9 @@ import pytest
 
 from pickmixbias.fitter import fitfile
 from pickmixbias.model import mixer
-from pickmixbias.benches import tones
+from pickmixbias.model import tones
 from pickmixbias.design import load
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.params import ModelParams
 from pickmixbias.model.mixer import IfLoad
 
 from conftest import ROOT, ngspice_header, run_ngspice

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from pickmixbias.fitter import fit, lone
-from pickmixbias.benches import tones
+from pickmixbias.model import tones
 
 
 def write_run(folder: Path, a_l_v: float = lone.A_L_V, ic_if_a: float = 20e-6) -> Path:

@@ -16,7 +16,7 @@ from scipy.special import iv
 
 from pickmixbias.model import device, mixer, waveform
 from pickmixbias.fitter import fitfile
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.params import ModelParams
 from pickmixbias.model.mixer import IfLoad, PaperWave
 
 from conftest import ROOT

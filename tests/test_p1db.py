@@ -14,9 +14,11 @@ from scipy.special import iv
 
 from pickmixbias.fitter import fitfile
 from pickmixbias.model import mixer
-from pickmixbias.benches import p1db, tones
+from pickmixbias.benches import p1db
+from pickmixbias.model import linearity
+from pickmixbias.model import tones
 from pickmixbias.benches.benchpost import BenchError
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.params import ModelParams
 
 from conftest import ROOT
 from test_device import ideal
@@ -220,8 +222,8 @@ def test_held_dc_on_an_exponential_device_is_the_bessel_form() -> None:
     p = exponential()
     vt, i_dc, v_c = p.gp.vt_v, 0.55e-3, 0.9
     a_r = np.array([0.002, 0.02, 0.045, 0.08])
-    h = p1db.held(p, a_r, i_dc, v_c)
-    a_l = p1db.A_L_V / vt
+    h = linearity.held(p, a_r, i_dc, v_c)
+    a_l = linearity.A_L_V / vt
     v_b = vt * np.log(i_dc / (p.gp.is_a * iv(0, a_l) * iv(0, a_r / vt)))
     gmc = 2 * i_dc * iv(1, a_l) * iv(1, a_r / vt) / (iv(0, a_l) * iv(0, a_r / vt) * a_r)
     assert h.v_b_v == pytest.approx(v_b, abs=2e-6)
@@ -235,18 +237,18 @@ def test_the_model_ip1db_of_an_exponential_device() -> None:
     load = mixer.IfLoad(r_ohm=300.0, c_farad=300e-15)
     i_dc = 0.55e-3
     expected = brentq(lambda a: 20 * math.log10(bessel_gain(a, vt) / bessel_gain(0.002, vt)) + 1.0, 0.01, 0.2)
-    got = p1db.ip1db(p, load, i_dc)
+    got = linearity.ip1db(p, load, i_dc)
     assert got.refined_v == pytest.approx(expected, rel=1e-3)
     assert got.v_c_v == pytest.approx(1.08 - i_dc * 300.0)
     # at V_b held the same device expands: 2 I1(x)/x over 1
-    fixed = p1db.fixed(p, np.array([0.002, 0.045]), got.v_b_v, got.v_c_v)
+    fixed = linearity.fixed(p, np.array([0.002, 0.045]), got.v_b_v, got.v_c_v)
     assert 20 * math.log10(fixed.gmc_s[1] / fixed.gmc_s[0]) > 0.5
 
 
 def test_a_small_rf_gives_the_refined_gm_c() -> None:
     p = fitfile.load(FIXTURE)
     solution = p1db.device.lo_periodic(p.gp, 0.55, 0.3, tones.F_LO_HZ)
-    two = p1db.with_rf(p.gp, solution, 1e-5)
+    two = linearity.with_rf(p.gp, solution, 1e-5)
     assert two.i_if_a / 1e-5 == pytest.approx(float(mixer.gmc_refined(solution)), rel=1e-4)
     assert two.i_dc_a == pytest.approx(float(solution.i_dc_a), rel=1e-6)
 
@@ -255,7 +257,7 @@ def test_a_model_that_never_compresses_fails() -> None:
     p = exponential()
     load = mixer.IfLoad(r_ohm=300.0, c_farad=300e-15)
     with pytest.raises(p1db.device.ModelError, match="never 1 dB under"):
-        p1db.ip1db(p, load, 0.55e-3, scan_v=np.array([0.004, 0.008, 0.012]))
+        linearity.ip1db(p, load, 0.55e-3, scan_v=np.array([0.004, 0.008, 0.012]))
 
 
 def test_the_command_prints_both_ip1db(capsys) -> None:

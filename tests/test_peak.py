@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias.benches import peak, tones
+from pickmixbias.benches import peak
+from pickmixbias.model import tones
 from pickmixbias.benches.benchpost import BenchError
 from pickmixbias.design import load
 

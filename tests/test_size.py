@@ -13,7 +13,7 @@ import pytest
 
 from pickmixbias.fitter import fitfile
 from pickmixbias.model import mixer
-from pickmixbias.benches import p1db
+from pickmixbias.model import linearity
 from pickmixbias.sizing import size
 from pickmixbias.design import load
 
@@ -136,7 +136,7 @@ def test_an_ip1db_target_just_past_the_model_fails(factor: float, fails: bool) -
     fits = [fixture_fit("wcs")]
     s = run(fits)
     load = size.block_loads(inputs(), 8)(fits[0])
-    reach = p1db.ip1db(fits[0].params, load, s.i_dc_a).refined_v
+    reach = linearity.ip1db(fits[0].params, load, s.i_dc_a).refined_v
     assert 0.025 < reach < 0.08
     if fails:
         with pytest.raises(size.SizeError, match="the IP1dB target"):

@@ -64,7 +64,7 @@ def _model(args: argparse.Namespace) -> int:
 def _vb(args: argparse.Namespace) -> int:
     from pickmixbias.model import bias, device
     from pickmixbias.fitter import fitfile
-    from pickmixbias.benches import tones
+    from pickmixbias.model import tones
 
     params = fitfile.load(args.fit)
     choice = bias.solve_vb(params, args.al, args.gmc, idc_cap_a=args.idc_cap)
@@ -79,7 +79,7 @@ def _map(args: argparse.Namespace) -> int:
     import numpy as np
 
     from pickmixbias.model import device, mixer, ranges
-    from pickmixbias.benches import tones
+    from pickmixbias.model import tones
 
     if not (0 < args.al_min < args.al_max and args.vb_min < args.vb_max and args.points >= 2):
         raise ModelError(f"the map needs 0 < al-min < al-max, vb-min < vb-max and at least 2 points, got "
@@ -127,11 +127,11 @@ def _map(args: argparse.Namespace) -> int:
 
 
 def _ip1db(args: argparse.Namespace) -> int:
-    from pickmixbias.benches import p1db
+    from pickmixbias.model import linearity
 
     params, if_load = _load(args)
     i_dc = args.idc if args.idc is not None else load(args.design).loop.i_dc_a
-    result = p1db.ip1db(params, if_load, i_dc, args.al)
+    result = linearity.ip1db(params, if_load, i_dc, args.al)
     print(f"idc_held_ma = {i_dc * 1e3:.4g}")
     print(f"v_b_mv = {result.v_b_v * 1e3:.4f}")
     print(f"v_c_mv = {result.v_c_v * 1e3:.4g}")

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pickmixbias.benches import tones
+from pickmixbias.model import tones
 from pickmixbias.model.mixer import IfLoad
 
 LIMITS_FILE = Path("signoff/mixer.limits.toml")

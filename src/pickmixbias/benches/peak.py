@@ -15,9 +15,9 @@ import numpy as np
 
 from pickmixbias.model import device, mixer
 from pickmixbias.fitter import fitfile
-from pickmixbias.benches import tones
+from pickmixbias.model import tones
 from pickmixbias.benches.benchpost import A_L_TOLERANCE, BenchError, read_wrdata, tone_phasor, unit_currents
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.params import ModelParams
 
 A_L_V = 0.3
 A_R_V = 2e-3

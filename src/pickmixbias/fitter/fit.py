@@ -18,9 +18,11 @@ from scipy import optimize
 from pickmixbias.model import device, waveform
 from pickmixbias.fitter import fitfile
 from pickmixbias import kit
-from pickmixbias.benches import spice, tones
+from pickmixbias.benches import spice
+from pickmixbias.model import tones
 from pickmixbias.model.device import GpParams
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.params import ModelParams
+from pickmixbias.model.ranges import TRAN_AL_V, tran_grid_vb
 from pickmixbias.model.waveform import WaveShape
 
 VCE_V = 0.8
@@ -33,8 +35,6 @@ EARLY_FIT_VCE_V = (0.5, 1.1)          # above quasi-saturation, below the card's
 SATURATION_VCE_V = (0.0, 0.8, 0.01)
 SATURATION_FIT_VCE_V = (0.05, 0.6)
 AC_FREQUENCIES = "dec 10 1g 40g"
-TRAN_VB_V = (0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
-TRAN_AL_V = (0.134, 0.2, 0.3, 0.4)       # 0.134 V is the LO-trade row's drive, 7 dB under 0.3 V
 TRAN_STEPS_PER_PERIOD = 128
 TRAN_SETTLE_PERIODS = 10
 
@@ -44,7 +44,6 @@ TRAN_SETTLE_PERIODS = 10
 # The Gummel sweep's ends are rounded outwards to its step.
 GUMMEL_LOW_SLOPE_V_PER_K = -2.0e-3
 GUMMEL_HIGH_SLOPE_V_PER_K = -0.75e-3
-TRAN_VB_SLOPE_V_PER_K = -0.8e-3     # the waveform grid's peaks lie at 1 to 24 mA
 
 # Collector currents per unit of total Nx that pick the points of each fit
 IDEAL_IC_PER_NX_A = (2.5e-10, 2.5e-7)       # Is, NF: no resistive drop, no high injection
@@ -158,12 +157,6 @@ def gummel_range(temp_c: float) -> tuple[float, float, float]:
     lo = math.floor(round((lo + GUMMEL_LOW_SLOPE_V_PER_K * delta) / step, 6)) * step
     hi = math.ceil(round((hi + GUMMEL_HIGH_SLOPE_V_PER_K * delta) / step, 6)) * step
     return round(lo, 6), round(hi, 6), step
-
-
-def tran_grid_vb(temp_c: float) -> tuple[float, ...]:
-    """V_b of the waveform grid at temp_c, to the mV."""
-    shift = TRAN_VB_SLOPE_V_PER_K * (temp_c - TEMP_C)
-    return tuple(round(v + shift, 3) for v in TRAN_VB_V)
 
 
 def operating_dtemp_k(nx: int, units: int, idc_a: float, vce_v: float = VCE_V, corner: str = "typ") -> float:

@@ -6,11 +6,12 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, fields
+from dataclasses import fields
 from pathlib import Path
 
 from pickmixbias import tomlfile
 from pickmixbias.model.device import GpParams, ModelError
+from pickmixbias.model.params import ModelParams
 from pickmixbias.model.waveform import WaveformError, WaveShape
 
 CONDITIONS = ("temp_c", "vce_v")
@@ -32,24 +33,6 @@ TEMP_MATCH_K = 1e-3
 
 class FitFileError(ValueError):
     """A fit file that can't be read as model parameters."""
-
-
-@dataclass(frozen=True)
-class ModelParams:
-    """Everything the model needs of one corner and size."""
-
-    gp: GpParams
-    shape: WaveShape
-    source: str = ""
-    corner: str | None = None                   # HBT corner of a fit
-    device: dict[str, float] | None = None      # nx, units, dtemp_k, idc_a of a fit
-    residuals: dict[str, float] | None = None
-
-    @property
-    def ambient_c(self) -> float:
-        """The temperature the fit was made at, without its operating rise."""
-        rise = self.device["dtemp_k"] if self.device else 0.0
-        return round(self.gp.temp_c - rise, 4)
 
 
 def load(path: str | Path) -> ModelParams:

@@ -14,8 +14,9 @@ from scipy import optimize
 
 from pickmixbias.model import device, mixer
 from pickmixbias.fitter import fit
-from pickmixbias.benches import spice, tones
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.benches import spice
+from pickmixbias.model import tones
+from pickmixbias.model.params import ModelParams
 
 A_L_V = 0.3
 A_R_V = 1e-3

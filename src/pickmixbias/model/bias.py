@@ -13,8 +13,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from pickmixbias.model import device, mixer
-from pickmixbias.benches import tones
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model import tones
+from pickmixbias.model.params import ModelParams
 
 IDC_CAP_A = 3e-3            # the specification's idc row
 CUTOFF_CURRENT_A = 1e-9     # DC current at the LO peak below which the device counts as cut off

@@ -15,8 +15,8 @@ import numpy as np
 
 from pickmixbias.model import device, waveform
 from pickmixbias import kit
-from pickmixbias.benches import tones
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model import tones
+from pickmixbias.model.params import ModelParams
 
 PAPER = "paper"
 REFINED = "refined"

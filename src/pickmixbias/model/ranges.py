@@ -9,10 +9,22 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from pickmixbias.fitter import fit
 from pickmixbias import kit
 from pickmixbias.model.device import ModelError
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.params import ModelParams
+
+# The fitter's waveform grid: every fit holds over these A_L and V_b, V_b moved by the slope
+# away from GRID_TEMP_C.
+TRAN_VB_V = (0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
+TRAN_AL_V = (0.134, 0.2, 0.3, 0.4)       # 0.134 V is the LO-trade row's drive, 7 dB under 0.3 V
+TRAN_VB_SLOPE_V_PER_K = -0.8e-3          # the grid's peaks lie at 1 to 24 mA
+GRID_TEMP_C = 27.0
+
+
+def tran_grid_vb(temp_c: float) -> tuple[float, ...]:
+    """V_b of the waveform grid at temp_c, to the mV."""
+    shift = TRAN_VB_SLOPE_V_PER_K * (temp_c - GRID_TEMP_C)
+    return tuple(round(v + shift, 3) for v in TRAN_VB_V)
 
 
 @dataclass(frozen=True)
@@ -31,11 +43,11 @@ def limits(params: ModelParams) -> Limits:
         raise ModelError(f"{params.source}: the fit states no device size (nx, units), so the card's range can't be held")
     card = kit.hbt_range()
     nx_total = int(params.device["nx"]) * int(params.device["units"])
-    grid = fit.tran_grid_vb(params.ambient_c)
+    grid = tran_grid_vb(params.ambient_c)
     return Limits(
         ic_max_a=card.ic_max_a_per_nx * nx_total,
         vbe_max_v=card.vbe_max_v,
-        a_l_v=(min(fit.TRAN_AL_V), max(fit.TRAN_AL_V)),
+        a_l_v=(min(TRAN_AL_V), max(TRAN_AL_V)),
         v_b_v=(min(grid), max(grid)),
     )
 

@@ -16,9 +16,10 @@ import numpy as np
 from pickmixbias.model import bias, device, mixer
 from pickmixbias.fitter import fitfile
 from pickmixbias import kit, tomlfile
-from pickmixbias.benches import p1db, peak, tones
+from pickmixbias.benches import peak
+from pickmixbias.model import linearity, tones
 from pickmixbias.design import SECTIONS as DESIGN_SECTIONS
-from pickmixbias.fitter.fitfile import ModelParams
+from pickmixbias.model.params import ModelParams
 
 CORNERS = ("typ", "bcs", "wcs")
 TEMPS_C = (-40.0, 27.0, 85.0)
@@ -388,7 +389,7 @@ def size(inputs: Inputs, fits: Sequence[FitCase], loads: Callable[[FitCase], mix
             ip1db_paper_v=first_of(p.ip1db_v), iip3_paper_v=first_of(p.iip3_v),
             compression_db=float(compression[k]), if_slack_v=float(slack[k]), binding=k == first,
         ))
-        if compression[k] <= -p1db.COMPRESSION_DB or slack[k] <= 0:
+        if compression[k] <= -linearity.COMPRESSION_DB or slack[k] <= 0:
             raise SizeError(
                 f"fit {f.key}: at {i_dc * 1e3:.4g} mA and A_R = {inputs.ip1db_v * 1e3:.4g} mV (the IP1dB target) G_c is "
                 f"{compression[k]:+.3f} dB from its 2 mV value and the collector's low point is "
@@ -407,8 +408,8 @@ def at_ip1db_target(inputs: Inputs, fits: Sequence[FitCase], i_dc_a: float, sett
     count = len(fits)
     gp = device.stack([f.params.gp for f in fits], [2] * count)
     v_c = np.repeat([float(c.v_c_v[0]) for c in levels], 2)
-    a_r = np.tile([p1db.A_R_REFERENCE_V, inputs.ip1db_v], count)
-    held = p1db.held(ModelParams(gp=gp, shape=fits[0].params.shape), a_r, i_dc_a, v_c, inputs.a_l_v,
+    a_r = np.tile([linearity.A_R_REFERENCE_V, inputs.ip1db_v], count)
+    held = linearity.held(ModelParams(gp=gp, shape=fits[0].params.shape), a_r, i_dc_a, v_c, inputs.a_l_v,
                      np.repeat(settled, 2))
     compression = 20 * np.log10(held.gmc_s[1::2] / held.gmc_s[0::2])
 
@@ -445,7 +446,7 @@ def block_loads(inputs: Inputs, units: int) -> Callable[[FitCase], mixer.IfLoad]
 
 def fit_ranges() -> tuple[float, ...]:
     """The LO amplitudes the fits' k was fitted over."""
-    from pickmixbias.fitter.fit import TRAN_AL_V
+    from pickmixbias.model.ranges import TRAN_AL_V
 
     return TRAN_AL_V
 

@@ -52,7 +52,7 @@ G_c is taken with the whole IF load (R_IF against C_LO, the bench's 20 fF, the d
 `make bench-model` (A_L from 0.05 to 0.5 V, V_b from 0.35 to 0.75 V, the test fixture; run 2026-12-23 10:44 on this machine, otherwise idle) flags 6890 of the 10,000 points as outside the card's or the fit's range in 1.1 s and solves the other 3110, the collector at the IF load's level, in 4.1 s. `make bench-size` (same run) takes 2.5 s for the whole sizing of nine fits, about 1 s of it drawing the block for its wiring, against 2.0 s for one `pickmixbias vb` inverse of one fit; the aim of well under a second is not met.
 
 ## The package
-The package is grouped by the stages of the flow. pickmixbias.model holds the device, the LO waveform, the mixer's figures and the bias inverse; pickmixbias.fitter the fits to ngspice runs of the kit's npn13G2; pickmixbias.sizing the sizing; pickmixbias.emit the block's views (netlist, symbol, layout, LEF) and the wiring estimate; pickmixbias.benches the benches' runner, post scripts and the frequencies they share; pickmixbias.results the report, the Monte Carlo summary and the datasheet. The block's description (cell, design) and the kit's data stay at the top.
+The package is grouped by the stages of the flow. pickmixbias.model holds the device, the LO waveform, the mixer's figures, the refined IP1dB, the bias inverse, a fit's parameters (ModelParams) and the tones, and imports nothing from the fitter or the benches; pickmixbias.fitter the fits to ngspice runs of the kit's npn13G2 and their files; pickmixbias.sizing the sizing; pickmixbias.emit the block's views (netlist, symbol, layout, LEF) and the wiring estimate; pickmixbias.benches the benches' runner and post scripts; pickmixbias.results the report, the Monte Carlo summary and the datasheet. The block's description (cell, design) and the kit's data stay at the top.
 
 ## The block
 `mixer` (ports rfin, ifout, iref, vdd, vss): eight unit npn13G2 (Nx = 1) as the core and a bias loop whose replica is one more unit with its base on rfin, the LO-driven node, so that the loop holds the core's LO-on DC current at iref times 8 from -40 to 85 C. The loop integrates on C_INT (cap_cmim) with a zero (rppd R_Z), drives vbias with an sg13_lv_nmos and sg13_lv_pmos push-pull stage, and feeds rfin through rppd R_B; an rppd IF load and a cap_cmim LO bypass complete the block. It is stable for 1 pF to 10 pF of source capacitance at rfin. The sizing and its reasons: docs/sizing.md. The design review, each finding with its test or run: doc/design_review.rst.

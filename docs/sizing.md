@@ -50,7 +50,7 @@ The table gives each fit as `make size` prints it (2026-12-23 15:25, commit 14f6
 The wcs fit at 85 C sets 0.5475 mA, so iref = 0.5475 / 8 = 68.4 uA. typ at 27 C needs 0.5386 mA and binds next. The peak collector current of one unit is at most 0.541 mA against the card's 3 mA, so the core stays at eight units. `make size` regenerates designs/mixer.toml byte for byte (tests/test_size.py), and the whole sizing takes about 3.1 s on one core, of which drawing the block for its wiring takes about 1 s and the IP1dB check about 0.6 s (`make bench-size`).
 
 ### 2.2 IP1dB target
-The paper's IP1dB holds V_b fixed, where the core expands slightly, and reads 74 to 79 mV, about 1.7 times the block's (design review R17). The bias loop holds the LO-on DC current instead, so it lowers V_b as the RF grows. The refined IP1dB (pickmixbias.benches.p1db) does the same: at each A_R it solves V_b so that the LO-on DC current with the RF on is the design's, adding the RF to the periodic solution's drive quasi-statically and averaging over the LO and RF phases. It stands within 0.4 dB of the p1db bench at every corner and temperature of CI (docs/study.md, section 3), so the sizing uses it.
+The paper's IP1dB holds V_b fixed, where the core expands slightly, and reads 74 to 79 mV, about 1.7 times the block's (design review R17). The bias loop holds the LO-on DC current instead, so it lowers V_b as the RF grows. The refined IP1dB (pickmixbias.model.linearity) does the same: at each A_R it solves V_b so that the LO-on DC current with the RF on is the design's, adding the RF to the periodic solution's drive quasi-statically and averaging over the LO and RF phases. It stands within 0.4 dB of the p1db bench at every corner and temperature of CI (docs/study.md, section 3), so the sizing uses it.
 The design target is 25 mV, over the ip1db row's 20 mV. At the design's DC current every fit must compress by less than 1 dB at A_R = 25 mV, and the collector's low point, with that A_R's IF swing on top of the LO's, must stay above V_b + A_L - 0.4 V, the peak bench's headroom edge. Either failing stops the sizing and names the fit. At 0.5475 mA the worst compression is -0.577 dB (bcs at -40 C) and the least slack 335 mV (wcs at -40 C), so neither bound is near. The IF-swing bound is the one that would bind as the DC current rises: near 3 mA R_IF takes the collector under the base (tests/test_size.py).
 
 
