@@ -156,3 +156,11 @@ def solve_vb(params: ModelParams, a_l_v: float, gmc_target_s: float, idc_cap_a: 
         eq34_printed_v=eq34_printed(a_l_v, gmc_target_s, gp.is_a, gp.vt_v),
         eq34_derived_v=eq34_derived(a_l_v, gmc_target_s, gp.is_a, gp.nf, gp.vt_v),
     )
+
+
+def settled_vb(params: ModelParams, load: mixer.IfLoad, i_dc_a: float, a_l_v: float = 0.3) -> float:
+    """The V_b where the bias loop settles: the LO-on DC current, no RF, is i_dc_a, the collector at
+    the load's level for that current."""
+    from pickmixbias.model import linearity
+
+    return linearity.lo_only_vb(params, i_dc_a, float(load.level_v(i_dc_a)), a_l_v)
