@@ -32,10 +32,10 @@ def gp() -> GpParams:
 def ideal(**changes: float) -> GpParams:
     """An exponential device: no resistance, no charge, no high injection, no Early effect."""
     values = dict(
-        is_a=1e-16, nf=1.0, nr=1.0, var_v=1e12, vaf_v=1e12, ikf_a=1e12, ikr_a=1e12, bf=1e12,
+        is_a=1e-16, nf=1.0, nr=1.0, var_v=1e12, vaf_v=1e12, ikf_a=1e12, ikr_a=1e12, bf=1e12, br=1e12,
         cje_f=0.0, vje_v=0.9, mje=0.3, cjc_f=0.0, vjc_v=0.6, mjc=0.3, fc=0.5,
         tf_s=0.0, xtf=0.0, vtf_v=1.0, itf_a=1.0, tr_s=0.0,
-        rb_ohm=0.0, re_ohm=0.0, rc_ohm=0.0, temp_c=27.0, vce_v=0.8,
+        rb_ohm=0.0, re_ohm=0.0, rc_ohm=0.0, rci_ohm=1e-3, gamm=0.0, vo_v=1e3, hrcf=1.0, temp_c=27.0, vce_v=0.8,
     )
     values.update(changes)
     return GpParams(**values)
@@ -69,7 +69,7 @@ def test_fixture_loads() -> None:
     (lambda text: text.replace("[waveform]", "[shape]"), "unknown sections"),
     (lambda text: text.replace("ikf_a  = 0.02", "ikf_a  = \"0.02\""), "must be a number"),
     (lambda text: text.replace("bf     = 500.0\n", ""), "lacks"),
-    (lambda text: text.replace("bf     = 500.0", "bf     = 500.0\nbr     = 1.0"), "unknown keys"),
+    (lambda text: text.replace("bf     = 500.0", "bf     = 500.0\nbx     = 1.0"), "unknown keys"),
     (lambda text: text.replace("is_a   = 1.0e-16", "is_a   = -1.0e-16"), "is_a must be > 0"),
     (lambda text: text.replace("knee_fraction = 0.05", "knee_fraction = 1.5"), "knee_fraction"),
 ])

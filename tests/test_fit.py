@@ -50,14 +50,25 @@ def start_card(truth: dict[str, float], units: int) -> dict[str, float]:
 @pytest.fixture(scope="module")
 def fixture_fit() -> fit.Fit:
     runs = fit.read_runs(CASE, plan())
-    return fit.fit_runs(runs, generate.SETUP, start_card(generate.TRUTH, generate.SETUP.units))
+    return fit.fit_runs(runs, generate.SETUP, start_card(generate.TRUTH, generate.SETUP.units), epi_off())
+
+
+def epi_off() -> kit.EpiTerms:
+    """The fixture's device has no epi: a negligible linear RCI, RC's start well off the truth."""
+    u = generate.SETUP.units
+    return kit.EpiTerms(rcx_ohm=10.0 * u, rci_ohm=generate.EPI_OFF["rci_ohm"] * u, gamm=generate.EPI_OFF["gamm"],
+                        vo_v=generate.EPI_OFF["vo_v"], hrcf=generate.EPI_OFF["hrcf"])
+
+
+def truth(**changes) -> device.GpParams:
+    return fit.GpParams(**{**generate.TRUTH, **generate.EPI_OFF, "temp_c": 27.0, "vce_v": 0.8, **changes})
 
 
 # --- recovery ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, tolerance", [
     ("is_a", 0.01), ("nf", 0.001), ("vaf_v", 0.02), ("ikf_a", 0.02), ("re_ohm", 0.02), ("bf", 0.01),
-    ("cje_f", 0.02), ("cjc_f", 0.02), ("tf_s", 0.03), ("rb_ohm", 0.02), ("rc_ohm", 0.03),
+    ("cje_f", 0.02), ("cjc_f", 0.02), ("tf_s", 0.03), ("rb_ohm", 0.02), ("rc_ohm", 0.03), ("br", 0.1),
 ])
 def test_fit_of_a_known_device_gives_its_parameters_back(fixture_fit: fit.Fit, name: str, tolerance: float) -> None:
     assert getattr(fixture_fit.params.gp, name) == pytest.approx(generate.TRUTH[name], rel=tolerance, abs=0)
@@ -76,7 +87,8 @@ def test_transit_time_is_recovered_over_the_fitted_currents(fixture_fit: fit.Fit
 def test_fit_residuals_are_small_on_a_known_device(fixture_fit: fit.Fit) -> None:
     r = fixture_fit.residuals
     assert r["gummel_ic_rms_log"] < 0.005 and r["gummel_ib_rms_log"] < 0.005
-    assert r["ac_y_rms"] < 0.01 and r["saturation_rms"] < 0.01
+    assert r["ac_y_rms"] < 0.01 and r["saturation_rms"] < 0.01 and r["saturation_high_rms"] < 0.01
+    assert r["saturation_ib_rms_log"] < 0.05
     assert 0 < r["k_rms"] < 0.5
 
 
@@ -365,8 +377,8 @@ def test_a_fit_file_whose_corner_is_not_a_name_fails(tmp_path: Path) -> None:
 def test_gummel_residual_of_a_two_percent_is_error() -> None:
     # with Is 2 % high and nothing else changed, ln(I_C) is ln(1.02) high where no knee acts
     runs = fit.read_runs(CASE, plan())
-    truth = fit.GpParams(**generate.TRUTH, temp_c=27.0, vce_v=0.8)
-    high = dataclasses.replace(truth, is_a=truth.is_a * 1.02)
+    exact = truth()
+    high = dataclasses.replace(exact, is_a=exact.is_a * 1.02)
     lo, hi = fit.IDEAL_IC_PER_NX_A
     keep = fit._select(runs.gummel.ic, lo * 8, hi * 8)
     errors = fit.dc_errors(high, runs.gummel, keep, np.zeros_like(keep))
@@ -389,7 +401,7 @@ def synthetic_point(gp: device.GpParams, shape: fit.WaveShape, v_b: float, a_l: 
 
 
 def test_waveform_error_of_the_clipped_cosine_itself_is_nil() -> None:
-    gp = fit.GpParams(**generate.TRUTH, temp_c=27.0, vce_v=0.8)
+    gp = truth()
     shape = fit.WaveShape(0.0, 1.5, fit.KNEE_FRACTION)
     point = synthetic_point(gp, shape, 0.6, 0.3)
     assert fit.waveform_error(ModelParams(gp, shape), point, 1.5) < 1e-3

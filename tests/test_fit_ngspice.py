@@ -27,7 +27,7 @@ def test_y_parameters_match_ngspice_on_the_same_gummel_poon_device(tmp_path: Pat
     runs = [fit.ac_run(generate.device_lines(), i, v) for i, v in enumerate(biases)]
     spice.run_batch(runs, tmp_path, 3)
     points = tuple(fit.read_ac(tmp_path / f"ac{i}", v) for i, v in enumerate(biases))
-    truth = fit.GpParams(**generate.TRUTH, temp_c=27.0, vce_v=0.8)
+    truth = fit.GpParams(**generate.TRUTH, **generate.EPI_OFF, temp_c=27.0, vce_v=0.8)
     u, vbc = fit.operating_points(truth, points)
     y = fit.y_parameters(truth, fit.small_signal(truth, u, vbc), points[0].f_hz)
     for i, point in enumerate(points):

@@ -200,12 +200,22 @@ def test_collector_level_is_vdd_less_the_dc_drop(params: ModelParams) -> None:
     v_b = np.array([0.50, 0.56, 0.62])
     level = mixer.collector_level(params, 0.3, v_b, LEVEL_LOAD)
     i_dc = level.solution.i_dc_a
-    assert np.all(np.abs(level.v_c_v - (1.08 - i_dc * 317.0)) < 2e-6)
+    # the load's capacitance carries no DC over a period, BDF2's differences included
+    assert np.all(np.abs(level.v_c_v - (1.08 - i_dc * 317.0)) < 1e-6)
     assert level.v_c_v[-1] < 0.5 < level.v_c_v[0]
-    # the solution is the model's own at that level
-    again = device.lo_periodic(params.gp, v_b, 0.3, 21e9, vce_v=level.v_c_v)
-    assert again.i_dc_a == pytest.approx(i_dc, rel=1e-9)
     assert np.array_equal(level.solution.vce_v, level.v_c_v)
+
+
+def test_the_collector_swings_as_the_load_gives_it(params: ModelParams) -> None:
+    # at f_LO the collector's swing is the load's impedance times the current's fundamental
+    c_load = 300 * FF
+    level = mixer.collector_level(params, 0.3, np.array([0.56]), IfLoad(r_ohm=317.0, c_farad=c_load))
+    steps = level.solution.v_c_v.shape[-1]
+    phasor = lambda x: 2 * np.mean(x * np.exp(-2j * np.pi * np.arange(steps) / steps), axis=-1)  # noqa: E731
+    z = 317.0 / (1 + 2j * np.pi * 21e9 * 317.0 * c_load)
+    swing, current = phasor(level.solution.v_c_v)[0], phasor(level.solution.i_c_a)[0]
+    assert abs(swing) == pytest.approx(abs(z * current), rel=0.02)
+    assert abs(swing) > 0.02
 
 
 def test_collector_level_is_vectorised(params: ModelParams) -> None:
@@ -221,30 +231,20 @@ def test_prediction_carries_the_level_and_the_node(params: ModelParams, cell) ->
     p = mixer.predict(params, 0.3, np.array([0.5, 0.6]), load_)
     assert p.v_c_v == pytest.approx(1.08 - p.refined.idc_a * load_.r_ohm, abs=2e-6)
     assert p.c_if_f == pytest.approx(load_.capacitance_f(p.v_c_v, p.v_b_v), rel=1e-12)
+    # G_c is the collector's own IF voltage; below the edge it is gm_c across the node's impedance
+    # within a few tenths of a dB (the B-C charge current at f_IF flows in the load too)
     z = np.abs(load_.impedance(5e9, p.v_c_v, p.v_b_v))
-    assert p.refined.gc_db == pytest.approx(20 * np.log10(p.refined.gmc_s * z), abs=1e-9)
+    assert p.refined.gc_db == pytest.approx(20 * np.log10(p.refined.gmc_s * z), abs=0.5)
     gmc, idc = mixer.refined(params, 0.3, np.array([0.5, 0.6]), load=load_)
     assert idc == pytest.approx(p.refined.idc_a, rel=1e-12)
 
 
-def floor_current(params: ModelParams, v_b: float, level_v: float) -> float:
-    return float(device.lo_periodic(params.gp, v_b, 0.3, 21e9, vce_v=level_v).i_dc_a)
-
-
-@pytest.mark.parametrize("margin, holds", [(1.02, True), (0.98, False)])
-def test_collector_level_at_the_edge_of_the_supply(params: ModelParams, margin: float, holds: bool) -> None:
-    # R_IF set so that the level lands 2 % of the floor's worth above or below it
-    v_b = 0.6
-    floor = mixer.LEVEL_FLOOR_V
-    target = floor * margin
-    r_ohm = (1.08 - target) / floor_current(params, v_b, target)
-    load_ = IfLoad(r_ohm=r_ohm, c_farad=0.0)
-    if holds:
-        level = mixer.collector_level(params, 0.3, v_b, load_)
-        assert float(level.v_c_v) == pytest.approx(target, abs=2e-6)
-    else:
-        with pytest.raises(device.ModelError, match="no collector level at V_b = 0.6000 V"):
-            mixer.collector_level(params, 0.3, v_b, load_)
+def test_a_load_past_what_the_supply_carries_saturates_the_core(params: ModelParams) -> None:
+    # 10 kOhm can carry 0.1 mA; the core saturates and its collector's mean sits near the emitter (the
+    # B-C charge leaving at the LO's fall pulls it under for part of the period)
+    level = mixer.collector_level(params, 0.3, np.array([0.6]), IfLoad(r_ohm=10e3, c_farad=0.0))
+    assert -0.1 < float(level.v_c_v[0]) < 0.15
+    assert float(level.solution.i_dc_a[0]) == pytest.approx((1.08 - float(level.v_c_v[0])) / 10e3, rel=1e-6)
 
 
 def test_the_level_lowers_the_gain_near_the_supply(params: ModelParams) -> None:

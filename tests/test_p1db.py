@@ -245,12 +245,21 @@ def test_the_model_ip1db_of_an_exponential_device() -> None:
     assert 20 * math.log10(fixed.gmc_s[1] / fixed.gmc_s[0]) > 0.5
 
 
-def test_a_small_rf_gives_the_refined_gm_c() -> None:
+def test_a_small_rf_gives_the_quasi_static_gm_c() -> None:
+    # the static drive reproduces each sample's internal V_be, so with no RF the DC current is the
+    # periodic solution's, and a small RF gives the quasi-static g1/2 of those DC points
     p = fitfile.load(FIXTURE)
     solution = p1db.device.lo_periodic(p.gp, 0.55, 0.3, tones.F_LO_HZ)
+    static = linearity.static_drive(p.gp, solution)
+    nodes = p1db.device.static_point(p.gp, static.v_be_v, static.v_ce_v, static.nodes)
+    _, g = p1db.device.quasi_static(p.gp, nodes)
+    steps = g.shape[-1]
+    g1_half = abs(np.mean(g * np.exp(-2j * math.pi * np.arange(steps) / steps)))
     two = linearity.with_rf(p.gp, solution, 1e-5)
-    assert two.i_if_a / 1e-5 == pytest.approx(float(mixer.gmc_refined(solution)), rel=1e-4)
-    assert two.i_dc_a == pytest.approx(float(solution.i_dc_a), rel=1e-6)
+    assert two.i_if_a / 1e-5 == pytest.approx(g1_half, rel=1e-4)
+    assert linearity.with_rf(p.gp, solution, 0.0).i_dc_a == pytest.approx(float(solution.i_dc_a), rel=1e-6)
+    # the quasi-static gm_c stands within a few per cent of the conversion matrix's
+    assert g1_half == pytest.approx(float(mixer.gmc_refined(solution)), rel=0.05)
 
 
 def test_a_model_that_never_compresses_fails() -> None:

@@ -25,33 +25,63 @@ V_B = np.linspace(0.50, 0.59, 10)
 # picking the peaks
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("sim, model, delta", [
-    ([1.0, 3.0, 2.0], [1.5, 2.0, 4.0], 1.0),    # model higher, at the grid's end
-    ([2.0, 3.0, 1.0], [4.0, 2.0, 1.5], 1.0),    # the same values in the other order
-    ([1.0, 4.0, 2.0], [1.5, 2.0, 3.0], -1.0),   # model lower: the error is still 1 dB
+def parabola_peak(v: np.ndarray, g: np.ndarray) -> tuple[float, float]:
+    """The vertex of the parabola through three points, by hand: Lagrange's form differentiated."""
+    (x0, x1, x2), (y0, y1, y2) = v, g
+    d0, d1, d2 = (x0 - x1) * (x0 - x2), (x1 - x0) * (x1 - x2), (x2 - x0) * (x2 - x1)
+    a = y0 / d0 + y1 / d1 + y2 / d2
+    b = -(y0 * (x1 + x2) / d0 + y1 * (x0 + x2) / d1 + y2 * (x0 + x1) / d2)
+    c = y0 * x1 * x2 / d0 + y1 * x0 * x2 / d1 + y2 * x0 * x1 / d2
+    x = -b / (2 * a)
+    return x, a * x * x + b * x + c
+
+
+@pytest.mark.parametrize("sim, model", [
+    ([1.0, 3.0, 2.0, 0.0], [1.5, 2.0, 3.0, 4.0]),    # model higher, at the grid's end
+    ([0.0, 2.0, 3.0, 1.0], [4.0, 3.0, 2.0, 1.5]),    # the same values in the other order
+    ([1.0, 4.0, 2.0, 0.0], [0.0, 1.5, 3.0, 2.0]),    # model lower, both inside
 ])
-def test_the_error_is_the_size_of_model_less_ngspice_at_their_peaks(sim, model, delta) -> None:
-    v_b = np.array([0.50, 0.55, 0.60])
-    f = peak.figures(v_b, np.array(sim), np.array(model), np.array(model) - 10, None)
-    assert f["gc_delta_db"] == pytest.approx(delta, abs=1e-12)
-    assert f["gc_error_db"] == pytest.approx(abs(delta), abs=1e-12)
-    assert f["gc_peak_sim_db"] == max(sim) and f["gc_peak_model_db"] == max(model)
-    assert f["vb_peak_sim_mv"] == pytest.approx(550.0, abs=1e-9)
+def test_the_error_is_the_size_of_model_less_ngspice_at_their_peaks(sim, model) -> None:
+    v_b = np.array([0.50, 0.55, 0.60, 0.65])
+    sim, model = np.array(sim), np.array(model)
+    f = peak.figures(v_b, sim, model, model - 10, None)
+    k = int(np.argmax(sim))
+    v_sim, g_sim = parabola_peak(v_b[k - 1:k + 2], sim[k - 1:k + 2])
+    j = int(np.argmax(model))
+    at_end = j in (0, 3)
+    v_model, g_model = (v_b[j], model[j]) if at_end else parabola_peak(v_b[j - 1:j + 2], model[j - 1:j + 2])
+    assert f["gc_peak_sim_db"] == pytest.approx(g_sim, abs=1e-9) and g_sim > sim.max()
+    assert f["gc_peak_model_db"] == pytest.approx(g_model, abs=1e-9)
+    assert f["gc_delta_db"] == pytest.approx(g_model - g_sim, abs=1e-9)
+    assert f["gc_error_db"] == pytest.approx(abs(g_model - g_sim), abs=1e-9)
+    assert f["vb_peak_sim_mv"] == pytest.approx(v_sim * 1e3, abs=1e-6)
+    assert f["vb_peak_error_mv"] == pytest.approx(abs(v_model - v_sim) * 1e3, abs=1e-6)
     assert f["peak_sim_at_end"] == 0.0
-    assert f["peak_model_at_end"] == (1.0 if np.argmax(model) in (0, 2) else 0.0)
+    assert f["peak_model_at_end"] == (1.0 if at_end else 0.0)
     assert math.isnan(f["vb_edge_mv"])
 
 
+def test_a_peak_between_two_equal_points_lies_midway() -> None:
+    v, g, end = peak.peak_of(np.array([0.50, 0.55, 0.60, 0.65]), np.array([1.0, 3.0, 3.0, 1.0]))
+    assert (v, end) == (pytest.approx(0.575, abs=1e-12), False) and g > 3.0
+
+
 def test_a_peak_at_either_end_is_flagged() -> None:
-    assert peak.peak_of(V_B, np.arange(10.0)) == (9, True)
-    assert peak.peak_of(V_B, -np.arange(10.0)) == (0, True)
-    assert peak.peak_of(V_B, -np.abs(np.arange(10.0) - 4)) == (4, False)
+    assert peak.peak_of(V_B, np.arange(10.0)) == (V_B[9], 9.0, True)
+    assert peak.peak_of(V_B, -np.arange(10.0)) == (V_B[0], 0.0, True)
+    v, g, end = peak.peak_of(V_B, -np.abs(np.arange(10.0) - 4))
+    assert (v, g, end) == (pytest.approx(V_B[4], abs=1e-12), pytest.approx(0.0, abs=1e-12), False)
 
 
-@pytest.mark.parametrize("bad", [[1.0, math.nan, 2.0], [1.0, -math.inf, 2.0], [1.0]])
+@pytest.mark.parametrize("bad", [[1.0, math.nan, 2.0], [1.0, -math.inf, 2.0], [1.0, 2.0]])
 def test_a_gain_that_is_no_number_fails(bad) -> None:
-    with pytest.raises(BenchError, match="not a finite number"):
+    with pytest.raises(BenchError, match="not a finite number|under 3 points"):
         peak.peak_of(np.linspace(0.5, 0.6, len(bad)), np.array(bad))
+
+
+def test_a_grid_that_does_not_rise_fails() -> None:
+    with pytest.raises(BenchError, match="does not rise"):
+        peak.peak_of(np.array([0.5, 0.6, 0.55]), np.array([1.0, 2.0, 1.5]))
 
 
 # ------------------------------------------------------------------------------
@@ -77,11 +107,13 @@ def typ_grid() -> tuple[peak.Grid, peak.Curve]:
     return g, peak.curve(fit, model, g.v_b_v)
 
 
-def test_the_grid_spans_ten_db_to_past_the_edge(typ_grid) -> None:
+def test_the_grid_spans_the_headroom_edge(typ_grid) -> None:
     g, c = typ_grid
-    assert g.v_b_v.size == peak.GRID_POINTS
-    assert c.gc_db[0] == pytest.approx(c.gc_db[-1] - peak.GRID_DEPTH_DB, abs=0.05)
-    assert g.edge_v is not None and g.v_b_v[0] < g.edge_v < g.v_b_v[-1]
+    assert g.v_b_v.size == peak.GRID_POINTS == 12
+    assert g.edge_v is not None and g.v_b_v[0] == pytest.approx(g.edge_v - peak.UNDER_EDGE_V, abs=1e-6)
+    # the edge is where the model's own curve puts it, and the model's peak lies inside the grid
+    assert peak.headroom_edge_v(c) == pytest.approx(g.edge_v, abs=2e-3)
+    assert peak.peak_of(g.v_b_v, c.gc_db)[2] is False
     assert g.v_b_v[-1] == pytest.approx(min(g.cap_v, g.edge_v + peak.PAST_EDGE_V), abs=1e-6)
     assert c.i_dc_a[-1] <= peak.DC_CAP_A * 1.01
 

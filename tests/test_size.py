@@ -97,13 +97,14 @@ def test_the_fit_that_needs_most_dc_current_sets_the_design(order: tuple[int, in
 def test_the_v_b_invariant_holds_at_every_fit() -> None:
     fits = [fixture_fit("bcs", nf=1.02), fixture_fit("wcs", nf=1.06)]
     s = run(fits)
+    loads = size.block_loads(inputs(), 8)
     for f, r in zip(fits, s.rows):
-        gmc, idc = mixer.refined(f.params, 0.3, np.array([r.v_b_settled_v, r.v_b_target_v]))
+        gmc, idc = mixer.refined(f.params, 0.3, np.array([r.v_b_settled_v, r.v_b_target_v]), load=loads(f))
         # one finer scan and a straight line: well under 1e-5
         assert idc[0] == pytest.approx(s.i_dc_a, rel=1e-5)
         assert gmc[1] == pytest.approx(r.target_model_s, rel=1e-5)
-        # with the collector at the IF load's level, as the figures are taken
-        assert r.gmc_refined_s >= r.target_model_s * (1 - 1e-3)
+        # the figures at the settled V_b, taken as the scans are, on the IF load
+        assert r.gmc_refined_s >= r.target_model_s * (1 - 1e-5)
 
 
 # ------------------------------------------------------------------------------
@@ -112,7 +113,7 @@ def test_the_v_b_invariant_holds_at_every_fit() -> None:
 
 def test_a_target_just_past_reach_names_the_fit_and_its_best() -> None:
     fit = fixture_fit("wcs", nf=1.10)
-    best = float(np.max(size.scan(fit.params, 0.3).gmc_s))
+    best = float(np.max(size.scan(fit.params, 0.3, load=size.block_loads(inputs(supply_v=3.0), 8)(fit)).gmc_s))
     # near 3 mA R_IF leaves the collector no room for the IF swing; a 3 V supply gives it room
     run([fit], gmc_s=best / 1.05 * 0.999, idc_design_max_a=3e-3, supply_v=3.0)
     with pytest.raises(size.SizeError, match=r"fit wcs_27c .* out of reach .* the largest is"):

@@ -107,7 +107,7 @@ def _map(args: argparse.Namespace) -> int:
     collector = mixer.collector_level(params, a_in, v_in, if_load)
     solution, v_c = collector.solution, collector.v_c_v
     solved = time.perf_counter()
-    refined_gc = mixer.gc_db(mixer.gmc_refined(solution), if_load, v_c_v=v_c, v_b_v=v_in)
+    refined_gc = mixer.gc_refined_db(solution)
     refined_dc = solution.i_dc_a
     refined_done = time.perf_counter()
     wave = mixer.paper_wave(params, a_in, v_in, solution)

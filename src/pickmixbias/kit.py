@@ -17,6 +17,7 @@ SG13G2 Process Specification, section 2.8 Rppd (IMRPPD, 1.2 mA/um, 11 years at 1
 from __future__ import annotations
 
 import ast
+import math
 import operator
 import os
 import re
@@ -265,3 +266,34 @@ def collector_base(nx: int, corner: str = "typ", kit: str = KIT_NAME) -> tuple[J
     if overlap < 0:
         raise KitError(f"npn13G2 cbco is negative: {overlap} F")
     return JunctionTerms(cjc + cjep, vj, m, fc), overlap
+
+
+@dataclass(frozen=True)
+class EpiTerms:
+    """The card's collector of one device at a temperature: the extrinsic RCX and the epi (Kull's
+    RCI, GAMM, VO and HRCF), each moved from TNOM by VBIC's own temperature law."""
+
+    rcx_ohm: float
+    rci_ohm: float
+    gamm: float
+    vo_v: float
+    hrcf: float
+
+
+def hbt_epi(nx: int, corner: str, temp_c: float, kit: str = KIT_NAME) -> EpiTerms:
+    """RCX and RCI scale as (T/TNOM)^XRC, VO as (T/TNOM)^XVO, and GAMM as (T/TNOM)^XIS
+    exp(-EA (1 - T/TNOM) / V_T), with T the device's own temperature (temp_c)."""
+    card = hbt_card(nx, corner, temp_c, kit=kit)
+    missing = [name for name in ("rcx", "rci", "gamm", "vo", "hrcf", "tnom", "xrc", "xvo", "xis", "ea") if name not in card]
+    if missing:
+        raise KitError(f"npn13G2 card has no {', '.join(missing)}")
+    t = temp_c + 273.15
+    ratio = t / (card["tnom"] + 273.15)
+    vt = 1.380649e-23 * t / 1.602176634e-19
+    return EpiTerms(
+        rcx_ohm=card["rcx"] * ratio ** card["xrc"],
+        rci_ohm=card["rci"] * ratio ** card["xrc"],
+        gamm=card["gamm"] * ratio ** card["xis"] * math.exp(-card["ea"] * (1.0 - ratio) / vt),
+        vo_v=card["vo"] * ratio ** card["xvo"],
+        hrcf=card["hrcf"],
+    )

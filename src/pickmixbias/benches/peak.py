@@ -21,12 +21,12 @@ from pickmixbias.model.params import ModelParams
 
 A_L_V = 0.3
 A_R_V = 2e-3
-GRID_POINTS = 10
-GRID_DEPTH_DB = 10.0      # the grid starts where the model's G_c is this far under its end
-PAST_EDGE_V = 0.05        # the grid ends this far past the headroom edge, or at the DC cap
+GRID_POINTS = 12
+UNDER_EDGE_V = 0.10       # the grid starts this far under the headroom edge
+PAST_EDGE_V = 0.05        # and ends this far past it, or at the DC cap
 DC_CAP_A = 3e-3
 SATURATION_MARGIN_V = 0.4  # edge: the collector's low point reaches V_b + A_L less this
-SCAN_POINTS = 161
+SCAN_POINTS = 81
 POINT_NETS = ("v(rfin)", "v(ifout)")
 
 
@@ -66,18 +66,20 @@ class Curve:
     low_v: np.ndarray      # the collector's low point: its DC level less the LO and IF swing
 
 
+def lo_swing_v(solution) -> np.ndarray:
+    """The LO fundamental's amplitude at the external collector over the periodic solution."""
+    v_c = solution.v_c_v
+    steps = v_c.shape[-1]
+    return 2 * np.abs(np.mean(v_c * np.exp(-2j * math.pi * np.arange(steps) / steps), axis=-1))
+
+
 def curve(fit: ModelParams, load: mixer.IfLoad, v_b_v: np.ndarray) -> Curve:
     v_b = np.asarray(v_b_v, dtype=float)
     collector = mixer.collector_level(fit, A_L_V, v_b, load)
     p = mixer.predict(fit, A_L_V, v_b, load, collector=collector)
 
     # LO and IF swing at the collector
-    ic = collector.solution.ic_a
-    steps = ic.shape[-1]
-    lo = 2 * np.abs(np.mean(ic * np.exp(-2j * math.pi * np.arange(steps) / steps), axis=-1))
-    z_lo = np.abs(load.impedance(tones.F_LO_HZ, collector.v_c_v, v_b))
-    z_if = np.abs(load.impedance(tones.F_IF_HZ, collector.v_c_v, v_b))
-    swing = lo * z_lo + p.refined.gmc_s * A_R_V * z_if
+    swing = lo_swing_v(collector.solution) + 10.0 ** (np.asarray(p.refined.gc_db) / 20.0) * A_R_V
     return Curve(v_b, np.asarray(p.refined.gc_db), np.asarray(p.paper.gc_db), np.asarray(p.refined.idc_a),
                  collector.v_c_v - swing)
 
@@ -100,14 +102,15 @@ class Grid:
 
 
 def grid(fit: ModelParams, load: mixer.IfLoad, points: int = GRID_POINTS) -> Grid:
-    """The fixed grid of a run, from the model alone (design review R14, R15)."""
+    """The fixed grid of a run: from UNDER_EDGE_V under the model's headroom edge to PAST_EDGE_V past
+    it, or to the DC cap. It is set by the collector's DC level and swing, not by the model's G_c,
+    so that it does not move with the gain under test (design review R14, R15)."""
     if not 8 <= points <= 12:
         raise BenchError(f"the peak grid holds 8 to 12 points, not {points}")
     gp = fit.gp
     low = float(device.external_for_current(gp, np.array([1e-6]))[0]) - A_L_V
     high = float(device.external_for_current(gp, np.array([DC_CAP_A]))[0])
-    scan = np.linspace(low, high, SCAN_POINTS)
-    c = _carried(fit, load, scan)
+    c = _carried(fit, load, np.linspace(low, high, SCAN_POINTS))
     over = np.nonzero(c.i_dc_a >= DC_CAP_A)[0]
     if over.size and over[0] > 0:
         k = int(over[0]) - 1
@@ -115,15 +118,10 @@ def grid(fit: ModelParams, load: mixer.IfLoad, points: int = GRID_POINTS) -> Gri
     else:
         cap_v = float(c.v_b_v[-1])
     edge = headroom_edge_v(c)
-    end = min(cap_v, edge + PAST_EDGE_V) if edge is not None else cap_v
-    at_end = float(np.interp(end, c.v_b_v, c.gc_db))
-    under = np.nonzero((c.v_b_v < end) & (c.gc_db <= at_end - GRID_DEPTH_DB))[0]
-    if not under.size:
-        raise BenchError(f"the model's G_c is never {GRID_DEPTH_DB:g} dB under its {at_end:.2f} dB at the grid's end")
-    k = int(under[-1])
-    start = float(c.v_b_v[k] + (at_end - GRID_DEPTH_DB - c.gc_db[k]) * (c.v_b_v[k + 1] - c.v_b_v[k])
-                  / (c.gc_db[k + 1] - c.gc_db[k]))
-    return Grid(np.round(np.linspace(start, end, points), 6), edge, cap_v)
+    if edge is None or edge >= cap_v:
+        raise BenchError(f"the model's collector reaches no headroom edge under the DC cap ({cap_v * 1e3:.1f} mV)")
+    end = min(cap_v, edge + PAST_EDGE_V)
+    return Grid(np.round(np.linspace(edge - UNDER_EDGE_V, end, points), 6), edge, cap_v)
 
 
 def _carried(fit: ModelParams, load: mixer.IfLoad, scan: np.ndarray) -> Curve:
@@ -193,30 +191,41 @@ def read_point(path: Path, names: tuple[str, ...]) -> tuple[np.ndarray, dict[str
 # Figures
 # ==============================================================================
 
-def peak_of(v_b_v: np.ndarray, gc_db: np.ndarray) -> tuple[int, bool]:
-    """Index of the largest G_c and whether it sits at either end of the grid."""
-    g = np.asarray(gc_db, dtype=float)
-    if g.size < 2 or not np.all(np.isfinite(g)):
-        raise BenchError("a G_c of the grid is not a finite number")
+def peak_of(v_b_v: np.ndarray, gc_db: np.ndarray) -> tuple[float, float, bool]:
+    """The peak of G_c on the grid: V_b and G_c of the parabola through the three highest points,
+    and whether the largest point sits at either end (then that point, as it is)."""
+    v, g = np.asarray(v_b_v, dtype=float), np.asarray(gc_db, dtype=float)
+    if g.size < 3 or g.shape != v.shape or not np.all(np.isfinite(g)):
+        raise BenchError("a G_c of the grid is not a finite number, or the grid has under 3 points")
+    if np.any(np.diff(v) <= 0):
+        raise BenchError("the grid's V_b does not rise")
     k = int(np.argmax(g))
-    return k, k in (0, g.size - 1)
+    if k in (0, g.size - 1):
+        return float(v[k]), float(g[k]), True
+    x, y = v[k - 1:k + 2], g[k - 1:k + 2]
+    a, b, c = np.polyfit(x - x[1], y, 2)
+    if a >= 0:
+        return float(v[k]), float(g[k]), False
+    offset = -b / (2 * a)
+    return float(x[1] + offset), float(c - b * b / (4 * a)), False
 
 
 def figures(v_b_v: np.ndarray, sim_db: np.ndarray, model_db: np.ndarray, paper_db: np.ndarray,
             edge_v: float | None) -> dict[str, float]:
     """The peak figures of one run; gc_error_db is the size of model less ngspice at their peaks."""
-    k_sim, sim_end = peak_of(v_b_v, sim_db)
-    k_model, model_end = peak_of(v_b_v, model_db)
-    k_paper, _ = peak_of(v_b_v, paper_db)
-    delta = float(model_db[k_model] - sim_db[k_sim])
+    v_sim, g_sim, sim_end = peak_of(v_b_v, sim_db)
+    v_model, g_model, model_end = peak_of(v_b_v, model_db)
+    _, g_paper, _ = peak_of(v_b_v, paper_db)
+    delta = g_model - g_sim
     return {
-        "gc_peak_sim_db": float(sim_db[k_sim]),
-        "gc_peak_model_db": float(model_db[k_model]),
+        "gc_peak_sim_db": g_sim,
+        "gc_peak_model_db": g_model,
         "gc_error_db": abs(delta),
         "gc_delta_db": delta,
-        "paper_error_db": abs(float(paper_db[k_paper] - sim_db[k_sim])),
-        "vb_peak_sim_mv": float(v_b_v[k_sim]) * 1e3,
-        "vb_peak_model_mv": float(v_b_v[k_model]) * 1e3,
+        "paper_error_db": abs(g_paper - g_sim),
+        "vb_peak_sim_mv": v_sim * 1e3,
+        "vb_peak_model_mv": v_model * 1e3,
+        "vb_peak_error_mv": abs(v_model - v_sim) * 1e3,
         "vb_edge_mv": float("nan") if edge_v is None else edge_v * 1e3,
         "peak_sim_at_end": 1.0 if sim_end else 0.0,
         "peak_model_at_end": 1.0 if model_end else 0.0,

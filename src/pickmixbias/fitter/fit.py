@@ -34,6 +34,7 @@ EARLY_VCE_V = (0.0, 1.2, 0.01)
 EARLY_FIT_VCE_V = (0.5, 1.1)          # above quasi-saturation, below the card's avalanche
 SATURATION_VCE_V = (0.0, 0.8, 0.01)
 SATURATION_FIT_VCE_V = (0.05, 0.6)
+SATURATION_BASE_VCE_V = (0.02, 0.25)     # where the B-C junction's own base current shows
 AC_FREQUENCIES = "dec 10 1g 40g"
 TRAN_STEPS_PER_PERIOD = 128
 TRAN_SETTLE_PERIODS = 10
@@ -51,6 +52,7 @@ DC_IC_PER_NX_A = (2.5e-9, None)             # IKF, RE, BF: up to the card's vali
 BF_IC_PER_NX_A = (2.5e-6, 0.75e-3)          # base current fitted over the mixer's range
 EARLY_IC_PER_NX_A = 2.5e-6
 SATURATION_IC_PER_NX_A = 0.5e-3
+SATURATION_HIGH_IC_PER_NX_A = 2.5e-3       # near the LO peaks, where the epi saturates
 AC_IC_PER_NX_A = (0.01e-3, 0.05e-3, 0.15e-3, 0.4e-3, 0.8e-3, 1.5e-3, 2.5e-3)
 # The mixer converts with peaks of mA; under this the B-C charge current left after its removal
 # is a sizeable part of a collector pulse, so such points are left out of the k fit.
@@ -67,6 +69,8 @@ JOINT_EVALUATIONS = 600
 K_ITERATIONS = 100
 
 RC_PASSES = 2
+BR_BOUNDS = (1.0, 1e6)
+BR_START = 1e3
 DERIVATIVE_STEP_V = 1e-6
 MIN_RESISTANCE_OHM = 1e-3
 
@@ -179,10 +183,12 @@ def gummel_run(device_lines: str, vce_v: float = VCE_V, temp_c: float = TEMP_C) 
     ), ("gummel.txt",))
 
 
-def output_runs(device_lines: str, early_vbe_v: float, saturation_vbe_v: float) -> list[spice.Run]:
+def output_runs(device_lines: str, early_vbe_v: float, saturation_vbe_v: float,
+                saturation_high_vbe_v: float) -> list[spice.Run]:
     runs = []
     for name, vbe, (lo, hi, step) in (("early", early_vbe_v, EARLY_VCE_V),
-                                      ("saturation", saturation_vbe_v, SATURATION_VCE_V)):
+                                      ("saturation", saturation_vbe_v, SATURATION_VCE_V),
+                                      ("saturation_high", saturation_high_vbe_v, SATURATION_VCE_V)):
         runs.append(spice.Run(name, _deck(
             f"fit: output sweep at V_BE = {vbe:.6g} V", device_lines,
             f"vb b 0 dc {vbe:.6g}\nvc c 0 dc {hi}",
@@ -279,6 +285,7 @@ class Runs:
     gummel: Sweep
     early: Sweep
     saturation: Sweep
+    saturation_high: Sweep
     ac: tuple[AcPoint, ...]
     tran: tuple[TranPoint, ...]
 
@@ -394,51 +401,46 @@ def dc_ranges(gummel: Sweep, ic_max_a: float, scale: float) -> tuple[np.ndarray,
     return keep_c, keep_b
 
 
-def saturation_current(p: GpParams, vbe_v: float, vce_v: np.ndarray) -> np.ndarray:
-    """Collector current at an external (V_BE, V_CE) with RB, RE and RC, both junctions free."""
-    out = np.empty_like(vce_v)
-    u, w = vbe_v - 0.05, vbe_v - 0.05 - float(vce_v[0])
-    for i, vce in enumerate(vce_v):
-
-        def equations(x: np.ndarray) -> np.ndarray:
-            vbe_i, vbc_i = x
-            ic, ib = _saturated(p, vbe_i, vbc_i)
-            return np.array([
-                vbe_v - vbe_i - p.rb_ohm * ib - p.re_ohm * (ic + ib),
-                vce - (vbe_i - vbc_i) - p.rc_ohm * ic - p.re_ohm * (ic + ib),
-            ])
-
-        solution, info, ok, message = optimize.fsolve(equations, [u, w], full_output=True, xtol=1e-12, maxfev=400)
-        if ok != 1:
-            raise FitError(f"saturation point at V_CE = {vce:.3g} V did not solve: {message}")
-        u, w = solution
-        out[i] = _saturated(p, u, w)[0]
-    return out
-
-
-def _saturated(p: GpParams, vbe_v: float, vbc_v: float) -> tuple[float, float]:
-    """Collector and base current at internal (V_BE, V_BC) with the reverse transport current, which
-    the model's forward-active junction leaves out."""
-    j = device.junction(dataclasses.replace(p, vce_v=max(vbe_v - vbc_v, 1e-6)), np.array([vbe_v]))
-    i_r = p.is_a * math.expm1(min(vbc_v / (p.nr * p.vt_v), device.EXP_LIMIT))
-    return float(j.ic_a[0] - i_r / j.nqb[0]), float(j.ib_a[0])
+def saturation_current(p: GpParams, vbe_v: float, vce_v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Collector and base current at an external (V_BE, V_CE) with RB, RE, RC and the epi, both
+    junctions free (the device's own static solve)."""
+    try:
+        return device.static_currents(p, np.full(np.shape(vce_v), vbe_v), np.asarray(vce_v, dtype=float))
+    except device.ModelError as exc:
+        raise FitError(f"a saturation point at V_BE = {vbe_v:.4g} V did not solve: {exc}") from exc
 
 
 def saturation_errors(saturation: Sweep, p: GpParams) -> np.ndarray:
     """Model less ngspice I_C over the knee of the output sweep, relative to the sweep's largest I_C."""
     keep = _enough(_select(saturation.v, *SATURATION_FIT_VCE_V), "saturation sweep")
     ic = saturation.ic[keep]
-    return (saturation_current(p, saturation.fixed_v, saturation.v[keep]) - ic) / np.max(ic)
+    return (saturation_current(p, saturation.fixed_v, saturation.v[keep])[0] - ic) / np.max(ic)
 
 
-def fit_rc(saturation: Sweep, p: GpParams, scale: float) -> float:
-    """RC by least squares on I_C over the knee of the output sweep."""
-    result = optimize.least_squares(
-        lambda x: saturation_errors(saturation, dataclasses.replace(p, rc_ohm=x[0])),
-        [10.0 / scale], bounds=([0.0], [500.0 / scale]), max_nfev=DC_EVALUATIONS)
+def base_errors(saturation: Sweep, p: GpParams) -> np.ndarray:
+    """ln of the model's base current over ngspice's, deep in saturation."""
+    keep = _enough(_select(saturation.v, *SATURATION_BASE_VCE_V) & (saturation.ib > 0), "base current in saturation")
+    ib = saturation_current(p, saturation.fixed_v, saturation.v[keep])[1]
+    if np.any(ib <= 0):
+        raise FitError("the model's base current in saturation is not positive")
+    return np.log(ib / saturation.ib[keep])
+
+
+def fit_collector(sweeps: tuple[Sweep, ...], p: GpParams, scale: float) -> GpParams:
+    """RC, the extrinsic part in series with the card's epi, and BR, by least squares on I_C over the
+    knee of each output sweep and on ln I_B deep in saturation."""
+    def residual(x: np.ndarray) -> np.ndarray:
+        trial = dataclasses.replace(p, rc_ohm=x[0], br=math.exp(x[1]))
+        return np.concatenate([saturation_errors(s, trial) for s in sweeps]
+                              + [0.1 * base_errors(s, trial) for s in sweeps])
+
+    low, high = (np.log(b) for b in BR_BOUNDS)
+    start = [min(max(p.rc_ohm, 0.0), 500.0 / scale), min(max(math.log(p.br), low), high)]
+    result = optimize.least_squares(residual, start, bounds=([0.0, low], [500.0 / scale, high]),
+                                    max_nfev=DC_EVALUATIONS)
     if result.status <= 0:
-        raise FitError(f"RC fit did not converge: {result.message}")
-    return float(result.x[0])
+        raise FitError(f"RC and BR fit did not converge: {result.message}")
+    return dataclasses.replace(p, rc_ohm=float(result.x[0]), br=float(math.exp(result.x[1])))
 
 
 # ==============================================================================
@@ -514,7 +516,7 @@ def y_parameters(p: GpParams, ss: SmallSignal, f_hz: np.ndarray) -> np.ndarray:
 
     col = lambda x: np.asarray(x)[:, None]
     conductance(B, BI, 1.0 / max(p.rb_ohm, MIN_RESISTANCE_OHM))
-    conductance(C, CI, 1.0 / max(p.rc_ohm, MIN_RESISTANCE_OHM))
+    conductance(C, CI, 1.0 / max(p.rc_ohm + p.rci_ohm, MIN_RESISTANCE_OHM))
     conductance(EI, None, 1.0 / max(p.re_ohm, MIN_RESISTANCE_OHM))
     branch(BI, EI, BI, EI, col(ss.gbe) + w * col(ss.cbe_be))
     branch(BI, EI, BI, CI, w * col(ss.cbe_bc))
@@ -533,10 +535,11 @@ def y_parameters(p: GpParams, ss: SmallSignal, f_hz: np.ndarray) -> np.ndarray:
 
 
 def operating_points(p: GpParams, points: tuple[AcPoint, ...]) -> tuple[np.ndarray, np.ndarray]:
-    """Internal V_BE and V_BC at each AC bias, the external collector at p.vce_v."""
+    """Internal V_BE and V_BC at each AC bias, the external collector at p.vce_v and the epi at its
+    low-injection RCI."""
     u = device.dc_internal(p, np.array([pt.vbe_v for pt in points]))
     j = device.junction(p, u)
-    return u, u - (p.vce_v - p.rc_ohm * j.ic_a - p.re_ohm * (j.ic_a + j.ib_a))
+    return u, u - (p.vce_v - (p.rc_ohm + p.rci_ohm) * j.ic_a - p.re_ohm * (j.ic_a + j.ib_a))
 
 
 FITTED_Y = (0, 1, 2)   # Y11, Y12, Y21; the model holds the collector at a fixed voltage, so Y22 is not fitted
@@ -707,12 +710,14 @@ def second_runs(setup: Setup, gummel: Sweep, device_lines: str | None = None,
     scale = setup.nx_total
     early_v = _vbe_for(gummel, EARLY_IC_PER_NX_A * scale)
     saturation_v = _vbe_for(gummel, SATURATION_IC_PER_NX_A * scale)
+    saturation_high_v = _vbe_for(gummel, SATURATION_HIGH_IC_PER_NX_A * scale)
     ac_v = [_vbe_for(gummel, i * scale) for i in AC_IC_PER_NX_A]
     grid = grid if grid is not None else [(v, a) for v in setup.tran_vb_v() for a in TRAN_AL_V]
-    runs = output_runs(lines, early_v, saturation_v)
+    runs = output_runs(lines, early_v, saturation_v, saturation_high_v)
     runs += [ac_run(lines, i, v, setup.vce_v) for i, v in enumerate(ac_v)]
     runs += [tran_run(lines, i, v, a, setup.vce_v) for i, (v, a) in enumerate(grid)]
-    return runs, {"early": early_v, "saturation": saturation_v, "ac": ac_v, "tran": grid}
+    return runs, {"early": early_v, "saturation": saturation_v, "saturation_high": saturation_high_v, "ac": ac_v,
+                  "tran": grid}
 
 
 def read_runs(folder: Path, plan: dict) -> Runs:
@@ -721,22 +726,26 @@ def read_runs(folder: Path, plan: dict) -> Runs:
         gummel=read_gummel(folder / "gummel"),
         early=read_output(folder / "early", "early", plan["early"]),
         saturation=read_output(folder / "saturation", "saturation", plan["saturation"]),
+        saturation_high=read_output(folder / "saturation_high", "saturation_high", plan["saturation_high"]),
         ac=tuple(read_ac(folder / f"ac{i}", v) for i, v in enumerate(plan["ac"])),
         tran=tuple(read_tran(folder / f"tran{i}", v, a) for i, (v, a) in enumerate(plan["tran"])),
     )
 
 
-def fit_runs(runs: Runs, setup: Setup, card: dict[str, float]) -> Fit:
-    """Every parameter from the runs of one setup; the card gives only what FROM_CARD names and the start values."""
+def fit_runs(runs: Runs, setup: Setup, card: dict[str, float], epi: kit.EpiTerms | None = None) -> Fit:
+    """Every parameter from the runs of one setup; the card gives only what FROM_CARD names, the
+    epi (the card's at the device's temperature unless given, one device's) and the start values."""
     u = setup.units
     scale = setup.nx_total
     fixed = {name: card[card_name] for name, card_name in FROM_CARD.items()}
+    if epi is None:
+        epi = kit.hbt_epi(setup.nx, setup.corner, setup.temp_c + setup.dtemp_k)
     start = GpParams(
         is_a=card["is"] * u, nf=card["nf"], nr=card["nf"], vaf_v=card["vef"], ikf_a=card["ikf"] * u,
-        ikr_a=card["ikr"] * u, bf=100.0, cje_f=(card["cje"] + card["cbeo"]) * u,
+        ikr_a=card["ikr"] * u, bf=100.0, br=BR_START, cje_f=(card["cje"] + card["cbeo"]) * u,
         cjc_f=(card["cjc"] + card["cbco"] + card["cjep"]) * u, tf_s=card["tf"], xtf=card["xtf"],
         itf_a=card["itf"] * u, rb_ohm=(card["rbx"] + card["rbi"]) / u, re_ohm=card["re"] / u,
-        rc_ohm=(card["rcx"] + card["rci"]) / u,
+        rc_ohm=epi.rcx_ohm / u, rci_ohm=epi.rci_ohm / u, gamm=epi.gamm, vo_v=epi.vo_v, hrcf=epi.hrcf,
         temp_c=setup.temp_c + setup.dtemp_k, vce_v=setup.vce_v, **fixed,
     )
     vaf = vaf_from_early(runs.early, start.var_v)
@@ -744,12 +753,15 @@ def fit_runs(runs: Runs, setup: Setup, card: dict[str, float]) -> Fit:
     p = dataclasses.replace(start, vaf_v=vaf, is_a=is_a, nf=nf, nr=nf)
     ic_max = kit.hbt_range().ic_max_a_per_nx * scale
 
-    # RC enters the AC network and RE, RB the saturation sweep: alternate, a fixed number of passes
+    # RC enters the AC network and RE, RB the saturation sweeps: alternate, a fixed number of passes
+    sweeps = (runs.saturation, runs.saturation_high)
     for _ in range(RC_PASSES):
         p, residuals = fit_joint(runs, p, ic_max, scale)
-        p = dataclasses.replace(p, rc_ohm=fit_rc(runs.saturation, p, scale))
+        p = fit_collector(sweeps, p, scale)
     p, residuals = fit_joint(runs, p, ic_max, scale)
-    residuals["saturation_rms"] = float(np.sqrt(np.mean(saturation_errors(runs.saturation, p) ** 2)))
+    for name, sweep in zip(("saturation_rms", "saturation_high_rms"), sweeps):
+        residuals[name] = float(np.sqrt(np.mean(saturation_errors(sweep, p) ** 2)))
+    residuals["saturation_ib_rms_log"] = float(np.sqrt(np.mean(np.concatenate([base_errors(s, p) for s in sweeps]) ** 2)))
 
     # the card is valid up to its stated current, and under the mixer's peaks the k fit is not needed
     inside = tuple(pt for pt in runs.tran if TRAN_MIN_PEAK_PER_NX_A * scale <= np.max(pt.ic_a) <= ic_max)
@@ -794,9 +806,14 @@ def fit_file_text(result: Fit, command: str) -> str:
         f"{s.gummel_vbe_v()[0]:g} to {s.gummel_vbe_v()[1]:g} V, waveform V_b {min(s.tran_vb_v()):g} to "
         f"{max(s.tran_vb_v()):g} V.",
         "# Fitted: Is, NF (ideal region), VAF (output sweep), IKF, RE, BF, CJE, CJC, TF, XTF, ITF, RB (one",
-        "# least-squares fit of the Gummel sweep and of Y11, Y12, Y21 from 1 to 40 GHz), RC (saturation",
-        "# sweep, alternated with that fit; the model lumps RC into vce_v), m and f (collector waveforms",
-        "# at 21 GHz).",
+        "# least-squares fit of the Gummel sweep and of Y11, Y12, Y21 from 1 to 40 GHz, the epi taken as",
+        f"# its RCI there), RC and BR (output sweeps at {SATURATION_IC_PER_NX_A * 1e3:g} and "
+        f"{SATURATION_HIGH_IC_PER_NX_A * 1e3:g} mA per Nx: I_C over the knee and ln I_B",
+        f"# from {SATURATION_BASE_VCE_V[0]:g} to {SATURATION_BASE_VCE_V[1]:g} V, with the epi; alternated with that fit), "
+        "m and f (collector waveforms at 21 GHz).",
+        "# RC is the extrinsic collector resistance (VBIC's RCX) in series with the epi. The epi (rci_ohm, gamm,",
+        "# vo_v, hrcf) is the card's RCI, GAMM, VO and HRCF at the fit's temperature by VBIC's own laws, RCI",
+        "# over the units: the runs do not separate it from RC.",
         f"# Taken from the card, which the runs do not determine: {card_taken}; NR is set to NF.",
         f'about = "npn13G2, {s.units} x Nx = {s.nx}, hbt_{s.corner}, {s.temp_c:g} C, fitted to ngspice"',
         f'source = "{result.params.source}"',

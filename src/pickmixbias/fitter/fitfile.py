@@ -22,7 +22,7 @@ SECTIONS = {"conditions": CONDITIONS, "gp": GP_KEYS, "waveform": SHAPE_KEYS}
 OPTIONAL = {
     "device": ("nx", "units", "dtemp_k", "idc_a"),
     "residuals": ("gummel_ic_rms_log", "gummel_ib_rms_log", "ac_y_rms", "ac_y11_rms", "ac_y12_rms", "ac_y21_rms",
-                  "saturation_rms", "k_rms", "k_point_rms"),
+                  "saturation_rms", "saturation_high_rms", "saturation_ib_rms_log", "k_rms", "k_point_rms"),
 }
 TOP_KEYS = ("about", "source", "corner", "self_heating")
 

@@ -126,14 +126,13 @@ def measure(folder: Path) -> Figures:
 def model(params: ModelParams, v_b_v) -> tuple[list[Figures], list[Figures]]:
     """The refined and the paper's figures at each V_b, A_L = A_L_V.
 
-    The refined model's terminal current is its transport current less the B-C charge current
-    along its own periodic solution, as ngspice's collector current is.
+    The refined model's terminal current is the current into its external collector along its own
+    periodic solution (transport less the B-C charge current), as ngspice's collector current is.
     """
     v_b = np.asarray(v_b_v, dtype=float)
     a_l = np.full_like(v_b, A_L_V)
     solution = device.lo_periodic(params.gp, v_b, a_l, tones.F_LO_HZ)
-    j = device.junction(params.gp, solution.v_be_v)
-    terminal = solution.ic_a - fit.periodic_derivative(j.q_bc_c, tones.F_LO_HZ)
+    terminal = solution.i_c_a
     steps = terminal.shape[-1]
     c1 = 2.0 * np.abs(np.mean(terminal * np.exp(-2j * math.pi * np.arange(steps) / steps), axis=-1))
     gmc = mixer.gmc_refined(solution)

@@ -22,6 +22,8 @@ HOLD_TOLERANCE = 1e-7      # relative error of the held DC current
 HOLD_ITERATIONS_MAX = 30
 A_R_SCAN_V = np.arange(4e-3, 0.2401, 4e-3)
 FINE_POINTS = 17
+DRIVE_TOLERANCE_V = 1e-10  # the static drive's V_be against the sample's
+DRIVE_ITERATIONS_MAX = 20
 
 
 # ==============================================================================
@@ -56,10 +58,34 @@ def crossing(a_r_v, gain_db, level_db: float) -> float:
 # The model: G_c against A_R with the LO-on DC current held
 # ==============================================================================
 
-def static_drive(gp: device.GpParams, solution: device.LoSolution) -> np.ndarray:
-    """The external V_be' at which the DC curve carries each sample's collector current."""
-    column = device.column(gp)
-    return solution.v_be_v + column.re_ohm * (solution.ic_a + solution.ib_a) + column.rb_ohm * solution.ib_a
+@dataclass(frozen=True)
+class StaticDrive:
+    """Each sample of the periodic solution as a DC point: the external V_be' that gives its internal
+    V_be with the external collector held at the solution's level, and the nodes there."""
+
+    v_be_v: np.ndarray
+    v_ce_v: np.ndarray
+    nodes: tuple[np.ndarray, np.ndarray, np.ndarray]
+
+
+def static_drive(gp: device.GpParams, solution: device.LoSolution) -> StaticDrive:
+    """Newton on V_be' until the static solve returns each sample's internal V_be."""
+    per_point = device.column(gp)
+    u = solution.v_be_v
+    v_ce = np.broadcast_to(np.asarray(solution.vce_v, dtype=float)[..., None], u.shape)
+    k = device.intrinsic(per_point, u, solution.v_ce_v)
+    i_b, i_c = k.i_be + k.i_bc, k.i_t - k.i_bc
+    drive = u + per_point.re_ohm * (i_b + i_c) + per_point.rb_ohm * i_b
+    guess = (u, solution.v_ce_v, solution.v_cx_v)
+    for _ in range(DRIVE_ITERATIONS_MAX):
+        nodes = device.static_point(per_point, drive, v_ce, guess)
+        miss = u - nodes.u
+        if np.max(np.abs(miss)) < DRIVE_TOLERANCE_V:
+            return StaticDrive(drive, v_ce, (nodes.u, nodes.w, nodes.x))
+        slope, _ = device.quasi_static(per_point, nodes)
+        drive = drive + miss / slope
+        guess = (nodes.u, nodes.w, nodes.x)
+    raise device.ModelError(f"the static drive of the periodic solution did not settle in {DRIVE_ITERATIONS_MAX} steps")
 
 
 @dataclass(frozen=True)
@@ -74,10 +100,11 @@ class TwoTone:
 def with_rf(gp: device.GpParams, solution: device.LoSolution, a_r_v, phases: int = RF_PHASES) -> TwoTone:
     """A_R cos(theta_RF) added to the LO's static drive, quasi-statically, averaged over both phases.
 
-    The IF is the e^(j(theta_RF - theta_LO)) term. For a small A_R, i_if / A_R is the refined
-    gm_c, because the DC curve's slope at each sample is the g(t) of the periodic solution.
+    The IF is the e^(j(theta_RF - theta_LO)) term. For a small A_R, i_if / A_R is the quasi-static
+    g1/2 of the static drive, the charges left out.
     """
-    drive = static_drive(gp, solution)
+    static = static_drive(gp, solution)
+    drive = static.v_be_v
     a_r = np.broadcast_to(np.asarray(a_r_v, dtype=float), drive.shape[:-1])
     if not np.all(np.isfinite(a_r)) or np.any(a_r < 0):
         raise device.ModelError("A_R must be finite and >= 0")
@@ -85,17 +112,18 @@ def with_rf(gp: device.GpParams, solution: device.LoSolution, a_r_v, phases: int
     theta_lo = 2 * math.pi * np.arange(steps) / steps
     theta_rf = 2 * math.pi * np.arange(phases) / phases
     full = drive[..., :, None] + a_r[..., None, None] * np.cos(theta_rf)
-    level = np.broadcast_to(np.asarray(solution.vce_v, dtype=float)[..., None, None], full.shape).ravel()
+    spread = lambda x: np.broadcast_to(x[..., :, None], full.shape).ravel()  # noqa: E731
 
     # a stack of fits: each point's parameters over its samples, flat
     flat = device.spread(gp, steps * phases)
-    j = device.junction(flat, device.dc_internal(flat, full.ravel(), level), level)
-    ic = j.ic_a.reshape(full.shape)
+    nodes = device.static_point(flat, full.ravel(), spread(static.v_ce_v), tuple(spread(n) for n in static.nodes))
+    _, g = device.quasi_static(flat, nodes)
+    ic = nodes.e.i.reshape(full.shape)
     phasor = np.exp(-1j * (theta_rf[None, :] - theta_lo[:, None]))
     return TwoTone(
         i_dc_a=ic.mean(axis=(-2, -1)),
         i_if_a=2 * np.abs(np.mean(ic * phasor, axis=(-2, -1))),
-        slope_s=device.small_signal_gain(flat, j).reshape(full.shape).mean(axis=(-2, -1)),
+        slope_s=g.reshape(full.shape).mean(axis=(-2, -1)),
     )
 
 

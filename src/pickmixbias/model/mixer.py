@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import dataclasses
 import math
-import sys
 from dataclasses import dataclass
 from functools import lru_cache
 
@@ -28,10 +27,8 @@ BENCH_IF_LOAD_F = 20e-15
 # the specification's low supply, which binds the collector's headroom
 SUPPLY_V = 1.08
 
-# Collector level: secant steps on V_C = vdd - I_DC(V_C) R_IF
-LEVEL_TOLERANCE_V = 1e-6
-LEVEL_ITERATIONS_MAX = 12
-LEVEL_FLOOR_V = 1e-3
+# Parts of an IF load that the device's B-C charge already holds
+OWN_CHARGE = ("collector_base", "collector_base_overlap")
 
 
 # ==============================================================================
@@ -98,6 +95,17 @@ class IfLoad:
         """The collector's DC level with the LO-on DC current through R_IF."""
         return self.vdd_v - np.asarray(i_dc_a, dtype=float) * self.r_ohm
 
+    def collector_load(self) -> device.CollectorLoad:
+        """What the device's external collector drives: R_IF, the fixed capacitances and the
+        collector-substrate junction. The collector-base junction is the device's own charge."""
+        fixed = math.fsum(value for name, value in (self.parts_f or (("fixed", self.c_farad),))
+                          if name not in OWN_CHARGE)
+        junction = None
+        if self.collector_substrate is not None:
+            j = self.collector_substrate
+            junction = (j.cj_f, j.vj_v, j.m, j.fc)
+        return device.CollectorLoad(self.r_ohm, fixed, self.vdd_v, junction)
+
     @classmethod
     def of_cell(cls, cell, corner: str = "typ", fit: ModelParams | None = None, hbt_corner: str | None = None,
                 wiring_f: float | None = None, vdd_v: float = SUPPLY_V) -> "IfLoad":
@@ -151,48 +159,35 @@ def gc_db(gmc_s: np.ndarray, load: IfLoad, f_if_hz: float = tones.F_IF_HZ, v_c_v
 
 @dataclass(frozen=True)
 class Collector:
-    """The core with its collector at the load's DC level: the level and the periodic solution there."""
+    """The core driving its IF load: the collector's DC level and the periodic solution there."""
 
     v_c_v: np.ndarray
     solution: device.LoSolution
     iterations: int
 
 
-def collector_level(params: ModelParams, a_l_v, v_b_v, load: IfLoad, f_lo_hz: float = tones.F_LO_HZ) -> Collector:
-    """V_C = vdd - I_DC(V_C) R_IF at every (A_L, V_b), I_DC the LO-on DC current of the core.
+def stacked_load(loads, counts) -> device.CollectorLoad:
+    """One device.CollectorLoad for a stack: counts[k] points on loads[k], which share one supply."""
+    nodes = [load.collector_load() for load in loads]
+    if len({node.vdd_v for node in nodes}) != 1:
+        raise device.ModelError("the loads of one stack must share one supply")
+    if len({node.junction is None for node in nodes}) != 1:
+        raise device.ModelError("the loads of one stack must all have a collector-substrate junction, or none")
+    each = lambda values: np.repeat(np.asarray(values, dtype=float), counts)  # noqa: E731
+    junction = None
+    if nodes[0].junction is not None:
+        junction = tuple(each([node.junction[i] for node in nodes]) for i in range(4))
+    return device.CollectorLoad(each([n.r_ohm for n in nodes]), each([n.c_farad for n in nodes]), nodes[0].vdd_v,
+                                junction)
 
-    Secant steps from the fit's own V_CE, held inside [LEVEL_FLOOR_V, vdd]. A point whose DC
-    current at the floor is still more than R_IF can carry has no level, and fails.
-    """
+
+def collector_level(params: ModelParams, a_l_v, v_b_v, load, f_lo_hz: float = tones.F_LO_HZ) -> Collector:
+    """The periodic solution with the collector on its load (an IfLoad or a device.CollectorLoad, which
+    may hold a value a point); the DC level is the collector's mean over the period."""
     a_l, v_b = np.broadcast_arrays(np.asarray(a_l_v, dtype=float), np.asarray(v_b_v, dtype=float))
-    vdd, r = load.vdd_v, load.r_ohm
-    level = np.clip(np.broadcast_to(np.asarray(params.gp.vce_v, dtype=float), v_b.shape), LEVEL_FLOOR_V, vdd)
-    last_level = last_miss = None
-    for iteration in range(1, LEVEL_ITERATIONS_MAX + 1):
-        solution = device.lo_periodic(params.gp, v_b, a_l, f_lo_hz, vce_v=level)
-        miss = level - load.level_v(solution.i_dc_a)
-        if np.max(np.abs(miss)) < LEVEL_TOLERANCE_V:
-            return Collector(level, solution, iteration)
-
-        # secant where two points differ, else a plain step
-        step = miss.copy()
-        if last_level is not None:
-            slope_run = level - last_level
-            slope = np.divide(miss - last_miss, slope_run, out=np.ones_like(miss), where=slope_run != 0)
-            usable = (slope_run != 0) & (slope > 0)
-            step = np.where(usable, miss / np.where(usable, slope, 1.0), miss)
-        last_level, last_miss = level, miss
-        level = np.clip(level - step, LEVEL_FLOOR_V, vdd)
-
-        stuck = (last_level == LEVEL_FLOOR_V) & (level == LEVEL_FLOOR_V) & (last_miss > LEVEL_TOLERANCE_V)
-        if np.any(stuck):
-            k = np.argwhere(stuck)[0]
-            i_dc = float(solution.i_dc_a[tuple(k)])
-            raise device.ModelError(
-                f"no collector level at V_b = {float(v_b[tuple(k)]):.4f} V, A_L = {float(a_l[tuple(k)]):.4f} V: "
-                f"the model's LO-on DC current {i_dc * 1e3:.3f} mA at {LEVEL_FLOOR_V * 1e3:g} mV through "
-                f"R_IF = {float(np.broadcast_to(r, v_b.shape)[tuple(k)]):.1f} Ohm is more than the {vdd} V supply gives")
-    raise device.ModelError(f"the collector level did not settle within {LEVEL_ITERATIONS_MAX} steps")
+    node = load.collector_load() if isinstance(load, IfLoad) else load
+    solution = device.lo_periodic(params.gp, v_b, a_l, f_lo_hz, load=node)
+    return Collector(solution.vce_v, solution, solution.periods)
 
 
 # ==============================================================================
@@ -222,12 +217,12 @@ class PaperWave:
 
 def paper_wave(params: ModelParams, a_l_v, v_b_v, solution: device.LoSolution) -> PaperWave:
     """I_bm at DC, I_pk from the periodic solution, V_tt from the knee fraction, then T1 and k,
-    all with the collector where the solution held it."""
+    all with the collector at the solution's DC level."""
     a_l, v_b = np.broadcast_arrays(np.asarray(a_l_v, dtype=float), np.asarray(v_b_v, dtype=float))
     i_pk = solution.i_pk_a
     v_tt = device.external_for_current(params.gp, params.shape.knee_fraction * i_pk, solution.vce_v)
     return PaperWave(
-        i_bm_a=device.dc_current(params.gp, v_b, solution.vce_v),
+        i_bm_a=device.static_currents(params.gp, v_b, solution.vce_v)[0],
         i_pk_a=i_pk,
         v_tt_v=v_tt,
         t1_s=waveform.t1_s(v_tt, v_b, a_l, solution.tp_s),
@@ -253,11 +248,21 @@ def gmc_paper(wave: PaperWave, a_l_v) -> np.ndarray:
     return gm_lo_paper(wave, a_l_v) / 2.0
 
 
-def gmc_refined(solution: device.LoSolution) -> np.ndarray:
-    """g1/2: the LO-fundamental of g(t) = d ic / d V_be' along the periodic solution, halved."""
-    n = solution.g_s.shape[-1]
-    phasor = np.exp(-2j * math.pi * np.arange(n) / n)
-    return np.abs(np.mean(solution.g_s * phasor, axis=-1))
+def gmc_refined(solution: device.LoSolution, f_rf_hz: float = tones.F_RF_HZ) -> np.ndarray:
+    """|I_c(f_IF)| over the RF amplitude at the base, along the periodic solution (conversion matrix).
+
+    I_c is the collector's static current, as the benches' device probes read it; the B-C charge
+    current at f_IF flows in the load too, and G_c takes the collector's voltage itself. With the
+    collector held and the charges and resistances left out this is g1/2, the LO fundamental of
+    g(t) = d ic / d V_be' halved.
+    """
+    return np.abs(device.conversion(solution, f_rf_hz).i_if_static)
+
+
+def gc_refined_db(solution: device.LoSolution, f_rf_hz: float = tones.F_RF_HZ) -> np.ndarray:
+    """The voltage conversion gain from the base to the collector, the load's own IF voltage."""
+    with np.errstate(divide="ignore"):
+        return 20.0 * np.log10(np.abs(device.conversion(solution, f_rf_hz).v_if))
 
 
 def gm_ratio_paper(c1k_a, c3k_a, a_l_v) -> np.ndarray:
@@ -328,14 +333,14 @@ def predict(params: ModelParams, a_l_v, v_b_v, load: IfLoad,
     solution, v_c = collector.solution, collector.v_c_v
     wave = paper_wave(params, a_l, v_b, solution)
     gmc_p = gmc_paper(wave, a_l)
-    gmc_r = gmc_refined(solution)
+    small = device.conversion(solution, f_lo_hz + f_if_hz)
     ip1db, iip3 = linearity_paper(wave, a_l)
     return Prediction(
         a_l_v=a_l,
         v_b_v=v_b,
         wave=wave,
         paper=Figures(PAPER, gmc_p, wave.c0k(), gc_db(gmc_p, load, f_if_hz, v_c, v_b)),
-        refined=Figures(REFINED, gmc_r, solution.i_dc_a, gc_db(gmc_r, load, f_if_hz, v_c, v_b)),
+        refined=Figures(REFINED, np.abs(small.i_if_static), solution.i_dc_a, 20.0 * np.log10(np.abs(small.v_if))),
         ip1db_v=ip1db,
         iip3_v=iip3,
         ib_dc_a=solution.ib_dc_a,
@@ -353,7 +358,7 @@ def refined(params: ModelParams, a_l_v, v_b_v, f_lo_hz: float = tones.F_LO_HZ,
         solution = device.lo_periodic(params.gp, v_b, a_l, f_lo_hz)
     else:
         solution = collector_level(params, a_l, v_b, load, f_lo_hz).solution
-    return gmc_refined(solution), solution.i_dc_a
+    return gmc_refined(solution, f_lo_hz + tones.F_IF_HZ), solution.i_dc_a
 
 
 def report(prediction: Prediction) -> list[str]:
@@ -383,12 +388,3 @@ def report(prediction: Prediction) -> list[str]:
         f"iip3_{p.linearity_model}_mv = {scalar(p.iip3_v) * 1e3:.4g}",
     ]
     return lines
-
-
-if __name__ == "__main__":
-    from pickmixbias.fitter import fitfile
-    from pickmixbias.design import load
-
-    fit = sys.argv[1] if len(sys.argv) > 1 else "tests/cases/model_fixture.toml"
-    demo = predict(fitfile.load(fit), 0.3, 0.56, IfLoad.of_cell(load("designs/mixer.toml")))
-    print("\n".join(report(demo)))

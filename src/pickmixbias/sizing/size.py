@@ -5,7 +5,6 @@
 
 from __future__ import annotations
 
-import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -164,59 +163,38 @@ def load_fits(folder: Path, nx: int, units: int) -> list[FitCase]:
 # The refined model of every fit at once
 # ==============================================================================
 
-@dataclass(frozen=True)
-class Resistors:
-    """R_IF of each point from one supply: all that the collector level needs of a load."""
-
-    vdd_v: float
-    r_ohm: np.ndarray
-
-    def level_v(self, i_dc_a) -> np.ndarray:
-        return self.vdd_v - np.asarray(i_dc_a, dtype=float) * self.r_ohm
-
-
 class Stack:
-    """The fits' refined model, solved for all of them in one vectorised call a step.
+    """The fits' refined model, solved for all of them in one vectorised call a step, each fit's
+    collector on its own IF load (or held at the fit's V_CE where no loads are given)."""
 
-    The scans hold the collector at each fit's own V_CE. At the design's DC current the IF load
-    puts it at about 0.9 V instead, which moves gm_c by well under 0.1 % (the Early voltage is
-    some 250 V), and the figures at the settled V_b are taken there with the load.
-    """
-
-    def __init__(self, fits: Sequence[FitCase], a_l_v: float) -> None:
+    def __init__(self, fits: Sequence[FitCase], a_l_v: float, loads: Sequence[mixer.IfLoad] | None = None) -> None:
         self.fits = list(fits)
         self.a_l_v = a_l_v
+        self.loads = None if loads is None else list(loads)
+        if self.loads is not None and len(self.loads) != len(self.fits):
+            raise SizeError(f"{len(self.loads)} IF loads for {len(self.fits)} fits")
 
-    def solve(self, grids: Sequence[np.ndarray], index: Sequence[int]) -> list[device.LoSolution]:
+    def solve(self, grids: Sequence[np.ndarray], index: Sequence[int]) -> device.LoSolution:
         counts = [g.size for g in grids]
         gp = device.stack([self.fits[k].params.gp for k in index], counts)
-        whole = device.lo_periodic(gp, np.concatenate(grids), self.a_l_v, tones.F_LO_HZ)
-        return split(whole, counts)
+        node = None
+        if self.loads is not None:
+            try:
+                node = mixer.stacked_load([self.loads[k] for k in index], counts)
+            except device.ModelError as exc:
+                raise SizeError(f"the IF loads of one sizing: {exc}") from exc
+        return device.lo_periodic(gp, np.concatenate(grids), self.a_l_v, tones.F_LO_HZ, load=node)
 
-    def levels(self, grids: Sequence[np.ndarray], loads: Sequence[mixer.IfLoad]) -> list[mixer.Collector]:
-        """Every fit's collector at its IF load's DC level, solved together; one grid and load a fit."""
-        counts = [g.size for g in grids]
-        gp = device.stack([f.params.gp for f in self.fits], counts)
-        through = Resistors(vdd_v=loads[0].vdd_v, r_ohm=np.repeat([load.r_ohm for load in loads], counts))
-        if any(load.vdd_v != through.vdd_v for load in loads):
-            raise SizeError("the IF loads of one sizing must share one supply")
-        whole = mixer.collector_level(ModelParams(gp=gp, shape=self.fits[0].params.shape), self.a_l_v,
-                                      np.concatenate(grids), through)
-        edges = np.cumsum(counts)[:-1]
-        return [mixer.Collector(v_c, s, whole.iterations)
-                for v_c, s in zip(np.split(whole.v_c_v, edges), split(whole.solution, counts))]
+    def levels(self, grids: Sequence[np.ndarray]) -> list[mixer.Collector]:
+        """Every fit's collector on its IF load, solved together; one grid a fit."""
+        whole = self.solve(grids, list(range(len(self.fits))))
+        return [mixer.Collector(s.vce_v, s, s.periods) for s in device.split_points(whole, [g.size for g in grids])]
 
     def refined(self, grids: Sequence[np.ndarray], index: Sequence[int]) -> tuple[list[np.ndarray], list[np.ndarray]]:
-        solutions = self.solve(grids, index)
-        return [mixer.gmc_refined(s) for s in solutions], [s.i_dc_a for s in solutions]
-
-
-def split(solution: device.LoSolution, counts: Sequence[int]) -> list[device.LoSolution]:
-    """A stacked solution, cut back into one a fit."""
-    edges = np.cumsum(counts)[:-1]
-    parts = {name: np.split(getattr(solution, name), edges) for name in ("v_be_v", "ic_a", "ib_a", "g_s", "vce_v")}
-    return [device.LoSolution(tp_s=solution.tp_s, periods=solution.periods, **{n: parts[n][k] for n in parts})
-            for k in range(len(counts))]
+        whole = self.solve(grids, index)
+        edges = np.cumsum([g.size for g in grids])[:-1]
+        gmc = mixer.gmc_refined(whole, tones.F_LO_HZ + tones.F_IF_HZ)
+        return np.split(gmc, edges), np.split(whole.i_dc_a, edges)
 
 
 def crossings(evaluate: Callable[[list[np.ndarray], list[int]], list[np.ndarray]], grids: Sequence[np.ndarray],
@@ -267,17 +245,18 @@ def scans(stack: Stack, idc_cap_a: float = bias.IDC_CAP_A) -> list[Scan]:
     coarse = [np.linspace(lo - a_l, hi, CAP_POINTS) for lo, hi in ends]
     dc = lambda grids, index: stack.refined(grids, index)[1]  # noqa: E731
     caps = crossings(dc, coarse, dc(coarse, every), [idc_cap_a] * len(every))
-    for f, v_cap, (_, hi) in zip(stack.fits, caps, ends):
-        if v_cap is None:
-            raise SizeError(f"fit {f.key}: the LO-on DC current does not reach {idc_cap_a * 1e3:.3g} mA by V_b = {hi:.3f} V")
+
+    # on its IF load a core saturates under the cap; its grid then runs to the coarse scan's end
+    caps = [hi if v_cap is None else v_cap for v_cap, (_, hi) in zip(caps, ends)]
     grids = [np.linspace(lo - a_l, v_cap, SCAN_POINTS) for (lo, _), v_cap in zip(ends, caps)]
     gmc, idc = stack.refined(grids, every)
     return [Scan(g, m, i) for g, m, i in zip(grids, gmc, idc)]
 
 
-def scan(params: ModelParams, a_l_v: float, idc_cap_a: float = bias.IDC_CAP_A) -> Scan:
-    """One fit's scan."""
-    return scans(Stack([FitCase("one", 27.0, params)], a_l_v), idc_cap_a)[0]
+def scan(params: ModelParams, a_l_v: float, idc_cap_a: float = bias.IDC_CAP_A,
+         load: mixer.IfLoad | None = None) -> Scan:
+    """One fit's scan, its collector on the load or held at the fit's V_CE."""
+    return scans(Stack([FitCase("one", 27.0, params)], a_l_v, None if load is None else [load]), idc_cap_a)[0]
 
 
 # ==============================================================================
@@ -341,9 +320,10 @@ def size(inputs: Inputs, fits: Sequence[FitCase], loads: Callable[[FitCase], mix
     if n_units < inputs.units_min:
         raise SizeError(f"the fits' core has {n_units} units, under the {inputs.units_min} of the inputs")
     loads = loads or block_loads(inputs, n_units)
+    every_load = [loads(f) for f in fits]
 
-    # DC current each fit needs
-    stack = Stack(fits, inputs.a_l_v)
+    # DC current each fit needs, each collector on its IF load
+    stack = Stack(fits, inputs.a_l_v, every_load)
     every = list(range(len(fits)))
     found = scans(stack)
     grids = [s.grid for s in found]
@@ -371,8 +351,7 @@ def size(inputs: Inputs, fits: Sequence[FitCase], loads: Callable[[FitCase], mix
         if v_b is None:
             raise SizeError(f"fit {f.key}: the LO-on DC current does not reach {i_dc * 1e3:.4g} mA under the cap")
     rated = kit.hbt_range().ic_max_a_per_nx * inputs.core_nx
-    every_load = [loads(f) for f in fits]
-    levels = stack.levels([np.array([v]) for v in settled], every_load)
+    levels = stack.levels([np.array([v]) for v in settled])
     compression, slack = at_ip1db_target(inputs, fits, i_dc, settled, levels, every_load)
     rows = []
     for k, (f, v_b, v_t, idc, target) in enumerate(zip(fits, settled, v_targets, needs, targets)):
@@ -413,15 +392,12 @@ def at_ip1db_target(inputs: Inputs, fits: Sequence[FitCase], i_dc_a: float, sett
                      np.repeat(settled, 2))
     compression = 20 * np.log10(held.gmc_s[1::2] / held.gmc_s[0::2])
 
-    # LO swing from the RF-off solution, IF swing at the target
+    # the collector's LO swing from the RF-off solution, the IF swing at the target on top
     slack = []
     for k, (collector, load) in enumerate(zip(levels, loads)):
-        ic = collector.solution.ic_a
-        steps = ic.shape[-1]
-        lo = 2 * float(np.abs(np.mean(ic * np.exp(-2j * math.pi * np.arange(steps) / steps), axis=-1))[0])
         v_c_k, v_b_k = collector.v_c_v, np.array([held.v_b_v[2 * k + 1]])
-        swing = (lo * float(np.abs(load.impedance(tones.F_LO_HZ, v_c_k, v_b_k))[0])
-                 + held.gmc_s[2 * k + 1] * inputs.ip1db_v * float(np.abs(load.impedance(tones.F_IF_HZ, v_c_k, v_b_k))[0]))
+        lo = float(peak.lo_swing_v(collector.solution)[0])
+        swing = lo + held.gmc_s[2 * k + 1] * inputs.ip1db_v * float(np.abs(load.impedance(tones.F_IF_HZ, v_c_k, v_b_k))[0])
         slack.append(float(v_c_k[0]) - swing - (v_b_k[0] + inputs.a_l_v - peak.SATURATION_MARGIN_V))
     return compression, np.array(slack)
 
