@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 # The package is run from this tree's src/, so that a copy of the project (signoff's faults) runs its own code.
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: install design size emit views test pytest signoff bench-model bench-size fits lone crossings peak-figure mc400 datasheet
+.PHONY: install design size emit views test pytest signoff bench-model bench-size fits lone lone-core-set crossings peak-figure mc400 datasheet
 
 # A system Python that refuses pip (an externally managed environment) stops here with the way out.
 install:
@@ -89,6 +89,11 @@ lone:
 	  $(PYTHON) -m pickmixbias.cli lone data/fits/npn13g2_nx$(FIT_NX)x$(FIT_UNITS)_$${corner}_$$tag.toml \
 	    --workers $(FIT_WORKERS) || exit 1; \
 	done; done
+
+# The lone core with the block's IF load in ngspice at every corner and temperature, the set that
+# tests/test_lone_core_set.py holds the model to; writes tests/cases/lone_core/ (committed).
+lone-core-set:
+	$(PYTHON) tests/cases/lone_core_set.py
 
 # conv and loop at the crossings of the operating range, on the extracted netlist; not part of CI.
 # loop_worst is a corner of signoff/mixer.toml, the others of signoff/crossings.toml.
