@@ -12,6 +12,7 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 | `make bench-model` | times a 100 x 100 (A_L, V_b) map of both models (a benchmark, not a test) |
 | `make bench-size` | times the whole sizing beside one `pickmixbias vb` inverse, in one process (a benchmark, not a test) |
 | `make peak-figure RUN="..."` | draws the peak bench's G_c against V_b, ngspice and both models, from a signoff run's spec folder (SPEC, default build/signoff/mixer/spec) into docs/figures/peak_gc.svg, naming RUN in it |
+| `make lone-core-set` | runs the core's eight npn13G2 with the block's IF load in ngspice over V_b at every HBT corner and at -40, 27 and 85 C, and writes the stored set tests/cases/lone_core/ that tests/test_lone_core_set.py holds the model to (about 3 minutes on 2 workers) |
 | `make crossings` | conv and the loop bench on the extracted netlist at the crossings of the operating range (signoff/crossings.toml), not part of CI; prints their tables |
 | `make mc400` | conv at typ with 400 fixed-seed mismatch samples on the extracted netlist (`signoff sim`), about an hour on 8 cores, not part of CI; writes the yield on gm_c and the spread of gm_c, the DC current and DC over iref, each least and greatest with its sample, into build/mc400.txt and build/mc400.md |
 | `make datasheet RUN="..." MC_RUN="..."` | writes docs/datasheet.md with `pickmixbias report` from the last signoff run (build/signoff/mixer) and `make mc400`, naming both runs |

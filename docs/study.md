@@ -244,6 +244,39 @@ The refined gm_c is within 0.21 dB of ngspice at every point, and its DC current
 The paper's gm_c lies 12.6 to 18.0 dB under.
 tests/test_fit_ngspice.py repeats the typ comparison at -40 and 85 C at the operating current and holds DC, I_pk, C1 and the refined gm_c within 2 dB.
 
+### 1.5 The lone core with the IF load
+The lone core is the block's eight npn13G2 of Nx = 1 with selft = 0 and the fit's dtemp of 0.84 K, collector on R_IF (rppd) from the 1.08 V supply, with C_LO (cap_cmim) and the bench's 20 fF to ground, all as kit devices at the corner. Ideal sources drive the base with V_b, the 0.3 V LO at 21 GHz and the 2 mV RF at 26 GHz. Each run settles for 3 ns and is read over the last 1 ns at 0.5 ps. G_c is |V_c(5 GHz)| over A_R at the base, and the DC current is the supply's. The headroom edge is the V_b at which the collector's low point (mean less the 21 GHz and 5 GHz amplitudes) meets V_b + A_L - 0.4 V. The peak is the vertex of the parabola through the highest G_c and its two neighbours. A coarse 10 mV scan finds both, and the set then holds a point every 5 mV from 10 dB under the peak to 80 mV past the edge. A run whose DC current moves by more than 0.5 % over its last two windows, or whose A_L or A_R at the base is off by more than 0.1 %, stops the generator.
+
+`make lone-core-set` (tests/cases/lone_core_set.py, 2026-12-23 23:42 to 23:45 on commit 3480f0b, two workers) made 404 ngspice runs in 174 s and wrote the set byte for byte as committed. The nine sets are given in the next table. A unit's peak collector current reached at most 1.83 mA (bcs, -40 C) against the card's 3 mA, so every set runs the full 80 mV past its edge. The DC current moved by at most 2e-10 of itself over the last two windows of any run.
+
+| Corner | Temperature | V_b span (mV) | Points | Runs | Peak V_b (mV) | Peak G_c (dB) | Edge (mV) | G_c at the span's end (dB) |
+|---|---|---|---|---|---|---|---|---|
+| typ | -40 C | 585 to 730 | 30 | 49 | 669.1 | 9.26 | 645.6 | -2.73 |
+| bcs | -40 C | 580 to 720 | 29 | 47 | 658.5 | 11.58 | 637.5 | -1.27 |
+| wcs | -40 C | 590 to 735 | 30 | 51 | 679.9 | 7.21 | 654.1 | -3.47 |
+| typ | 27 C | 530 to 680 | 31 | 45 | 618.1 | 8.58 | 597.8 | -3.08 |
+| bcs | 27 C | 525 to 670 | 30 | 43 | 607.8 | 10.74 | 589.3 | -1.94 |
+| wcs | 27 C | 535 to 690 | 32 | 46 | 629.0 | 6.62 | 607.2 | -4.31 |
+| typ | 85 C | 475 to 635 | 33 | 41 | 570.1 | 7.78 | 553.8 | -3.52 |
+| bcs | 85 C | 470 to 625 | 32 | 40 | 559.6 | 9.83 | 544.9 | -2.43 |
+| wcs | 85 C | 485 to 645 | 33 | 42 | 582.6 | 5.94 | 564.2 | -4.55 |
+
+ngspice's G_c peaks 15 to 26 mV past the edge, and at the span's end, 55 to 65 mV further on, it has fallen by 10.5 to 12.9 dB.
+tests/test_lone_core_set.py holds the refined model (the corner's fit, the IF load of the lone core without wiring) to every point within 1 dB and its peak V_b within 10 mV of ngspice's. The model of commit efbc664 fails both at every corner and temperature (miss:model_headroom_edge), as the next table shows (the test module's model side, run 2026-12-23 23:40). Up to the edge it stays within 0.40 dB, but its G_c keeps rising past ngspice's peak and it finds no collector level from 40 to 46 mV past ngspice's peak on.
+
+| Corner | Temperature | Error up to the edge, largest (dB) | Error at ngspice's highest point (dB) | First V_b over 1 dB (mV) | Model's highest point (mV) | First V_b without a collector level (mV) |
+|---|---|---|---|---|---|---|
+| typ | -40 C | 0.33 | +0.18 | 675 | 695 | 710 |
+| bcs | -40 C | 0.34 | +0.18 | 665 | 680 | 700 |
+| wcs | -40 C | 0.33 | +0.19 | 690 | 705 | 720 |
+| typ | 27 C | 0.35 | +0.49 | 625 | 645 | 660 |
+| bcs | 27 C | 0.38 | +0.54 | 615 | 630 | 650 |
+| wcs | 27 C | 0.35 | +0.42 | 635 | 655 | 670 |
+| typ | 85 C | 0.38 | +0.54 | 575 | 595 | 615 |
+| bcs | 85 C | 0.37 | +0.52 | 565 | 585 | 605 |
+| wcs | 85 C | 0.40 | +0.80 | 590 | 610 | 625 |
+
+
 ## 2. Peak conversion gain against ngspice
 The peak bench (benches/peak.sp with pickmixbias.benches.peak) forces V_b at rfin, DC-coupled with the LO of 0.3 V and the RF of 2 mV, over a grid of 10 points that the model sets for each run. The grid starts where the refined model's G_c is 10 dB under its value at the grid's end, and ends at the lower of 3 mA of the model's DC current and 50 mV past the headroom edge, where the collector's low point (its DC level less the LO and IF swing) reaches V_b + A_L - 0.4 V. Each point runs 26 ns from its own operating point, so that the self-heating settles, and reads the last 1 ns. With V_b forced the bias loop rails, so iref is fed from a source with compliance. The model side takes the sizing's fit of the run's HBT corner and temperature, with the block's whole IF load at the run's RES and CAP corners. peak_error takes the size of the refined model's peak less ngspice's, and the paper's error is printed beside it.
 The next table gives the runs of `signoff sim signoff/mixer.toml peak --samples 0` on the extracted block that `pickmixbias size` wrote (2026-12-23 10:57 to 11:44, the code of commit 44b4082). CI runs the same grid at every corner (peak_error) and at -40 and 85 C (peak_error_temp).
