@@ -6,6 +6,7 @@
 from __future__ import annotations
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -73,6 +74,17 @@ def test_a_garbled_or_short_curve_fails(a_r, gain, match) -> None:
         p1db.crossing(np.array(a_r), np.array(gain), -1.0)
 
 
+@pytest.mark.parametrize("gain, message", [
+    ([-1.2, -1.5, -2.0], "the first step is already -1.200 dB, at or under -1 dB"),
+    ([-2.0, -1.5, -1.2], "the first step is already -2.000 dB, at or under -1 dB"),
+    ([0.0, -0.9, -0.4], "the steps never reach 1 dB of compression: the last is -0.400 dB at A_R = 30.00 mV"),
+    ([0.0, -0.4, -0.9], "the steps never reach 1 dB of compression: the last is -0.900 dB at A_R = 30.00 mV"),
+])
+def test_a_curve_message_names_its_own_step(gain, message: str) -> None:
+    with pytest.raises(BenchError, match=f"^{re.escape(message)}$"):
+        p1db.crossing(np.array([0.002, 0.02, 0.03]), np.array(gain), -1.0)
+
+
 # ------------------------------------------------------------------------------
 # one step's window
 # ------------------------------------------------------------------------------
@@ -113,10 +125,18 @@ def test_a_step_still_moving_fails() -> None:
     assert p1db.step_figures(t, w, 150e-9, 20e-9)["residual_v"] == pytest.approx(0.4e-3, rel=1e-6)
 
 
-def test_a_step_that_ends_elsewhere_fails() -> None:
+@pytest.mark.parametrize("end_s", [149e-9, 151e-9, 150e-9 - 0.26e-12, 150e-9 + 0.26e-12])
+def test_a_step_that_ends_elsewhere_fails(end_s: float) -> None:
     t, w = synthetic_step(150e-9)
-    with pytest.raises(BenchError, match="not at its end"):
-        p1db.step_figures(t, w, 151e-9, 20e-9)
+    message = f"the step's samples end at 150.0000 ns, not at its end {end_s * 1e9:.4f} ns"
+    with pytest.raises(BenchError, match=f"^{re.escape(message)}$"):
+        p1db.step_figures(t, w, end_s, 20e-9)
+
+
+@pytest.mark.parametrize("end_s", [150e-9 - 0.24e-12, 150e-9 + 0.24e-12])
+def test_a_step_ending_within_a_quarter_sample_is_read(end_s: float) -> None:
+    t, w = synthetic_step(150e-9)
+    assert p1db.step_figures(t, w, end_s, 20e-9)["a_r_v"] == pytest.approx(0.04, rel=1e-9)
 
 
 def test_a_step_off_a_l_fails() -> None:
@@ -148,8 +168,15 @@ def test_figures_are_relative_to_the_reference_step() -> None:
 def test_a_reference_off_2_mv_fails(first: float) -> None:
     a_r = STEPS_A_R.copy()
     a_r[0] = first
-    with pytest.raises(BenchError, match="reference step"):
+    message = f"the reference step's A_R is {first * 1e3:.3f} mV, not 2 mV within 5 %"
+    with pytest.raises(BenchError, match=f"^{re.escape(message)}$"):
         p1db.figures(steps_of(a_r, [0.6, 0.4, -0.1, -0.4, -1.0]))
+
+
+@pytest.mark.parametrize("count", [0, 1])
+def test_a_run_of_the_reference_alone_fails(count: int) -> None:
+    with pytest.raises(BenchError, match=f"^{count} steps, need the reference and at least one more$"):
+        p1db.figures(steps_of(STEPS_A_R[:count], [0.6][:count]))
 
 
 def test_the_model_error_is_its_size_in_db_either_way() -> None:
@@ -189,11 +216,20 @@ def test_no_collector_probe_fails(tmp_path) -> None:
         p1db.prepare(tmp_path, ".save @q.xdut.xr.qnpn13g2[ib]\n")
 
 
-@pytest.mark.parametrize("text", ["", "130000 0.002\n", "130000 0.002\n150000\n", "130000 0.002\nx 0.016\n",
-                                  "150000 0.002\n130000 0.016\n"])
-def test_a_garbled_or_short_steps_file_fails(tmp_path, text: str) -> None:
-    (tmp_path / p1db.STEPS_TABLE).write_text(text)
-    with pytest.raises(BenchError):
+@pytest.mark.parametrize("text, match", [
+    (None, "the run's steps are missing"),
+    ("", "fewer than two steps, or their ends do not rise"),
+    ("130000 0.002\n", "fewer than two steps, or their ends do not rise"),
+    ("130000 0.002\n150000\n", "garbled steps file at '150000'"),
+    ("130000 0.002\nx 0.016\n", "garbled steps file at 'x 0.016'"),
+    ("130000 0.002\n150000 0.016 1\n", "garbled steps file at '150000 0.016 1'"),
+    ("150000 0.002\n130000 0.016\n", "fewer than two steps, or their ends do not rise"),
+    ("130000 0.002\n130000 0.016\n", "fewer than two steps, or their ends do not rise"),
+])
+def test_a_garbled_or_short_steps_file_fails(tmp_path, text: str | None, match: str) -> None:
+    if text is not None:
+        (tmp_path / p1db.STEPS_TABLE).write_text(text)
+    with pytest.raises(BenchError, match=re.escape(match)):
         p1db.read_steps(tmp_path)
 
 

@@ -6,6 +6,9 @@
 from __future__ import annotations
 
 import math
+import os
+import re
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +16,7 @@ import pytest
 
 from pickmixbias.benches import peak
 from pickmixbias.model import tones
-from pickmixbias.benches.benchpost import BenchError
+from pickmixbias.benches.benchpost import DESIGN_FILE, BenchError
 from pickmixbias.design import load
 
 from conftest import ROOT
@@ -164,6 +167,94 @@ def test_a_point_needs_its_window_and_nets() -> None:
         peak.point_figures(t, {k: v for k, v in cols.items() if k != "v(ifout)"})
 
 
+# ------------------------------------------------------------------------------
+# a synthetic run
+# ------------------------------------------------------------------------------
+
+RUN_PROBES = ".save @q.xdut.xqm0.qnpn13g2[ic] @q.xdut.xqm0.qnpn13g2[ib] @q.xdut.xqr0.qnpn13g2[ib]\n"
+RUN_NAMES = ("v(rfin)", "v(ifout)", "i(@q.xdut.xqm0.qnpn13g2[ic])", "i(@q.xdut.xqm0.qnpn13g2[ib])",
+             "i(@q.xdut.xqr0.qnpn13g2[ib])")
+BARE_NETLIST = ".subckt mixer rfin ifout iref vdd vss\n.ends mixer\n"
+
+
+def write_point(folder: Path, v_b: float, gc_db: float, v_b_off_v: float = 0.0, a_l_v: float = peak.A_L_V,
+                a_r_v: float = peak.A_R_V) -> None:
+    """One grid point's wrdata file as benches/peak.sp writes it, its last window exact."""
+    n = tones.samples_per_window()
+    t = 24.9e-9 + np.arange(n + 1) * tones.STEP_S
+    w = 2 * math.pi * t
+    v_if = a_r_v * 10 ** (gc_db / 20)
+    columns = (v_b + v_b_off_v + a_l_v * np.cos(w * tones.F_LO_HZ) + a_r_v * np.cos(w * tones.F_RF_HZ),
+               0.9 + v_if * np.cos(w * tones.F_IF_HZ), np.full(t.size, 1e-3), np.full(t.size, 1e-5),
+               np.full(t.size, 1e-6))
+    np.savetxt(folder / f"peak_{v_b:.6f}.txt", np.column_stack([x for c in columns for x in (t, c)]))
+
+
+def write_run(folder: Path, corners: peak.Corners) -> peak.Grid:
+    """A run folder of the peak bench at the corners, G_c at each point from the model; cwd is ROOT."""
+    folder.mkdir(parents=True)
+    (folder / "peak_probes.spice").write_text(RUN_PROBES)
+    (folder / "header.spice").write_text(
+        f".lib /k/cornerHBT.lib hbt_{corners.hbt}\n.lib /k/cornerRES.lib res_{corners.res}\n"
+        f".lib /k/cornerCAP.lib cap_{corners.cap}\n.temp {corners.temp_c:g}\n")
+    g = peak.prepare(folder, RUN_PROBES, corners)
+    cell = load(DESIGN_FILE)
+    fit = peak.fit_of(cell, corners)
+    c = peak.curve(fit, peak.model_load(cell, fit, corners), g.v_b_v)
+    for v, gc in zip(g.v_b_v, c.gc_db):
+        write_point(folder, float(v), float(gc))
+    return g
+
+
+@pytest.fixture(scope="module")
+def typ_run(tmp_path_factory: pytest.TempPathFactory) -> tuple[Path, peak.Grid]:
+    folder = tmp_path_factory.mktemp("run") / "typ"
+    here = Path.cwd()
+    os.chdir(ROOT)
+    try:
+        return folder, write_run(folder, peak.Corners("typ", "typ", "typ", 27.0))
+    finally:
+        os.chdir(here)
+
+
+# ------------------------------------------------------------------------------
+# the run's check of each point
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change, runs", [
+    pytest.param({"v_b_off_v": 0.09e-3}, True, id="vb+0.09mV"),
+    pytest.param({"v_b_off_v": -0.09e-3}, True, id="vb-0.09mV"),
+    pytest.param({"v_b_off_v": 0.11e-3}, False, id="vb+0.11mV"),
+    pytest.param({"v_b_off_v": -0.11e-3}, False, id="vb-0.11mV"),
+    pytest.param({"a_l_v": 0.3 * 1.009}, True, id="al+0.9%"),
+    pytest.param({"a_l_v": 0.3 * 0.991}, True, id="al-0.9%"),
+    pytest.param({"a_l_v": 0.3 * 1.011}, False, id="al+1.1%"),
+    pytest.param({"a_l_v": 0.3 * 0.989}, False, id="al-1.1%"),
+])
+def test_a_point_off_its_v_b_or_a_l_fails_the_run(typ_run, tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                                   change: dict[str, float], runs: bool) -> None:
+    source, g = typ_run
+    folder = tmp_path / "typ"
+    shutil.copytree(source, folder)
+    k = 3
+    gc = peak.point_figures(*peak.read_point(peak.point_files(folder, g.v_b_v)[k], RUN_NAMES))["gc_db"]
+    write_point(folder, float(g.v_b_v[k]), gc, **change)
+    monkeypatch.chdir(ROOT)
+    corners = peak.Corners("typ", "typ", "typ", 27.0)
+    if runs:
+        assert np.isfinite(peak.measure(folder, corners, BARE_NETLIST)["gc_error_db"])
+    else:
+        with pytest.raises(BenchError, match=f"the point at V_b = {g.v_b_v[k] * 1e3:.2f} mV ran at"):
+            peak.measure(folder, corners, BARE_NETLIST)
+
+
+def test_the_deck_drives_the_amplitudes_of_the_model_side() -> None:
+    deck = (ROOT / "benches" / "peak.sp").read_text()
+    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", deck, re.M))
+    assert float(params["al_v"]) == peak.A_L_V
+    assert float(params["ar_v"]) == peak.A_R_V
+
+
 def test_the_run_needs_its_corners(monkeypatch: pytest.MonkeyPatch) -> None:
     for name in ("SIGNOFF_HBT", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_TEMP"):
         monkeypatch.setenv(name, "typ" if name != "SIGNOFF_TEMP" else "27")
@@ -205,3 +296,21 @@ def test_the_figure_without_runs_fails(tmp_path: Path, capsys: pytest.CaptureFix
     assert peak.main([str(tmp_path), "--out", str(tmp_path / "f.svg"), "--run", "none"]) == 1
     assert "no peak runs" in capsys.readouterr().err
     assert not (tmp_path / "f.svg").exists()
+
+
+def test_the_y_label_sits_on_the_first_panel_only(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    import xml.etree.ElementTree as ET
+
+    monkeypatch.chdir(ROOT)
+    spec = tmp_path / "spec"
+    write_run(spec / "peak" / "typ", peak.Corners("typ", "typ", "typ", 27.0))
+    write_run(spec / "peak" / "wcs", peak.Corners("wcs", "wcs", "wcs", 27.0))
+    out = peak.figure(spec, tmp_path / "peak.svg", "made by the test")
+
+    svg = "{http://www.w3.org/2000/svg}"
+    root = ET.parse(out).getroot()
+    label = "G_c (dB), A_L = 0.3 V"
+    texts = {f"axes_{k}": [t.text for t in root.find(f".//{svg}g[@id='axes_{k}']").iter(f"{svg}text")] for k in (1, 2)}
+    assert "typ, 27 C" in texts["axes_1"] and "wcs, 27 C" in texts["axes_2"]
+    assert label in texts["axes_1"] and label not in texts["axes_2"]
+    assert [t.text for t in root.iter(f"{svg}text")].count(label) == 1
