@@ -3,7 +3,7 @@ Design review of the mixer block
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P17). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P18). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -479,3 +479,24 @@ The runs named in the rows are these.
        each of CI's 40 samples under 3 mA.
      - `make mc400` (2026-12-23 16:22 to 17:22); rows yield and idc_samples in CI;
        tests/test_montecarlo.py.
+   * - P18
+     - A random mutation draw over the peak and p1db post scripts left mutants alive. The
+       tolerance on a grid point's V_b tightened from 0.1 mV to 10 uV and A_R_V changed from
+       2 mV to 0.2 mV each passed the whole suite. The peak figure's y label moved to another
+       panel and two messages of the p1db post script naming the wrong step passed the
+       modules' own tests.
+     - low
+     - A case for each. The code as it stands names the right step in every message, so no
+       product line changed. Because the issue does not give the two message mutants, a mutant
+       was applied to each message that names a step: the first step's gain, the last step's
+       gain and A_R (the crossing that pickmixbias.model.linearity gives the p1db post script),
+       the reference step's A_R, and the two times of a step that ends elsewhere (swapped).
+       The V_b case pins the 0.1 mV limit from both sides, with the 1 % limit on A_L of the same
+       check beside it.
+     - tests/test_peak.py: test_a_point_off_its_v_b_or_a_l_fails_the_run (V_b 0.09 mV off runs,
+       0.11 mV fails, either sign), test_the_deck_drives_the_amplitudes_of_the_model_side,
+       test_the_y_label_sits_on_the_first_panel_only. tests/test_p1db.py:
+       test_a_curve_message_names_its_own_step, test_a_reference_off_2_mv_fails,
+       test_a_step_that_ends_elsewhere_fails. Ten mutants on scratch copies (A_R also in the
+       deck, the label on the second and on the last panel) each failed its case (2026-12-23
+       23:38 to 23:40), and each passed both files' earlier tests (23:35 to 23:37).
