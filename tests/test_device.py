@@ -263,3 +263,93 @@ def test_a_stack_needs_a_count_of_at_least_one_a_device(devices: int, counts: li
     fixture = fitfile.load(ROOT / "tests" / "cases" / "model_fixture.toml").gp
     with pytest.raises(device.ModelError, match="a stack needs"):
         device.stack([fixture] * devices, counts)
+
+
+# ---- the free collector: transport, epi and node solve ------------------------------------
+
+@pytest.mark.parametrize("u, w", [(0.7, 0.8), (0.9, 0.3), (0.95, 0.05), (0.85, -0.02)])
+def test_intrinsic_partials_match_finite_differences(gp: GpParams, u: float, w: float) -> None:
+    d = 1e-6
+    k = device.intrinsic(gp, np.array([u]), np.array([w]))
+    for wrt, (lo, hi) in (("u", ((u - d, w), (u + d, w))), ("w", ((u, w - d), (u, w + d)))):
+        a = device.intrinsic(gp, np.array([lo[0]]), np.array([lo[1]]))
+        b = device.intrinsic(gp, np.array([hi[0]]), np.array([hi[1]]))
+        for value in ("i_t", "i_be", "i_bc", "q_be", "q_bc"):
+            numeric = (getattr(b, value) - getattr(a, value)) / (2 * d)
+            name = f"{value}_{wrt}"
+            if value in ("i_be",) and wrt == "w":
+                assert numeric == pytest.approx(0.0, abs=1e-12)
+                continue
+            if value == "i_bc" and wrt == "w":
+                analytic = -k.i_bc_u
+            else:
+                analytic = getattr(k, name)
+            assert analytic == pytest.approx(numeric, rel=1e-5, abs=1e-15), name
+
+
+@pytest.mark.parametrize("v_rci, v_bci, v_bcx", [(0.1, 0.5, 0.4), (0.02, 0.85, 0.83), (-0.05, 0.9, 0.95)])
+def test_epi_partials_match_finite_differences(gp: GpParams, v_rci: float, v_bci: float, v_bcx: float) -> None:
+    d = 1e-7
+    e = device.epi(gp, np.array([v_rci]), np.array([v_bci]), np.array([v_bcx]))
+    for name, shift in (("i_r", (d, 0, 0)), ("i_i", (0, d, 0)), ("i_x", (0, 0, d))):
+        hi = device.epi(gp, *(np.array([v + s]) for v, s in zip((v_rci, v_bci, v_bcx), shift))).i
+        lo = device.epi(gp, *(np.array([v - s]) for v, s in zip((v_rci, v_bci, v_bcx), shift))).i
+        assert getattr(e, name) == pytest.approx((hi - lo) / (2 * d), rel=1e-5, abs=1e-9), name
+
+
+def test_epi_without_injection_is_a_resistor_that_saturates_in_velocity(gp: GpParams) -> None:
+    # GAMM = 0: Kull's ohmic current v / RCI, cut by 1 / sqrt(1 + (RCI i / (VO D))^2) with
+    # D = 1 + sqrt(v^2 + 0.01) / (2 VO HRCF); by hand at 0.1 V over 6.5 Ohm, VO 0.8 V, HRCF 1000
+    flat = dataclasses.replace(gp, gamm=0.0)
+    i = float(device.epi(flat, np.array([0.1]), np.array([0.3]), np.array([0.2])).i[0])
+    ohmic = 0.1 / 6.5
+    d = 1 + math.sqrt(0.1 ** 2 + 0.01) / (2 * 0.8 * 1000)
+    assert i == pytest.approx(ohmic / math.sqrt(1 + (6.5 * ohmic / (0.8 * d)) ** 2), rel=1e-12)
+    # the injected carriers lower the epi's resistance when its inner end is forward-biased
+    modulated = float(device.epi(gp, np.array([0.1]), np.array([0.95]), np.array([0.85])).i[0])
+    assert modulated > 1.5 * float(device.epi(gp, np.array([0.1]), np.array([0.3]), np.array([0.2])).i[0])
+
+
+def test_a_static_point_meets_every_node_equation(gp: GpParams) -> None:
+    v_be, v_ce = np.array([0.8, 0.95, 0.95]), np.array([0.8, 0.8, 0.08])
+    n = device.static_point(gp, v_be, v_ce)
+    i_b = n.k.i_be + n.k.i_bc
+    i_c = n.k.i_t - n.k.i_bc
+    assert n.e.i == pytest.approx(i_c, rel=1e-9)
+    assert v_be == pytest.approx(n.u + gp.re_ohm * (i_b + i_c) + gp.rb_ohm * i_b, abs=1e-9)
+    assert v_ce == pytest.approx(n.x + gp.re_ohm * (i_b + i_c) + gp.rc_ohm * n.e.i, abs=1e-9)
+    # saturated at 80 mV: less collector current than at 0.8 V, and more base current
+    ic, ib = device.static_currents(gp, v_be, v_ce)
+    assert ic[2] < 0.7 * ic[1] and ib[2] > ib[1]
+
+
+def test_without_lo_there_is_no_conversion(gp: GpParams) -> None:
+    # a time-invariant device can't move the RF to the IF
+    solution = device.lo_periodic(gp, 0.7, 0.0, F_LO)
+    converted = device.conversion(solution, 26e9)
+    assert abs(converted.i_if[()]) < 1e-12
+    assert abs(device.conversion(device.lo_periodic(gp, 0.7, 0.3, F_LO), 26e9).i_if[()]) > 1e-3
+
+
+def test_the_if_voltage_is_the_load_across_the_if_current(gp: GpParams) -> None:
+    r, c = 317.0, 300e-15
+    solution = device.lo_periodic(gp, np.array([0.56]), 0.3, F_LO, load=device.CollectorLoad(r, c, 1.08))
+    converted = device.conversion(solution, 26e9)
+    z = r / (1 + 2j * math.pi * 5e9 * r * c)
+    assert converted.v_if[0] == pytest.approx(-z * converted.i_if[0], rel=1e-12)
+
+
+def test_a_collector_junction_follows_the_level() -> None:
+    load = device.CollectorLoad(300.0, 100e-15, 1.08, (20e-15, 0.5, 0.3, 0.5))
+    low, high = load.capacitance_f(np.array([0.2, 0.9]))
+    assert low == pytest.approx(100e-15 + 20e-15 / (1 + 0.2 / 0.5) ** 0.3, rel=1e-12)
+    assert high < low
+
+
+def test_a_split_gives_back_each_part(gp: GpParams) -> None:
+    solution = device.lo_periodic(gp, np.array([0.5, 0.55, 0.6]), 0.3, F_LO,
+                                  load=device.CollectorLoad(np.array([300.0, 300.0, 320.0]), 300e-15, 1.08))
+    first, second = device.split_points(solution, [1, 2])
+    assert first.vce_v.shape == (1,) and second.v_c_v.shape == (2, device.STEPS_PER_PERIOD)
+    assert second.load.r_ohm[1] == 320.0 and second.linear.g_b_u.shape == (2, device.STEPS_PER_PERIOD)
+    assert np.array_equal(np.concatenate([first.i_dc_a, second.i_dc_a]), solution.i_dc_a)

@@ -408,3 +408,20 @@ def test_waveform_error_of_the_clipped_cosine_itself_is_nil() -> None:
     # the B-C charge current taken in the wrong sense leaves twice it in the waveform
     wrong = dataclasses.replace(point, ic_a=2 * point.ic_a - fit.transport_current(gp, point))
     assert fit.waveform_error(ModelParams(gp, shape), wrong, 1.5) > 0.02
+
+
+def test_the_card_epi_at_tnom_is_the_card_and_moves_by_vbic_laws() -> None:
+    # at TNOM (27 C) every factor is 1; at 85 C RCX and RCI scale by (T/TNOM)^XRC, VO by ^XVO,
+    # GAMM by ^XIS and exp(-EA (1 - T/TNOM) / V_T)
+    card = kit.hbt_card(1, "typ", 27.0)
+    at_27 = kit.hbt_epi(1, "typ", 27.0)
+    assert (at_27.rcx_ohm, at_27.rci_ohm, at_27.gamm, at_27.vo_v) == pytest.approx(
+        (card["rcx"], card["rci"], card["gamm"], card["vo"]), rel=1e-12)
+    hot = kit.hbt_epi(1, "typ", 85.0)
+    ratio = (85.0 + 273.15) / (27.0 + 273.15)
+    vt = 1.380649e-23 * (85.0 + 273.15) / 1.602176634e-19
+    assert hot.rci_ohm == pytest.approx(card["rci"] * ratio ** card["xrc"], rel=1e-9)
+    assert hot.vo_v == pytest.approx(card["vo"] * ratio ** card["xvo"], rel=1e-9)
+    assert hot.gamm == pytest.approx(card["gamm"] * ratio ** card["xis"] * math.exp(-card["ea"] * (1 - ratio) / vt), rel=1e-9)
+    # the injection grows with temperature by orders of magnitude, the resistances by a few per cent
+    assert hot.gamm > 100 * at_27.gamm and 1.0 < hot.rci_ohm / at_27.rci_ohm < 1.1

@@ -27,8 +27,6 @@ REFERENCE = lc.set_path("typ", 27.0)
 
 GC_TOLERANCE_DB = 1.0
 PEAK_TOLERANCE_V = 10e-3
-EDGE_MISS = ("miss:model_headroom_edge: past the headroom edge the model's G_c keeps rising "
-             "where the lone core's collapses in ngspice")
 
 
 # ==============================================================================
@@ -477,18 +475,7 @@ def against_model():
     return compare
 
 
-# Sets at which the model misses today
-GAIN_FAILS = {"typ-m40c", "bcs-m40c", "wcs-m40c", "typ-27c", "bcs-27c", "wcs-27c", "typ-85c", "bcs-85c", "wcs-85c"}
-PEAK_FAILS = {"typ-m40c", "bcs-m40c", "wcs-m40c", "typ-27c", "bcs-27c", "wcs-27c", "typ-85c", "bcs-85c", "wcs-85c"}
-
-
-def model_cases(fails: set[str]) -> list:
-    return [pytest.param(corner, temp_c, id=set_id,
-                         marks=[pytest.mark.xfail(strict=True, reason=EDGE_MISS)] if set_id in fails else [])
-            for (corner, temp_c), set_id in zip(SETS, SET_IDS)]
-
-
-@pytest.mark.parametrize("corner, temp_c", model_cases(GAIN_FAILS))
+@pytest.mark.parametrize("corner, temp_c", SETS, ids=SET_IDS)
 def test_model_gain_within_1_db_at_every_point(corner: str, temp_c: float, against_model) -> None:
     core, gc_model, errors = against_model(corner, temp_c)
     v, gc_spice = core.columns["v_b_v"], core.columns["gc_db"]
@@ -499,7 +486,7 @@ def test_model_gain_within_1_db_at_every_point(corner: str, temp_c: float, again
     assert not misses, f"{len(misses)} of {v.size} points miss by more than {GC_TOLERANCE_DB} dB:\n" + "\n".join(misses)
 
 
-@pytest.mark.parametrize("corner, temp_c", model_cases(PEAK_FAILS))
+@pytest.mark.parametrize("corner, temp_c", SETS, ids=SET_IDS)
 def test_model_peak_v_b_within_10_mv(corner: str, temp_c: float, against_model) -> None:
     core, gc_model, errors = against_model(corner, temp_c)
     assert not errors, f"no model G_c at {len(errors)} points:\n" + "\n".join(errors)

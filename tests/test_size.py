@@ -6,6 +6,7 @@
 from __future__ import annotations
 
 import dataclasses
+import re
 from pathlib import Path
 
 import numpy as np
@@ -238,7 +239,7 @@ def test_a_missing_fit_fails_naming_it(tmp_path: Path, monkeypatch: pytest.Monke
 @pytest.mark.parametrize("mangle, message", [
     (lambda t: t.replace("margin_worst     = 0.05", "margin_worst     = 1.05"), "margin_worst must lie in"),
     (lambda t: t.replace("units = 1\n", "units = 1.5\n", 1), "must be a whole number"),
-    (lambda t: t.replace("wcs_85c  = 0.318\n", ""), "lacks"),
+    (lambda t: re.sub(r"^wcs_85c\s*=.*\n", "", t, flags=re.M), "lacks"),
     (lambda t: t.replace('excess_source = "', 'excess_source = "" # "'), "excess_source must name"),
     (lambda t: t + "[extra]\nx = 1\n", "unknown sections"),
     (lambda t: t.replace("db = 0.169", "db = -0.1"), "wiring's share must be >= 0"),

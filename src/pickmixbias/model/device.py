@@ -22,7 +22,7 @@ EXP_LIMIT = 100.0
 # step on its level shortens.
 STEPS_PER_PERIOD = 64
 PERIODS_MAX = 40
-PERIODIC_TOLERANCE_V = 1e-7
+PERIODIC_TOLERANCE_V = 1e-6
 STEP_LIMIT_V = 0.05       # largest Newton step of a node voltage
 LEVEL_FLOOR_V = 1e-3      # the start's collector level stays above this
 LEVEL_SAMPLES = 16        # LO samples of the start's quasi-static DC current
@@ -748,8 +748,12 @@ def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PE
     record = {name: np.empty((count, steps)) for name in ("u", "w", "x", "v_c", "i_c")}
     last = None
     decay = np.zeros(count)
+    before = None
     for period in range(1, PERIODS_MAX + 1):
         start = (u, w, x, v_c)
+        kept = (u, w, x, v_c, u_old, w_old, x_old, v_c_old, q_b, q_b_old, q_c, q_c_old)
+        if period > 1:
+            before = {name: record[name].copy() for name in ("u", "w", "x")}
         for n in range(1, steps + 1):
             history_b = (-2.0 * q_b + 0.5 * q_b_old) / h
             history_c = (-2.0 * q_c + 0.5 * q_c_old) / h
@@ -759,7 +763,13 @@ def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PE
                 # load node, BDF2: C (1.5 v + history) / h = (vdd - v) / R - I
                 series = 1.0 / (1.0 / r + rate * c)
                 source = (load.vdd_v / r - c * (-2.0 * v_c + 0.5 * v_c_old) / h) * series
-            guess = (2.0 * u - u_old, 2.0 * w - w_old, 2.0 * x - x_old)
+            if before is None:
+                guess = (2.0 * u - u_old, 2.0 * w - w_old, 2.0 * x - x_old)
+            else:
+                # the last period's path, moved to where this one stands
+                m, back = n % steps, (n - 1) % steps
+                guess = tuple(before[name][:, m] + now - before[name][:, back]
+                              for name, now in (("u", u), ("w", w), ("x", x)))
             nodes = _solve_nodes(p, drive[:, n % steps], source, series, guess, rate, history_b, history_c)
             u_old, w_old, x_old = u, w, x
             u, w, x = nodes.u, nodes.w, nodes.x
@@ -776,15 +786,20 @@ def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PE
         if load is not None:
             # The load node's slow mode: each period multiplies its error by a, about e^(-Tp / R C) in
             # the forward region and near zero in saturation. a comes from the last two periods
-            # where they differ by more than noise, else from the period before.
+            # where they differ by more than noise, else from the period before. The whole state is
+            # carried along the mode, so that no node starts the next period out of step.
             begun, ended = start[3], v_c
             if last is not None:
                 moved = begun - last[0]
                 known = np.abs(moved) > SLOW_MODE_NOISE_V
                 estimate = 1.0 + ((ended - begun) - (last[1] - last[0])) / np.where(known, moved, 1.0)
                 decay = np.where(known, np.clip(estimate, 0.0, SLOW_MODE_DECAY_MAX), decay)
-                shift = np.clip((ended - decay * begun) / (1.0 - decay) - ended, -STEP_LIMIT_V, STEP_LIMIT_V)
-                v_c, v_c_old = v_c + shift, v_c_old + shift
+                factor = decay / (1.0 - decay)
+                step = np.abs(ended - begun) * factor
+                factor = np.where(step > STEP_LIMIT_V, STEP_LIMIT_V / np.maximum(step, 1e-300) * factor, factor)
+                now = (u, w, x, v_c, u_old, w_old, x_old, v_c_old, q_b, q_b_old, q_c, q_c_old)
+                (u, w, x, v_c, u_old, w_old, x_old, v_c_old, q_b, q_b_old, q_c, q_c_old) = (
+                    a + factor * (a - b) for a, b in zip(now, kept))
             last = (begun, ended)
             c = load.capacitance_f(record["v_c"].mean(axis=1))
     else:

@@ -244,10 +244,13 @@ def scans(stack: Stack, idc_cap_a: float = bias.IDC_CAP_A) -> list[Scan]:
             for f in stack.fits]
     coarse = [np.linspace(lo - a_l, hi, CAP_POINTS) for lo, hi in ends]
     dc = lambda grids, index: stack.refined(grids, index)[1]  # noqa: E731
-    caps = crossings(dc, coarse, dc(coarse, every), [idc_cap_a] * len(every))
+    gmc_coarse, dc_coarse = stack.refined(coarse, every)
+    caps = crossings(dc, coarse, dc_coarse, [idc_cap_a] * len(every))
 
-    # on its IF load a core saturates under the cap; its grid then runs to the coarse scan's end
-    caps = [hi if v_cap is None else v_cap for v_cap, (_, hi) in zip(caps, ends)]
+    # On its IF load a core saturates under the cap, and past the gain's peak no first upward crossing
+    # of a target can lie: such a grid ends one coarse step past the peak.
+    past_peak = [grid[min(int(np.argmax(g)) + 1, grid.size - 1)] for grid, g in zip(coarse, gmc_coarse)]
+    caps = [top if v_cap is None else min(v_cap, top) for v_cap, top in zip(caps, past_peak)]
     grids = [np.linspace(lo - a_l, v_cap, SCAN_POINTS) for (lo, _), v_cap in zip(ends, caps)]
     gmc, idc = stack.refined(grids, every)
     return [Scan(g, m, i) for g, m, i in zip(grids, gmc, idc)]
