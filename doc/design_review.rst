@@ -3,7 +3,7 @@ Design review of the mixer block
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P18). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P21). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -189,37 +189,41 @@ The runs named in the rows are these.
      - The peak grid runs past the core's saturation knee, so the model's peak sits at the
        grid's end and ngspice's does not.
      - high
-     - The model's collector now sits at the IF load's DC level, vdd less the LO-on DC current
-       through R_IF (mixer.collector_level), and G_c is taken there. That does not bring the
-       collapse past the edge: against the lone core in ngspice (typ, 27 C, A_L = 0.3 V) the
-       model's G_c is +0.49 dB at V_b = 0.62 V (2.31 mA), but +3.3 dB at 0.63 V and +6.6 dB
-       at 0.64 V, nearly all of it gm_c, because ngspice's collector swings about 0.1 V at the
-       LO over the card's collector resistance and quasi-saturation, which the model holds at
-       DC. Listed as miss:model_headroom_edge. The peak bench ends its grid at 50 mV past the
-       edge, and there peak_error reads 0.89 to 1.93 dB over every corner and temperature (row
-       2 dB), with the model's peak at the grid's end in every run (docs/study.md, section 2).
-     - tests/test_if_load_ngspice.py: test_gc_past_the_headroom_edge_against_the_lone_core
-       (0.62 V passes within 1 dB; 0.63 and 0.64 V are xfail, miss:model_headroom_edge). The
-       peak bench's rows peak_error and peak_error_temp on the extracted block; one grid point
-       against a conv-style run at the same forced V_b within 0.2 dB (tests/test_peak_bench.py:
-       7.617 against 7.632 dB).
-       tests/test_if_load.py: the collector level against vdd - I_DC R_IF.
+     - The model's collector is now three nodes (the fit's RC, the card's epi with Kull's
+       quasi-saturation, the GP reverse transport and BR) and drives the IF load's node, solved
+       with the base in the periodic solution; gm_c and G_c come from the conversion matrix of
+       that solution over 17 frequencies (docs/derivations.md, sections 2 and 4). With the
+       collector held at its DC level through the LO period, the earlier model stood +3.3 dB
+       over the lone core at V_b = 0.63 V and +6.6 dB at 0.64 V (typ, 27 C) and its peak sat at
+       the grid's end in every peak run. Now it stays within 0.67 dB of the lone core at every
+       point of the nine stored sets, from 10 dB under the peak to 80 mV past the edge, with each
+       peak within 0.9 mV of ngspice's, and within 0.30 dB of the extracted block's peak at every
+       corner and temperature, each peak inside the grid and within 3.7 mV (docs/study.md,
+       sections 1.5 and 2). miss:model_headroom_edge is dropped.
+     - tests/test_lone_core_set.py (the stored set of `make lone-core-set`, 404 ngspice runs):
+       test_model_gain_within_1_db_at_every_point and test_model_peak_v_b_within_10_mv at each
+       of the nine sets. tests/test_if_load_ngspice.py: test_gain_past_the_headroom_edge at
+       0.62, 0.63 and 0.64 V. The peak bench's rows on the extracted block (`signoff sim ...
+       peak` of 2026-12-24 00:04 to 00:13). tests/test_if_load.py: the collector's mean
+       against vdd - I_DC R_IF, and its LO swing against the load's impedance.
    * - R15
      - A peak grid from cut-off breaks the budget.
      - medium
-     - The peak bench runs a fixed grid of 10 points that the model sets, from 10 dB under the
-       model's G_c at the grid's end to the lower of 3 mA and 50 mV past the headroom edge,
-       each point 26 ns, in one ngspice run a corner: 12 runs in CI (4 corners at their own
-       temperature, and at -40 and 85 C), about 110 s of CPU each, 22 CPU-minutes.
+     - The peak bench runs a fixed grid of 12 points from 100 mV under the model's headroom edge
+       to the lower of 50 mV past it and 3 mA, each point 26 ns, in one ngspice run a corner.
+       The grid comes from the collector's level and swing, not from the model's G_c, so that
+       it does not move with the gain under test (fourth review). 12 runs in CI (4 corners at
+       their own temperature, and at -40 and 85 C), about 130 s of CPU each.
      - One extracted point timed alone: 10.8 s of CPU for 26 ns (2026-12-23 11:56). The R8 row.
-       tests/test_peak.py: test_the_grid_spans_ten_db_to_past_the_edge,
+       tests/test_peak.py: test_the_grid_spans_the_headroom_edge,
        test_a_grid_of_other_than_8_to_12_points_fails.
    * - R16
      - The sizing's margin was applied to the model, not to the bench.
      - medium
      - `pickmixbias size` raises each fit's target by the refined model's measured excess over
-       the extracted conv at equal DC current, 0.22 to 0.32 dB over the nine fits (CI of
-       45f6517), and by the gm_c that the wiring estimate takes off the extracted block,
+       the extracted conv at equal DC current, 0.11 to 0.18 dB over the nine fits with the
+       collector node (`python3 -m pickmixbias.sizing.excess` on the conv run of 2026-12-23
+       23:54; 0.22 to 0.32 dB for the earlier model), and by the gm_c that the wiring estimate takes off the extracted block,
        0.169 dB at wcs and 85 C (pex:npn_wires). Both are recorded with their runs in
        designs/mixer.size.toml and in the first lines of designs/mixer.toml. The first sizing,
        without the wiring's share, read 10.56 mS on the extracted block at wcs and 85 C but
@@ -227,6 +231,7 @@ The runs named in the rows are these.
      - tests/test_npn_wiring.py: test_wiring_gm_c_and_mirror (schematic, wcs, 85 C, high-end
        wiring: 10.57 mS, run of 2026-12-23 10:03). Extracted conv at wcs and 85 C: 10.76 mS
        (``signoff sim`` of 10:04). tests/test_size.py: test_targets_in_the_bench_and_the_model.
+       tests/test_excess.py: the excess against two runs 1 % apart, garbled runs and inputs.
    * - R17
      - The tool's only IP1dB is the paper's fixed-V_b figure, about 1.7 times the block's.
      - medium
@@ -500,3 +505,42 @@ The runs named in the rows are these.
        test_a_step_that_ends_elsewhere_fails. Ten mutants on scratch copies (A_R also in the
        deck, the label on the second and on the last panel) each failed its case (2026-12-23
        23:38 to 23:40), and each passed both files' earlier tests (23:35 to 23:37).
+   * - P19
+     - The model with the collector node is far slower than the aim of the whole sizing and a
+       100 x 100 map each under a second on one core. The first sizing on it took 23 s: the load's
+       node relaxes over R_IF C, about two LO periods, and near the headroom edge the periodic
+       solution needed up to 38 periods, with 4.8 Newton solves a step.
+     - low
+     - Three attempts, each timed by the sizing on one core: the last period's path, moved to
+       where the period stands, as each step's start (16 s, about 2.7 solves a step); the
+       load's slow mode estimated a point and the whole state carried along it, not the load's
+       node alone (10 s, 9 to 16 periods); a periodic tolerance of 1 uV, which moved the largest
+       error over the lone core set by under 1e-3 dB, and scans that end one coarse step past the gain's peak.
+       Best: 9.7 s for the sizing and 7.3 s for the map (make bench-size, make bench-model,
+       2026-12-24 00:14). 32 steps a period did not settle near the edge. Listed as
+       miss:model_speed.
+     - make bench-size and make bench-model (benchmarks, not tests).
+   * - P20
+     - ngspice's op-variable probe @q[ic] of a VBIC device is its static collector current: it
+       leaves out the charge currents, so in saturation it reads up to 0.5 mA more DC than R_IF
+       carries (3.41 against 2.92 mA at V_b = 0.70 V, lone core, typ, 27 C), and its IF current
+       over the IF voltage is not the load's impedance.
+     - low
+     - The lone core set takes its DC current from the supply and G_c from the collector's
+       voltage. The conv bench's gm_c reads those probes at the operating point, where the
+       static and terminal currents agree within a few per cent, so the model's gm_c is the
+       intrinsic collector's static current at f_IF too, and its G_c the collector's own IF
+       voltage (docs/study.md, section 1.5).
+     - A terminal probe (a 0 V source in series with the collectors) against @q[ic] in exploratory
+       runs of 2026-12-23 at V_b = 0.62, 0.66 and 0.70 V; tests/test_if_load_ngspice.py.
+   * - P21
+     - The sizing scanned each fit with its collector held at the fit's V_CE and took the
+       figures at the settled V_b on the IF load. With the collector node, the load's LO swing
+       and RC take 2.2 % off gm_c at the settled V_b (10.27 against 10.5 mS on the test
+       fixture), so a block sized so would miss its target.
+     - medium
+     - The scans solve each fit on its own IF load (sizing.Stack with the loads), the same
+       model as the figures. The DC current on the load saturates under 3 mA, so a scan that
+       never reaches the cap ends one coarse step past the gain's peak.
+     - tests/test_size.py: test_the_v_b_invariant_holds_at_every_fit (the figure at the
+       settled V_b within 1e-5 of the target).

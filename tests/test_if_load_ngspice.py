@@ -36,7 +36,6 @@ Z_TOLERANCE = 0.02
 GC_TOLERANCE_DB = 1.0
 SETTLE_S = 3e-9       # the collector's R_IF x C is about 0.12 ns; self-heating is off
 DRIFT_LIMIT = 0.005   # DC current between the last two windows, as conv holds it
-EDGE_MISS = "miss:model_headroom_edge: the model's collector holds its DC level through the LO cycle"
 
 
 @pytest.fixture(scope="module")
@@ -182,11 +181,7 @@ def edge_runs(tmp_path_factory: pytest.TempPathFactory, cell, fit: ModelParams) 
     return {v: measured(base / f"vb{v}") for v in EDGE_V_B}
 
 
-@pytest.mark.parametrize("v_b", [
-    0.62,
-    pytest.param(0.63, marks=pytest.mark.xfail(strict=True, reason=EDGE_MISS)),
-    pytest.param(0.64, marks=pytest.mark.xfail(strict=True, reason=EDGE_MISS)),
-])
+@pytest.mark.parametrize("v_b", EDGE_V_B)
 def test_gain_past_the_headroom_edge(edge_runs: dict[float, dict[str, float]], cell, fit: ModelParams,
                                      v_b: float) -> None:
     spice = edge_runs[v_b]

@@ -14,9 +14,12 @@ Eqs. 1 to 4 are used as printed, with V_T = kT/q at the device temperature:
     q1s  = 1 / (1 - V_be/VAR - V_bc/VAF)                           (3)
     q2s  = Is/IKF (e^(V_be/NF V_T) - 1) + Is/IKR (e^(V_bc/NR V_T) - 1)   (4)
 
-The collector is held V_CE above the internal emitter (V_bc = V_be - V_CE), which is the fit's own condition and the paper's collector short at the LO (Gamma_L = -1 in Eq. 17).
-The emitter's own rise, at most RE times the emitter current (a few mV), is left out of V_bc. It moves q1s by less than 1e-3 at VAF above 100 V.
-The base current is the forward ideal term Is/BF (e^(V_be/NF V_T) - 1) of the Fig. 1b circuit.
+The paper's Eq. 1 is the forward part of the transport current. The model carries the reverse part too, so that the device saturates when its collector falls under its base:
+
+    i_t  = Is / NqB [(e^(V_be / NF V_T) - 1) - (e^(V_bc / NR V_T) - 1)]
+
+with V_bc = V_be - V_ce at the internal nodes. The base current is the forward ideal term Is/BF (e^(V_be/NF V_T) - 1) of the Fig. 1b circuit plus the B-C junction's Is/BR (e^(V_bc/NR V_T) - 1), which flows from the internal base to the internal collector.
+The paper holds the collector at the LO as a short (Gamma_L = -1 in Eq. 17), which is right while the device is far from saturation. The block's collector is not a short: at 21 GHz its IF load (C_LO in parallel with R_IF) is about 25 Ohm, and the LO current's fundamental of several mA swings it by about 0.1 V. Near the headroom edge that swing and the drop in the collector's own resistance put the internal B-C junction into forward bias at the LO peak, and ngspice's G_c collapses there (measured, docs/study.md, section 1.5). The model's collector therefore has three nodes (section 2).
 
 The model integrates charges, not capacitances, so that the periodic solution conserves charge:
 
@@ -29,17 +32,28 @@ The depletion terms of Eqs. 5 and 6 diverge at V = VJ, which the LO peak can pas
 
 ## 2. Device: the external drive and the LO period (Eq. 8, Fig. 1b)
 
-V_be' at the pins reaches the junction through RB and RE (Fig. 1b). At every instant
+V_be' at the pins reaches the junction through RB and RE (Fig. 1b), and the external collector reaches the intrinsic device through RC (the card's RCX) and the epi under the emitter (the card's RCI with Kull's quasi-saturation, as VBIC writes it). The unknowns at each instant are the internal V_be, the internal V_ce and V_cx, the extrinsic collector's node between RC and the epi, all from the internal emitter:
 
-    V_be' = V_be + RE (ic + ib + dQ_be/dt) + RB (ib + dQ_be/dt + dQ_bc/dt)
+    V_be' = V_be + RE (i_B + i_C) + RB i_B
+    I_epi = i_C                                   (KCL at the internal collector)
+    V_C   = V_cx + RE (i_B + i_C) + RC I_epi
 
-The emitter node has no capacitance of its own, so V_be is the only state. The right-hand side rises with V_be, so the equation has one root, found by Newton's method inside a bracket, with bisection where a step leaves it.
-At DC the charge terms vanish; this gives I_o(V_b) = I_bm and its inverse (`device.dc_current`, `device.external_for_current`).
+where i_B = i_be + i_bc + dQ_be/dt + dQ_bc/dt and i_C = i_t - i_bc - dQ_bc/dt. The epi carries
 
-Under LO drive (Eq. 8 with A_R = 0) the charge derivatives are taken by BDF2 with 64 steps a period. The run starts from the DC state at the LO peak and goes on until V_be at the start of a period moves less than 0.1 uV over one period, at most 12 periods.
+    I_ohm = (V_cx - V_ce + V_T (K_i - K_x - ln((K_i + 1) / (K_x + 1)))) / RCI,    K = sqrt(1 + GAMM e^(V_bc / V_T))
+    I_epi = I_ohm / sqrt(1 + (RCI I_ohm / (VO D))^2),    D = 1 + sqrt((V_cx - V_ce)^2 + 0.01) / (2 VO HRCF)
+
+with K_i at the internal B-C voltage and K_x at the extrinsic one. The carriers that a forward-biased B-C junction injects lower the epi's resistance (GAMM), and the drift velocity saturates (VO, HRCF). RC and BR are fitted; RCI, GAMM, VO and HRCF are the card's at the fit's temperature by VBIC's own temperature laws, because the runs do not separate RCI from RC (the fit file says which).
+The external collector is either held at a voltage (the fit's own condition, used by the fitter and the lone-device comparisons) or drives the IF load: R_IF to vdd in parallel with C_LO, the bench's 20 fF, the wiring and the core's collector-substrate junction at the collector's level. The collector-base junction is the device's own Q_bc and is not counted again in the load.
+
+At each step the three node equations (with the load's node eliminated through its own BDF2 relation) are solved by Newton's method with every step held to 50 mV. A static solve (the charge terms left out) gives the DC operating point at forced terminal voltages (`device.static_point`), which the fitter uses for its output sweeps.
+At DC with the collector held, the forward-active curve I_o(V_b) = I_bm and its inverse keep the single-node form of section 1 (`device.dc_current`, `device.external_for_current`).
+
+Under LO drive (Eq. 8 with A_R = 0) the charge derivatives are taken by BDF2 with 64 steps a period. The run starts from the DC state at the LO peak and goes on until no node moves more than 1 uV over one period, at most 40 periods.
+The load's node relaxes over R_IF C, about two LO periods, and its error shrinks by a factor a each period (about e^(-Tp / R_IF C) in the forward region, near zero in saturation). a is estimated a point from the last two periods, and the whole state is moved along that mode by a / (1 - a) of the last period's change, so that the periods needed fall from over 30 to 9 to 16.
 A solution that does not settle, or a Newton solve that does not converge in 80 iterations, is an error, never a figure.
-The refinement from 64 to 256 steps a period moves the LO-on DC current by 0.058 %, I_pk by 0.12 % and the refined gm_c by 0.027 % (fixture, A_L = 0.3 V, V_b = 0.56 V; `test_steps_per_period_converge` bounds them at 0.2, 0.3 and 0.1 %).
-I_pk is the largest collector current over the period, refined by a parabola through the three highest samples.
+The refinement from 64 to 256 steps a period moves the LO-on DC current, I_pk and the refined gm_c by under 0.2, 0.3 and 0.1 % (`test_steps_per_period_converge`).
+I_pk is the largest transport current over the period, refined by a parabola through the three highest samples. The LO-on DC current is the mean of the current into the external collector, which R_IF carries.
 
 On an exponential device (no resistance, charge, high injection or Early effect) the periodic solution is known in closed form, with x = A_L / (NF V_T) and I0, I1 the modified Bessel functions:
 
@@ -75,15 +89,14 @@ For a collector current that never goes negative, |C1| <= 2 C0, because |integra
 Above V_tt the paper's waveform never cuts off, and C1k / A_L tends to the DC slope as A_L tends to 0, so the paper's model predicts conversion without an LO (`test_r1_paper_gmc_keeps_converting_without_lo`).
 
 The tool's default, labelled "refined", is the small-signal mixing of the RF by the periodic solution of section 2.
-An RF tone A_R cos(w_R t) at the pins moves the collector current by g(t) A_R cos(w_R t), where
-
-    g(t) = d ic / d V_be' = gm / (1 + RE (gm + gb) + RB gb)
-
-is taken along the periodic solution with the charges left out. With g(t) = g0 + g1 cos(w_L t) + ..., the product holds (g1/2) A_R cos((w_R - w_L) t), so
+The solution is linearised at each of its 64 samples: the partials of the base and internal collector currents, of both charges and of the epi's current in the three node voltages. Each partial is a periodic function of time, and its Fourier coefficients act on a small signal at the frequencies f_IF + n f_LO as a Toeplitz matrix (the conversion matrix). The charges' partials act with j omega of the row's frequency, and the load with its impedance there (conjugate at negative frequencies).
+With 17 frequencies (n from -8 to 8) and the RF at n = 1, one linear solve a point gives the IF at the external collector: its voltage V_if, so G_c = 20 log10 |V_if / A_R|, and the intrinsic collector's static current I_c(f_IF), so gm_c = |I_c(f_IF)| / A_R as the benches' device probes read it.
+The sidebands matter only past the headroom edge: on the typ fit at 27 C, 7 against 17 frequencies moved G_c by under 0.1 dB below the edge and by up to 1.5 dB 80 mV past it (exploratory runs of 2026-12-23 on the lone core with its IF load, V_b 0.50 to 0.71 V).
+With the collector held and the charges and resistances left out, the matrix reduces to the product of g(t) = d ic / d V_be' with the RF, and with g(t) = g0 + g1 cos(w_L t) + ... the IF is (g1/2) A_R, so
 
     gm_c = g1 / 2
 
-It tends to 0 with A_L (`test_r1_refined_gmc_vanishes_with_the_lo`) and matches the closed form of section 2 on an exponential device.
+which tends to 0 with A_L (`test_r1_refined_gmc_vanishes_with_the_lo`) and matches the closed form of section 2 on an exponential device. Without an LO the matrix moves nothing to the IF (`test_without_lo_there_is_no_conversion`), and V_if is the load's impedance across the IF current at the collector (`test_the_if_voltage_is_the_load_across_the_if_current`).
 
 ## 5. Linearity (Eqs. 23-33)
 
@@ -126,14 +139,14 @@ Both are printed by `pickmixbias vb` beside the reported V_b (`tests/test_bias.p
 The reported V_b is the numeric inverse of the refined model (module `bias`). The refined gm_c rises and then falls with V_b, so a target can have two roots or none.
 The scan runs 121 points from cut-off (V_b + A_L at the V_be' of 1 nA DC) to the V_b where the LO-on DC current reaches the specification's 3 mA. The first upward crossing of the target is solved by brentq inside its grid cell. A target the scan does not reach is an error naming the largest gm_c found and its V_b (exit status 2 from the command line).
 
-The table gives the inverse on the test fixture for gm_c = 10 mS (`pickmixbias vb tests/cases/model_fixture.toml --al A_L --gmc 10e-3`, run 2026-12-23). The fixture is not a fit, so these figures show the method, not the kit.
+The table gives the inverse on the test fixture for gm_c = 10 mS, the collector held at the fixture's V_CE (`bias.solve_vb` on the code of the model with the collector node, run 2026-12-24 00:05; `pickmixbias vb` gives the same V_b and refuses the points outside the fixture's stated range). The fixture is not a fit, so these figures show the method, not the kit.
 
 | A_L (mV) | V_b, refined (mV) | DC current, LO on (mA) | V_b, Eq. 34 printed (mV) | V_b, Eq. 34 derived (mV) |
 |---|---|---|---|---|
-| 100 | 716.9 | 0.395 | 682.9 | 734.2 |
-| 200 | 628.2 | 0.378 | 601.1 | 653.5 |
-| 300 | 536.6 | 0.386 | 511.6 | 564.2 |
-| 400 | 443.4 | 0.396 | 419.0 | 471.8 |
-| 500 | 349.1 | 0.407 | 324.8 | 377.7 |
+| 100 | 717.2 | 0.398 | 682.9 | 734.2 |
+| 200 | 628.7 | 0.383 | 601.1 | 653.5 |
+| 300 | 537.4 | 0.392 | 511.6 | 564.2 |
+| 400 | 444.5 | 0.404 | 419.0 | 471.8 |
+| 500 | 350.5 | 0.418 | 324.8 | 377.7 |
 
 V_b rises as A_L falls on this low branch (`test_vb_rises_as_lo_falls`). The design review's R2 cases are in the same file: a two-root target returns the low root, a target 1 % above the largest fails and 1 % below it is met, and a root past the 3 mA cap fails.

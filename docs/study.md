@@ -262,40 +262,41 @@ The lone core is the block's eight npn13G2 of Nx = 1 with selft = 0 and the fit'
 | wcs | 85 C | 485 to 645 | 33 | 42 | 582.6 | 5.94 | 564.2 | -4.55 |
 
 ngspice's G_c peaks 15 to 26 mV past the edge, and at the span's end, 55 to 65 mV further on, it has fallen by 10.5 to 12.9 dB.
-tests/test_lone_core_set.py holds the refined model (the corner's fit, the IF load of the lone core without wiring) to every point within 1 dB and its peak V_b within 10 mV of ngspice's. The model of commit efbc664 fails both at every corner and temperature (miss:model_headroom_edge), as the next table shows (the test module's model side, run 2026-12-23 23:40). Up to the edge it stays within 0.40 dB, but its G_c keeps rising past ngspice's peak and it finds no collector level from 40 to 46 mV past ngspice's peak on.
+tests/test_lone_core_set.py holds the refined model (the corner's fit, the IF load of the lone core without wiring) to every point within 1 dB and its peak V_b within 10 mV of ngspice's. The model with the collector node (docs/derivations.md, section 2) meets both at every corner and temperature, as the next table shows (the test module's model side on commit ae3b9b9, run 2026-12-24 00:06). Up to the edge it stays within 0.18 dB, and its largest error anywhere is 0.67 dB (wcs, 27 C, 53 mV past the edge). Each peak lies within 0.9 mV of ngspice's, the model's peak G_c within 0.32 dB. The model of commit efbc664, whose collector sat at its DC level through the LO period, kept rising past ngspice's peak: it missed by over 1 dB from 5 to 8 mV past that peak and found no collector level 40 to 46 mV past it.
 
-| Corner | Temperature | Error up to the edge, largest (dB) | Error at ngspice's highest point (dB) | First V_b over 1 dB (mV) | Model's highest point (mV) | First V_b without a collector level (mV) |
-|---|---|---|---|---|---|---|
-| typ | -40 C | 0.33 | +0.18 | 675 | 695 | 710 |
-| bcs | -40 C | 0.34 | +0.18 | 665 | 680 | 700 |
-| wcs | -40 C | 0.33 | +0.19 | 690 | 705 | 720 |
-| typ | 27 C | 0.35 | +0.49 | 625 | 645 | 660 |
-| bcs | 27 C | 0.38 | +0.54 | 615 | 630 | 650 |
-| wcs | 27 C | 0.35 | +0.42 | 635 | 655 | 670 |
-| typ | 85 C | 0.38 | +0.54 | 575 | 595 | 615 |
-| bcs | 85 C | 0.37 | +0.52 | 565 | 585 | 605 |
-| wcs | 85 C | 0.40 | +0.80 | 590 | 610 | 625 |
+| Corner | Temperature | Error up to the edge, largest (dB) | Error anywhere, largest (dB at mV) | Peak V_b, ngspice / model (mV) | Peak G_c, ngspice / model (dB) |
+|---|---|---|---|---|---|
+| typ | -40 C | 0.16 | +0.29 at 700 | 669.1 / 669.5 | 9.26 / 9.02 |
+| bcs | -40 C | 0.16 | -0.63 at 720 | 658.5 / 658.9 | 11.58 / 11.26 |
+| wcs | -40 C | 0.15 | +0.55 at 715 | 679.9 / 680.8 | 7.21 / 7.01 |
+| typ | 27 C | 0.16 | +0.47 at 650 | 618.1 / 618.3 | 8.58 / 8.44 |
+| bcs | 27 C | 0.18 | -0.58 at 670 | 607.8 / 608.0 | 10.74 / 10.56 |
+| wcs | 27 C | 0.15 | +0.67 at 660 | 629.0 / 629.4 | 6.62 / 6.50 |
+| typ | 85 C | 0.13 | +0.49 at 600 | 570.1 / 570.3 | 7.78 / 7.76 |
+| bcs | 85 C | 0.15 | -0.59 at 625 | 559.6 / 559.7 | 9.83 / 9.77 |
+| wcs | 85 C | 0.13 | +0.66 at 615 | 582.6 / 582.9 | 5.94 / 5.95 |
 
+One finding of the set shaped the model's figures. The devices' op-variable probe @q[ic] carries the static collector current only, so in saturation it reads up to 0.5 mA more DC than R_IF carries (3.41 against 2.92 mA at V_b = 0.70 V, typ, 27 C), and the set takes the DC current from the supply. The conv bench's gm_c reads those probes, so the model's gm_c is the intrinsic collector's static current at f_IF as well, and its G_c is the collector's own IF voltage.
 
 ## 2. Peak conversion gain against ngspice
-The peak bench (benches/peak.sp with pickmixbias.benches.peak) forces V_b at rfin, DC-coupled with the LO of 0.3 V and the RF of 2 mV, over a grid of 10 points that the model sets for each run. The grid starts where the refined model's G_c is 10 dB under its value at the grid's end, and ends at the lower of 3 mA of the model's DC current and 50 mV past the headroom edge, where the collector's low point (its DC level less the LO and IF swing) reaches V_b + A_L - 0.4 V. Each point runs 26 ns from its own operating point, so that the self-heating settles, and reads the last 1 ns. With V_b forced the bias loop rails, so iref is fed from a source with compliance. The model side takes the sizing's fit of the run's HBT corner and temperature, with the block's whole IF load at the run's RES and CAP corners. peak_error takes the size of the refined model's peak less ngspice's, and the paper's error is printed beside it.
-The next table gives the runs of `signoff sim signoff/mixer.toml peak --samples 0` on the extracted block that `pickmixbias size` wrote (2026-12-23 10:57 to 11:44, the code of commit 44b4082). CI runs the same grid at every corner (peak_error) and at -40 and 85 C (peak_error_temp).
+The peak bench (benches/peak.sp with pickmixbias.benches.peak) forces V_b at rfin, DC-coupled with the LO of 0.3 V and the RF of 2 mV, over a grid of 12 points that the model's collector sets for each run. The grid runs from 100 mV under the headroom edge, where the collector's low point (its DC level less the LO and IF swing) reaches V_b + A_L - 0.4 V, to the lower of 50 mV past that edge and 3 mA of the model's DC current. The edge comes from the collector's level and swing, not from the model's G_c, so the grid does not move with the gain under test. Each point runs 26 ns from its own operating point, so that the self-heating settles, and reads the last 1 ns. With V_b forced the bias loop rails, so iref is fed from a source with compliance. The model side takes the sizing's fit of the run's HBT corner and temperature, with the block's whole IF load at the run's RES and CAP corners. Each peak is the vertex of the parabola through the highest grid point and its two neighbours, for ngspice and for the model alike. peak_error takes the size of the refined model's peak less ngspice's, and the paper's error is printed beside it.
+The next table gives the runs of `signoff sim signoff/mixer.toml peak --samples 0` on the extracted block of the sizing of commit ae3b9b9 (2026-12-24 00:04 to 00:13, that commit's code). CI runs the same grid at every corner (peak_error) and at -40 and 85 C (peak_error_temp).
 
 | Corner | Temperature | Peak G_c, ngspice (dB) | Peak G_c, refined (dB) | Peak G_c, paper (dB) | Error, refined (dB) | Error, paper (dB) | V_b of the peak, ngspice / refined (mV) | Headroom edge (mV) |
 |---|---|---|---|---|---|---|---|---|
-| typ | -40 C | 8.33 | 9.51 | -2.78 | 1.18 | 11.12 | 665.4 / 686.9 | 645.0 |
-| typ | 27 C | 7.69 | 9.13 | -2.66 | 1.44 | 10.35 | 614.4 / 636.6 | 597.1 |
-| typ | 85 C | 6.84 | 8.45 | -3.01 | 1.60 | 9.85 | 573.7 / 584.7 | 553.3 |
-| bcs | -40 C | 10.63 | 11.52 | -1.86 | 0.89 | 12.49 | 660.6 / 669.9 | 637.0 |
-| bcs | 27 C | 9.75 | 10.97 | -1.68 | 1.22 | 11.43 | 609.7 / 619.4 | 588.6 |
-| bcs | 85 C | 8.86 | 10.43 | -1.49 | 1.57 | 10.36 | 562.8 / 573.0 | 544.5 |
-| wcs | -40 C | 6.53 | 7.65 | -3.75 | 1.11 | 10.28 | 679.3 / 703.4 | 653.4 |
-| wcs | 27 C | 5.83 | 7.32 | -3.48 | 1.49 | 9.31 | 631.2 / 656.5 | 606.5 |
-| wcs | 85 C | 5.13 | 6.56 | -4.43 | 1.43 | 9.56 | 584.5 / 596.2 | 563.5 |
-| loop_worst | -40 C | 10.24 | 11.42 | -1.96 | 1.18 | 12.20 | 650.9 / 669.6 | 630.1 |
-| loop_worst | 85 C | 8.26 | 10.19 | -1.60 | 1.93 | 9.86 | 554.1 / 575.5 | 535.9 |
+| typ | -40 C | 8.64 | 8.35 | -3.81 | 0.29 | 12.46 | 664.6 / 664.9 | 645.7 |
+| typ | 27 C | 7.89 | 7.88 | -3.73 | 0.02 | 11.62 | 615.3 / 616.2 | 598.0 |
+| typ | 85 C | 6.81 | 6.82 | -3.50 | 0.02 | 10.31 | 565.8 / 569.4 | 554.4 |
+| bcs | -40 C | 11.01 | 10.76 | -2.11 | 0.25 | 13.12 | 655.4 / 655.7 | 637.8 |
+| bcs | 27 C | 9.95 | 9.99 | -1.89 | 0.05 | 11.83 | 605.1 / 606.1 | 589.6 |
+| bcs | 85 C | 8.76 | 8.75 | -1.62 | 0.00 | 10.38 | 555.3 / 559.0 | 545.5 |
+| wcs | -40 C | 6.49 | 6.22 | -5.32 | 0.28 | 11.81 | 674.1 / 675.0 | 654.2 |
+| wcs | 27 C | 6.04 | 5.92 | -5.19 | 0.12 | 11.24 | 625.9 / 626.7 | 607.5 |
+| wcs | 85 C | 5.01 | 5.31 | -5.05 | 0.30 | 10.05 | 579.7 / 581.8 | 564.7 |
+| loop_worst | -40 C | 10.49 | 10.40 | -3.10 | 0.08 | 13.59 | 648.5 / 648.9 | 630.8 |
+| loop_worst | 85 C | 8.20 | 8.17 | -2.70 | 0.03 | 10.90 | 546.2 / 547.8 | 536.7 |
 
-Every error is at most 1.93 dB (loop_worst at 85 C) against the 2 dB of peak_error, so the row is met with little to spare. In every run the model's peak sits at the grid's end, which the bench flags: ngspice's G_c collapses within 20 to 25 mV past the headroom edge, and the model's keeps rising (miss:model_headroom_edge), so the grid's end, not the model, sets the model's peak. Below the edge the model stood within 0.33 dB of ngspice at every point of the typ runs at -40, 27 and 85 C (their points read one by one, 2026-12-23 10:50); the other corners' points were not read one by one. The paper's model reads 9.3 to 12.5 dB under ngspice. The wiring capacitance at ifout is 33.4 fF in the model's estimate and 32.2 fF in the extracted netlist.
+Every error is at most 0.30 dB (wcs at 85 C) against the 2 dB of peak_error and the sizing's 1 dB target for the model's error, and the model's peak lies inside the grid in every run, within 3.7 mV of ngspice's (bcs at 85 C). The model's G_c now collapses past the edge as ngspice's does, so the model, not the grid's end, sets its peak. The earlier model, whose collector sat at its DC level through the LO period, read 0.89 to 1.93 dB over ngspice with its peak at the grid's end in every run (the runs of 2026-12-23 10:57 to 11:44, code of commit 44b4082). The paper's model reads 10.1 to 13.6 dB under ngspice. The wiring capacitance at ifout is 33.4 fF in the model's estimate and 32.2 fF in the extracted netlist.
 One grid point was checked against a second simulation: at V_b = 603.3 mV (typ, 27 C, schematic) the peak bench reads 7.617 dB and the conv deck with the same V_b forced in place of its DC block, read by conv's own post script, 7.632 dB (tests/test_peak_bench.py, 2026-12-23 10:53). The model's G_c on the grid agrees with `pickmixbias model` within 0.1 dB (tests/test_peak.py).
 The figure docs/figures/peak_gc.svg draws G_c against V_b at each corner, ngspice, the refined and the paper's model, with the headroom edge. It is written by `make peak-figure` from the runs above, which it names.
 
