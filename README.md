@@ -29,6 +29,7 @@ To place the block in an xschem schematic, put cells/ on XSCHEM_LIBRARY_PATH and
 
 ## The model
 The large-signal model of the paper, re-derived in docs/derivations.md, runs from a fit file of the device (GP-style parameters and the waveform shape).
+Its collector reaches the intrinsic device through the fit's RC and the card's epi (Kull's quasi-saturation), carries the GP reverse transport and BR, and drives the IF load's node, which is solved with the base in the LO's periodic solution. The device therefore saturates where the LO peak pulls the collector under the base, and the model's G_c peaks and collapses where ngspice's does.
 `pickmixbias fit` writes them from ngspice runs of the kit's npn13G2, one file a HBT corner, size and temperature, into data/fits/; each file names the command that made it and holds its residuals.
 A fit holds only at the temperature it was made at, which its name carries (27c, m40c for -40 C, 85c).
 data/fits/npn13g2_nx1x8_{typ,bcs,wcs}_{m40c,27c,85c}.toml are the block's core, eight units of Nx = 1 (`make fits`); data/fits/npn13g2_nx4x2_{typ,bcs,wcs}_27c.toml are the first block's core, two units of Nx = 4, which docs/study.md and the fitter's tests use.
@@ -47,10 +48,12 @@ tests/cases/model_fixture.toml is an own test fixture of the model's tests, not 
 | `pickmixbias fit --corner typ --temp -40 --nx 1 --units 8` | runs ngspice on the kit's npn13G2 (build/fit/) and writes data/fits/npn13g2_nx1x8_typ_m40c.toml; `make fits` does the three corners at -40, 27 and 85 C |
 | `pickmixbias lone FIT` | DC, I_pk, C1 and gm_c of the model against an ngspice transient of the lone device of a fit, at the V_b where the model's LO-on DC current is 0.5, 1 and 2 times the fit's operating current (or `--vb`), A_L = 0.3 V, at the fit's temperature (or `--self-heating`); `make lone` does every fit of the core |
 
-Every figure names the model that made it: "refined" (gm_c = g1/2 along the periodic solution, the default) or "paper" (Eqs. 18 to 33).
+Every figure names the model that made it: "refined" (the conversion matrix of the periodic solution, the default) or "paper" (Eqs. 18 to 33).
 model, vb and map print no point past the card's valid range (3 mA x Nx of collector current at the LO peak, a V_BE of 0.96 V) or outside what the fit was made over (A_L of 0.134 to 0.4 V, the V_b of its waveform grid): model and vb exit 2 naming the limit, and map counts such points and leaves them out.
-G_c is taken with the whole IF load (R_IF against C_LO, the bench's 20 fF, the drawn wiring, and the core's collector-base and collector-substrate junctions at their levels), the collector at vdd less the DC current through R_IF.
-`make bench-model` (A_L from 0.05 to 0.5 V, V_b from 0.35 to 0.75 V, the test fixture; run 2026-12-23 10:44 on this machine, otherwise idle) flags 6890 of the 10,000 points as outside the card's or the fit's range in 1.1 s and solves the other 3110, the collector at the IF load's level, in 4.1 s. `make bench-size` (same run) takes 2.5 s for the whole sizing of nine fits, about 1 s of it drawing the block for its wiring, against 2.0 s for one `pickmixbias vb` inverse of one fit; the aim of well under a second is not met.
+The refined G_c is the collector's own IF voltage over A_R with the whole IF load (R_IF against C_LO, the bench's 20 fF, the drawn wiring and the core's collector-substrate junction at its level; the collector-base junction is the device's own charge), and gm_c is the intrinsic collector's static current at f_IF, as the benches' device probes read it.
+The stored lone core set (`make lone-core-set`) holds the refined G_c within 1 dB of ngspice at every point from 10 dB under the peak to 80 mV past the headroom edge, at every HBT corner and temperature, and its peak V_b within 10 mV (0.67 dB and 0.9 mV at worst; docs/study.md, section 1.5).
+`make bench-model` (A_L from 0.05 to 0.5 V, V_b from 0.35 to 0.75 V, the test fixture) flags 6890 of the 10,000 points as outside the card's or the fit's range in 2.8 s and solves the other 3110 on the IF load in 4.4 s; `make bench-size` takes 9.7 s for the whole sizing of nine fits, against 3.6 s for one `pickmixbias vb` inverse of one fit (runs of 2026-12-24 00:14 on one core of this machine, other jobs on its other cores). The aim of under a second for each is not met (miss:model_speed).
+`python3 -m pickmixbias.sizing.excess SPEC --run NAME --write` measures the refined model's gm_c over an extracted conv run's at each fit and writes it, with the run's name, into designs/mixer.size.toml.
 
 ## The package
 The package is grouped by the stages of the flow. pickmixbias.model holds the device, the LO waveform, the mixer's figures, the refined IP1dB, the bias inverse, a fit's parameters (ModelParams) and the tones, and imports nothing from the fitter or the benches; pickmixbias.fitter the fits to ngspice runs of the kit's npn13G2 and their files; pickmixbias.sizing the sizing; pickmixbias.emit the block's views (netlist, symbol, layout, LEF) and the wiring estimate; pickmixbias.benches the benches' runner and post scripts; pickmixbias.results the report, the Monte Carlo summary and the datasheet. The block's description (cell, design) and the kit's data stay at the top.
