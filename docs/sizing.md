@@ -25,33 +25,33 @@ With v_be = V_b + A_L cos(theta) and x = A_L / (NF V_T) = 11.39, an exponential 
 
 At the LO peak the emitter resistance takes part of the drive. RE is 28.5 Ohm a unit of Nx = 1 (card), 3.57 Ohm for the eight in parallel, the same as the first block's two units of Nx = 4. The first block's runs measured 15.65 mS at 0.740 mA (schematic, typ), 21 mS per mA, about 0.59 of the ideal figure.
 
-gm_c at a held DC current falls as 1/V_T with temperature, so the DC current is set for 85 C at wcs. The ideal figure at 85 C is 36 x 300/358 = 30 mS per mA, and 0.59 of it is 17.8 mS per mA. The design target of 10.5 mS then needs 0.59 mA by this estimate, against the 0.5475 mA that the model sets below. The hand sizing held 0.736 mA.
+gm_c at a held DC current falls as 1/V_T with temperature, so the DC current is set for 85 C at wcs. The ideal figure at 85 C is 36 x 300/358 = 30 mS per mA, and 0.59 of it is 17.8 mS per mA. The design target of 10.5 mS then needs 0.59 mA by this estimate, against the 0.5458 mA that the model sets below. The hand sizing held 0.736 mA.
 
 ### 2.1 Sizing by the model
 For every fit, the sizing finds the LO-on DC current at which the refined gm_c meets that fit's target, and the largest of these is the design's, because the loop holds one DC current everywhere. The target is given in the bench's terms and raised into the model's by two measured figures (design review R16):
-- the refined model's excess over the extracted conv at equal DC current, 0.22 to 0.32 dB over the nine fits (CI on commit 45f6517, 2026-12-23 09:22 to 09:40, the block at 0.736 mA);
+- the refined model's excess over the extracted conv at equal DC current, 0.11 to 0.18 dB over the nine fits, measured by `python3 -m pickmixbias.sizing.excess` on `signoff sim signoff/mixer.toml conv --corner typ,bcs,wcs --samples 0` (2026-12-23 23:54, the extracted block at 0.5475 mA);
 - the gm_c that the npn13G2 wiring takes, which the extraction leaves out (pex:npn_wires in signoff/pending), 0.169 dB at wcs and 85 C with the high-end wiring estimate (tests/test_npn_wiring.py, 2026-12-23 10:01).
 
 In the bench's terms the target is 10.5 mS at every fit, and at typ and 27 C the largest of 11.5 mS and the yield margin 10 mS + 2.33 sigma, sigma 8.23 % of the mean from the 40 samples of the same CI run: 12.37 mS (R19).
-The table gives each fit as `make size` prints it (2026-12-23 15:25, commit 14f68c8). Each fit's settled V_b is where the model carries the design's DC current, the loop's operating point; gm_c, G_c (the collector at the IF load's level, every capacitance at ifout) and the paper's IP1dB and IIP3 are taken there. The two columns on the IP1dB target are taken with the loop's DC current held as A_R rises (section 2.2).
+The table gives each fit as `make size` prints it (2026-12-24 00:02, the code of commit ae3b9b9). Every fit is solved with its collector on its own IF load, in the scans as at the settled V_b (design review P21). Each fit's settled V_b is where the model carries the design's DC current, the loop's operating point; gm_c, G_c and the paper's IP1dB and IIP3 are taken there. The two columns on the IP1dB target are taken with the loop's DC current held as A_R rises (section 2.2).
 
 | Fit | gm_c target, bench (mS) | gm_c target, refined (mS) | V_b at target, refined (mV) | DC at target, refined (mA) | settled V_b, refined (mV) | gm_c, refined (mS) | G_c, refined (dB) | peak I_C of one unit, refined (mA) | G_c at the IP1dB target, refined, DC held (dB) | collector slack at the IP1dB target (mV) | IP1dB, paper (mV) | IIP3, paper (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ_m40c | 10.500 | 11.000 | 588.5 | 0.3420 | 603.4 | 15.17 | 1.95 | 0.521 | -0.472 | 355 | 75.2 | 228.2 |
-| typ_27c | 12.373 | 13.020 | 545.6 | 0.5386 | 546.3 | 13.18 | 0.72 | 0.483 | -0.387 | 416 | 76.6 | 232.2 |
-| typ_85c | 10.500 | 11.091 | 490.3 | 0.5114 | 493.3 | 11.68 | -0.33 | 0.453 | -0.321 | 472 | 77.3 | 234.4 |
-| bcs_m40c | 10.500 | 11.023 | 579.2 | 0.3132 | 595.4 | 16.56 | 3.36 | 0.541 | -0.577 | 373 | 74.0 | 224.5 |
-| bcs_27c | 10.500 | 11.067 | 526.2 | 0.3994 | 537.3 | 14.11 | 1.96 | 0.497 | -0.451 | 436 | 75.9 | 230.1 |
-| bcs_85c | 10.500 | 11.085 | 478.0 | 0.4790 | 483.4 | 12.33 | 0.78 | 0.463 | -0.361 | 493 | 76.7 | 232.6 |
-| wcs_m40c | 10.500 | 10.982 | 599.8 | 0.3744 | 612.8 | 14.02 | 0.65 | 0.504 | -0.394 | 335 | 76.3 | 231.4 |
-| wcs_27c | 10.500 | 11.047 | 550.4 | 0.4639 | 557.1 | 12.39 | -0.44 | 0.470 | -0.336 | 394 | 78.0 | 236.5 |
-| wcs_85c (sets DC) | 10.500 | 11.106 | 505.4 | 0.5475 | 505.4 | 11.11 | -1.39 | 0.444 | -0.287 | 448 | 78.5 | 238.1 |
+| typ_m40c | 10.500 | 10.868 | 588.7 | 0.3410 | 603.7 | 14.95 | 1.82 | 0.515 | -0.476 | 353 | 75.3 | 228.4 |
+| typ_27c | 12.373 | 12.834 | 546.0 | 0.5375 | 546.6 | 12.97 | 0.58 | 0.477 | -0.389 | 414 | 76.6 | 232.2 |
+| typ_85c | 10.500 | 10.912 | 490.6 | 0.5093 | 493.6 | 11.49 | -0.48 | 0.448 | -0.322 | 470 | 77.3 | 234.4 |
+| bcs_m40c | 10.500 | 10.884 | 579.3 | 0.3118 | 595.7 | 16.32 | 3.23 | 0.535 | -0.580 | 371 | 74.1 | 224.7 |
+| bcs_27c | 10.500 | 10.917 | 526.4 | 0.3976 | 537.6 | 13.90 | 1.82 | 0.491 | -0.452 | 434 | 75.9 | 230.2 |
+| bcs_85c | 10.500 | 10.924 | 478.1 | 0.4766 | 483.7 | 12.15 | 0.65 | 0.459 | -0.362 | 491 | 76.7 | 232.6 |
+| wcs_m40c | 10.500 | 10.845 | 600.1 | 0.3737 | 613.2 | 13.82 | 0.52 | 0.497 | -0.398 | 333 | 76.4 | 231.6 |
+| wcs_27c | 10.500 | 10.869 | 550.8 | 0.4626 | 557.5 | 12.17 | -0.59 | 0.464 | -0.339 | 391 | 78.1 | 236.8 |
+| wcs_85c (sets DC) | 10.500 | 10.904 | 505.9 | 0.5458 | 505.9 | 10.90 | -1.56 | 0.438 | -0.289 | 445 | 78.6 | 238.4 |
 
-The wcs fit at 85 C sets 0.5475 mA, so iref = 0.5475 / 8 = 68.4 uA. typ at 27 C needs 0.5386 mA and binds next. The peak collector current of one unit is at most 0.541 mA against the card's 3 mA, so the core stays at eight units. `make size` regenerates designs/mixer.toml byte for byte (tests/test_size.py), and the whole sizing takes about 3.1 s on one core, of which drawing the block for its wiring takes about 1 s and the IP1dB check about 0.6 s (`make bench-size`).
+The wcs fit at 85 C sets 0.5458 mA, so iref = 0.5458 / 8 = 68.2 uA, 0.3 % under the 0.5475 mA of the model before its collector node. typ at 27 C needs 0.5375 mA and binds next. The peak collector current of one unit is at most 0.535 mA against the card's 3 mA, so the core stays at eight units. `make size` regenerates designs/mixer.toml byte for byte (tests/test_size.py), and the whole sizing takes 9.7 s on one core (`make bench-size`, 2026-12-24 00:14), against the aim of under a second (miss:model_speed).
 
 ### 2.2 IP1dB target
 The paper's IP1dB holds V_b fixed, where the core expands slightly, and reads 74 to 79 mV, about 1.7 times the block's (design review R17). The bias loop holds the LO-on DC current instead, so it lowers V_b as the RF grows. The refined IP1dB (pickmixbias.model.linearity) does the same: at each A_R it solves V_b so that the LO-on DC current with the RF on is the design's, adding the RF to the periodic solution's drive quasi-statically and averaging over the LO and RF phases. It stands within 0.4 dB of the p1db bench at every corner and temperature of CI (docs/study.md, section 3), so the sizing uses it.
-The design target is 25 mV, over the ip1db row's 20 mV. At the design's DC current every fit must compress by less than 1 dB at A_R = 25 mV, and the collector's low point, with that A_R's IF swing on top of the LO's, must stay above V_b + A_L - 0.4 V, the peak bench's headroom edge. Either failing stops the sizing and names the fit. At 0.5475 mA the worst compression is -0.577 dB (bcs at -40 C) and the least slack 335 mV (wcs at -40 C), so neither bound is near. The IF-swing bound is the one that would bind as the DC current rises: near 3 mA R_IF takes the collector under the base (tests/test_size.py).
+The design target is 25 mV, over the ip1db row's 20 mV. At the design's DC current every fit must compress by less than 1 dB at A_R = 25 mV, and the collector's low point, with that A_R's IF swing on top of the LO's, must stay above V_b + A_L - 0.4 V, the peak bench's headroom edge. Either failing stops the sizing and names the fit. At 0.5458 mA the worst compression is -0.580 dB (bcs at -40 C) and the least slack 333 mV (wcs at -40 C), so neither bound is near. The IF-swing bound is the one that would bind as the DC current rises: near 3 mA R_IF takes the collector under the base (tests/test_size.py).
 
 
 ## 3. Bias loop
@@ -89,7 +89,7 @@ An LO-off loop-gain analysis (the loop broken at M1's gate, on the schematic, an
 | wcs (85 C) | 1 pF | 266 / 316 | 53.7 / 80.1 |
 
 ### 3.4 iref, an output of the sizing
-iref is the LO-on DC current over the mirror ratio: 0.5475 mA / 8 = 68.4 uA (section 2.1; the hand sizing had 0.736 mA and 92 uA). It is one value at every corner, temperature and sample, and its temperature law is constant. designs/mixer.toml states both, the cell refuses an iref that is not i_dc_a over the ratio within 0.1 %, and `pickmixbias emit` writes it to cells/mixer.bench.spice, which every bench reads.
+iref is the LO-on DC current over the mirror ratio: 0.5458 mA / 8 = 68.2 uA (section 2.1; the hand sizing had 0.736 mA and 92 uA). It is one value at every corner, temperature and sample, and its temperature law is constant. designs/mixer.toml states both, the cell refuses an iref that is not i_dc_a over the ratio within 0.1 %, and `pickmixbias emit` writes it to cells/mixer.bench.spice, which every bench reads.
 
 ### 3.5 Headroom
 nint sits at M1's gate-source voltage, 0.50 to 0.56 V with the LO on at 1.08 V, whatever V_b is. The source that feeds iref from vdd = 1.08 V therefore keeps about 0.5 V. The first block's nmos follower put its gate at V_b plus a V_GS, 1.055 V at -40 C. Q_rep's collector at 0.55 V stays out of saturation at the LO peak (V_b + A_L = 0.93 V at the coldest point, a base-collector forward voltage of 0.38 V at which the junction carries nothing that matters).
