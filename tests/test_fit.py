@@ -307,7 +307,7 @@ def test_gummel_high_end_on_a_step_stays_and_one_past_it_widens(delta: float, hi
     assert fit.gummel_range(fit.TEMP_C + delta)[1] == pytest.approx(high, abs=1e-12)
 
 
-@pytest.mark.parametrize("temp, first, last", [(-40.0, 0.504, 0.754), (27.0, 0.45, 0.70), (85.0, 0.404, 0.654)])
+@pytest.mark.parametrize("temp, first, last", [(-40.0, 0.504, 0.854), (27.0, 0.45, 0.80), (85.0, 0.404, 0.754)])
 def test_waveform_grid_moves_0_8_mv_per_kelvin(temp: float, first: float, last: float) -> None:
     grid = fit.Setup("typ", 1, 8, temp_c=temp).tran_vb_v()
     assert (grid[0], grid[-1]) == pytest.approx((first, last), abs=1e-12) and len(grid) == len(ranges.TRAN_VB_V)

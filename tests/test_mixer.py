@@ -224,7 +224,7 @@ def test_command_line_map_refuses_an_empty_or_reversed_range(argv: list[str], ca
 @pytest.mark.parametrize("vb, al, reason", [
     (2.0, 0.3, "peak collector current over the card's 24 mA"),
     (0.5, 0.9, "A_L outside the fitted 0.134 to 0.4 V"),
-    (0.44, 0.3, "V_b outside the fit's 0.450 to 0.700 V"),
+    (0.44, 0.3, "V_b outside the fit's 0.450 to 0.800 V"),
     (0.56, 0.13, "A_L outside the fitted 0.134 to 0.4 V"),
     (0.665, 0.3, "V_b \\+ A_L over the card's V_BE of 0.96 V"),
 ])

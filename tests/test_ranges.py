@@ -44,7 +44,7 @@ def test_the_fit_range_follows_the_fits_temperature() -> None:
     cold = dataclasses.replace(FIXTURE, gp=dataclasses.replace(FIXTURE.gp, temp_c=-40.0))
     low, high = ranges.limits(cold).v_b_v
     # the fitter's own grid at -40 C, rounded to the mV
-    assert (low, high) == (pytest.approx(0.504, abs=1e-12), pytest.approx(0.754, abs=1e-12))
+    assert (low, high) == (pytest.approx(0.504, abs=1e-12), pytest.approx(0.854, abs=1e-12))
 
 
 def test_a_fit_without_its_size_fails() -> None:

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # cli.py
-# Command line: size, emit, fit, lone, model, vb, map, ip1db, report
+# Command line: size, emit, fit, lone, model, vb, map, trade, ip1db, report
 # ------------------------------------------------------------------------------
 
 """pickmixbias: sizing of an npn13G2 transconductance mixer from the model of Ball (2022)."""
@@ -19,6 +19,7 @@ from pickmixbias.fitter.fit import FitError
 from pickmixbias.kit import KitError
 from pickmixbias.fitter.lone import A_L_V, IDC_RATIOS, LoneError
 from pickmixbias.sizing.size import SizeError
+from pickmixbias.sizing.trade import TradeError
 from pickmixbias.benches.spice import SpiceError
 
 
@@ -86,6 +87,9 @@ def _map(args: argparse.Namespace) -> int:
                          f"A_L {args.al_min:g} to {args.al_max:g} V, V_b {args.vb_min:g} to {args.vb_max:g} V, "
                          f"{args.points} points")
     params, if_load = _load(args)
+    if args.csv or args.svg:
+        _write_map(args, params, if_load)
+        return 0
     a_l, v_b = np.meshgrid(np.linspace(args.al_min, args.al_max, args.points),
                            np.linspace(args.vb_min, args.vb_max, args.points), indexing="ij")
 
@@ -123,6 +127,52 @@ def _map(args: argparse.Namespace) -> int:
     print(f"periodic_solution_s = {solved - flagged:.3f}")
     print(f"refined_s = {refined_done - flagged:.3f}")
     print(f"paper_s = {solved - flagged + paper_done - refined_done:.3f}")
+    return 0
+
+
+def _write_map(args: argparse.Namespace, params, if_load) -> None:
+    """The map of the fit's own range on its own grid, as CSV and as the designer's figure."""
+    import numpy as np
+
+    from pickmixbias.sizing import trade
+
+    words = ["pickmixbias map", str(args.fit), "--corner", args.corner, "--gmc", f"{args.gmc:g}",
+             "--map-points", str(args.map_points)]
+    words += [f"--csv {args.csv}"] if args.csv else []
+    words += [f"--svg {args.svg}"] if args.svg else []
+    made_by = " ".join(words)
+    limits = ranges_of(params)
+    m = trade.solve_map(params, if_load, np.linspace(*limits.a_l_v, args.map_points),
+                        np.linspace(*limits.v_b_v, args.map_points))
+    if args.csv:
+        print(f"wrote {trade.write_csv(m, args.csv, made_by)}")
+    if args.svg:
+        title = f"{params.source}, RES and CAP {args.corner}"
+        print(f"wrote {trade.draw_map(m, args.gmc, args.svg, f'Written by {made_by}', title)}")
+    held = m.target_v_b(args.gmc)
+    for a_l, v_b in zip(m.a_l_v, held):
+        if np.isfinite(v_b):
+            print(f"vb_for_gmc_al{a_l * 1e3:.0f}_mv = {v_b * 1e3:.2f}")
+
+
+def ranges_of(params):
+    from pickmixbias.model import ranges
+
+    return ranges.limits(params)
+
+
+def _trade(args: argparse.Namespace) -> int:
+    from pickmixbias.sizing import size, trade
+
+    inputs = size.read_inputs(args.inputs)
+    cases = size.load_fits(args.fits, inputs.core_nx, inputs.units_min)
+    rows = trade.trade(cases, size.block_loads(inputs, inputs.units_min), trade.A_L_HIGH_V,
+                       trade.A_L_HIGH_V * 10 ** (-args.db / 20))
+    print(trade.table(rows))
+    for r in rows:
+        print(f"gc_loss_{r.key}_db = {r.loss_db:.4g}")
+    print(f"gc_loss_worst_db = {trade.worst(rows).loss_db:.4g}")
+    print(f"gc_loss_worst_fit = {trade.worst(rows).key}")
     return 0
 
 
@@ -256,7 +306,20 @@ def main(argv: list[str] | None = None) -> int:
     p_map.add_argument("--al-max", type=float, default=0.5)
     p_map.add_argument("--vb-min", type=float, default=0.35)
     p_map.add_argument("--vb-max", type=float, default=0.75)
+    p_map.add_argument("--csv", type=Path, help="write the map over the fit's own A_L and V_b range here, in place "
+                       "of timing the wide map")
+    p_map.add_argument("--svg", type=Path, help="draw that map here: G_c, contours of gm_c and of the DC current, "
+                       "and the V_b that holds --gmc as A_L falls")
+    p_map.add_argument("--gmc", type=float, default=10e-3, help="target gm_c of the drawn curve, S (default 10e-3)")
+    p_map.add_argument("--map-points", type=int, default=41, help="points along each axis of the written map (default 41)")
     p_map.set_defaults(func=_map)
+
+    p_trade = sub.add_parser("trade", help="each fit's peak G_c at A_L = 0.3 V and at --db less, under the 3 mA DC "
+                             "cap, with the V_b and DC current of each peak and the G_c lost")
+    p_trade.add_argument("--inputs", type=Path, default=Path("designs/mixer.size.toml"))
+    p_trade.add_argument("--fits", type=Path, default=Path("data/fits"))
+    p_trade.add_argument("--db", type=float, default=7.0, help="LO drive given up, dB (default 7)")
+    p_trade.set_defaults(func=_trade)
 
     p_ip1db = sub.add_parser("ip1db", help="IP1dB with the LO-on DC current held, as the bias loop holds it (refined), "
                              "and the paper's with V_b held")
@@ -284,7 +347,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         return int(args.func(args))
-    except (DesignError, KitError, FitFileError, ModelError, FitError, LoneError, SpiceError, SizeError) as exc:
+    except (DesignError, KitError, FitFileError, ModelError, FitError, LoneError, SpiceError, SizeError, TradeError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
 

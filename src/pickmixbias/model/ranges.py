@@ -13,9 +13,9 @@ from pickmixbias import kit
 from pickmixbias.model.device import ModelError
 from pickmixbias.model.params import ModelParams
 
-# The fitter's waveform grid: every fit holds over these A_L and V_b, V_b moved by the slope
-# away from GRID_TEMP_C.
-TRAN_VB_V = (0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
+# The fitter's waveform grid: every fit holds over these A_L and V_b, V_b moved by the slope away from
+# GRID_TEMP_C. It reaches 0.80 V for the peaks of the LO trade at 7 dB less drive.
+TRAN_VB_V = (0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80)
 TRAN_AL_V = (0.134, 0.2, 0.3, 0.4)       # 0.134 V is the LO-trade row's drive, 7 dB under 0.3 V
 TRAN_VB_SLOPE_V_PER_K = -0.8e-3          # the grid's peaks lie at 1 to 24 mA
 GRID_TEMP_C = 27.0

@@ -60,7 +60,7 @@ The package is grouped by the stages of the flow. pickmixbias.model holds the de
 
 ## The block
 `mixer` (ports rfin, ifout, iref, vdd, vss): eight unit npn13G2 (Nx = 1) as the core and a bias loop whose replica is one more unit with its base on rfin, the LO-driven node, so that the loop holds the core's LO-on DC current at iref times 8 from -40 to 85 C. The loop integrates on C_INT (cap_cmim) with a zero (rppd R_Z), drives vbias with an sg13_lv_nmos and sg13_lv_pmos push-pull stage, and feeds rfin through rppd R_B; an rppd IF load and a cap_cmim LO bypass complete the block. It is stable for 1 pF to 10 pF of source capacitance at rfin. The sizing and its reasons: docs/sizing.md. The design review, each finding with its test or run: doc/design_review.rst.
-Bias: feed iref = 68.4 uA (designs/mixer.toml, `[bias] iref_a`, constant over temperature), the same at every corner, from a source that can work with 0.5 V across it. The LO should turn on over some tens of ns (the benches ramp it over 20 ns), so that the loop tracks it; the loop then settles within about 130 ns.
+Bias: feed iref = 68.2 uA (designs/mixer.toml, `[bias] iref_a`, constant over temperature), the same at every corner, from a source that can work with 0.5 V across it. The LO should turn on over some tens of ns (the benches ramp it over 20 ns), so that the loop tracks it; the loop then settles within about 130 ns.
 
 ## Figures
 Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 68.4 uA at every corner and temperature, the block as `pickmixbias size` wrote it (run: `signoff run signoff/mixer.toml` in `bash .ci/run` on a fresh clone of commit 6dd5c9f, 2026-12-23 10:19 to 10:34; every row met, ip1db and peak_error open, the peak bench not built then; docs/sizing.md, section 6.1):
