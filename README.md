@@ -41,7 +41,8 @@ tests/cases/model_fixture.toml is an own test fixture of the model's tests, not 
 |---|---|
 | `pickmixbias model FIT --al 0.3 --vb 0.56` | one point: I_bm, I_pk, V_tt, T1, k; gm_c, LO-on DC current and G_c of the refined and of the paper's model; IP1dB and IIP3 of the paper's |
 | `pickmixbias vb FIT --al 0.3 --gmc 10e-3` | the V_b of the refined model for a target gm_c, under the 3 mA DC cap, with Eq. 34 as printed and as derived beside it; exit 2 when the target is out of reach |
-| `pickmixbias map FIT` | the time of an (A_L, V_b) map of both models, and how many of its points lie outside the card's or the fit's range |
+| `pickmixbias map FIT` | the time of an (A_L, V_b) map of both models, and how many of its points lie outside the card's or the fit's range; with `--csv` and `--svg` instead the map itself over the fit's own range, and the figure of G_c with contours of gm_c and of the DC current and the V_b that holds `--gmc` as A_L falls (docs/figures/lo_trade_map.svg) |
+| `pickmixbias trade` | at each of the nine fits, the peak G_c over V_b at A_L = 0.3 V and at 7 dB less (`--db`), under the 3 mA DC cap, the V_b and DC current of each peak, and the G_c lost; a peak past the card's or the fit's range is marked |
 | `pickmixbias ip1db FIT --idc 0.55e-3` | the refined IP1dB, V_b re-solved at each A_R so that the LO-on DC current stays at --idc as the bias loop holds it (default: the design's), and the paper's IP1dB at V_b held, beside it |
 | `pickmixbias report RUN` | for every row of signoff/mixer.toml, the worst corner or sample of signoff's run folder RUN (build/signoff/mixer), its figure, the limit and the margin in the row's own sense, and the rows not measured with signoff's reason; with `--datasheet` it writes the datasheet |
 | `pickmixbias size` | the sizing: for each of the nine fits the DC current that meets its gm_c target in the bench's terms, the largest of them as the design's, and at that current each fit's settled V_b, peak collector current of one unit, gm_c, G_c, the refined compression and the collector's slack at the IP1dB target of 25 mV, and the paper's IP1dB and IIP3; writes designs/mixer.toml; exit 2, writing nothing, when a target is out of reach or a limit is passed |
