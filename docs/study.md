@@ -4,30 +4,33 @@
 
 ### 1.1 Fits
 The model's parameters are fitted to ngspice runs of the block's core as drawn: two npn13G2 units of Nx = 4 in parallel (the card's `npn13G2` subcircuit from cornerHBT.lib, each unit its own instance), at V_CE = 0.8 V.
-`pickmixbias fit --corner C --temp 27 --nx 4 --units 2 --idc 0.00078` makes the runs and writes data/fits/npn13g2_nx4x2_C_27c.toml for the first block's core (two units of Nx = 4), which sections 1.1 and 1.2 describe. The block with the bias loop has a core of eight units of Nx = 1, fitted by `make fits` at -40, 27 and 85 C (sections 1.3 and 1.4).
-The three files below were written by that command on 2026-12-23 at 09:35 (ngspice-45, the kit under $PDK_ROOT).
-A fit of the core (8 x Nx = 1, typ, -40 C) makes 34 ngspice runs, which take about 3.7 s of CPU. With the fitting it takes about 17 s of CPU, or 12 s of wall time at four workers.
+`pickmixbias fit --corner C --temp 27 --nx 4 --units 2 --idc 0.00078` makes the runs and writes data/fits/npn13g2_nx4x2_C_27c.toml for the first block's core (two units of Nx = 4), which sections 1.1 and 1.2 describe. The block with the bias loop has a core of eight units of Nx = 1, fitted by the same command with `--nx 1 --units 8 --idc 0.00074` at -40, 27 and 85 C (sections 1.3 and 1.4).
+Every fit file names its command on its second line. The files in use came with commit 10a9fef, written by those commands on 2026-12-24 between 00:14 and 00:21 (ngspice-45, the kit under $PDK_ROOT). The same twelve commands, rerun one after another at one worker into a scratch folder on 2026-12-24 from 00:36 to 00:38, wrote every file again byte for byte.
+A fit of the core (8 x Nx = 1, typ, -40 C) makes 43 ngspice runs, which take 4.8 s of CPU run one after another (its decks rerun by themselves, 2026-12-24 00:34). With the fitting it takes 8.1 s of CPU and 8.1 s of wall time at one worker on one core (`pickmixbias fit --corner typ --temp -40 --nx 1 --units 8 --idc 0.00074 --workers 1`, 2026-12-24 00:33). The twelve fits of the rerun took 7.8 to 17.0 s of wall time each.
 
-The runs are a forward Gummel sweep (V_BE 0.40 to 1.05 V in 5 mV steps at 27 C), two output sweeps, Y-parameters from 1 to 40 GHz at seven biases (10 uA to 2.5 mA per unit of Nx), and collector waveforms at 21 GHz on a grid of V_b from 0.45 to 0.70 V at 27 C and A_L of 0.134, 0.2, 0.3 and 0.4 V.
+The runs are a forward Gummel sweep (V_BE 0.40 to 1.05 V in 5 mV steps at 27 C), three output sweeps (V_CE 0 to 1.2 V at 2.5 uA per unit of Nx, and 0 to 0.8 V at 0.5 and 2.5 mA per unit of Nx), Y-parameters from 1 to 40 GHz at seven biases (10 uA to 2.5 mA per unit of Nx), and collector waveforms at 21 GHz on a grid of V_b from 0.45 to 0.80 V in 50 mV steps at 27 C and A_L of 0.134, 0.2, 0.3 and 0.4 V.
+The grid of the earlier fits ended at 0.70 V, so at A_L = 0.134 V, the LO trade's drive, only one waveform entered the k fit. The points at 0.75 and 0.80 V add two more at 0.134 V and one or two at 0.2 V, whose peaks stay under the card's current. Of the 32 waveforms, 14 enter the k fit at typ and bcs and 15 at wcs (the reruns above).
 The parameters come from these runs as follows.
 
 | Parameters | Run | Method |
 |---|---|---|
 | Is, NF | Gummel, 0.25 nA to 0.25 uA per Nx | straight line through ln I_C less ln(1/q1) |
 | VAF | output sweep at 2.5 uA per Nx, V_CE 0.5 to 1.1 V | slope over intercept of I_C, with q1 of the model |
-| IKF, RE, BF, CJE, CJC, TF, XTF, ITF, RB | Gummel (I_C up to the card's 3 mA x Nx; I_B from 2.5 uA to 0.75 mA per Nx) and Y11, Y12, Y21 at every bias | one least-squares fit of ln I_C, ln I_B and the complex Y relative to abs(Y), the two parts weighted alike |
-| RC | output sweep at 0.5 mA per Nx, V_CE 0.05 to 0.6 V | least squares on I_C with both junctions free; alternated twice with the fit above |
+| IKF, RE, BF, CJE, CJC, TF, XTF, ITF, RB | Gummel (I_C up to the card's 3 mA x Nx; I_B from 2.5 uA to 0.75 mA per Nx) and Y11, Y12, Y21 at every bias | one least-squares fit of ln I_C, ln I_B and the complex Y relative to abs(Y), the two parts weighted alike, with RC and the epi's RCI in series in the collector |
+| RC, BR | output sweeps at 0.5 and 2.5 mA per Nx | least squares on I_C over V_CE 0.05 to 0.6 V (both junctions free, the card's epi in series with RC) and on ln I_B over V_CE 0.02 to 0.25 V at a tenth of that weight; alternated twice with the fit above |
 | m, f | waveforms with a peak from 0.125 mA per Nx to the card's 3 mA x Nx | the k in [1, 2] of least RMS error at each point, then a straight line in V_b |
 
-VAR, VJE, MJE, VJC, MJC, FC, VTF and TR are taken from the card (VER, PE, ME, PC, MC, FC, VTF, TR), because these runs do not determine them, and NR is set to NF.
+The epi under the emitter is not fitted, because the runs do not separate its RCI from RC. Its RCI, GAMM, VO and HRCF are the card's at the fit's temperature by VBIC's own temperature laws, with RCI divided by the units, and RC is the extrinsic resistance (the card's RCX) alone.
+For the core of two units of Nx = 4 at 28.02 C the epi is RCI = 6.455 Ohm, GAMM = 2.60e-14, VO = 0.804 V and HRCF = 1000 at every corner.
+VAR, VJE, MJE, VJC, MJC, FC, VTF and TR are taken from the card (VER, PE, ME, PC, MC, FC, VTF, TR), because these runs do not determine them. NR is set to NF, and IKR keeps the card's value (20 mA for the whole core).
 The knee fraction of V_tt is the fit's constant 0.05.
-The model holds the collector at a fixed voltage, so Y22 is not fitted and RC is not used by the model.
+Y22 is not fitted. The model's external collector reaches the intrinsic device through RC and the epi (Derivations of the large-signal model, section 2). The earlier model held the intrinsic collector at a fixed voltage and did not use RC.
 For the k fit, the B-C charge current of the fitted CJC along the drive is added to ngspice's collector terminal current, so that the fit sees the current of the model's current source.
 XTF and ITF are not separable at these currents (ITF lies far above them); only the transit time they give with TF over the fitted currents is determined.
 
 Self-heating is fitted at the operating temperature (design review R7).
-Every run has the card's self-heating off (selft = 0) and dtemp = rth x V_CE x I_C of a unit, with the card's rth (3260 K/W at Nx = 4), V_CE = 0.8 V and I_C = 0.39 mA, half the design's operating LO-on DC current of 0.78 mA.
-That is a rise of 1.02 K, and the fit files hold temp_c = 28.02 C.
+Every run has the card's self-heating off (selft = 0) and dtemp = rth x V_CE x I_C of a unit, with the card's rth (3260 K/W at Nx = 4), V_CE = 0.8 V and I_C = 0.39 mA, half the fit's operating LO-on DC current of 0.78 mA (its `--idc`).
+That is a rise of 1.02 K, and the fit files hold temp_c = 28.02 C, the temperature at which the epi is taken as well.
 The LO period (48 ps) is about a hundred times shorter than the card's thermal time constant (rth x cth, 5.2 ns at Nx = 4), so the temperature follows the mean power, not the LO.
 
 The fitted parameters are listed below for the whole core (two units).
@@ -37,127 +40,143 @@ The fitted parameters are listed below for the whole core (two units).
 | Is | A | 1.109e-16 | 1.397e-16 | 8.207e-17 |
 | NF |  | 1.0178 | 1.0178 | 1.0178 |
 | VAF | V | 250.9 | 250.2 | 251.8 |
-| IKF | mA | 59.58 | 85.28 | 50.77 |
-| BF |  | 919 | 1695 | 522.3 |
-| RE | Ohm | 4.092 | 3.229 | 5.013 |
-| RB | Ohm | 4.526 | 3.811 | 5.355 |
-| RC | Ohm | 14.47 | 13.4 | 15.5 |
-| CJE | fF | 18.68 | 15.64 | 21.75 |
-| CJC | fF | 14.49 | 13.26 | 15.7 |
-| TF | ps | 0.09123 | 0.07957 | 0.1031 |
-| XTF |  | 104.1 | 498.9 | 70.97 |
-| ITF | A | 8.117 | 3.329 | 64.6 |
-| m (1/V) | | -2.496 | -2.474 | -2.586 |
-| f | | 3.24 | 3.234 | 3.266 |
+| IKF | mA | 59.12 | 84.25 | 50.88 |
+| BF |  | 919.4 | 1696 | 522.5 |
+| BR |  | 1995 | 2382 | 1369 |
+| RE | Ohm | 4.080 | 3.221 | 5.006 |
+| RB | Ohm | 4.777 | 4.050 | 5.552 |
+| RC | Ohm | 6.522 | 5.028 | 7.912 |
+| CJE | fF | 18.45 | 15.58 | 21.57 |
+| CJC | fF | 14.59 | 13.34 | 15.80 |
+| TF | ps | 0.1175 | 0.1031 | 0.1246 |
+| XTF |  | 9.640 | 362.7 | 50.34 |
+| ITF | A | 34.02 | 1.664 | 8.622 |
+| m | 1/V | -2.890 | -2.885 | -2.854 |
+| f |  | 3.460 | 3.461 | 3.418 |
+
+RC lies within 2.2 % of the card's RCX at 28.02 C (6.505, 5.139 and 7.872 Ohm at typ, bcs and wcs). The RC of the fits of 2026-12-23 09:35, 13.4 to 15.5 Ohm, stood for the extrinsic and the epi resistance together.
+BR is new. m and f moved from -2.50 and 3.24 (typ) with the grid's new points, and TF from 0.091 to 0.118 ps (typ) with XTF and ITF. RB rose 3.7 to 6.3 %, and Is, NF, VAF, IKF, BF, RE, CJE and CJC moved by under 1.3 %.
 
 The residuals of each fit are written into its file.
 
 | Residual (RMS) | typ | bcs | wcs |
 |---|---|---|---|
-| Gummel, ln I_C | 0.65 % | 0.76 % | 0.63 % |
-| Gummel, ln I_B | 5.82 % | 5.62 % | 5.75 % |
-| Y11, relative |Y| | 1.38 % | 1.17 % | 1.69 % |
-| Y12, relative |Y| | 3.94 % | 3.31 % | 4.61 % |
-| Y21, relative |Y| | 2.31 % | 2.77 % | 2.11 % |
-| Y11, Y12, Y21 together | 2.76 % | 2.58 % | 3.08 % |
-| saturation sweep, I_C / max | 0.83 % | 1.35 % | 0.48 % |
-| waveform, k from the line | 6.23 % | 6.05 % | 5.47 % |
-| waveform, best k at each point | 5.83 % | 5.56 % | 4.78 % |
+| Gummel, ln I_C | 0.63 % | 0.76 % | 0.60 % |
+| Gummel, ln I_B | 5.86 % | 5.64 % | 5.77 % |
+| Y11, relative abs(Y) | 1.42 % | 1.12 % | 1.52 % |
+| Y12, relative abs(Y) | 2.99 % | 2.44 % | 3.80 % |
+| Y21, relative abs(Y) | 2.22 % | 2.73 % | 2.03 % |
+| Y11, Y12, Y21 together | 2.30 % | 2.21 % | 2.64 % |
+| saturation sweep at 0.5 mA per Nx, I_C / max | 1.71 % | 2.10 % | 1.52 % |
+| saturation sweep at 2.5 mA per Nx, I_C / max | 1.41 % | 1.48 % | 1.34 % |
+| saturation sweeps, ln I_B from 0.02 to 0.25 V | 7.16 % | 8.88 % | 5.47 % |
+| waveform, k from the line | 5.90 % | 5.84 % | 5.18 % |
+| waveform, best k at each point | 5.45 % | 5.32 % | 4.60 % |
 
-The base current's residual is the largest because the card's base current has its own ideality (NEI = 1.066 against NF = 1.018) and the model has one BF.
+The Gummel base current's residual is large because the card's base current has its own ideality (NEI = 1.066 against NF = 1.018) and the model has one BF.
+The residual of the saturation sweep at 0.5 mA per Nx is 1.5 to 2.1 %, against 0.5 to 1.4 % when RC was fitted to that sweep alone and held the epi's resistance as well. One RC beside the card's epi now serves both sweeps, and the base current deep in saturation, which BR sets, has a residual of 5.5 to 8.9 %.
+The Y residuals fell from 2.6 to 3.1 % to 2.2 to 2.6 %.
 
 ### 1.2 The model against the lone device
 The same core, with its base driven by V_b + A_L cos(w_LO t) + A_R cos(w_RF t) (A_L = 0.3 V, A_R = 1 mV, 21 and 26 GHz) and its collector at 0.8 V, is run in ngspice at the fit's temperature (selft = 0, the dtemp above).
 The run settles for 0.5 ns and is read over the next 1 ns window at 0.5 ps.
 ngspice's figures are those of the collector terminal current: its mean, its peak, the magnitude of its 21 GHz component and abs(I_c(5 GHz)) / A_R.
 The model's figures come from the same fit file at the same points, the refined model for DC, I_pk, C1 and gm_c, and the paper's (Eqs. 13, 12 and 18 to 19) beside it.
+The model holds its external collector at the same 0.8 V, and RC and the epi lie between it and the intrinsic collector, as in the card. The refined gm_c comes from the conversion matrix of the periodic solution (Derivations of the large-signal model, section 4) and is the intrinsic collector's static current at 5 GHz over A_R.
 The refined C1 and I_pk are those of the model's terminal current, its transport current less the B-C charge current along its own periodic solution.
-The table below was made by `pickmixbias lone data/fits/npn13g2_nx4x2_C_27c.toml --vb 0.67 0.70 0.75` for each corner on 2026-12-23 at 09:36.
-The paper's I_pk is the refined model's, from the same periodic solution.
+The paper's I_pk is the peak of the refined model's transport current along the same solution.
+The table below was made by `pickmixbias lone data/fits/npn13g2_nx4x2_C_27c.toml --vb 0.67 0.70 0.75 --workers 1` for each corner on 2026-12-24 at 00:31.
 
 | Corner | V_b (V) | DC ngspice / refined / paper (mA) | I_pk ngspice / model (mA) | C1 ngspice / refined / paper (mA) | gm_c ngspice / refined / paper (mS) | refined error (dB) | paper error (dB) |
 |---|---|---|---|---|---|---|---|
-| typ | 0.67 | 4.554 / 4.536 / 4.219 | 21.57 / 21.19 | 8.156 / 8.085 / 7.737 | 43.33 / 42.14 / 12.90 | -0.24 | -10.53 |
-| typ | 0.70 | 6.239 / 6.165 / 5.508 | 27.24 / 26.55 | 10.940 / 10.770 / 10.060 | 49.33 / 47.29 / 16.76 | -0.37 | -9.38 |
-| typ | 0.75 | 9.640 / 9.411 / 8.094 | 37.24 / 35.97 | 16.290 / 15.850 / 14.600 | 57.21 / 54.12 / 24.34 | -0.48 | -7.42 |
-| bcs | 0.67 | 5.871 / 5.791 / 5.353 | 27.95 / 27.07 | 10.500 / 10.320 / 9.833 | 56.93 / 53.89 / 16.39 | -0.48 | -10.81 |
-| bcs | 0.70 | 8.082 / 7.874 / 6.979 | 35.49 / 33.92 | 14.160 / 13.750 / 12.780 | 65.14 / 60.48 / 21.29 | -0.65 | -9.71 |
-| bcs | 0.75 | 12.550 / 12.020 / 10.230 | 47.66 / 45.96 | 21.200 / 20.250 / 18.530 | 73.44 / 69.18 / 30.89 | -0.52 | -7.52 |
-| wcs | 0.67 | 3.590 / 3.596 / 3.479 | 17.10 / 16.93 | 6.468 / 6.430 / 6.324 | 34.54 / 33.99 / 10.54 | -0.14 | -10.31 |
-| wcs | 0.70 | 4.930 / 4.909 / 4.584 | 21.62 / 21.29 | 8.682 / 8.595 / 8.269 | 39.12 / 38.24 / 13.78 | -0.20 | -9.06 |
-| wcs | 0.75 | 7.634 / 7.529 / 6.825 | 29.62 / 28.95 | 12.940 / 12.710 / 12.080 | 45.48 / 43.87 / 20.14 | -0.31 | -7.08 |
+| typ | 0.67 | 4.554 / 4.527 / 4.354 | 21.57 / 21.05 | 8.156 / 8.081 / 7.904 | 43.33 / 42.02 / 13.17 | -0.27 | -10.34 |
+| typ | 0.70 | 6.239 / 6.155 / 5.767 | 27.24 / 26.36 | 10.940 / 10.760 / 10.360 | 49.33 / 47.17 / 17.27 | -0.39 | -9.12 |
+| typ | 0.75 | 9.640 / 9.399 / 8.700 | 37.24 / 35.67 | 16.290 / 15.830 / 15.220 | 57.21 / 53.85 / 25.37 | -0.53 | -7.06 |
+| bcs | 0.67 | 5.871 / 5.780 / 5.541 | 27.95 / 26.89 | 10.500 / 10.300 / 10.070 | 56.93 / 53.75 / 16.78 | -0.50 | -10.61 |
+| bcs | 0.70 | 8.082 / 7.860 / 7.332 | 35.49 / 33.66 | 14.160 / 13.730 / 13.190 | 65.14 / 60.32 / 21.98 | -0.67 | -9.44 |
+| bcs | 0.75 | 12.550 / 11.990 / 10.970 | 47.66 / 45.20 | 21.200 / 20.170 / 19.220 | 73.44 / 66.91 / 32.04 | -0.81 | -7.21 |
+| wcs | 0.67 | 3.590 / 3.584 / 3.527 | 17.10 / 16.78 | 6.468 / 6.428 / 6.374 | 34.54 / 33.83 / 10.62 | -0.18 | -10.24 |
+| wcs | 0.70 | 4.930 / 4.894 / 4.690 | 21.62 / 21.09 | 8.682 / 8.585 / 8.381 | 39.12 / 38.07 / 13.97 | -0.24 | -8.95 |
+| wcs | 0.75 | 7.634 / 7.511 / 7.100 | 29.62 / 28.65 | 12.940 / 12.680 / 12.340 | 45.48 / 43.65 / 20.57 | -0.36 | -6.89 |
 
-The refined gm_c is within 0.7 dB of ngspice at every point (design review R1's limit is 2 dB) and the model's I_pk within 5 % (R5).
-The paper's gm_c lies 7 to 11 dB under ngspice, as R1 found.
+The refined gm_c lies 0.18 to 0.81 dB under ngspice at these points (design review R1's limit is 2 dB), and the model's I_pk 1.9 to 5.2 % under.
+The model of 2026-12-23, whose intrinsic collector sat at 0.8 V without RC, was closer here: its gm_c lay 0.14 to 0.65 dB under and its I_pk up to 4.4 % under. The largest move is at bcs and 0.75 V, from -0.52 to -0.81 dB, and the 5 % that the I_pk kept before is now passed at bcs, 0.70 and 0.75 V (5.2 %).
+At bcs and 0.75 V the model's intrinsic collector falls to 0.12 V above its emitter at the LO peak of 45 mA, and its B-C junction reaches 0.79 V forward, so the device is in quasi-saturation for part of the period. At 0.55 to 0.60 V the intrinsic collector stays above 0.61 V and the B-C junction under 0.25 V at every corner (the refined model's periodic solution of these fits, 2026-12-24 00:39).
+ngspice's figures equal those of the runs of 2026-12-23, because its decks did not change.
+The paper's gm_c lies 6.9 to 10.6 dB under ngspice, as R1 found.
 These biases are well above the block's: the DC current with the LO on is 3.6 to 12.6 mA against the idc limit of 3 mA, and the peaks of 17 to 48 mA pass the card's valid 24 mA for Nx = 8.
-The same comparison at the block's bias (`pickmixbias lone FIT --vb 0.55 0.57 0.60`, 2026-12-23 09:36) is given in the next table.
+The same comparison at the block's bias (`pickmixbias lone FIT --vb 0.55 0.57 0.60 --workers 1`, 2026-12-24 00:31) is given in the next table.
 
 | Corner | V_b (V) | DC ngspice / refined (mA) | I_pk ngspice / model (mA) | gm_c ngspice / refined / paper (mS) | refined error (dB) | paper error (dB) |
 |---|---|---|---|---|---|---|
-| typ | 0.55 | 0.594 / 0.605 | 4.21 / 4.21 | 13.80 / 14.12 / 2.23 | +0.20 | -15.81 |
-| typ | 0.57 | 0.947 / 0.965 | 6.25 / 6.27 | 18.85 / 19.19 / 3.41 | +0.15 | -14.86 |
-| typ | 0.60 | 1.701 / 1.725 | 10.07 / 10.08 | 26.73 / 26.84 / 5.67 | +0.04 | -13.47 |
-| bcs | 0.55 | 0.753 / 0.769 | 5.32 / 5.36 | 17.58 / 18.00 / 2.84 | +0.21 | -15.84 |
-| bcs | 0.57 | 1.203 / 1.227 | 7.92 / 7.98 | 24.10 / 24.49 / 4.33 | +0.14 | -14.92 |
-| bcs | 0.60 | 2.169 / 2.198 | 12.85 / 12.85 | 34.46 / 34.31 / 7.20 | -0.04 | -13.60 |
-| wcs | 0.55 | 0.452 / 0.461 | 3.25 / 3.24 | 10.73 / 10.99 / 1.74 | +0.21 | -15.80 |
-| wcs | 0.57 | 0.728 / 0.743 | 4.86 / 4.88 | 14.78 / 15.11 / 2.68 | +0.19 | -14.82 |
-| wcs | 0.60 | 1.323 / 1.344 | 7.91 / 7.93 | 21.15 / 21.38 / 4.53 | +0.09 | -13.39 |
+| typ | 0.55 | 0.594 / 0.603 | 4.21 / 4.18 | 13.80 / 14.05 / 2.22 | +0.15 | -15.89 |
+| typ | 0.57 | 0.947 / 0.961 | 6.25 / 6.22 | 18.85 / 19.10 / 3.39 | +0.12 | -14.91 |
+| typ | 0.60 | 1.701 / 1.719 | 10.07 / 10.00 | 26.73 / 26.74 / 5.67 | +0.00 | -13.46 |
+| bcs | 0.55 | 0.753 / 0.767 | 5.32 / 5.32 | 17.58 / 17.93 / 2.82 | +0.17 | -15.90 |
+| bcs | 0.57 | 1.203 / 1.224 | 7.92 / 7.93 | 24.10 / 24.40 / 4.31 | +0.11 | -14.95 |
+| bcs | 0.60 | 2.169 / 2.192 | 12.85 / 12.77 | 34.46 / 34.20 / 7.23 | -0.07 | -13.56 |
+| wcs | 0.55 | 0.452 / 0.459 | 3.25 / 3.22 | 10.73 / 10.92 / 1.72 | +0.15 | -15.91 |
+| wcs | 0.57 | 0.728 / 0.739 | 4.86 / 4.83 | 14.78 / 15.00 / 2.65 | +0.13 | -14.91 |
+| wcs | 0.60 | 1.323 / 1.338 | 7.91 / 7.85 | 21.15 / 21.26 / 4.50 | +0.04 | -13.44 |
+
+At the block's bias the refined gm_c is within 0.175 dB of ngspice (0.21 dB with the model of 2026-12-23), its DC current 1.1 to 1.8 % above and its I_pk within 1.2 %.
 
 The fits are made at a fixed temperature, while the block heats itself.
-With the card's self-heating on, as in the block, and 40 ns of settling (`pickmixbias lone FIT --vb 0.55 0.57 0.60 --self-heating`, typ, 2026-12-23 09:36), ngspice gives the figures in the next table beside those at the fit's temperature.
+With the card's self-heating on, as in the block, and 40 ns of settling (`pickmixbias lone FIT --vb 0.55 0.57 0.60 --self-heating --workers 1`, typ, 2026-12-24 00:31), ngspice gives the figures in the next table beside those at the fit's temperature.
 
 | V_b (V) | DC, fit temperature / self-heating (mA) | gm_c, fit temperature / self-heating (mS) | refined gm_c error against self-heating (dB) |
 |---|---|---|---|
-| 0.55 | 0.594 / 0.591 | 13.80 / 13.76 | +0.22 |
-| 0.57 | 0.947 / 0.952 | 18.85 / 18.89 | +0.13 |
-| 0.60 | 1.701 / 1.732 | 26.73 / 26.95 | -0.04 |
+| 0.55 | 0.594 / 0.591 | 13.80 / 13.76 | +0.18 |
+| 0.57 | 0.947 / 0.952 | 18.85 / 18.89 | +0.09 |
+| 0.60 | 1.701 / 1.732 | 26.73 / 26.95 | -0.07 |
 
 The DC current differs by under 2 % and gm_c by under 0.1 dB, so the fit's temperature rise of 1.02 K stands for the block's own heating in this range.
 
 Without `--vb`, `pickmixbias lone` runs at the V_b where the refined model's LO-on DC current at A_L = 0.3 V is 0.5, 1 and 2 times the fit's operating current (the `--idc` of the fit, 0.78 mA here).
-Those runs (`pickmixbias lone data/fits/npn13g2_nx4x2_C_27c.toml`, 2026-12-23 09:36) give the next table.
+Those runs (`pickmixbias lone data/fits/npn13g2_nx4x2_C_27c.toml --workers 1`, 2026-12-24 00:31) give the next table.
 
 | Corner | V_b (mV) | DC ngspice / refined (mA) | gm_c ngspice / refined / paper (mS) | refined error (dB) | paper error (dB) |
 |---|---|---|---|---|---|
-| typ | 533.45 | 0.383 / 0.390 | 10.02 / 10.26 / 1.49 | +0.21 | -16.57 |
-| typ | 560.52 | 0.766 / 0.780 | 16.41 / 16.75 / 2.82 | +0.18 | -15.31 |
-| typ | 594.32 | 1.537 / 1.560 | 25.26 / 25.42 / 5.20 | +0.06 | -13.74 |
-| bcs | 525.17 | 0.383 / 0.390 | 10.58 / 10.85 / 1.50 | +0.22 | -16.94 |
-| bcs | 550.57 | 0.764 / 0.780 | 17.75 / 18.18 / 2.87 | +0.20 | -15.82 |
-| bcs | 581.55 | 1.532 / 1.560 | 28.06 / 28.31 / 5.35 | +0.08 | -14.40 |
-| wcs | 543.57 | 0.382 / 0.390 | 9.50 / 9.75 / 1.49 | +0.22 | -16.10 |
-| wcs | 572.24 | 0.765 / 0.780 | 15.25 / 15.58 / 2.80 | +0.18 | -14.72 |
-| wcs | 608.71 | 1.537 / 1.560 | 22.93 / 23.14 / 5.15 | +0.08 | -12.97 |
+| typ | 533.56 | 0.385 / 0.390 | 10.04 / 10.23 / 1.47 | +0.16 | -16.66 |
+| typ | 560.66 | 0.768 / 0.780 | 16.45 / 16.71 / 2.80 | +0.14 | -15.37 |
+| typ | 594.50 | 1.542 / 1.560 | 25.31 / 25.36 / 5.21 | +0.02 | -13.73 |
+| bcs | 525.25 | 0.384 / 0.390 | 10.59 / 10.83 / 1.49 | +0.19 | -17.03 |
+| bcs | 550.67 | 0.766 / 0.780 | 17.78 / 18.14 / 2.86 | +0.17 | -15.87 |
+| bcs | 581.68 | 1.536 / 1.560 | 28.11 / 28.26 / 5.36 | +0.05 | -14.40 |
+| wcs | 543.74 | 0.384 / 0.390 | 9.53 / 9.71 / 1.48 | +0.16 | -16.21 |
+| wcs | 572.47 | 0.768 / 0.780 | 15.30 / 15.52 / 2.79 | +0.12 | -14.79 |
+| wcs | 608.98 | 1.544 / 1.560 | 22.99 / 23.06 / 5.15 | +0.03 | -12.99 |
 
+tests/test_lone.py holds these V_b to their DC currents within 0.01 % on three of the fits.
 tests/test_fit_ngspice.py repeats this comparison at typ on every CI run and holds each of DC, I_pk, C1 and the refined gm_c within 2 dB.
-It also fits Nx = 2 and Nx = 8 (one unit, 27 C) and holds Is at Nx = 8 to the card's 4.81e-17 x Nx/4 = 9.62e-17 A within 2 %, and the ratios of Is and IKF to the card's 4.
-The same two fits, run on their own on 2026-12-23 at 02:08, gave Is of 2.409e-17 and 9.597e-17 A and ratios of 3.98 (Is) and 3.94 (IKF).
-tests/test_fit.py fits committed ngspice runs of a SPICE Gummel-Poon device (tests/cases/gp_fit/) and holds its Is, NF, VAF, IKF, BF, RE, RB, RC, CJE, CJC and TF to the true values within 0.1 to 3 % (the tolerance of each is in the test), and the transit time over the fitted currents within 3 %.
+It also fits Nx = 2 and Nx = 8 (one unit, 27 C) and holds Is at Nx = 8 to the card's 4.81e-17 x Nx/4 = 9.62e-17 A within 2 %, and the ratios of Is and IKF to the card's 4 within 5 and 15 %.
+The same two fits, run on their own (`pickmixbias fit --corner typ --nx 2 --units 1 --idc 0 --workers 1`, and the same with `--nx 8`, 2026-12-24 00:33), gave Is of 2.409e-17 and 9.597e-17 A and ratios of 3.98 (Is) and 3.94 (IKF).
+tests/test_fit.py fits committed ngspice runs of a SPICE Gummel-Poon device without an epi (tests/cases/gp_fit/) and holds its Is, NF, VAF, IKF, BF, RE, RB, RC, CJE, CJC and TF to the true values within 0.1 to 3 % and its BR within 10 % (the tolerance of each is in the test), and the transit time over the fitted currents within 3 %.
 
 ### 1.3 The core of the block with the bias loop
-The core of the block with the bias loop is eight unit npn13G2 of Nx = 1 in parallel. `make fits` (`pickmixbias fit --corner C --temp T --nx 1 --units 8 --idc 0.00074`, 2026-12-23 09:32 to 09:35) fitted it at each corner and at -40, 27 and 85 C, at the operating temperature rise of 0.84 K, into data/fits/npn13g2_nx1x8_C_T.toml (T as m40c, 27c, 85c). The residuals at 27 C (rms, in %) are in this table. Section 1.4 gives the other temperatures.
+The core of the block with the bias loop is eight unit npn13G2 of Nx = 1 in parallel. `pickmixbias fit --corner C --temp T --nx 1 --units 8 --idc 0.00074` (2026-12-24 00:14 to 00:21) fitted it at each corner and at -40, 27 and 85 C, at the operating temperature rise of 0.84 K, into data/fits/npn13g2_nx1x8_C_T.toml (T as m40c, 27c, 85c).
+`make fits` gives no `--idc`, so it takes the design's operating current (now 0.5458 mA) and does not remake these files. The residuals at 27 C (rms, in %) are in this table. Section 1.4 gives the other temperatures.
 
-| Corner | Gummel ln I_C | Gummel ln I_B | abs(Y) of Y11, Y12, Y21 | Saturation | k waveform |
-|---|---|---|---|---|---|
-| typ | 0.61 | 5.8 | 2.7 | 0.72 | 6.2 |
-| bcs | 0.71 | 5.6 | 2.6 | 1.24 | 6.0 |
-| wcs | 0.60 | 5.7 | 3.1 | 0.41 | 5.5 |
+| Corner | Gummel ln I_C | Gummel ln I_B | abs(Y) of Y11, Y12, Y21 | Saturation, 0.5 mA per Nx | Saturation, 2.5 mA per Nx | k waveform |
+|---|---|---|---|---|---|---|
+| typ | 0.59 | 5.8 | 2.3 | 1.64 | 1.37 | 5.9 |
+| bcs | 0.72 | 5.6 | 2.2 | 2.03 | 1.44 | 5.9 |
+| wcs | 0.57 | 5.8 | 2.6 | 1.47 | 1.31 | 5.2 |
 
-The model from these fits against ngspice transients of the lone core at A_L = 0.3 V (`pickmixbias lone data/fits/npn13g2_nx1x8_C_27c.toml --vb 0.55 0.57 0.60`, 2026-12-23 09:36) is summarised below. Each entry is the refined gm_c's error, with the paper's error after the slash, in dB.
+The model from these fits against ngspice transients of the lone core at A_L = 0.3 V (`pickmixbias lone data/fits/npn13g2_nx1x8_C_27c.toml --vb 0.55 0.57 0.60 --workers 1`, 2026-12-24 00:31) is summarised below. Each entry is the refined gm_c's error, with the paper's error after the slash, in dB.
 
 | Corner | V_b = 0.55 V | V_b = 0.57 V | V_b = 0.60 V |
 |---|---|---|---|
-| typ | +0.18 / -15.8 | +0.14 / -14.9 | +0.04 / -13.5 |
-| bcs | +0.20 / -15.9 | +0.14 / -14.9 | -0.03 / -13.6 |
-| wcs | +0.20 / -15.8 | +0.17 / -14.9 | +0.09 / -13.4 |
+| typ | +0.14 / -15.9 | +0.10 / -14.9 | +0.00 / -13.5 |
+| bcs | +0.17 / -15.9 | +0.11 / -15.0 | -0.06 / -13.6 |
+| wcs | +0.13 / -15.9 | +0.11 / -14.9 | +0.04 / -13.5 |
 
-At V_b = 0.67, 0.70 and 0.75 V (`pickmixbias lone data/fits/npn13g2_nx1x8_C_27c.toml --vb 0.67 0.70 0.75`, 2026-12-23 09:36) the refined gm_c is within 0.64 dB at every corner, and the paper's is 7.1 to 10.8 dB under.
+At V_b = 0.67, 0.70 and 0.75 V (`pickmixbias lone data/fits/npn13g2_nx1x8_C_27c.toml --vb 0.67 0.70 0.75 --workers 1`, 2026-12-24 00:31) the refined gm_c lies 0.18 to 0.83 dB under ngspice, the most at bcs and 0.75 V (0.64 dB at most with the model of 2026-12-23), and the paper's is 6.9 to 10.6 dB under.
 
 
 ### 1.4 The core's fits over temperature
 The model's equations carry no temperature law, so a fit holds only at the temperature it was made at, and the sizing takes a fit for every corner and temperature it uses.
-`pickmixbias fit --temp T` runs ngspice with `.temp T` and the operating rise of 0.84 K, and the file's name carries the temperature (npn13g2_nx1x8_typ_m40c.toml at -40 C).
+`pickmixbias fit --temp T` runs ngspice with `.temp T` and the operating rise of 0.84 K, takes the card's epi at that temperature, and the file's name carries the temperature (npn13g2_nx1x8_typ_m40c.toml at -40 C).
 `pickmixbias.fitter.fitfile.lookup(corner, temp_c, nx, units, folder)` returns the file of a fit and raises FitFileError, naming the file it looked for, when the file is missing, cannot be read, or holds another corner, size or temperature.
 A temperature with no fit is therefore an error, and the 27 C fit is never used elsewhere with V_T moved.
 
@@ -167,10 +186,10 @@ V_BE at a fixed current moves with temperature, so the two sweeps set in V_b fol
 |---|---|---|---|---|
 | Gummel, start | 0.40 | -2.0 | 0.530 | 0.280 |
 | Gummel, end | 1.05 | -0.75 | 1.105 | 1.010 |
-| Waveform grid, V_b | 0.45 to 0.70 | -0.8 | 0.504 to 0.754 | 0.404 to 0.654 |
+| Waveform grid, V_b | 0.45 to 0.80 | -0.8 | 0.504 to 0.854 | 0.404 to 0.754 |
 
 The slopes differ because V_BE falls about 2.1 mV/K at nA, where the junction alone sets it, but only 0.7 to 1 mV/K at 1 to 24 mA, where RB, RE and high injection take much of it.
-A Gummel sweep of the core from 0.20 to 1.30 V at each corner and temperature (`fit.gummel_run` with the range widened, 2026-12-23 09:40) gave the V_BE in the next table at the two currents that bound the fit: 2 nA, the lower end of the Is and NF region (0.25 nA per Nx), at bcs, whose V_BE is lowest, and 24 mA, the card's 3 mA x Nx, at wcs, whose V_BE is highest.
+A Gummel sweep of the core from 0.20 to 1.30 V at bcs and wcs and each temperature (`fit.gummel_run` with the range widened, 2026-12-24 00:36) gave the V_BE in the next table at the two currents that bound the fit: 2 nA, the lower end of the Is and NF region (0.25 nA per Nx), at bcs, whose V_BE is lowest, and 24 mA, the card's 3 mA x Nx, at wcs, whose V_BE is highest.
 
 | Temperature | V_BE at 2 nA, bcs (V) | Sweep start (V) | V_BE at 24 mA, wcs (V) | Sweep end (V) |
 |---|---|---|---|---|
@@ -178,9 +197,9 @@ A Gummel sweep of the core from 0.20 to 1.30 V at each corner and temperature (`
 | 27 C | 0.438 | 0.400 | 1.014 | 1.050 |
 | 85 C | 0.308 | 0.280 | 0.973 | 1.010 |
 
-The 27 C sweep's end was raised from 1.00 to 1.05 V, because at wcs it stopped at 19 mA. The typ and bcs fits at 27 C are unchanged by this, and the wcs fits moved by under 2 % in every parameter but XTF and ITF.
+The 27 C sweep's end was raised from 1.00 to 1.05 V, because at wcs it stopped at 19 mA.
 The other runs are placed on the Gummel sweep by current (output sweeps, Y-parameters) or are set in V_CE.
-The Early fit's range of 0.5 to 1.1 V stays straight at every temperature (the largest departure from the fitted line is 2e-5 of I_C at -40, 27 and 85 C, typ), and the saturation fit's range of 0.05 to 0.6 V gives residuals of 0.3 to 1.3 %.
+The Early fit's range of 0.5 to 1.1 V stays straight at every temperature (the largest departure from the fitted line is 2.1e-5, 2.1e-5 and 1.8e-5 of I_C at -40, 27 and 85 C, typ, in runs of 2026-12-24 00:36), and the two saturation sweeps give I_C residuals of 1.2 to 2.0 % at every corner and temperature.
 The bounds of the least-squares fit scale with Nx and not with temperature.
 
 The fitted parameters of the whole core (eight units) are listed below.
@@ -189,59 +208,73 @@ The fitted parameters of the whole core (eight units) are listed below.
 |---|---|---|---|---|---|---|---|---|---|---|
 | Is | A | 6.576e-22 | 1.092e-16 | 1.052e-13 | 8.285e-22 | 1.375e-16 | 1.324e-13 | 4.871e-22 | 8.073e-17 | 7.788e-14 |
 | NF |  | 1.0079 | 1.0182 | 1.0280 | 1.0079 | 1.0182 | 1.0280 | 1.0079 | 1.0182 | 1.0280 |
-| BF |  | 1699 | 917.4 | 645.3 | 3130 | 1692 | 1196 | 977.4 | 521.7 | 364.9 |
-| IKF | mA | 329.6 | 61.16 | 45.79 | 5984 | 88.48 | 51.63 | 98.48 | 51.68 | 42.75 |
-| RB | Ohm | 3.904 | 4.424 | 4.865 | 3.238 | 3.687 | 3.99 | 4.702 | 5.306 | 5.778 |
-| RE | Ohm | 4.667 | 4.091 | 3.742 | 3.642 | 3.228 | 2.901 | 5.606 | 5.008 | 4.616 |
-| CJE | fF | 19.12 | 19.31 | 19.52 | 15.89 | 16.14 | 16.49 | 22.38 | 22.51 | 22.6 |
-| CJC | fF | 13.92 | 14.49 | 15.05 | 12.81 | 13.26 | 13.69 | 15.01 | 15.71 | 16.4 |
-| TF | ps | 0.06075 | 0.09265 | 0.1197 | 0.05442 | 0.08218 | 0.1013 | 0.06423 | 0.1037 | 0.1365 |
-| m | 1/V | -1.888 | -2.488 | -2.927 | -1.714 | -2.448 | -3.029 | -2.145 | -2.595 | -2.949 |
-| f |  | 3.035 | 3.238 | 3.288 | 2.97 | 3.221 | 3.331 | 3.171 | 3.273 | 3.296 |
+| BF |  | 1701 | 917.8 | 645.3 | 3133 | 1691 | 1196 | 978.1 | 521.9 | 364.9 |
+| BR |  | 8819 | 1980 | 796.7 | 9524 | 2340 | 1034 | 7229 | 1340 | 542.7 |
+| IKF | mA | 295.2 | 60.98 | 45.90 | 2030 | 91.94 | 52.03 | 97.19 | 51.50 | 42.80 |
+| RB | Ohm | 4.124 | 4.682 | 5.002 | 3.250 | 3.899 | 4.217 | 4.847 | 5.399 | 5.855 |
+| RE | Ohm | 4.648 | 4.081 | 3.742 | 3.626 | 3.236 | 2.904 | 5.591 | 5.000 | 4.613 |
+| RC | Ohm | 6.301 | 6.523 | 6.655 | 4.963 | 5.011 | 5.129 | 7.683 | 7.910 | 8.110 |
+| CJE | fF | 18.81 | 19.11 | 19.46 | 15.63 | 16.14 | 16.44 | 22.09 | 22.31 | 22.48 |
+| CJC | fF | 14.07 | 14.59 | 15.10 | 12.94 | 13.35 | 13.74 | 15.16 | 15.80 | 16.45 |
+| TF | ps | 0.09248 | 0.1176 | 0.1346 | 0.08574 | 0.1033 | 0.1201 | 0.09302 | 0.1253 | 0.1507 |
+| m | 1/V | -2.666 | -2.883 | -3.013 | -2.582 | -2.884 | -3.026 | -2.764 | -2.853 | -2.950 |
+| f |  | 3.509 | 3.457 | 3.331 | 3.491 | 3.461 | 3.329 | 3.555 | 3.417 | 3.294 |
 
-Their residuals (rms, in %) are in the next table.
+The card's epi, taken at each fit's temperature, is the same at every corner, with HRCF = 1000. Its other terms for the whole core are given in the next table.
+
+| Temperature | RCI (Ohm) | GAMM | VO (V) |
+|---|---|---|---|
+| -40 C | 6.068 | 1.23e-19 | 0.551 |
+| 27 C | 6.454 | 2.54e-14 | 0.803 |
+| 85 C | 6.739 | 2.74e-11 | 1.046 |
+
+RC lies within 4.4 % of the card's RCX at the fit's temperature at every corner and temperature (bcs at 85 C is the farthest).
+The residuals of these fits (rms, in %) are in the next table.
 
 | Residual | typ -40 | typ 27 | typ 85 | bcs -40 | bcs 27 | bcs 85 | wcs -40 | wcs 27 | wcs 85 |
 |---|---|---|---|---|---|---|---|---|---|
-| Gummel, ln I_C | 0.72 | 0.61 | 0.56 | 0.73 | 0.71 | 0.62 | 0.77 | 0.60 | 0.54 |
-| Gummel, ln I_B | 6.05 | 5.81 | 5.08 | 6.22 | 5.61 | 5.09 | 6.04 | 5.75 | 5.02 |
-| Y11, Y12, Y21 together | 3.82 | 2.73 | 1.62 | 3.13 | 2.56 | 1.76 | 4.49 | 3.07 | 1.59 |
-| Y12 | 5.88 | 3.91 | 1.70 | 4.65 | 3.29 | 1.85 | 6.94 | 4.59 | 1.70 |
-| saturation sweep, I_C / max | 0.70 | 0.72 | 0.50 | 1.05 | 1.24 | 0.79 | 0.31 | 0.41 | 0.31 |
-| waveform, k from the line | 6.08 | 6.24 | 5.44 | 8.13 | 6.01 | 5.93 | 6.53 | 5.47 | 5.35 |
+| Gummel, ln I_C | 0.68 | 0.59 | 0.56 | 0.72 | 0.72 | 0.62 | 0.70 | 0.57 | 0.53 |
+| Gummel, ln I_B | 6.10 | 5.84 | 5.08 | 6.26 | 5.58 | 5.08 | 6.09 | 5.77 | 5.03 |
+| Y11, Y12, Y21 together | 3.00 | 2.29 | 1.47 | 2.50 | 2.19 | 1.60 | 3.76 | 2.63 | 1.44 |
+| Y12 | 4.51 | 2.99 | 1.23 | 3.39 | 2.44 | 1.35 | 5.85 | 3.80 | 1.23 |
+| saturation sweep at 0.5 mA per Nx, I_C / max | 1.83 | 1.64 | 1.30 | 2.03 | 2.03 | 1.50 | 1.65 | 1.47 | 1.23 |
+| saturation sweep at 2.5 mA per Nx, I_C / max | 1.41 | 1.37 | 1.23 | 1.48 | 1.44 | 1.26 | 1.26 | 1.31 | 1.17 |
+| saturation sweeps, ln I_B | 3.49 | 7.11 | 8.67 | 5.34 | 8.63 | 12.03 | 3.67 | 5.51 | 6.07 |
+| waveform, k from the line | 6.11 | 5.92 | 5.42 | 8.19 | 5.86 | 5.87 | 6.01 | 5.20 | 5.30 |
 
-At -40 C the Gummel sweep up to 24 mA shows too little of the high-injection knee to separate IKF from RE: IKF rises to 330 mA at typ and 6.0 A at bcs, against 61 and 88 mA at 27 C, while RE rises 13 to 14 %. The DC fit itself is no worse (0.72 and 0.73 % in ln I_C), so this is a trade inside the fit and not a loss of accuracy over the fitted currents.
-ITF sits at 75 A at typ -40 C, near its bound of 80 A (10 A per Nx). XTF and ITF are not separable at these currents (section 1.1).
-The Y12 residual and the k residual are largest at -40 C, up to 6.9 % (wcs) and 8.1 % (bcs).
+At -40 C the Gummel sweep up to 24 mA shows too little of the high-injection knee to separate IKF from RE: IKF rises to 295 mA at typ and 2.0 A at bcs, against 61 and 92 mA at 27 C, while RE rises 12 to 14 %. The DC fit itself is no worse (0.68 and 0.72 % in ln I_C), so this is a trade inside the fit and not a loss of accuracy over the fitted currents.
+ITF lies between 0.07 and 43 A, the highest at wcs (-40 and 27 C), about half its bound of 80 A (10 A per Nx). XTF and ITF are not separable at these currents (section 1.1).
+BR falls with temperature, from 7200 to 9500 at -40 C to 540 to 1030 at 85 C. The base current in saturation is matched worst at bcs and 85 C (12 %).
+The Y12 residual and the k residual are largest at -40 C, up to 5.9 % (wcs) and 8.2 % (bcs).
 
-The model from these fits against ngspice transients of the lone core (`pickmixbias lone data/fits/npn13g2_nx1x8_C_T.toml`, the runs of `make lone`, 2026-12-23 09:35 to 09:36) is given in full for typ at -40 and 85 C in the next table.
+The model from these fits against ngspice transients of the lone core (`pickmixbias lone data/fits/npn13g2_nx1x8_C_T.toml --workers 1`, the commands of `make lone` at one worker, 2026-12-24 00:31 to 00:33) is given in full for typ at -40 and 85 C in the next table.
 Each V_b is the one at which the refined model's LO-on DC current is 0.5, 1 and 2 times the fit's operating current of 0.74 mA, and ngspice runs at the fit's own temperature.
 
 | Temperature | V_b (mV) | DC ngspice / refined / paper (mA) | I_pk ngspice / model (mA) | C1 ngspice / refined / paper (mA) | gm_c ngspice / refined / paper (mS) | refined error (dB) | paper error (dB) |
 |---|---|---|---|---|---|---|---|
-| -40 C | 590.87 | 0.364 / 0.370 / 0.485 | 3.002 / 2.977 | 0.920 / 0.882 / 0.913 | 11.40 / 11.63 / 1.52 | +0.18 | -17.49 |
-| -40 C | 614.18 | 0.728 / 0.740 / 0.903 | 5.362 / 5.360 | 1.521 / 1.497 / 1.692 | 18.03 / 18.30 / 2.82 | +0.13 | -16.12 |
-| -40 C | 644.40 | 1.463 / 1.480 / 1.635 | 9.364 / 9.339 | 2.827 / 2.817 / 3.044 | 26.74 / 26.79 / 5.07 | +0.02 | -14.44 |
-| 85 C | 476.98 | 0.367 / 0.370 / 0.426 | 2.584 / 2.543 | 0.919 / 0.893 / 0.798 | 8.447 / 8.605 / 1.33 | +0.16 | -16.06 |
-| 85 C | 506.84 | 0.731 / 0.740 / 0.832 | 4.739 / 4.734 | 1.506 / 1.488 / 1.549 | 14.24 / 14.55 / 2.58 | +0.19 | -14.83 |
-| 85 C | 542.84 | 1.459 / 1.480 / 1.594 | 8.512 / 8.547 | 2.778 / 2.779 / 2.942 | 22.57 / 22.90 / 4.90 | +0.12 | -13.26 |
+| -40 C | 590.96 | 0.365 / 0.370 / 0.480 | 3.010 / 2.965 | 0.921 / 0.898 / 0.904 | 11.43 / 11.62 / 1.51 | +0.15 | -17.60 |
+| -40 C | 614.29 | 0.730 / 0.740 / 0.901 | 5.375 / 5.335 | 1.524 / 1.516 / 1.687 | 18.07 / 18.28 / 2.81 | +0.10 | -16.16 |
+| -40 C | 644.52 | 1.466 / 1.480 / 1.652 | 9.382 / 9.300 | 2.834 / 2.836 / 3.071 | 26.77 / 26.78 / 5.12 | +0.00 | -14.37 |
+| 85 C | 477.10 | 0.368 / 0.370 / 0.423 | 2.590 / 2.539 | 0.921 / 0.904 / 0.794 | 8.467 / 8.579 / 1.32 | +0.11 | -16.12 |
+| 85 C | 507.00 | 0.733 / 0.740 / 0.829 | 4.753 / 4.713 | 1.510 / 1.502 / 1.543 | 14.27 / 14.50 / 2.57 | +0.14 | -14.89 |
+| 85 C | 543.06 | 1.465 / 1.480 / 1.590 | 8.538 / 8.500 | 2.787 / 2.794 / 2.934 | 22.62 / 22.81 / 4.89 | +0.07 | -13.30 |
 
 The refined gm_c's error at every corner and temperature, with the paper's after the slash, in dB, is summarised below, with the V_b at the operating current.
 
 | Corner | Temperature | V_b at 0.74 mA (mV) | 0.37 mA | 0.74 mA | 1.48 mA |
 |---|---|---|---|---|---|
-| typ | -40 C | 614.18 | +0.18 / -17.5 | +0.13 / -16.1 | +0.02 / -14.4 |
-| typ | 27 C | 558.48 | +0.18 / -16.7 | +0.17 / -15.4 | +0.06 / -13.9 |
-| typ | 85 C | 506.84 | +0.16 / -16.1 | +0.19 / -14.8 | +0.12 / -13.3 |
-| bcs | -40 C | 605.29 | +0.18 / -18.0 | +0.14 / -16.8 | +0.01 / -15.3 |
-| bcs | 27 C | 548.69 | +0.20 / -17.0 | +0.20 / -15.9 | +0.09 / -14.5 |
-| bcs | 85 C | 496.25 | +0.15 / -16.4 | +0.19 / -15.2 | +0.13 / -13.8 |
-| wcs | -40 C | 624.45 | +0.17 / -17.0 | +0.10 / -15.5 | -0.01 / -13.7 |
-| wcs | 27 C | 570.04 | +0.20 / -16.2 | +0.17 / -14.9 | +0.08 / -13.1 |
-| wcs | 85 C | 519.65 | +0.20 / -15.7 | +0.20 / -14.3 | +0.14 / -12.6 |
+| typ | -40 C | 614.29 | +0.15 / -17.6 | +0.10 / -16.2 | +0.00 / -14.4 |
+| typ | 27 C | 558.62 | +0.14 / -16.8 | +0.13 / -15.5 | +0.03 / -13.9 |
+| typ | 85 C | 507.00 | +0.11 / -16.1 | +0.14 / -14.9 | +0.07 / -13.3 |
+| bcs | -40 C | 605.35 | +0.16 / -18.1 | +0.13 / -16.8 | +0.00 / -15.3 |
+| bcs | 27 C | 548.77 | +0.18 / -17.1 | +0.17 / -16.0 | +0.06 / -14.5 |
+| bcs | 85 C | 496.35 | +0.12 / -16.4 | +0.15 / -15.3 | +0.10 / -13.9 |
+| wcs | -40 C | 624.62 | +0.13 / -17.1 | +0.07 / -15.6 | -0.03 / -13.7 |
+| wcs | 27 C | 570.25 | +0.14 / -16.3 | +0.11 / -14.9 | +0.03 / -13.2 |
+| wcs | 85 C | 519.89 | +0.13 / -15.7 | +0.13 / -14.4 | +0.07 / -12.7 |
 
-The refined gm_c is within 0.21 dB of ngspice at every point, and its DC current is 0.7 to 1.9 % above ngspice's.
-The paper's gm_c lies 12.6 to 18.0 dB under.
+The refined gm_c is within 0.18 dB of ngspice at every point (0.21 dB with the model of 2026-12-23), and its DC current is 0.5 to 1.6 % above ngspice's.
+The paper's gm_c lies 12.7 to 18.1 dB under.
 tests/test_fit_ngspice.py repeats the typ comparison at -40 and 85 C at the operating current and holds DC, I_pk, C1 and the refined gm_c within 2 dB.
 
 ### 1.5 The lone core with the IF load
