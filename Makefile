@@ -76,10 +76,12 @@ FIT_UNITS ?= 8
 FIT_CORNERS ?= typ bcs wcs
 FIT_TEMPS ?= -40 27 85
 FIT_WORKERS ?= 4
+# The fits' self-heating was set at 0.74 mA, the first sizing's LO-on DC current; the files hold it.
+FIT_IDC ?= 0.00074
 fits:
 	for temp in $(FIT_TEMPS); do for corner in $(FIT_CORNERS); do \
 	  $(PYTHON) -m pickmixbias.cli fit --corner $$corner --temp $$temp --nx $(FIT_NX) --units $(FIT_UNITS) \
-	    --workers $(FIT_WORKERS) || exit 1; \
+	    --idc $(FIT_IDC) --workers $(FIT_WORKERS) || exit 1; \
 	done; done
 
 # The model against ngspice transients of the lone device of each fit (docs/study.md, section 1).

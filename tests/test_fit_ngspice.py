@@ -116,13 +116,13 @@ def test_the_27_c_sweep_at_85_c_misses_the_ideal_region(tmp_path: Path) -> None:
 
 
 def test_a_fit_at_minus_40_c_gives_a_file_the_lookup_finds(tmp_path: Path) -> None:
-    # four waveform points instead of 24, to keep the runs few (1 + 2 + 7 + 4)
+    # four waveform points instead of 32, to keep the runs few (3 output sweeps + 7 AC + 4)
     idc = 0.74e-3
     setup = fit.Setup("typ", dtemp_k=fit.operating_dtemp_k(1, 8, idc), temp_c=-40.0, idc_a=idc, **CORE)
     gummel = gummel_at(setup, tmp_path)
     grid = [(v, a) for v in setup.tran_vb_v()[3:5] for a in (0.2, 0.3)]
     runs, plan = fit.second_runs(setup, gummel, grid=grid)
-    assert len(runs) == 13
+    assert len(runs) == 14
     spice.run_batch(runs, tmp_path, 4)
     result = fit.fit_runs(fit.read_runs(tmp_path, plan), setup, setup.card())
     path = fit.write_fit_file(result, tmp_path / "fits", "pickmixbias fit --corner typ --temp -40 --nx 1 --units 8")
