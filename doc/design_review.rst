@@ -3,7 +3,7 @@ Design review of the mixer block
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P17). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P18). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -67,8 +67,9 @@ The runs named in the rows are these.
        not catch it. With one replica unit, a halved replica is no valid device.
      - medium
      - "Mirror ratio doubled" is planted in the layout writer (the core drawn with twice its
-       units, schematic unchanged) and must fail lvs. "Emitter multiplier halved" is planted in
-       the design (four core units of eight) and must fail spec:gmc.
+       units, schematic unchanged) and must fail lvs. "Emitter multiplier halved" is planted
+       where the design file is read (the cell built with half its core units, four of eight)
+       and must fail spec:gmc (P18).
      - [[fault]] mirror_ratio_doubled and emitter_multiplier_halved. Extracted run: lvs reports
        "xqm0 is npn13g2 emitters=8 in the schematic and emitters=16 in the layout", and spec:gmc
        reads 7.40 mS at wcs with the core halved.
@@ -479,3 +480,26 @@ The runs named in the rows are these.
        each of CI's 40 samples under 3 mA.
      - `make mc400` (2026-12-23 16:22 to 17:22); rows yield and idc_samples in CI;
        tests/test_montecarlo.py.
+
+   * - P18
+     - The fault emitter_multiplier_halved was a patch of designs/mixer.toml whose second hunk
+       held the committed design's i_dc_a, so on a block sized for another request (gm_c of
+       12 mS) it did not apply ("1 out of 2 hunks FAILED") and signoff failed. The other four
+       patches hold no sized number: the three of the layout writer change code whose drawing
+       depends on the core's units and the kept sizes alone (a sizing for 12 mS and one at
+       A_L = 0.25 V give a layout equal to the committed one, shape for shape, by KLayout's
+       LayoutDiff), and c0k_for_c1k changes model code.
+     - high
+     - The fault is planted where the design is read: pickmixbias.design.build makes the cell
+       with half the core units of whatever design file it is given, and scales the loop's DC
+       current with the mirror ratio, so it applies to every design that the sizing writes.
+     - tests/test_faults.py: every patch under tests/faults/ applies by patch -p1 --dry-run,
+       without fuzz, to copies of the project sized for 12 mS and for A_L = 0.25 V with their
+       views remade; the former patch (tests/cases/faults/sized_design.patch) fails there, and
+       the planted cell of both copies has four core units and half the DC current.
+       ``signoff run signoff/mixer.toml --only faults`` on one core (2026-12-23 23:45 to
+       2026-12-24 00:49, committed design): the patched block's conv read gm_c of 6.11 to
+       8.20 mS at the gmc row's four corners, against 12.06 to 16.19 mS of the clean run at the
+       same corners, so spec:gmc failed as it must. The clean spec run, which the check runs in
+       full, did not end within signoff's 60 minutes on one core, so that item was reported as
+       an error. The other four faults were caught (lvs, lvs, drc and the R4 test).
