@@ -3,7 +3,7 @@ Design review of the mixer block
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P18). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P19). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -503,3 +503,17 @@ The runs named in the rows are these.
        same corners, so spec:gmc failed as it must. The clean spec run, which the check runs in
        full, did not end within signoff's 60 minutes on one core, so that item was reported as
        an error. The other four faults were caught (lvs, lvs, drc and the R4 test).
+   * - P19
+     - The sizing took a gm_c target of 0, a negative one, nan or inf as a target like any
+       other and called it out of reach. The command line's --gmc, --al and --supply went
+       around the checks of the inputs file altogether.
+     - low
+     - Inputs.check refuses a gm_c target that is not a positive, finite number with its own
+       message, and holds the other inputs to their ranges. pickmixbias size runs it on the
+       inputs with the command line's values before it reads a fit, and the sizing runs it
+       before any search.
+     - tests/test_size.py: test_a_gm_c_target_that_is_not_positive_and_finite_is_refused_before_the_fits
+       (0, -0, -1e-3, -5e-324, nan, +-inf and 1e400, with a fits folder that is not there),
+       test_the_least_and_greatest_finite_gm_c_targets_pass_the_check,
+       test_the_sizing_itself_refuses_a_gm_c_target_that_is_not_positive_and_finite,
+       test_an_inputs_file_with_a_gm_c_target_that_is_not_positive_and_finite_fails.

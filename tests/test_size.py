@@ -6,6 +6,7 @@
 from __future__ import annotations
 
 import dataclasses
+import math
 from pathlib import Path
 
 import numpy as np
@@ -247,4 +248,48 @@ def test_a_garbled_inputs_file_fails(tmp_path: Path, mangle, message: str) -> No
     bad = tmp_path / "inputs.toml"
     bad.write_text(mangle((ROOT / "designs" / "mixer.size.toml").read_text()))
     with pytest.raises(size.SizeError, match=message):
+        size.read_inputs(bad)
+
+
+# ------------------------------------------------------------------------------
+# the gm_c target
+# ------------------------------------------------------------------------------
+
+GMC_REFUSED = "the gm_c target must be a positive, finite number of siemens"
+
+
+@pytest.mark.parametrize("gmc", ["0", "-0.0", "-1e-3", "-5e-324", "nan", "inf", "-inf", "1e400"])
+def test_a_gm_c_target_that_is_not_positive_and_finite_is_refused_before_the_fits(
+        gmc: str, tmp_path: Path, monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture[str]) -> None:
+    from pickmixbias import cli
+
+    # a fits folder that is not there: the refusal must come first
+    monkeypatch.chdir(ROOT)
+    out, table = tmp_path / "mixer.toml", tmp_path / "table.md"
+    code = cli.main(["size", f"--gmc={gmc}", "--fits", str(tmp_path / "nofits"), "--out", str(out), "--table", str(table)])
+    err = capsys.readouterr().err
+    assert code == 2
+    assert GMC_REFUSED in err
+    assert "out of reach" not in err and "nofits" not in err
+    assert not out.exists() and not table.exists()
+
+
+@pytest.mark.parametrize("gmc", [5e-324, 1.7976931348623157e308])
+def test_the_least_and_greatest_finite_gm_c_targets_pass_the_check(gmc: float) -> None:
+    assert inputs(gmc_s=gmc).check("test").gmc_s == gmc
+
+
+@pytest.mark.parametrize("gmc", [0.0, -5e-324, math.nan, math.inf])
+def test_the_sizing_itself_refuses_a_gm_c_target_that_is_not_positive_and_finite(gmc: float) -> None:
+    with pytest.raises(size.SizeError, match=GMC_REFUSED):
+        run([], gmc_s=gmc)
+
+
+@pytest.mark.parametrize("value", ["0", "-10e-3", "nan", "inf"])
+def test_an_inputs_file_with_a_gm_c_target_that_is_not_positive_and_finite_fails(tmp_path: Path, value: str) -> None:
+    text = (ROOT / "designs" / "mixer.size.toml").read_text()
+    assert "gmc_s            = 10e-3" in text
+    bad = tmp_path / "inputs.toml"
+    bad.write_text(text.replace("gmc_s            = 10e-3", f"gmc_s            = {value}"))
+    with pytest.raises(size.SizeError, match=GMC_REFUSED):
         size.read_inputs(bad)

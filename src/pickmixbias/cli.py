@@ -149,6 +149,7 @@ def _size(args: argparse.Namespace) -> int:
     inputs = size.read_inputs(args.inputs)
     given = {"a_l_v": args.al, "gmc_s": args.gmc, "supply_v": args.supply}
     inputs = dataclasses.replace(inputs, **{k: v for k, v in given.items() if v is not None})
+    inputs.check(f"pickmixbias size ({args.inputs} and the command line)")
     fits = size.load_fits(args.fits, inputs.core_nx, inputs.units_min)
     sizing = size.size(inputs, fits)
     text = size.design_text(sizing, args.inputs)

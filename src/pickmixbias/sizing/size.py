@@ -101,6 +101,23 @@ class Inputs:
             raise SizeError(f"no model excess for {key} in the inputs")
         return self.target_bench_s(corner, temp_c) * 10 ** ((self.excess_db[key] + self.wiring_db) / 20)
 
+    def check(self, where: str) -> Inputs:
+        """The inputs themselves, or SizeError naming where they came from."""
+        if not (math.isfinite(self.gmc_s) and self.gmc_s > 0):
+            raise SizeError(f"{where}: the gm_c target must be a positive, finite number of siemens, got {self.gmc_s!r}")
+        for name in ("a_l_v", "supply_v", "idc_design_max_a", "ip1db_v", "yield_z"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise SizeError(f"{where}: {name} must be > 0 and finite, got {value}")
+        for name in ("margin_typ", "margin_worst"):
+            if not 0 <= getattr(self, name) < 1:
+                raise SizeError(f"{where}: {name} must lie in [0, 1), got {getattr(self, name)}")
+        if not 0 <= self.wiring_db < math.inf:
+            raise SizeError(f"{where}: the wiring's share must be >= 0 dB, got {self.wiring_db}")
+        if not 0 <= self.yield_sigma_rel * self.yield_z < 1:
+            raise SizeError(f"{where}: z x sigma_rel must lie in [0, 1), got {self.yield_z * self.yield_sigma_rel}")
+        return self
+
 
 def read_inputs(path: Path = INPUTS_FILE) -> Inputs:
     data, t = tomlfile.read(path, "sizing inputs file", SECTIONS, TOP_KEYS, SizeError)
@@ -123,17 +140,7 @@ def read_inputs(path: Path = INPUTS_FILE) -> Inputs:
         kept={name: dict(t[name]) for name in KEPT},
         header={k: str(data[k]) for k in ("name", "about", "iref_law") if k in data},
     )
-    for name in ("a_l_v", "gmc_s", "supply_v", "idc_design_max_a", "ip1db_v", "yield_z"):
-        if not getattr(inputs, name) > 0:
-            raise SizeError(f"{path}: {name} must be > 0, got {getattr(inputs, name)}")
-    for name in ("margin_typ", "margin_worst"):
-        if not 0 <= getattr(inputs, name) < 1:
-            raise SizeError(f"{path}: {name} must lie in [0, 1), got {getattr(inputs, name)}")
-    if not inputs.wiring_db >= 0:
-        raise SizeError(f"{path}: the wiring's share must be >= 0 dB, got {inputs.wiring_db}")
-    if not 0 <= inputs.yield_sigma_rel * inputs.yield_z < 1:
-        raise SizeError(f"{path}: z x sigma_rel must lie in [0, 1), got {inputs.yield_z * inputs.yield_sigma_rel}")
-    return inputs
+    return inputs.check(str(path))
 
 
 @dataclass(frozen=True)
@@ -328,6 +335,7 @@ def size(inputs: Inputs, fits: Sequence[FitCase], loads: Callable[[FitCase], mix
     loads gives each fit's IF load; by default the block's, drawn from the inputs' kept sizes.
     """
     start = time.perf_counter()
+    inputs.check("the sizing's inputs")
     if not fits:
         raise SizeError("no fits to size from")
     low, high = min(fit_ranges()), max(fit_ranges())

@@ -42,7 +42,7 @@ tests/cases/model_fixture.toml is an own test fixture of the model's tests, not 
 | `pickmixbias map FIT` | the time of an (A_L, V_b) map of both models, and how many of its points lie outside the card's or the fit's range |
 | `pickmixbias ip1db FIT --idc 0.55e-3` | the refined IP1dB, V_b re-solved at each A_R so that the LO-on DC current stays at --idc as the bias loop holds it (default: the design's), and the paper's IP1dB at V_b held, beside it |
 | `pickmixbias report RUN` | for every row of signoff/mixer.toml, the worst corner or sample of signoff's run folder RUN (build/signoff/mixer), its figure, the limit and the margin in the row's own sense, and the rows not measured with signoff's reason; with `--datasheet` it writes the datasheet |
-| `pickmixbias size` | the sizing: for each of the nine fits the DC current that meets its gm_c target in the bench's terms, the largest of them as the design's, and at that current each fit's settled V_b, peak collector current of one unit, gm_c, G_c, the refined compression and the collector's slack at the IP1dB target of 25 mV, and the paper's IP1dB and IIP3; writes designs/mixer.toml; exit 2, writing nothing, when a target is out of reach or a limit is passed |
+| `pickmixbias size` | the sizing: for each of the nine fits the DC current that meets its gm_c target in the bench's terms, the largest of them as the design's, and at that current each fit's settled V_b, peak collector current of one unit, gm_c, G_c, the refined compression and the collector's slack at the IP1dB target of 25 mV, and the paper's IP1dB and IIP3; writes designs/mixer.toml; exit 2, writing nothing, when a target is out of reach or a limit is passed, and before any search when the gm_c target (`--gmc`, S) is not a positive, finite number |
 | `pickmixbias fit --corner typ --temp -40 --nx 1 --units 8` | runs ngspice on the kit's npn13G2 (build/fit/) and writes data/fits/npn13g2_nx1x8_typ_m40c.toml; `make fits` does the three corners at -40, 27 and 85 C |
 | `pickmixbias lone FIT` | DC, I_pk, C1 and gm_c of the model against an ngspice transient of the lone device of a fit, at the V_b where the model's LO-on DC current is 0.5, 1 and 2 times the fit's operating current (or `--vb`), A_L = 0.3 V, at the fit's temperature (or `--self-heating`); `make lone` does every fit of the core |
 
