@@ -3,7 +3,7 @@ Design review of the mixer block
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P21). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P23). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -67,8 +67,9 @@ The runs named in the rows are these.
        not catch it. With one replica unit, a halved replica is no valid device.
      - medium
      - "Mirror ratio doubled" is planted in the layout writer (the core drawn with twice its
-       units, schematic unchanged) and must fail lvs. "Emitter multiplier halved" is planted in
-       the design (four core units of eight) and must fail spec:gmc.
+       units, schematic unchanged) and must fail lvs. "Emitter multiplier halved" is planted
+       where the design file is read (the cell built with half its core units, four of eight)
+       and must fail spec:gmc (P22).
      - [[fault]] mirror_ratio_doubled and emitter_multiplier_halved. Extracted run: lvs reports
        "xqm0 is npn13g2 emitters=8 in the schematic and emitters=16 in the layout", and spec:gmc
        reads 7.40 mS at wcs with the core halved.
@@ -544,3 +545,39 @@ The runs named in the rows are these.
        never reaches the cap ends one coarse step past the gain's peak.
      - tests/test_size.py: test_the_v_b_invariant_holds_at_every_fit (the figure at the
        settled V_b within 1e-5 of the target).
+   * - P22
+     - The fault emitter_multiplier_halved was a patch of designs/mixer.toml whose second hunk
+       held the committed design's i_dc_a, so on a block sized for another request (gm_c of
+       12 mS) it did not apply ("1 out of 2 hunks FAILED") and signoff failed. The other four
+       patches hold no sized number: the three of the layout writer change code whose drawing
+       depends on the core's units and the kept sizes alone (a sizing for 12 mS and one at
+       A_L = 0.25 V give a layout equal to the committed one, shape for shape, by KLayout's
+       LayoutDiff), and c0k_for_c1k changes model code.
+     - high
+     - The fault is planted where the design is read: pickmixbias.design.build makes the cell
+       with half the core units of whatever design file it is given, and scales the loop's DC
+       current with the mirror ratio, so it applies to every design that the sizing writes.
+     - tests/test_faults.py: every patch under tests/faults/ applies by patch -p1 --dry-run,
+       without fuzz, to copies of the project sized for 12 mS and for A_L = 0.25 V with their
+       views remade; the former patch (tests/cases/faults/sized_design.patch) fails there, and
+       the planted cell of both copies has four core units and half the DC current.
+       ``signoff run signoff/mixer.toml --only faults`` on one core (2026-12-23 23:45 to
+       2026-12-24 00:49, committed design): the patched block's conv read gm_c of 6.11 to
+       8.20 mS at the gmc row's four corners, against 12.06 to 16.19 mS of the clean run at the
+       same corners, so spec:gmc failed as it must. The clean spec run, which the check runs in
+       full, did not end within signoff's 60 minutes on one core, so that item was reported as
+       an error. The other four faults were caught (lvs, lvs, drc and the R4 test).
+   * - P23
+     - The sizing took a gm_c target of 0, a negative one, nan or inf as a target like any
+       other and called it out of reach. The command line's --gmc, --al and --supply went
+       around the checks of the inputs file altogether.
+     - low
+     - Inputs.check refuses a gm_c target that is not a positive, finite number with its own
+       message, and holds the other inputs to their ranges. pickmixbias size runs it on the
+       inputs with the command line's values before it reads a fit, and the sizing runs it
+       before any search.
+     - tests/test_size.py: test_a_gm_c_target_that_is_not_positive_and_finite_is_refused_before_the_fits
+       (0, -0, -1e-3, -5e-324, nan, +-inf and 1e400, with a fits folder that is not there),
+       test_the_least_and_greatest_finite_gm_c_targets_pass_the_check,
+       test_the_sizing_itself_refuses_a_gm_c_target_that_is_not_positive_and_finite,
+       test_an_inputs_file_with_a_gm_c_target_that_is_not_positive_and_finite_fails.
