@@ -73,10 +73,10 @@ def lo_swing_v(solution) -> np.ndarray:
     return 2 * np.abs(np.mean(v_c * np.exp(-2j * math.pi * np.arange(steps) / steps), axis=-1))
 
 
-def curve(fit: ModelParams, load: mixer.IfLoad, v_b_v: np.ndarray) -> Curve:
+def curve(fit: ModelParams, load: mixer.IfLoad, v_b_v: np.ndarray, a_l_v: float = A_L_V) -> Curve:
     v_b = np.asarray(v_b_v, dtype=float)
-    collector = mixer.collector_level(fit, A_L_V, v_b, load)
-    p = mixer.predict(fit, A_L_V, v_b, load, collector=collector)
+    collector = mixer.collector_level(fit, a_l_v, v_b, load)
+    p = mixer.predict(fit, a_l_v, v_b, load, collector=collector)
 
     # LO and IF swing at the collector
     swing = lo_swing_v(collector.solution) + 10.0 ** (np.asarray(p.refined.gc_db) / 20.0) * A_R_V
@@ -84,9 +84,9 @@ def curve(fit: ModelParams, load: mixer.IfLoad, v_b_v: np.ndarray) -> Curve:
                  collector.v_c_v - swing)
 
 
-def headroom_edge_v(c: Curve) -> float | None:
+def headroom_edge_v(c: Curve, a_l_v: float = A_L_V) -> float | None:
     """The V_b where the collector's low point meets V_b + A_L - 0.4 V; None inside the scan."""
-    slack = c.low_v - (c.v_b_v + A_L_V - SATURATION_MARGIN_V)
+    slack = c.low_v - (c.v_b_v + a_l_v - SATURATION_MARGIN_V)
     cross = np.nonzero((slack[:-1] > 0) & (slack[1:] <= 0))[0]
     if not cross.size:
         return None
@@ -101,34 +101,34 @@ class Grid:
     cap_v: float
 
 
-def grid(fit: ModelParams, load: mixer.IfLoad, points: int = GRID_POINTS) -> Grid:
+def grid(fit: ModelParams, load: mixer.IfLoad, points: int = GRID_POINTS, a_l_v: float = A_L_V) -> Grid:
     """The fixed grid of a run: from UNDER_EDGE_V under the model's headroom edge to PAST_EDGE_V past
     it, or to the DC cap. It is set by the collector's DC level and swing, not by the model's G_c,
     so that it does not move with the gain under test (design review R14, R15)."""
     if not 8 <= points <= 12:
         raise BenchError(f"the peak grid holds 8 to 12 points, not {points}")
     gp = fit.gp
-    low = float(device.external_for_current(gp, np.array([1e-6]))[0]) - A_L_V
+    low = float(device.external_for_current(gp, np.array([1e-6]))[0]) - a_l_v
     high = float(device.external_for_current(gp, np.array([DC_CAP_A]))[0])
-    c = _carried(fit, load, np.linspace(low, high, SCAN_POINTS))
+    c = _carried(fit, load, np.linspace(low, high, SCAN_POINTS), a_l_v)
     over = np.nonzero(c.i_dc_a >= DC_CAP_A)[0]
     if over.size and over[0] > 0:
         k = int(over[0]) - 1
         cap_v = float(np.interp(np.log(DC_CAP_A), np.log(c.i_dc_a[k:k + 2]), c.v_b_v[k:k + 2]))
     else:
         cap_v = float(c.v_b_v[-1])
-    edge = headroom_edge_v(c)
+    edge = headroom_edge_v(c, a_l_v)
     if edge is None or edge >= cap_v:
         raise BenchError(f"the model's collector reaches no headroom edge under the DC cap ({cap_v * 1e3:.1f} mV)")
     end = min(cap_v, edge + PAST_EDGE_V)
     return Grid(np.round(np.linspace(edge - UNDER_EDGE_V, end, points), 6), edge, cap_v)
 
 
-def _carried(fit: ModelParams, load: mixer.IfLoad, scan: np.ndarray) -> Curve:
+def _carried(fit: ModelParams, load: mixer.IfLoad, scan: np.ndarray, a_l_v: float = A_L_V) -> Curve:
     """The curve over the part of the scan whose DC current R_IF can carry from the supply."""
     for count in range(len(scan), 1, -8):
         try:
-            return curve(fit, load, scan[:count])
+            return curve(fit, load, scan[:count], a_l_v)
         except device.ModelError:
             continue
     raise BenchError("the model has no collector level anywhere on the scan")
@@ -161,14 +161,14 @@ def point_figures(t_s: np.ndarray, w: dict[str, np.ndarray]) -> dict[str, float]
     }
 
 
-def point_files(run_dir: Path, v_b_v: np.ndarray) -> list[Path]:
-    """Each grid point's file, peak_VB.txt with VB as ngspice prints it; one file a point, no other."""
+def point_files(run_dir: Path, v_b_v: np.ndarray, prefix: str = "peak_") -> list[Path]:
+    """Each grid point's file, PREFIXVB.txt with VB as ngspice prints it; one file a point, no other."""
     found: dict[float, Path] = {}
-    for path in run_dir.glob("peak_*.txt"):
+    for path in run_dir.glob(f"{prefix}*.txt"):
         if path.name == GRID_TABLE:
             continue
         try:
-            found[float(path.stem[len("peak_"):])] = path
+            found[float(path.stem[len(prefix):])] = path
         except ValueError as exc:
             raise BenchError(f"{path}: a point file whose name is no V_b") from exc
     files = []
@@ -276,13 +276,18 @@ def prepare(run_dir: Path, probes: str, corners: Corners | None = None) -> Grid:
     (run_dir / GRID_FILE).write_text(
         "* Written by pickmixbias.benches.benchrun: the peak grid of this run, from the model.\n"
         f".control\nset peak_grid = ( {values} )\nset peak_vectors = ( {' '.join(vector_names(probes))} )\n.endc\n")
-    edge = "none" if g.edge_v is None else f"{g.edge_v:.6f}"
-    (run_dir / GRID_TABLE).write_text(f"{values}\nedge {edge}\ncap {g.cap_v:.6f}\n")
+    (run_dir / GRID_TABLE).write_text(grid_table(g))
     return g
 
 
-def read_grid(run_dir: Path) -> Grid:
-    path = run_dir / GRID_TABLE
+def grid_table(g: Grid) -> str:
+    """The grid as read_grid reads it: the V_b values, the headroom edge and the DC cap."""
+    edge = "none" if g.edge_v is None else f"{g.edge_v:.6f}"
+    return f"{' '.join(f'{v:.6f}' for v in g.v_b_v)}\nedge {edge}\ncap {g.cap_v:.6f}\n"
+
+
+def read_grid(run_dir: Path, name: str = GRID_TABLE) -> Grid:
+    path = run_dir / name
     if not path.is_file():
         raise BenchError(f"{path}: the run's grid is missing")
     lines = path.read_text().splitlines()
