@@ -1,0 +1,102 @@
+# ------------------------------------------------------------------------------
+# test_trade_ngspice.py
+# The trade deck on the schematic against peak bench runs
+# ------------------------------------------------------------------------------
+"""The trade deck (typ, 27 C, schematic) on three points of each grid around the model's peak,
+against the peak deck run on the same points, once at A_L = 0.3 V and once with its LO set to 7 dB
+less. Each peak and the loss must agree within 0.02 dB: an LO amplitude that the deck does not
+change between its sides, swapped sides or files, or a loss of the wrong sense would not."""
+
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pickmixbias.benches import benchrun, peak, trade
+from pickmixbias.design import load
+from pickmixbias.emit import netlist, views
+
+from conftest import ROOT, ngspice_header, run_ngspice
+
+pytestmark = pytest.mark.ngspice
+
+TYP = peak.Corners("typ", "typ", "typ", 27.0)
+
+
+def three_points(side: str) -> np.ndarray:
+    """The model's highest grid point of a side and its two neighbours."""
+    cell = load(ROOT / "designs" / "mixer.toml")
+    fit = peak.fit_of(cell, TYP, ROOT / "data" / "fits")
+    load_model = peak.model_load(cell, fit, TYP)
+    g = peak.grid(fit, load_model, a_l_v=trade.SIDES[side])
+    k = int(np.argmax(peak.curve(fit, load_model, g.v_b_v, trade.SIDES[side]).gc_db))
+    return g.v_b_v[k - 1:k + 2]
+
+
+def deck(folder: Path, bench: str, text: str) -> str:
+    cell = load(ROOT / "designs" / "mixer.toml")
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = netlist.subckt(cell)
+    (folder / "cells.spice").write_text(cells)
+    (folder / f"{bench}_probes.spice").write_text(benchrun.netlist_probes(cells))
+    header = "\n".join([ngspice_header("typ"), ".param vdd=1.08", views.bench_include(cell, "designs/mixer.toml")])
+    return benchrun.compose(text, header, folder / "cells.spice")
+
+
+def values(v_b_v: np.ndarray) -> str:
+    return " ".join(f"{v:.6f}" for v in v_b_v)
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory: pytest.TempPathFactory) -> tuple[Path, dict[str, np.ndarray]]:
+    base = tmp_path_factory.mktemp("trade")
+    points = {side: three_points(side) for side in trade.SIDES}
+    decks = {}
+
+    # the trade deck on both sides' three points
+    decks["trade"] = deck(base / "trade", "trade", (ROOT / "benches" / "trade.sp").read_text())
+    vectors = " ".join(peak.vector_names((base / "trade" / "trade_probes.spice").read_text()))
+    (base / "trade" / trade.GRID_FILE).write_text(".control\n" + "".join(
+        f"set trade_al_{side} = {a_l:.6f}\nset trade_{side} = ( {values(points[side])} )\n"
+        for side, a_l in trade.SIDES.items()) + f"set trade_vectors = ( {vectors} )\n.endc\n")
+
+    # the peak deck at each amplitude on the same points
+    for side, a_l in trade.SIDES.items():
+        text = (ROOT / "benches" / "peak.sp").read_text()
+        if ".param al_v = 0.3\n" not in text:
+            pytest.fail("benches/peak.sp has no line '.param al_v = 0.3'")
+        folder = base / f"peak_{side}"
+        decks[f"peak_{side}"] = deck(folder, "peak", text.replace(".param al_v = 0.3\n", f".param al_v = {a_l:.6f}\n"))
+        (folder / peak.GRID_FILE).write_text(
+            f".control\nset peak_grid = ( {values(points[side])} )\nset peak_vectors = ( {vectors} )\n.endc\n")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda kv: run_ngspice(kv[1], base / kv[0], timeout_s=900), decks.items()))
+    return base, points
+
+
+def peak_run(folder: Path, v_b_v: np.ndarray, a_l_v: float) -> float:
+    names = ("v(rfin)", "v(ifout)") + tuple(f"i({p})" for p in peak.vector_names((folder / "peak_probes.spice").read_text()))
+    figures = [peak.point_figures(*peak.read_point(path, names)) for path in peak.point_files(folder, v_b_v)]
+    assert all(abs(f["a_l_v"] / a_l_v - 1) < 0.01 for f in figures)
+    return peak.peak_of(v_b_v, np.array([f["gc_db"] for f in figures]))[1]
+
+
+def test_each_side_and_the_loss_against_peak_runs(runs) -> None:
+    base, points = runs
+    names = ("v(rfin)", "v(ifout)") + tuple(f"i({p})" for p in peak.vector_names((base / "trade" / "trade_probes.spice").read_text()))
+    found = {}
+    for side, a_l in trade.SIDES.items():
+        (base / "trade" / trade.table_name(side)).write_text(peak.grid_table(peak.Grid(points[side], None, 1.0)))
+        g, read = trade.read_side(base / "trade", side, names)
+        at_trade = trade.side_peak(g.v_b_v, np.array([p["gc_db"] for p in read]), 3).gc_db
+        at_peak = peak_run(base / f"peak_{side}", points[side], a_l)
+        print(f"\n{side}: peak G_c {at_trade:.4f} dB (trade deck), {at_peak:.4f} dB (peak deck)")
+        assert at_trade == pytest.approx(at_peak, abs=0.02)
+        found[side] = (at_trade, at_peak)
+    loss_trade = found["high"][0] - found["low"][0]
+    loss_peak = found["high"][1] - found["low"][1]
+    assert loss_trade == pytest.approx(loss_peak, abs=0.02)
