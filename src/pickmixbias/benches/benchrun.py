@@ -34,12 +34,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pickmixbias.benches import benchpost, p1db, peak
+from pickmixbias.benches import benchpost, iip3, p1db, peak, trade
 
 DECKS = Path("benches")
-BENCHES = {"conv": benchpost.run_conv, "loop": benchpost.run_loop, "peak": peak.run_peak, "p1db": p1db.run_p1db}
+BENCHES = {"conv": benchpost.run_conv, "loop": benchpost.run_loop, "peak": peak.run_peak, "p1db": p1db.run_p1db,
+           "trade": trade.run_trade, "iip3": iip3.run_iip3}
 # Written into the run folder before the deck runs, from the probes' .save line
-PREPARE = {"peak": peak.prepare, "p1db": p1db.prepare}
+PREPARE = {"peak": peak.prepare, "p1db": p1db.prepare, "trade": trade.prepare, "iip3": iip3.prepare}
 NGSPICE_TIMEOUT_S = 1800  # a run is voided past this; never a pass
 
 
