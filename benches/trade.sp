@@ -7,6 +7,10 @@ trade: peak conversion gain of the mixer block at A_L = 0.3 V and at 7 dB less L
 * trade_grid.spice (pickmixbias.benches.trade), with the vectors to keep.
 * Each point runs 26 ns from its own operating point with the LO on, so that the self-heating
 * settles, and its last 1 ns at 0.5 ps goes to trade_high_VB.txt or trade_low_VB.txt.
+* The LO starts at its trough (phase -90 degrees), so that each operating point is solved at
+* V_b - A_L. At 7 dB less LO the grid reaches V_b of 0.8 V, and there the LO-off operating point at
+* V_b failed (wcs, 0.788 V, extracted: gmin and source stepping and the transient op, signoff sim of
+* 2026-12-24 00:49); at V_b - A_L it converges.
 .param ar_v = 0.002
 .param compliance_v = 0.05
 xdut rfin ifout iref vdd 0 mixer
@@ -23,7 +27,7 @@ cif ifout 0 20f
 set num_threads=1
 
 * A_L = 0.3 V
-alter vlo sin = [ 0 $trade_al_high 21e9 ]
+alter vlo sin = [ 0 $trade_al_high 21e9 0 0 -90 ]
 foreach vb_point $trade_high
   alter vb dc = $vb_point
   tran 0.5p 26n 24.9n 1p
@@ -33,7 +37,7 @@ foreach vb_point $trade_high
 end
 
 * 7 dB less LO
-alter vlo sin = [ 0 $trade_al_low 21e9 ]
+alter vlo sin = [ 0 $trade_al_low 21e9 0 0 -90 ]
 foreach vb_point $trade_low
   alter vb dc = $vb_point
   tran 0.5p 26n 24.9n 1p

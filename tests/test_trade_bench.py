@@ -166,7 +166,7 @@ def test_the_grid_file_gives_the_deck_both_amplitudes_and_grids(typ_run) -> None
     assert trade.SIDES["low"] == pytest.approx(0.3 * 10 ** (-7 / 20), rel=1e-12)
     deck = (ROOT / "benches" / "trade.sp").read_text()
     for side in trade.SIDES:
-        assert f"alter vlo sin = [ 0 $trade_al_{side} 21e9 ]" in deck and f"foreach vb_point $trade_{side}" in deck
+        assert f"alter vlo sin = [ 0 $trade_al_{side} 21e9 0 0 -90 ]" in deck and f"foreach vb_point $trade_{side}" in deck
         assert f"wrdata trade_{side}_{{$vb_point}}.txt v(rfin) v(ifout) $trade_vectors" in deck
     params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", deck, re.M))
     assert float(params["ar_v"]) == peak.A_R_V

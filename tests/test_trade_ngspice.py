@@ -3,9 +3,11 @@
 # The trade deck on the schematic against peak bench runs
 # ------------------------------------------------------------------------------
 """The trade deck (typ, 27 C, schematic) on three points of each grid around the model's peak,
-against the peak deck run on the same points, once at A_L = 0.3 V and once with its LO set to 7 dB
-less. Each peak and the loss must agree within 0.02 dB: an LO amplitude that the deck does not
-change between its sides, swapped sides or files, or a loss of the wrong sense would not."""
+against the peak deck run on the same points with its LO started at the trough as the trade deck's,
+once at A_L = 0.3 V and once at 7 dB less. Each peak and the loss must agree within 0.005 dB, where a
+loss of the wrong sense is off by 0.07 dB; an LO amplitude that the deck does not change between its
+sides, or swapped sides or files, fail on the points' A_L and V_b. The peak deck as it is, its LO
+starting at zero, gives the 0.3 V side within 0.05 dB: the start moves G_c after 26 ns by about 0.01 dB."""
 
 from __future__ import annotations
 
@@ -63,13 +65,16 @@ def runs(tmp_path_factory: pytest.TempPathFactory) -> tuple[Path, dict[str, np.n
         f"set trade_al_{side} = {a_l:.6f}\nset trade_{side} = ( {values(points[side])} )\n"
         for side, a_l in trade.SIDES.items()) + f"set trade_vectors = ( {vectors} )\n.endc\n")
 
-    # the peak deck at each amplitude on the same points
-    for side, a_l in trade.SIDES.items():
-        text = (ROOT / "benches" / "peak.sp").read_text()
-        if ".param al_v = 0.3\n" not in text:
-            pytest.fail("benches/peak.sp has no line '.param al_v = 0.3'")
-        folder = base / f"peak_{side}"
-        decks[f"peak_{side}"] = deck(folder, "peak", text.replace(".param al_v = 0.3\n", f".param al_v = {a_l:.6f}\n"))
+    # the peak deck at each amplitude on the same points, its LO from the trough, and as it is at 0.3 V
+    text = (ROOT / "benches" / "peak.sp").read_text()
+    for line in (".param al_v = 0.3\n", "vlo nlo nb sin(0 {al_v} 21e9)\n"):
+        if line not in text:
+            pytest.fail(f"benches/peak.sp has no line {line.strip()!r}")
+    trough = text.replace("vlo nlo nb sin(0 {al_v} 21e9)\n", "vlo nlo nb sin(0 {al_v} 21e9 0 0 -90)\n")
+    runs = {"peak_high": (trough, "high"), "peak_low": (trough, "low"), "peak_as_is": (text, "high")}
+    for name, (source, side) in runs.items():
+        folder = base / name
+        decks[name] = deck(folder, "peak", source.replace(".param al_v = 0.3\n", f".param al_v = {trade.SIDES[side]:.6f}\n"))
         (folder / peak.GRID_FILE).write_text(
             f".control\nset peak_grid = ( {values(points[side])} )\nset peak_vectors = ( {vectors} )\n.endc\n")
 
@@ -95,8 +100,11 @@ def test_each_side_and_the_loss_against_peak_runs(runs) -> None:
         at_trade = trade.side_peak(g.v_b_v, np.array([p["gc_db"] for p in read]), 3).gc_db
         at_peak = peak_run(base / f"peak_{side}", points[side], a_l)
         print(f"\n{side}: peak G_c {at_trade:.4f} dB (trade deck), {at_peak:.4f} dB (peak deck)")
-        assert at_trade == pytest.approx(at_peak, abs=0.02)
+        assert at_trade == pytest.approx(at_peak, abs=0.005)
         found[side] = (at_trade, at_peak)
     loss_trade = found["high"][0] - found["low"][0]
     loss_peak = found["high"][1] - found["low"][1]
-    assert loss_trade == pytest.approx(loss_peak, abs=0.02)
+    assert loss_trade == pytest.approx(loss_peak, abs=0.005)
+    as_is = peak_run(base / "peak_as_is", points["high"], trade.SIDES["high"])
+    print(f"0.3 V side: {found['high'][0]:.4f} dB (trade deck), {as_is:.4f} dB (peak deck as it is)")
+    assert found["high"][0] == pytest.approx(as_is, abs=0.05)
