@@ -80,9 +80,27 @@ def test_a_factor_of_two_in_the_cubic_moves_iip3_by_3_db() -> None:
     assert 20 * math.log10(single / double) == pytest.approx(3.01, abs=0.05)
 
 
-def test_the_ifout_reading_takes_the_port_voltage() -> None:
-    f = iip3.figures(cubic_steps())
-    assert f["iip3_ifout_low_mv"] == pytest.approx(f["iip3_low_mv"], rel=1e-9)
+def test_the_port_is_printed_beside_and_does_not_decide() -> None:
+    steps = cubic_steps()
+    f = iip3.figures(steps)
+    assert f["im3_slope_ifout_low"] == pytest.approx(3.0, abs=1e-9)
+    assert f["im3_low_ifout_dbc_2"] == pytest.approx(f["im3_low_dbc_2"], abs=1e-9)
+    # the port's 7 GHz product rising as A_R^3.2, as at wcs, leaves the collector's intercept
+    for s in steps:
+        p = s["ifout"]
+        s["ifout"] = iip3.Tones(p.a_r1_v, p.a_r2_v, p.fundamental_low, p.fundamental_high, p.im3_low,
+                                p.im3_high * (p.a_r1_v / STEPS_A_R[0]) ** 0.2)
+    changed = iip3.figures(steps)
+    assert changed["im3_slope_ifout_high"] == pytest.approx(3.2, abs=0.01)
+    assert changed["iip3_mv"] == f["iip3_mv"]
+
+
+def test_a_port_level_that_is_no_number_fails() -> None:
+    steps = cubic_steps()
+    p = steps[1]["ifout"]
+    steps[1]["ifout"] = iip3.Tones(p.a_r1_v, p.a_r2_v, p.fundamental_low, p.fundamental_high, 0j, p.im3_high)
+    with pytest.raises(BenchError, match="not all finite and above zero"):
+        iip3.figures(steps)
 
 
 def test_tones_a_little_unequal_give_the_same_intercept() -> None:

@@ -165,25 +165,41 @@ def sides(steps: list[Tones]) -> dict[str, Intercept]:
     }
 
 
+def im3_slopes(steps: list[Tones]) -> dict[str, float]:
+    """Each side's IM3 slope against A_R, unchecked."""
+    a = np.array([math.sqrt(s.a_r1_v * s.a_r2_v) for s in steps])
+    out = {}
+    for side in ("low", "high"):
+        level = np.abs([getattr(s, f"im3_{side}") for s in steps])
+        if not (np.all(np.isfinite(a)) and np.all(a > 0) and np.all(np.isfinite(level)) and np.all(level > 0)):
+            raise BenchError("amplitudes are not all finite and above zero")
+        out[side] = slope(a, level)
+    return out
+
+
 def figures(steps: list[dict], paper_v: float | None = None, v_b_model_v: float | None = None) -> dict[str, float]:
-    """iip3_mv is the lesser of the two sides' intercepts from the core's collector current; each side,
-    the same from ifout, and each step's figures beside it."""
+    """iip3_mv is the lesser of the two sides' intercepts from the core's collector current. The IF
+    port's IM3 is printed beside it, its slope and its level at each step, but no intercept: its load
+    falls from 4 to 7 GHz, and where its 7 GHz product rises faster than A_R^3 (wcs and loop_worst)
+    no extrapolation holds."""
     if len(steps) < STEPS_MIN:
         raise BenchError(f"{len(steps)} steps, need {STEPS_MIN}")
     collector = sides([s["collector"] for s in steps])
-    port = sides([s["ifout"] for s in steps])
+    port = im3_slopes([s["ifout"] for s in steps])
     out = {"iip3_mv": min(c.iip3_v for c in collector.values()) * 1e3}
     for side in ("low", "high"):
-        c, p = collector[side], port[side]
+        c = collector[side]
         out[f"iip3_{side}_mv"] = c.iip3_v * 1e3
-        out[f"iip3_ifout_{side}_mv"] = p.iip3_v * 1e3
         out[f"fundamental_slope_{side}"] = c.fundamental_slope
         out[f"im3_slope_{side}"] = c.im3_slope
+        out[f"im3_slope_ifout_{side}"] = port[side]
     for k, s in enumerate(steps):
-        t = s["collector"]
+        t, p = s["collector"], s["ifout"]
         out[f"ar_mv_{k}"] = math.sqrt(t.a_r1_v * t.a_r2_v) * 1e3
         out[f"im3_low_dbc_{k}"] = 20 * math.log10(abs(t.im3_low) / abs(t.fundamental_low))
         out[f"im3_high_dbc_{k}"] = 20 * math.log10(abs(t.im3_high) / abs(t.fundamental_high))
+        out[f"im3_low_ifout_dbc_{k}"] = 20 * math.log10(abs(p.im3_low) / abs(p.fundamental_low))
+        out[f"im3_high_ifout_dbc_{k}"] = 20 * math.log10(abs(p.im3_high) / abs(p.fundamental_high))
         out[f"iip3_low_mv_{k}"] = collector["low"].each_v[k] * 1e3
         out[f"iip3_high_mv_{k}"] = collector["high"].each_v[k] * 1e3
         out[f"icc_ma_{k}"] = s["i_dc_a"] * 1e3
