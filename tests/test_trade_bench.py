@@ -202,6 +202,7 @@ def test_the_model_side_on_the_grids_and_its_own_scan(typ_run, typ_figures) -> N
     assert f["gc_loss_model_db"] == pytest.approx(on_grid["high"] - on_grid["low"], abs=1e-9)
     scanned = [model_trade.peak(fit, load_model, a_l).gc_db for a_l in (0.3, 0.3 * 10 ** (-7 / 20))]
     assert f["gc_loss_model_scan_db"] == pytest.approx(scanned[0] - scanned[1], abs=1e-6)
+    assert (f["gc_peak_high_model_scan_db"], f["gc_peak_low_model_scan_db"]) == pytest.approx(scanned, abs=1e-6)
 
 
 def test_a_run_at_the_model_gives_no_error(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:

@@ -154,8 +154,9 @@ def measure(run_dir: Path, corners: peak.Corners) -> dict[str, float]:
     except (model_trade.TradeError, device.ModelError) as exc:
         raise BenchError(f"the model's peak: {exc}") from exc
     out["gc_loss_model_scan_db"] = scanned["high"].gc_db - scanned["low"].gc_db
-    out["vb_peak_high_model_scan_mv"] = scanned["high"].v_b_v * 1e3
-    out["vb_peak_low_model_scan_mv"] = scanned["low"].v_b_v * 1e3
+    for side, found_peak in scanned.items():
+        out[f"gc_peak_{side}_model_scan_db"] = found_peak.gc_db
+        out[f"vb_peak_{side}_model_scan_mv"] = found_peak.v_b_v * 1e3
     return out
 
 
