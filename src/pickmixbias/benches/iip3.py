@@ -16,9 +16,9 @@ from pickmixbias.benches.benchpost import (A_L_TARGET_V, TAU_ROW, BenchError, Wi
                                           read_wrdata, settled, spec_max, tone_phasor)
 from pickmixbias.model import tones
 
-F_RF2_HZ = 27e9
-F_IF2_HZ = F_RF2_HZ - tones.F_LO_HZ                       # 6 GHz
-F_IM3_LOW_HZ = (2 * tones.F_RF_HZ - F_RF2_HZ) - tones.F_LO_HZ   # 25 GHz to 4 GHz
+F_RF2_HZ      = 27e9
+F_IF2_HZ      = F_RF2_HZ - tones.F_LO_HZ                        # 6 GHz
+F_IM3_LOW_HZ  = (2 * tones.F_RF_HZ - F_RF2_HZ) - tones.F_LO_HZ  # 25 GHz to 4 GHz
 F_IM3_HIGH_HZ = (2 * F_RF2_HZ - tones.F_RF_HZ) - tones.F_LO_HZ  # 28 GHz to 7 GHz
 
 # Bench: the source's amplitude of each tone at each step, the first from the start, then one every HOLD_S
@@ -31,9 +31,9 @@ STEP_NETS = ("v(rfin)", "v(ifout)", "v(xdut.vbias)", "icore")
 
 # Extrapolation: the steps are read only where the fundamental rises as A_R and IM3 as A_R^3
 FUNDAMENTAL_SLOPE_TOLERANCE = 0.05
-IM3_SLOPE_TOLERANCE = 0.15
-EQUAL_TONES_TOLERANCE = 0.01      # the two tones' A_R at the base, against each other
-STEPS_MIN = 3
+IM3_SLOPE_TOLERANCE         = 0.15
+EQUAL_TONES_TOLERANCE       = 0.01   # the two tones' A_R at the base, against each other
+STEPS_MIN                   = 3
 
 STEPS_FILE = "iip3_steps.spice"
 STEPS_TABLE = "iip3_steps.txt"
@@ -59,9 +59,9 @@ def detrended(x: np.ndarray, newest: Window, prior: Window) -> np.ndarray:
     The loop still settles by microvolts in the window, and that ramp puts nanoamperes into every
     bin, as much as the IM3 product holds at a few mV of A_R.
     """
-    slope = (np.mean(x[newest.index]) - np.mean(x[prior.index])) / newest.samples
+    per_sample = (np.mean(x[newest.index]) - np.mean(x[prior.index])) / newest.samples
     y = x[newest.index]
-    return y - slope * (np.arange(y.size) - (y.size - 1) / 2)
+    return y - per_sample * (np.arange(y.size) - (y.size - 1) / 2)
 
 
 @dataclass(frozen=True)

@@ -334,3 +334,52 @@ The steps of the typ run at 27 C are in the next table, ngspice's compression be
 | 7 | 62.81 | -1.530 | -2.135 | -2.214 | 530.20 | 0.5501 |
 
 One step was checked against a second simulation on the schematic at typ and 27 C: the step at 48 mV of source, read inside the stepped transient after 20 ns, gives A_R 47.39 mV, G_c 0.046 dB, 0.5548 mA and V_b 536.20 mV, and conv's deck fed that A_R from the start and settled over 130 ns gives 47.35 mV, 0.054 dB, 0.5549 mA and 536.21 mV (tests/test_p1db_bench.py in `bash .ci/run` of commit 5d92e56, 2026-12-23 16:04). The test allows 0.1 dB, a quarter of the 0.4 dB between that step and the one before it.
+
+## 4. The LO trade, model and ngspice
+The trade bench (benches/trade.sp with pickmixbias.benches.trade) asks how much peak G_c is given up when the LO drive falls by 7 dB, from A_L = 0.3 V to 134.0 mV at the base. It forces V_b at rfin as the peak bench does and runs the peak bench's points at each LO amplitude, each amplitude on a grid of its own by the peak bench's rule: 12 points from 100 mV under the model's headroom edge at that amplitude to the lower of 50 mV past it and 3 mA of the model's DC current. At 134.0 mV the edge lies 144 to 150 mV higher than at 0.3 V. The 0.3 V grid is the peak bench's. Each point runs 26 ns and reads its last 1 ns, as in the peak bench, but starts with the LO at its trough, so that its operating point is solved at V_b - A_L. With the LO starting at zero the operating point at V_b = 788 mV (wcs, 134.0 mV) did not converge (`signoff sim` of 2026-12-24 00:49).
+Each peak is the vertex of the parabola through the highest grid point and its two neighbours, taken over the grid points from the first up to the last whose ngspice DC current is at most 3 mA. gc_loss_db is the peak at 0.3 V less the peak at 134.0 mV, so a negative loss is a gain. Beside it the bench prints the refined model's loss on the same grids by the same rule, and the model's own peaks, scanned from cut-off to the DC cap with a fine search around the best point (pickmixbias.sizing.trade.peak).
+
+The next table gives the runs of `signoff sim signoff/mixer.toml trade iip3 --samples 0 -j 2` on the extracted block of designs/mixer.toml at commit de6bb01 (2026-12-24 01:17 to 01:29, that commit's code). No grid point carried more than 3 mA, and no peak lay at a grid's end.
+
+| Corner | Temperature | Peak G_c at 0.3 V, ngspice / refined (dB) | V_b of that peak, ngspice (mV) | Peak G_c at 134.0 mV, ngspice / refined (dB) | V_b of that peak, ngspice (mV) | DC current at the peaks, ngspice (mA) | Loss, ngspice (dB) | Loss, refined on the grids (dB) | Loss, refined, scanned (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 27 C | 7.90 / 7.87 | 615.3 | 8.03 / 8.02 | 755.5 | 2.33 / 2.04 | -0.13 | -0.14 | -0.72 |
+| bcs | 27 C | 9.96 / 10.00 | 605.1 | 10.88 / 10.87 | 749.7 | 2.55 / 2.66 | -0.91 | -0.87 | -0.68 |
+| wcs | 27 C | 6.06 / 5.92 | 625.9 | 6.23 / 6.75 | 767.7 | 2.11 / 1.86 | -0.17 | -0.83 | -0.66 |
+| loop_worst | -40 C | 10.51 / 10.44 | 648.4 | 10.49 / 10.44 | 793.1 | 2.21 / 1.82 | +0.02 | +0.00 | -0.98 |
+
+The block loses at most 0.02 dB of peak G_c for 7 dB less LO (loop_worst), against the 1 dB of lo_trade, and gains up to 0.91 dB at bcs. At 134.0 mV the peak needs V_b 140 to 145 mV higher, and 1.82 to 2.66 mA of DC current against 2.11 to 2.55 mA at 0.3 V. The refined model reads the same losses within 0.04 dB at typ, bcs and loop_worst, and 0.66 dB more gain than ngspice at wcs.
+The grid limits how well a peak is read. The gain collapses past the headroom edge within one grid step of 13.6 mV, so the parabola through the three highest points can lie well off the curve's own peak. The model shows by how much: its peak on the grids differs from its scanned peak by 0.07 to 0.62 dB, and its loss on the grids from its scanned loss by 0.17 to 0.98 dB. At wcs the two highest ngspice points at 134.0 mV are equal within 0.01 dB (6.088 and 6.083 dB at 761.0 and 774.6 mV), and the model's differ by 0.34 dB, which puts the two vertices 0.52 dB apart. The bench's loss is therefore uncertain by some tenths of a dB, and every corner still meets lo_trade with more than 0.9 dB to spare.
+
+The 0.3 V side was checked against the peak bench twice. On the schematic at typ, tests/test_trade_ngspice.py runs the trade deck and the peak deck on the three grid points around the model's peak at each amplitude. With the peak deck's LO also started at its trough, both peaks and the loss agree within 0.005 dB. The peak deck as it is, its LO starting at zero, reads 0.011 dB less at 0.3 V (8.7224 against 8.7338 dB), the start's effect after 26 ns. On the extracted block the peak bench's own runs at the four corners are in the next table beside the trade bench's 0.3 V side.
+
+| Corner | Temperature | Peak G_c, peak bench (dB) | Peak G_c at 0.3 V, trade bench (dB) | Difference (dB) | V_b of the peak, peak bench / trade bench (mV) |
+|---|---|---|---|---|---|
+| typ | 27 C | 7.893 | 7.904 | +0.011 | 615.35 / 615.34 |
+| bcs | 27 C | 9.948 | 9.962 | +0.014 | 605.13 / 605.13 |
+| wcs | 27 C | 6.044 | 6.056 | +0.012 | 625.86 / 625.85 |
+| loop_worst | -40 C | 10.497 | 10.510 | +0.013 | 648.45 / 648.43 |
+
+The peak bench's runs are `signoff sim signoff/mixer.toml peak --samples 0 -j 2 --corner typ,bcs,wcs --at temp=27` and the same with `--corner loop_worst --at temp=-40` (2026-12-24 01:29 to 01:35, commit de6bb01). The trade bench reads 0.011 to 0.014 dB more at every corner, as on the schematic, and the same V_b.
+
+The trade bench adds 24 points of 26 ns, 624 ns of extracted netlist, at each of the four corners. Its run at typ took 242 s of CPU time alone, extraction and post script included (`signoff sim signoff/mixer.toml trade --corner typ --samples 0 -j 1`, 2026-12-24 00:43, its LO then starting at zero), of which the post script took 10 s. The trade and iip3 benches together, eight runs, took 1357 s of CPU time and 11 min 34 s on two cores in the run of the first table.
+
+## 5. Input third-order intercept against ngspice
+The iip3 bench (benches/iip3.sp with pickmixbias.benches.iip3) drives the block as p1db does, with A_L = 0.3 V through the bias loop, and adds two RF tones of equal amplitude at 26 and 27 GHz. Their IF products lie at 5 and 6 GHz and their third-order products, at 25 and 28 GHz, at 4 and 7 GHz, all whole cycles of the 1 ns window. The tones are on from the start, and the loop settles until 130 ns as in p1db. Each tone's source then steps from 8.1 to 11.2 and 15.2 mV, ramped over 0.5 ns and held 20 ns, and each step is read over its last three windows with conv's settling rules.
+The products are read from the core's collector current, the sum of the unit devices' static collector currents as conv reads gm_c. A straight line through the means of the last two windows is taken out of the newest window first, because the loop still moves the DC current by tens of nA a ns at 130 ns (62 nA a ns on the schematic at typ), and such a ramp puts some nA into every bin. At each step the intercept of a side is the A_R where the fundamental and IM3, on slopes of 1 and 3 through that step, meet, sqrt(|I_fundamental| A_1 A_2 / |I_IM3|), and the side's IIP3 is the geometric mean over the steps, which is the fit of both lines in dB. The 4 GHz side pairs with the 26 GHz tone and the 7 GHz side with the 27 GHz tone. iip3_mv is the lesser side.
+A run fails unless both tones at the base agree within 1 %, and the least-squares slope of each side's fundamental over the steps is 1 within 0.05 and that of its IM3 is 3 within 0.15. The steps start at 8 mV because the readings have a floor of a few nA. Two runs of the p1db deck with these two tones in place of its one (schematic, typ, 2026-12-24 00:36 and 00:37, not kept) showed it: with the RF off the bins at 4 and 7 GHz held 1.7 and 2.0 nA once the ramp was taken out, and at 8 mV of source the 4 GHz product read 125.3 nA with a time step of at most 1 ps and 122.2 nA with at most 0.5 ps. At 4 mV the same product is about 15 nA, too close to that floor for its slope. The steps end near 15 mV, where the fundamental's slope is still inside its tolerance at loop_worst (0.956).
+The paper's IIP3 (Eq. 25, derived form) is taken at the model's settled V_b, where the model carries the design's DC current.
+
+The next table gives the iip3 runs of the same `signoff sim` as section 4 (commit de6bb01, 2026-12-24 01:17 to 01:29). A_R at the base was 7.93 to 7.95, 10.98 to 11.00 and 14.90 to 14.93 mV, and the worst V_b left to settle at a step 0.15 mV (wcs).
+
+| Corner | Temperature | IIP3, 4 GHz side (mV) | IIP3, 7 GHz side (mV) | Slope of the fundamental / IM3, 4 GHz side | Slope of IM3, 7 GHz side | IM3 at 8 mV, 4 / 7 GHz (dBc) | IIP3, paper (mV) | Paper against ngspice (dB) | V_b, first step / model (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 27 C | 217.7 | 242.7 | 0.971 / 3.014 | 3.071 | -57.6 / -59.7 | 232.0 | +0.55 | 547.1 / 546.3 |
+| bcs | 27 C | 189.9 | 195.2 | 0.965 / 3.000 | 3.018 | -55.2 / -55.7 | 229.7 | +1.65 | 537.7 / 537.2 |
+| wcs | 27 C | 240.1 | 300.5 | 0.975 / 3.037 | 3.056 | -59.5 / -63.4 | 236.5 | -0.13 | 558.3 / 557.1 |
+| loop_worst | -40 C | 181.3 | 198.9 | 0.956 / 3.019 | 2.995 | -54.6 / -56.0 | 224.4 | +1.85 | 595.5 / 595.4 |
+
+The block's IIP3 is 181 to 240 mV at the base, 13.9 to 14.5 dB over the IP1dB of section 3 (runs of an earlier sizing), and the 4 GHz side is the lesser at every corner. Over the steps each side's intercept moves by at most 3.2 % (typ, 7 GHz side, 246.4 to 238.8 mV). The paper's IIP3 stands 0.13 dB under to 1.85 dB over ngspice's, and it moves by only 12 mV over the corners, where ngspice's moves by 59 mV.
+At ifout the products carry the IF load, which falls by about 4.5 dB from 4 to 7 GHz (102 against 60 Ohm in the typ run's own products), so the bench prints the port's IM3 beside the collector's but reads no intercept there. The port's 7 GHz product rises with slopes of 3.19 at wcs and 3.22 at loop_worst, against 3.06 and 3.00 at the collector, so at these amplitudes no extrapolation would hold at the port.
+The iip3 bench adds 170 ns of extracted netlist at each corner. Its run at typ took 70 s of CPU time alone with extraction and post script (`signoff sim signoff/mixer.toml iip3 --corner typ --samples 0 -j 1`, 2026-12-24 00:42), and its deck alone 62 s when run again by hand.
+The extrapolation was checked by hand on made-up tones (tests/test_iip3.py): two tones through a cubic of known IIP3 (220 mV) and an ideal multiplier read back the hand calculation of each step exactly and the cubic's IIP3 within 1 %, a factor of 2 in the cubic moves the reading by 3.01 dB, and a slope just past either tolerance fails the run.
