@@ -366,7 +366,7 @@ The trade bench adds 24 points of 26 ns, 624 ns of extracted netlist, at each of
 
 ## 5. Input third-order intercept against ngspice
 The iip3 bench (benches/iip3.sp with pickmixbias.benches.iip3) drives the block as p1db does, with A_L = 0.3 V through the bias loop, and adds two RF tones of equal amplitude at 26 and 27 GHz. Their IF products lie at 5 and 6 GHz and their third-order products, at 25 and 28 GHz, at 4 and 7 GHz, all whole cycles of the 1 ns window. The tones are on from the start, and the loop settles until 130 ns as in p1db. Each tone's source then steps from 8.1 to 11.2 and 15.2 mV, ramped over 0.5 ns and held 20 ns, and each step is read over its last three windows with conv's settling rules.
-The products are read from the core's collector current, the sum of the unit devices' static collector currents as conv reads gm_c. A straight line through the means of the last two windows is taken out of the newest window first, because the loop still moves the DC current by tens of nA a ns at 130 ns (62 nA a ns on the schematic at typ), and such a ramp puts some nA into every bin. At each step the intercept of a side is the A_R where the fundamental and IM3, on slopes of 1 and 3 through that step, meet, sqrt(|I_fundamental| A_1 A_2 / |I_IM3|), and the side's IIP3 is the geometric mean over the steps, which is the fit of both lines in dB. The 4 GHz side pairs with the 26 GHz tone and the 7 GHz side with the 27 GHz tone. iip3_mv is the lesser side.
+The products are read from the core's collector current, the sum of the unit devices' static collector currents as conv reads gm_c. A straight line through the means of the last two windows is taken out of the newest window first, because the loop still moves the DC current by tens of nA a ns at 130 ns (62 nA a ns on the schematic at typ), and such a ramp puts some nA into every bin. At each step the intercept of a side is the A_R where the fundamental and IM3, on slopes of 1 and 3 through that step, meet, sqrt(|I_fundamental| A_1 A_2 / |I_IM3|), and the side's IIP3 is the geometric mean over the steps, which is the fit of both lines in dB. The 4 GHz side pairs with the 26 GHz tone and the 7 GHz side with the 27 GHz tone. iip3_mv is the lesser side. The 4 GHz bin also holds 4 f_LO - (f_1 + 2 f_2), a third-order product through the LO's fourth harmonic that this frequency plan cannot separate from the IM3, and the 7 GHz bin holds no such product.
 A run fails unless both tones at the base agree within 1 %, and the least-squares slope of each side's fundamental over the steps is 1 within 0.05 and that of its IM3 is 3 within 0.15. The steps start at 8 mV because the readings have a floor of a few nA. Two runs of the p1db deck with these two tones in place of its one (schematic, typ, 2026-12-24 00:36 and 00:37, not kept) showed it: with the RF off the bins at 4 and 7 GHz held 1.7 and 2.0 nA once the ramp was taken out, and at 8 mV of source the 4 GHz product read 125.3 nA with a time step of at most 1 ps and 122.2 nA with at most 0.5 ps. At 4 mV the same product is about 15 nA, too close to that floor for its slope. The steps end near 15 mV, where the fundamental's slope is still inside its tolerance at loop_worst (0.956).
 The paper's IIP3 (Eq. 25, derived form) is taken at the model's settled V_b, where the model carries the design's DC current.
 
