@@ -21,7 +21,7 @@ def kit_models() -> Path:
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
-def ngspice_header(corner: str = "typ") -> str:
+def ngspice_header(corner: str = "typ", temp_c: float = 27.0) -> str:
     """The kit's corner libraries, as a deck of this project loads them."""
     m = kit_models()
     return "\n".join(
@@ -30,7 +30,7 @@ def ngspice_header(corner: str = "typ") -> str:
             f".lib {m}/cornerRES.lib res_{corner}",
             f".lib {m}/cornerCAP.lib cap_{corner}",
             f".lib {m}/cornerHBT.lib hbt_{corner}",
-            ".temp 27",
+            f".temp {temp_c:g}",
         ]
     )
 
@@ -55,18 +55,31 @@ def run_ngspice(deck: str, folder: Path, timeout_s: float = 300) -> str:
     return out
 
 
-def schematic_conv_deck(folder: Path, corner: str, cells: str, extra: str = "", deck: str | None = None) -> str:
+def write_start(folder: Path, bench: str, cell, corner: str, temp_c: float = 27.0, offset_v: float = 0.0) -> None:
+    """NAME_start.spice as pickmixbias.benches.benchrun writes it, at one corner for all of HBT, RES and CAP."""
+    from pickmixbias.benches import start
+    from pickmixbias.benches.peak import Corners
+
+    corners = Corners(corner, corner, corner, temp_c)
+    s = start.start(cell, corners, offset_v=offset_v, folder=ROOT / "data" / "fits")
+    start.write(folder, bench, s, f"{corner}, {temp_c:g} C, the start {offset_v * 1e3:+g} mV off the model")
+
+
+def schematic_conv_deck(folder: Path, corner: str, cells: str, extra: str = "", deck: str | None = None,
+                        temp_c: float = 27.0, offset_v: float = 0.0, bench: str = "conv", cell=None) -> str:
     """benches/conv.sp (or the given deck text) as pickmixbias.benches.benchrun composes it, on the netlist
-    text `cells`, at a corner, in its own folder; `extra` goes into the header (e.g. an .ic)."""
+    text `cells`, at a corner and temperature, in its own folder, with the start of `bench` offset_v off
+    the model's V_b; `extra` goes into the header (e.g. an .ic)."""
     from pickmixbias.benches import benchrun
     from pickmixbias.design import load
     from pickmixbias.emit import views
 
-    cell = load(ROOT / "designs" / "mixer.toml")
+    cell = cell or load(ROOT / "designs" / "mixer.toml")
     folder.mkdir(parents=True, exist_ok=True)
     schematic = folder / "cells.spice"
     schematic.write_text(cells)
     (folder / "conv_probes.spice").write_text(benchrun.netlist_probes(cells))
-    header = "\n".join([ngspice_header(corner), ".param vdd=1.08", views.bench_include(cell, "designs/mixer.toml"), extra])
+    write_start(folder, bench, cell, corner, temp_c, offset_v)
+    header = "\n".join([ngspice_header(corner, temp_c), ".param vdd=1.08", views.bench_include(cell, "designs/mixer.toml"), extra])
     text = (ROOT / "benches" / "conv.sp").read_text() if deck is None else deck
     return benchrun.compose(text, header, schematic)

@@ -358,10 +358,11 @@ NETLIST = ".subckt mixer rfin ifout iref vdd vss\nCw0 ifout__a vss 30f\nCw1 iref
 
 
 def run_folder(folder: Path, netlist: str = NETLIST) -> None:
-    """A run folder as conv leaves it: the rawfile, the operating point and the netlist under test."""
+    """A run folder as conv leaves it: the rawfile, the operating point, the start and the netlist under test."""
     t, cols = synth()
     write_raw(folder / "conv.raw", t, cols)
     np.savetxt(folder / "conv_op.txt", np.array([[1.0, 0.561, 1.0, 0.562]]))
+    (folder / "conv_start.txt").write_text("v_b_v 0.5615\nmodel_v_b_v 0.5595\niref_a 1.2e-08\nratio 5700\nib_a 8e-07\n")
     (folder / "cells.spice").write_text(netlist)
 
 
@@ -396,6 +397,16 @@ def test_a_run_folder_gives_the_figures(tmp_path: Path, monkeypatch: pytest.Monk
     monkeypatch.chdir(Path(__file__).resolve().parents[1])
     f = benchpost.run_conv(tmp_path)
     assert f["gmc_pass"] == 1.0 and f["gmc_ms"] == pytest.approx(14.0, rel=1e-6)
+    assert (f["vb_start_mv"], f["vb_model_mv"]) == (pytest.approx(561.5), pytest.approx(559.5))
+
+
+def test_a_run_folder_without_its_start_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    run_folder(tmp_path)
+    (tmp_path / "conv_start.txt").unlink()
+    signoff_env(monkeypatch, tmp_path)
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    with pytest.raises(BenchError, match="start is missing"):
+        benchpost.run_conv(tmp_path)
 
 
 def test_the_node_holds_the_netlist_capacitors_and_the_card_junctions(tmp_path: Path,

@@ -86,6 +86,46 @@ def test_missing_inputs_fail(tmp_path: Path) -> None:
         benchrun.run_bench("conv", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
 
 
+def started_run(tmp_path: Path, monkeypatch: pytest.MonkeyPatch, bench: str, temp: str = "27") -> Path:
+    """A run folder of a bench through the loop, composed and prepared as signoff would have it, ngspice left out."""
+    from pickmixbias.design import load
+    from pickmixbias.emit import netlist
+
+    root = Path(__file__).resolve().parents[1]
+    monkeypatch.chdir(root)
+    for name, value in {"HBT": "typ", "RES": "typ", "CAP": "typ", "TEMP": temp, "VDD": "1.08"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text(netlist.subckt(load(root / "designs" / "mixer.toml")))
+    monkeypatch.setattr(benchrun, "run_ngspice", lambda deck, folder, name: (folder / f"{name}.sp").write_text(deck))
+    monkeypatch.setitem(benchrun.BENCHES, bench, lambda folder: {"done": 1.0})
+    return root
+
+
+@pytest.mark.parametrize("bench", benchrun.STARTED)
+def test_a_bench_through_the_loop_starts_from_the_models_vb(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                                             bench: str) -> None:
+    started_run(tmp_path, monkeypatch, bench)
+    assert benchrun.run_bench(bench, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice") == {"done": 1.0}
+    deck = (tmp_path / f"{bench}.sp").read_text()
+    start = (tmp_path / f"{bench}_start.spice").read_text()
+    assert f".include {bench}_start.spice" in deck
+    assert "pwl(0 {iref_start_a} {t_on} {mixer_iref_a}" in deck and "pwl(0 {ib_start_a} {t_on} 0)" in deck
+    assert ".param iref_start_a = " in start and ".param ib_start_a = " in start
+    # the LO at full amplitude from the start: no ramp left in the deck
+    assert "min(time" not in deck
+
+
+def test_a_run_without_a_fit_for_its_start_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                                 capsys: pytest.CaptureFixture[str]) -> None:
+    started_run(tmp_path, monkeypatch, "conv", temp="50")
+    for name, value in {"DIR": tmp_path, "HEADER": tmp_path / "header.spice", "NETLIST": tmp_path / "cells.spice"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert benchrun.main(["conv"]) == 1
+    assert "no start for the run" in capsys.readouterr().err
+    assert not (tmp_path / "conv.sp").exists()
+
+
 def test_main_needs_its_environment(monkeypatch: pytest.MonkeyPatch) -> None:
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(k, raising=False)

@@ -22,18 +22,29 @@ from conftest import ROOT, run_ngspice, schematic_conv_deck
 
 pytestmark = pytest.mark.ngspice
 
-BENCH_TRAN = "tran 0.5p 130n 126.9n 1p"
-LONG_TRAN = "tran 0.5p 170n 166.9n 1p"
-SHORT_TRAN = "tran 0.5p 35n 31.9n 1p"
+BENCH_TRAN = "tran 0.5p 40n 36.9n 1p"
+SHORT_TRAN = "tran 0.5p 10n 6.9n 1p"
+OFF_V = 0.02
+# The bench before its start near the settled point: the LO-off operating point at the design's
+# iref, the LO ramped over 20 ns and the windows read from 126.9 ns
+RAMP = (
+    ("iref vdd iref dc {mixer_iref_a} pwl(0 {iref_start_a} {t_on} {mixer_iref_a})\n", "iref vdd iref {mixer_iref_a}\n"),
+    ("ibstart rfin 0 pwl(0 {ib_start_a} {t_on} 0)\n", ""),
+    ("blo lo 0 v = {al_src_v} * sin(2 * pi * 21e9 * time)", "blo lo 0 v = {al_src_v} * min(time / 20n, 1) * sin(2 * pi * 21e9 * time)"),
+    (BENCH_TRAN, "tran 0.5p 130n 126.9n 1p"),
+)
 
 
-def conv_deck(folder: Path, extra: str = "", tran: str = BENCH_TRAN) -> str:
-    """The conv deck on the schematic netlist at typ, its transient set to `tran`."""
+def conv_deck(folder: Path, extra: str = "", tran: str = BENCH_TRAN, offset_v: float = 0.0,
+              edits: tuple[tuple[str, str], ...] = ()) -> str:
+    """The conv deck on the schematic netlist at typ, its transient set to `tran`, started offset_v off the model's V_b."""
     deck = (ROOT / "benches" / "conv.sp").read_text()
-    if BENCH_TRAN not in deck:
-        pytest.fail(f"benches/conv.sp no longer has {BENCH_TRAN!r}")
+    for old, new in ((BENCH_TRAN, tran), *edits):
+        if old not in deck:
+            pytest.fail(f"benches/conv.sp no longer has {old!r}")
+        deck = deck.replace(old, new)
     cells = netlist.subckt(load(ROOT / "designs" / "mixer.toml"))
-    return schematic_conv_deck(folder, "typ", cells, extra, deck.replace(BENCH_TRAN, tran))
+    return schematic_conv_deck(folder, "typ", cells, extra, deck, offset_v=offset_v)
 
 
 def figures(folder: Path) -> dict[str, float]:
@@ -46,12 +57,24 @@ def runs(tmp_path_factory: pytest.TempPathFactory) -> Path:
     decks = {
         "plain": conv_deck(base / "plain"),
         "tight": conv_deck(base / "tight", extra=".option reltol=1e-4"),
-        "short": conv_deck(base / "short", tran=SHORT_TRAN),
-        "plain_long": conv_deck(base / "plain_long", tran=LONG_TRAN),
+        "ramp": conv_deck(base / "ramp", edits=RAMP),
+        "high": conv_deck(base / "high", offset_v=OFF_V),
+        "low": conv_deck(base / "low", offset_v=-OFF_V),
+        "short": conv_deck(base / "short", tran=SHORT_TRAN, offset_v=OFF_V),
     }
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda kv: run_ngspice(kv[1], base / kv[0], timeout_s=900), decks.items()))
     return base
+
+
+def agree(started: dict[str, float], ramp: dict[str, float]) -> None:
+    """Two settled runs of one circuit: V_b within the bias_settled bound, DC current and gm_c within
+    the move that this bound makes in an exponential device at 27 C (1.9 % at NF V_T = 26.3 mV)."""
+    limit_mv = benchpost.RESIDUAL_LIMIT_V * 1e3
+    rel = math.exp(limit_mv / 26.3) - 1
+    assert abs(started["vb_mv"] - ramp["vb_mv"]) <= limit_mv
+    assert started["icc_ma"] == pytest.approx(ramp["icc_ma"], rel=rel)
+    assert started["gmc_ms"] == pytest.approx(ramp["gmc_ms"], rel=rel)
 
 
 def test_gmc_probe_against_the_supply_side_measurement(runs: Path) -> None:
@@ -67,10 +90,25 @@ def test_a_run_cut_short_is_refused(runs: Path) -> None:
         figures(runs / "short")
 
 
-def test_the_bench_window_agrees_with_the_settled_run(runs: Path) -> None:
-    short, long_ = figures(runs / "plain"), figures(runs / "plain_long")
-    assert abs(short["vb_mv"] - long_["vb_mv"]) <= 0.5
-    assert short["gmc_ms"] == pytest.approx(long_["gmc_ms"], rel=0.01)
+def test_the_start_agrees_with_the_lo_ramp(runs: Path) -> None:
+    """The bench's start near the settled point against the LO-off operating point and a 20 ns ramp."""
+    started, ramp = figures(runs / "plain"), figures(runs / "ramp")
+    print(f"\nV_b {started['vb_mv']:.3f} mV started, {ramp['vb_mv']:.3f} mV ramped (model {started['vb_model_mv']:.3f} mV); "
+          f"gm_c {started['gmc_ms']:.4f}, {ramp['gmc_ms']:.4f} mS")
+    agree(started, ramp)
+    assert started["vb_start_mv"] == started["vb_model_mv"]
+    assert abs(started["vb_model_mv"] - started["vb_mv"]) < 10
+
+
+@pytest.mark.parametrize("name", ["high", "low"])
+def test_a_start_20_mv_off_settles_or_is_void(runs: Path, name: str) -> None:
+    try:
+        off = figures(runs / name)
+    except benchpost.BenchError as exc:
+        assert "not settled" in str(exc)
+        return
+    assert off["vb_start_mv"] == pytest.approx(off["vb_model_mv"] + (OFF_V if name == "high" else -OFF_V) * 1e3)
+    agree(off, figures(runs / "ramp"))
 
 
 def test_window_holds_whole_cycles() -> None:

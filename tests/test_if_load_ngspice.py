@@ -177,7 +177,7 @@ EDGE_V_B = (0.62, 0.63, 0.64)
 @pytest.fixture(scope="module")
 def edge_runs(tmp_path_factory: pytest.TempPathFactory, cell, fit: ModelParams) -> dict[float, dict[str, float]]:
     base = tmp_path_factory.mktemp("edge")
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda v: run_ngspice(tran_deck(cell, fit, v), base / f"vb{v}", timeout_s=600), EDGE_V_B))
     return {v: measured(base / f"vb{v}") for v in EDGE_V_B}
 

@@ -24,15 +24,15 @@ from pickmixbias.benches import benchpost
 from pickmixbias.design import load
 from pickmixbias.emit import netlist, views
 
-from conftest import ROOT, ngspice_header, run_ngspice
+from conftest import ROOT, ngspice_header, run_ngspice, write_start
 from pickmixbias.benches import benchrun
 
 pytestmark = pytest.mark.ngspice
 
 STEP = 0.05
 CORNER = "bcs"
-DECK_TRAN = "tran 1p 230n 140n 2p"
-HALF_TRAN = "tran 0.5p 230n 140n 1p"
+DECK_TRAN = "tran 1p 160n 70n 2p"
+HALF_TRAN = "tran 0.5p 160n 70n 1p"
 # The deck's source is set for the extracted block's input, about 68 fF at 21 GHz; the schematic's,
 # without the wiring's capacitance, is about 38 fF (A_L 308.6 mV at 1 pF with 68 fF, bcs).
 DECK_C_IN = ".param c_in_f = 68f"
@@ -47,6 +47,7 @@ def deck(folder: Path, bench: str, iref_factor: float = 1.0, extra: str = "", ha
     cells = netlist.subckt(cell)
     (folder / "cells.spice").write_text(cells)
     (folder / f"{bench}_probes.spice").write_text(benchrun.netlist_probes(cells))
+    write_start(folder, bench, cell, CORNER)
     header = "\n".join([ngspice_header(CORNER), ".param vdd=1.08", views.bench_include(cell, "designs/mixer.toml"), extra])
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     if bench == "loop":
@@ -69,7 +70,7 @@ def runs(tmp_path_factory: pytest.TempPathFactory) -> Path:
         "conv": deck(base / "conv", "conv"),
         "conv_up": deck(base / "conv_up", "conv", iref_factor=1 + STEP),
     }
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda kv: run_ngspice(kv[1], base / kv[0], timeout_s=900), decks.items()))
     return base
 

@@ -186,10 +186,7 @@ def r11_cells() -> str:
 
 
 def deck(folder: Path, cells: str) -> str:
-    composed = schematic_conv_deck(folder, "wcs", cells)
-    if ".temp 27" not in composed:
-        pytest.fail("the conv header no longer sets .temp 27")
-    return composed.replace(".temp 27", f".temp {TEMP_C}")
+    return schematic_conv_deck(folder, "wcs", cells, temp_c=TEMP_C)
 
 
 @pytest.mark.ngspice
@@ -201,7 +198,7 @@ def test_wiring_gm_c_and_mirror(tmp_path: Path, drawn: db.Layout) -> None:
     runs = {"bare": bare, "wired": wiring.insert(bare, high), "r11": r11_cells()}
 
     started = datetime.now()
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda kv: run_ngspice(deck(tmp_path / kv[0], kv[1]), tmp_path / kv[0], timeout_s=900), runs.items()))
     figures = {name: benchpost.measure_conv(tmp_path / name, "wcs") for name in runs}
 

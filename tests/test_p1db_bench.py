@@ -6,7 +6,7 @@
 
 The step at 48 mV of source, the one next to the 1 dB point at typ, is read inside the stepped
 transient after 20 ns of settling. The same A_R fed from the start into conv's deck settles over
-130 ns. Their gain must agree within 0.1 dB, a quarter of the 0.4 dB between this step and the one
+conv's 40 ns, from the model's V_b without RF, and is judged by conv's settling rules. Their gain must agree within 0.1 dB, a quarter of the 0.4 dB between this step and the one
 before it, and their DC current and A_R within 1 %: a step read before the loop has settled, a
 swapped window or an RF amplitude taken from the wrong tone would not.
 """
@@ -38,7 +38,7 @@ def p1db_deck(folder: Path, cells: str) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "p1db_probes.spice").write_text(probes)
     p1db.prepare(folder, probes, amplitudes)
-    return schematic_conv_deck(folder, CORNER, cells, deck=(ROOT / "benches" / "p1db.sp").read_text())
+    return schematic_conv_deck(folder, CORNER, cells, deck=(ROOT / "benches" / "p1db.sp").read_text(), bench="p1db")
 
 
 def conv_deck(folder: Path, cells: str) -> str:

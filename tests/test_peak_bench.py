@@ -18,7 +18,7 @@ from pickmixbias.benches import benchpost, benchrun, peak
 from pickmixbias.design import load
 from pickmixbias.emit import netlist, views
 
-from conftest import ROOT, ngspice_header, run_ngspice
+from conftest import ROOT, ngspice_header, run_ngspice, write_start
 
 pytestmark = pytest.mark.ngspice
 
@@ -55,10 +55,11 @@ def point(tmp_path_factory: pytest.TempPathFactory) -> tuple[float, Path, Path]:
     conv = (ROOT / "benches" / "conv.sp").read_text()
     for old, new in (("cblock src rfin {c_block_f}", f"vforce rfin src dc {v_b:.6f}"),
                      (".param al_src_v = 0.305", ".param al_src_v = 0.3"),
-                     ("iref vdd iref {mixer_iref_a}", COMPLIANT_IREF)):
+                     ("iref vdd iref dc {mixer_iref_a} pwl(0 {iref_start_a} {t_on} {mixer_iref_a})", COMPLIANT_IREF)):
         if old not in conv:
             pytest.fail(f"benches/conv.sp has no line {old!r}")
         conv = conv.replace(old, new)
+    write_start(base / "conv", "conv", cell, "typ")
     conv_deck = benchrun.compose(conv, header, cells)
 
     with ThreadPoolExecutor(max_workers=2) as pool:

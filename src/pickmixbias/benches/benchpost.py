@@ -307,7 +307,17 @@ def measure_conv(run_dir: Path, cap_corner: str, hbt_corner: str | None = None, 
         mirror_ratio=cell.mirror_ratio,
         tau_s=spec_max(TAU_ROW) * 1e-9,
     )
-    return conv_figures(t_s, w, op, setup)
+    out = conv_figures(t_s, w, op, setup)
+    out.update(start_figures(run_dir))
+    return out
+
+
+def start_figures(run_dir: Path) -> dict[str, float]:
+    """The V_b that the run started from and the model's settled V_b, from the run's start file."""
+    from pickmixbias.benches import start
+
+    told = start.read(run_dir, "conv")
+    return {"vb_start_mv": told["v_b_v"] * 1e3, "vb_model_mv": told["model_v_b_v"] * 1e3}
 
 
 def run_conv(run_dir: Path) -> dict[str, float]:

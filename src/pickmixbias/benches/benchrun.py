@@ -34,12 +34,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pickmixbias.benches import benchpost, p1db, peak
+from pickmixbias.benches import benchpost, p1db, peak, start
 
 DECKS = Path("benches")
 BENCHES = {"conv": benchpost.run_conv, "loop": benchpost.run_loop, "peak": peak.run_peak, "p1db": p1db.run_p1db}
 # Written into the run folder before the deck runs, from the probes' .save line
 PREPARE = {"peak": peak.prepare, "p1db": p1db.prepare}
+# Benches through the bias loop, started near its settled point (NAME_start.spice)
+STARTED = ("conv", "loop", "p1db")
 NGSPICE_TIMEOUT_S = 1800  # a run is voided past this; never a pass
 
 
@@ -229,6 +231,8 @@ def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path) 
             raise RunError(f"{what} file missing: {p}")
     probes = netlist_probes(netlist_path.read_text())
     (run_dir / f"{bench}_probes.spice").write_text(probes)
+    if bench in STARTED:
+        start.prepare(run_dir, bench)
     if bench in PREPARE:
         PREPARE[bench](run_dir, probes)
     deck = compose((DECKS / f"{bench}.sp").read_text(), header_path.read_text(), netlist_path.resolve())

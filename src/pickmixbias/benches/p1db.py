@@ -18,7 +18,8 @@ from pickmixbias.benches.benchpost import (TAU_ROW, BenchError, input_tones, las
 
 # Bench: the RF source's amplitude at each step, the first as conv's run, then one every HOLD_S
 STEP_SOURCE_V = (0.00204, 0.016, 0.024, 0.032, 0.040, 0.048, 0.056, 0.064)
-FIRST_END_S = 130e-9
+FIRST_END_S = 40e-9
+WINDOWS_S = 3.1e-9         # kept before each step's end: three 1 ns windows and the 0.1 ns the cut needs
 HOLD_S = 20e-9
 EDGE_S = 0.5e-9            # amplitude ramp at the start of a step
 REFERENCE_TOLERANCE = 0.05  # the first step's A_R at the base against A_R_REFERENCE_V
@@ -77,6 +78,7 @@ def prepare(run_dir: Path, probes: str, amplitudes_v=STEP_SOURCE_V) -> list[str]
         "* Written by pickmixbias.benches.benchrun: the RF amplitude's steps and the core's collector current.\n"
         f"vamp amp 0 pwl({source_pwl(amplitudes_v)})\n"
         f".control\nset p1db_ends = ( {' '.join(ends)} )\nset p1db_stop = {times[-1]:.6g}\n"
+        f"set p1db_keep = {times[0] - WINDOWS_S:.6g}\n"
         f"set p1db_icore = ( {' '.join(core_sum(probes))} )\n.endc\n")
     (run_dir / STEPS_TABLE).write_text("".join(f"{e} {a:.6g}\n" for e, a in zip(ends, amplitudes_v)))
     return ends
