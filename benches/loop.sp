@@ -5,8 +5,8 @@ loop: step response of the mixer block's bias loop with the LO on
 * loop_start.spice), the LO at full amplitude from t = 0. The loop settles, and iref steps up by 5 %
 * at t_step, 80 ns, where the start leaves about 1 % of the step to settle at wcs and 85 C. V_b and
 * the iref port from 10 ns before the step to the end go to loop.raw at ngspice's own time points
-* (no linearize), at most 2 ps apart. pickmixbias.benches.benchpost reads V_b as the mean of v(rfin) over each LO period (design
-* review R20) and gives the overshoot, the settling time and the envelope time constant of V_b;
+* (no linearize), at most 2 ps apart. pickmixbias.benches.benchpost reads V_b as the mean of
+* v(rfin) over each LO period (design review R20) and gives the overshoot, the settling time and the envelope time constant of V_b;
 * it voids a run whose per-period V_b scatters more than 2 % of the step before it. The 2 ps step
 * against 1 and 0.5 ps: docs/sizing.md, section 6.1.
 * The extracted block's input at 21 GHz acts as about 68 fF behind the DC block (0.305 V gave

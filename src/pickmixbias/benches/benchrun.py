@@ -30,6 +30,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -200,6 +201,7 @@ def call_ngspice(folder: Path, name: str) -> tuple[str, int]:
     """Run folder/NAME.sp in batch mode with one thread; the log and the exit code, not judged."""
     log = folder / f"{name}.ngspice.txt"
     log.unlink(missing_ok=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         proc = subprocess.run(
             ["ngspice", "-b", "-o", log.name, f"{name}.sp"], cwd=folder, capture_output=True, text=True,
@@ -209,11 +211,24 @@ def call_ngspice(folder: Path, name: str) -> tuple[str, int]:
         raise RunError(f"ngspice ran past {NGSPICE_TIMEOUT_S} s") from exc
     except FileNotFoundError as exc:
         raise RunError("ngspice is not on PATH") from exc
+    record_cpu(folder, name, used)
 
     # ngspice prints to its own streams until it has opened the log
     if not log.is_file() or not log.stat().st_size:
         log.write_text(proc.stdout + proc.stderr)
     return log.read_text(errors="replace"), proc.returncode
+
+
+def record_cpu(folder: Path, name: str, before: resource.struct_rusage) -> float:
+    """NAME.cpu.txt: the CPU seconds of the ngspice run just waited for, for the budget.
+
+    Taken as the growth of this process's reaped children, so it holds only while one run at a
+    time is waited for, as signoff calls this module: one process a run.
+    """
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (folder / f"{name}.cpu.txt").write_text(f"{seconds:.2f}\n")
+    return seconds
 
 
 def run_ngspice(deck_text: str, folder: Path, name: str) -> str:
