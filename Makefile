@@ -90,16 +90,25 @@ lone:
 	    --workers $(FIT_WORKERS) || exit 1; \
 	done; done
 
-# conv and loop at the crossings of the operating range, on the extracted netlist; not part of CI.
-# loop_worst is a corner of signoff/mixer.toml, the others of signoff/crossings.toml.
-CROSSINGS_COLD ?= wcs_cold,wcs_cold_1v2,hbt_bcs_rc_wcs_cold,hbt_wcs_rc_bcs_cold,loop_worst
+# conv and loop at the crossings of the operating range, and every bench at -40 and 85 C at the corners of
+# CI, where CI keeps only each temperature row's worst case; on the extracted netlist, not part of CI.
+# loop_worst is a corner of signoff/mixer.toml, the others of signoff/crossings.toml. Each signoff sim
+# judges the rows of its benches and fails the target when one is not met.
+CROSSINGS_COLD ?= wcs_cold,wcs_cold_1v2,hbt_bcs_rc_wcs_cold,hbt_wcs_rc_bcs_cold
 CROSSINGS_HOT  ?= bcs_hot,hbt_bcs_rc_wcs_hot,hbt_wcs_rc_bcs_hot
+CROSSINGS_TEMP ?= typ,bcs,wcs,loop_worst
 crossings: emit
 	rm -rf build/crossings
-	signoff sim signoff/crossings.toml conv loop --corner $(CROSSINGS_COLD) --at temp=-40 --samples 0 --out build/crossings/cold | tee build/crossings.cold.txt
-	signoff sim signoff/crossings.toml conv loop --corner $(CROSSINGS_HOT) --at temp=85 --samples 0 --out build/crossings/hot | tee build/crossings.hot.txt
-	$(PYTHON) -m pickmixbias.benches.crossings build/crossings > build/crossings.md
-	cat build/crossings.md
+	@status=0; \
+	for group in "cold conv,loop $(CROSSINGS_COLD) -40" "hot conv,loop $(CROSSINGS_HOT) 85" \
+	             "temp conv,loop,peak,p1db $(CROSSINGS_TEMP) -40,85"; do \
+	  set -- $$group; \
+	  signoff sim signoff/crossings.toml $$(echo $$2 | tr , ' ') --corner $$3 --at temp=$$4 --samples 0 \
+	    --out build/crossings/$$1 > build/crossings.$$1.txt; \
+	  code=$$?; cat build/crossings.$$1.txt; [ $$code -eq 0 ] || status=$$code; \
+	done; \
+	$(PYTHON) -m pickmixbias.benches.crossings build/crossings > build/crossings.md || status=1; \
+	cat build/crossings.md; exit $$status
 
 # The peak bench's G_c against V_b, ngspice and both models, one panel a corner, from the spec
 # folder of a signoff run (RUN names that run in the figure).
