@@ -105,27 +105,27 @@ The runs named in the rows are these.
      - Transients read mid-settling: the bias node and the card's self-heating (rth x cth about
        5 ns) move the DC current and V_b through the window.
      - medium
-     - conv ramps the LO from the LO-off operating point and reads its windows from 126.9 ns. A
+     - conv starts near the settled point (R10) and reads its windows from 36.9 ns. A
        run whose DC current or V_b moves more than 0.5 % between the last two windows is void.
        The fitter runs at the operating temperature with selft = 0.
      - tests/test_benchpost.py: test_dc_current_drift_rule (0.49 % passes, 0.51 % fails, both
        signs), test_relative_move_of_zero_and_negative_references. tests/test_fit.py:
        test_operating_temperature_rise_closed_form.
    * - R8
-     - The simulation budget was never counted.
+     - The simulation budget was never counted. Later, CI did not fit 60 minutes on a machine
+       of 2 cores: held to 2 cores, CI of efbc664 took 61 min 36 s.
      - medium
-     - Budget counted in simulated ns of extracted netlist, with one extracted conv run timed
-       before the counts were fixed (100 ns, 126 s of CPU time at 0.5 ps, 81 s at 1 ps).
-     - docs/sizing.md, section 7: the counts, CPU-minutes and times of CI's runs, with the
-       loop_worst corner, the loop's temperature rows and the peak bench (12 runs of 10 points,
-       about 22 CPU-minutes, R15) and the p1db bench (12 runs of 270 ns, about 32 CPU-minutes).
-       CI on commit 5d92e56, with pytest beside signoff, took 24 min 11 s of wall time on this
-       machine's 8 cores, otherwise idle; on 14f68c8, pytest before signoff, 32 min 1 s, over the
-       30 minutes aimed at, with 156 CPU-minutes of runs in the spec check.
-       CI on commit 184b0ca (the sized block with the peak bench)
-       took 23 min 35 s of wall time and 121 min of user CPU time on this machine's 8 cores,
-       otherwise idle; on 6dd5c9f (no peak bench) 15 min 17 s and 85 min; on 45f6517, shared with two other jobs, 17 min 56 s and 84 min; on
-       72ea704, alone and with 8 loop runs instead of 24, 12 min 33 s and 61 min.
+     - Budget counted in CPU-minutes for 2 cores. Each ngspice run of a bench records its CPU
+       time, and pickmixbias.results.budget sums a signoff run's by bench. The benches through
+       the loop start near the settled point (R10). The own temperature rows run in CI only at
+       their worst corner and temperature, and ``make crossings`` runs every other case.
+     - docs/sizing.md, section 7. ``taskset -c 2,3 bash .ci/run`` on a fresh clone with an
+       empty HOME: 21 min 13 s on commit 2bb3249 (2026-12-24 01:27 to 01:48, 41.4 CPU-minutes,
+       30.0 of them ngspice in the spec check), against 61 min 36 s on efbc664 (119.9
+       CPU-minutes), the aim being under 50 minutes. The figure is for 2bb3249, and changes
+       merged after it are not in it. Earlier, on 8 cores: 24 min 11 s on 5d92e56, 121 minutes
+       of user CPU for the whole of CI of 184b0ca, and 156 CPU-minutes of runs in the spec check
+       of 14f68c8.
    * - R9
      - The loop's stability depends on the capacitance at rfin, which is outside the block. At
        the loop's worst crossing (hbt bcs, res wcs, cap bcs, -40 C) the first loop overshot
@@ -151,10 +151,18 @@ The runs named in the rows are these.
      - The CI budget was counted before the loop existed. An LO switched on at once empties
        C_INT, which then refills at iref / C_INT for about 100 ns.
      - medium
-     - Benches ramp the LO from 0 over 20 ns (conv) or 40 ns (loop). M4 pulls vbias down while
-       the LO turns on, so that the loop can follow it.
-     - tests/test_conv_bench.py: a run cut at 35 ns is refused as unsettled, and the 100 ns run
-       agrees with a 140 ns run within 0.5 mV of V_b and 1 % of gm_c.
+     - The benches through the loop start near the settled point, from an operating point
+       with the LO off, iref at Q_rep's LO-off current at the model's settled V_b and the
+       model's LO-on base current drawn from rfin, and then run the LO at full amplitude from
+       t = 0. conv reads its windows from 36.9 ns (126.9 ns after the former 20 ns ramp), p1db
+       ends its first step at 40 ns (130 ns), the loop bench steps iref at 80 ns (150 ns). A
+       user's LO should still turn on over some tens of ns. Ramped over 20 ns, the block
+       settles within about 130 ns (docs/sizing.md, section 3.6).
+     - tests/test_conv_bench.py (schematic, typ, 27 C): the started run agrees with the run
+       ramped from the LO-off operating point to 130 ns within the bias_settled bound of V_b and
+       1.9 % of DC current and gm_c; starts 20 mV over and under the model's V_b settle or are
+       void; a run cut at 10 ns is refused. Extracted, every corner of CI at -40 and 85 C: the
+       started V_b stands 0.06 to 0.35 mV over the ramped one (docs/sizing.md, section 6.3).
    * - R11
      - The LO-on mirror magnifies emitter resistance that the core has and the replica has not:
        1 Ohm at wcs and 85 C takes 10.5 mS under 10 mS.
@@ -231,7 +239,8 @@ The runs named in the rows are these.
      - The tool's only IP1dB is the paper's fixed-V_b figure, about 1.7 times the block's.
      - medium
      - The p1db bench steps A_R inside one settled transient through the loop (2 mV until
-       130 ns, then 15.7 to 62.8 mV at the base, 20 ns a step) and reads IP1dB between steps,
+       40 ns from the start near the settled point, 130 ns before R10's start, then 15.7 to
+       62.8 mV at the base, 20 ns a step) and reads IP1dB between steps,
        linearly in A_R^2. The refined IP1dB (pickmixbias.model.linearity) re-solves V_b at each A_R so that
        the LO-on DC current with the RF on stays at iref x 8. On the extracted block it reads 33.1
        to 47.3 mV against the bench's 34.0 to 49.4 mV, under it by 0.13 to 0.37 dB at every
@@ -294,12 +303,17 @@ The runs named in the rows are these.
      - A bias precharge from the model can pass the settling check unsettled, because a slow
        bias node drifts far less than 0.5 % a window while millivolts of error remain.
      - medium
-     - conv starts from the netlist's own LO-off operating point (no precharge), and the row
-       bias_settled bounds the V_b left to settle (drift per ns times the loop_tau bound) to
-       0.5 mV.
+     - conv started from the netlist's own LO-off operating point until R10's start near the
+       settled point, which sets C_INT and rfin from the model. The row bias_settled bounds the
+       V_b left to settle (drift per ns times the loop_tau bound) to 0.5 mV. At wcs and 85 C
+       the slowest part of the settling has a time constant of about 26 ns (R_Z C_INT and the
+       loop), over the 20 ns bound, so the estimate there is about a quarter under the V_b
+       left (docs/sizing.md, section 3.6).
      - tests/test_conv_bench.py: test_a_run_cut_short_is_refused,
-       test_the_bench_window_agrees_with_the_settled_run. Extracted run: bias_settled at most
-       0.38 mV; sized run, settling to 126.9 ns: at most 0.15 mV (P13).
+       test_the_start_agrees_with_the_lo_ramp, test_a_start_20_mv_off_settles_or_is_void.
+       Extracted run: bias_settled at most 0.38 mV; sized run, settling to 126.9 ns: at most
+       0.15 mV (P13); started, every corner of CI at -40 and 85 C: at most 0.11 mV (make
+       crossings of 5944d56).
    * - C2
      - iref was not an output and could differ by corner, so every row could pass with a bias
        no chip gets.
@@ -438,7 +452,8 @@ The runs named in the rows are these.
        0.48 mV.
      - medium
      - conv settles until 126.9 ns (0.18 mV left at wcs and 85 C). The loop keeps its sizes;
-       loop_tau and loop_overshoot still pass with margin on the sized block.
+       loop_tau and loop_overshoot still pass with margin on the sized block. Started near the
+       settled point (R10), conv reads from 36.9 ns with 0.11 mV left there.
      - The bias_settled row on the extracted block at every corner, and the rows' void rule
        (tests/test_benchpost.py: test_vb_residual_rule).
    * - P14
@@ -456,7 +471,7 @@ The runs named in the rows are these.
        ngspice rewrote 1.3e-07 as 1.3E-07 in the name, so the post script found none of them and
        the first run failed on a missing file.
      - low
-     - The files are named by the step's end in picoseconds (p1db_130000.txt).
+     - The files are named by the step's end in picoseconds (p1db_40000.txt).
      - The p1db run at every corner; tests/test_p1db.py: test_a_missing_step_file_fails.
    * - P16
      - With the IP1dB target's IF swing held, a sizing that needs close to 3 mA leaves the

@@ -12,11 +12,12 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 | `make bench-model` | times a 100 x 100 (A_L, V_b) map of both models (a benchmark, not a test) |
 | `make bench-size` | times the whole sizing beside one `pickmixbias vb` inverse, in one process (a benchmark, not a test) |
 | `make peak-figure RUN="..."` | draws the peak bench's G_c against V_b, ngspice and both models, from a signoff run's spec folder (SPEC, default build/signoff/mixer/spec) into docs/figures/peak_gc.svg, naming RUN in it |
-| `make crossings` | conv and the loop bench on the extracted netlist at the crossings of the operating range (signoff/crossings.toml), not part of CI; prints their tables |
+| `make crossings` | conv and the loop bench on the extracted netlist at the crossings of the operating range (signoff/crossings.toml), and every bench at the corners of CI at -40 and 85 C, where CI runs each own temperature row only at its worst case; not part of CI; prints their tables and fails when a row is not met |
+| `python3 -m pickmixbias.results.budget build/signoff/mixer` | the ngspice CPU time of a signoff run's benches, summed by bench (docs/sizing.md, section 7) |
 | `make mc400` | conv at typ with 400 fixed-seed mismatch samples on the extracted netlist (`signoff sim`), about an hour on 8 cores, not part of CI; writes the yield on gm_c and the spread of gm_c, the DC current and DC over iref, each least and greatest with its sample, into build/mc400.txt and build/mc400.md |
 | `make datasheet RUN="..." MC_RUN="..."` | writes docs/datasheet.md with `pickmixbias report` from the last signoff run (build/signoff/mixer) and `make mc400`, naming both runs |
 
-`bash .ci/run` is CI: it installs what the project uses, runs `make test`, prints signoff/pending and fails unless signoff ends in SIGNOFF PASS or SIGNOFF OPEN.
+`bash .ci/run` is CI: it installs what the project uses, runs `make test`, prints signoff/pending and fails unless signoff ends in SIGNOFF PASS or SIGNOFF OPEN. Held to 2 cores (`taskset -c 2,3`) it took 21 min 13 s on commit 2bb3249 (docs/sizing.md, section 7).
 `make views` copies the built netlist, the xschem symbol and the LEF into cells/ and lef/, which are committed; signoff's rebuilt check holds them equal to a fresh build.
 To place the block in an xschem schematic, put cells/ on XSCHEM_LIBRARY_PATH and place mixer.sym: its pins come in the subcircuit's order, and the netlist it writes includes cells/mixer.spice (tests/test_symbol.py netlists one with xschem).
 
@@ -56,7 +57,7 @@ The package is grouped by the stages of the flow. pickmixbias.model holds the de
 
 ## The block
 `mixer` (ports rfin, ifout, iref, vdd, vss): eight unit npn13G2 (Nx = 1) as the core and a bias loop whose replica is one more unit with its base on rfin, the LO-driven node, so that the loop holds the core's LO-on DC current at iref times 8 from -40 to 85 C. The loop integrates on C_INT (cap_cmim) with a zero (rppd R_Z), drives vbias with an sg13_lv_nmos and sg13_lv_pmos push-pull stage, and feeds rfin through rppd R_B; an rppd IF load and a cap_cmim LO bypass complete the block. It is stable for 1 pF to 10 pF of source capacitance at rfin. The sizing and its reasons: docs/sizing.md. The design review, each finding with its test or run: doc/design_review.rst.
-Bias: feed iref = 68.4 uA (designs/mixer.toml, `[bias] iref_a`, constant over temperature), the same at every corner, from a source that can work with 0.5 V across it. The LO should turn on over some tens of ns (the benches ramp it over 20 ns), so that the loop tracks it; the loop then settles within about 130 ns.
+Bias: feed iref = 68.4 uA (designs/mixer.toml, `[bias] iref_a`, constant over temperature), the same at every corner, from a source that can work with 0.5 V across it. The LO should turn on over some tens of ns, so that the loop tracks it. Ramped over 20 ns from the LO-off operating point, the block settles within about 130 ns. The benches start near the settled point instead, from the model's V_b (docs/sizing.md, section 3.6).
 
 ## Figures
 Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 68.4 uA at every corner and temperature, the block as `pickmixbias size` wrote it (run: `signoff run signoff/mixer.toml` in `bash .ci/run` on a fresh clone of commit 6dd5c9f, 2026-12-23 10:19 to 10:34; every row met, ip1db and peak_error open, the peak bench not built then; docs/sizing.md, section 6.1):
@@ -67,7 +68,7 @@ Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 68.4
 | bcs | 16.21 / 13.76 / 12.02 | 0.553 | 1.85 | 538.4 | 532 |
 | wcs | 13.72 / 12.06 / 10.76 | 0.551 | -0.57 | 559.0 | 525 |
 
-The rows on the same run are in this table. loop_worst is the loop's worst crossing of the operating range (hbt bcs, res wcs, cap bcs, -40 C), kept as a corner in CI.
+The rows on the same run are in this table. loop_worst is the loop's worst crossing of the operating range (hbt bcs, res wcs, cap bcs, -40 C), kept as a corner in CI. CI now runs each own temperature row only at its worst case and `make crossings` runs the others (docs/sizing.md, section 7.2), and the benches start near the settled point, which reads V_b 0.06 to 0.35 mV higher than the runs below (docs/sizing.md, section 6.3).
 
 | Row | Limit | Worst (where) | State |
 |---|---|---|---|

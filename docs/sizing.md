@@ -95,7 +95,24 @@ iref is the LO-on DC current over the mirror ratio: 0.5475 mA / 8 = 68.4 uA (sec
 nint sits at M1's gate-source voltage, 0.50 to 0.56 V with the LO on at 1.08 V, whatever V_b is. The source that feeds iref from vdd = 1.08 V therefore keeps about 0.5 V. The first block's nmos follower put its gate at V_b plus a V_GS, 1.055 V at -40 C. Q_rep's collector at 0.55 V stays out of saturation at the LO peak (V_b + A_L = 0.93 V at the coldest point, a base-collector forward voltage of 0.38 V at which the junction carries nothing that matters).
 
 ### 3.6 LO turn-on and settling (design review R10)
-Every bench starts from the LO-off operating point (no precharge, no uic), where the core already carries iref times the ratio. The benches ramp the LO amplitude from 0 over 20 ns (conv) or 40 ns (loop, for 10 pF), as an LO driver turns on, so that the loop can follow it instead of emptying C_INT at once. conv then settles until 126.9 ns and reads its three windows. It settled until 96.9 ns before the sizing lowered iref from 92 to 68.4 uA: C_INT then refills more slowly after the LO turns on, and at wcs and 85 C the run to 100 ns left 0.59 mV of V_b to settle (void), where the run to 130 ns leaves 0.18 mV. Its post script voids a run whose V_b left to settle, its drift per ns times the loop_tau bound of 20 ns, exceeds 0.5 mV (bias_settled, design review R9). The loop bench measures that time constant as the envelope of V_b's settling, so that a settling which rings is not read at a zero crossing of its drift.
+In use, the LO should turn on over some tens of ns, so that the loop can follow it. An LO switched on at once from the LO-off operating point lifts Q_rep's current many times over iref, which empties C_INT in a few ns, and C_INT then refills at iref / C_INT for about 100 ns. Ramped over 20 ns from the LO-off operating point, the block settles within about 130 ns (the ramped run of tests/test_conv_bench.py).
+
+The benches through the loop (conv, loop and p1db) start near the settled point instead (pickmixbias.benches.start). Their transient starts from an operating point with the LO off, in which iref is Q_rep's LO-off current at the model's settled V_b (section 2.1), and the model's LO-on base current of core and replica is drawn from rfin by a current source. That operating point holds rfin at the model's V_b, and vbias and C_INT where the loop holds them with the LO on. The LO then runs at full amplitude from t = 0, and within one LO period (t_on, 50 ps) iref rises to the design's 68.4 uA and the drawn base current falls to zero. The start current is iref over the model's ratio of LO-on to LO-off DC current at that V_b (about 5800 at typ and 27 C, 140,000 at bcs and -40 C, 970 at wcs and 85 C), so that a device whose current is off the model's by a factor, a mismatch sample for instance, still starts where its own LO-on current is iref. Without the drawn base current C_INT started about 5 mV under its settled level at wcs and 85 C (the R_B drop of 2 uA, seen through the buffer), and V_b crept back with R_Z C_INT, about 25 ns. With it, C_INT starts 0.86 to 0.92 mV over its settled level at every corner tried, which the LO ripple at M1's gate makes.
+
+conv reads its three windows from 36.9 to 40 ns, p1db holds its first step until 40 ns, and the loop bench steps iref at 80 ns. The next table gives V_b left at the end of conv's windows, against the same start run on to 60 ns (100 ns for typ and wcs at their own temperature; extracted netlist of CI of efbc664, exploratory runs of 2026-12-24 00:38 to 00:45). The V_b left to settle that the post script estimates is given beside it.
+
+| Corner | Temperature | Settled V_b (mV) | V_b at 40 ns, less the settled (mV) | V_b left to settle, estimated (mV) |
+|---|---|---|---|---|
+| typ | 27 C | 547.87 | +0.06 | 0.08 |
+| wcs | 85 C | 507.46 | +0.11 | 0.11 |
+| bcs | 85 C | 484.45 | +0.04 | 0.08 |
+| bcs | -40 C | 596.41 | +0.03 | 0.06 |
+| wcs | -40 C | 614.75 | +0.05 | 0.08 |
+| loop_worst | -40 C | 596.39 | +0.03 | 0.06 |
+
+At wcs and 85 C the slow part of the settling has a time constant of about 26 ns, over the 20 ns of the loop_tau bound with which bias_settled multiplies the drift, so there the estimate is the smaller (design review R9). With the LO ramped from the LO-off operating point, CI of efbc664 read 507.22 mV from its windows to 130 ns, 0.23 mV under the 507.45 mV that runs to 250 ns settle to, where the estimate gave 0.18 mV.
+Every run is still judged by the rules of design review R7 and R9: it is void when its DC current or V_b moves more than 0.5 % between the last two windows, or when the V_b left to settle, its drift per ns times the loop_tau bound of 20 ns, exceeds 0.5 mV (bias_settled). The loop bench measures that time constant as the envelope of V_b's settling, so that a settling which rings is not read at a zero crossing of its drift.
+A start off the model's V_b settles or is void. On the extracted netlist at typ and 27 C a start 20 mV over the model's V_b read 0.20 mV under the settled V_b at 40 ns (0.18 mV estimated), and one 20 mV under read 0.34 mV over it (0.35 mV estimated). tests/test_conv_bench.py runs conv on the schematic at typ and 27 C from the start, from starts 20 mV over and under it, and from the LO-off operating point with the 20 ns ramp to 130 ns. Each started run must be void as unsettled or agree with the ramped one within the bias_settled bound of V_b and 1.9 % of DC current and gm_c, the move that 0.5 mV makes at 27 C. A run cut at 10 ns must be refused.
 
 ### 3.7 Wiring of the unit devices (design review R11)
 The mirror matches currents near the LO peak, about 4 mA for 0.55 mA of DC current, so emitter resistance that the core has and the replica has not is magnified. Every unit, the replica included, has the same emitter strap: a Metal2 bar over its emitter with 33 Via2 up to the Metal3 vss plane, which runs straight down to the vss pin along the block's bottom edge.
@@ -205,7 +222,7 @@ The deck sets its LO source for A_L = 0.3 V at rfin at each csrc: the block's in
 At the loop's worst crossing at 1 pF on the hand design, the step run with the time step held at 2, 1 and 0.5 ps (source then at 0.305 V, A_L 287 mV; exploratory runs of 2026-12-23 08:58 on the extracted netlist) read 13.49, 13.61 and 13.56 %, with a per-period scatter before the step of 0.65, 0.35 and 0.15 % of the step. tests/test_loop_bench.py holds the deck's 2 ps against 1 ps at bcs and 1 pF on the schematic. Read as a 1 ns moving mean, as the bench did before R20, the hand design's extracted run of 72ea704 gave 7.9 % at that point where the per-period reading gives 13.5 %.
 
 ### 6.2 Crossings of the operating range
-`make crossings` runs conv and the loop bench once at each crossing of the operating range on the extracted netlist (signoff/crossings.toml, which includes signoff/mixer.toml and through it the locked limits). It is not part of CI. The crossings are numbered as in this table.
+`make crossings` runs conv and the loop bench once at each crossing of the operating range on the extracted netlist (signoff/crossings.toml, which includes signoff/mixer.toml and through it the locked limits). It also runs conv, the loop bench, peak and p1db at typ, bcs, wcs and loop_worst at -40 and 85 C, the cases of the own temperature rows that CI leaves out (section 7). It is not part of CI, and it fails when a row of its benches is not met. The crossings are numbered as in this table.
 
 | # | HBT | RES | CAP | Temperature | Supply |
 |---|---|---|---|---|---|
@@ -264,21 +281,79 @@ The loop bench, reading V_b per LO period, gave these figures on the same run. T
 
 The worst overshoot is 16.1 % (crossing 3 at 10 pF) and the slowest envelope 17.2 ns (crossing 7 at 10 pF), against 14.0 % and 14.5 ns on the hand design at 92 uA (run of 09:12 to 09:17). gm_c is at least 10.76 mS (crossing 7).
 
-Every row of signoff/mixer.toml is met at every crossing. The first loop missed loop_overshoot at crossing 8, the loop's worst case: 33.4 % at 1 pF as the bench reads it (2026-12-23 07:11, section 3.3). The loop was re-compensated, and crossing 8 is kept in CI as the corner loop_worst of signoff/mixer.toml, so that every row runs there. With the first loop, conv met its rows at every crossing as well (2026-12-23 07:10 and 07:12), and the loop bench ran only at crossing 8. The other crossings are not kept in CI.
+Every row of signoff/mixer.toml is met at every crossing. `make crossings` on commit 5944d56 (2026-12-24 00:57 to 01:21, 24 min 9 s on 2 cores), with the benches started near the settled point (section 3.6), met every row again at every crossing and at every corner of CI at -40 and 85 C. The next table gives each row's worst case in that run, for the crossings and for the corners of CI, where each own temperature row's worst case is the one that CI keeps.
+
+| Row | Worst at a crossing | Worst at a corner of CI at -40 or 85 C |
+|---|---|---|
+| gmc, gmc_temp | 10.78 mS (7) | 10.81 mS (wcs, 85 C) |
+| idc, idc_temp | 0.5549 mA (4) | 0.5548 mA (wcs, -40 C) |
+| bias_settled | 0.128 mV (7) | 0.112 mV (wcs, 85 C) |
+| iref_headroom, iref_headroom_temp | 525.6 mV (7) | 525.6 mV (wcs, 85 C) |
+| mirror_ratio, mirror_ratio_temp | 1.36 % (4) | 1.33 % (wcs, -40 C) |
+| loop_overshoot, loop_overshoot_temp | 15.9 % (3, 10 pF) | 15.9 % (bcs, 85 C, 10 pF) |
+| loop_tau, loop_tau_temp | 17.1 ns (7, 10 pF) | 16.4 ns (bcs, 85 C, 10 pF) |
+| peak_error, peak_error_temp | not run | 1.93 dB (loop_worst, 85 C) |
+| ip1db, ip1db_temp | not run | 33.8 mV (bcs, -40 C) |
+| ip1db_model_error, ip1db_model_error_temp | not run | 0.19 dB (loop_worst, -40 C) |
+
+The first loop missed loop_overshoot at crossing 8, the loop's worst case: 33.4 % at 1 pF as the bench reads it (2026-12-23 07:11, section 3.3). The loop was re-compensated, and crossing 8 is kept in CI as the corner loop_worst of signoff/mixer.toml, so that every row runs there. With the first loop, conv met its rows at every crossing as well (2026-12-23 07:10 and 07:12), and the loop bench ran only at crossing 8. The other crossings are not kept in CI.
+
+### 6.3 Started against ramped
+The benches now start near the settled point (section 3.6). The next table sets conv started that way against conv ramped from the LO-off operating point, on the same extracted block. The ramped figures come from CI of efbc664 (2026-12-23 23:32, held to 2 cores). The started ones come from CI of 2bb3249 (2026-12-24 01:27) at each corner's own temperature, and from `make crossings` of 5944d56 (2026-12-24 00:57, the same benches) at -40 and 85 C.
+
+| Corner | Temperature | V_b, ramped (mV) | V_b, started (mV) | Started less ramped (mV) | gm_c, ramped (mS) | gm_c, started (mS) | V_b left to settle, ramped (mV) | V_b left to settle, started (mV) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 27 C | 547.77 | 547.93 | +0.16 | 12.852 | 12.876 | 0.09 | 0.08 |
+| bcs | 27 C | 538.44 | 538.51 | +0.07 | 13.764 | 13.768 | 0.04 | 0.06 |
+| wcs | 27 C | 558.98 | 559.26 | +0.29 | 12.064 | 12.108 | 0.15 | 0.09 |
+| loop_worst | -40 C | 596.31 | 596.42 | +0.11 | 16.190 | 16.196 | 0.06 | 0.06 |
+| typ | -40 C | 604.78 | 604.91 | +0.14 | 14.848 | 14.862 | 0.07 | 0.07 |
+| typ | 85 C | 494.67 | 494.86 | +0.20 | 11.358 | 11.384 | 0.11 | 0.10 |
+| bcs | -40 C | 596.38 | 596.44 | +0.06 | 16.215 | 16.205 | 0.03 | 0.06 |
+| bcs | 85 C | 484.40 | 484.49 | +0.08 | 12.018 | 12.024 | 0.04 | 0.08 |
+| wcs | -40 C | 614.56 | 614.80 | +0.24 | 13.724 | 13.757 | 0.12 | 0.08 |
+| wcs | 85 C | 507.22 | 507.57 | +0.35 | 10.763 | 10.812 | 0.18 | 0.11 |
+| loop_worst | 85 C | 484.31 | 484.46 | +0.15 | 11.995 | 12.017 | 0.09 | 0.08 |
+
+The started V_b stands 0.06 to 0.35 mV over the ramped one, within the 0.5 mV of bias_settled at every point. The ramped runs approach their end from below and the started ones from above, so the true settled V_b lies between them (507.45 mV at wcs and 85 C, section 3.6). gm_c moves by -0.06 to +0.46 %, and the least gm_c is now 10.81 mS at wcs and 85 C. The DC current over iref reads 0.1 to 0.7 % higher, so the mirror error reaches 1.33 % (wcs, -40 C) against 1.13 %. The 40 mismatch samples at typ gave gm_c of 11.30 to 15.77 mS started (11.28 to 15.74 ramped), with at most 0.14 mV of V_b left to settle. The model's settled V_b stands 1.0 to 2.2 mV under the started conv's (1.0 to 1.9 mV under the ramped one's, section 6.1), against the aim of 10 mV.
 
 ## 7. Simulation budget (design review R8 and R10)
-One extracted conv run of 100 ns at typ, alone on this machine with one thread and the time step at 0.5 ps (2026-12-23 03:58), took 126 s of CPU time and 20 MB of memory, before any count was fixed. The bench now holds the step at 1 ps, and at 0.5 ps the same run gave a gm_c 0.23 % lower (15.676 against 15.713 mS, typ, extracted, first loop).
-The counts of CI's runs are in the next table. The CPU time of each run was measured on the re-compensated block with two runs alone on this machine (extracted conv of 100 ns at typ and loop at bcs, 10 pF, 2026-12-23 08:06); the conv figure for 130 ns is scaled from it. Beside seven other runs, as in CI, a run takes longer.
+CI must end within 60 minutes on a machine of 2 cores, and aims under 50 minutes when held to 2 cores, with room left for the next release's blocks. The budget is therefore counted in CPU-minutes. pickmixbias.benches.benchrun writes the CPU seconds of each ngspice run beside its log (NAME.cpu.txt), and `python3 -m pickmixbias.results.budget build/signoff/mixer` sums them by bench.
 
-| Runs | Count | Simulated time each | CPU time each | CPU time |
-|---|---|---|---|---|
-| conv, extracted: 4 corners at their own temperature, the same 4 at -40 and 85 C (loop_worst at -40 C twice), 40 samples at typ | 52 | 130 ns | about 57 s | 49 min |
-| conv, extracted, in the fault emitter_multiplier_halved (spec:gmc, 4 corners) | 4 | 130 ns | about 57 s | 4 min |
-| peak, extracted: 4 corners at their own temperature and at -40 and 85 C (loop_worst at -40 C twice), 10 points of 26 ns each | 12 | 260 ns | about 110 s (one point 10.8 s alone, 2026-12-23 11:56) | 22 min |
-| p1db, extracted: 4 corners at their own temperature and at -40 and 85 C (loop_worst at -40 C twice), one transient of 8 steps each | 12 | 270 ns | about 160 s beside seven other runs (1924 s for the 12 in CI of 14f68c8); 177 s for 370 ns alone (2026-12-23 14:29) | 32 min |
-| loop, extracted: 4 corners at 1 pF and 10 pF, at their own temperature and at -40 and 85 C (loop_worst at -40 C twice) | 24 | 230 ns | 48 s | 19 min |
-| conv, loop, loop at half the time step and conv_up on the schematic in pytest (tests/test_conv_bench.py, tests/test_loop_bench.py, tests/test_npn_wiring.py) | 11 | 35 to 230 ns | up to 100 s | about 9 min |
-| p1db to its sixth step and conv at that step's A_R, on the schematic in pytest (tests/test_p1db_bench.py), side by side | 2 | 230 and 130 ns | about 60 s of wall time for both | about 2 min |
-| the IF load's AC run and three 5 ns transients of the lone core, a 14-run fit at -40 C and the lone-core comparisons at -40 and 85 C, in pytest (tests/test_if_load_ngspice.py, tests/test_fit_ngspice.py) | about 60 | short | under 5 s | about 3 min |
+### 7.1 CI by part
+`bash .ci/run` was run held to 2 cores (`taskset -c 2,3`) on a fresh clone with an empty HOME, once on commit efbc664, before the benches started near the settled point and before the temperature rows moved (2026-12-23 23:32 to 2026-12-24 00:34), and once on commit 2bb3249 (2026-12-24 01:27 to 01:48). Other jobs ran on this machine's other six cores. Both runs printed pytest's slowest tests (PYTEST_ADDOPTS=--durations=25), and nothing else was changed. The parts are given in the next table. Run time is the wall time of the runs summed, from the files of each run folder, with two runs at once and pytest beside them for the first 9 to 11 minutes, because efbc664 did not yet record CPU time. pytest alone was timed on each clone afterwards, held to the same 2 cores.
 
-`bash .ci/run` on a fresh clone of commit 5d92e56 with an empty HOME (2026-12-23 15:57 to 16:21), with the p1db bench and pytest beside signoff, took 24 min 11 s of wall time on the 8 cores of this machine, otherwise idle: pytest 10 min 56 s, signoff's spec check 1241 s and its faults 199 s. The same CI on commit 14f68c8, pytest before signoff, took 32 min 1 s (pytest 7 min 39 s, spec 1211 s, faults 240 s), over the 30 minutes that CI aims at, which is why `make test` now runs pytest beside signoff. Its spec check ran 100 runs whose wall times add up to 9345 s, about 156 CPU-minutes (conv 3767 s, peak 1953 s, p1db 1924 s, loop 1701 s), packed within 3 % of that over 8 workers, so the spec check is bound by CPU and not by its order. Earlier, `bash .ci/run` on a fresh clone of commit 184b0ca with an empty HOME (2026-12-23 12:11 to 12:35), the sized block with the peak bench, took 23 min 35 s of wall time and 121 min of user CPU time on the 8 cores of this machine, otherwise idle, of which pytest took 5 min 56 s. Its peak figures equal the runs of docs/study.md, section 2. The run of 6dd5c9f (no peak bench, its faults check cut short) took 15 min 17 s and 85 min, the run of 45f6517 (the hand design) 17 min 56 s and 84 min with two other jobs on the machine, and the run of 72ea704, alone with 8 loop runs, 12 min 33 s and 61 min. All are under the 30 minutes that CI aims at and the 60 minutes of the budget; the last left about 6 minutes of the 30 before the p1db bench. `make crossings` (8 conv and 16 loop runs) took 5 min of wall time (2026-12-23 09:12 to 09:17) and is not part of CI.
+| Part | Runs, efbc664 | Simulated time a run, efbc664 | Run time, efbc664 (min) | Runs, 2bb3249 | Simulated time a run, 2bb3249 | Run time, 2bb3249 (min) | ngspice CPU time, 2bb3249 (min) |
+|---|---|---|---|---|---|---|---|
+| conv | 52 | 130 ns | 45.1 | 46 | 40 ns | 13.4 | 11.1 |
+| loop | 24 | 230 ns | 20.9 | 10 | 160 ns | 5.1 | 4.8 |
+| p1db | 12 | 270 ns | 28.6 | 5 | 180 ns | 9.5 | 6.2 |
+| peak | 12 | 10 points of 26 ns | 22.3 | 5 | 10 points of 26 ns | 11.4 | 7.9 |
+| spec check, wall | | | 58.7 | | | 20.2 | |
+| faults check, wall | | | 2.8 | | | 0.9 | |
+| pytest beside signoff, wall | | | 11.3 | | | 9.3 | |
+| pytest alone, wall and CPU | | | 5.6 and 8.2 | | | 3.9 and 5.1 | |
+| whole CI, wall | | | 61.6 | | | 21.2 | |
+| whole CI, user and system CPU | | | 119.9 | | | 41.4 | |
+
+The 40 mismatch samples of yield and idc_samples are 40 of the 46 conv runs (9.6 CPU-minutes). signoff's checks before the spec check (lvs, pex, drc, lef, rebuilt) take about 30 s. The 41.4 CPU-minutes of 2bb3249 hold 30.0 minutes of ngspice in the spec check, 5.1 minutes of pytest, and the Python of the benches (the model's start takes 1.9 s of CPU a run), the faults check, the install and signoff itself.
+CI on 2bb3249 took 21 min 13 s held to 2 cores, against 61 min 36 s on efbc664 and the 50 minutes aimed at, so 28.8 minutes are left for the next release's blocks. It gates every row that efbc664 gated, the rows of signoff/mixer.limits.toml at all their corners and samples, each own temperature row at its worst case (section 7.2), and the five faults. The emitter_multiplier_halved fault was caught by spec:gmc with 6.14 to 8.20 mS, from runs that settled.
+
+### 7.2 Where each row runs
+CI runs each own temperature row only at the corner and temperature where it was worst over every corner of CI at -40 and 85 C (make crossings of 5944d56, section 6.2). `make crossings` runs the rest, every bench at typ, bcs, wcs and loop_worst at -40 and 85 C, and took 24 min 9 s held to 2 cores (47.7 CPU-minutes, 2026-12-24 00:57 to 01:21). The rows of the specification keep every corner in CI. The runs of each row are given in the next table.
+
+| Row | Bench | Runs in CI | Runs in `make crossings` |
+|---|---|---|---|
+| gmc, idc, iref_headroom, mirror_ratio, bias_settled | conv | typ, bcs, wcs, loop_worst at their own temperature | the crossings, and typ, bcs, wcs, loop_worst at -40 and 85 C |
+| yield, idc_samples | conv | 40 mismatch samples at typ | none |
+| gmc_temp, iref_headroom_temp | conv | wcs at 85 C | the crossings, and typ, bcs, wcs, loop_worst at -40 and 85 C |
+| idc_temp, mirror_ratio_temp | conv | wcs at -40 C | the same |
+| loop_overshoot, loop_tau | loop | typ, bcs, wcs, loop_worst at 1 and 10 pF | the crossings, and typ, bcs, wcs, loop_worst at -40 and 85 C, at 1 and 10 pF |
+| loop_overshoot_temp, loop_tau_temp | loop | bcs at 85 C, at 1 and 10 pF | the same |
+| peak_error | peak | typ, bcs, wcs, loop_worst | typ, bcs, wcs, loop_worst at -40 and 85 C |
+| peak_error_temp | peak | loop_worst at 85 C | the same |
+| ip1db, ip1db_model_error | p1db | typ, bcs, wcs, loop_worst | typ, bcs, wcs, loop_worst at -40 and 85 C |
+| ip1db_temp | p1db | bcs at -40 C | the same |
+| ip1db_model_error_temp | p1db | loop_worst, at its own -40 C (the run of ip1db there) | the same |
+
+The fault emitter_multiplier_halved runs conv at typ, bcs, wcs and loop_worst for spec:gmc (4 runs). Before this count, CI was timed on 8 cores only, 24 min 11 s on commit 5d92e56 (2026-12-23, this machine, otherwise idle).

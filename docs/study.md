@@ -267,7 +267,7 @@ One grid point was checked against a second simulation: at V_b = 603.3 mV (typ, 
 The figure docs/figures/peak_gc.svg draws G_c against V_b at each corner, ngspice, the refined and the paper's model, with the headroom edge. It is written by `make peak-figure` from the runs above, which it names.
 
 ## 3. Input-referred 1 dB compression against ngspice
-The p1db bench (benches/p1db.sp with pickmixbias.benches.p1db) drives the block as a user does, with A_L = 0.3 V through the bias loop, and steps the RF amplitude upward inside one transient. The first step holds about 2 mV until 130 ns, as conv's run settles, and each of the next seven raises the source by 8 mV (15.7 to 62.8 mV at the base), ramped over 0.5 ns and held 20 ns. Each step is read over its last three 1 ns windows with conv's settling rules, so that a step still moving voids the run. G_c is the IF fundamental at ifout over the measured A_R, and IP1dB is the A_R where G_c is 1 dB under the first step's, read linearly in A_R^2 between the two steps around it (exact for a third-order compression). A run whose steps never reach 1 dB fails.
+The p1db bench (benches/p1db.sp with pickmixbias.benches.p1db) drives the block as a user does, with A_L = 0.3 V through the bias loop, and steps the RF amplitude upward inside one transient. The run starts near the settled point as conv does (docs/sizing.md, section 3.6). The first step holds about 2 mV until 40 ns (130 ns, after a 20 ns LO ramp, in the runs of this section), and each of the next seven raises the source by 8 mV (15.7 to 62.8 mV at the base), ramped over 0.5 ns and held 20 ns. Each step is read over its last three 1 ns windows with conv's settling rules, so that a step still moving voids the run. G_c is the IF fundamental at ifout over the measured A_R, and IP1dB is the A_R where G_c is 1 dB under the first step's, read linearly in A_R^2 between the two steps around it (exact for a third-order compression). A run whose steps never reach 1 dB fails.
 The replica sees the RF too, so the loop lowers V_b as the RF grows and holds the DC current. The refined IP1dB does the same in the model: at each A_R it solves V_b so that the LO-on DC current with the RF on is the design's 0.5475 mA. The RF is added to the drive of the LO's periodic solution quasi-statically and both phases are averaged, which gives the refined gm_c exactly as A_R goes to zero. For an exponential device it gives the Bessel form 2 I1(x) / (x I0(x)) with x = A_R / V_T (tests/test_p1db.py). The paper's IP1dB (Eq. 24, derived form) holds V_b fixed, where the core expands slightly, so it reads about 1.7 times the block's.
 The next table gives the p1db runs of `signoff run` in `bash .ci/run` on a fresh clone of commit 14f68c8 (2026-12-23 15:23 to 15:55), on the extracted block. The V_b and DC current are those of the first and last step.
 
@@ -299,4 +299,5 @@ The steps of the typ run at 27 C are in the next table, ngspice's compression be
 | 6 | 54.96 | -1.075 | -1.680 | -1.750 | 534.20 | 0.5507 |
 | 7 | 62.81 | -1.530 | -2.135 | -2.214 | 530.20 | 0.5501 |
 
+Started near the settled point, the bench read IP1dB of 33.8 to 48.0 mV over the corners of CI at their own temperature and at -40 and 85 C (CI of 2bb3249 and `make crossings` of 5944d56, 2026-12-24), against 34.0 to 49.4 mV after the ramp in CI of efbc664, and the refined IP1dB stood 0.09 to 0.19 dB from it against 0.12 to 0.36 dB. The ramped runs read their first step while V_b still rose to its end, so that step's gain read up to 0.06 dB under the started run's (wcs at 85 C) and the compression of the later steps smaller.
 One step was checked against a second simulation on the schematic at typ and 27 C: the step at 48 mV of source, read inside the stepped transient after 20 ns, gives A_R 47.39 mV, G_c 0.046 dB, 0.5548 mA and V_b 536.20 mV, and conv's deck fed that A_R from the start and settled over 130 ns gives 47.35 mV, 0.054 dB, 0.5549 mA and 536.21 mV (tests/test_p1db_bench.py in `bash .ci/run` of commit 5d92e56, 2026-12-23 16:04). The test allows 0.1 dB, a quarter of the 0.4 dB between that step and the one before it.
