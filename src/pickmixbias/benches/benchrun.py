@@ -30,17 +30,20 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from pickmixbias.benches import benchpost, iip3, p1db, peak, trade
+from pickmixbias.benches import benchpost, iip3, p1db, peak, start, trade
 
 DECKS = Path("benches")
 BENCHES = {"conv": benchpost.run_conv, "loop": benchpost.run_loop, "peak": peak.run_peak, "p1db": p1db.run_p1db,
            "trade": trade.run_trade, "iip3": iip3.run_iip3}
 # Written into the run folder before the deck runs, from the probes' .save line
 PREPARE = {"peak": peak.prepare, "p1db": p1db.prepare, "trade": trade.prepare, "iip3": iip3.prepare}
+# Benches through the bias loop, started near its settled point (NAME_start.spice)
+STARTED = ("conv", "loop", "p1db")
 NGSPICE_TIMEOUT_S = 1800  # a run is voided past this; never a pass
 
 
@@ -199,6 +202,7 @@ def call_ngspice(folder: Path, name: str) -> tuple[str, int]:
     """Run folder/NAME.sp in batch mode with one thread; the log and the exit code, not judged."""
     log = folder / f"{name}.ngspice.txt"
     log.unlink(missing_ok=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         proc = subprocess.run(
             ["ngspice", "-b", "-o", log.name, f"{name}.sp"], cwd=folder, capture_output=True, text=True,
@@ -208,11 +212,24 @@ def call_ngspice(folder: Path, name: str) -> tuple[str, int]:
         raise RunError(f"ngspice ran past {NGSPICE_TIMEOUT_S} s") from exc
     except FileNotFoundError as exc:
         raise RunError("ngspice is not on PATH") from exc
+    record_cpu(folder, name, used)
 
     # ngspice prints to its own streams until it has opened the log
     if not log.is_file() or not log.stat().st_size:
         log.write_text(proc.stdout + proc.stderr)
     return log.read_text(errors="replace"), proc.returncode
+
+
+def record_cpu(folder: Path, name: str, before: resource.struct_rusage) -> float:
+    """NAME.cpu.txt: the CPU seconds of the ngspice run just waited for, for the budget.
+
+    Taken as the growth of this process's reaped children, so it holds only while one run at a
+    time is waited for, as signoff calls this module: one process a run.
+    """
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (folder / f"{name}.cpu.txt").write_text(f"{seconds:.2f}\n")
+    return seconds
 
 
 def run_ngspice(deck_text: str, folder: Path, name: str) -> str:
@@ -230,6 +247,8 @@ def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path) 
             raise RunError(f"{what} file missing: {p}")
     probes = netlist_probes(netlist_path.read_text())
     (run_dir / f"{bench}_probes.spice").write_text(probes)
+    if bench in STARTED:
+        start.prepare(run_dir, bench)
     if bench in PREPARE:
         PREPARE[bench](run_dir, probes)
     deck = compose((DECKS / f"{bench}.sp").read_text(), header_path.read_text(), netlist_path.resolve())
