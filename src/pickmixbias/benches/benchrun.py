@@ -43,7 +43,7 @@ BENCHES = {"conv": benchpost.run_conv, "loop": benchpost.run_loop, "peak": peak.
 # Written into the run folder before the deck runs, from the probes' .save line
 PREPARE = {"peak": peak.prepare, "p1db": p1db.prepare, "trade": trade.prepare, "iip3": iip3.prepare}
 # Benches through the bias loop, started near its settled point (NAME_start.spice)
-STARTED = ("conv", "loop", "p1db")
+STARTED = ("conv", "loop", "p1db", "iip3")
 NGSPICE_TIMEOUT_S = 1800  # a run is voided past this; never a pass
 
 

@@ -23,7 +23,7 @@ F_IM3_HIGH_HZ = (2 * F_RF2_HZ - tones.F_RF_HZ) - tones.F_LO_HZ  # 28 GHz to 7 GH
 
 # Bench: the source's amplitude of each tone at each step, the first from the start, then one every HOLD_S
 STEP_SOURCE_V = (0.0081, 0.0112, 0.0152)
-FIRST_END_S = 130e-9
+FIRST_END_S = 40e-9
 HOLD_S = 20e-9
 EDGE_S = 0.5e-9
 END_TOLERANCE_S = 0.25e-12
@@ -239,6 +239,7 @@ def prepare(run_dir: Path, probes: str, amplitudes_v=STEP_SOURCE_V) -> list[str]
         "* Written by pickmixbias.benches.benchrun: each tone's amplitude at each step and the core's collector current.\n"
         f"vamp amp 0 pwl({source_pwl(amplitudes_v)})\n"
         f".control\nset iip3_ends = ( {' '.join(ends)} )\nset iip3_stop = {times[-1]:.6g}\n"
+        f"set iip3_keep = {times[0] - p1db.WINDOWS_S:.6g}\n"
         f"set iip3_icore = ( {' '.join(p1db.core_sum(probes))} )\n.endc\n")
     (run_dir / STEPS_TABLE).write_text("".join(f"{e} {a:.6g}\n" for e, a in zip(ends, amplitudes_v)))
     return ends

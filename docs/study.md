@@ -399,7 +399,7 @@ The peak bench's runs are `signoff sim signoff/mixer.toml peak --samples 0 -j 2 
 The trade bench adds 24 points of 26 ns, 624 ns of extracted netlist, at each of the four corners. Its run at typ took 242 s of CPU time alone, extraction and post script included (`signoff sim signoff/mixer.toml trade --corner typ --samples 0 -j 1`, 2026-12-24 00:43, its LO then starting at zero), of which the post script took 10 s. The trade and iip3 benches together, eight runs, took 1357 s of CPU time and 11 min 34 s on two cores in the run of the first table.
 
 ## 5. Input third-order intercept against ngspice
-The iip3 bench (benches/iip3.sp with pickmixbias.benches.iip3) drives the block as p1db does, with A_L = 0.3 V through the bias loop, and adds two RF tones of equal amplitude at 26 and 27 GHz. Their IF products lie at 5 and 6 GHz and their third-order products, at 25 and 28 GHz, at 4 and 7 GHz, all whole cycles of the 1 ns window. The tones are on from the start, and the loop settles until 130 ns as in p1db. Each tone's source then steps from 8.1 to 11.2 and 15.2 mV, ramped over 0.5 ns and held 20 ns, and each step is read over its last three windows with conv's settling rules.
+The iip3 bench (benches/iip3.sp with pickmixbias.benches.iip3) drives the block as p1db does, with A_L = 0.3 V through the bias loop, and adds two RF tones of equal amplitude at 26 and 27 GHz. Their IF products lie at 5 and 6 GHz and their third-order products, at 25 and 28 GHz, at 4 and 7 GHz, all whole cycles of the 1 ns window. The run starts near the loop's settled point as p1db does, with the LO at full amplitude and the tones on from t = 0, and the first step is read before 40 ns (130 ns, after a 20 ns LO ramp, in the runs of the first table below). Each tone's source then steps from 8.1 to 11.2 and 15.2 mV, ramped over 0.5 ns and held 20 ns, and each step is read over its last three windows with conv's settling rules.
 The products are read from the core's collector current, the sum of the unit devices' static collector currents as conv reads gm_c. A straight line through the means of the last two windows is taken out of the newest window first, because the loop still moves the DC current by tens of nA a ns at 130 ns (62 nA a ns on the schematic at typ), and such a ramp puts some nA into every bin. At each step the intercept of a side is the A_R where the fundamental and IM3, on slopes of 1 and 3 through that step, meet, sqrt(|I_fundamental| A_1 A_2 / |I_IM3|), and the side's IIP3 is the geometric mean over the steps, which is the fit of both lines in dB. The 4 GHz side pairs with the 26 GHz tone and the 7 GHz side with the 27 GHz tone. iip3_mv is the lesser side. The 4 GHz bin also holds 4 f_LO - (f_1 + 2 f_2), a third-order product through the LO's fourth harmonic that this frequency plan cannot separate from the IM3, and the 7 GHz bin holds no such product.
 A run fails unless both tones at the base agree within 1 %, and the least-squares slope of each side's fundamental over the steps is 1 within 0.05 and that of its IM3 is 3 within 0.15. The steps start at 8 mV because the readings have a floor of a few nA. Two runs of the p1db deck with these two tones in place of its one (schematic, typ, 2026-12-24 00:36 and 00:37, not kept) showed it: with the RF off the bins at 4 and 7 GHz held 1.7 and 2.0 nA once the ramp was taken out, and at 8 mV of source the 4 GHz product read 125.3 nA with a time step of at most 1 ps and 122.2 nA with at most 0.5 ps. At 4 mV the same product is about 15 nA, too close to that floor for its slope. The steps end near 15 mV, where the fundamental's slope is still inside its tolerance at loop_worst (0.956).
 The paper's IIP3 (Eq. 25, derived form) is taken at the model's settled V_b, where the model carries the design's DC current.
@@ -413,7 +413,9 @@ The next table gives the iip3 runs of the same `signoff sim` as section 4 (commi
 | wcs | 27 C | 240.1 | 300.5 | 0.975 / 3.037 | 3.056 | -59.5 / -63.4 | 236.5 | -0.13 | 558.3 / 557.1 |
 | loop_worst | -40 C | 181.3 | 198.9 | 0.956 / 3.019 | 2.995 | -54.6 / -56.0 | 224.4 | +1.85 | 595.5 / 595.4 |
 
+Started near the settled point, the bench read 179.7 to 237.5 mV on the extracted block, the 4 GHz side again the lesser at every corner: typ 216.8, bcs 189.8, wcs 237.5 and loop_worst 179.7 mV, within 1.6 mV of the ramped runs, with the fundamental's slope at loop_worst 0.955 (`signoff sim signoff/mixer.toml iip3 --samples 0 -j 2` into build/iip3_start, 2026-12-24 02:36, the code of the commit that adds this paragraph; 1 min 12 s on two cores for the four corners).
+
 The block's IIP3 is 181 to 240 mV at the base, 13.9 to 14.5 dB over the IP1dB of section 3 (runs of an earlier sizing), and the 4 GHz side is the lesser at every corner. Over the steps each side's intercept moves by at most 3.2 % (typ, 7 GHz side, 246.4 to 238.8 mV). The paper's IIP3 stands 0.13 dB under to 1.85 dB over ngspice's, and it moves by only 12 mV over the corners, where ngspice's moves by 59 mV.
 At ifout the products carry the IF load, which falls by about 4.5 dB from 4 to 7 GHz (102 against 60 Ohm in the typ run's own products), so the bench prints the port's IM3 beside the collector's but reads no intercept there. The port's 7 GHz product rises with slopes of 3.19 at wcs and 3.22 at loop_worst, against 3.06 and 3.00 at the collector, so at these amplitudes no extrapolation would hold at the port.
-The iip3 bench adds 170 ns of extracted netlist at each corner. Its run at typ took 70 s of CPU time alone with extraction and post script (`signoff sim signoff/mixer.toml iip3 --corner typ --samples 0 -j 1`, 2026-12-24 00:42), and its deck alone 62 s when run again by hand.
+The ramped iip3 bench added 170 ns of extracted netlist at each corner, the started one 80 ns. The ramped run at typ took 70 s of CPU time alone with extraction and post script (`signoff sim signoff/mixer.toml iip3 --corner typ --samples 0 -j 1`, 2026-12-24 00:42), and its deck alone 62 s when run again by hand.
 The extrapolation was checked by hand on made-up tones (tests/test_iip3.py): two tones through a cubic of known IIP3 (220 mV) and an ideal multiplier read back the hand calculation of each step exactly and the cubic's IIP3 within 1 %, a factor of 2 in the cubic moves the reading by 3.01 dB, and a slope just past either tolerance fails the run.
