@@ -3,7 +3,7 @@ Design review of the mixer block
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P23). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P25). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -582,6 +582,9 @@ The runs named in the rows are these.
        same corners, so spec:gmc failed as it must. The clean spec run, which the check runs in
        full, did not end within signoff's 60 minutes on one core, so that item was reported as
        an error. The other four faults were caught (lvs, lvs, drc and the R4 test).
+       ``signoff run signoff/mixer.toml`` of a block sized for 12 mS (docs/sizing.md, section
+       2.3, 2026-12-24 02:35 to 02:52): SIGNOFF PASS, all five faults caught, the halved block
+       reading 7.28 to 9.76 mS at the gmc row's four corners.
    * - P23
      - The sizing took a gm_c target of 0, a negative one, nan or inf as a target like any
        other and called it out of reach. The command line's --gmc, --al and --supply went
@@ -596,3 +599,25 @@ The runs named in the rows are these.
        test_the_least_and_greatest_finite_gm_c_targets_pass_the_check,
        test_the_sizing_itself_refuses_a_gm_c_target_that_is_not_positive_and_finite,
        test_an_inputs_file_with_a_gm_c_target_that_is_not_positive_and_finite_fails.
+   * - P24
+     - ``pickmixbias report`` stopped on every run of signoff/mixer.toml once the iip3 and trade
+       benches existed ("row iip3: the run's report names no such item"): signoff gives a
+       measured stretch row no item of the spec check, only a note ("stretch row iip3,
+       measured: ..."), and the report took such a note only for a row not measured.
+     - medium
+     - The report reads a stretch row's status and text from its note, and its values from
+       the run's values as for any row. A row noted as not measured that has values, and a
+       stretch row with no readable note, fail.
+     - tests/test_report.py: test_a_measured_stretch_row_takes_its_status_from_signoffs_note
+       (values in both orders), test_a_stretch_row_noted_as_not_measured_but_with_values_fails,
+       test_a_stretch_row_without_a_readable_note_fails. ``pickmixbias report`` on the run of
+       docs/sizing.md, section 2.3.
+   * - P25
+     - pytest imported the package that pip had last installed in editable mode, which may be
+       another clone's src/ (a CI run on a fresh clone installs its own): tests of this tree
+       then ran another tree's code and passed while three tests of the iip3 bench failed here.
+     - medium
+     - pyproject.toml gives pytest ``pythonpath = ["src"]``, and tests/conftest.py puts this
+       tree's src/ first in PYTHONPATH for the runs that a test starts.
+     - tests/test_install.py: test_the_tests_import_this_trees_code (in pytest and in a
+       process that it starts).

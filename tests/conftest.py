@@ -15,6 +15,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+# The runs that a test starts (python -m pickmixbias..., make) use this tree's code too, as pytest's pythonpath does.
+os.environ["PYTHONPATH"] = os.pathsep.join([str(ROOT / "src")] + [p for p in [os.environ.get("PYTHONPATH")] if p])
 
 
 def kit_models() -> Path:

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pickmixbias.benches import iip3
+from pickmixbias.benches import iip3, p1db
 from pickmixbias.benches.benchpost import BenchError, tone_phasor
 from pickmixbias.benches.peak import Corners
 from pickmixbias.model import tones
@@ -264,11 +264,17 @@ def write_run(folder: Path, amplitudes=STEPS_A_R, **kw) -> None:
         np.savetxt(iip3.step_file(folder, end), np.column_stack([x for n in iip3.STEP_NETS for x in (t, w[n])]))
 
 
+SECOND_END = f"{round(iip3.step_ends_s()[1] * 1e12)}"   # the second step's end in ps, as its file is named
+
+
 def test_the_schedule_and_the_steps_file_agree(tmp_path: Path) -> None:
     ends = iip3.prepare(tmp_path, RUN_PROBES)
     assert ends == [f"{round(t * 1e12)}" for t in iip3.step_ends_s()] == iip3.read_steps(tmp_path)
     text = (tmp_path / iip3.STEPS_FILE).read_text()
     assert "set iip3_icore = ( @q.xdut.xqm0.qnpn13g2[ic] )" in text
+    keep = float(re.search(r"set iip3_keep = (\S+)", text).group(1))   # the deck keeps data from the first read
+    assert keep == pytest.approx(iip3.step_ends_s()[0] - p1db.WINDOWS_S, rel=1e-6)
+    assert keep < iip3.step_ends_s()[0] - 3 * tones.WINDOW_S
     words = [float(x) for x in re.search(r"pwl\((.*)\)", text).group(1).split()]
     times, values = np.array(words[0::2]), np.array(words[1::2])
     for end, amplitude in zip(iip3.step_ends_s(), iip3.STEP_SOURCE_V):
@@ -289,9 +295,9 @@ def test_a_run_folder_is_read(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -
     (lambda d: (d / iip3.STEPS_TABLE).write_text("130000 0.008\n150000 x\n170000 0.015\n"), "garbled steps file"),
     (lambda d: (d / iip3.STEPS_TABLE).write_text("130000 0.008\n170000 0.011\n150000 0.015\n"), "do not rise"),
     (lambda d: (d / iip3.STEPS_TABLE).write_text("130000 0.008\n150000 0.011\n"), "fewer than 3 steps"),
-    (lambda d: iip3.step_file(d, "150000").unlink(), "waveform file missing"),
-    (lambda d: iip3.step_file(d, "150000").write_text("0 1 2\n"), "columns"),
-    (lambda d: iip3.step_file(d, "150000").write_text("0 x\n"), "garbled waveform file"),
+    (lambda d: iip3.step_file(d, SECOND_END).unlink(), "waveform file missing"),
+    (lambda d: iip3.step_file(d, SECOND_END).write_text("0 1 2\n"), "columns"),
+    (lambda d: iip3.step_file(d, SECOND_END).write_text("0 x\n"), "garbled waveform file"),
 ])
 def test_a_garbled_or_missing_run_file_fails(tmp_path: Path, mangle, match: str) -> None:
     write_run(tmp_path)

@@ -43,3 +43,12 @@ def test_a_python_that_cant_take_the_package_gets_the_way_out(tmp_path: Path, sc
     proc = install(tmp_path, script)
     assert proc.returncode != 0
     assert says in proc.stdout
+
+
+def test_the_tests_import_this_trees_code() -> None:
+    # pip install -e of another clone points the site's package there; pytest's pythonpath puts src/ first
+    import pickmixbias
+    assert Path(pickmixbias.__file__).resolve().is_relative_to(ROOT / "src")
+    probe = subprocess.run([sys.executable, "-c", "import pickmixbias; print(pickmixbias.__file__)"],
+                           capture_output=True, text=True, check=True, cwd="/")
+    assert Path(probe.stdout.strip()).resolve().is_relative_to(ROOT / "src")

@@ -84,6 +84,34 @@ def test_a_stretch_row_not_measured_names_signoffs_reason(tmp_path: Path) -> Non
     assert "| intercept (stretch) | no limit | not measured |" in report.table(list(found.values()))
 
 
+@pytest.mark.parametrize("order", [("typ", "wcs"), ("wcs", "typ")])
+def test_a_measured_stretch_row_takes_its_status_from_signoffs_note(tmp_path: Path, order) -> None:
+    # signoff measures a stretch row with its bench but gives it no item, only a note (run of 2026-12-24 02:52)
+    run = write_run(tmp_path, {"typ": 12.0}, {"typ": 0.5},
+                    notes=["stretch row intercept, measured: 245.5 mV (no limit) at typ; 2 values from 201.5 to 245.5"])
+    figures = {"typ": 201.5, "wcs": 245.5}
+    with (run / "spec" / "values.csv").open("a") as f:
+        f.writelines(f"intercept,{w},{figures[w]},mV,layout\n" for w in order)
+    found = lines_of(run)["intercept"]
+    assert (found.status, found.worst.where, found.worst.value, found.margin, found.count) == (
+        "measured", "wcs", 245.5, None, 2)
+
+
+def test_a_stretch_row_noted_as_not_measured_but_with_values_fails(tmp_path: Path) -> None:
+    run = write_run(tmp_path, {"typ": 12.0}, {"typ": 0.5})
+    with (run / "spec" / "values.csv").open("a") as f:
+        f.write("intercept,typ,201.5,mV,layout\n")
+    with pytest.raises(ReportError, match="row intercept: values in the run"):
+        lines_of(run)
+
+
+@pytest.mark.parametrize("notes", [[], ["stretch row intercept measured 245.5 mV"]])
+def test_a_stretch_row_without_a_readable_note_fails(tmp_path: Path, notes) -> None:
+    write_run(tmp_path, {"typ": 12.0}, {"typ": 0.5}, notes=notes)
+    with pytest.raises(ReportError, match="row intercept: the run's report names no such item"):
+        lines_of(tmp_path)
+
+
 def test_a_row_the_run_does_not_name_fails(tmp_path: Path) -> None:
     write_run(tmp_path, {"typ": 12.0}, {"typ": 0.5}, items=("gain",))
     with pytest.raises(ReportError, match="row current: the run's report names no such item"):

@@ -163,18 +163,30 @@ def worst_of(row: Row, values: list[Value]) -> tuple[Value, float | None]:
     return values[k], margins[k]
 
 
+def stretch_note(row: Row, notes: list[str]) -> tuple[str, str]:
+    """signoff's status and text for a stretch row, from its note; a row without one is no item of the run."""
+    head = f"stretch row {row.name}, "
+    note = next((n for n in notes if n.startswith(head)), None) if row.stretch else None
+    if note is None or ": " not in note:
+        raise ReportError(f"row {row.name}: the run's report names no such item")
+    status, text = note[len(head):].split(": ", 1)
+    return status, text
+
+
 def lines(rows: list[Row], values: dict[str, list[Value]], checks: Checks) -> list[Line]:
     out = []
     for row in rows:
         found = values.get(row.name, [])
-        if row.name not in checks.spec:
-            # a stretch row without its bench is no item, only a note
-            note = next((n for n in checks.notes if n.startswith(f"stretch row {row.name}, not measured")), None)
-            if note is None or found:
-                raise ReportError(f"row {row.name}: the run's report names no such item")
-            out.append(Line(row, "not measured", None, None, 0, note.split(": ", 1)[-1]))
-            continue
-        status, text = checks.spec[row.name]
+        if row.name in checks.spec:
+            status, text = checks.spec[row.name]
+        else:
+            # signoff gives a stretch row no item, only a note: "stretch row NAME, STATUS: text"
+            status, text = stretch_note(row, checks.notes)
+            if status == "not measured":
+                if found:
+                    raise ReportError(f"row {row.name}: values in the run, but signoff's note says not measured")
+                out.append(Line(row, status, None, None, 0, text))
+                continue
         if not found:
             out.append(Line(row, status, None, None, 0, text))
             continue

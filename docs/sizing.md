@@ -54,6 +54,31 @@ The paper's IP1dB holds V_b fixed, where the core expands slightly, and reads 74
 The design target is 25 mV, over the ip1db row's 20 mV. At the design's DC current every fit must compress by less than 1 dB at A_R = 25 mV, and the collector's low point, with that A_R's IF swing on top of the LO's, must stay above V_b + A_L - 0.4 V, the peak bench's headroom edge. Either failing stops the sizing and names the fit. At 0.5458 mA the worst compression is -0.580 dB (bcs at -40 C) and the least slack 333 mV (wcs at -40 C), so neither bound is near. The IF-swing bound is the one that would bind as the DC current rises: near 3 mA R_IF takes the collector under the base (tests/test_size.py).
 
 
+### 2.3 A block sized for another request
+A request other than the committed one was run whole through signoff, as a user would: on a clone of commit d5c895d, `pickmixbias size --gmc 12e-3`, `make views` and `signoff run signoff/mixer.toml` (2026-12-24 02:35 to 02:52, held to four cores of this machine, other jobs on the others). The run folder was not kept in the project.
+The sizing asked 12.6 mS in the bench's terms at every fit (12 mS and the 5 % design margin) and, at typ and 27 C, 12 mS + 2.33 sigma. wcs at 85 C set the DC current at 0.7093 mA, so iref = 88.67 uA, against 0.5458 mA and 68.22 uA for 10 mS. At 25 mV of A_R the worst refined compression, DC held, was -0.476 dB and the least collector slack 256 mV, and the core stayed at eight units.
+The verdict was SIGNOFF PASS: lef, lock, rebuilt, lvs, pex and drc passed, the spec check met all 25 of its items, and the faults check caught all five faults. The patch of emitter_multiplier_halved applied to this design (design review P22), and the planted block read gm_c of 7.28 to 9.76 mS at the gmc row's four corners, so spec:gmc failed as it must. The figures, all on the extracted block, are in the next table.
+
+| Row | Limit | 12 mS request: worst (where) | 12 mS request: other corners |
+|---|---|---|---|
+| gmc | >= 10 mS | 14.34 mS (wcs) | 15.37 (typ), 16.60 (bcs), 19.23 mS (loop_worst) |
+| gmc_temp (own) | >= 10 mS at -40 and 85 C | 12.94 mS (wcs, 85 C) | run only there (section 7.2) |
+| idc, idc_temp (own) | <= 3 mA | 0.7181 mA (wcs); 0.7187 mA (wcs, -40 C) | 0.7174 to 0.7181 mA |
+| yield, 40 samples at typ | >= 0.9 | 1.0 | gm_c 13.59 to 18.66 mS, mean 15.56, sigma 1.29 mS; DC 0.597 to 0.941 mA |
+| ip1db, ip1db_temp | >= 20 mV | 37.5 mV (loop_worst); 37.4 mV (bcs, -40 C) | 41.8 to 48.8 mV |
+| ip1db_model_error | <= 1 dB | 0.26 dB (loop_worst) | |
+| peak_error, peak_error_temp | <= 2 dB | 0.13 dB (wcs); 0.30 dB (wcs, 85 C) | 0.03 to 0.06 dB |
+| peak_vb_error (own) | <= 10 mV | 0.98 mV (bcs) | |
+| loop_overshoot, loop_overshoot_temp (own) | <= 25 % | 13.6 % (loop_worst, 1 pF); 14.2 % (bcs, 10 pF, 85 C) | 3.1 to 13.0 % |
+| loop_tau, loop_tau_temp (own) | <= 20 ns | 12.9 ns (typ, 10 pF); 14.1 ns (bcs, 10 pF, 85 C) | |
+| bias_settled (own) | <= 0.5 mV | 0.105 mV (wcs) | |
+| iref_headroom, iref_headroom_temp (own) | >= 200 mV | 551.2 mV (wcs); 522.7 mV (wcs, 85 C) | |
+| mirror_ratio, mirror_ratio_temp (own) | within 10 % | 1.23 % (wcs); 1.31 % (wcs, -40 C) | |
+| iip3 (stretch) | no limit | 201.5 mV (loop_worst), the least | 216.7 to 268.7 mV |
+| lo_trade (stretch) | <= 1 dB | +0.01 dB (loop_worst) | -0.91 to -0.13 dB |
+
+gm_c at wcs and 85 C read 12.94 mS, 7.8 % over the 12 mS asked and 2.7 % over the 12.6 mS of the sizing's target there, and every one of the 40 samples also met the 12 mS asked. The own rows that CI runs only at their worst case (section 7.2) were run only there, and `make crossings` was not run on this design.
+
 ## 3. Bias loop
 ### 3.1 Why the replica sits on the LO-driven base
 The first block's replica saw no LO, so the mirror held the LO-off current. The LO-on current then grew as I0(A_L/V_T), exponentially in 1/T. The conv bench measured gm_c of 30.35, 15.65, 5.12 and 2.17 mS at -40, 27, 85 and 125 C (schematic, typ, 2026-12-22), and 2.43 mA of DC current at -40 C.
