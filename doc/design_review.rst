@@ -123,8 +123,11 @@ The runs named in the rows are these.
      - docs/sizing.md, section 7. ``taskset -c 2,3 bash .ci/run`` on a fresh clone with an
        empty HOME: 21 min 13 s on commit 2bb3249 (2026-12-24 01:27 to 01:48, 41.4 CPU-minutes,
        30.0 of them ngspice in the spec check), against 61 min 36 s on efbc664 (119.9
-       CPU-minutes), the aim being under 50 minutes. The figure is for 2bb3249, and changes
-       merged after it are not in it. Earlier, on 8 cores: 24 min 11 s on 5d92e56, 121 minutes
+       CPU-minutes), the aim being under 50 minutes. With the peak grid of 12 points and the
+       trade and iip3 benches, ``taskset -c 0,1 bash .ci/run`` on d5c895d took 36 min 17 s
+       (2026-12-24 02:35 to 03:12, 71.2 CPU-minutes, 53.3 of them ngspice in the spec check,
+       16.5 in the trade bench); the iip3 bench's start near the settled point came after it.
+       Earlier, on 8 cores: 24 min 11 s on 5d92e56, 121 minutes
        of user CPU for the whole of CI of 184b0ca, and 156 CPU-minutes of runs in the spec check
        of 14f68c8.
    * - R9

@@ -364,6 +364,20 @@ CI must end within 60 minutes on a machine of 2 cores, and aims under 50 minutes
 The 40 mismatch samples of yield and idc_samples are 40 of the 46 conv runs (9.6 CPU-minutes). signoff's checks before the spec check (lvs, pex, drc, lef, rebuilt) take about 30 s. The 41.4 CPU-minutes of 2bb3249 hold 30.0 minutes of ngspice in the spec check, 5.1 minutes of pytest, and the Python of the benches (the model's start takes 1.9 s of CPU a run), the faults check, the install and signoff itself.
 CI on 2bb3249 took 21 min 13 s held to 2 cores, against 61 min 36 s on efbc664 and the 50 minutes aimed at, so 28.8 minutes are left for the next release's blocks. It gates every row that efbc664 gated, the rows of signoff/mixer.limits.toml at all their corners and samples, each own temperature row at its worst case (section 7.2), and the five faults. The emitter_multiplier_halved fault was caught by spec:gmc with 6.14 to 8.20 mS, from runs that settled.
 
+CI was timed once more on commit d5c895d, after the peak bench's grid grew to 12 points and the trade and iip3 benches joined CI (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME, 2026-12-24 02:35 to 03:12, other jobs on this machine's other six cores). It took 36 min 17 s and 71.2 CPU-minutes, and ended in SIGNOFF PASS with pytest's 1142 tests passed. The spec check took 35.0 minutes of wall time, the faults check 1.2, and pytest beside them 14.0. The ngspice runs of the spec check, as `python3 -m pickmixbias.results.budget` summed them, are in the next table.
+
+| Bench | Runs | Simulated time a run | CPU time a run (s) | CPU time (min) |
+|---|---|---|---|---|
+| conv | 46 | 40 ns | 13 to 17 | 11.1 |
+| loop | 10 | 160 ns | 30 to 43 | 5.9 |
+| p1db | 5 | 180 ns | 61 to 78 | 5.7 |
+| peak | 5 | 12 points of 26 ns | 113 to 122 | 9.8 |
+| trade | 4 | 24 points of 26 ns | 232 to 270 | 16.5 |
+| iip3 | 4 | 170 ns | 58 to 81 | 4.4 |
+| all | 74 | | | 53.3 |
+
+The trade bench is the largest part, 16.5 of the 53.3 CPU-minutes, and half of it is the 0.3 V grid that the peak bench also runs (docs/study.md, section 4). The iip3 bench has started near the settled point since commit 26c6b79, 80 ns a run instead of 170 ns (1 min 12 s of wall time for its four corners on two cores, docs/study.md, section 5); CI was not timed again after it. With 36.3 of the 50 minutes used, 13.7 are left for the next release's blocks, less than the 28.8 of 2bb3249.
+
 ### 7.2 Where each row runs
 CI runs each own temperature row only at the corner and temperature where it was worst over every corner of CI at -40 and 85 C (make crossings of 5944d56, section 6.2). `make crossings` runs the rest, every bench at typ, bcs, wcs and loop_worst at -40 and 85 C, and took 24 min 9 s held to 2 cores (47.7 CPU-minutes, 2026-12-24 00:57 to 01:21). The rows of the specification keep every corner in CI. The runs of each row are given in the next table.
 
@@ -375,8 +389,10 @@ CI runs each own temperature row only at the corner and temperature where it was
 | idc_temp, mirror_ratio_temp | conv | wcs at -40 C | the same |
 | loop_overshoot, loop_tau | loop | typ, bcs, wcs, loop_worst at 1 and 10 pF | the crossings, and typ, bcs, wcs, loop_worst at -40 and 85 C, at 1 and 10 pF |
 | loop_overshoot_temp, loop_tau_temp | loop | bcs at 85 C, at 1 and 10 pF | the same |
-| peak_error | peak | typ, bcs, wcs, loop_worst | typ, bcs, wcs, loop_worst at -40 and 85 C |
-| peak_error_temp | peak | loop_worst at 85 C | the same |
+| peak_error, peak_error_target, peak_inside, peak_vb_error | peak | typ, bcs, wcs, loop_worst | typ, bcs, wcs, loop_worst at -40 and 85 C |
+| peak_error_temp | peak | wcs at 85 C | the same |
+| lo_trade (stretch) | trade | typ, bcs, wcs, loop_worst | none |
+| iip3 (stretch) | iip3 | typ, bcs, wcs, loop_worst | none |
 | ip1db, ip1db_model_error | p1db | typ, bcs, wcs, loop_worst | typ, bcs, wcs, loop_worst at -40 and 85 C |
 | ip1db_temp | p1db | bcs at -40 C | the same |
 | ip1db_model_error_temp | p1db | loop_worst, at its own -40 C (the run of ip1db there) | the same |
