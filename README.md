@@ -65,43 +65,44 @@ The package is grouped by the stages of the flow. pickmixbias.model holds the de
 Bias: feed iref = 68.2 uA (designs/mixer.toml, `[bias] iref_a`, constant over temperature), the same at every corner, from a source that can work with 0.5 V across it. The LO should turn on over some tens of ns, so that the loop tracks it. Ramped over 20 ns from the LO-off operating point, the block settles within about 130 ns. The benches start near the settled point instead, from the model's V_b (docs/sizing.md, section 3.6).
 
 ## Figures
-Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 68.4 uA at every corner and temperature, the block as `pickmixbias size` wrote it (run: `signoff run signoff/mixer.toml` in `bash .ci/run` on a fresh clone of commit 6dd5c9f, 2026-12-23 10:19 to 10:34; every row met, ip1db and peak_error open, the peak bench not built then; docs/sizing.md, section 6.1):
+Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 68.2 uA at every corner and temperature, the block of designs/mixer.toml as `pickmixbias size` wrote it (0.5458 mA). Run: `signoff run signoff/mixer.toml` in `taskset -c 0,1 bash .ci/run` on a fresh clone of commit d5c895d with an empty HOME, 2026-12-24 02:35 to 03:12, verdict SIGNOFF PASS (docs/sizing.md, section 7.1). CI runs each own temperature row only at its worst case, so only wcs runs at -40 and 85 C there (docs/sizing.md, section 7.2).
 
-| Corner | gm_c at -40 / 27 / 85 C (mS) | DC current, LO on, 27 C (mA) | G_c, 27 C (dB) | V_b, 27 C (mV) | iref headroom, worst (mV) |
-|---|---|---|---|---|---|
-| typ | 14.85 / 12.85 / 11.36 | 0.552 | 0.61 | 547.8 | 529 |
-| bcs | 16.21 / 13.76 / 12.02 | 0.553 | 1.85 | 538.4 | 532 |
-| wcs | 13.72 / 12.06 / 10.76 | 0.551 | -0.57 | 559.0 | 525 |
+| Corner | gm_c at 27 C (mS) | DC current, LO on (mA) | DC / iref | G_c (dB) | V_b, conv / model (mV) | iref headroom (mV) |
+|---|---|---|---|---|---|---|
+| typ | 12.85 | 0.552 | 8.09 | 0.61 | 547.8 / 546.3 | 556 |
+| bcs | 13.74 | 0.552 | 8.09 | 1.83 | 538.4 / 537.2 | 557 |
+| wcs | 12.08 | 0.553 | 8.10 | -0.55 | 559.1 / 557.1 | 553 |
+| wcs at -40 C | 13.73 | 0.553 | 8.11 | 0.58 | 614.7 / 612.8 | 578 |
+| wcs at 85 C | 10.79 | 0.552 | 8.09 | -1.53 | 507.4 / 505.4 | 526 |
+| loop_worst, -40 C | 16.16 | 0.552 | 8.10 | 3.38 | 596.3 / 595.4 | 581 |
 
-The rows on the same run are in this table. loop_worst is the loop's worst crossing of the operating range (hbt bcs, res wcs, cap bcs, -40 C), kept as a corner in CI. CI now runs each own temperature row only at its worst case and `make crossings` runs the others (docs/sizing.md, section 7.2), and the benches start near the settled point, which reads V_b 0.06 to 0.35 mV higher than the runs below (docs/sizing.md, section 6.3).
+The rows on the same run are in this table. loop_worst is the loop's worst crossing of the operating range (hbt bcs, res wcs, cap bcs, -40 C), kept as a corner in CI. The benches start near the settled point, from the model's V_b (docs/sizing.md, section 3.6).
 
 | Row | Limit | Worst (where) | State |
 |---|---|---|---|
-| gmc | >= 10 mS | 12.06 mS (wcs) | met |
-| idc | <= 3 mA | 0.553 mA (bcs) | met |
-| yield, 40 samples at typ | >= 0.9 | 1.0 (gm_c 11.28 to 15.74 mS, mean 13.02, sigma 1.13) | met |
-| gmc_temp (own) | >= 10 mS at -40 and 85 C | 10.76 mS (wcs, 85 C) | met |
-| idc_temp (own) | <= 3 mA at -40 and 85 C | 0.554 mA (bcs, -40 C) | met |
-| iref_headroom, iref_headroom_temp (own) | >= 200 mV | 525 mV (wcs, 85 C) | met |
-| mirror_ratio, mirror_ratio_temp (own) | DC / iref within 10 % of 8 | 1.1 % (bcs, -40 C) | met |
-| loop_overshoot (own) | <= 25 % at 1 and 10 pF | 14.6 % (bcs, 10 pF) | met |
-| loop_overshoot_temp (own) | <= 25 % at 1 and 10 pF, -40 and 85 C | 16.1 % (bcs, 10 pF, 85 C) | met |
-| loop_tau, loop_tau_temp (own) | <= 20 ns | 13.9 ns (bcs, 10 pF); 16.5 ns (bcs, 10 pF, 85 C) | met |
-| bias_settled (own) | <= 0.5 mV | 0.15 mV (wcs) | met |
-| ip1db | >= 20 mV | 34.3 mV (loop_worst) ** | met |
-| ip1db_temp (own) | >= 20 mV at -40 and 85 C | 34.0 mV (bcs, -40 C) ** | met |
-| ip1db_model_error, ip1db_model_error_temp (own) | refined IP1dB within 1 dB of the bench's | 0.36 dB (wcs, 85 C) ** | met |
-| peak_error | <= 2 dB | 1.49 dB (wcs) * | met |
-| peak_error_temp (own) | <= 2 dB at -40 and 85 C | 1.93 dB (loop_worst, 85 C) * | met |
+| gmc | >= 10 mS | 12.08 mS (wcs) | met |
+| idc | <= 3 mA | 0.553 mA (wcs) | met |
+| yield, 40 samples at typ | >= 0.9 | 1.0 (gm_c 11.27 to 15.74 mS, mean 13.02, sigma 1.13) | met |
+| gmc_temp (own) | >= 10 mS at -40 and 85 C | 10.79 mS (wcs, 85 C) | met |
+| idc_temp (own) | <= 3 mA at -40 and 85 C | 0.553 mA (wcs, -40 C) | met |
+| iref_headroom, iref_headroom_temp (own) | >= 200 mV | 553 mV (wcs); 526 mV (wcs, 85 C) | met |
+| mirror_ratio, mirror_ratio_temp (own) | DC / iref within 10 % of 8 | 1.24 % (wcs); 1.33 % (wcs, -40 C) | met |
+| loop_overshoot, loop_overshoot_temp (own) | <= 25 % at 1 and 10 pF | 14.5 % (bcs, 10 pF); 15.9 % (bcs, 10 pF, 85 C) | met |
+| loop_tau, loop_tau_temp (own) | <= 20 ns | 14.0 ns (typ, 10 pF); 16.4 ns (bcs, 10 pF, 85 C) | met |
+| bias_settled (own) | <= 0.5 mV | 0.09 mV (wcs) | met |
+| ip1db, ip1db_temp (own) | >= 20 mV | 33.8 mV (loop_worst); 33.8 mV (bcs, -40 C) | met |
+| ip1db_model_error, ip1db_model_error_temp (own) | refined IP1dB within 1 dB of the bench's | 0.21 dB (loop_worst) | met |
+| peak_error, peak_error_temp | <= 2 dB | 0.12 dB (wcs); 0.30 dB (wcs, 85 C) | met |
+| peak_error_target (own) | <= 1 dB | 0.12 dB (wcs) | met |
+| peak_inside (own) | every peak inside its grid | all four | met |
+| peak_vb_error (own) | <= 10 mV | 0.97 mV (bcs) | met |
+| lo_trade (stretch) | G_c given up for 7 dB less LO <= 1 dB | +0.02 dB (loop_worst); -0.91 dB at bcs, a gain | met |
+| iip3 (stretch) | no limit | 181.3 to 240.1 mV, the least at loop_worst | measured |
 
-The loop rows read V_b per LO period (design review R20).
-\* The peak rows come from `signoff sim signoff/mixer.toml peak --samples 0` on the same block (2026-12-23 10:57 to 11:44; docs/study.md, section 2, with the figure docs/figures/peak_gc.svg). The model's peak sits at the grid's end in every run, because past the headroom edge ngspice's G_c collapses and the model's does not (miss:model_headroom_edge).
-\*\* The IP1dB rows come from the p1db bench in `bash .ci/run` on a fresh clone of commit 14f68c8 (2026-12-23 15:23 to 15:55; docs/study.md, section 3). The refined IP1dB, which holds the DC current as the loop does, stands 0.12 to 0.36 dB under ngspice's; the paper's, at V_b held, 4.0 to 6.8 dB over it.
-The design targets of the sizing are met with 2.5 % to spare at wcs and 85 C (10.76 against 10.5 mS; 10.57 mS with the npn13G2 wiring estimate), and the typ figure of 12.85 mS is over 10 mS + 2.33 sigma of the samples (12.63 mS).
+The loop rows read V_b per LO period (design review R20). The peak, trade and IIP3 figures are discussed in docs/study.md, sections 2, 4 and 5, with the figure docs/figures/peak_gc.svg (from `signoff sim` of 2026-12-24 00:04).
+The design targets of the sizing are met with 2.7 % to spare at wcs and 85 C (10.79 against 10.5 mS), and the typ figure of 12.85 mS is over 10 mS + 2.33 sigma of the samples (12.64 mS).
 
-`make mc400` (400 fixed-seed mismatch samples at typ, extracted, 2026-12-23 16:22 to 17:22; docs/sizing.md, section 3.8) gave a yield of 1.0 on gm_c >= 10 mS: gm_c 10.14 to 16.52 mS (mean 12.95, sigma 0.97), the DC current 0.416 to 0.788 mA and DC over iref 6.07 to 11.52, its spread set by the one replica unit. docs/datasheet.md is written from a signoff run and that run by `make datasheet`.
-
-Block area 6968 um^2 (91.44 um x 76.20 um), most of it the 8.4 pF of C_INT. DRC, LVS, extraction, LEF, rebuilt views and the five planted faults pass in that run.
-At the eight crossings of the operating range (`make crossings`, 2026-12-23 10:40 to 10:47, the sized block) every row is met: gm_c at least 10.76 mS, loop overshoot at most 16.1 %, envelope at most 17.2 ns (docs/sizing.md, section 6.2).
+Block area 6968 um^2 (91.44 um x 76.20 um), most of it the 8.4 pF of C_INT. DRC, LVS, extraction, LEF, rebuilt views and the five planted faults pass in the run of the tables above.
+At the eight crossings of the operating range (`make crossings`, 2026-12-23 10:40 to 10:47, on the block of an earlier sizing at 0.5475 mA; `make crossings` was not run on the block of 0.5458 mA) every row is met: gm_c at least 10.76 mS, loop overshoot at most 16.1 %, envelope at most 17.2 ns (docs/sizing.md, section 6.2).
 The extraction has no resistance in the npn13G2 wiring (a 'tool:' row in signoff/pending). The own estimate of the straps and buses stands in: 1.9 % of gm_c at wcs and 85 C on the sized block (10.78 to 10.57 mS, schematic), a share that the sizing's target holds.
 Only a last line SIGNOFF PASS is signed off; signoff/pending lists what is not met or not built.

@@ -189,6 +189,7 @@ The cell description refuses a design past each of these limits. The values are 
 
 ## 6. Check by simulation
 ### 6.1 Extracted, at the corners of CI
+The block of designs/mixer.toml is now sized at 0.5458 mA on the repaired model (section 2.1). Its own run, CI of commit d5c895d held to two cores (section 7.1), met every row, with gm_c of 12.08 mS at wcs and 10.79 mS at wcs and 85 C; the README's figures come from that run. The tables of this section are those of the earlier sizing at 0.5475 mA and were not run again on every corner and temperature.
 The figures below come from `signoff run signoff/mixer.toml` as `bash .ci/run` ran it on a fresh clone of commit 6dd5c9f (2026-12-23 10:19 to 10:34, Magic extraction with parasitics "rc"), on the block that `pickmixbias size` wrote (0.5475 mA). Every row of the specification and every own row was met there, and ip1db and peak_error were open (their benches are not built). That run's faults check stopped on a planted fault whose patch still held the hand design's lines; the patch was mended in the next commit, which changes no figure below. The conv bench gave these figures. loop_worst is the loop's worst crossing (hbt bcs, res wcs, cap bcs), which CI runs as a corner of its own at -40 C and, for the temperature rows, at 85 C.
 
 | Corner | Temperature | gm_c (mS) | DC current (mA) | DC / iref | G_c (dB) | V_b (mV) | LO-on base current (uA) | iref headroom (mV) | V_b left to settle (mV) |
