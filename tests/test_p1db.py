@@ -218,13 +218,13 @@ def test_no_collector_probe_fails(tmp_path) -> None:
 
 @pytest.mark.parametrize("text, match", [
     (None, "the run's steps are missing"),
-    ("", "fewer than two steps, or their ends do not rise"),
-    ("130000 0.002\n", "fewer than two steps, or their ends do not rise"),
+    ("", "fewer than 2 steps, or their ends do not rise"),
+    ("130000 0.002\n", "fewer than 2 steps, or their ends do not rise"),
     ("130000 0.002\n150000\n", "garbled steps file at '150000'"),
     ("130000 0.002\nx 0.016\n", "garbled steps file at 'x 0.016'"),
     ("130000 0.002\n150000 0.016 1\n", "garbled steps file at '150000 0.016 1'"),
-    ("150000 0.002\n130000 0.016\n", "fewer than two steps, or their ends do not rise"),
-    ("130000 0.002\n130000 0.016\n", "fewer than two steps, or their ends do not rise"),
+    ("150000 0.002\n130000 0.016\n", "fewer than 2 steps, or their ends do not rise"),
+    ("130000 0.002\n130000 0.016\n", "fewer than 2 steps, or their ends do not rise"),
 ])
 def test_a_garbled_or_short_steps_file_fails(tmp_path, text: str | None, match: str) -> None:
     if text is not None:

@@ -35,8 +35,9 @@ IM3_SLOPE_TOLERANCE         = 0.15
 EQUAL_TONES_TOLERANCE       = 0.01   # the two tones' A_R at the base, against each other
 STEPS_MIN                   = 3
 
-STEPS_FILE = "iip3_steps.spice"
-STEPS_TABLE = "iip3_steps.txt"
+SCHEDULE = p1db.Schedule("iip3", FIRST_END_S, HOLD_S, EDGE_S, least=STEPS_MIN)
+STEPS_FILE = SCHEDULE.spice_file
+STEPS_TABLE = SCHEDULE.table_file
 
 
 def check_window() -> None:
@@ -218,52 +219,21 @@ def figures(steps: list[dict], paper_v: float | None = None, v_b_model_v: float 
 # ==============================================================================
 
 def step_ends_s(count: int = len(STEP_SOURCE_V)) -> list[float]:
-    return [FIRST_END_S + k * HOLD_S for k in range(count)]
+    return SCHEDULE.ends_s(count)
 
 
 def source_pwl(amplitudes_v=STEP_SOURCE_V) -> str:
-    """PWL points of each tone's source amplitude: each step ramps over EDGE_S from the end of the one before."""
-    ends = step_ends_s(len(amplitudes_v))
-    points = [(0.0, amplitudes_v[0])]
-    for end, amplitude in zip(ends, amplitudes_v[1:]):
-        points += [(end, points[-1][1]), (end + EDGE_S, amplitude)]
-    points.append((ends[-1], amplitudes_v[-1]))
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return SCHEDULE.pwl(amplitudes_v)
 
 
 def prepare(run_dir: Path, probes: str, amplitudes_v=STEP_SOURCE_V) -> list[str]:
     """Write the steps and the core's current for benches/iip3.sp into the run folder."""
-    times = step_ends_s(len(amplitudes_v))
-    ends = [f"{round(t * 1e12)}" for t in times]  # in ps, as p1db names its files
-    (run_dir / STEPS_FILE).write_text(
-        "* Written by pickmixbias.benches.benchrun: each tone's amplitude at each step and the core's collector current.\n"
-        f"vamp amp 0 pwl({source_pwl(amplitudes_v)})\n"
-        f".control\nset iip3_ends = ( {' '.join(ends)} )\nset iip3_stop = {times[-1]:.6g}\n"
-        f"set iip3_keep = {times[0] - p1db.WINDOWS_S:.6g}\n"
-        f"set iip3_icore = ( {' '.join(p1db.core_sum(probes))} )\n.endc\n")
-    (run_dir / STEPS_TABLE).write_text("".join(f"{e} {a:.6g}\n" for e, a in zip(ends, amplitudes_v)))
-    return ends
+    return SCHEDULE.write(run_dir, "each tone's amplitude at each step", probes, amplitudes_v)
 
 
 def read_steps(run_dir: Path) -> list[str]:
     """The ends of the run's steps, in ps as the step files are named."""
-    path = run_dir / STEPS_TABLE
-    if not path.is_file():
-        raise BenchError(f"{path}: the run's steps are missing")
-    ends = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        try:
-            if len(words) != 2:
-                raise ValueError(line)
-            float(words[0]), float(words[1])
-        except ValueError as exc:
-            raise BenchError(f"{path}: garbled steps file at {line!r}") from exc
-        ends.append(words[0])
-    values = [float(end) for end in ends]
-    if len(ends) < STEPS_MIN or any(b <= a for a, b in zip(values, values[1:])):
-        raise BenchError(f"{path}: fewer than {STEPS_MIN} steps, or their ends do not rise")
-    return ends
+    return [end for end, _ in SCHEDULE.read(run_dir)]
 
 
 def step_file(run_dir: Path, end: str) -> Path:

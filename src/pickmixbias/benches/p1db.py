@@ -6,6 +6,7 @@
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -43,22 +44,86 @@ def crossing(a_r_v, gain_db, level_db: float) -> float:
 # The bench
 # ==============================================================================
 
-STEPS_FILE = "p1db_steps.spice"
-STEPS_TABLE = "p1db_steps.txt"
+@dataclass(frozen=True)
+class Schedule:
+    """Amplitude steps inside one transient: the first read before first_end_s, then one every hold_s.
+
+    The bench NAME's deck includes NAME_steps.spice (the source's PWL and the ngspice variables
+    NAME_ends, NAME_stop, NAME_keep and NAME_icore); NAME_steps.txt lists each step's end in ps
+    and its amplitude for the post script.
+    """
+    name: str
+    first_end_s: float
+    hold_s: float
+    edge_s: float       # amplitude ramp at the start of a step
+    least: int          # steps a run must hold
+
+    @property
+    def spice_file(self) -> str:
+        return f"{self.name}_steps.spice"
+
+    @property
+    def table_file(self) -> str:
+        return f"{self.name}_steps.txt"
+
+    def ends_s(self, count: int) -> list[float]:
+        return [self.first_end_s + k * self.hold_s for k in range(count)]
+
+    def pwl(self, amplitudes_v) -> str:
+        """PWL points of the amplitude: each step ramps over edge_s from the end of the one before."""
+        ends = self.ends_s(len(amplitudes_v))
+        points = [(0.0, amplitudes_v[0])]
+        for end, amplitude in zip(ends, amplitudes_v[1:]):
+            points += [(end, points[-1][1]), (end + self.edge_s, amplitude)]
+        points.append((ends[-1], amplitudes_v[-1]))
+        return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+    def write(self, run_dir: Path, about: str, probes: str, amplitudes_v) -> list[str]:
+        """Write both files into the run folder; the steps' ends in ps, as the step files are named."""
+        times = self.ends_s(len(amplitudes_v))
+        ends = [f"{round(t * 1e12)}" for t in times]  # in ps: ngspice rewrites 1.3e-07 as 1.3E-07 in a file name
+        n = self.name
+        (run_dir / self.spice_file).write_text(
+            f"* Written by pickmixbias.benches.benchrun: {about} and the core's collector current.\n"
+            f"vamp amp 0 pwl({self.pwl(amplitudes_v)})\n"
+            f".control\nset {n}_ends = ( {' '.join(ends)} )\nset {n}_stop = {times[-1]:.6g}\n"
+            f"set {n}_keep = {times[0] - WINDOWS_S:.6g}\n"
+            f"set {n}_icore = ( {' '.join(core_sum(probes))} )\n.endc\n")
+        (run_dir / self.table_file).write_text("".join(f"{e} {a:.6g}\n" for e, a in zip(ends, amplitudes_v)))
+        return ends
+
+    def read(self, run_dir: Path) -> list[tuple[str, float]]:
+        """Each step's end in ps and its amplitude, from the run folder; at least `least` steps that rise."""
+        path = run_dir / self.table_file
+        if not path.is_file():
+            raise BenchError(f"{path}: the run's steps are missing")
+        steps = []
+        for line in path.read_text().splitlines():
+            words = line.split()
+            try:
+                if len(words) != 2:
+                    raise ValueError(line)
+                steps.append((words[0], float(words[1])))
+                float(words[0])
+            except ValueError as exc:
+                raise BenchError(f"{path}: garbled steps file at {line!r}") from exc
+        ends = [float(end) for end, _ in steps]
+        if len(steps) < self.least or any(b <= a for a, b in zip(ends, ends[1:])):
+            raise BenchError(f"{path}: fewer than {self.least} steps, or their ends do not rise")
+        return steps
+
+
+SCHEDULE = Schedule("p1db", FIRST_END_S, HOLD_S, EDGE_S, least=2)
+STEPS_FILE = SCHEDULE.spice_file
+STEPS_TABLE = SCHEDULE.table_file
 
 
 def step_ends_s(count: int = len(STEP_SOURCE_V)) -> list[float]:
-    return [FIRST_END_S + k * HOLD_S for k in range(count)]
+    return SCHEDULE.ends_s(count)
 
 
 def source_pwl(amplitudes_v=STEP_SOURCE_V) -> str:
-    """PWL points of the RF amplitude: each step ramps over EDGE_S from the end of the one before."""
-    ends = step_ends_s(len(amplitudes_v))
-    points = [(0.0, amplitudes_v[0])]
-    for end, amplitude in zip(ends, amplitudes_v[1:]):
-        points += [(end, points[-1][1]), (end + EDGE_S, amplitude)]
-    points.append((ends[-1], amplitudes_v[-1]))
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return SCHEDULE.pwl(amplitudes_v)
 
 
 def core_sum(probes: str) -> list[str]:
@@ -72,36 +137,11 @@ def core_sum(probes: str) -> list[str]:
 
 def prepare(run_dir: Path, probes: str, amplitudes_v=STEP_SOURCE_V) -> list[str]:
     """Write the steps and the core's current for benches/p1db.sp into the run folder."""
-    times = step_ends_s(len(amplitudes_v))
-    ends = [f"{round(t * 1e12)}" for t in times]  # in ps: ngspice rewrites 1.3e-07 as 1.3E-07 in a file name
-    (run_dir / STEPS_FILE).write_text(
-        "* Written by pickmixbias.benches.benchrun: the RF amplitude's steps and the core's collector current.\n"
-        f"vamp amp 0 pwl({source_pwl(amplitudes_v)})\n"
-        f".control\nset p1db_ends = ( {' '.join(ends)} )\nset p1db_stop = {times[-1]:.6g}\n"
-        f"set p1db_keep = {times[0] - WINDOWS_S:.6g}\n"
-        f"set p1db_icore = ( {' '.join(core_sum(probes))} )\n.endc\n")
-    (run_dir / STEPS_TABLE).write_text("".join(f"{e} {a:.6g}\n" for e, a in zip(ends, amplitudes_v)))
-    return ends
+    return SCHEDULE.write(run_dir, "the RF amplitude's steps", probes, amplitudes_v)
 
 
 def read_steps(run_dir: Path) -> list[tuple[str, float]]:
-    path = run_dir / STEPS_TABLE
-    if not path.is_file():
-        raise BenchError(f"{path}: the run's steps are missing")
-    steps = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        try:
-            if len(words) != 2:
-                raise ValueError(line)
-            steps.append((words[0], float(words[1])))
-            float(words[0])
-        except ValueError as exc:
-            raise BenchError(f"{path}: garbled steps file at {line!r}") from exc
-    ends = [float(end) for end, _ in steps]
-    if len(steps) < 2 or any(b <= a for a, b in zip(ends, ends[1:])):
-        raise BenchError(f"{path}: fewer than two steps, or their ends do not rise")
-    return steps
+    return SCHEDULE.read(run_dir)
 
 
 def step_figures(t_s: np.ndarray, w: dict[str, np.ndarray], end_s: float, tau_s: float) -> dict[str, float]:

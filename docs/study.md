@@ -417,5 +417,5 @@ Started near the settled point, the bench read 179.7 to 237.5 mV on the extracte
 
 The block's IIP3 is 181 to 240 mV at the base, 13.9 to 14.5 dB over the IP1dB of section 3 (runs of an earlier sizing), and the 4 GHz side is the lesser at every corner. Over the steps each side's intercept moves by at most 3.2 % (typ, 7 GHz side, 246.4 to 238.8 mV). The paper's IIP3 stands 0.13 dB under to 1.85 dB over ngspice's, and it moves by only 12 mV over the corners, where ngspice's moves by 59 mV.
 At ifout the products carry the IF load, which falls by about 4.5 dB from 4 to 7 GHz (102 against 60 Ohm in the typ run's own products), so the bench prints the port's IM3 beside the collector's but reads no intercept there. The port's 7 GHz product rises with slopes of 3.19 at wcs and 3.22 at loop_worst, against 3.06 and 3.00 at the collector, so at these amplitudes no extrapolation would hold at the port.
-The ramped iip3 bench added 170 ns of extracted netlist at each corner, the started one 80 ns. The ramped run at typ took 70 s of CPU time alone with extraction and post script (`signoff sim signoff/mixer.toml iip3 --corner typ --samples 0 -j 1`, 2026-12-24 00:42), and its deck alone 62 s when run again by hand.
-The extrapolation was checked by hand on made-up tones (tests/test_iip3.py): two tones through a cubic of known IIP3 (220 mV) and an ideal multiplier read back the hand calculation of each step exactly and the cubic's IIP3 within 1 %, a factor of 2 in the cubic moves the reading by 3.01 dB, and a slope just past either tolerance fails the run.
+The ramped iip3 bench added 170 ns of extracted netlist at each corner, the started one 80 ns. The ramped run at typ took 70 s of CPU time alone with extraction and post script (`signoff sim signoff/mixer.toml iip3 --corner typ --samples 0 -j 1`, 2026-12-24 00:42), and its deck alone 62 s when ngspice ran it again outside signoff.
+The extrapolation is checked against a hand calculation on made-up tones (tests/test_iip3.py): two tones through a cubic of known IIP3 (220 mV) and an ideal multiplier read back the hand calculation of each step exactly and the cubic's IIP3 within 1 %, a factor of 2 in the cubic moves the reading by 3.01 dB, and a slope just past either tolerance fails the run.
