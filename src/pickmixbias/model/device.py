@@ -211,13 +211,22 @@ def _level(p: GpParams, vce_v) -> np.ndarray | float:
     return vce
 
 
-def junction(p: GpParams, v_be_v: np.ndarray, vce_v=None) -> Junction:
-    """The junction at internal V_be, the collector vce_v (broadcast with V_be) above the internal emitter."""
-    u = np.asarray(v_be_v, dtype=float)
-    vt = p.vt_v
-    v_bc = u - _level(p, vce_v)
+@dataclass(frozen=True)
+class _Transport:
+    """Transport currents and the normalised base charge, Eqs. 2-4, at internal (V_be, V_bc); partials
+    at a fixed collector level: _u in V_be (V_bc moving with it), _w in V_ce."""
 
-    # transport currents
+    i_f: np.ndarray
+    g_f: np.ndarray
+    i_r: np.ndarray
+    g_r: np.ndarray
+    qb: np.ndarray
+    qb_u: np.ndarray
+    qb_w: np.ndarray
+
+
+def _transport(p: GpParams, u: np.ndarray, v_bc: np.ndarray) -> _Transport:
+    vt = p.vt_v
     e_f = _exp(u / (p.nf * vt))
     e_r = _exp(v_bc / (p.nr * vt))
     i_f = p.is_a * (e_f - 1.0)
@@ -225,17 +234,26 @@ def junction(p: GpParams, v_be_v: np.ndarray, vce_v=None) -> Junction:
     i_r = p.is_a * (e_r - 1.0)
     g_r = p.is_a * e_r / (p.nr * vt)
 
-    # base charge, Eqs. 2-4
     early = 1.0 - u / p.var_v - v_bc / p.vaf_v
     if np.any(early <= 0):
         raise ModelError("V_be is past the Early voltages (q1s is not defined)")
     q1 = 1.0 / early
-    dq1 = q1 * q1 * (1.0 / p.var_v + 1.0 / p.vaf_v)
+    q1_u = q1 * q1 * (1.0 / p.var_v + 1.0 / p.vaf_v)
+    q1_w = -q1 * q1 / p.vaf_v
     q2 = i_f / p.ikf_a + i_r / p.ikr_a
-    dq2 = g_f / p.ikf_a + g_r / p.ikr_a
+    q2_u = g_f / p.ikf_a + g_r / p.ikr_a
+    q2_w = -g_r / p.ikr_a
     root = np.sqrt(1.0 + 4.0 * q2)
-    nqb = q1 * (1.0 + root) / 2.0
-    dnqb = dq1 * (1.0 + root) / 2.0 + q1 * dq2 / root
+    half = (1.0 + root) / 2.0
+    return _Transport(i_f, g_f, i_r, g_r, q1 * half, q1_u * half + q1 * q2_u / root, q1_w * half + q1 * q2_w / root)
+
+
+def junction(p: GpParams, v_be_v: np.ndarray, vce_v=None) -> Junction:
+    """The junction at internal V_be, the collector vce_v (broadcast with V_be) above the internal emitter."""
+    u = np.asarray(v_be_v, dtype=float)
+    v_bc = u - _level(p, vce_v)
+    t = _transport(p, u, v_bc)
+    i_f, g_f, i_r, g_r, nqb, dnqb = t.i_f, t.g_f, t.i_r, t.g_r, t.qb, t.qb_u
 
     ic = i_f / nqb
     gm = (g_f - ic * dnqb) / nqb
@@ -304,31 +322,8 @@ def intrinsic(p: GpParams, u, w) -> Intrinsic:
     """Gummel-Poon transport, both base currents and both charges at internal V_be = u, V_ce = w."""
     u = np.asarray(u, dtype=float)
     v_bc = u - np.asarray(w, dtype=float)
-    vt = p.vt_v
-
-    # transport currents
-    e_f = _exp(u / (p.nf * vt))
-    e_r = _exp(v_bc / (p.nr * vt))
-    i_f = p.is_a * (e_f - 1.0)
-    g_f = p.is_a * e_f / (p.nf * vt)
-    i_r = p.is_a * (e_r - 1.0)
-    g_r = p.is_a * e_r / (p.nr * vt)
-
-    # base charge, Eqs. 2-4, and its partials
-    early = 1.0 - u / p.var_v - v_bc / p.vaf_v
-    if np.any(early <= 0):
-        raise ModelError("V_be is past the Early voltages (q1s is not defined)")
-    q1 = 1.0 / early
-    q1_u = q1 * q1 * (1.0 / p.var_v + 1.0 / p.vaf_v)
-    q1_w = -q1 * q1 / p.vaf_v
-    q2 = i_f / p.ikf_a + i_r / p.ikr_a
-    q2_u = g_f / p.ikf_a + g_r / p.ikr_a
-    q2_w = -g_r / p.ikr_a
-    root = np.sqrt(1.0 + 4.0 * q2)
-    half = (1.0 + root) / 2.0
-    qb = q1 * half
-    qb_u = q1_u * half + q1 * q2_u / root
-    qb_w = q1_w * half + q1 * q2_w / root
+    t = _transport(p, u, v_bc)
+    i_f, g_f, i_r, g_r, qb, qb_u, qb_w = t.i_f, t.g_f, t.i_r, t.g_r, t.qb, t.qb_u, t.qb_w
 
     i_t = (i_f - i_r) / qb
     forward = i_f / qb
