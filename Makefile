@@ -56,10 +56,12 @@ pytest:
 signoff: emit
 	signoff run signoff/mixer.toml
 
-# docs/datasheet.md from the last signoff run and make mc400, RUN and MC_RUN naming them.
+# docs/datasheet.md from the last signoff run, make mc400 and make crossings (its runs at -40 and 85 C),
+# RUN, MC_RUN and TEMPS_RUN naming them.
 datasheet:
 	$(PYTHON) -m pickmixbias.results.report build/signoff/mixer --datasheet docs/datasheet.md --mc build/mc400 \
-	  --mc-samples $(MC_SAMPLES) --run-name "$(RUN)" --mc-name "$(MC_RUN)"
+	  --mc-samples $(MC_SAMPLES) --run-name "$(RUN)" --mc-name "$(MC_RUN)" \
+	  --temperatures build/crossings/temp --temperatures-name "$(TEMPS_RUN)"
 
 # Time a 100 x 100 (A_L, V_b) map of both models on the test fixture; a benchmark, not a test.
 bench-model:

@@ -3,7 +3,7 @@ Design review of the mixer block
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P25). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P26). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -624,3 +624,15 @@ The runs named in the rows are these.
        tree's src/ first in PYTHONPATH for the runs that a test starts.
      - tests/test_install.py: test_the_tests_import_this_trees_code (in pytest and in a
        process that it starts).
+   * - P26
+     - Once CI ran each own temperature row only at its worst case, the datasheet's table of
+       gm_c, DC current and IP1dB over temperature, written from CI's run alone, held 9 of its
+       12 cells at -40 and 85 C as "-" (datasheet from CI of d5c895d).
+     - low
+     - ``pickmixbias report --datasheet`` takes a second run of every corner at -40 and 85 C
+       (``--temperatures build/crossings/temp`` of ``make crossings``) and names it; the
+       signoff run's own value stands where both give one. A row's value that names its
+       temperature goes there.
+     - tests/test_report.py: test_the_datasheet_fills_the_temperatures_from_a_second_run (a
+       missing second run fails), test_a_row_value_that_names_its_temperature_goes_there (a
+       garbled temperature fails), test_the_command_needs_a_name_for_the_temperatures_run.

@@ -154,6 +154,51 @@ def test_temperature_rows_are_set_out_by_corner() -> None:
         report.by_temperature({"gmc_temp": [report.Value("typ", 1.0, "layout")]}, "gmc", "gmc_temp")
 
 
+def test_a_row_value_that_names_its_temperature_goes_there() -> None:
+    values = {"gmc": [report.Value("typ", 12.0, "layout"), report.Value("typ temp=-40.0", 14.0, "layout"),
+                      report.Value("loop_worst temp=85.0", 12.5, "layout")]}
+    assert report.by_temperature(values, "gmc", "gmc_temp") == {"typ": {27: 12.0, -40: 14.0}, "loop_worst": {85: 12.5}}
+    with pytest.raises(ReportError, match="names no temperature"):
+        report.by_temperature({"gmc": [report.Value("typ temp=cold", 1.0, "layout")]}, "gmc", "gmc_temp")
+
+
+def temperature_table(text: str) -> list[str]:
+    part = text.split("## 5. Figures over temperature")[1].split("## 6.")[0]
+    return [line for line in part.splitlines() if line.startswith("| typ") or line.startswith("| wcs")]
+
+
+def test_the_datasheet_fills_the_temperatures_from_a_second_run(tmp_path: Path, monkeypatch) -> None:
+    monkeypatch.chdir(ROOT)
+    config = CONFIG.replace('name = "current"', 'name = "idc"').replace('name = "gain"', 'name = "gmc"')
+    run = write_run(tmp_path / "run", {}, {}, items=("gmc", "idc"))
+    (run / "config.toml").write_text(config)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ngmc,typ,12.0,mS,layout\n"
+                                             "gmc,wcs,11.0,mS,layout\ngmc_temp,wcs temp=85,10.5,mS,layout\n")
+    alone = report.datasheet(run, "run", "made", None, "mc", config=run / "config.toml")
+    assert temperature_table(alone) == ["| typ | - / 12 / - | - / - / - | - / - / - |",
+                                        "| wcs | - / 11 / 10.5 | - / - / - | - / - / - |"]
+    temps = tmp_path / "temps"
+    (temps / "spec").mkdir(parents=True)
+    (temps / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ngmc,typ temp=-40.0,14.0,mS,layout\n"
+                                               "gmc,typ temp=85.0,11.2,mS,layout\ngmc,wcs temp=85.0,10.6,mS,layout\n")
+    text = report.datasheet(run, "run", "made", None, "mc", config=run / "config.toml",
+                            temperatures=(temps, "the made-up crossings"))
+    # the run's own value stands where both give one (wcs at 85 C)
+    assert temperature_table(text) == ["| typ | 14 / 12 / 11.2 | - / - / - | - / - / - |",
+                                       "| wcs | - / 11 / 10.5 | - / - / - | - / - / - |"]
+    assert "come from the made-up crossings." in text
+    with pytest.raises(ReportError, match="values.csv"):
+        report.datasheet(run, "run", "made", None, "mc", config=run / "config.toml",
+                         temperatures=(tmp_path / "nothing", "none"))
+
+
+def test_the_command_needs_a_name_for_the_temperatures_run(tmp_path: Path, capsys) -> None:
+    run = write_run(tmp_path / "run", {"typ": 12.0}, {"typ": 0.5})
+    assert report.main([str(run), "--datasheet", str(tmp_path / "ds.md"), "--run-name", "r",
+                        "--temperatures", str(tmp_path)]) == 1
+    assert "--temperatures needs --temperatures-name" in capsys.readouterr().err
+
+
 def test_the_subcircuit_ports_have_descriptions() -> None:
     ports = report.subckt_ports(ROOT / "cells" / "mixer.spice")
     assert ports == ["rfin", "ifout", "iref", "vdd", "vss"]

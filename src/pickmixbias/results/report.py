@@ -251,26 +251,44 @@ def pending_rows(path: Path = PENDING_FILE) -> list[tuple[str, str]]:
     return out
 
 
+def _temperature(row: str, where: str, temp: str) -> int:
+    try:
+        return round(float(temp))
+    except ValueError as exc:
+        raise ReportError(f"row {row}: {where!r} names no temperature") from exc
+
+
 def by_temperature(values: dict[str, list[Value]], base: str, temp_row: str) -> dict[str, dict[int, float]]:
-    """corner: {temperature: value} from a row at each corner's own temperature and its -40 and 85 C row."""
+    """corner: {temperature: value} from a row at each corner's own temperature and its -40 and 85 C row.
+
+    A value of the row itself that names a temperature (`make crossings` runs the rows at each) goes there.
+    """
     own = {"typ": 27, "bcs": 27, "wcs": 27, "loop_worst": -40}
     out: dict[str, dict[int, float]] = {}
     for v in values.get(base, []):
-        out.setdefault(v.where, {})[own.get(v.where, 27)] = v.value
+        corner, _, temp = v.where.partition(" temp=")
+        out.setdefault(corner, {})[_temperature(base, v.where, temp) if temp else own.get(corner, 27)] = v.value
     for v in values.get(temp_row, []):
         corner, _, temp = v.where.partition(" temp=")
         if not temp:
             raise ReportError(f"row {temp_row}: {v.where!r} names no temperature")
-        out.setdefault(corner, {})[round(float(temp))] = v.value
+        out.setdefault(corner, {})[_temperature(temp_row, v.where, temp)] = v.value
     return out
 
 
 def datasheet(run: Path, run_name: str, made_by: str, mc_table: str | None, mc_name: str,
               config: Path = CONFIG_FILE, design: Path = Path("designs/mixer.toml"),
-              netlist: Path = Path("cells/mixer.spice")) -> str:
+              netlist: Path = Path("cells/mixer.spice"), temperatures: tuple[Path, str] | None = None) -> str:
+    """The datasheet; `temperatures`, a run of every corner at -40 and 85 C and its name, fills the cases of
+    section 5 that the run leaves out (CI runs each own temperature row only at its worst case)."""
     from pickmixbias.design import load
 
     checks, report_lines, values = run_lines(run, config)
+    over_temperature = values
+    if temperatures is not None:
+        extra = read_values(temperatures[0])
+        over_temperature = {row: extra.get(row, []) + values.get(row, [])
+                            for base, temp, _ in TEMPERATURE_ROWS for row in (base, temp)}
     cell = load(design)
     ports = subckt_ports(netlist)
     unknown = [p for p in ports if p not in PORTS]
@@ -310,10 +328,12 @@ def datasheet(run: Path, run_name: str, made_by: str, mc_table: str | None, mc_n
             "margin in the row's own sense (positive is met).", "", table(report_lines).rstrip(), ""]
     out += ["## 5. Figures over temperature",
             "The next table gives gm_c, the DC current and IP1dB at each corner at -40, 27 and 85 C "
-            "(loop_worst is the loop's worst crossing, hbt bcs, res wcs, cap bcs).", "",
+            "(loop_worst is the loop's worst crossing, hbt bcs, res wcs, cap bcs)."
+            + (f" The cases that the run above leaves out come from {temperatures[1]}." if temperatures else
+               " A case that the run above leaves out is marked -."), "",
             "| Corner | " + " | ".join(f"{label}, -40 / 27 / 85 C" for _, _, label in TEMPERATURE_ROWS) + " |",
             "|---|" + "---|" * len(TEMPERATURE_ROWS)]
-    tables = [by_temperature(values, base, temp) for base, temp, _ in TEMPERATURE_ROWS]
+    tables = [by_temperature(over_temperature, base, temp) for base, temp, _ in TEMPERATURE_ROWS]
     for corner in ("typ", "bcs", "wcs", "loop_worst"):
         cells = []
         for t in tables:
@@ -352,6 +372,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--mc", type=Path, help="the 400-sample run's folder (make mc400)")
     parser.add_argument("--mc-samples", type=int, default=400)
     parser.add_argument("--mc-name", default="make mc400")
+    parser.add_argument("--temperatures", type=Path,
+                        help="a run of every corner at -40 and 85 C (build/crossings/temp of make crossings)")
+    parser.add_argument("--temperatures-name", help="that run, as the datasheet names it")
     args = parser.parse_args(argv)
 
     from pickmixbias.results import montecarlo
@@ -364,12 +387,17 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if not args.run_name:
             raise ReportError("a datasheet needs --run-name")
+        if args.temperatures and not args.temperatures_name:
+            raise ReportError("--temperatures needs --temperatures-name")
+        temperatures = (args.temperatures, args.temperatures_name) if args.temperatures else None
         mc_table = None
         if args.mc:
             mc_table = montecarlo.table(montecarlo.summarise(args.mc, args.mc_samples, spec_min("gmc", LIMITS_FILE)))
         made_by = (f"Written by pickmixbias report {args.run} --datasheet {args.datasheet}"
-                   + (f" --mc {args.mc}" if args.mc else "") + f", from {args.run_name}")
-        args.datasheet.write_text(datasheet(args.run, args.run_name, made_by, mc_table, args.mc_name, args.config))
+                   + (f" --mc {args.mc}" if args.mc else "")
+                   + (f" --temperatures {args.temperatures}" if args.temperatures else "") + f", from {args.run_name}")
+        args.datasheet.write_text(datasheet(args.run, args.run_name, made_by, mc_table, args.mc_name, args.config,
+                                            temperatures=temperatures))
         print(f"wrote {args.datasheet}")
     except (ReportError, montecarlo.MonteCarloError, BenchError, OSError) as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -16,7 +16,7 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 | `make crossings` | conv and the loop bench on the extracted netlist at the crossings of the operating range (signoff/crossings.toml), and every bench at the corners of CI at -40 and 85 C, where CI runs each own temperature row only at its worst case; not part of CI; prints their tables and fails when a row is not met |
 | `python3 -m pickmixbias.results.budget build/signoff/mixer` | the ngspice CPU time of a signoff run's benches, summed by bench (docs/sizing.md, section 7) |
 | `make mc400` | conv at typ with 400 fixed-seed mismatch samples on the extracted netlist (`signoff sim`), about an hour on 8 cores, not part of CI; writes the yield on gm_c and the spread of gm_c, the DC current and DC over iref, each least and greatest with its sample, into build/mc400.txt and build/mc400.md |
-| `make datasheet RUN="..." MC_RUN="..."` | writes docs/datasheet.md with `pickmixbias report` from the last signoff run (build/signoff/mixer) and `make mc400`, naming both runs |
+| `make datasheet RUN="..." MC_RUN="..." TEMPS_RUN="..."` | writes docs/datasheet.md with `pickmixbias report` from the last signoff run (build/signoff/mixer), `make mc400` and the runs at -40 and 85 C of `make crossings`, naming the three runs |
 
 `bash .ci/run` is CI: it installs what the project uses, runs `make test`, prints signoff/pending and fails unless signoff ends in SIGNOFF PASS or SIGNOFF OPEN. Held to 2 cores (`taskset -c 2,3`) it took 21 min 13 s on commit 2bb3249 (docs/sizing.md, section 7).
 `make views` copies the built netlist, the xschem symbol and the LEF into cells/ and lef/, which are committed; signoff's rebuilt check holds them equal to a fresh build.
@@ -101,6 +101,8 @@ The rows on the same run are in this table. loop_worst is the loop's worst cross
 
 The loop rows read V_b per LO period (design review R20). The peak, trade and IIP3 figures are discussed in docs/study.md, sections 2, 4 and 5, with the figure docs/figures/peak_gc.svg (from `signoff sim` of 2026-12-24 00:04).
 The design targets of the sizing are met with 2.7 % to spare at wcs and 85 C (10.79 against 10.5 mS), and the typ figure of 12.85 mS is over 10 mS + 2.33 sigma of the samples (12.64 mS).
+
+A 400-sample run at typ on the extracted block (`signoff sim signoff/mixer.toml conv --corner typ --samples 400 -j 4`, as `make mc400` runs it on four workers, 2026-12-24 02:55 to 03:28; docs/sizing.md, section 3.8) gave a yield of 1.0 on gm_c >= 10 mS: gm_c 10.13 to 16.53 mS (mean 12.95, sigma 0.98), the DC current 0.416 to 0.790 mA and DC over iref 6.09 to 11.57, its spread set by the one replica unit. docs/datasheet.md is written from the signoff run above, that run and `make crossings` by `make datasheet`.
 
 Block area 6968 um^2 (91.44 um x 76.20 um), most of it the 8.4 pF of C_INT. DRC, LVS, extraction, LEF, rebuilt views and the five planted faults pass in the run of the tables above.
 At the eight crossings of the operating range (`make crossings`, 2026-12-23 10:40 to 10:47, on the block of an earlier sizing at 0.5475 mA; `make crossings` was not run on the block of 0.5458 mA) every row is met: gm_c at least 10.76 mS, loop overshoot at most 16.1 %, envelope at most 17.2 ns (docs/sizing.md, section 6.2).

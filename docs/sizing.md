@@ -163,13 +163,13 @@ The conv bench runs on the schematic at wcs and 85 C with the high-end values in
 The wiring costs 1.9 % of gm_c, most of it in the base path, and moves DC over iref by 0.7 %. The replica sits nearest the rfin pin on the base bus, so the core units see slightly more of the LO drop along it. The 4 Via1 on each of the PCell's 0.24 um base and collector bars are the largest part, 5 Ohm a unit at high-end values against 0.67 Ohm for the emitter. The sizing's target holds this share (section 2.1): on the hand design at 0.736 mA the same runs gave 13.17 and 12.89 mS (2.1 %, 2026-12-23 07:47).
 
 ### 3.8 The mirror's mismatch
-The replica is one unit, so it carries the mirror's whole mismatch: the loop holds the replica's LO-on current at iref, and the core's DC current follows the ratio of the core's eight units to that one. The mirror_ratio rows are judged at the nominal corners only. `make mc400` (conv at typ, 400 fixed-seed mismatch samples on the extracted netlist, 2026-12-23 16:22 to 17:22 on the code of commit c50b1b9) gave the spread in the next table.
+The replica is one unit, so it carries the mirror's whole mismatch: the loop holds the replica's LO-on current at iref, and the core's DC current follows the ratio of the core's eight units to that one. The mirror_ratio rows are judged at the nominal corners only. `make mc400` (conv at typ, 400 fixed-seed mismatch samples on the extracted netlist, 2026-12-23 16:22 to 17:22 on the code of commit c50b1b9) gave the spread in the next table, on the block of an earlier sizing at 0.5475 mA. The same run on the block of 0.5458 mA (`signoff sim signoff/mixer.toml conv --corner typ --samples 400 -j 4`, 2026-12-24 02:55 to 03:28, on four workers) gave the figures of the last columns, with the same samples least and greatest.
 
-| Figure | Mean | Sigma | Least (sample) | Greatest (sample) |
-|---|---|---|---|---|
-| gm_c (mS) | 12.95 | 0.97 | 10.14 (185) | 16.52 (295) |
-| DC current, LO on (mA) | 0.5590 | 0.0575 | 0.4156 (185) | 0.7882 (99) |
-| DC over iref | 8.168 | 0.840 | 6.073 (185) | 11.518 (99) |
+| Figure | Mean | Sigma | Least (sample) | Greatest (sample) | Mean, 0.5458 mA | Sigma, 0.5458 mA | Least, 0.5458 mA | Greatest, 0.5458 mA |
+|---|---|---|---|---|---|---|---|---|
+| gm_c (mS) | 12.95 | 0.97 | 10.14 (185) | 16.52 (295) | 12.95 | 0.98 | 10.13 | 16.53 |
+| DC current, LO on (mA) | 0.5590 | 0.0575 | 0.4156 (185) | 0.7882 (99) | 0.5593 | 0.0577 | 0.4156 | 0.7896 |
+| DC over iref | 8.168 | 0.840 | 6.073 (185) | 11.518 (99) | 8.198 | 0.846 | 6.091 | 11.574 |
 
 All 400 samples meet gm_c >= 10 mS, and the own row idc_samples holds the DC current of each of CI's 40 samples under the specification's 3 mA. DC over iref spreads by 10.3 % (sigma over mean), and the least gm_c (10.14 mS) comes with the least DC current, so the replica's mismatch, not the core's, sets the tail. The replica stays at one unit, because the sizing's margin already holds this spread: the yield margin takes sigma as 8.23 % of the mean (the 40 samples of CI), and the 400 samples give 7.52 %, so their mean, 12.95 mS, stands 3.0 sigma over 10 mS (a yield near 99.9 % for a normal spread). A replica of two units would halve the ratio's variance at 1/8 more bias current. The least sample's 1.4 % over the limit is thin, so a design that loses margin elsewhere should build the replica from more units first.
 
