@@ -2,7 +2,7 @@
 # start.py
 # Transient start near the bias loop's settled point
 # ------------------------------------------------------------------------------
-"""iref and a base current at t = 0 for the benches that run through the bias loop (conv, loop, p1db).
+"""iref and a base current at t = 0 for the benches that run through the bias loop (conv, loop, p1db, iip3).
 
 The loop settles where the replica's LO-on DC current equals iref, at the model's settled V_b. A
 bench starts its transient from an operating point with the LO off in which iref is the replica's
