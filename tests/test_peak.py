@@ -121,6 +121,23 @@ def test_the_grid_spans_the_headroom_edge(typ_grid) -> None:
     assert c.i_dc_a[-1] <= peak.DC_CAP_A * 1.01
 
 
+def test_every_point_of_the_loop_worst_grid_at_85_c_is_solved() -> None:
+    # make crossings of 2026-12-24 03:30: the point 23 mV past the edge found no periodic solution in 40
+    # periods, the load's settled slow mode carried with a stale decay (design review P27)
+    from pickmixbias.model import device, mixer
+
+    cell = load(ROOT / "designs" / "mixer.toml")
+    corners = peak.Corners("bcs", "wcs", "bcs", 85.0)
+    fit = peak.fit_of(cell, corners, ROOT / "data" / "fits")
+    model = peak.model_load(cell, fit, corners)
+    g = peak.grid(fit, model)
+    assert g.v_b_v[9] == pytest.approx(0.559458, abs=2e-6)
+    for v in g.v_b_v:
+        solution = mixer.collector_level(fit, peak.A_L_V, np.array([v]), model).solution
+        assert solution.periods <= device.PERIODS_MAX // 3, f"V_b = {v * 1e3:.2f} mV"
+    assert peak.headroom_edge_v(peak.curve(fit, model, g.v_b_v)) == pytest.approx(g.edge_v, abs=2e-3)
+
+
 @pytest.mark.parametrize("points", [7, 13])
 def test_a_grid_of_other_than_8_to_12_points_fails(points: int) -> None:
     cell = load(ROOT / "designs" / "mixer.toml")

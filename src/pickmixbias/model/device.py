@@ -781,14 +781,16 @@ def lo_periodic(p: GpParams, v_b_v, a_l_v, f_lo_hz: float, steps: int = STEPS_PE
         if load is not None:
             # The load node's slow mode: each period multiplies its error by a, about e^(-Tp / R C) in
             # the forward region and near zero in saturation. a comes from the last two periods
-            # where they differ by more than noise, else from the period before. The whole state is
-            # carried along the mode, so that no node starts the next period out of step.
+            # where they differ by more than noise. The whole state is carried along the mode, so
+            # that no node starts the next period out of step. Where the mode has settled into the
+            # noise, nothing is carried: a stale a would multiply the faster nodes' error by
+            # -a / (1 - a) each period, which decays slowly or not at all (design review P27).
             begun, ended = start[3], v_c
             if last is not None:
                 moved = begun - last[0]
                 known = np.abs(moved) > SLOW_MODE_NOISE_V
                 estimate = 1.0 + ((ended - begun) - (last[1] - last[0])) / np.where(known, moved, 1.0)
-                decay = np.where(known, np.clip(estimate, 0.0, SLOW_MODE_DECAY_MAX), decay)
+                decay = np.where(known, np.clip(estimate, 0.0, SLOW_MODE_DECAY_MAX), 0.0)
                 factor = decay / (1.0 - decay)
                 step = np.abs(ended - begun) * factor
                 factor = np.where(step > STEP_LIMIT_V, STEP_LIMIT_V / np.maximum(step, 1e-300) * factor, factor)
