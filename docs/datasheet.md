@@ -1,4 +1,4 @@
-<!-- Written by pickmixbias report build/signoff/mixer --datasheet docs/datasheet.md --mc build/mc400, from the signoff run of taskset -c 0,1 bash .ci/run on a fresh clone of commit d5c895d (2026-12-24 02:35 to 03:12). Do not edit. -->
+<!-- Written by pickmixbias report build/signoff/mixer --datasheet docs/datasheet.md --mc build/mc400 --temperatures build/crossings/temp, from the signoff run of taskset -c 0,1 bash .ci/run on a fresh clone of commit d5c895d (2026-12-24 02:35 to 03:12). Do not edit. -->
 # mixer: npn13G2 downconversion mixer, datasheet
 
 ## 1. Description
@@ -64,14 +64,14 @@ Every row of the specification and of the project's own is given with its worst 
 | idc_samples | <= 3 mA | 0.72487 mA | typ sample 34 | +2.275 mA | 40 | pass |
 
 ## 5. Figures over temperature
-The next table gives gm_c, the DC current and IP1dB at each corner at -40, 27 and 85 C (loop_worst is the loop's worst crossing, hbt bcs, res wcs, cap bcs).
+The next table gives gm_c, the DC current and IP1dB at each corner at -40, 27 and 85 C (loop_worst is the loop's worst crossing, hbt bcs, res wcs, cap bcs). The cases that the run above leaves out come from the runs at -40 and 85 C of make crossings on commit d7058a0 (2026-12-24 03:51 to 04:04).
 
 | Corner | gm_c (mS), -40 / 27 / 85 C | DC current, LO on (mA), -40 / 27 / 85 C | IP1dB (mV), -40 / 27 / 85 C |
 |---|---|---|---|
-| typ | - / 12.85 / - | - / 0.5521 / - | - / 41.29 / - |
-| bcs | - / 13.74 / - | - / 0.5518 / - | 33.76 / 38.37 / - |
-| wcs | - / 12.08 / 10.79 | 0.553 / 0.5525 / - | - / 44.08 / - |
-| loop_worst | 16.16 / - / - | 0.5523 / - / - | 33.84 / - / - |
+| typ | 14.83 / 12.85 / 11.36 | 0.5528 / 0.5521 / 0.5516 | 37.2 / 41.29 / 45.36 |
+| bcs | 16.17 / 13.74 / 11.99 | 0.5526 / 0.5518 / 0.5512 | 33.76 / 38.37 / 42.79 |
+| wcs | 13.73 / 12.08 / 10.79 | 0.553 / 0.5525 / 0.5521 | 40.4 / 44.08 / 47.92 |
+| loop_worst | 16.16 / - / 11.99 | 0.5523 / - / 0.5509 | 33.84 / - / 42.98 |
 
 ## 6. Monte Carlo
 In the run, the yield row reads 1 on gm_c >= 10 mS (typ, mean of 40 samples), against >= 0.9.
