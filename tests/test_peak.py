@@ -138,6 +138,21 @@ def test_every_point_of_the_loop_worst_grid_at_85_c_is_solved() -> None:
     assert peak.headroom_edge_v(peak.curve(fit, model, g.v_b_v)) == pytest.approx(g.edge_v, abs=2e-3)
 
 
+@pytest.mark.parametrize("hbt", ["typ", "bcs", "wcs"])
+def test_the_periodic_solution_converges_at_every_v_b_at_85_c(hbt: str) -> None:
+    # A probe of 2026-12-24 at 1 mV steps over 81 cases found the stale decay of P27 at 85 C only:
+    # typ 580 mV, wcs 602 mV (A_L = 0.3 V), bcs 706 mV and wcs 734 mV (A_L = 134 mV), on the typ load
+    from pickmixbias.model import device, mixer
+
+    cell = load(ROOT / "designs" / "mixer.toml")
+    corners = peak.Corners(hbt, "typ", "typ", 85.0)
+    fit = peak.fit_of(cell, corners, ROOT / "data" / "fits")
+    model = peak.model_load(cell, fit, corners)
+    v_b = np.arange(0.40, 0.80, 0.001)
+    for a_l in (0.3, 0.134):
+        assert mixer.collector_level(fit, a_l, v_b, model).solution.periods <= device.PERIODS_MAX // 3
+
+
 @pytest.mark.parametrize("points", [7, 13])
 def test_a_grid_of_other_than_8_to_12_points_fails(points: int) -> None:
     cell = load(ROOT / "designs" / "mixer.toml")
