@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from pickmixbias.benches import p1db
-from pickmixbias.benches.benchpost import (A_L_TARGET_V, TAU_ROW, BenchError, Window, input_tones, last_windows,
-                                          read_wrdata, settled, spec_max, tone_phasor)
+from pickmixbias.benches.benchpost import (A_L_TARGET_V, TAU_ROW, BenchError, Window, input_tones, read_wrdata,
+                                          spec_max, tone_phasor)
 from pickmixbias.model import tones
 
 F_RF2_HZ      = 27e9
@@ -26,7 +26,6 @@ STEP_SOURCE_V = (0.0081, 0.0112, 0.0152)
 FIRST_END_S = 40e-9
 HOLD_S = 20e-9
 EDGE_S = 0.5e-9
-END_TOLERANCE_S = 0.25e-12
 STEP_NETS = ("v(rfin)", "v(ifout)", "v(xdut.vbias)", "icore")
 
 # Extrapolation: the steps are read only where the fundamental rises as A_R and IM3 as A_R^3
@@ -87,12 +86,9 @@ def step_figures(t_s: np.ndarray, w: dict[str, np.ndarray], end_s: float, tau_s:
     for name in STEP_NETS:
         if name not in w:
             raise BenchError(f"vector {name} missing from a step")
-    if abs(t_s[-1] - end_s) > END_TOLERANCE_S:
-        raise BenchError(f"the step's samples end at {t_s[-1] * 1e9:.4f} ns, not at its end {end_s * 1e9:.4f} ns")
-    wins = last_windows(t_s, 3)
+    wins, residual_v = p1db.step_windows(t_s, w, end_s, tau_s)
     vb = [float(np.mean(w["v(rfin)"][x.index])) for x in wins]
     idc = [float(np.mean(w["icore"][x.index])) for x in wins]
-    residual_v = settled(vb, idc, tau_s)
 
     newest, prior = wins[0], wins[1]
     v_rfin = w["v(rfin)"][newest.index]

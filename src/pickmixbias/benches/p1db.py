@@ -144,14 +144,22 @@ def read_steps(run_dir: Path) -> list[tuple[str, float]]:
     return SCHEDULE.read(run_dir)
 
 
-def step_figures(t_s: np.ndarray, w: dict[str, np.ndarray], end_s: float, tau_s: float) -> dict[str, float]:
-    """A_R, G_c, gm_c, DC current and V_b of one step, over its last window; the step must have settled."""
+def step_windows(t_s: np.ndarray, w: dict[str, np.ndarray], end_s: float, tau_s: float):
+    """A step's last three windows, newest first, and the V_b left to settle; the step's samples must end
+    at end_s, and V_b and the core's DC current must have settled by conv's rules."""
     if abs(t_s[-1] - end_s) > END_TOLERANCE_S:
         raise BenchError(f"the step's samples end at {t_s[-1] * 1e9:.4f} ns, not at its end {end_s * 1e9:.4f} ns")
     wins = last_windows(t_s, 3)
     vb = [float(np.mean(w["v(rfin)"][x.index])) for x in wins]
     idc = [float(np.mean(w["icore"][x.index])) for x in wins]
-    residual_v = settled(vb, idc, tau_s)
+    return wins, settled(vb, idc, tau_s)
+
+
+def step_figures(t_s: np.ndarray, w: dict[str, np.ndarray], end_s: float, tau_s: float) -> dict[str, float]:
+    """A_R, G_c, gm_c, DC current and V_b of one step, over its last window; the step must have settled."""
+    wins, residual_v = step_windows(t_s, w, end_s, tau_s)
+    vb = [float(np.mean(w["v(rfin)"][x.index])) for x in wins]
+    idc = [float(np.mean(w["icore"][x.index])) for x in wins]
 
     sl = wins[0].index
     a_l, a_r = input_tones(w["v(rfin)"][sl])
