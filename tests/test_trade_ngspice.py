@@ -19,9 +19,9 @@ import pytest
 
 from pickmixbias.benches import benchrun, peak, trade
 from pickmixbias.design import load
-from pickmixbias.emit import netlist, views
 
-from conftest import ROOT, ngspice_header, run_ngspice
+from conftest import ROOT, run_ngspice
+from test_peak_bench import cells_and_header
 
 pytestmark = pytest.mark.ngspice
 
@@ -39,13 +39,8 @@ def three_points(side: str) -> np.ndarray:
 
 
 def deck(folder: Path, bench: str, text: str) -> str:
-    cell = load(ROOT / "designs" / "mixer.toml")
-    folder.mkdir(parents=True, exist_ok=True)
-    cells = netlist.subckt(cell)
-    (folder / "cells.spice").write_text(cells)
-    (folder / f"{bench}_probes.spice").write_text(benchrun.netlist_probes(cells))
-    header = "\n".join([ngspice_header("typ"), ".param vdd=1.08", views.bench_include(cell, "designs/mixer.toml")])
-    return benchrun.compose(text, header, folder / "cells.spice")
+    cells, header = cells_and_header(folder, bench)
+    return benchrun.compose(text, header, cells)
 
 
 def values(v_b_v: np.ndarray) -> str:
