@@ -4,11 +4,12 @@
 # ------------------------------------------------------------------------------
 PYTHON ?= python3
 DESIGN ?= designs/mixer.toml
+DESIGN_DIFF ?= designs/mixer_diff.toml
 export PDK_ROOT ?= /opt/pdk
 # The package is run from this tree's src/, so that a copy of the project (signoff's faults) runs its own code.
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: install design size emit views test pytest signoff bench-model bench-size fits lone lone-core-set crossings peak-figure mc400 datasheet
+.PHONY: install design size size-diff emit views test pytest signoff bench-model bench-size fits lone lone-core-set crossings peak-figure mc400 datasheet
 
 # A system Python that refuses pip (an externally managed environment) stops here with the way out.
 install:
@@ -33,15 +34,21 @@ mc400: emit
 size:
 	$(PYTHON) -m pickmixbias.cli size
 
-# Write the views of the design into build/ and print the cell's figures.
+# Size the differential pair as its half circuit and write designs/mixer_diff.toml (committed).
+size-diff:
+	$(PYTHON) -m pickmixbias.cli size --inputs designs/mixer_diff.size.toml --table build/size/table_diff.md
+
+# Write the views of both blocks' designs into build/ and print the cells' figures.
 emit:
 	rm -rf build/cells build/gds build/lef
 	$(PYTHON) -m pickmixbias.cli emit $(DESIGN) --out build
+	$(PYTHON) -m pickmixbias.cli emit $(DESIGN_DIFF) --out build
 
 # Refresh the committed small views (cells/, lef/) from build/; signoff's [[rebuilt]] holds them equal.
 views: emit
 	cp build/cells/mixer.spice build/cells/mixer.bench.spice build/cells/mixer.sym cells/
-	cp build/lef/mixer.lef lef/
+	cp build/cells/mixer_diff.spice build/cells/mixer_diff.bench.spice build/cells/mixer_diff.sym cells/
+	cp build/lef/mixer.lef build/lef/mixer_diff.lef lef/
 
 design: install emit
 

@@ -276,3 +276,94 @@ class MixerCell:
             "r_if_rated_a": self.r_if.i_rated_a,
             "c_lo_farad": self.c_lo.c_farad(corner),
         }
+
+
+@dataclass(frozen=True)
+class MixerDiffCell:
+    """The differential pair: two halves of the mixer's core sharing one bias loop (architecture, section 13.1).
+
+        vdd ─┬──────────── R_IF_p ── ifp = collectors of half p      R_IF_n ── ifn = collectors of half n
+             │ iref           C_LO_p to vss                            C_LO_n to vss
+             ├─ R_Z ─ C_INT
+             │ Q_rep_p (base rfp) ‖ Q_rep_n (base rfn): collectors on the integrating node (iref)
+             └─ M1 to M4 ── vbias ──┬── R_B_p ── rfp = bases of half p and Q_rep_p
+                                    └── R_B_n ── rfn = bases of half n and Q_rep_n
+
+    The loop's replica is `loop.replica` on each base, so at balance each replica unit carries half
+    of iref, each half carries its units times that, and `loop.i_dc_a` is both halves' LO-on DC
+    current. R_IF, C_LO and R_B are one a half, each of the sizes given. The halves are given apart,
+    so that a design with unequal halves (the planted fault of one half's emitter multiplier halved)
+    is still a cell.
+    """
+
+    half_p: Hbt
+    half_n: Hbt
+    loop: BiasLoop  # replica: the unit on each base; r_b: each base's; i_dc_a: both halves
+    r_if: Rppd  # each half's IF load
+    c_lo: CapCmim  # each half's LO bypass
+    operating: Operating  # one half's, at A_L on its base
+    name: str = "mixer_diff"
+    notes: dict[str, str] = field(default_factory=dict, compare=False)
+
+    SIDES = ("p", "n")
+    REPLICA_SIDES = 2  # a replica on each base
+
+    def __post_init__(self) -> None:
+        for side in self.SIDES:
+            half = self.half(side)
+            if half.nx != self.loop.replica.nx:
+                raise CellError(f"half {side} and the replica must share one unit device: "
+                                f"half nx = {half.nx}, replica nx = {self.loop.replica.nx}")
+        drawn = self.loop.iref_a * self.mirror_ratio
+        if abs(drawn / self.loop.i_dc_a - 1) > self.loop.RATIO_TOLERANCE:
+            raise CellError(
+                f"iref x mirror ratio = {drawn * 1e3:.4f} mA, not the loop's DC current {self.loop.i_dc_a * 1e3:.4f} mA"
+            )
+        for side in self.SIDES:
+            self.half_cell(side)  # each half is the mixer's core: its ratings and the card's range hold
+
+    def half(self, side: str) -> Hbt:
+        if side not in self.SIDES:
+            raise CellError(f"a half is 'p' or 'n', got {side!r}")
+        return self.half_p if side == "p" else self.half_n
+
+    @property
+    def mirror_ratio(self) -> float:
+        """Nx of both halves over Nx of both replica units."""
+        return (self.half_p.nx_total + self.half_n.nx_total) / (self.REPLICA_SIDES * self.loop.replica.nx_total)
+
+    def half_cell(self, side: str = "p") -> MixerCell:
+        """One half as the mixer: its core, the replica on its base fed half of iref, its R_IF, C_LO and R_B.
+
+        The model, the sizing and the benches' start take the pair as this half circuit, driven with
+        half of the differential RF amplitude.
+        """
+        core = self.half(side)
+        iref_a = self.loop.iref_a / self.REPLICA_SIDES
+        loop = BiasLoop(
+            replica=self.loop.replica, r_z=self.loop.r_z, c_int=self.loop.c_int, c_int_count=self.loop.c_int_count,
+            m_in=self.loop.m_in, m_diode=self.loop.m_diode, m_up=self.loop.m_up, m_down=self.loop.m_down,
+            r_b=self.loop.r_b, i_dc_a=iref_a * core.nx_total / self.loop.replica.nx_total, iref_a=iref_a,
+            iref_law=self.loop.iref_law,
+        )
+        return MixerCell(core=core, loop=loop, r_if=self.r_if, c_lo=self.c_lo, operating=self.operating,
+                         name=f"{self.name}_{side}")
+
+    def figures(self, corner: str = "typ") -> dict[str, float]:
+        """Derived figures that travel with the cell, in SI units."""
+        return {
+            "half_p_nx": float(self.half_p.nx_total),
+            "half_n_nx": float(self.half_n.nx_total),
+            "replica_nx": float(self.REPLICA_SIDES * self.loop.replica.nx_total),
+            "mirror_ratio": self.mirror_ratio,
+            "iref_a": self.loop.iref_a,
+            "i_dc_a": self.loop.i_dc_a,
+            "half_ic_rated_a": self.half_p.ic_rated_a,
+            "vbe_peak_v": self.operating.v_b_v + self.operating.a_l_v,
+            "r_b_ohm": self.loop.r_b.r_ohm(corner),
+            "r_z_ohm": self.loop.r_z.r_ohm(corner),
+            "c_int_farad": self.loop.c_int_farad(corner),
+            "r_if_ohm": self.r_if.r_ohm(corner),
+            "r_if_rated_a": self.r_if.i_rated_a,
+            "c_lo_farad": self.c_lo.c_farad(corner),
+        }

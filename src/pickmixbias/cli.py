@@ -201,17 +201,27 @@ def _size(args: argparse.Namespace) -> int:
     inputs = dataclasses.replace(inputs, **{k: v for k, v in given.items() if v is not None})
     inputs.check(f"pickmixbias size ({args.inputs} and the command line)")
     fits = size.load_fits(args.fits, inputs.core_nx, inputs.units_min)
-    sizing = size.size(inputs, fits)
-    text = size.design_text(sizing, args.inputs)
+    out = args.out or Path("designs") / f"{inputs.header.get('name', inputs.block)}.toml"
+    mismatch_lines: list[str] = []
+    if inputs.block == "mixer_diff":
+        from pickmixbias.sizing import pair
+
+        sizing = pair.size_pair(inputs, fits)
+        estimate = pair.mismatch(inputs, sizing, fits)
+        text = pair.design_text(sizing, inputs, args.inputs, estimate)
+        mismatch_lines = estimate.lines()
+    else:
+        sizing = size.size(inputs, fits)
+        text = size.design_text(sizing, args.inputs)
     table = size.table(sizing)
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
     args.table.parent.mkdir(parents=True, exist_ok=True)
     args.table.write_text(table)
     print(table)
-    print(f"wrote {args.out}")
+    print(f"wrote {out}")
     print(f"wrote {args.table}")
-    for line in size.summary(sizing):
+    for line in size.summary(sizing) + mismatch_lines:
         print(line)
     return 0
 
@@ -336,7 +346,8 @@ def main(argv: list[str] | None = None) -> int:
     p_size.add_argument("--al", type=float, help="LO amplitude at the base, V peak (default: the inputs')")
     p_size.add_argument("--gmc", type=float, help="the specification's gm_c, S, before the margins (default: the inputs')")
     p_size.add_argument("--supply", type=float, help="supply, V (default: the inputs')")
-    p_size.add_argument("--out", type=Path, default=Path("designs/mixer.toml"), help="design file to write")
+    p_size.add_argument("--out", type=Path, default=None,
+                        help="design file to write (default designs/NAME.toml, NAME the inputs' name)")
     p_size.add_argument("--table", type=Path, default=Path("build/size/table.md"), help="sizing table to write")
     p_size.set_defaults(func=_size)
 

@@ -8,8 +8,12 @@ from __future__ import annotations
 # side and direction of each port; the pin order is the subcircuit's
 PLACES = {
     "rfin":  ("left", "in"),
+    "rfp":   ("left", "in"),
+    "rfn":   ("left", "in"),
     "iref":  ("left", "in"),
     "ifout": ("right", "out"),
+    "ifp":   ("right", "out"),
+    "ifn":   ("right", "out"),
     "vdd":   ("top", "inout"),
     "vss":   ("bottom", "inout"),
 }

@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from pickmixbias.cell import MixerCell
+from pickmixbias.cell import MixerCell, MixerDiffCell
 from pickmixbias.emit import lef, netlist
 
 BENCH_HEADER = (
@@ -18,14 +18,19 @@ BENCH_HEADER = (
 )
 
 
-def bench_include(cell: MixerCell, source: str) -> str:
+def bench_include(cell: MixerCell | MixerDiffCell, source: str) -> str:
     """`.param NAME_iref_a`, the design's bias reference."""
     return BENCH_HEADER.format(source=source) + f".param {cell.name}_iref_a = {cell.loop.iref_a:.6g}\n"
 
 
-def write_all(cell: MixerCell, out: Path, source: str = "designs/mixer.toml") -> list[Path]:
+def write_all(cell: MixerCell | MixerDiffCell, out: Path, source: str = "designs/mixer.toml") -> list[Path]:
     """Write out/cells/NAME.spice, NAME.bench.spice and NAME.sym, out/gds/NAME.gds and out/lef/NAME.lef."""
-    from pickmixbias.emit import layout, symbol
+    from pickmixbias.emit import symbol
+
+    if isinstance(cell, MixerDiffCell):
+        from pickmixbias.emit import layout_diff as layout
+    else:
+        from pickmixbias.emit import layout
 
     paths = {
         "spice": out / "cells" / f"{cell.name}.spice",

@@ -45,7 +45,10 @@ SECTIONS = {
     "model_excess_db": tuple(f"{c}_{t}" for c in CORNERS for t in ("m40c", "27c", "85c")),
     **KEPT,
 }
-TOP_KEYS = ("name", "about", "iref_law", "yield_source", "excess_source", "wiring_source")
+TOP_KEYS = ("name", "about", "iref_law", "yield_source", "excess_source", "wiring_source", "block", "mismatch_source")
+BLOCKS = ("mixer", "mixer_diff")  # the one-ended block, and the pair sized as its half circuit (pickmixbias.sizing.pair)
+# The pair's inputs give the kit's unit mismatch, from which the sizing states the halves' (design review R21)
+OPTIONAL = {"mismatch": ("unit_sigma_rel",)}
 
 
 class SizeError(ValueError):
@@ -84,6 +87,9 @@ class Inputs:
     units_min: int
     kept: dict[str, dict[str, float | int]]
     header: dict[str, str] = field(default_factory=dict)
+    block: str = "mixer"
+    unit_sigma_rel: float = 0.0   # mixer_diff: sigma of one unit's DC current over mismatch, a fraction
+    mismatch_source: str = ""
 
     def target_bench_s(self, corner: str, temp_c: float) -> float:
         """gm_c the extracted conv must read at this fit."""
@@ -120,7 +126,19 @@ class Inputs:
 
 
 def read_inputs(path: Path = INPUTS_FILE) -> Inputs:
-    data, t = tomlfile.read(path, "sizing inputs file", SECTIONS, TOP_KEYS, SizeError)
+    data, t = tomlfile.read(path, "sizing inputs file", SECTIONS, TOP_KEYS, SizeError, OPTIONAL)
+    block = data.get("block", "mixer")
+    if block not in BLOCKS:
+        raise SizeError(f"{path}: block must be one of {list(BLOCKS)}, got {block!r}")
+    if block == "mixer_diff":
+        if "mismatch" not in t:
+            raise SizeError(f"{path}: the pair's inputs need [mismatch] unit_sigma_rel, the kit's unit mismatch")
+        if not isinstance(data.get("mismatch_source"), str) or not data["mismatch_source"].strip():
+            raise SizeError(f"{path}: mismatch_source must name where the unit mismatch comes from")
+        if not 0 < t["mismatch"]["unit_sigma_rel"] < 1:
+            raise SizeError(f"{path}: [mismatch] unit_sigma_rel must lie in (0, 1), got {t['mismatch']['unit_sigma_rel']}")
+    elif "mismatch" in t:
+        raise SizeError(f"{path}: [mismatch] is the pair's (block = \"mixer_diff\"), not the mixer's")
     for name, keys in KEPT.items():
         for key in keys:
             if key in INTEGER_KEYS and not isinstance(t[name][key], int):
@@ -139,6 +157,9 @@ def read_inputs(path: Path = INPUTS_FILE) -> Inputs:
         core_nx=int(t["core"]["nx"]), units_min=int(t["core"]["units_min"]),
         kept={name: dict(t[name]) for name in KEPT},
         header={k: str(data[k]) for k in ("name", "about", "iref_law") if k in data},
+        block=block,
+        unit_sigma_rel=float(t["mismatch"]["unit_sigma_rel"]) if "mismatch" in t else 0.0,
+        mismatch_source=str(data.get("mismatch_source", "")),
     )
     return inputs.check(str(path))
 
