@@ -21,12 +21,13 @@ from pathlib import Path
 
 import numpy as np
 
+from pickmixbias.benches.blocks import MIXER
 from pickmixbias.model import tones
 from pickmixbias.model.mixer import IfLoad
 
-LIMITS_FILE = Path("signoff/mixer.limits.toml")
-CONFIG_FILE = Path("signoff/mixer.toml")
-DESIGN_FILE = Path("designs/mixer.toml")
+LIMITS_FILE = MIXER.limits
+CONFIG_FILE = MIXER.config
+DESIGN_FILE = MIXER.design
 
 # conv: the vectors that benches/conv.sp writes (ASCII rawfile), and the device probes that
 # pickmixbias.benches.benchrun saves (conv_probes.spice), named as the netlist names the unit devices:
@@ -386,13 +387,15 @@ def lo_amplitude(t_s: np.ndarray, v: np.ndarray, end_s: float, periods: int = 21
     return float(math.hypot(coef[1], coef[2]))
 
 
-def loop_figures(t_s: np.ndarray, w: dict[str, np.ndarray]) -> dict[str, float]:
+def loop_figures(t_s: np.ndarray, w: dict[str, np.ndarray], base: str = "v(rfin)",
+                 where: str = "rfin") -> dict[str, float]:
     """Overshoot, settling time and envelope time constant of V_b after the step of iref.
 
-    V_b is the mean of v(rfin) over each LO period (design review R20): the loop at 1 pF rings
-    at about 1.5 ns, which a mean over a longer window would cut.
+    V_b is the mean of the base's vector (v(rfin)) over each LO period (design review R20): the
+    loop at 1 pF rings at about 1.5 ns, which a mean over a longer window would cut. `where`
+    names the base in messages.
     """
-    for name in LOOP_NETS:
+    for name in (base, *LOOP_NETS[1:]):
         if name not in w:
             raise BenchError(f"vector {name} missing from the run")
     steps = np.diff(t_s)
@@ -400,7 +403,7 @@ def loop_figures(t_s: np.ndarray, w: dict[str, np.ndarray]) -> dict[str, float]:
         raise BenchError("time does not increase from sample to sample")
     if np.max(steps) > LOOP_MAX_STEP_S * (1 + 1e-3):
         raise BenchError(f"a time step of {np.max(steps) * 1e12:.3f} ps, over the deck's {LOOP_MAX_STEP_S * 1e12:g} ps")
-    t, vb = period_means(t_s, w["v(rfin)"], LO_PERIOD_S)
+    t, vb = period_means(t_s, w[base], LO_PERIOD_S)
     i_ref = w["i(@iref[current])"]
     i0, i1 = float(i_ref[0]), float(i_ref[-1])
     if not i1 > i0 > 0:
@@ -439,9 +442,9 @@ def loop_figures(t_s: np.ndarray, w: dict[str, np.ndarray]) -> dict[str, float]:
     tau_s = float(np.max(t_after[ring] / np.log(1 / np.abs(err[ring]))))
 
     # LO amplitude over the last whole LO periods before the step; held to A_L_TARGET_V like conv's
-    a_l = lo_amplitude(t_s, w["v(rfin)"], t_step)
+    a_l = lo_amplitude(t_s, w[base], t_step)
     if abs(a_l / A_L_TARGET_V - 1) > A_L_TOLERANCE:
-        raise BenchError(f"A_L at rfin is {a_l * 1e3:.2f} mV, not 300 mV within 1 %")
+        raise BenchError(f"A_L at {where} is {a_l * 1e3:.2f} mV, not 300 mV within 1 %")
     return {
         "step_mv": step * 1e3,
         "overshoot_pct": max(0.0, float(np.max(err))) * 100,

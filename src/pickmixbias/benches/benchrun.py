@@ -9,6 +9,12 @@ root, with SIGNOFF_DIR (the run folder), SIGNOFF_HEADER (models, corner, seed, p
 SIGNOFF_NETLIST (the cell under test: schematic or extracted) set:
 
     python3 -m pickmixbias.benches.benchrun conv
+    python3 -m pickmixbias.benches.benchrun conv mixer_diff
+
+The block is the mixer unless named. The differential pair's decks are benches/mixer_diff/NAME.sp,
+and its unit devices are found by their nets in the same way: each half's (collector ifp, base rfp;
+collector ifn, base rfn) and each replica unit (collector iref, base rfp or rfn). Which device
+belongs to which group goes into NAME_units.txt beside the probes, for the post script.
 
 The extracted netlist names the unit devices as Magic numbers them, and signoff keeps a
 schematic name only for a device alone on its nets, which the parallel core units are not.
@@ -35,7 +41,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pickmixbias.benches import benchpost, iip3, p1db, peak, start, trade
+from pickmixbias.benches import benchpost, blocks, iip3, p1db, pairpost, peak, start, trade
 
 DECKS = Path("benches")
 BENCHES = {"conv": benchpost.run_conv, "loop": benchpost.run_loop, "peak": peak.run_peak, "p1db": p1db.run_p1db,
@@ -44,6 +50,9 @@ BENCHES = {"conv": benchpost.run_conv, "loop": benchpost.run_loop, "peak": peak.
 PREPARE = {"peak": peak.prepare, "p1db": p1db.prepare, "trade": trade.prepare, "iip3": iip3.prepare}
 # Benches through the bias loop, started near its settled point (NAME_start.spice)
 STARTED = ("conv", "loop", "p1db", "iip3")
+# The differential pair's benches, all started near the settled point
+PAIR_BENCHES = {"conv": pairpost.run_conv, "loop": pairpost.run_loop}
+PAIR_PREPARE = {"loop": pairpost.prepare_loop}
 NGSPICE_TIMEOUT_S = 1800  # a run is voided past this; never a pass
 
 
@@ -188,6 +197,18 @@ def netlist_probes(netlist: str) -> str:
     return probes_include(core_devices(netlist), replica_devices(netlist))
 
 
+def pair_units(netlist: str, cell: str = blocks.MIXER_DIFF.cell) -> dict[str, list[str]]:
+    """The pair's unit devices by group (each half, each replica unit), found by their nets."""
+    return {group: core_devices(netlist, cell, collector, base) for group, (collector, base) in pairpost.GROUP_NETS.items()}
+
+
+def pair_probes_include(units: dict[str, list[str]], instance: str = "xdut") -> str:
+    """Collector and base current of every unit device of the pair, replica units too."""
+    probes = [f"@q.{instance}.{d}.qnpn13g2[{t}]" for devices in units.values() for d in devices for t in ("ic", "ib")]
+    return ("* Written by pickmixbias.benches.benchrun: each half's and each replica unit's devices, found by their nets.\n"
+            f".save {' '.join(probes)}\n")
+
+
 def compose(deck: str, header: str, netlist_path: Path) -> str:
     """Title line of the deck, then the header and the cell, then the rest of the deck."""
     title, _, body = deck.partition("\n")
@@ -240,8 +261,11 @@ def run_ngspice(deck_text: str, folder: Path, name: str) -> str:
     return text
 
 
-def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path) -> dict[str, float]:
-    """Compose, run and measure one bench in run_dir."""
+def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path,
+              block: blocks.Block = blocks.MIXER) -> dict[str, float]:
+    """Compose, run and measure one bench of a block in run_dir."""
+    if block != blocks.MIXER:
+        return run_pair_bench(bench, run_dir, header_path, netlist_path, block)
     for what, p in (("header", header_path), ("netlist", netlist_path), ("deck", DECKS / f"{bench}.sp")):
         if not p.is_file():
             raise RunError(f"{what} file missing: {p}")
@@ -256,22 +280,46 @@ def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path) 
     return BENCHES[bench](run_dir)
 
 
+def run_pair_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path,
+                   block: blocks.Block = blocks.MIXER_DIFF) -> dict[str, float]:
+    """Compose, run and measure one bench of the differential pair in run_dir."""
+    if bench not in PAIR_BENCHES:
+        raise RunError(f"{block.cell} has no bench {bench!r}; it has {sorted(PAIR_BENCHES)}")
+    deck_path = block.decks / f"{bench}.sp"
+    for what, p in (("header", header_path), ("netlist", netlist_path), ("deck", deck_path)):
+        if not p.is_file():
+            raise RunError(f"{what} file missing: {p}")
+    netlist = netlist_path.read_text()
+    units = pair_units(netlist, block.cell)
+    (run_dir / f"{bench}_probes.spice").write_text(pair_probes_include(units))
+    pairpost.write_units(run_dir / pairpost.UNITS_FILE.format(bench=bench), units)
+    start.prepare_pair(run_dir, bench, block.design)
+    if bench in PAIR_PREPARE:
+        PAIR_PREPARE[bench](run_dir, netlist, block)
+    deck = compose(deck_path.read_text(), header_path.read_text(), netlist_path.resolve())
+    run_ngspice(deck, run_dir, bench)
+    return PAIR_BENCHES[bench](run_dir, block)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m pickmixbias.benches.benchrun {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+    if len(argv) not in (1, 2) or argv[0] not in BENCHES or (len(argv) == 2 and argv[1] not in blocks.BLOCKS):
+        print(f"usage: python3 -m pickmixbias.benches.benchrun {{{'|'.join(BENCHES)}}} "
+              f"[{'|'.join(blocks.BLOCKS)}]", file=sys.stderr)
         return 2
+    block = blocks.block(argv[1]) if len(argv) == 2 else blocks.MIXER
     env = {k: os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
     missing = [k for k, v in env.items() if not v]
     if missing:
         print(f"error: {missing} not set", file=sys.stderr)
         return 2
     try:
-        figures = run_bench(argv[0], Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]))
+        figures = run_bench(argv[0], Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]),
+                            block)
     except (RunError, benchpost.BenchError, FileNotFoundError) as exc:
         print(f"error: {argv[0]}: {exc}", file=sys.stderr)
         return 1

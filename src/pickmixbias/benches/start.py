@@ -155,3 +155,66 @@ def prepare(run_dir: Path, bench: str) -> Start:
     s = start(load(DESIGN_FILE), corners, vdd_v)
     where = f"hbt {corners.hbt}, res {corners.res}, cap {corners.cap}, {corners.temp_c:g} C, {vdd_v:g} V"
     return write(run_dir, bench, s, where)
+
+
+# ------------------------------------------------------------------------------
+# The differential pair
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class PairStart:
+    """Where a run of the pair starts: each half's start from its half circuit, and the pair's iref."""
+
+    halves: dict[str, Start]
+    iref_a: float       # the pair's iref at t = 0: the design's over half p's ratio
+
+    @property
+    def ib_a(self) -> float:
+        return sum(s.ib_a for s in self.halves.values())
+
+
+def pair_start(cell, corners: Corners, vdd_v: float = SUPPLY_V, offset_v: float = 0.0,
+               folder: Path = fitfile.FITS_FOLDER) -> PairStart:
+    """The start of a run of a MixerDiffCell: each half as the mixer, fed half of iref.
+
+    Both replica units carry iref / 2 at balance, so both bases settle at the V_b of half p's model
+    and the pair's iref starts at the design's over that half's ratio. Each base draws its own
+    half's LO-on base current, which differs where the halves do.
+    """
+    halves: dict[str, Start] = {}
+    for side in cell.SIDES:
+        same = next((halves[s] for s in halves if cell.half(s) == cell.half(side)), None)
+        halves[side] = same or start(cell.half_cell(side), corners, vdd_v, offset_v, folder)
+    return PairStart(halves, cell.loop.iref_a / halves["p"].ratio)
+
+
+def pair_include(s: PairStart, where: str) -> str:
+    """NAME_start.spice of the pair: its iref and each base's drawn current as parameters of the deck."""
+    p = s.halves["p"]
+    lines = [f"* Written by pickmixbias.benches.start for {where}: iref at t = 0, the replica pair's LO-off current",
+             f"* at V_b = {p.v_b_v * 1e3:.3f} mV (model {p.model_v_b_v * 1e3:.3f} mV, {p.fit}, the half circuit), "
+             f"1 / {p.ratio:.5g} of the design's iref.",
+             "* Each base draws its own half's LO-on base current of core and replica at t = 0.",
+             f".param iref_start_a = {s.iref_a:.6e}"]
+    lines += [f".param ib{side}_start_a = {half.ib_a:.6e}" for side, half in s.halves.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_pair(run_dir: Path, bench: str, s: PairStart, where: str) -> PairStart:
+    """The pair's start file, and its table as `read` takes it: ib_a is both bases' drawn current."""
+    p = s.halves["p"]
+    (run_dir / START_FILE.format(bench=bench)).write_text(pair_include(s, where))
+    (run_dir / START_TABLE.format(bench=bench)).write_text(
+        f"v_b_v {p.v_b_v:.9g}\nmodel_v_b_v {p.model_v_b_v:.9g}\niref_a {s.iref_a:.9g}\nratio {p.ratio:.9g}\n"
+        f"ib_a {s.ib_a:.9g}\n")
+    return s
+
+
+def prepare_pair(run_dir: Path, bench: str, design: Path) -> PairStart:
+    """The start of a run of the pair that signoff gives, at its corners and supply."""
+    from pickmixbias.design import load
+
+    corners, vdd_v = run_corners(), run_supply()
+    s = pair_start(load(design), corners, vdd_v)
+    where = f"hbt {corners.hbt}, res {corners.res}, cap {corners.cap}, {corners.temp_c:g} C, {vdd_v:g} V"
+    return write_pair(run_dir, bench, s, where)
