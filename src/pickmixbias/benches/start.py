@@ -184,8 +184,23 @@ def pair_start(cell, corners: Corners, vdd_v: float = SUPPLY_V, offset_v: float 
     halves: dict[str, Start] = {}
     for side in cell.SIDES:
         same = next((halves[s] for s in halves if cell.half(s) == cell.half(side)), None)
-        halves[side] = same or start(cell.half_cell(side), corners, vdd_v, offset_v, folder)
+        if same is None:
+            half = cell.half_cell(side)
+            s = start(half, corners, vdd_v, offset_v, folder)
+            same = dataclasses.replace(s, ib_a=own_base_current(s, half, corners, folder))
+        halves[side] = same
     return PairStart(halves, cell.loop.iref_a / halves["p"].ratio)
+
+
+def own_base_current(s: Start, cell, corners: Corners, folder: Path = fitfile.FITS_FOLDER) -> float:
+    """The start's base current for the cell's own unit count.
+
+    `start` takes a fit of another unit count where the cell's has none, and then gives the base
+    current of the fit's units; the current of one unit is the same at the start's V_b.
+    """
+    _, units, _ = unit_fit(cell, corners, folder)
+    per_nx = s.ib_a / (units * cell.core.nx + cell.loop.replica.nx_total)
+    return per_nx * (cell.core.nx_total + cell.loop.replica.nx_total)
 
 
 def pair_include(s: PairStart, where: str) -> str:
