@@ -66,7 +66,7 @@ def synth(gmc_s: float = 13e-3, a_lp: float = 0.3, a_ln: float = 0.3, a_rd: floa
     v_ifp = 0.9 + offset_v / 2 + lo_common_v * lo + lo_diff_v / 2 * lo_d + v_ifd / 2 * if_d
     v_ifn = 0.9 - offset_v / 2 + lo_common_v * lo - lo_diff_v / 2 * lo_d - v_ifd / 2 * if_d
     w = {"v(rfp)": v_rfp, "v(rfn)": v_rfn, "v(ifp)": v_ifp, "v(ifn)": v_ifn,
-         "v(iref)": np.full(t.size, v_iref), "v(vdd)": np.full(t.size, 1.08), "i(vdd)": np.full(t.size, -1.1e-3)}
+         "v(iref)": np.full(t.size, v_iref), "v(vdd)": np.full(t.size, 1.08)}
     for group, devices in UNITS.items():
         ic = icp if group == "p" else icn if group == "n" else np.full(t.size, 68e-6)
         ib = IB_REPLICA_A if group.startswith("replica") else IB_CORE_A
@@ -475,6 +475,17 @@ def test_main_refuses_an_unknown_block(argv: list[str]) -> None:
     assert benchrun.main(argv) == 2
 
 
+def test_a_void_run_exits_non_zero(monkeypatch: pytest.MonkeyPatch, tmp_path: Path,
+                                   capsys: pytest.CaptureFixture[str]) -> None:
+    def void(*a: object) -> dict[str, float]:
+        raise BenchError("A_L at rfn is 296.90 mV, not 300 mV within 1 %")
+    monkeypatch.setattr(benchrun, "run_bench", void)
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(k, str(tmp_path))
+    assert benchrun.main(["conv", "mixer_diff"]) == 1
+    assert "A_L at rfn" in capsys.readouterr().err
+
+
 def test_a_bench_the_pair_lacks_fails(monkeypatch: pytest.MonkeyPatch, tmp_path: Path,
                                       capsys: pytest.CaptureFixture[str]) -> None:
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -599,7 +610,8 @@ def test_pair_gmc_against_the_half_circuit(runs: Path) -> None:
     t, w = read_raw(runs / "half" / "conv.raw")
     setup = benchpost.ConvSetup(gmc_min_ms=10.0, if_node=IfLoad.of_cell(half, CORNER, wiring_f=0.0),
                                 iref_a=half.loop.iref_a, mirror_ratio=half.mirror_ratio, tau_s=20e-9)
-    alone = benchpost.conv_figures(t, w, {"v_rfin": np.array([0.0]), "v_vbias": np.array([0.0])}, setup)
+    _, op = benchpost.read_wrdata(runs / "half" / "conv_op.txt", benchpost.CONV_OP_COLUMNS)
+    alone = benchpost.conv_figures(t, w, op, setup)
     print(f"\ngm_c {pair['gmc_ms']:.4f} mS pair, {alone['gmc_ms']:.4f} mS half circuit; DC {pair['icc_p_ma']:.4f} and "
           f"{alone['icc_ma']:.4f} mA a half; A_Rd {pair['ard_mv']:.4f} mV, A_R {alone['ar_mv']:.4f} mV")
     assert pair["gmc_ms"] == pytest.approx(alone["gmc_ms"], rel=0.02)

@@ -28,7 +28,7 @@ vrfp srcp lo sin(0 {ar_src_v} 26e9)
 vrfn lo srcn sin(0 {ar_src_v} 26e9)
 cifp ifp 0 {c_if_f}
 cifn ifn 0 {c_if_f}
-.save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.vbias) v(iref) v(vdd) i(vdd)
+.save v(rfp) v(rfn) v(ifp) v(ifn) v(iref) v(vdd)
 .include conv_probes.spice
 .include conv_start.spice
 .control

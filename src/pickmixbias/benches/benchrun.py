@@ -264,8 +264,10 @@ def run_ngspice(deck_text: str, folder: Path, name: str) -> str:
 def run_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: Path,
               block: blocks.Block = blocks.MIXER) -> dict[str, float]:
     """Compose, run and measure one bench of a block in run_dir."""
-    if block != blocks.MIXER:
+    if block == blocks.MIXER_DIFF:
         return run_pair_bench(bench, run_dir, header_path, netlist_path, block)
+    if block != blocks.MIXER:
+        raise RunError(f"no benches for block {block.cell}")
     for what, p in (("header", header_path), ("netlist", netlist_path), ("deck", DECKS / f"{bench}.sp")):
         if not p.is_file():
             raise RunError(f"{what} file missing: {p}")
