@@ -60,8 +60,10 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q
 
+# Both blocks, one after the other; each prints its own verdict, and either failing fails the target.
+BLOCKS ?= mixer mixer_diff
 signoff: emit
-	signoff run signoff/mixer.toml
+	@status=0; for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; exit $$status
 
 # docs/datasheet.md from the last signoff run, make mc400 and make crossings (its runs at -40 and 85 C),
 # RUN, MC_RUN and TEMPS_RUN naming them.
