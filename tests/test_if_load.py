@@ -20,6 +20,7 @@ from pickmixbias import kit
 from pickmixbias.emit import wiring
 from pickmixbias.design import load
 from pickmixbias.emit import layout as drawing
+from pickmixbias.emit import routing
 from pickmixbias.model.params import ModelParams
 from pickmixbias.model.mixer import IfLoad
 
@@ -119,13 +120,13 @@ def strip_layout(net_metal: str = "Metal2", boxes: tuple[tuple[str, db.Box], ...
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("strip")
-    number = drawing.METAL_LAYER[net_metal]
+    number = routing.METAL_LAYER[net_metal]
     strip = db.Box(0, 0, 10000, 2000)
-    top.shapes(ly.layer(number, drawing.DRAWING_DT)).insert(strip)
-    top.shapes(ly.layer(number, drawing.PIN_DT)).insert(db.Box(0, 0, 1000, 2000))
-    top.shapes(ly.layer(number, drawing.LABEL_DT)).insert(db.Text("ifout", db.Trans(db.Point(500, 1000))))
+    top.shapes(ly.layer(number, routing.DRAWING_DT)).insert(strip)
+    top.shapes(ly.layer(number, routing.PIN_DT)).insert(db.Box(0, 0, 1000, 2000))
+    top.shapes(ly.layer(number, routing.LABEL_DT)).insert(db.Text("ifout", db.Trans(db.Point(500, 1000))))
     for metal, box in boxes:
-        top.shapes(ly.layer(drawing.METAL_LAYER[metal], drawing.DRAWING_DT)).insert(box)
+        top.shapes(ly.layer(routing.METAL_LAYER[metal], routing.DRAWING_DT)).insert(box)
     return ly
 
 
@@ -345,7 +346,7 @@ def test_a_missing_tech_file_fails(tmp_path: Path) -> None:
 
 def test_a_layout_without_the_net_fails() -> None:
     ly = strip_layout()
-    ly.top_cell().shapes(ly.find_layer(drawing.METAL_LAYER["Metal2"], drawing.LABEL_DT)).clear()
+    ly.top_cell().shapes(ly.find_layer(routing.METAL_LAYER["Metal2"], routing.LABEL_DT)).clear()
     with pytest.raises(wiring.WiringError, match="0 pins labelled ifout"):
         wiring.net_capacitance(ly, "ifout", wiring.read_capacitance("typical"))
 

@@ -12,7 +12,7 @@ import pytest
 
 from pickmixbias.cell import Hbt, MixerCell
 from pickmixbias.design import load
-from pickmixbias.emit import layout, netlist
+from pickmixbias.emit import layout, netlist, routing
 
 from conftest import ROOT
 
@@ -65,8 +65,8 @@ def test_every_port_is_labelled_once_on_its_pin_metal(drawn: db.Layout) -> None:
     assert set(layout.PORTS) == set(netlist.PORTS)
     for port, metal in layout.PORTS.items():
         everywhere = [
-            name for name, number in layout.METAL_LAYER.items()
-            for t in _texts(drawn, top, number, layout.LABEL_DT) if t.string == port
+            name for name, number in routing.METAL_LAYER.items()
+            for t in _texts(drawn, top, number, routing.LABEL_DT) if t.string == port
         ]
         assert everywhere == [metal], f"{port}: labels on {everywhere}"
 
@@ -74,9 +74,9 @@ def test_every_port_is_labelled_once_on_its_pin_metal(drawn: db.Layout) -> None:
 def test_every_port_label_sits_on_one_pin_inside_its_metal(drawn: db.Layout) -> None:
     top = drawn.cell("mixer")
     for port, metal in layout.PORTS.items():
-        number = layout.METAL_LAYER[metal]
-        (label,) = [t for t in _texts(drawn, top, number, layout.LABEL_DT) if t.string == port]
-        pins = [s.bbox() for s in top.shapes(drawn.find_layer(number, layout.PIN_DT)).each()]
+        number = routing.METAL_LAYER[metal]
+        (label,) = [t for t in _texts(drawn, top, number, routing.LABEL_DT) if t.string == port]
+        pins = [s.bbox() for s in top.shapes(drawn.find_layer(number, routing.PIN_DT)).each()]
         holding = [b for b in pins if b.contains(label.position())]
         assert len(holding) == 1, f"{port}: {len(holding)} pin shapes hold its label"
         metal_shapes = top.shapes(drawn.find_layer(number, 0)).each_overlapping(holding[0])
@@ -87,7 +87,7 @@ def test_every_pin_touches_the_block_edge(drawn: db.Layout) -> None:
     top = drawn.cell("mixer")
     box = top.bbox()
     for metal in set(layout.PORTS.values()):
-        for s in top.shapes(drawn.find_layer(layout.METAL_LAYER[metal], layout.PIN_DT)).each():
+        for s in top.shapes(drawn.find_layer(routing.METAL_LAYER[metal], routing.PIN_DT)).each():
             b = s.bbox()
             assert b.left == box.left or b.right == box.right or b.bottom == box.bottom or b.top == box.top
 
@@ -95,10 +95,10 @@ def test_every_pin_touches_the_block_edge(drawn: db.Layout) -> None:
 @pytest.mark.parametrize("net", ["vbias", "nd"])
 def test_internal_net_is_labelled_without_a_pin(drawn: db.Layout, net: str) -> None:
     top = drawn.cell("mixer")
-    number = layout.METAL_LAYER[layout.INTERNAL_LABELS[net]]
-    labels = [t for t in _texts(drawn, top, number, layout.LABEL_DT) if t.string == net]
+    number = routing.METAL_LAYER[layout.INTERNAL_LABELS[net]]
+    labels = [t for t in _texts(drawn, top, number, routing.LABEL_DT) if t.string == net]
     assert len(labels) == 1
-    pins = top.shapes(drawn.find_layer(number, layout.PIN_DT)).each()
+    pins = top.shapes(drawn.find_layer(number, routing.PIN_DT)).each()
     assert not any(s.bbox().contains(labels[0].position()) for s in pins)
 
 
@@ -181,8 +181,8 @@ def test_emitter_straps_are_identical_with_more_replica_units(cell: MixerCell) -
 
 def test_every_emitter_via_lands_on_the_vss_plane(drawn: db.Layout) -> None:
     top = drawn.cell("mixer")
-    vss = layout.METAL_LAYER[layout.PORTS["vss"]]
-    (pin,) = [s.bbox() for s in top.shapes(drawn.find_layer(vss, layout.PIN_DT)).each()]
+    vss = routing.METAL_LAYER[layout.PORTS["vss"]]
+    (pin,) = [s.bbox() for s in top.shapes(drawn.find_layer(vss, routing.PIN_DT)).each()]
     plane = db.Region(top.shapes(drawn.find_layer(vss, 0))).merged().interacting(db.Region(pin))
     vias = db.Region(top.shapes(drawn.find_layer(*VIA2)))
     for strap, _, _ in _straps(drawn):

@@ -41,6 +41,7 @@ import klayout.db as db
 
 from pickmixbias.cell import MixerCell
 from pickmixbias.emit import layout as drawing
+from pickmixbias.emit import routing
 from pickmixbias.kit import KitError, kit_root
 
 # ------------------------------------------------------------------------------
@@ -65,11 +66,11 @@ VIA_KEYS: dict[str, str] = {
 }
 
 NPN = "npn13G2"
-VIA1 = (drawing.VIAS["Metal1"].layer, 0)
-VIA2 = (drawing.VIAS["Metal2"].layer, 0)
-METAL1_PIN = (drawing.METAL_LAYER["Metal1"], drawing.PIN_DT)
-METAL2 = (drawing.METAL_LAYER["Metal2"], drawing.DRAWING_DT)
-METAL3 = (drawing.METAL_LAYER["Metal3"], drawing.DRAWING_DT)
+VIA1 = (routing.VIAS["Metal1"].layer, 0)
+VIA2 = (routing.VIAS["Metal2"].layer, 0)
+METAL1_PIN = (routing.METAL_LAYER["Metal1"], routing.PIN_DT)
+METAL2 = (routing.METAL_LAYER["Metal2"], routing.DRAWING_DT)
+METAL3 = (routing.METAL_LAYER["Metal3"], routing.DRAWING_DT)
 
 
 class WiringError(RuntimeError):
@@ -215,15 +216,15 @@ def _shapes(ly: db.Layout, cell: db.Cell, layer: tuple[int, int], recursive: boo
         return []
     if not recursive:
         return [s.bbox() for s in cell.shapes(index).each() if not s.is_text()]
-    return drawing._boxes(cell, layer)
+    return routing.boxes(cell, layer)
 
 
 def _pins(ly: db.Layout, cell: db.Cell, metal: str) -> dict[str, db.Box]:
     """Pin rectangles of a metal, keyed by the label that sits on each."""
-    number = drawing.METAL_LAYER[metal]
-    index = ly.find_layer(number, drawing.LABEL_DT)
+    number = routing.METAL_LAYER[metal]
+    index = ly.find_layer(number, routing.LABEL_DT)
     labels = [] if index is None else [s.text for s in cell.shapes(index).each(db.Shapes.STexts)]
-    boxes = _shapes(ly, cell, (number, drawing.PIN_DT))
+    boxes = _shapes(ly, cell, (number, routing.PIN_DT))
     return {t.string: b for t in labels for b in boxes if b.contains(t.position())}
 
 
@@ -593,12 +594,12 @@ def _layer_region(ly: db.Layout, layers: list[tuple[int, int]]) -> db.Region:
 
 def _conductors(ly: db.Layout) -> tuple[dict[str, db.Region], list[tuple[str, str, db.Region]]]:
     """Every shape of each conductor in the stack, PCells included, and the vias between them."""
-    layers = {m: [(drawing.METAL_LAYER[m], drawing.DRAWING_DT), (drawing.METAL_LAYER[m], drawing.PIN_DT)]
+    layers = {m: [(routing.METAL_LAYER[m], routing.DRAWING_DT), (routing.METAL_LAYER[m], routing.PIN_DT)]
               for m in CAP_KEYS}
     layers["MIM"] = [MIM]
     shapes = {name: _layer_region(ly, layers[name]) for name in STACK}
     metals = list(CAP_KEYS)
-    vias = [(lower, upper, _layer_region(ly, [(drawing.VIAS[lower].layer, 0)])) for lower, upper in zip(metals, metals[1:])]
+    vias = [(lower, upper, _layer_region(ly, [(routing.VIAS[lower].layer, 0)])) for lower, upper in zip(metals, metals[1:])]
     vias.append(("MIM", "TopMetal1", _layer_region(ly, [VMIM])))
     return shapes, vias
 
