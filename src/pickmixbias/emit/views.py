@@ -47,5 +47,5 @@ def write_all(cell: MixerCell | MixerDiffCell, out: Path, source: str = "designs
     paths["bench"].write_text(bench_include(cell, source))
     drawn = layout.draw(cell)
     drawn.write(str(paths["gds"]))
-    paths["lef"].write_text(lef.from_layout(drawn, cell.name, source))
+    paths["lef"].write_text(lef.from_layout(drawn, cell.name, source, netlist.ports(text, cell.name)))
     return list(paths.values())

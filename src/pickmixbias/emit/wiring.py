@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # wiring.py
-# Estimated wiring resistance and ifout capacitance of the block
+# Estimated wiring resistance and IF node capacitance of the blocks
 # ------------------------------------------------------------------------------
 """Resistance of the drawn wiring to every npn13G2 unit device, which Magic's extraction leaves out.
 
@@ -25,6 +25,22 @@ Per bus (Metal2, one segment between neighbouring taps, Rs x length / bus height
 The Metal4 plate that lies on the vss plane is left out, so the plane's share is pessimistic.
 R_B's column joins the base bus within the rfin pin's width, so it is placed on the rfin node.
 
+The differential pair (mixer_diff) is estimated alike, with its own wiring:
+
+    emitter    Via2 array and spread of the strap as above, plus the Via3 array of the Metal3 band
+               under the unit, in parallel, and the Metal4 plane in one column of the unit's pitch
+               from the band's centre down to the vss pin
+    base       Via1 array on the base bar, the Metal2 stub from the bar's centre to its rf
+               track's centre, and the stub's Via2 array on that track
+    collector  the same to the if track; a replica unit's is its Via1 array alone
+    rfp, rfn   Metal3 tracks from every unit of the half to the pin at the block's edge
+    ifp, ifn   Metal3 tracks from every unit of the half to the island under C_LO, all of it at
+               the track's height (the wider landing under the column is not counted)
+    iref       the replicas' Metal2 bus to their riser
+
+Each unit's nets are found by following the drawn metal and vias from the pins. R_B joins its rf
+track at its column, 15 to 20 um from the pin, and is placed on the rf node.
+
 The capacitance of a drawn net (ifout, for the IF load) is taken from the same file's area,
 perimeter, sidewall and overlap capacitances. netlist_capacitance reads the capacitance that an
 extracted netlist holds at the same net, which the estimate is held against.
@@ -39,7 +55,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from pickmixbias.cell import MixerCell
+from pickmixbias.cell import MixerCell, MixerDiffCell
 from pickmixbias.emit import layout as drawing
 from pickmixbias.emit import routing
 from pickmixbias.kit import KitError, kit_root
@@ -59,18 +75,22 @@ SECTIONS: dict[str, str] = {
 METAL_KEYS: dict[str, str] = {
     "Metal2": "(allm2)/metal2",
     "Metal3": "(allm3)/metal3",
+    "Metal4": "(allm4)/metal4",
 }
 VIA_KEYS: dict[str, str] = {
     "Via1": "via1",
     "Via2": "via2",
+    "Via3": "via3",
 }
 
 NPN = "npn13G2"
 VIA1 = (routing.VIAS["Metal1"].layer, 0)
 VIA2 = (routing.VIAS["Metal2"].layer, 0)
+VIA3 = (routing.VIAS["Metal3"].layer, 0)
 METAL1_PIN = (routing.METAL_LAYER["Metal1"], routing.PIN_DT)
 METAL2 = (routing.METAL_LAYER["Metal2"], routing.DRAWING_DT)
 METAL3 = (routing.METAL_LAYER["Metal3"], routing.DRAWING_DT)
+METAL4 = (routing.METAL_LAYER["Metal4"], routing.DRAWING_DT)
 
 
 class WiringError(RuntimeError):
@@ -194,12 +214,13 @@ class Unit:
 
 @dataclass(frozen=True)
 class Bus:
-    """A Metal2 bus: its box, the taps of its units and the end where the net leaves it."""
+    """A bus: its box, the taps of its units and the end where the net leaves it."""
 
     net: str
     box: db.Box
     taps: tuple[tuple[str, int], ...]  # unit name, x of its via array
     end_x: int
+    metal: str = "Metal2"
 
 
 def _top(ly: db.Layout) -> db.Cell:
@@ -374,6 +395,7 @@ class Wiring:
     units: dict[str, UnitOhm]
     nets: dict[str, str]  # unit name -> its collector net
     segments: tuple[Segment, ...]
+    bases: dict[str, str]  # unit name -> its base net
 
 
 def unit_ohm(unit: Unit, sheet: Sheet, vss_pin_top: int) -> UnitOhm:
@@ -407,12 +429,14 @@ def bus_segments(bus: Bus, sheet: Sheet) -> list[Segment]:
         if x1 <= x0:
             raise WiringError(f"{a} and {b} sit at one place on the {bus.net} bus")
         width = bus.box.height()
-        out.append(Segment(bus.net, a, b, x1 - x0, width, sheet.metal_ohm_sq["Metal2"] * (x1 - x0) / width))
+        out.append(Segment(bus.net, a, b, x1 - x0, width, sheet.metal_ohm_sq[bus.metal] * (x1 - x0) / width))
     return out
 
 
 def estimate(ly: db.Layout, sheet: Sheet) -> Wiring:
-    """Every unit's strap resistances and every bus segment of the drawn layout."""
+    """Every unit's strap resistances and every bus segment of the drawn layout, the mixer's or the pair's."""
+    if "rfp" in _port_names(ly):
+        return estimate_pair(ly, sheet)
     found = units(ly)
     vss_top = _pins(ly, _top(ly), "Metal3")["vss"].top
     segments = [s for bus in buses(ly, found).values() for s in bus_segments(bus, sheet)]
@@ -421,12 +445,244 @@ def estimate(ly: db.Layout, sheet: Sheet) -> Wiring:
         units={u.name: unit_ohm(u, sheet, vss_top) for u in found},
         nets={u.name: u.collector_net for u in found},
         segments=tuple(segments),
+        bases={u.name: "rfin" for u in found},
     )
 
 
-def for_cell(cell: MixerCell, section: str = "typical", path: Path | None = None) -> Wiring:
+def _drawn(cell: MixerCell | MixerDiffCell) -> db.Layout:
+    if isinstance(cell, MixerDiffCell):
+        from pickmixbias.emit import layout_diff
+
+        return layout_diff.draw(cell)
+    return drawing.draw(cell)
+
+
+def for_cell(cell: MixerCell | MixerDiffCell, section: str = "typical", path: Path | None = None) -> Wiring:
     """Draw the cell and estimate its wiring in one section of the extraction file."""
-    return estimate(drawing.draw(cell), read_sheet(section, path))
+    return estimate(_drawn(cell), read_sheet(section, path))
+
+
+# ------------------------------------------------------------------------------
+# The differential pair
+# ------------------------------------------------------------------------------
+
+PAIR_COLLECTORS = ("ifp", "ifn", "iref")
+PAIR_BASES = ("rfp", "rfn")
+# (collector net, base net) -> the netlist's instance prefix
+PAIR_PREFIXES: dict[tuple[str, str], str] = {
+    ("ifp", "rfp"): "xqp",
+    ("ifn", "rfn"): "xqn",
+    ("iref", "rfp"): "xqrp",
+    ("iref", "rfn"): "xqrn",
+}
+
+
+def _port_names(ly: db.Layout) -> set[str]:
+    top = _top(ly)
+    return {name for metal in routing.METAL_LAYER for name in _pins(ly, top, metal)}
+
+
+@dataclass(frozen=True)
+class Lead:
+    """A stub from a unit's bar to its track: the Metal2 stub, its Via2 on the track, and the track."""
+
+    stub: db.Box
+    cuts: int
+    track: db.Box | None  # None for a replica's collector, which sits on the replica bus
+
+
+@dataclass(frozen=True)
+class PairUnit:
+    """One npn13G2 of the pair and the wiring drawn onto it."""
+
+    name: str
+    collector_net: str
+    base_net: str
+    bbox: db.Box
+    base_bar: db.Box
+    collector_bar: db.Box
+    strap: db.Box
+    emitter_cuts: int  # Via2 on the strap
+    base_cuts: int  # Via1 on the base bar
+    collector_cuts: int  # Via1 on the collector bar
+    base: Lead
+    collector: Lead
+    band: db.Box  # Metal3 over the straps
+    band_cuts: int  # Via3 on the band under the unit's pitch
+    plane: db.Box  # Metal4 from the band down to the vss pin
+    vss_top: int  # the vss pin's top edge
+
+
+def _on_net(bar: db.Box, regions: dict[str, dict[str, db.Region]], nets: tuple[str, ...], what: str) -> str:
+    """The one net whose drawn Metal1 covers the bar."""
+    holding = [net for net in nets if (db.Region(bar) - regions[net]["Metal1"]).is_empty()]
+    if len(holding) != 1:
+        raise WiringError(f"the {what} is on {', '.join(holding) or 'no port'}, not on one of {', '.join(nets)}")
+    return holding[0]
+
+
+def _under(cuts: list[db.Box], area: db.Box, left: int, right: int) -> int:
+    """Cuts inside area whose centre lies between left and right."""
+    return sum(1 for cut in _cuts(cuts, area) if left <= cut.center().x < right)
+
+
+def pair_units(ly: db.Layout) -> list[PairUnit]:
+    """Every npn13G2 unit of the pair, named as the netlist names it, each group left to right."""
+    top = _top(ly)
+    via1, via2, via3 = _shapes(ly, top, VIA1), _shapes(ly, top, VIA2), _shapes(ly, top, VIA3)
+    metal2, metal3 = _shapes(ly, top, METAL2), _shapes(ly, top, METAL3)
+    vss = _pins(ly, top, "Metal4").get("vss")
+    if vss is None:
+        raise WiringError(f"no vss pin on Metal4 in {top.name}")
+    metal4 = _shapes(ly, top, METAL4)
+    shapes, vias = _conductors(ly)
+    regions = {net: net_regions(ly, net, shapes, vias) for net in PAIR_COLLECTORS + PAIR_BASES}
+
+    # Terminals of each instance
+    drafts = []
+    for inst in _npns(ly, top):
+        bars = sorted(_shapes(ly, inst.cell, METAL1_PIN, recursive=True), key=lambda b: b.center().y)
+        emitters = _shapes(ly, inst.cell, METAL2, recursive=True)
+        if len(bars) != 2 or len(emitters) != 1:
+            raise WiringError(f"{NPN} at {inst.trans}: not one base bar, one collector bar and one emitter bar")
+        base, collector = (b.transformed(inst.trans) for b in bars)
+        emitter = emitters[0].transformed(inst.trans)
+        where = f"{NPN} at {inst.trans}"
+
+        strap = _holder(metal2, [emitter], f"emitter strap on the {where}")
+        emitter_cuts = _cuts(via2, strap)
+        base_cuts, collector_cuts = _cuts(via1, base), _cuts(via1, collector)
+        for cuts, what in ((emitter_cuts, "Via2 on the emitter strap"), (base_cuts, "Via1 on the base bar"),
+                           (collector_cuts, "Via1 on the collector bar")):
+            if not cuts:
+                raise WiringError(f"no {what} of the {where}")
+        band = _holder(metal3, emitter_cuts, f"Metal3 over the emitter strap of the {where}")
+        box = inst.bbox()
+        column = db.Box(box.left, vss.top, box.right, band.center().y)
+        plane = _holder(metal4, [column], f"Metal4 plane from the band over the {where} to the vss pin")
+        leads = {}
+        for kind, cuts in (("base", base_cuts), ("collector", collector_cuts)):
+            stub = _holder(metal2, cuts, f"Metal2 over the {kind} Via1 of the {where}")
+            on_track = _cuts(via2, stub)
+            track = _holder(metal3, on_track, f"Metal3 track under the {kind} stub of the {where}") if on_track else None
+            leads[kind] = Lead(stub, len(on_track), track)
+        collector_net = _on_net(collector, regions, PAIR_COLLECTORS, f"collector of the {where}")
+        if (collector_net == "iref") != (leads["collector"].track is None):
+            raise WiringError(f"the collector of the {where} is on {collector_net} "
+                              f"{'with' if leads['collector'].track else 'without'} Via2 onto a track")
+        if leads["base"].track is None:
+            raise WiringError(f"no Via2 from the base stub of the {where} onto a track")
+        drafts.append(dict(
+            collector_net=collector_net, base_net=_on_net(base, regions, PAIR_BASES, f"base of the {where}"),
+            bbox=box, base_bar=base, collector_bar=collector, strap=strap, emitter_cuts=len(emitter_cuts),
+            base_cuts=len(base_cuts), collector_cuts=len(collector_cuts), base=leads["base"],
+            collector=leads["collector"], band=band, band_cuts=_under(via3, band, box.left, box.right),
+            plane=plane, vss_top=vss.top,
+        ))
+
+    # Names as the netlist gives them
+    out = []
+    for (collector_net, base_net), prefix in PAIR_PREFIXES.items():
+        members = [d for d in drafts if (d["collector_net"], d["base_net"]) == (collector_net, base_net)]
+        out += [PairUnit(name=f"{prefix}{k}", **d) for k, d in enumerate(members)]
+    if len(out) != len(drafts):
+        odd = sorted({(d["collector_net"], d["base_net"]) for d in drafts} - set(PAIR_PREFIXES))
+        raise WiringError(f"units wired collector and base to {odd}, which the pair has not")
+    return out
+
+
+def pair_buses(ly: db.Layout, found: list[PairUnit]) -> dict[str, Bus]:
+    """The rfp, rfn, ifp and ifn tracks (Metal3) and the replicas' iref bus (Metal2), with taps and ends."""
+    top = _top(ly)
+    metal2, metal3, metal4 = _shapes(ly, top, METAL2), _shapes(ly, top, METAL3), _shapes(ly, top, METAL4)
+    via3 = _shapes(ly, top, VIA3)
+    pins = _pins(ly, top, "Metal3")
+    out: dict[str, Bus] = {}
+
+    # rf tracks, each ending at its pin
+    for net in PAIR_BASES:
+        members = [u for u in found if u.base_net == net]
+        tracks = {u.base.track for u in members}
+        if len(tracks) != 1:
+            raise WiringError(f"the {net} units sit on {len(tracks)} tracks, not one")
+        (track,) = tracks
+        if net not in pins or not pins[net].overlaps(track):
+            raise WiringError(f"the {net} pin is not on the {net} track")
+        taps = tuple((u.name, u.base.stub.center().x) for u in members)
+        out[net] = Bus(net, track, taps, pins[net].center().x, "Metal3")
+
+    # if tracks, each ending at the island under its C_LO
+    for net in ("ifp", "ifn"):
+        members = [u for u in found if u.collector_net == net]
+        tracks = {u.collector.track for u in members}
+        if len(tracks) != 1:
+            raise WiringError(f"the {net} units sit on {len(tracks)} tracks, not one")
+        (track,) = tracks
+        taps = tuple((u.name, u.collector.stub.center().x) for u in members)
+        # The island is the stack up to C_LO: the same box on Metal3 and Metal4, with Via3 between.
+        region = net_regions(ly, net)["Metal3"]
+        islands = [b for b in metal3 if b in metal4 and _cuts(via3, b) and (db.Region(b) - region).is_empty()]
+        if len(islands) != 1:
+            raise WiringError(f"{len(islands)} islands on the {net} track, not one")
+        (island,) = islands
+        xs = [x for _, x in taps]
+        end = island.right if island.right <= min(xs) else island.left
+        if min(xs) < end < max(xs):
+            raise WiringError(f"the {net} island lies among its units")
+        out[net] = Bus(net, track, taps, end, "Metal3")
+
+    # Replicas' bus up to its riser
+    members = [u for u in found if u.collector_net == "iref"]
+    boxes = {u.collector.stub for u in members}
+    if len(boxes) != 1:
+        raise WiringError(f"the replica units sit on {len(boxes)} collector buses, not one")
+    (bus,) = boxes
+    risers = [b for b in metal2 if b != bus and b.overlaps(bus) and b.top > bus.top]
+    if len(risers) != 1:
+        raise WiringError(f"{len(risers)} iref risers on the replicas' bus, not one")
+    taps = tuple((u.name, u.collector_bar.center().x) for u in members)
+    out["iref"] = Bus("iref", bus, taps, risers[0].center().x)
+    return out
+
+
+def _lead_ohm(bar: db.Box, bar_cuts: int, lead: Lead, sheet: Sheet) -> float:
+    """Via1 on the bar, then the stub from the bar's centre to its track's centre and the stub's Via2."""
+    ohm = sheet.via_ohm["Via1"] / bar_cuts
+    if lead.track is None:
+        return ohm
+    length = abs(lead.track.center().y - bar.center().y)
+    return ohm + sheet.metal_ohm_sq["Metal2"] * length / lead.stub.width() + sheet.via_ohm["Via2"] / lead.cuts
+
+
+def pair_unit_ohm(unit: PairUnit, sheet: Sheet) -> UnitOhm:
+    strap = unit.strap
+    vias = sheet.via_ohm["Via2"] / unit.emitter_cuts
+    spread = sheet.metal_ohm_sq["Metal2"] * strap.width() / (12 * strap.height())
+    drop = unit.band.center().y - unit.vss_top
+    if drop <= 0 or not unit.band_cuts:
+        raise WiringError(f"no Via3 from the band over {unit.name} down to the Metal4 plane and the vss pin")
+    plane = sheet.via_ohm["Via3"] / unit.band_cuts + sheet.metal_ohm_sq["Metal4"] * drop / unit.bbox.width()
+    return UnitOhm(
+        emitter=vias + spread + plane,
+        base=_lead_ohm(unit.base_bar, unit.base_cuts, unit.base, sheet),
+        collector=_lead_ohm(unit.collector_bar, unit.collector_cuts, unit.collector, sheet),
+        strap_vias=vias,
+        strap_spread=spread,
+        plane=plane,
+    )
+
+
+def estimate_pair(ly: db.Layout, sheet: Sheet) -> Wiring:
+    """Every unit's strap resistances and every bus segment of the drawn pair."""
+    found = pair_units(ly)
+    segments = [s for bus in pair_buses(ly, found).values() for s in bus_segments(bus, sheet)]
+    return Wiring(
+        section=sheet.section,
+        units={u.name: pair_unit_ohm(u, sheet) for u in found},
+        nets={u.name: u.collector_net for u in found},
+        segments=tuple(segments),
+        bases={u.name: u.base_net for u in found},
+    )
 
 
 # ------------------------------------------------------------------------------
@@ -459,8 +715,9 @@ def insert(text: str, wiring: Wiring, cell: str = "mixer") -> str:
         name, c, b, e, s, rest = m.groups()
         if name not in wiring.units:
             raise WiringError(f"{name} is in the netlist but not in the layout")
-        if (c, b, e) != (wiring.nets[name], "rfin", "vss"):
-            raise WiringError(f"{name} is wired {c} {b} {e} in the netlist, {wiring.nets[name]} rfin vss in the layout")
+        drawn = (wiring.nets[name], wiring.bases[name], "vss")
+        if (c, b, e) != drawn:
+            raise WiringError(f"{name} is wired {c} {b} {e} in the netlist, {' '.join(drawn)} in the layout")
         seen.append(name)
         ohm = wiring.units[name]
         lines[i] = f"{name} {c}__{name} {b}__{name} {e}__{name} {s} {rest}"
@@ -686,9 +943,17 @@ def net_capacitance(ly: db.Layout, net: str, table: CapTable) -> NetCapacitance:
     return NetCapacitance(net, table.section, area * AF, overlap * AF, perimeter * AF, sidewall * AF)
 
 
-def if_node_capacitance(cell: MixerCell, section: str = "typical", path: Path | None = None) -> NetCapacitance:
-    """Draw the cell and estimate the wiring capacitance at ifout in one section of the extraction file."""
-    return net_capacitance(drawing.draw(cell), "ifout", read_capacitance(section, path))
+def if_node_capacitance(cell: MixerCell | MixerDiffCell, section: str = "typical", path: Path | None = None,
+                        net: str | None = None) -> NetCapacitance:
+    """Draw the cell and estimate the wiring capacitance at an IF node in one section of the extraction file.
+
+    The mixer's node is ifout; the pair's must be named, ifp or ifn.
+    """
+    nodes = ("ifp", "ifn") if isinstance(cell, MixerDiffCell) else ("ifout",)
+    net = nodes[0] if net is None and len(nodes) == 1 else net
+    if net not in nodes:
+        raise WiringError(f"{cell.name}'s IF node is one of {', '.join(nodes)}, not {net}")
+    return net_capacitance(_drawn(cell), net, read_capacitance(section, path))
 
 
 # ------------------------------------------------------------------------------
