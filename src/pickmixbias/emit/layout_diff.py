@@ -71,6 +71,7 @@ INTERNAL_LABELS: dict[str, str] = {
 SIDES = ("p", "n")
 STRIP_NM = PIN_DEPTH_NM  # vss strips of Metal3 along the bottom edge and above the row
 BAND_MARGIN_NM = 480  # the vss band reaches one Via3 pitch past the straps above and below
+SHIELD_NM = TRACK_NM  # vss strip between the two halves' tracks, one Via3 row onto the plane
 VIA3_HALF_SPACE_NM = VIAS["Metal3"].space_nm // 2  # so that neighbouring units' Via3 arrays keep Vn.b1
 NEAR = "p"  # the half whose rf and if tracks lie next to the units; the other's lie beyond them
 
@@ -128,9 +129,11 @@ class Heights:
 
     strip: tuple[int, int]  # vss, the vss pin
     rf: dict[str, tuple[int, int]]  # track of each half's bases
+    rf_shield: tuple[int, int]  # vss between the rf tracks
     unit: int  # y of every unit's origin
     band: tuple[int, int]  # vss over the emitter straps
     if_: dict[str, tuple[int, int]]  # track of each half's collectors
+    if_shield: tuple[int, int]  # vss between the if tracks
     top_strip: tuple[int, int]  # vss, where the loop's plates land
 
     @property
@@ -139,17 +142,23 @@ class Heights:
 
 
 def heights(p: Parts) -> Heights:
+    def above(below: tuple[int, int], height: int) -> tuple[int, int]:
+        return below[1] + SPACE_NM, below[1] + SPACE_NM + height
+
     e = p.npn.emitter
     far = "n" if NEAR == "p" else "p"
     strip = (0, STRIP_NM)
-    rf_far = (strip[1] + SPACE_NM, strip[1] + SPACE_NM + BUS_HEIGHT_NM)
-    rf_near = (rf_far[1] + SPACE_NM, rf_far[1] + SPACE_NM + BUS_HEIGHT_NM)
-    unit = rf_near[1] + SPACE_NM + BAND_MARGIN_NM - e.bottom
-    band = (unit + e.bottom - BAND_MARGIN_NM, unit + e.top + BAND_MARGIN_NM)
-    if_near = (band[1] + SPACE_NM, band[1] + SPACE_NM + BUS_HEIGHT_NM)
-    if_far = (if_near[1] + SPACE_NM, if_near[1] + SPACE_NM + BUS_HEIGHT_NM)
-    top_strip = (if_far[1] + SPACE_NM, if_far[1] + SPACE_NM + STRIP_NM)
-    return Heights(strip, {NEAR: rf_near, far: rf_far}, unit, band, {NEAR: if_near, far: if_far}, top_strip)
+    rf_far = above(strip, BUS_HEIGHT_NM)
+    rf_shield = above(rf_far, SHIELD_NM)
+    rf_near = above(rf_shield, BUS_HEIGHT_NM)
+    band = above(rf_near, e.height() + 2 * BAND_MARGIN_NM)
+    unit = band[0] + BAND_MARGIN_NM - e.bottom
+    if_near = above(band, BUS_HEIGHT_NM)
+    if_shield = above(if_near, SHIELD_NM)
+    if_far = above(if_shield, BUS_HEIGHT_NM)
+    top_strip = above(if_far, STRIP_NM)
+    return Heights(strip, {NEAR: rf_near, far: rf_far}, rf_shield, unit, band, {NEAR: if_near, far: if_far},
+                   if_shield, top_strip)
 
 
 # ------------------------------------------------------------------------------
@@ -295,10 +304,11 @@ def draw(cell: MixerDiffCell) -> db.Layout:
         c.metal("Metal3", box(x0, y.if_[side][0], x1, y.if_[side][1]))
 
     # vss: strips, band and the Metal4 plane
+    # The if shield stops SPACE_NM short of the landings.
     plane = c.metal("Metal4", box(-reach, 0, reach, y.top))
     c.metal("Metal3", box(-reach, y.band[0], reach, y.band[1]))
-    for low, high in (y.strip, y.top_strip):
-        c.vias("Metal3", c.metal("Metal3", box(-reach, low, reach, high)))
+    for (low, high), inset in ((y.strip, 0), (y.rf_shield, 0), (y.if_shield, SPACE_NM), (y.top_strip, 0)):
+        c.vias("Metal3", c.metal("Metal3", box(-reach + inset, low, reach - inset, high)))
     c.vias("Metal4", plane & int_plate)
 
     # R_B of each half: its rf column up from its track, its vbias column up to the vbias track
