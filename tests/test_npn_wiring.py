@@ -16,7 +16,7 @@ import pytest
 from pickmixbias.benches import benchpost, benchrun
 from pickmixbias.emit import wiring
 from pickmixbias.design import load
-from pickmixbias.emit import layout, netlist
+from pickmixbias.emit import layout, layout_diff, netlist, routing
 
 from conftest import ROOT, run_ngspice, schematic_conv_deck
 
@@ -170,6 +170,108 @@ def test_unit_without_straps_fails() -> None:
     ly.cell("mixer").shapes(ly.find_layer(*wiring.VIA2)).clear()
     with pytest.raises(wiring.WiringError, match="no Via2"):
         wiring.estimate(ly, wiring.read_sheet("typical"))
+
+
+# ------------------------------------------------------------------------------
+# The differential pair
+# ------------------------------------------------------------------------------
+# Typical section: Metal2, Metal3 and Metal4 88 mOhm/sq, Via1, Via2 and Via3 9 Ohm a cut.
+
+PAIR = ROOT / "designs" / "mixer_diff.toml"
+
+
+@pytest.fixture(scope="module")
+def pair_drawn() -> db.Layout:
+    return layout_diff.draw(load(PAIR))
+
+
+@pytest.fixture(scope="module")
+def pair(pair_drawn: db.Layout) -> wiring.Wiring:
+    return wiring.estimate(pair_drawn, wiring.read_sheet("typical"))
+
+
+def test_the_pair_is_estimated_unit_by_unit(pair: wiring.Wiring) -> None:
+    cell = load(PAIR)
+    assert wiring.for_cell(cell) == pair
+    assert sorted(pair.units) == sorted([f"xqp{i}" for i in range(8)] + [f"xqn{i}" for i in range(8)] + ["xqrp0", "xqrn0"])
+    assert {pair.nets[u] for u in ("xqp0", "xqn0", "xqrp0", "xqrn0")} == {"ifp", "ifn", "iref"}
+    assert (pair.bases["xqrp0"], pair.bases["xqrn0"]) == ("rfp", "rfn")
+    assert len({pair.units[u].emitter for u in pair.units}) == 1
+
+
+def test_pair_emitter_against_a_hand_calculation(pair: wiring.Wiring) -> None:
+    # Strap as the mixer's: 9 / 33 + 0.088 x 5.20 / (12 x 1.555). The unit's Via3 array on the band,
+    # 13 x 5 cuts: 9 / 65. Metal4 column 6.70 um wide from the band's centre (y 8.2175 um) to the vss
+    # pin's top (y 1.000 um): 0.088 x 7.2175 / 6.70. Sum 0.5305 Ohm.
+    hand = 9 / 33 + 0.088 * 5.20 / (12 * 1.555) + 9 / 65 + 0.088 * 7.2175 / 6.70
+    assert pair.units["xqp0"].emitter == pytest.approx(hand, rel=0.02)
+
+
+@pytest.mark.parametrize("unit, length_um", [("xqp3", 1.465), ("xqn3", 4.745)])
+def test_pair_base_against_a_hand_calculation(pair: wiring.Wiring, unit: str, length_um: float) -> None:
+    # 4 Via1 on the bar, the 1.95 um stub from the bar's centre to its track's centre (rfp near, rfn
+    # beyond it), and 4 x 3 Via2 on the track.
+    hand = 9 / 4 + 0.088 * length_um / 1.95 + 9 / 12
+    assert pair.units[unit].base == pytest.approx(hand, rel=0.02)
+
+
+@pytest.mark.parametrize("unit, length_um", [("xqp5", 1.460), ("xqn5", 4.740)])
+def test_pair_collector_against_a_hand_calculation(pair: wiring.Wiring, unit: str, length_um: float) -> None:
+    hand = 9 / 4 + 0.088 * length_um / 1.85 + 9 / 12
+    assert pair.units[unit].collector == pytest.approx(hand, rel=0.02)
+
+
+def test_pair_replica_collector_is_its_via1(pair: wiring.Wiring) -> None:
+    assert pair.units["xqrn0"].collector == pytest.approx(9 / 4, rel=0.02)
+
+
+def test_pair_track_segments_against_a_hand_calculation(pair: wiring.Wiring) -> None:
+    # Neighbours 6.70 um apart on a Metal3 track 1.48 um tall; the replicas' Metal2 bus 0.60 um tall
+    # from each replica's bar, 3.35 um, to the riser at the centre.
+    assert _segment(pair, "rfp__bus_xqp1", "rfp__bus_xqp2").ohm == pytest.approx(0.088 * 6.70 / 1.48, rel=0.02)
+    assert _segment(pair, "ifn__bus_xqn0", "ifn__bus_xqn1").ohm == pytest.approx(0.088 * 6.70 / 1.48, rel=0.02)
+    assert _segment(pair, "iref__bus_xqrp0", "iref").ohm == pytest.approx(0.088 * 3.35 / 0.60, rel=0.02)
+
+
+def test_pair_inserted_netlist(pair: wiring.Wiring) -> None:
+    text = wiring.insert(netlist.subckt(load(PAIR)), pair, "mixer_diff")
+    assert "xqp0 ifp__xqp0 rfp__xqp0 vss__xqp0 vss npn13G2" in text
+    assert "xqrn0 iref__xqrn0 rfn__xqrn0 vss__xqrn0 vss npn13G2" in text
+    # Three a unit; tracks of 9 (rf), 8 (if) and 2 (iref) segments
+    assert len(re.findall(r"^rw", text, flags=re.M)) == 3 * 18 + 2 * 9 + 2 * 8 + 2
+
+
+def test_pair_netlist_wired_otherwise_fails(pair: wiring.Wiring) -> None:
+    text = netlist.subckt(load(PAIR)).replace("xqp0 ifp rfp", "xqp0 ifp rfn")
+    with pytest.raises(wiring.WiringError, match="xqp0 is wired ifp rfn vss"):
+        wiring.insert(text, pair, "mixer_diff")
+
+
+def test_pair_collector_on_no_port_fails() -> None:
+    ly = layout_diff.draw(load(PAIR))
+    found = wiring.pair_units(ly)
+    stub = next(u for u in found if u.name == "xqn2").collector.stub
+    shapes = ly.top_cell().shapes(ly.find_layer(*wiring.VIA2))
+    for cut in [s for s in shapes.each() if s.bbox().inside(stub)]:
+        shapes.erase(cut)
+    with pytest.raises(wiring.WiringError, match="collector .* on no port"):
+        wiring.estimate(ly, wiring.read_sheet("typical"))
+
+
+def test_pair_without_its_vss_pin_fails() -> None:
+    ly = layout_diff.draw(load(PAIR))
+    ly.top_cell().shapes(ly.find_layer(routing.METAL_LAYER["Metal4"], routing.PIN_DT)).clear()
+    with pytest.raises(wiring.WiringError, match="no vss pin"):
+        wiring.estimate(ly, wiring.read_sheet("typical"))
+
+
+def test_pair_tech_file_without_metal4_fails(tmp_path: Path, kit_tech: str) -> None:
+    broken, count = re.subn(r"\n resist \(allm4\)/metal4\s+88\n", "\n", kit_tech, count=1)
+    assert count == 1
+    path = tmp_path / "broken.tech"
+    path.write_text(broken)
+    with pytest.raises(wiring.WiringError, match="metal4"):
+        wiring.read_sheet("typical", path)
 
 
 # ------------------------------------------------------------------------------
