@@ -7,32 +7,34 @@
 The unit device, its emitter strap, the bias loop's transistors, C_INT and the nz island are drawn
 as in the mixer (pickmixbias.emit.routing). One npn13G2 instance is one unit device, unrotated.
 
-Floorplan (x to the right, y up; the block is mirrored about its centre line except for the loop,
-R_Z and the iref and vdd pins):
+Floorplan, x to the right; the block is mirrored about its centre line except for the loop, R_Z
+and the iref and vdd pins:
 
-    ifp column          | R_B_p | left part, under C_INT                          | R_B_n | ifn column
-    --------------------+-------+-------------------------------------------------+-------+--------------------
-                        |       |                                                 |       | nz island, R_Z, iref
-    C_LO_p              |       |   M4 | M3 ntap1 M2 | nd link M1 ptap1           |       | C_LO_n
-    == vdd strap (Metal4), left edge to right edge, over the pmos sources ==================== vdd pin
-    R_IF_p              | vbias column up to the vbias track across the block     |       | R_IF_n
-    island              | R_B_p   iref track from the replicas' riser ── hop to Metal3 ── over R_B_n ── up
-    ifp pin, landing ===|== ifp (Metal3) ====================================> | ifn landing, ifn pin
-                        |  <========================================= ifn (Metal3) =====|==========
-                        |  vss strip (Metal3)                                             |
-                        |  p n n p p n n p  Q_rep_p Q_rep_n  p n n p p n n p  (ptap1 at each end)
-                        |  vss band on the emitter straps (Metal3)                        |
-    rfp pin ============|== rfp (Metal3) ====================================> |
-                        |  <========================================= rfn (Metal3) ===|========== rfn pin
-    vss pin             |  vss strip (Metal3) along the bottom edge
+    ifp column        | R_B_p | the row, the loop above it,  | R_B_n | ifn column
+    island, R_IF_p,   |       | C_INT over both               |       | island, R_IF_n,
+    C_LO_p            |       |                               |       | C_LO_n, R_Z
 
-Each unit's collector and base bars take Via1 to a Metal2 stub, which runs to its half's track with
-a Via2 array. The tracks are Metal3, each from its pin's edge to the far end of the row, so rfp and
-rfn (and ifp and ifn) have one length and one width. The emitter straps take Via2 to the Metal3
-band, which Via3 joins to a Metal4 plane over the whole row; the plane reaches the vss strips at the
-bottom edge (the vss pin) and above the row, where the loop's vss plates land, and Via4 joins it to
-C_INT's Metal5 plate. The two replica units sit at the centre, their collectors on one Metal2 bus
-and a riser to the iref track. The iref track crosses R_B_n's columns on Metal3.
+The row, from the bottom edge up (Metal3, each band SPACE_NM from the next):
+
+    vss strip    under the vss pin, which is on the Metal4 plane
+    rfn          from the rfn pin at the right edge to the row's left end
+    vss shield
+    rfp          from the rfp pin at the left edge to the row's right end
+    vss band     over the units' emitter straps: p n n p p n n p Q_rep_p Q_rep_n p n n p p n n p
+    ifp          from its landing under the left column to the row's right end
+    vss shield
+    ifn          from its landing under the right column to the row's left end
+    vss strip    where the loop's vss plates land
+
+Above the row lie the iref track, the loop's transistors, the vbias track across the block to both
+R_B and the vdd strap (Metal4) from edge to edge.
+
+Each unit's collector and base bars take Via1 to a Metal2 stub, which reaches the far track and
+has its Via2 array on its own half's track only, so that both halves' stubs are alike. rfp and rfn
+(and ifp and ifn) are mirror images of one length and width. The emitter straps take Via2 to the
+band, and each unit's own Via3 array joins the band to a Metal4 plane over the row, which holds the
+vss pin and Via4 to C_INT's Metal5 plate. The two replica units sit at the centre, their collectors
+on one Metal2 bus with a riser to the iref track, which crosses R_B_n's columns on Metal3.
 """
 
 from __future__ import annotations
@@ -94,14 +96,14 @@ def replica_units(cell: MixerDiffCell) -> int:
 def _outward(count_p: int, count_n: int) -> list[str]:
     """One side of the row from the centre outward: p n n p p n n p ..., then the larger half's rest."""
     out: list[str] = []
-    left = {"p": count_p, "n": count_n}
+    remaining = {"p": count_p, "n": count_n}
     k = 0
-    while left["p"] and left["n"]:
+    while remaining["p"] and remaining["n"]:
         side = "p" if k % 4 in (0, 3) else "n"
         out.append(side)
-        left[side] -= 1
+        remaining[side] -= 1
         k += 1
-    return out + ["p"] * left["p"] + ["n"] * left["n"]
+    return out + ["p"] * remaining["p"] + ["n"] * remaining["n"]
 
 
 def arrangement(cell: MixerDiffCell) -> list[str]:
@@ -180,7 +182,8 @@ def _row(c: Canvas, p: Parts, tags: list[str], y: Heights) -> Row:
     npn, e = p.npn, p.npn.emitter
     pitch = npn.bbox.width()
     x_left = -len(tags) * pitch // 2
-    # Every stub reaches the far track, so that both halves' stubs are alike; each has vias on its own track only.
+
+    # Stubs reach the far track, with vias on their own
     collector_bottom, collector_top = y.unit + e.top + EMITTER_TO_BUS_NM, max(t[1] for t in y.if_.values())
     base_bottom, base_top = min(t[0] for t in y.rf.values()), y.unit + e.bottom - EMITTER_TO_BUS_NM
     replica_bars = []
