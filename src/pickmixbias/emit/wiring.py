@@ -39,7 +39,7 @@ The differential pair (mixer_diff) is estimated alike, with its own wiring:
     iref       the replicas' Metal2 bus to their riser
 
 Each unit's nets are found by following the drawn metal and vias from the pins. R_B joins its rf
-track at its column, 15 to 20 um from the pin, and is placed on the rf node.
+track at its column, between the row and the pin, and is placed on the rf node.
 
 The capacitance of a drawn net (ifout, for the IF load) is taken from the same file's area,
 perimeter, sidewall and overlap capacitances. netlist_capacitance reads the capacitance that an
