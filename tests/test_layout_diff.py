@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_layout_diff.py
-# Drawn pair: common centroid, equal buses, pins, IF node capacitance
+# Drawn pair: centroids, equal buses, pins, IF capacitance
 # ------------------------------------------------------------------------------
 
 from __future__ import annotations

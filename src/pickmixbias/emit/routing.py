@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # routing.py
-# Drawing verbs, kit PCells and parts shared by the block layouts
+# Drawing verbs, PCells and parts shared by both layouts
 # ------------------------------------------------------------------------------
 """Drawing verbs, kit PCells and the parts that the mixer's and the pair's layouts draw alike.
 

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # wiring.py
-# Estimated wiring resistance and IF node capacitance of the blocks
+# Estimated wiring resistance and IF capacitance of the blocks
 # ------------------------------------------------------------------------------
 """Resistance of the drawn wiring to every npn13G2 unit device, which Magic's extraction leaves out.
 
