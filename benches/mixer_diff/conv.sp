@@ -9,11 +9,15 @@ conv: differential conversion transconductance of the mixer_diff pair at A_L = 0
 * drawing its own half's LO-on base current, ibp_start_a and ibn_start_a. Over t_on iref rises
 * to the design's value and the drawn currents fall to zero. The last 3 windows of 1 ns at 0.5 ps
 * go to conv.raw. pickmixbias.benches.pairpost reads them and voids a run that has not settled.
+* The sources are set for A_L = 0.3 V and 2 mV at each base behind the 4 pF blocks: c_in_f, the
+* base's input at 21 GHz as a capacitance, comes from conv_drive.spice, which pickmixbias.benches.pairpost
+* writes from the netlist under test.
 * pickmixbias.benches.benchrun writes conv_probes.spice: a .save of each unit device of both
 * halves and of both replica units, found by their nets.
-.param al_src_v = 0.305   ; the post script fails unless A_L at each base is 0.3 V within 1 %
-.param ar_src_v = 0.00202 ; RF source amplitude, about 2 mV at each base
+.include conv_drive.spice
 .param c_block_f = 4p     ; ideal DC block, one a base
+.param al_src_v = {0.3 * (1 + c_in_f / c_block_f)}  ; the post script fails unless A_L at each base is 0.3 V within 1 %
+.param ar_src_v = {0.002 * (1 + c_in_f / c_block_f)} ; RF source amplitude, 2 mV at each base
 .param c_if_f = 20f       ; load of each IF port
 .param t_on = 50p
 xdut rfp rfn ifp ifn iref vdd 0 mixer_diff

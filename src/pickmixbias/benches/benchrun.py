@@ -52,7 +52,7 @@ PREPARE = {"peak": peak.prepare, "p1db": p1db.prepare, "trade": trade.prepare, "
 STARTED = ("conv", "loop", "p1db", "iip3")
 # The differential pair's benches, all started near the settled point
 PAIR_BENCHES = {"conv": pairpost.run_conv, "loop": pairpost.run_loop}
-PAIR_PREPARE = {"loop": pairpost.prepare_loop}
+PAIR_PREPARE = {"loop": pairpost.prepare_loop, "conv": pairpost.prepare_conv}
 NGSPICE_TIMEOUT_S = 1800  # a run is voided past this; never a pass
 
 

@@ -35,15 +35,13 @@ MIXER = Block(
     tau_config=Path("signoff/mixer.toml"),
 )
 
-# The pair's configuration holds no loop_tau row yet, so the mixer's bound (20 ns) stands in. The
-# loop is the mixer's with a replica unit on each base, and the pair's loop bench prints tau_ns.
 MIXER_DIFF = Block(
     cell="mixer_diff",
     design=Path("designs/mixer_diff.toml"),
     config=Path("signoff/mixer_diff.toml"),
     limits=Path("signoff/mixer_diff.limits.toml"),
     decks=Path("benches/mixer_diff"),
-    tau_config=Path("signoff/mixer.toml"),
+    tau_config=Path("signoff/mixer_diff.toml"),
 )
 
 BLOCKS = {block.cell: block for block in (MIXER, MIXER_DIFF)}

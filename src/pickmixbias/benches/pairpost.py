@@ -46,6 +46,7 @@ LO_REJECTION_MIN_DB = 20.0
 # extracted netlist adds its own capacitors on the base.
 BASE_DEVICES_F = 42e-15
 LOOP_DRIVE_FILE = "loop_drive.spice"
+CONV_DRIVE_FILE = "conv_drive.spice"
 
 
 # ------------------------------------------------------------------------------
@@ -257,8 +258,18 @@ def base_capacitance_f(netlist: str, cell: str) -> float:
 
 def prepare_loop(run_dir: Path, netlist: str, block: blocks.Block = blocks.MIXER_DIFF) -> float:
     """loop_drive.spice: the base's input capacitance, which the deck's LO source is set by."""
+    return write_drive(run_dir / LOOP_DRIVE_FILE, netlist, block)
+
+
+def prepare_conv(run_dir: Path, netlist: str, block: blocks.Block = blocks.MIXER_DIFF) -> float:
+    """conv_drive.spice, as loop_drive.spice: the extracted pair's base wiring (about 65 fF a base)
+    would take A_L 1 % under 0.3 V behind conv's 4 pF blocks at a fixed source."""
+    return write_drive(run_dir / CONV_DRIVE_FILE, netlist, block)
+
+
+def write_drive(path: Path, netlist: str, block: blocks.Block) -> float:
     c_in_f = base_capacitance_f(netlist, block.cell)
-    (run_dir / LOOP_DRIVE_FILE).write_text(
+    path.write_text(
         "* Written by pickmixbias.benches.pairpost: the base's input at 21 GHz as a capacitance, the devices'\n"
         f"* {BASE_DEVICES_F * 1e15:g} fF and the netlist's own capacitors on the base.\n"
         f".param c_in_f = {c_in_f:.6e}\n")

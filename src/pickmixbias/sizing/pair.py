@@ -50,9 +50,36 @@ def half_inputs(inputs: one.Inputs) -> one.Inputs:
     return dataclasses.replace(inputs, idc_design_max_a=inputs.idc_design_max_a / HALVES)
 
 
+def stand_in_pair(inputs: one.Inputs, units: int):
+    """The pair drawn from the kept sizes with a stand-in bias, as size.stand_in_cell draws the mixer."""
+    from pickmixbias.design import build_diff
+
+    half = one.stand_in_cell(inputs, units)
+    tables = {**inputs.kept, "half_p": {"nx": inputs.core_nx, "units": units},
+              "half_n": {"nx": inputs.core_nx, "units": units},
+              "bias": {"i_dc_a": HALVES * half.loop.i_dc_a, "iref_a": HALVES * half.loop.iref_a},
+              "operating": {"a_l_v": half.operating.a_l_v, "v_b_v": half.operating.v_b_v,
+                            "i_pk_a": half.operating.i_pk_a, "i_dc_a": half.operating.i_dc_a}}
+    return build_diff(inputs.header, tables)
+
+
+def block_loads(inputs: one.Inputs, units: int):
+    """Each fit's IF load of one half: R_IF and C_LO at its corner, and the wiring of the pair's drawn IF
+    node, the larger of ifp and ifn, in place of the mixer's."""
+    from pickmixbias.emit import wiring
+
+    pair = stand_in_pair(inputs, units)
+    wiring_f = max(wiring.if_node_capacitance(pair, net=net).total_f for net in ("ifp", "ifn"))
+    half = one.stand_in_cell(inputs, units)
+    return lambda f: mixer.IfLoad.of_cell(half, f.corner, fit=f.params, vdd_v=inputs.supply_v, wiring_f=wiring_f)
+
+
 def size_pair(inputs: one.Inputs, fits) -> one.Sizing:
-    """The half circuit's sizing: one half's units and LO-on DC current."""
-    return one.size(half_inputs(inputs), fits)
+    """The half circuit's sizing: one half's units and LO-on DC current, on the pair's IF node."""
+    half = half_inputs(inputs)
+    units = {int(f.params.device["units"]) for f in fits if f.params.device}
+    loads = block_loads(half, units.pop()) if len(units) == 1 else None
+    return one.size(half, fits, loads)
 
 
 @dataclass(frozen=True)
@@ -111,7 +138,7 @@ def mismatch(inputs: one.Inputs, sizing: one.Sizing, fits) -> Mismatch:
     if fit is None:
         raise one.SizeError("the halves' mismatch needs the fit of typ at 27 C")
     row = next(r for r in sizing.rows if r.corner == "typ" and round(r.temp_c) == 27)
-    load = one.block_loads(inputs, sizing.units)(fit)
+    load = block_loads(inputs, sizing.units)(fit)
     collector = mixer.collector_level(fit.params, inputs.a_l_v, np.array([row.v_b_settled_v]), load)
     return Mismatch(
         unit_sigma_rel=inputs.unit_sigma_rel, units=sizing.units, i_half_a=sizing.i_dc_a,
