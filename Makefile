@@ -110,23 +110,33 @@ lone-core-set:
 
 # conv and loop at the crossings of the operating range, and every bench at -40 and 85 C at the corners of
 # CI, where CI keeps only each temperature row's worst case; on the extracted netlist, not part of CI.
-# loop_worst is a corner of signoff/mixer.toml, the others of signoff/crossings.toml. Each signoff sim
-# judges the rows of its benches and fails the target when one is not met.
+# loop_worst is a corner of each block's configuration, the others of signoff/crossings.toml and
+# signoff/crossings_diff.toml. The pair's loop also runs with unequal sources on its two bases
+# (loop_uneven). Each signoff sim judges the rows of its benches and fails the target when one is not met.
 CROSSINGS_COLD ?= wcs_cold,wcs_cold_1v2,hbt_bcs_rc_wcs_cold,hbt_wcs_rc_bcs_cold
 CROSSINGS_HOT  ?= bcs_hot,hbt_bcs_rc_wcs_hot,hbt_wcs_rc_bcs_hot
 CROSSINGS_TEMP ?= typ,bcs,wcs,loop_worst
+CROSSINGS_GROUPS ?= \
+  "crossings cold conv,loop $(CROSSINGS_COLD) -40" \
+  "crossings hot conv,loop $(CROSSINGS_HOT) 85" \
+  "crossings temp conv,loop,peak,p1db $(CROSSINGS_TEMP) -40,85" \
+  "crossings_diff cold conv,loop $(CROSSINGS_COLD) -40" \
+  "crossings_diff hot conv,loop $(CROSSINGS_HOT) 85" \
+  "crossings_diff temp conv,loop $(CROSSINGS_TEMP) -40,85" \
+  "crossings_diff uneven loop_uneven $(CROSSINGS_TEMP) 27"
 crossings: emit
-	rm -rf build/crossings
+	rm -rf build/crossings build/crossings_diff
 	@status=0; \
-	for group in "cold conv,loop $(CROSSINGS_COLD) -40" "hot conv,loop $(CROSSINGS_HOT) 85" \
-	             "temp conv,loop,peak,p1db $(CROSSINGS_TEMP) -40,85"; do \
+	for group in $(CROSSINGS_GROUPS); do \
 	  set -- $$group; \
-	  signoff sim signoff/crossings.toml $$(echo $$2 | tr , ' ') --corner $$3 --at temp=$$4 --samples 0 \
-	    --out build/crossings/$$1 > build/crossings.$$1.txt; \
-	  code=$$?; cat build/crossings.$$1.txt; [ $$code -eq 0 ] || status=$$code; \
+	  signoff sim signoff/$$1.toml $$(echo $$3 | tr , ' ') --corner $$4 --at temp=$$5 --samples 0 \
+	    --out build/$$1/$$2 > build/$$1.$$2.txt; \
+	  code=$$?; cat build/$$1.$$2.txt; [ $$code -eq 0 ] || status=$$code; \
 	done; \
-	$(PYTHON) -m pickmixbias.benches.crossings build/crossings > build/crossings.md || status=1; \
-	cat build/crossings.md; exit $$status
+	for root in crossings crossings_diff; do \
+	  $(PYTHON) -m pickmixbias.benches.crossings build/$$root > build/$$root.md || status=1; \
+	  cat build/$$root.md; \
+	done; exit $$status
 
 # The peak bench's G_c against V_b, ngspice and both models, one panel a corner, from the spec
 # folder of a signoff run (RUN names that run in the figure).

@@ -408,15 +408,43 @@ def test_loop_run_folder(tmp_path: Path) -> None:
 
 def test_the_loop_drive_takes_the_netlists_base_capacitors(tmp_path: Path) -> None:
     extracted = (CASES / "extracted.spice").read_text()
-    # rfp: 6.5 + 1.5 fF to vss and 2 fF to rfn; rfn: 7 + 2 fF. The larger base, 10 fF.
-    assert pairpost.prepare_loop(tmp_path, extracted) == pytest.approx(pairpost.BASE_DEVICES_F + 10e-15, rel=1e-9)
-    assert ".param c_in_f = 5.200000e-14" in (tmp_path / pairpost.LOOP_DRIVE_FILE).read_text()
+    # rfp: 6.5 + 1.5 fF to vss and 2 fF to rfn; rfn: 7 fF and those 2 fF. The capacitor between the
+    # bases carries no LO, so the larger base is rfp's 8 fF.
+    typ = pairpost.BASE_DEVICES_F["typ"]
+    assert pairpost.prepare_loop(tmp_path, extracted, hbt="typ") == pytest.approx(typ + 8e-15, rel=1e-9)
+    assert ".param c_in_f = 5.000000e-14" in (tmp_path / pairpost.LOOP_DRIVE_FILE).read_text()
     schematic = netlist.subckt(load(ROOT / "designs" / "mixer_diff.toml"))
-    assert pairpost.prepare_loop(tmp_path, schematic) == pytest.approx(pairpost.BASE_DEVICES_F, rel=1e-12)
+    assert pairpost.prepare_loop(tmp_path, schematic, hbt="typ") == pytest.approx(typ, rel=1e-12)
     with pytest.raises(BenchError, match="no .subckt mixer_diff"):
-        pairpost.prepare_loop(tmp_path, "* nothing\n")
+        pairpost.prepare_loop(tmp_path, "* nothing\n", hbt="typ")
     with pytest.raises(BenchError, match="not a SPICE number"):
-        pairpost.prepare_loop(tmp_path, extracted.replace("6.5f", "6.x5f"))
+        pairpost.prepare_loop(tmp_path, extracted.replace("6.5f", "6.x5f"), hbt="typ")
+
+
+@pytest.mark.parametrize("hbt, more", [("bcs", False), ("wcs", True)])
+def test_the_drive_follows_the_hbt_corner(tmp_path: Path, hbt: str, more: bool) -> None:
+    extracted = (CASES / "extracted.spice").read_text()
+    typ = pairpost.prepare_loop(tmp_path, extracted, hbt="typ")
+    assert (pairpost.prepare_loop(tmp_path, extracted, hbt=hbt) > typ) is more
+
+
+def test_a_drive_without_the_runs_hbt_corner_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    extracted = (CASES / "extracted.spice").read_text()
+    monkeypatch.delenv("SIGNOFF_HBT", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_HBT"):
+        pairpost.prepare_conv(tmp_path, extracted)
+    with pytest.raises(BenchError, match="no base capacitance for HBT corner 'nokit'"):
+        pairpost.prepare_conv(tmp_path, extracted, hbt="nokit")
+    monkeypatch.setenv("SIGNOFF_HBT", "wcs")
+    assert pairpost.prepare_conv(tmp_path, extracted) == pytest.approx(pairpost.BASE_DEVICES_F["wcs"] + 8e-15)
+
+
+def test_the_conv_drive_takes_the_netlists_base_capacitors(tmp_path: Path) -> None:
+    extracted = (CASES / "extracted.spice").read_text()
+    assert pairpost.prepare_conv(tmp_path, extracted, hbt="typ") == pytest.approx(42e-15 + 8e-15, rel=1e-9)
+    assert ".param c_in_f = 5.000000e-14" in (tmp_path / pairpost.CONV_DRIVE_FILE).read_text()
+    with pytest.raises(BenchError, match="no .subckt mixer_diff"):
+        pairpost.prepare_conv(tmp_path, "* nothing\n", hbt="typ")
 
 
 # ------------------------------------------------------------------------------
@@ -554,6 +582,7 @@ def pair_deck(folder: Path, cell) -> str:
     units = benchrun.pair_units(text)
     (folder / "conv_probes.spice").write_text(benchrun.pair_probes_include(units))
     pairpost.write_units(folder / "conv_units.txt", units)
+    pairpost.prepare_conv(folder, text, hbt=CORNER)
     s = start.pair_start(cell, Corners(CORNER, CORNER, CORNER, 27.0), folder=ROOT / "data" / "fits")
     start.write_pair(folder, "conv", s, f"{CORNER}, 27 C, a test")
     header = "\n".join([ngspice_header(CORNER), ".param vdd=1.08", views.bench_include(cell, "designs/mixer_diff.toml")])

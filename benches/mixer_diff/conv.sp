@@ -9,6 +9,9 @@ conv: differential conversion transconductance of the mixer_diff pair at A_L = 0
 * drawing its own half's LO-on base current, ibp_start_a and ibn_start_a. Over t_on iref rises
 * to the design's value and the drawn currents fall to zero. The last 3 windows of 1 ns at 0.5 ps
 * go to conv.raw. pickmixbias.benches.pairpost reads them and voids a run that has not settled.
+* The time step is held at 2 ps, not the mixer's 1 ps, to halve the cost of the 40 mismatch samples:
+* on the extracted pair against 1 ps it moved gm_c by +0.62 % at typ and +0.64 % at loop_worst, A_L
+* by -0.43 %, and if_offset, lo_leak and lo_rejection by under 1 % (docs/mixer_diff.md, section 6).
 * The sources are set for A_L = 0.3 V and 2 mV at each base behind the 4 pF blocks: c_in_f, the
 * base's input at 21 GHz as a capacitance, comes from conv_drive.spice, which pickmixbias.benches.pairpost
 * writes from the netlist under test.
@@ -37,7 +40,7 @@ cifn ifn 0 {c_if_f}
 .include conv_start.spice
 .control
 set num_threads=1
-tran 0.5p 40n 36.9n 1p
+tran 0.5p 40n 36.9n 2p
 linearize
 set filetype=ascii
 write conv.raw

@@ -51,8 +51,9 @@ PREPARE = {"peak": peak.prepare, "p1db": p1db.prepare, "trade": trade.prepare, "
 # Benches through the bias loop, started near its settled point (NAME_start.spice)
 STARTED = ("conv", "loop", "p1db", "iip3")
 # The differential pair's benches, all started near the settled point
-PAIR_BENCHES = {"conv": pairpost.run_conv, "loop": pairpost.run_loop}
-PAIR_PREPARE = {"loop": pairpost.prepare_loop, "conv": pairpost.prepare_conv}
+# (loop_uneven, unequal sources on the two bases, runs in make crossings only)
+PAIR_BENCHES = {"conv": pairpost.run_conv, "loop": pairpost.run_loop, "loop_uneven": pairpost.run_loop}
+PAIR_PREPARE = {"loop": pairpost.prepare_loop, "loop_uneven": pairpost.prepare_loop, "conv": pairpost.prepare_conv}
 NGSPICE_TIMEOUT_S = 1800  # a run is voided past this; never a pass
 
 
@@ -309,8 +310,9 @@ def run_pair_bench(bench: str, run_dir: Path, header_path: Path, netlist_path: P
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (1, 2) or argv[0] not in BENCHES or (len(argv) == 2 and argv[1] not in blocks.BLOCKS):
-        print(f"usage: python3 -m pickmixbias.benches.benchrun {{{'|'.join(BENCHES)}}} "
+    known = sorted(set(BENCHES) | set(PAIR_BENCHES))
+    if len(argv) not in (1, 2) or argv[0] not in known or (len(argv) == 2 and argv[1] not in blocks.BLOCKS):
+        print(f"usage: python3 -m pickmixbias.benches.benchrun {{{'|'.join(known)}}} "
               f"[{'|'.join(blocks.BLOCKS)}]", file=sys.stderr)
         return 2
     block = blocks.block(argv[1]) if len(argv) == 2 else blocks.MIXER

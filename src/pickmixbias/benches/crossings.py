@@ -20,7 +20,7 @@ from pathlib import Path
 
 from pickmixbias.benches.spice import FIGURE
 
-BENCHES = ("conv", "loop", "peak", "p1db")
+BENCHES = ("conv", "loop", "peak", "p1db", "loop_uneven")
 
 
 class CrossingError(RuntimeError):

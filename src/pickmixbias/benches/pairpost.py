@@ -44,7 +44,8 @@ LO_REJECTION_MIN_DB = 20.0
 # schematic the base's input at 21 GHz acts as 37, 42 and 47 fF at bcs, typ and wcs (loop at 1 pF,
 # the source set for 38 fF: A_L 300.27, 298.81 and 297.36 mV), so the middle one is taken; an
 # extracted netlist adds its own capacitors on the base.
-BASE_DEVICES_F = 42e-15
+# The base devices' share of a base's input at 21 GHz behind csrc, by HBT corner (schematic, 1 pF)
+BASE_DEVICES_F = {"bcs": 37e-15, "typ": 42e-15, "wcs": 47e-15}
 LOOP_DRIVE_FILE = "loop_drive.spice"
 CONV_DRIVE_FILE = "conv_drive.spice"
 
@@ -244,33 +245,45 @@ def run_loop(run_dir: Path, block: blocks.Block = blocks.MIXER_DIFF) -> dict[str
     return pair_loop_figures(t_s, w)
 
 
-def base_capacitance_f(netlist: str, cell: str) -> float:
-    """What the LO source sees at a base behind csrc: the devices' share and the netlist's own
-    capacitors on each base, the larger of the two bases."""
+def base_capacitance_f(netlist: str, cell: str, hbt: str) -> float:
+    """What the LO source sees at a base behind csrc: the devices' share at the HBT corner and the
+    netlist's own capacitors on the base, the larger of the two bases. A capacitor between the bases
+    carries no LO, which drives both in phase, so it is left out."""
     from pickmixbias.emit import wiring
 
+    if hbt not in BASE_DEVICES_F:
+        raise BenchError(f"no base capacitance for HBT corner {hbt!r}; known: {sorted(BASE_DEVICES_F)}")
     try:
-        wired = max(wiring.netlist_capacitance(netlist, f"rf{side}", cell) for side in SIDES)
+        wired = max(wiring.netlist_capacitance(netlist, f"rf{side}", cell, exclude=(f"rf{other}",))
+                    for side, other in zip(SIDES, reversed(SIDES)))
     except wiring.WiringError as exc:
         raise BenchError(f"the netlist under test: {exc}") from exc
-    return BASE_DEVICES_F + wired
+    return BASE_DEVICES_F[hbt] + wired
 
 
-def prepare_loop(run_dir: Path, netlist: str, block: blocks.Block = blocks.MIXER_DIFF) -> float:
+def run_hbt() -> str:
+    """The HBT corner that signoff gives the run."""
+    told = os.environ.get("SIGNOFF_HBT")
+    if not told:
+        raise BenchError("SIGNOFF_HBT (the run's HBT corner) must be set")
+    return told
+
+
+def prepare_loop(run_dir: Path, netlist: str, block: blocks.Block = blocks.MIXER_DIFF, hbt: str | None = None) -> float:
     """loop_drive.spice: the base's input capacitance, which the deck's LO source is set by."""
-    return write_drive(run_dir / LOOP_DRIVE_FILE, netlist, block)
+    return write_drive(run_dir / LOOP_DRIVE_FILE, netlist, block, hbt or run_hbt())
 
 
-def prepare_conv(run_dir: Path, netlist: str, block: blocks.Block = blocks.MIXER_DIFF) -> float:
+def prepare_conv(run_dir: Path, netlist: str, block: blocks.Block = blocks.MIXER_DIFF, hbt: str | None = None) -> float:
     """conv_drive.spice, as loop_drive.spice: the extracted pair's base wiring (about 65 fF a base)
     would take A_L 1 % under 0.3 V behind conv's 4 pF blocks at a fixed source."""
-    return write_drive(run_dir / CONV_DRIVE_FILE, netlist, block)
+    return write_drive(run_dir / CONV_DRIVE_FILE, netlist, block, hbt or run_hbt())
 
 
-def write_drive(path: Path, netlist: str, block: blocks.Block) -> float:
-    c_in_f = base_capacitance_f(netlist, block.cell)
+def write_drive(path: Path, netlist: str, block: blocks.Block, hbt: str) -> float:
+    c_in_f = base_capacitance_f(netlist, block.cell, hbt)
     path.write_text(
         "* Written by pickmixbias.benches.pairpost: the base's input at 21 GHz as a capacitance, the devices'\n"
-        f"* {BASE_DEVICES_F * 1e15:g} fF and the netlist's own capacitors on the base.\n"
+        f"* {BASE_DEVICES_F[hbt] * 1e15:g} fF at hbt {hbt} and the netlist's own capacitors on the base.\n"
         f".param c_in_f = {c_in_f:.6e}\n")
     return c_in_f

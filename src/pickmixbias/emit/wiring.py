@@ -978,8 +978,9 @@ def on_net(node: str, net: str) -> bool:
     return node == net or node.startswith(f"{net}__")
 
 
-def netlist_capacitance(text: str, net: str, cell: str = "mixer") -> float:
-    """Sum of the capacitors of a subcircuit with one end on the net and the other off it, in farads."""
+def netlist_capacitance(text: str, net: str, cell: str = "mixer", exclude: tuple[str, ...] = ()) -> float:
+    """Sum of the capacitors of a subcircuit with one end on the net and the other off it, in farads;
+    those whose other end is on a net of `exclude` are left out."""
     lines: list[str] = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -1005,6 +1006,9 @@ def netlist_capacitance(text: str, net: str, cell: str = "mixer") -> float:
         value = spice_value(words[3])
         if not value >= 0:
             raise WiringError(f"negative capacitor: {line!r}")
-        if on_net(words[1], net) != on_net(words[2], net):
-            total += value
+        ends = (words[1], words[2])
+        if on_net(ends[0], net) != on_net(ends[1], net):
+            other = ends[1] if on_net(ends[0], net) else ends[0]
+            if not any(on_net(other, name) for name in exclude):
+                total += value
     return total
