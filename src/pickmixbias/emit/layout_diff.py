@@ -8,7 +8,7 @@ The unit device, its emitter strap, the bias loop's transistors, C_INT and the n
 as in the mixer (pickmixbias.emit.routing). One npn13G2 instance is one unit device, unrotated.
 
 Floorplan, x to the right; the block is mirrored about its centre line except for the loop, R_Z
-and the iref and vdd pins:
+and the iref pin:
 
     ifp column        | R_B_p | the row, the loop above it,  | R_B_n | ifn column
     island, R_IF_p,   |       | C_INT over both               |       | island, R_IF_n,
@@ -26,8 +26,11 @@ The row, from the bottom edge up (Metal3, each band SPACE_NM from the next):
     ifn          from its landing under the right column to the row's left end
     vss strip    where the loop's vss plates land
 
-Above the row lie the iref track, the loop's transistors, the vbias track across the block to both
-R_B and the vdd strap (Metal4) from edge to edge.
+Above the row lie the iref track, the loop's transistors and the vbias track across the block to
+both R_B. Above the loop, a Metal4 vdd strap spans from R_IF_p's vdd pad to R_IF_n's. It is fed on
+the centre line by a Metal4 feed from the vdd pin at the top edge, so both loads see mirror-image
+paths from the pin. The feed continues below the strap to the loop's pmos plate, which keeps the
+loop's supply current out of the two branches.
 
 Each unit's collector and base bars take Via1 to a Metal2 stub, which reaches the far track and
 has its Via2 array on its own half's track only, so that both halves' stubs are alike. rfp and rfn
@@ -76,6 +79,7 @@ BAND_MARGIN_NM = 480  # the vss band reaches one Via3 pitch past the straps abov
 SHIELD_NM = TRACK_NM  # vss strip between the two halves' tracks, one Via3 row onto the plane
 VIA3_HALF_SPACE_NM = VIAS["Metal3"].space_nm // 2  # so that neighbouring units' Via3 arrays keep Vn.b1
 NEAR = "p"  # the half whose rf and if tracks lie next to the units; the other's lie beyond them
+VDD_FEED_NM = 10000  # Metal4 from the vdd pin at the top edge down to the strap and the loop's plate
 
 
 # ------------------------------------------------------------------------------
@@ -223,7 +227,7 @@ def _row(c: Canvas, p: Parts, tags: list[str], y: Heights) -> Row:
 
 @dataclass(frozen=True)
 class Column:
-    rif_minus: db.Box  # R_IF's pad at vdd, Metal1 to Metal4
+    rif_minus: db.Box  # R_IF's Metal1 bar at vdd, stacked up to the vdd strap by draw()
     plate: db.Box  # C_LO's Metal5 plate
     top: db.Box  # C_LO's TopMetal1 plate
 
@@ -240,9 +244,7 @@ def _column(c: Canvas, p: Parts, x_inner: int, sign: int, landing: db.Box, int_p
     c.place(r.cell, x, y)
     plus, minus = r.plus.moved(db.Vector(x, y)), r.minus.moved(db.Vector(x, y))
     plus = box(plus.left, plus.bottom - PAD_NM, plus.right, plus.top)
-    minus = box(minus.left, minus.bottom, minus.right, minus.top + PAD_NM)
     c.stack(plus, "Metal1", "Metal3")
-    c.stack(minus, "Metal1", "Metal4")
     c.metal("Metal3", box(plus.left, landing.top - OVERLAP_NM, plus.right, plus.top))  # R_IF to its if track
 
     # C_LO, its top plate's inner edge on the island's, its plate joined to C_INT's
@@ -340,7 +342,8 @@ def draw(cell: MixerDiffCell) -> db.Layout:
 
     # R_Z and the nz island above C_LO_n
     top, plate = columns["n"].top, columns["n"].plate
-    rz = nz_island(c, p, x_col, max(top.top + TM1_SPACE_NM, plate.top + SPACE_NM), int_top)
+    nz_bottom = max(top.top + TM1_SPACE_NM, plate.top + SPACE_NM)
+    rz = nz_island(c, p, x_col, nz_bottom, int_top)
 
     # iref on Metal3 over R_B_n, up beside the column, out past R_Z on Metal2
     x_iv = x_col - SPACE_NM - VERTICAL_NM
@@ -349,12 +352,21 @@ def draw(cell: MixerDiffCell) -> db.Layout:
     iref_stub = c.metal("Metal2", box(x_iv, rz.bottom, width, rz.top))
     c.vias("Metal2", box(x_iv, rz.bottom, x_iv + VERTICAL_NM, rz.top))
 
-    # vdd strap from edge to edge, R_IF's vdd pads onto it
-    vdd = devices.vdd_plate
-    vdd_strap = c.metal("Metal4", box(-width, vdd.bottom, width, vdd.top))
-    for column in columns.values():
-        m = column.rif_minus
-        c.metal("Metal4", box(m.left, min(m.bottom, vdd_strap.bottom), m.right, max(m.top, vdd_strap.top)))
+    # vdd strap over both R_IF, fed down the centre line from the top edge
+    # The feed runs on below the strap to the loop's pmos plate, so that the loop's supply current
+    # stays out of both R_IF branches.
+    loop_plate = devices.vdd_plate
+    bars = {side: column.rif_minus for side, column in columns.items()}
+    vdd_strap = c.metal("Metal4", box(bars["p"].left, loop_plate.top + SPACE_NM, bars["n"].right, nz_bottom - SPACE_NM))
+    block_top = c.top.bbox().top
+    vdd_feed = c.metal("Metal4", box(-VDD_FEED_NM // 2, loop_plate.bottom, VDD_FEED_NM // 2, block_top))
+    c.metal("Metal4", box(0, loop_plate.bottom, loop_plate.left + OVERLAP_NM, loop_plate.top))
+
+    # R_IF's vdd pads up into the strap
+    # Both stop short of the iref stub over R_IF_n, so that the two pads stay mirror images.
+    pad_top = min(vdd_strap.top, iref_stub.bottom - SPACE_NM)
+    for bar in bars.values():
+        c.stack(box(bar.left, bar.bottom, bar.right, pad_top), "Metal1", "Metal4")
 
     # Pins and labels
     edge = PIN_DEPTH_NM
@@ -363,7 +375,7 @@ def draw(cell: MixerDiffCell) -> db.Layout:
     c.pin("ifp", PORTS["ifp"], box(-width, landing["p"].bottom, -width + edge, landing["p"].top))
     c.pin("ifn", PORTS["ifn"], box(width - edge, landing["n"].bottom, width, landing["n"].top))
     c.pin("iref", PORTS["iref"], box(width - edge, iref_stub.bottom, width, iref_stub.top))
-    c.pin("vdd", PORTS["vdd"], box(width - edge, vdd_strap.bottom, width, vdd_strap.top))
+    c.pin("vdd", PORTS["vdd"], box(vdd_feed.left, block_top - edge, vdd_feed.right, block_top))
     c.pin("vss", PORTS["vss"], box(-reach, 0, reach, y.strip[1]))
     c.label("vbias", INTERNAL_LABELS["vbias"], vbias_track.center())
     c.label("nd", INTERNAL_LABELS["nd"], devices.nd_link.center())
