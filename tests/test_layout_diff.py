@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_layout_diff.py
-# Drawn pair: centroids, equal buses, pins, IF capacitance
+# Drawn pair: centroids, equal buses, vdd feeds, pins, IF capacitance
 # ------------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -18,12 +18,15 @@ from conftest import ROOT
 
 DESIGN = ROOT / "designs" / "mixer_diff.toml"
 EXTRACTED = ROOT / "tests" / "fixtures" / "mixer_diff_if_extracted.spice"
+VDD_EXTRACTED = ROOT / "tests" / "fixtures" / "mixer_diff_vdd_extracted.spice"
 VIA2 = (29, 0)
 VIA3 = (49, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL3 = (30, 0)
 FF = 1e-15
+FEED_MISMATCH_MAX_OHM = 0.5  # 0.28 mV of IF offset at 0.557 mA a load
+FEED_MAX_OHM = 5.0
 
 
 @pytest.fixture(scope="module")
@@ -242,6 +245,135 @@ def test_every_emitter_via_lands_on_the_band_with_its_own_via3(units: list[wirin
     assert len({u.band for u in units}) == 1
     assert len({(u.emitter_cuts, u.band_cuts) for u in units}) == 1
     assert units[0].band_cuts == 13 * 5
+
+
+# ------------------------------------------------------------------------------
+# vdd feeds of the IF loads
+# ------------------------------------------------------------------------------
+
+
+def _instances(ly: db.Layout, kind: str, **params: str) -> list[db.Instance]:
+    found = [i for i in ly.top_cell().each_inst() if i.is_pcell() and i.pcell_declaration().name() == kind]
+    return [i for i in found if all(i.pcell_parameters_by_name()[k] == v for k, v in params.items())]
+
+
+def _feed_netlist(ifp_ohm: float, ifn_ohm: float) -> str:
+    return "\n".join([
+        ".subckt mixer_diff rfp rfn ifp ifn iref vdd vss",
+        "Rw0 vdd vdd__tap 0.5",
+        f"Rw1 vdd__tap vdd__p {ifp_ohm - 0.5}",
+        f"Rw2 vdd__tap vdd__n {ifn_ohm - 0.5}",
+        "X1 vdd__p ifp__a vss rppd l=3.4u w=3u b=0",
+        "X2 vdd__n ifn__a vss rppd l=3.4u w=3u b=0",
+        ".ends",
+    ])
+
+
+def _feeds_hold(feeds: dict[str, float]) -> bool:
+    return abs(feeds["ifp"] - feeds["ifn"]) < FEED_MISMATCH_MAX_OHM and max(feeds.values()) <= FEED_MAX_OHM
+
+
+def test_the_vdd_pin_sits_on_the_centre_line_at_the_top_edge(drawn: db.Layout) -> None:
+    top = drawn.top_cell()
+    ((_, pin),) = lef.pins(drawn, top, netlist.DIFF_PORTS)["vdd"]
+    assert pin.left + pin.right == top.bbox().left + top.bbox().right
+    assert pin.top == top.bbox().top
+
+
+def test_the_vdd_branches_to_both_r_if_are_mirror_images(cell: MixerDiffCell, drawn: db.Layout) -> None:
+    top = drawn.top_cell()
+    edge = top.bbox()
+    ((_, pin),) = lef.pins(drawn, top, netlist.DIFF_PORTS)["vdd"]
+    feed = db.Region(db.Box(pin.left, edge.bottom, pin.right, edge.top))
+    loads = db.Region([i.bbox() for i in _instances(drawn, "rppd", w=routing.si_um(cell.r_if.w_m),
+                                                      l=routing.si_um(cell.r_if.l_m))])
+    loop = db.Region([i.bbox() for kind in ("pmos", "ntap1") for i in _instances(drawn, kind)])
+    assert loads.count() == 2 and loop.count() == 3
+    mirror = db.Trans(db.Trans.M90, edge.left + edge.right, 0)
+
+    # Each metal of vdd off the feed: the pieces on R_IF_p's side mirror those on R_IF_n's
+    vdd = wiring.net_regions(drawn, "vdd")
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        branches = (vdd[metal] - feed).merged().interacting(loads)
+        assert branches.count() == 2, metal
+        assert (branches ^ branches.transformed(mirror)).is_empty(), metal
+        assert branches.interacting(loop).is_empty(), metal
+
+
+def test_the_extracted_vdd_feeds_of_both_r_if_are_equal() -> None:
+    # the fixture's 22 vdd resistors: 3.832 Ohm from the vdd port to each R_IF
+    feeds = wiring.supply_to_loads(VDD_EXTRACTED.read_text(), "mixer_diff")
+    print(f"\nvdd to R_IF_p {feeds['ifp']:.4f} Ohm, to R_IF_n {feeds['ifn']:.4f} Ohm")
+    assert feeds == pytest.approx({"ifp": 3.8317, "ifn": 3.8317}, abs=1e-4)
+    assert _feeds_hold(feeds)
+
+
+@pytest.mark.parametrize(("ifp", "ifn", "holds"), [
+    (3.0, 3.49, True), (3.49, 3.0, True),
+    (3.0, 3.51, False), (3.51, 3.0, False),
+    (4.99, 4.9, True), (4.9, 4.99, True),
+    (5.01, 4.9, False), (4.9, 5.01, False),
+])
+def test_feeds_just_inside_and_past_each_limit(ifp: float, ifn: float, holds: bool) -> None:
+    feeds = wiring.supply_to_loads(_feed_netlist(ifp, ifn), "mixer_diff")
+    assert feeds == pytest.approx({"ifp": ifp, "ifn": ifn}, rel=1e-12)
+    assert _feeds_hold(feeds) is holds
+
+
+def test_nodal_solve_against_hand_calculations() -> None:
+    r1, r2, r3, r4, r5 = 1.0, 2.0, 3.0, 4.0, 5.0
+    text = "\n".join([
+        ".subckt other vdd", "R0 vdd vdd__c 100", ".ends",
+        ".subckt mixer_diff ifp ifn vdd vss",
+        # a bridge from the port to c: r1 vdd-a, r2 vdd-b, r3 a-c, r4 b-c, r5 a-b
+        f"Rw1 vdd vdd__a {r1}", f"Rw2 vdd__b vdd {r2}", f"Rw3 vdd__a vdd__c {r3}", f"Rw4 VDD__C vdd__b {r4}",
+        "Rw5 vdd__a vdd__b",
+        f"+ {r5}",
+        # two in parallel and one in series beyond c
+        "Rw6 vdd__c vdd__d 2", "Rw7 vdd__d vdd__c 2k", "Rw8 vdd__d vdd__e 0.25",
+        # off the net or not joined to the port
+        "Rw9 vdd__e ifp__x 1", "Rw10 vddx vddx__a 1", "Rw11 vdd__far1 vdd__far2 1",
+        "X1 vdd__e ifp vss rppd l=3.4u w=3u b=0",
+        ".ends",
+    ])
+    bridge = ((r1 * r2 * (r3 + r4) + r3 * r4 * (r1 + r2) + r5 * (r1 + r3) * (r2 + r4))
+              / ((r1 + r2) * (r3 + r4) + r5 * (r1 + r2 + r3 + r4)))
+    assert wiring.netlist_resistance(text, "vdd", "vdd__c", "mixer_diff") == pytest.approx(bridge, rel=1e-12)
+    beyond = bridge + 2 * 2000 / 2002 + 0.25
+    assert wiring.netlist_resistance(text, "vdd", "vdd__e", "mixer_diff") == pytest.approx(beyond, rel=1e-12)
+    assert wiring.netlist_resistance(text, "VDD", "vdd", "mixer_diff") == 0
+    assert wiring.supply_to_loads(text, "mixer_diff", loads=("ifp",)) == pytest.approx({"ifp": beyond}, rel=1e-12)
+    with pytest.raises(wiring.WiringError, match="not joined"):
+        wiring.netlist_resistance(text, "vdd", "vdd__far2", "mixer_diff")
+    with pytest.raises(wiring.WiringError, match="not joined"):
+        wiring.netlist_resistance(text, "vdd", "vdd__nowhere", "mixer_diff")
+    with pytest.raises(wiring.WiringError, match="not a node of vdd"):
+        wiring.netlist_resistance(text, "vdd", "ifp__x", "mixer_diff")
+
+
+def test_the_schematic_feeds_its_loads_from_the_port() -> None:
+    text = (ROOT / "cells" / "mixer_diff.spice").read_text()
+    assert wiring.supply_to_loads(text, "mixer_diff") == {"ifp": 0.0, "ifn": 0.0}
+
+
+@pytest.mark.parametrize(("old", "new", "message"), [
+    ("Rw1 vdd__tap vdd__p 2.5", "Rw1 vdd__tap vdd__p", "resistor line not understood"),
+    ("Rw1 vdd__tap vdd__p 2.5", "Rw1 vdd__tap vdd__p 2,5", "not a SPICE number"),
+    ("Rw1 vdd__tap vdd__p 2.5", "Rw1 vdd__tap vdd__p 0", "no positive value"),
+    ("Rw1 vdd__tap vdd__p 2.5", "Rw1 vdd__tap vdd__p -2.5", "no positive value"),
+    ("Rw1 vdd__tap vdd__p 2.5", "", "not joined"),
+    ("Rw0 vdd vdd__tap 0.5", "Rw0 vdd__top vdd__tap 0.5", "ends at the port vdd"),
+    ("X1 vdd__p ifp__a vss rppd l=3.4u w=3u b=0", "", "0 rppd instances"),
+    ("X1 vdd__p ifp__a vss rppd l=3.4u w=3u b=0", "X1 vdd__p rppd", "rppd line not understood"),
+    ("X2 vdd__n ifn__a vss", "X2 vdd__n ifp__a vss", "2 rppd instances"),
+    ("X1 vdd__p ifp__a", "X1 vss__p ifp__a", "not a node of vdd"),
+    (".ends", "", "no .subckt mixer_diff"),
+])
+def test_a_garbled_or_missing_feed_fails(old: str, new: str, message: str) -> None:
+    text = _feed_netlist(3.0, 3.0)
+    assert old in text
+    with pytest.raises(wiring.WiringError, match=message):
+        wiring.supply_to_loads(text.replace(old, new), "mixer_diff")
 
 
 # ------------------------------------------------------------------------------

@@ -44,6 +44,10 @@ track at its column, between the row and the pin, and is placed on the rf node.
 The capacitance of a drawn net (ifout, for the IF load) is taken from the same file's area,
 perimeter, sidewall and overlap capacitances. netlist_capacitance reads the capacitance that an
 extracted netlist holds at the same net, which the estimate is held against.
+
+netlist_resistance solves the resistors that Magic extracts on one net (vdd__... nodes) for the
+resistance from the net's port to one node. supply_to_loads gives it from vdd to the supply end of
+each IF load of the pair, whose difference sets an IF offset of its own.
 """
 
 from __future__ import annotations
@@ -54,6 +58,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 
 from pickmixbias.cell import MixerCell, MixerDiffCell
 from pickmixbias.emit import layout as drawing
@@ -978,8 +983,8 @@ def on_net(node: str, net: str) -> bool:
     return node == net or node.startswith(f"{net}__")
 
 
-def netlist_capacitance(text: str, net: str, cell: str = "mixer") -> float:
-    """Sum of the capacitors of a subcircuit with one end on the net and the other off it, in farads."""
+def subckt_lines(text: str, cell: str) -> list[str]:
+    """The lines inside .subckt cell ... .ends, continuations joined and comments dropped."""
     lines: list[str] = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -994,9 +999,13 @@ def netlist_capacitance(text: str, net: str, cell: str = "mixer") -> float:
         end = next(i for i in range(start, len(lines)) if re.match(r"\.ends\b", lines[i], re.I))
     except StopIteration as exc:
         raise WiringError(f"no .subckt {cell} closed by .ends in the netlist") from exc
+    return lines[start + 1 : end]
 
+
+def netlist_capacitance(text: str, net: str, cell: str = "mixer") -> float:
+    """Sum of the capacitors of a subcircuit with one end on the net and the other off it, in farads."""
     total = 0.0
-    for line in lines[start + 1 : end]:
+    for line in subckt_lines(text, cell):
         if not line[0] in "cC":
             continue
         words = line.split()
@@ -1008,3 +1017,90 @@ def netlist_capacitance(text: str, net: str, cell: str = "mixer") -> float:
         if on_net(words[1], net) != on_net(words[2], net):
             total += value
     return total
+
+
+# ------------------------------------------------------------------------------
+# Resistance of a net in an extracted netlist
+# ------------------------------------------------------------------------------
+
+
+def net_resistors(lines: list[str], net: str) -> list[tuple[str, str, float]]:
+    """Every resistor with both ends on the net, as (node, node, Ohm), node names in lower case."""
+    found = []
+    for line in lines:
+        if line[0] not in "rR":
+            continue
+        words = line.split()
+        if len(words) < 4:
+            raise WiringError(f"resistor line not understood: {line!r}")
+        a, b, value = words[1].lower(), words[2].lower(), spice_value(words[3])
+        if not (on_net(a, net) and on_net(b, net)):
+            continue
+        if not value > 0:
+            raise WiringError(f"resistor of no positive value: {line!r}")
+        found.append((a, b, value))
+    return found
+
+
+def netlist_resistance(text: str, net: str, node: str, cell: str = "mixer") -> float:
+    """Resistance of a net's extracted wiring from its port (the node named as the net) to another of its nodes, in Ohm."""
+    net, node = net.lower(), node.lower()
+    if not on_net(node, net):
+        raise WiringError(f"{node} is not a node of {net}")
+    resistors = net_resistors(subckt_lines(text, cell), net)
+    if node == net:
+        return 0.0
+
+    # The port's part of the net
+    links: dict[str, set[str]] = {}
+    for a, b, _ in resistors:
+        links.setdefault(a, set()).add(b)
+        links.setdefault(b, set()).add(a)
+    if net not in links:
+        raise WiringError(f"no resistor of .subckt {cell} ends at the port {net}")
+    reached, todo = {net}, [net]
+    while todo:
+        for other in links[todo.pop()] - reached:
+            reached.add(other)
+            todo.append(other)
+    if node not in reached:
+        raise WiringError(f"{node} is not joined to the port {net} by the net's resistors in .subckt {cell}")
+
+    # Nodal solve with the port grounded and 1 A into the node
+    order = sorted(reached - {net})
+    index = {name: i for i, name in enumerate(order)}
+    g = np.zeros((len(order), len(order)))
+    for a, b, ohm in resistors:
+        if a not in reached or a == b:
+            continue
+        for one, other in ((a, b), (b, a)):
+            if one in index:
+                g[index[one], index[one]] += 1 / ohm
+                if other in index:
+                    g[index[one], index[other]] -= 1 / ohm
+    current = np.zeros(len(order))
+    current[index[node]] = 1.0
+    return float(np.linalg.solve(g, current)[index[node]])
+
+
+def load_end(text: str, load: str, cell: str, kind: str = "rppd") -> str:
+    """The first node of the one `kind` instance whose second node is on the net `load` (R_IF's vdd end for ifp)."""
+    ends = []
+    for line in subckt_lines(text, cell):
+        words = line.split()
+        at = [i for i, word in enumerate(words) if word.lower() == kind.lower()]
+        if line[0] not in "xX" or not at:
+            continue
+        if at[0] < 3:
+            raise WiringError(f"{kind} line not understood: {line!r}")
+        if on_net(words[2], load):
+            ends.append(words[1].lower())
+    if len(ends) != 1:
+        raise WiringError(f"{len(ends)} {kind} instances of .subckt {cell} end on {load}, not one")
+    return ends[0]
+
+
+def supply_to_loads(text: str, cell: str, supply: str = "vdd", loads: tuple[str, ...] = ("ifp", "ifn"),
+                    kind: str = "rppd") -> dict[str, float]:
+    """Resistance of the supply's extracted wiring from its port to the supply end of each load, in Ohm."""
+    return {load: netlist_resistance(text, supply, load_end(text, load, cell, kind), cell) for load in loads}
