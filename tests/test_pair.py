@@ -188,19 +188,86 @@ def test_the_lines_count_the_rows_margins() -> None:
 # the committed design
 # ------------------------------------------------------------------------------
 
-def test_make_size_diff_regenerates_the_committed_design(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
-                                                         capsys: pytest.CaptureFixture[str]) -> None:
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory: pytest.TempPathFactory) -> tuple[Path, dict[str, float]]:
+    """make size-diff into a scratch folder: the design file and the printed `name = number` lines."""
+    import contextlib
+    import io
+    import os
+
     from pickmixbias import cli
 
-    monkeypatch.chdir(ROOT)
-    out = tmp_path / "mixer_diff.toml"
-    assert cli.main(["size", "--inputs", str(INPUTS.relative_to(ROOT)), "--out", str(out),
-                     "--table", str(tmp_path / "table.md")]) == 0
+    folder = tmp_path_factory.mktemp("size_diff")
+    out, said = folder / "mixer_diff.toml", io.StringIO()
+    here = Path.cwd()
+    os.chdir(ROOT)
+    try:
+        with contextlib.redirect_stdout(said):
+            code = cli.main(["size", "--inputs", str(INPUTS.relative_to(ROOT)), "--out", str(out),
+                             "--table", str(folder / "table.md")])
+    finally:
+        os.chdir(here)
+    assert code == 0
+    printed = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)$", said.getvalue(), re.M))
+    return out, {name: float(value) for name, value in printed.items()}
+
+
+def test_make_size_diff_regenerates_the_committed_design(sized) -> None:
+    out, printed = sized
     assert out.read_text() == DESIGN.read_text()
-    said = capsys.readouterr().out
-    assert "if_offset_sigma_mv = " in said and "lo_rejection_fail_fraction = " in said
+    assert "if_offset_sigma_mv" in printed and "lo_rejection_fail_fraction" in printed
 
     # the pair's halves are the mixer's core at the mixer's current, within its sizing's rounding
     cell, mixer = load(out), load(ROOT / "designs" / "mixer.toml")
     assert cell.half_p == cell.half_n == mixer.core
     assert cell.loop.i_dc_a / 2 == pytest.approx(mixer.loop.i_dc_a, rel=2e-3)
+
+
+SAMPLES = ROOT / "tests" / "cases" / "mixer_diff" / "samples_40.csv"
+
+
+def samples() -> dict[str, list[float]]:
+    lines = [line for line in SAMPLES.read_text().splitlines() if not line.startswith("#")]
+    names = lines[0].split(",")
+    rows = [[float(v) for v in line.split(",")] for line in lines[1:]]
+    assert len(rows) == 40
+    return {name: [row[k] for row in rows] for k, name in enumerate(names)}
+
+
+def rms(values: list[float]) -> float:
+    return math.sqrt(sum(v * v for v in values) / len(values))
+
+
+def test_r21_the_stated_mismatch_holds_to_the_pairs_40_samples(sized) -> None:
+    """The sizing's hand estimate against the 40 samples of the extracted pair (samples_40.csv).
+
+    Forty samples know a sigma to about 11 %, so each stated sigma must lie within 25 % of the
+    samples' RMS. The offset's RMS also holds R_IF's own mismatch, which the estimate leaves out.
+    """
+    _, printed = sized
+    got = samples()
+    d = [(p - n) / ((p + n) / 2) for p, n in zip(got["icc_p_ma"], got["icc_n_ma"])]
+    pairs = {
+        "halves_dc_sigma_pct": rms(d) * 100,
+        "if_offset_sigma_mv": rms(got["if_offset_mv"]),
+        "lo_leak_sigma_mv": rms(got["lo_leak_mv"]),
+    }
+    for name, measured in pairs.items():
+        assert pair.holds_to_samples(printed[name], measured), f"{name}: stated {printed[name]:.3f}, samples {measured:.3f}"
+
+    # 20 dB of lo_rejection fails in 3 of 40 samples; the stated fraction must make that count likely
+    fails = sum(value < 20 for value in got["lo_rejection_db"])
+    p = printed["lo_rejection_fail_fraction"]
+    chance = sum(math.comb(40, k) * p ** k * (1 - p) ** (40 - k) for k in range(fails, 41))
+    assert chance > 0.05, f"{fails} of 40 fail, {chance:.3f} likely at a stated fraction of {p:.4f}"
+
+
+@pytest.mark.parametrize("ratio, holds", [(0.74, False), (0.76, True), (1.24, True), (1.26, False)])
+def test_r21_a_stated_sigma_just_past_either_bound_fails(ratio: float, holds: bool) -> None:
+    measured = rms(samples()["if_offset_mv"])
+    assert pair.holds_to_samples(measured * ratio, measured) is holds
+
+
+@pytest.mark.parametrize("stated, measured", [(0.0, 9.5), (9.5, 0.0), (math.nan, 9.5), (9.5, math.inf), (-9.5, -9.5)])
+def test_r21_a_sigma_that_is_not_positive_and_finite_never_holds(stated: float, measured: float) -> None:
+    assert not pair.holds_to_samples(stated, measured)

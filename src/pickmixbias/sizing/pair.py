@@ -41,6 +41,16 @@ SAMPLES = 40                  # the specification's mismatch rows
 LO_REJECTION_DB = 20.0        # lo_rejection_pass at or over this
 IF_OFFSET_MAX_V = 30e-3       # the if_offset row
 LO_LEAK_MAX_V = 10e-3         # the lo_leak row
+# Forty samples know a sigma to about 11 %: a stated sigma holds within 25 % of theirs
+SAMPLE_TOLERANCE = 0.25
+
+
+def holds_to_samples(stated: float, measured: float) -> bool:
+    """Whether a stated sigma lies within SAMPLE_TOLERANCE of the samples' own; a value that is not
+    positive and finite never holds."""
+    if not (math.isfinite(stated) and math.isfinite(measured) and stated > 0 and measured > 0):
+        return False
+    return abs(stated / measured - 1) < SAMPLE_TOLERANCE
 
 
 def half_inputs(inputs: one.Inputs) -> one.Inputs:
