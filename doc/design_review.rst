@@ -1,9 +1,9 @@
-Design review of the mixer block
-================================
+Design review of the mixer blocks
+=================================
 
 This is the project's one review table. It holds every finding of the design review
-(R1 to R20, three rounds), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P27). Each row gives the failing case, its
+(R1 to R21 and R24, four rounds; R22, R23 and R25 are the LNA's and come with it), the two cases of the second review of the plan (C1, C2) and the
+findings of the project's own probes and runs (P1 to P29). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -308,6 +308,39 @@ The runs named in the rows are these.
        tests/test_loop_bench.py: test_r20_the_overshoot_stands_at_half_the_time_step (bcs,
        1 pF, schematic, 2 ps against 1 ps: within 1 point and 10 %). Extracted, loop_worst at
        1 pF: 13.49, 13.61 and 13.56 % at 2, 1 and 0.5 ps (docs/sizing.md, section 6.1).
+   * - R21
+     - The pair's LO rejection, held at every sample, fails a good pair and can pass a broken
+       one (fourth round). With a unit's DC current at about 9.7 % sigma, the halves differ by
+       about 4.85 %, so 20 dB of rejection is about 2 sigma, and with both C_LO open the
+       common-mode and differential LO grow together.
+     - high
+     - lo_rejection is a yield (at least 0.9 of 40 samples at 20 dB or more) and lo_leak bounds
+       the differential LO at the IF ports to 10 mV at every sample. The sizing states the
+       halves' mismatch from the unit's (pickmixbias.sizing.pair): 4.87 % sigma of the DC
+       difference, if_offset 8.40 mV, lo_leak 1.06 mV, 4.0 % of samples under 20 dB. The 40
+       samples of the extracted pair gave 5.20 %, 9.54 mV, 1.13 mV and 3 of 40, with a yield
+       of 0.925 on lo_rejection, lo_leak at most 3.09 mV and if_offset at most 27.7 mV
+       (docs/mixer_diff.md, section 4).
+     - tests/test_pair.py: test_the_halves_mismatch_against_a_hand_calculation,
+       test_r21_the_stated_mismatch_holds_to_the_pairs_40_samples (the samples of the pair's
+       run on 2773b7d, tests/cases/mixer_diff/samples_40.csv, with its generator),
+       test_r21_a_stated_sigma_just_past_either_bound_fails. tests/test_diff_bench.py: the
+       hand calculation of lo_rejection, lo_leak and if_offset from the device currents of
+       unequal halves.
+   * - R24
+     - The pair does not fit CI's budget at the mixer's counts (fourth round): about 1730 s of
+       spec on 8 cores at twice the netlist, more with unequal source capacitances and with a
+       fault judged on a 40-sample row.
+     - medium
+     - One extracted conv run of the pair was timed before any count was set: 31.6 to 36.8 s
+       of CPU at 1 ps, against 13 to 17 s for the mixer. The pair's conv runs at a 2 ps step
+       (11 to 20 s a run; gm_c +0.6 % against 1 ps), the loop at 1 and 10 pF on both bases
+       together, the own temperature rows at the mixer's worst cases only, unequal sources and
+       the other temperature cases in ``make crossings`` (loop_uneven), and the halved-half
+       fault is judged on spec:gmc and the own if_offset_nominal, never on a 40-sample row.
+       The pair's spec check took 19.7 CPU-minutes of ngspice (conv 46 runs, 10.8; loop 10
+       runs, 9.0).
+     - The R8 row, with CI held to 2 cores after the pair joined it (docs/sizing.md, section 7).
    * - C1
      - A bias precharge from the model can pass the settling check unsettled, because a slow
        bias node drifts far less than 0.5 % a window while millivolts of error remain.
@@ -658,3 +691,29 @@ The runs named in the rows are these.
        on the mended one, at most 10 periods (2026-12-24, not kept). The failed run again after the fix:
        ``signoff sim signoff/crossings.toml peak --corner loop_worst --at temp=85 --samples 0``
        (docs/sizing.md, section 6.2).
+   * - P28
+     - The pair's first layout fed R_IF_p and R_IF_n from a vdd strap to a pin at the right
+       edge: 14.9 Ohm of extracted vdd wiring to R_IF_p and 4.7 Ohm to R_IF_n, so the IF ports
+       sat 6.0 mV apart with no mismatch at all (conv at typ, extracted, on de1c146), a fifth of
+       the if_offset row's 30 mV taken by the drawing. Found by reading the first extracted run.
+     - high
+     - Both IF loads are fed from one strap tapped on the centre line, from a vdd pin at the
+       top edge: 3.83 Ohm to each. The offset without mismatch is now 0.02 to 0.06 mV at every
+       corner (docs/mixer_diff.md, section 5).
+     - tests/test_layout_diff.py: the vdd branches to the two R_IF are mirror images, and the
+       committed extraction (tests/fixtures/mixer_diff_vdd_extracted.spice) holds the two
+       resistances within 0.5 Ohm, by the nodal solve of pickmixbias.emit.wiring, with cases
+       just past 0.5 and 5 Ohm in both orders and garbled netlists. The row if_offset_nominal.
+   * - P29
+     - The pair's first drive put A_L 1 % off 0.3 V at bcs and loop_worst with 1 pF on the
+       bases (303.0 mV), so those loop runs were void. It took the base's input as 42 fF of
+       devices at every HBT corner plus every capacitor on the base, but the devices give 37,
+       42 and 47 fF at bcs, typ and wcs, and a capacitor between the two bases carries no LO,
+       which drives both in phase.
+     - medium
+     - conv and the loop bench set their sources from the devices' share at the run's HBT
+       corner and the netlist's capacitors on the base, leaving out those to the other base.
+       A_L then reads 299.7 to 300.0 mV in every loop run and 298.3 to 298.4 mV in conv at 2 ps.
+     - tests/test_diff_bench.py: test_the_loop_drive_takes_the_netlists_base_capacitors,
+       test_the_drive_follows_the_hbt_corner (both orders), test_a_drive_without_the_runs_hbt_corner_fails.
+

@@ -7,18 +7,19 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 | Command | What it does |
 |---|---|
 | `make size` | sizes the block from the fits and designs/mixer.size.toml, and writes designs/mixer.toml and build/size/table.md |
-| `make design` | installs the package, writes the views of designs/mixer.toml into build/ (SPICE netlist, xschem symbol, GDS, LEF) and prints the cell's figures |
-| `make test` | the test command: pytest and, beside it, `make signoff` (emit, then `signoff run signoff/mixer.toml`); each one's output is printed when it ends |
+| `make size-diff` | sizes the differential pair as its half circuit from designs/mixer_diff.size.toml, writes designs/mixer_diff.toml and build/size/table_diff.md, and prints the halves' mismatch that the kit's unit mismatch gives |
+| `make design` | installs the package, writes the views of designs/mixer.toml and designs/mixer_diff.toml into build/ (SPICE netlist, xschem symbol, GDS, LEF) and prints the cells' figures |
+| `make test` | the test command: pytest and, beside it, `make signoff` (emit, then `signoff run signoff/mixer.toml` and `signoff run signoff/mixer_diff.toml`); each one's output is printed when it ends |
 | `make bench-model` | times a 100 x 100 (A_L, V_b) map of both models (a benchmark, not a test) |
 | `make bench-size` | times the whole sizing beside one `pickmixbias vb` inverse, in one process (a benchmark, not a test) |
 | `make peak-figure RUN="..."` | draws the peak bench's G_c against V_b, ngspice and both models, from a signoff run's spec folder (SPEC, default build/signoff/mixer/spec) into docs/figures/peak_gc.svg, naming RUN in it |
 | `make lone-core-set` | runs the core's eight npn13G2 with the block's IF load in ngspice over V_b at every HBT corner and at -40, 27 and 85 C, and writes the stored set tests/cases/lone_core/ that tests/test_lone_core_set.py holds the model to (about 3 minutes on 2 workers) |
-| `make crossings` | conv and the loop bench on the extracted netlist at the crossings of the operating range (signoff/crossings.toml), and every bench at the corners of CI at -40 and 85 C, where CI runs each own temperature row only at its worst case; not part of CI; prints their tables and fails when a row is not met |
+| `make crossings` | conv and the loop bench on the extracted netlist at the crossings of the operating range (signoff/crossings.toml, signoff/crossings_diff.toml), every bench at the corners of CI at -40 and 85 C, where CI runs each own temperature row only at its worst case, and the pair's loop with unequal sources on its two bases; not part of CI; prints their tables and fails when a row is not met |
 | `python3 -m pickmixbias.results.budget build/signoff/mixer` | the ngspice CPU time of a signoff run's benches, summed by bench (docs/sizing.md, section 7) |
 | `make mc400` | conv at typ with 400 fixed-seed mismatch samples on the extracted netlist (`signoff sim`), about an hour on 8 cores, not part of CI; writes the yield on gm_c and the spread of gm_c, the DC current and DC over iref, each least and greatest with its sample, into build/mc400.txt and build/mc400.md |
 | `make datasheet RUN="..." MC_RUN="..." TEMPS_RUN="..."` | writes docs/datasheet.md with `pickmixbias report` from the last signoff run (build/signoff/mixer), `make mc400` and the runs at -40 and 85 C of `make crossings`, naming the three runs |
 
-`bash .ci/run` is CI: it installs what the project uses, runs `make test`, prints signoff/pending and fails unless signoff ends in SIGNOFF PASS or SIGNOFF OPEN. Held to 2 cores (`taskset -c 2,3`) it took 21 min 13 s on commit 2bb3249 (docs/sizing.md, section 7).
+`bash .ci/run` is CI: it installs what the project uses, runs `make test`, prints signoff/pending and fails unless each block's signoff ends in SIGNOFF PASS or SIGNOFF OPEN. Held to 2 cores (`taskset -c 2,3`) it took 21 min 13 s on commit 2bb3249 (docs/sizing.md, section 7).
 `make views` copies the built netlist, the xschem symbol and the LEF into cells/ and lef/, which are committed; signoff's rebuilt check holds them equal to a fresh build.
 To place the block in an xschem schematic, put cells/ on XSCHEM_LIBRARY_PATH and place mixer.sym: its pins come in the subcircuit's order, and the netlist it writes includes cells/mixer.spice (tests/test_symbol.py netlists one with xschem).
 
@@ -63,6 +64,9 @@ The package is grouped by the stages of the flow. pickmixbias.model holds the de
 ## The block
 `mixer` (ports rfin, ifout, iref, vdd, vss): eight unit npn13G2 (Nx = 1) as the core and a bias loop whose replica is one more unit with its base on rfin, the LO-driven node, so that the loop holds the core's LO-on DC current at iref times 8 from -40 to 85 C. The loop integrates on C_INT (cap_cmim) with a zero (rppd R_Z), drives vbias with an sg13_lv_nmos and sg13_lv_pmos push-pull stage, and feeds rfin through rppd R_B; an rppd IF load and a cap_cmim LO bypass complete the block. It is stable for 1 pF to 10 pF of source capacitance at rfin. The sizing and its reasons: docs/sizing.md. The design review, each finding with its test or run: doc/design_review.rst.
 Bias: feed iref = 68.2 uA (designs/mixer.toml, `[bias] iref_a`, constant over temperature), the same at every corner, from a source that can work with 0.5 V across it. The LO should turn on over some tens of ns, so that the loop tracks it. Ramped over 20 ns from the LO-off operating point, the block settles within about 130 ns. The benches start near the settled point instead, from the model's V_b (docs/sizing.md, section 3.6).
+
+## The differential pair
+`mixer_diff` (ports rfp, rfn, ifp, ifn, iref, vdd, vss) is two halves of the mixer's core, eight units each, on one bias loop whose replica is a unit on each base. The LO drives both bases in phase and the RF in antiphase, so the IF is differential and the LO is common mode at ifp and ifn. Feed iref = 136.3 uA (designs/mixer_diff.toml). Its sizing, layout, benches and figures: docs/mixer_diff.md. Its signoff ends in SIGNOFF OPEN while its compression and peak benches are not built (signoff/pending).
 
 ## Figures
 Extracted netlist (Magic, parasitics "rc"), conv bench, A_L = 0.3 V, iref = 68.2 uA at every corner and temperature, the block of designs/mixer.toml as `pickmixbias size` wrote it (0.5458 mA). Run: `signoff run signoff/mixer.toml` in `taskset -c 0,1 bash .ci/run` on a fresh clone of commit d5c895d with an empty HOME, 2026-12-24 02:35 to 03:12, verdict SIGNOFF PASS (docs/sizing.md, section 7.1). CI runs each own temperature row only at its worst case, so only wcs runs at -40 and 85 C there (docs/sizing.md, section 7.2).
