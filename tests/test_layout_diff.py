@@ -21,12 +21,14 @@ EXTRACTED = ROOT / "tests" / "fixtures" / "mixer_diff_if_extracted.spice"
 VDD_EXTRACTED = ROOT / "tests" / "fixtures" / "mixer_diff_vdd_extracted.spice"
 VIA2 = (29, 0)
 VIA3 = (49, 0)
+VIA4 = (66, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL3 = (30, 0)
 FF = 1e-15
 FEED_MISMATCH_MAX_OHM = 0.5  # 0.28 mV of IF offset at 0.557 mA a load
 FEED_MAX_OHM = 5.0
+PLATE_ROWS_MAX = 2  # the Via4 rows that the top vss strip holds
 
 
 @pytest.fixture(scope="module")
@@ -245,6 +247,71 @@ def test_every_emitter_via_lands_on_the_band_with_its_own_via3(units: list[wirin
     assert len({u.band for u in units}) == 1
     assert len({(u.emitter_cuts, u.band_cuts) for u in units}) == 1
     assert units[0].band_cuts == 13 * 5
+
+
+# ------------------------------------------------------------------------------
+# C_INT's plate on the vss plane
+# ------------------------------------------------------------------------------
+
+
+def _plate_cuts(ly: db.Layout, cell: MixerDiffCell) -> list[db.Box]:
+    """The Via4 cuts that join the vss plane to C_INT's Metal5 plate."""
+    plane = wiring.net_regions(ly, "vss")["Metal4"]
+    c_int = cell.loop.c_int
+    plates = db.Region([i.bbox() for i in _instances(ly, "cmim", w=routing.si_um(c_int.w_m),
+                                                      l=routing.si_um(c_int.l_m))])
+    assert plates.count() == cell.loop.c_int_count
+    cuts = db.Region(ly.top_cell().shapes(ly.find_layer(*VIA4))).inside(plane).inside(plates)
+    return [cut.bbox() for cut in cuts.each()]
+
+
+def _plate_rows(ly: db.Layout, cell: MixerDiffCell) -> list[int]:
+    return sorted({cut.center().y for cut in _plate_cuts(ly, cell)})
+
+
+def _plate_rows_hold(rows: list[int]) -> bool:
+    return 1 <= len(rows) <= PLATE_ROWS_MAX
+
+
+def _with_plate_cuts(ly: db.Layout, cell: MixerDiffCell, dy: int | None) -> db.Layout:
+    """The layout with its plate's top row of Via4 drawn again dy lower, or with every plate cut gone (None)."""
+    cuts = _plate_cuts(ly, cell)
+    shapes = ly.top_cell().shapes(ly.find_layer(*VIA4))
+    if dy is None:
+        for shape in [s for s in shapes.each() if s.bbox() in cuts]:
+            shapes.erase(shape)
+    else:
+        highest = max(cut.top for cut in cuts)
+        for cut in [cut for cut in cuts if cut.top == highest]:
+            shapes.insert(cut.moved(db.Vector(0, -dy)))
+    return ly
+
+
+@pytest.mark.parametrize(("p", "n"), [(8, 8), (8, 4), (4, 8), (4, 4), (16, 16)])
+def test_c_ints_plate_joins_the_plane_in_few_rows_of_via4(cell: MixerDiffCell, p: int, n: int) -> None:
+    # With Via4 over the whole plate (the layout of 2773b7d), signoff's extracted netlist of 8 and 4
+    # units held 5910 vss resistors, and of 8 and 8 units 61.
+    pair = _with_halves(cell, p, n)
+    rows = _plate_rows(layout_diff.draw(pair), pair)
+    assert _plate_rows_hold(rows), rows
+
+
+def test_plate_rows_just_past_the_limit_or_missing_fail(cell: MixerDiffCell) -> None:
+    pitch = routing.VIAS["Metal4"].size_nm + routing.VIAS["Metal4"].space_nm
+    rows = _plate_rows(layout_diff.draw(cell), cell)
+    assert len(rows) == PLATE_ROWS_MAX and _plate_rows_hold(rows)
+    assert _plate_rows_hold(rows[:1]) and not _plate_rows_hold([])
+    one_more = _plate_rows(_with_plate_cuts(layout_diff.draw(cell), cell, PLATE_ROWS_MAX * pitch), cell)
+    assert len(one_more) == PLATE_ROWS_MAX + 1 and not _plate_rows_hold(one_more)
+    none = _plate_rows(_with_plate_cuts(layout_diff.draw(cell), cell, None), cell)
+    assert none == [] and not _plate_rows_hold(none)
+
+
+def test_plate_rows_without_the_vss_pin_fail(cell: MixerDiffCell) -> None:
+    ly = layout_diff.draw(cell)
+    ly.top_cell().shapes(ly.find_layer(routing.METAL_LAYER["Metal4"], routing.PIN_DT)).clear()
+    with pytest.raises(wiring.WiringError, match="vss"):
+        _plate_rows(ly, cell)
 
 
 # ------------------------------------------------------------------------------

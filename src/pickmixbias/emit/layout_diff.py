@@ -36,8 +36,9 @@ Each unit's collector and base bars take Via1 to a Metal2 stub, which reaches th
 has its Via2 array on its own half's track only, so that both halves' stubs are alike. rfp and rfn
 (and ifp and ifn) are mirror images of one length and width. The emitter straps take Via2 to the
 band, and each unit's own Via3 array joins the band to a Metal4 plane over the row, which holds the
-vss pin and Via4 to C_INT's Metal5 plate. The two replica units sit at the centre, their collectors
-on one Metal2 bus with a riser to the iref track, which crosses R_B_n's columns on Metal3.
+vss pin. C_INT's Metal5 plate lands on the plane through Via4 over the top vss strip only. The two
+replica units sit at the centre, their collectors on one Metal2 bus with a riser to the iref track,
+which crosses R_B_n's columns on Metal3.
 """
 
 from __future__ import annotations
@@ -314,7 +315,12 @@ def draw(cell: MixerDiffCell) -> db.Layout:
     c.metal("Metal3", box(-reach, y.band[0], reach, y.band[1]))
     for (low, high), inset in ((y.strip, 0), (y.rf_shield, 0), (y.if_shield, SPACE_NM), (y.top_strip, 0)):
         c.vias("Metal3", c.metal("Metal3", box(-reach + inset, low, reach - inset, high)))
-    c.vias("Metal4", plane & int_plate)
+
+    # C_INT's plate onto the plane
+    # Via4 is placed over the top strip only. Magic extracted an array over the whole overlap with
+    # every row of cuts linked to every column, and the netlist of a row of 4 and 4, 8 and 4 or 16 and
+    # 16 units kept thousands of vss resistors (signoff run --only lvs,pex on the layout of 2773b7d).
+    c.vias("Metal4", plane & int_plate & box(-reach, y.top_strip[0], reach, y.top_strip[1]))
 
     # R_B of each half: its rf column up from its track, its vbias column up to the vbias track
     y_vbias = lv.drain + PAD_NM + SPACE_NM
