@@ -3,7 +3,7 @@ Design review of the mixer blocks
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R21 and R24, four rounds; R22, R23 and R25 are the LNA's and come with it), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P29). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P30). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -716,4 +716,19 @@ The runs named in the rows are these.
        A_L then reads 299.7 to 300.0 mV in every loop run and 298.3 to 298.4 mV in conv at 2 ps.
      - tests/test_diff_bench.py: test_the_loop_drive_takes_the_netlists_base_capacitors,
        test_the_drive_follows_the_hbt_corner (both orders), test_a_drive_without_the_runs_hbt_corner_fails.
+   * - P30
+     - The pair with half n's units halved (the planted fault) extracted into 6012 resistors,
+       5910 on vss, and each of its conv runs took 195 to 351 s of CPU against about 15 s, so
+       the fault's eight runs alone would have cost CI 26 to 47 CPU-minutes. The Via4 array
+       that joined C_INT's Metal5 plate to the vss plane over their whole overlap (34 rows of
+       158 cuts) extracts as a dense mesh, which the extracted netlist keeps or not depending on
+       the unit count: 4 and 4, 8 and 2 and 16 and 16 units mesh too, 8 and 8 happened not to.
+       Found by timing the first faults check of the pair.
+     - medium
+     - Via4 joins the plate to the plane over the top vss strip only (two rows). The extracted
+       vss net then holds 61 resistors for 8 and 4 units and 165 for 8 and 8, and a conv run of
+       the halved pair takes 13.5 to 14.9 s of CPU (signoff sim of 2026-12-24, on c211bb7).
+     - tests/test_layout_diff.py: the Via4 cuts between the vss plane and C_INT's plate form one
+       or two rows for 8 and 8, 8 and 4, 4 and 8, 4 and 4 and 16 and 16 units, failing on the
+       former drawing; a third row and no cuts fail.
 

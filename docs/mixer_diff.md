@@ -47,6 +47,8 @@ The halves are placed common-centroid in one row (p n n p p n n p, the two repli
 
 The first layout fed R_IF_p and R_IF_n from a vdd strap that ran to a pin at the right edge. The extraction then gave 14.9 Ohm of vdd wiring to R_IF_p and 4.7 Ohm to R_IF_n, and the IF ports sat 6.0 mV apart without any mismatch (conv at typ on the extracted netlist). Both IF loads are now fed from one strap tapped on the centre line, from a vdd pin at the top edge, and each sees 3.83 Ohm (tests/fixtures/mixer_diff_vdd_extracted.spice, held by tests/test_layout_diff.py). The offset without mismatch is now 0.02 to 0.06 mV.
 
+C_INT's Metal5 plate is joined to the vss plane by two rows of Via4 over the top vss strip. Over the whole overlap, the array extracted as a dense mesh that the extracted netlist kept for some unit counts (5910 vss resistors with 8 and 4 units, and a conv run ten times as slow), design review P30.
+
 Magic extracts no resistance in the wires to an npn13G2, as for the mixer (the pex:npn_wires row). The wiring estimate of pickmixbias.emit.wiring covers both halves, but its effect on the pair's gm_c was not simulated.
 
 ## 6. Benches
