@@ -89,4 +89,4 @@ The 40 samples at typ give gm_c from 11.51 to 14.89 mS (mean 13.28, sigma 0.76),
 | loop_uneven overshoot | 5.5 % | bcs, 10 pF on rfp |
 | loop_uneven envelope | 11.8 ns | bcs, 1 pF on rfp |
 
-Among the corners of CI, each own temperature row is worst where CI runs it, as for the mixer. Unequal sources settle faster than 10 pF on both bases, because the base with 1 pF holds half of the replica pair's current.
+Among the corners of CI, each own temperature row is worst where CI runs it, as for the mixer. Unequal sources settled faster than 10 pF on both bases; the cause was not studied.
