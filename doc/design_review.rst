@@ -127,6 +127,9 @@ The runs named in the rows are these.
        trade and iip3 benches, ``taskset -c 0,1 bash .ci/run`` on d5c895d took 36 min 17 s
        (2026-12-24 02:35 to 03:12, 71.2 CPU-minutes, 53.3 of them ngspice in the spec check,
        16.5 in the trade bench); the iip3 bench's start near the settled point came after it.
+       With the differential pair's signoff beside the mixer's, ``taskset -c 0,1 bash .ci/run``
+       on 7baaa0c took 43 min 58 s (2026-12-24 06:56 to 07:40; 62.5 CPU-minutes of ngspice in
+       the two spec checks, 17.4 of them the pair's).
        Earlier, on 8 cores: 24 min 11 s on 5d92e56, 121 minutes
        of user CPU for the whole of CI of 184b0ca, and 156 CPU-minutes of runs in the spec check
        of 14f68c8.
@@ -338,9 +341,10 @@ The runs named in the rows are these.
        together, the own temperature rows at the mixer's worst cases only, unequal sources and
        the other temperature cases in ``make crossings`` (loop_uneven), and the halved-half
        fault is judged on spec:gmc and the own if_offset_nominal, never on a 40-sample row.
-       The pair's spec check took 19.7 CPU-minutes of ngspice (conv 46 runs, 10.8; loop 10
-       runs, 9.0).
-     - The R8 row, with CI held to 2 cores after the pair joined it (docs/sizing.md, section 7).
+       The pair's spec check took 19.7 CPU-minutes of ngspice on 2773b7d (conv 46 runs, 10.8;
+       loop 10 runs, 9.0) and 17.4 in CI held to 2 cores on 7baaa0c (9.1 and 8.3).
+     - The R8 row: ``taskset -c 0,1 bash .ci/run`` on 7baaa0c, both blocks, 43 min 58 s
+       (docs/sizing.md, section 7.1).
    * - C1
      - A bias precharge from the model can pass the settling check unsettled, because a slow
        bias node drifts far less than 0.5 % a window while millivolts of error remain.

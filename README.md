@@ -19,7 +19,7 @@ It implements the large-signal model of *Predicting the Performance of a 26 GHz 
 | `make mc400` | conv at typ with 400 fixed-seed mismatch samples on the extracted netlist (`signoff sim`), about an hour on 8 cores, not part of CI; writes the yield on gm_c and the spread of gm_c, the DC current and DC over iref, each least and greatest with its sample, into build/mc400.txt and build/mc400.md |
 | `make datasheet RUN="..." MC_RUN="..." TEMPS_RUN="..."` | writes docs/datasheet.md with `pickmixbias report` from the last signoff run (build/signoff/mixer), `make mc400` and the runs at -40 and 85 C of `make crossings`, naming the three runs |
 
-`bash .ci/run` is CI: it installs what the project uses, runs `make test`, prints signoff/pending and fails unless each block's signoff ends in SIGNOFF PASS or SIGNOFF OPEN. Held to 2 cores (`taskset -c 2,3`) it took 21 min 13 s on commit 2bb3249 (docs/sizing.md, section 7).
+`bash .ci/run` is CI: it installs what the project uses, runs `make test`, prints signoff/pending and fails unless each block's signoff ends in SIGNOFF PASS or SIGNOFF OPEN. Held to 2 cores (`taskset -c 0,1`) it took 43 min 58 s on commit 7baaa0c, with both blocks' signoff (docs/sizing.md, section 7.1).
 `make views` copies the built netlist, the xschem symbol and the LEF into cells/ and lef/, which are committed; signoff's rebuilt check holds them equal to a fresh build.
 To place the block in an xschem schematic, put cells/ on XSCHEM_LIBRARY_PATH and place mixer.sym: its pins come in the subcircuit's order, and the netlist it writes includes cells/mixer.spice (tests/test_symbol.py netlists one with xschem).
 

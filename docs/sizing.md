@@ -381,6 +381,22 @@ CI was timed once more on commit d5c895d, after the peak bench's grid grew to 12
 
 The trade bench is the largest part, 16.5 of the 53.3 CPU-minutes, and half of it is the 0.3 V grid that the peak bench also runs (docs/study.md, section 4). The iip3 bench has started near the settled point since commit 26c6b79, 80 ns a run instead of 170 ns (1 min 12 s of wall time for its four corners on two cores, docs/study.md, section 5); CI was not timed again after it. With 36.3 of the 50 minutes used, 13.7 are left for the next release's blocks, less than the 28.8 of 2bb3249.
 
+CI was timed again on commit 7baaa0c, once the differential pair's signoff had joined it (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME, 2026-12-24 06:56 to 07:40, other jobs on this machine's other six cores). It took 43 min 58 s and ended with SIGNOFF PASS for the mixer and SIGNOFF OPEN for the pair (its compression and peak benches not built), with pytest's 1376 tests passed. The mixer's spec check took 31.3 minutes of wall time and its faults check 0.9, the pair's spec check 10.0 and its faults check 1.5, and pytest beside them 16.9. The ngspice runs of both spec checks, as `python3 -m pickmixbias.results.budget` summed them, are in the next table.
+
+| Block | Bench | Runs | CPU time a run (s) | CPU time (min) |
+|---|---|---|---|---|
+| mixer | conv | 46 | 12 to 18 | 10.7 |
+| mixer | loop | 10 | 24 to 31 | 4.5 |
+| mixer | p1db | 5 | 63 to 71 | 5.7 |
+| mixer | peak | 5 | 99 to 119 | 9.4 |
+| mixer | trade | 4 | 190 to 206 | 13.0 |
+| mixer | iip3 | 4 | 26 to 28 | 1.8 |
+| mixer_diff | conv | 46 | 10 to 15 | 9.1 |
+| mixer_diff | loop | 10 | 45 to 55 | 8.3 |
+| both | all | 130 | | 62.5 |
+
+The pair's conv runs at a 2 ps time step (docs/mixer_diff.md, section 6), which halved its cost, and its loop runs at 1 and 10 pF on both bases together; unequal sources and the temperature cases other than the worst run in `make crossings`. With 44.0 of the 50 minutes used, 6 are left, so the pair's compression, peak, trade and IIP3 benches and the LNA will not fit beside these without moving runs out of CI or making them cheaper, to be counted here before each is added.
+
 ### 7.2 Where each row runs
 CI runs each own temperature row only at the corner and temperature where it was worst over every corner of CI at -40 and 85 C (make crossings of 5944d56, section 6.2). `make crossings` runs the rest, every bench at typ, bcs, wcs and loop_worst at -40 and 85 C, and took 24 min 9 s held to 2 cores (47.7 CPU-minutes, 2026-12-24 00:57 to 01:21). The rows of the specification keep every corner in CI. The runs of each row are given in the next table.
 
