@@ -675,9 +675,9 @@ def test_unequal_halves_lo_and_offset_by_hand(runs: Path) -> None:
     offset_mv = abs(port["p"]["dc"] - port["n"]["dc"]) * 1e3
     leak_mv = abs(port["p"]["lo"] - port["n"]["lo"]) * 1e3
     common_mv = abs(port["p"]["lo"] + port["n"]["lo"]) / 2 * 1e3
-    print(f"\nif_offset {f['if_offset_mv']:.3f} mV, by hand {offset_mv:.3f}; lo_leak {f['lo_leak_mv']:.4f} mV, "
-          f"by hand {leak_mv:.4f}; LO common {f['lo_common_mv']:.3f} mV, by hand {common_mv:.3f}; "
-          f"lo_rejection {f['lo_rejection_db']:.3f} dB, by hand {20 * math.log10(common_mv / leak_mv):.3f}")
+    print(f"\nif_offset {f['if_offset_mv']:.3f} mV, from the currents {offset_mv:.3f}; lo_leak {f['lo_leak_mv']:.4f} mV, "
+          f"from the currents {leak_mv:.4f}; LO common {f['lo_common_mv']:.3f} mV, from the currents {common_mv:.3f}; "
+          f"lo_rejection {f['lo_rejection_db']:.3f} dB, from the currents {20 * math.log10(common_mv / leak_mv):.3f}")
     assert f["if_offset_mv"] == pytest.approx(offset_mv, rel=0.1)
     assert f["lo_leak_mv"] == pytest.approx(leak_mv, rel=0.1)
     assert 10 ** (f["lo_rejection_db"] / 20) == pytest.approx(common_mv / leak_mv, rel=0.1)

@@ -151,7 +151,7 @@ def test_a_mismatch_section_in_the_mixers_inputs_fails(tmp_path: Path) -> None:
 
 
 # ------------------------------------------------------------------------------
-# the halves' mismatch, by hand
+# the halves' mismatch, a hand calculation
 # ------------------------------------------------------------------------------
 
 def estimate(**changes) -> pair.Mismatch:

@@ -1062,11 +1062,11 @@ def netlist_resistance(text: str, net: str, node: str, cell: str = "mixer") -> f
         links.setdefault(b, set()).add(a)
     if net not in links:
         raise WiringError(f"no resistor of .subckt {cell} ends at the port {net}")
-    reached, todo = {net}, [net]
-    while todo:
-        for other in links[todo.pop()] - reached:
+    reached, frontier = {net}, [net]
+    while frontier:
+        for other in links[frontier.pop()] - reached:
             reached.add(other)
-            todo.append(other)
+            frontier.append(other)
     if node not in reached:
         raise WiringError(f"{node} is not joined to the port {net} by the net's resistors in .subckt {cell}")
 

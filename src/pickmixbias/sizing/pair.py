@@ -10,7 +10,7 @@ unchanged. Taken for the pair: the DC cap (both halves) and the yield margin, wh
 give for the pair. The halves' mismatch is not in the model; the sizing states it from the kit's unit
 mismatch (design review R21), and the pair's 40 mismatch samples hold it once.
 
-Mismatch, by hand. The halves share V_b, so their LO-on DC currents differ by the mean of N units'
+Mismatch, a hand calculation. The halves share V_b, so their LO-on DC currents differ by the mean of N units'
 mismatch on each side: sigma of (I_p - I_n) / I = unit sigma x sqrt(2 / N). Each half's LO current and
 its IF-port voltages scale with its DC current, so
 
