@@ -3,7 +3,7 @@ Design review of the mixer blocks
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R21 and R24, four rounds; R22, R23 and R25 are the LNA's and come with it), the two cases of the second review of the plan (C1, C2) and the
-findings of the project's own probes and runs (P1 to P30). Each row gives the failing case, its
+findings of the project's own probes and runs (P1 to P31). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 The runs named in the rows are these.
@@ -736,3 +736,9 @@ The runs named in the rows are these.
        or two rows for 8 and 8, 8 and 4, 4 and 8, 4 and 4 and 16 and 16 units, failing on the
        former drawing; a third row and no cuts fail.
 
+   * - P31
+     - The documents gave every row over -40 to 85 C; the yield row binds at 27 C and fails at
+       wcs and 85 C.
+     - low
+     - The documents and the datasheet writer say so.
+     - tests/test_report.py, the yield's datasheet text.

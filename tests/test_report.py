@@ -226,3 +226,31 @@ def test_a_datasheet_without_the_area_fails(tmp_path: Path, monkeypatch) -> None
     (run / "report.json").write_text(json.dumps(data))
     with pytest.raises(ReportError, match="no figure mixer.area_um2"):
         report.datasheet(run, "run", "made", None, "mc", config=run / "config.toml")
+
+
+def test_the_datasheet_says_at_which_temperature_the_yield_row_holds(tmp_path: Path, monkeypatch) -> None:
+    monkeypatch.chdir(ROOT)
+    config = CONFIG + '\n[[spec]]\nname = "yield"\nfigure = "conv.gmc_ms"\nmin = 0.9\n'
+    run = write_run(tmp_path / "run", {"typ": 12.0}, {"typ": 0.5}, items=("gain", "current", "yield"))
+    (run / "config.toml").write_text(config)
+    with (run / "spec" / "values.csv").open("a") as f:
+        f.write('yield,"typ, mean of 40 samples",1.0,,layout\n')
+    text = report.datasheet(run, "run", "made", None, "mc", config=run / "config.toml")
+    assert "| yield | >= 0.9 | 1 | typ at 27 C, mean of 40 samples | +0.1 | 1 | pass |" in text
+    assert ("the yield row reads 1 on gm_c >= 10 mS (typ at 27 C, mean of 40 samples), against >= 0.9. "
+            "The yield row is held at 27 C. At wcs and 85 C it fails.") in text
+
+
+@pytest.mark.parametrize("where, expected", [
+    ("typ, mean of 40 samples", "typ at 27 C, mean of 40 samples"),
+    ("loop_worst", "loop_worst at -40 C"),
+    ("wcs temp=85, mean of 40 samples", "wcs temp=85, mean of 40 samples"),   # names its own
+])
+def test_a_where_takes_its_corners_own_temperature(where: str, expected: str) -> None:
+    assert report.where_with_temperature("yield", where) == expected
+
+
+@pytest.mark.parametrize("where", ["", "nokit, mean of 40 samples", "typ mean of 40 samples"])
+def test_a_where_without_a_corner_of_ci_fails(where: str) -> None:
+    with pytest.raises(ReportError, match="names no corner of CI"):
+        report.where_with_temperature("yield", where)

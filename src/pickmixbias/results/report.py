@@ -20,7 +20,7 @@ import json
 import math
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 CONFIG_FILE = Path("signoff/mixer.toml")
@@ -258,16 +258,31 @@ def _temperature(row: str, where: str, temp: str) -> int:
         raise ReportError(f"row {row}: {where!r} names no temperature") from exc
 
 
+CORNER_TEMPERATURES = {"typ": 27, "bcs": 27, "wcs": 27, "loop_worst": -40}   # each corner's own, in CI
+YIELD_HELD = "The yield row is held at 27 C. At wcs and 85 C it fails."
+
+
+def where_with_temperature(row: str, where: str) -> str:
+    """signoff's `where` of a row with the corner's own temperature: "typ, mean of 40 samples" reads
+    "typ at 27 C, mean of 40 samples". A `where` that names its temperature is kept as it is."""
+    corner, sep, rest = where.partition(",")
+    if " temp=" in corner:
+        return where
+    if corner not in CORNER_TEMPERATURES:
+        raise ReportError(f"row {row}: {where!r} names no corner of CI")
+    return f"{corner} at {CORNER_TEMPERATURES[corner]} C{sep}{rest}"
+
+
 def by_temperature(values: dict[str, list[Value]], base: str, temp_row: str) -> dict[str, dict[int, float]]:
     """corner: {temperature: value} from a row at each corner's own temperature and its -40 and 85 C row.
 
     A value of the row itself that names a temperature (`make crossings` runs the rows at each) goes there.
     """
-    own = {"typ": 27, "bcs": 27, "wcs": 27, "loop_worst": -40}
     out: dict[str, dict[int, float]] = {}
     for v in values.get(base, []):
         corner, _, temp = v.where.partition(" temp=")
-        out.setdefault(corner, {})[_temperature(base, v.where, temp) if temp else own.get(corner, 27)] = v.value
+        out.setdefault(corner, {})[_temperature(base, v.where, temp) if temp
+                                   else CORNER_TEMPERATURES.get(corner, 27)] = v.value
     for v in values.get(temp_row, []):
         corner, _, temp = v.where.partition(" temp=")
         if not temp:
@@ -284,6 +299,9 @@ def datasheet(run: Path, run_name: str, made_by: str, mc_table: str | None, mc_n
     from pickmixbias.design import load
 
     checks, report_lines, values = run_lines(run, config)
+    # the yield row binds at its corner's own temperature (27 C); its cell says so
+    report_lines = [replace(ln, worst=replace(ln.worst, where=where_with_temperature(ln.row.name, ln.worst.where)))
+                    if ln.row.name == "yield" and ln.worst is not None else ln for ln in report_lines]
     over_temperature = values
     if temperatures is not None:
         extra = read_values(temperatures[0])
@@ -347,6 +365,7 @@ def datasheet(run: Path, run_name: str, made_by: str, mc_table: str | None, mc_n
     else:
         out.append(f"In the run, the yield row reads {yield_line.worst.value:g} on gm_c >= 10 mS ({yield_line.worst.where}), "
                    f"against {yield_line.limit}.")
+    out[-1] += " " + YIELD_HELD
     if mc_table:
         out += [f"The 400-sample run ({mc_name}) gives the spread in the next table.", "", mc_table.rstrip()]
     else:

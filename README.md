@@ -86,7 +86,7 @@ The rows on the same run are in this table. loop_worst is the loop's worst cross
 |---|---|---|---|
 | gmc | >= 10 mS | 12.08 mS (wcs) | met |
 | idc | <= 3 mA | 0.553 mA (wcs) | met |
-| yield, 40 samples at typ | >= 0.9 | 1.0 (gm_c 11.27 to 15.74 mS, mean 13.02, sigma 1.13) | met |
+| yield, 40 samples at typ and 27 C | >= 0.9 | 1.0 (gm_c 11.27 to 15.74 mS, mean 13.02, sigma 1.13) | met |
 | gmc_temp (own) | >= 10 mS at -40 and 85 C | 10.79 mS (wcs, 85 C) | met |
 | idc_temp (own) | <= 3 mA at -40 and 85 C | 0.553 mA (wcs, -40 C) | met |
 | iref_headroom, iref_headroom_temp (own) | >= 200 mV | 553 mV (wcs); 526 mV (wcs, 85 C) | met |
@@ -109,6 +109,6 @@ The design targets of the sizing are met with 2.7 % to spare at wcs and 85 C (10
 A 400-sample run at typ on the extracted block (`signoff sim signoff/mixer.toml conv --corner typ --samples 400 -j 4`, as `make mc400` runs it on four workers, 2026-12-24 02:55 to 03:28; docs/sizing.md, section 3.8) gave a yield of 1.0 on gm_c >= 10 mS: gm_c 10.13 to 16.53 mS (mean 12.95, sigma 0.98), the DC current 0.416 to 0.790 mA and DC over iref 6.09 to 11.57, its spread set by the one replica unit. docs/datasheet.md is written from the signoff run above, that run and `make crossings` by `make datasheet`.
 
 Block area 6968 um^2 (91.44 um x 76.20 um), most of it the 8.4 pF of C_INT. DRC, LVS, extraction, LEF, rebuilt views and the five planted faults pass in the run of the tables above.
-At the eight crossings of the operating range and at every corner of CI at -40 and 85 C (`make crossings` of commit d7058a0, 2026-12-24 03:51 to 04:04) every row is met: gm_c at least 10.75 mS, loop overshoot at most 15.9 %, envelope at most 17.1 ns, IP1dB at least 33.8 mV, peak error at most 0.30 dB (docs/sizing.md, section 6.2).
+At the eight crossings of the operating range and at every corner of CI at -40 and 85 C (`make crossings` of commit d7058a0, 2026-12-24 03:51 to 04:04) every row but the yield is met: gm_c at least 10.75 mS, loop overshoot at most 15.9 %, envelope at most 17.1 ns, IP1dB at least 33.8 mV, peak error at most 0.30 dB (docs/sizing.md, section 6.2). The yield fails at wcs and 85 C.
 The extraction has no resistance in the npn13G2 wiring (a 'tool:' row in signoff/pending). The own estimate of the straps and buses stands in: 1.9 % of gm_c at wcs and 85 C on the sized block (10.78 to 10.57 mS, schematic), a share that the sizing's target holds.
 Only a last line SIGNOFF PASS is signed off; signoff/pending lists what is not met or not built.

@@ -40,7 +40,7 @@ Every row of the specification and of the project's own is given with its worst 
 | idc | <= 3 mA | 0.55254 mA | wcs | +2.447 mA | 4 | pass |
 | ip1db | >= 20 mV | 33.842 mV | loop_worst | +13.84 mV | 4 | pass |
 | peak_error | <= 2 dB | 0.12117 dB | wcs | +1.879 dB | 4 | pass |
-| yield | >= 0.9 | 1 | typ, mean of 40 samples | +0.1 | 1 | pass |
+| yield | >= 0.9 | 1 | typ at 27 C, mean of 40 samples | +0.1 | 1 | pass |
 | iip3 (stretch) | no limit | 240.11 mV | wcs | no limit | 4 | measured |
 | lo_trade (stretch) | <= 1 dB | 0.023422 dB | loop_worst | +0.9766 dB | 4 | met |
 | bias_settled | <= 0.5 mV | 0.091648 mV | wcs | +0.4084 mV | 4 | pass |
@@ -74,7 +74,7 @@ The next table gives gm_c, the DC current and IP1dB at each corner at -40, 27 an
 | loop_worst | 16.16 / - / 11.99 | 0.5523 / - / 0.5509 | 33.84 / - / 42.98 |
 
 ## 6. Monte Carlo
-In the run, the yield row reads 1 on gm_c >= 10 mS (typ, mean of 40 samples), against >= 0.9.
+In the run, the yield row reads 1 on gm_c >= 10 mS (typ at 27 C, mean of 40 samples), against >= 0.9. The yield row is held at 27 C. At wcs and 85 C it fails.
 The 400-sample run (signoff sim signoff/mixer.toml conv --corner typ --samples 400 -j 4 --out build/mc400 on commit 26c6b79 (2026-12-24 02:55 to 03:28)) gives the spread in the next table.
 
 | Figure | Mean | Sigma | Least (sample) | Greatest (sample) |

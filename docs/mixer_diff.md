@@ -72,11 +72,11 @@ The figures of the run of section 4 are given in the next table, at 1.08 V and t
 | wcs at 85 C | 10.94 | 1.111 | 8.15 | -2.24 | 507.3 / 505.4 | 0.023 | 0.147 | 43.5 | 521 |
 | loop_worst, -40 C | 16.42 | 1.112 | 8.16 | 2.57 | 596.8 / 595.3 | 0.063 | 0.174 | 43.1 | 582 |
 
-The 40 samples at typ give gm_c from 11.51 to 14.89 mS (mean 13.28, sigma 0.76), a yield of 1.0, and the DC current of both halves from 0.95 to 1.34 mA. The loop's envelope is at most 14.2 ns (typ, 10 pF) and 16.6 ns at bcs and 85 C, and its overshoot at most 15.2 % (bcs, 10 pF) and 16.7 % at bcs and 85 C. The pair's compression and peak benches are not built yet (mixer_diff:spec:ip1db and mixer_diff:spec:peak_error in signoff/pending), nor are its trade and IIP3 benches (stretch rows).
+The 40 samples at typ give gm_c from 11.51 to 14.89 mS (mean 13.28, sigma 0.76) and a yield of 1.0. The yield is held at 27 C. At wcs and 85 C it fails. Over the samples, the DC current of both halves spans 0.95 to 1.34 mA. The loop's envelope is at most 14.2 ns (typ, 10 pF) and 16.6 ns at bcs and 85 C, and its overshoot at most 15.2 % (bcs, 10 pF) and 16.7 % at bcs and 85 C. The pair's compression and peak benches are not built yet (mixer_diff:spec:ip1db and mixer_diff:spec:peak_error in signoff/pending), nor are its trade and IIP3 benches (stretch rows).
 
 ## 8. Crossings of the operating range
 
-`make crossings` runs the pair's conv and loop benches at the mixer's seven crossings (signoff/crossings_diff.toml), at typ, bcs, wcs and loop_worst at -40 and 85 C, and loop_uneven (1 pF on one base and 10 pF on the other, both orders) at the four corners of CI. The run of 2026-12-24 06:56 to 07:05 on commit 7baaa0c (the pair's groups alone, six cores, 42.0 CPU-minutes of ngspice) met every row. Its extremes are given in the next table.
+`make crossings` runs the pair's conv and loop benches at the mixer's seven crossings (signoff/crossings_diff.toml), at typ, bcs, wcs and loop_worst at -40 and 85 C, and loop_uneven (1 pF on one base and 10 pF on the other, both orders) at the four corners of CI. The run of 2026-12-24 06:56 to 07:05 on commit 7baaa0c (the pair's groups alone, six cores, 42.0 CPU-minutes of ngspice) met every row but the yield. Its extremes are given in the next table.
 
 | Figure | Worst | Where |
 |---|---|---|

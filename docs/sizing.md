@@ -307,7 +307,7 @@ The loop bench, reading V_b per LO period, gave these figures on the same run. T
 
 The worst overshoot is 16.1 % (crossing 3 at 10 pF) and the slowest envelope 17.2 ns (crossing 7 at 10 pF), against 14.0 % and 14.5 ns on the hand design at 92 uA (run of 09:12 to 09:17). gm_c is at least 10.76 mS (crossing 7).
 
-Every row of signoff/mixer.toml is met at every crossing. `make crossings` on commit 5944d56 (2026-12-24 00:57 to 01:21, 24 min 9 s on 2 cores), with the benches started near the settled point (section 3.6), met every row again at every crossing and at every corner of CI at -40 and 85 C. The next table gives each row's worst case in that run, for the crossings and for the corners of CI, where each own temperature row's worst case is the one that CI keeps.
+Every row of signoff/mixer.toml but the yield is met at every crossing. `make crossings` on commit 5944d56 (2026-12-24 00:57 to 01:21, 24 min 9 s on 2 cores), with the benches started near the settled point (section 3.6), met every row but the yield again at every crossing and at every corner of CI at -40 and 85 C. The yield row is held at 27 C. At wcs and 85 C it fails. The next table gives each row's worst case in that run, for the crossings and for the corners of CI, where each own temperature row's worst case is the one that CI keeps.
 
 | Row | Worst at a crossing | Worst at a corner of CI at -40 or 85 C |
 |---|---|---|
@@ -324,7 +324,7 @@ Every row of signoff/mixer.toml is met at every crossing. `make crossings` on co
 
 The first loop missed loop_overshoot at crossing 8, the loop's worst case: 33.4 % at 1 pF as the bench reads it (2026-12-23 07:11, section 3.3). The loop was re-compensated, and crossing 8 is kept in CI as the corner loop_worst of signoff/mixer.toml, so that every row runs there. With the first loop, conv met its rows at every crossing as well (2026-12-23 07:10 and 07:12), and the loop bench ran only at crossing 8. The other crossings are not kept in CI.
 
-On the block of 0.5458 mA, `make crossings` of commit d7058a0 (2026-12-24 03:51 to 04:04, held to four cores) met every row at every crossing and at every corner of CI at -40 and 85 C. Its worst cases: gm_c 10.75 mS (crossing 7), loop overshoot 15.9 % (bcs and 85 C, 10 pF), envelope 17.1 ns (crossing 7, 10 pF), bias_settled 0.12 mV (crossing 7), iref headroom 525.6 mV (wcs and 85 C), mirror error 1.36 % (crossing 4), peak error 0.30 dB and the two peaks' V_b within 3.7 mV (every model peak inside its grid), IP1dB 33.8 mV (bcs and -40 C) and the refined IP1dB within 0.21 dB of the bench's. Each own temperature row was worst at the case where CI runs it (section 7.2). The run before it, of the same block on the code of 6242265 (2026-12-24 03:30 to 03:46), failed at the peak bench at loop_worst and 85 C, where the model found no periodic solution at one grid point; the model was mended (design review P27), and that run alone again gave a peak error of 0.02 dB there (`signoff sim signoff/crossings.toml peak --corner loop_worst --at temp=85 --samples 0`, 03:51 to 03:53).
+On the block of 0.5458 mA, `make crossings` of commit d7058a0 (2026-12-24 03:51 to 04:04, held to four cores) met every row but the yield at every crossing and at every corner of CI at -40 and 85 C. Its worst cases: gm_c 10.75 mS (crossing 7), loop overshoot 15.9 % (bcs and 85 C, 10 pF), envelope 17.1 ns (crossing 7, 10 pF), bias_settled 0.12 mV (crossing 7), iref headroom 525.6 mV (wcs and 85 C), mirror error 1.36 % (crossing 4), peak error 0.30 dB and the two peaks' V_b within 3.7 mV (every model peak inside its grid), IP1dB 33.8 mV (bcs and -40 C) and the refined IP1dB within 0.21 dB of the bench's. Each own temperature row was worst at the case where CI runs it (section 7.2). The run before it, of the same block on the code of 6242265 (2026-12-24 03:30 to 03:46), failed at the peak bench at loop_worst and 85 C, where the model found no periodic solution at one grid point; the model was mended (design review P27), and that run alone again gave a peak error of 0.02 dB there (`signoff sim signoff/crossings.toml peak --corner loop_worst --at temp=85 --samples 0`, 03:51 to 03:53).
 
 ### 6.3 Started against ramped
 The benches now start near the settled point (section 3.6). The next table sets conv started that way against conv ramped from the LO-off operating point, on the same extracted block. The ramped figures come from CI of efbc664 (2026-12-23 23:32, held to 2 cores). The started ones come from CI of 2bb3249 (2026-12-24 01:27) at each corner's own temperature, and from `make crossings` of 5944d56 (2026-12-24 00:57, the same benches) at -40 and 85 C.
