@@ -737,7 +737,7 @@ The runs named in the rows are these.
        former drawing; a third row and no cuts fail.
 
    * - P31
-     - The documents gave every row over -40 to 85 C; the yield row binds at 27 C and fails at
+     - The documents gave every row over -40 to 85 C. The yield row binds at 27 C and fails at
        wcs and 85 C.
      - low
      - The documents and the datasheet writer say so.

@@ -299,9 +299,10 @@ def datasheet(run: Path, run_name: str, made_by: str, mc_table: str | None, mc_n
     from pickmixbias.design import load
 
     checks, report_lines, values = run_lines(run, config)
-    # the yield row binds at its corner's own temperature (27 C); its cell says so
-    report_lines = [replace(ln, worst=replace(ln.worst, where=where_with_temperature(ln.row.name, ln.worst.where)))
-                    if ln.row.name == "yield" and ln.worst is not None else ln for ln in report_lines]
+    # yield row at its corner's temperature
+    report_lines = [replace(ln, worst=replace(ln.worst, where=where_with_temperature("yield", ln.worst.where)))
+                    if ln.row.name == "yield" and ln.worst is not None else ln
+                    for ln in report_lines]
     over_temperature = values
     if temperatures is not None:
         extra = read_values(temperatures[0])
